@@ -1,0 +1,259 @@
+"""SCIRE lane bench: PRBS7 through a channel into the transistor receiver, bits compared."""
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from model.measure import (MeasurementError, compare_streams, eye_opening, find_latency, prbs7,
+                           sample_waveform, window_stats)
+from model.rawfile import read_raw
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UNIT_INTERVAL = 100e-12
+CLOCK_PERIOD = 2 * UNIT_INTERVAL
+EDGE_FULL = 50e-12          # 0-100 % ramp, 30 ps from 20 to 80 %
+TX_OPEN_CIRCUIT = 0.4       # volts per side behind 50 ohm, 800 mVppd into a matched load
+CLOCK_SWING = 0.25          # volts per side, open circuit
+PATTERN_START = 2e-9
+RESET_END = 1e-9
+SETTLE = 30e-9
+STOP = 95e-9
+PRBS_SEED = 0x5B
+STREAMS = 8
+WORD_BITS = 4
+
+# alpha codes of the three stages, long channel, fixed by hand analysis until the logic finds them
+CODES = {"long": (31, 31, 18), "short": (20, 0, 0)}
+
+# bench clock delay (s) that places the slicer's sampling instant at the eye centre
+CLOCK_DELAY = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
+
+# time order of the deserialiser's outputs within one group: oldest first
+GROUP_ORDER = (0, 1, 2, 3)
+
+
+def pwl_pattern(bits, start, level):
+    """PWL points (time, volts) for NRZ bits from `start`, linear edges of EDGE_FULL."""
+    points = [(0.0, 0.0), (start - EDGE_FULL, 0.0)]
+    previous = 0.0
+    for index, bit in enumerate(bits):
+        target = level if bit else -level
+        edge = start + index * UNIT_INTERVAL - EDGE_FULL / 2
+        if target != previous:
+            points += [(edge, previous), (edge + EDGE_FULL, target)]
+            previous = target
+    points.append((start + len(bits) * UNIT_INTERVAL, previous))
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv):
+    """The lane deck: transmitter, channel, bench clock, receiver, supplies, transient."""
+    pattern = pwl_pattern(bits, PATTERN_START, TX_OPEN_CIRCUIT)
+    negative = [(time, -volts) for time, volts in pattern]
+    clock_common = vdd - 0.2
+    code_sources = []
+    for stage, code in enumerate(codes, start=1):
+        for bit, value in zip((4, 3, 2, 1, 0), code_bits(code)):
+            code_sources.append(f"va{stage}_{bit} a{stage}_{bit} 0 {{{'vdd_lv' if value else 0}}}")
+    enables = [f"ven{stage} en{stage} 0 {{{'vdd_lv' if codes[stage - 1] else 0}}}" for stage in (2, 3)]
+    words = " ".join(f"w{index}" for index in range(32))
+    saved = " ".join(["v(pad_p)", "v(pad_n)", "v(x1.dp)", "v(x1.dn)", "v(x1.kp)", "v(x1.kn)", "v(clk_par)",
+                      "i(vsupply)", "i(vsupply_lv)"] + [f"v(w{index})" for index in range(32)])
+    return f"""SCIRE lane, PRBS7 through the {channel} channel
+{models}
+{chr(10).join(f".include {path}" for path in includes)}
+.include {ROOT}/spice/scire_rx.sp
+.include {ROOT}/channel/{channel}.sp
+.param vdd={vdd} vdd_lv={vdd_lv}
+
+* supplies
+vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+
+* transmitter, 50 ohm per side
+vtxp txp 0 pwl({pwl_text(pattern)})
+vtxn txn 0 pwl({pwl_text(negative)})
+rtxp txp chp 50
+rtxn txn chn 50
+xchannel chp chn pad_p pad_n channel_{channel}
+
+* bench clock, 5 GHz through 50 ohm per side
+vckp ckpo 0 pulse({clock_common - CLOCK_SWING} {clock_common + CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
+vckn ckno 0 pulse({clock_common + CLOCK_SWING} {clock_common - CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
+rckp ckpo ck_p 50
+rckn ckno ck_n 50
+
+* control from the logic
+vrst rst 0 pwl(0 {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
+ven en 0 {{vdd_lv}}
+{chr(10).join(enables)}
+{chr(10).join(code_sources)}
+
+x1 pad_p pad_n ck_p ck_n rst en en2 en3
++ a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
++ {words}
++ clk_par clk_word vcc vdd_lv 0 scire_rx
+
+.control
+set num_threads=1
+set filetype=binary
+save {saved}
+tran 1p {stop * 1e9:.1f}n
+write lane.raw {saved}
+.endc
+.end
+"""
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_words(vectors, vdd_lv, after):
+    """Sample the 32 outputs once a word, half a word period after they change."""
+    time = vectors["time"]
+    edges = crossings(time, vectors["v(clk_par)"], vdd_lv / 2)
+    if edges.size < 4:
+        raise MeasurementError("clk_par has fewer than four rising edges")
+    period = float(np.median(np.diff(edges)))
+    changes = np.concatenate([np.concatenate([crossings(time, vectors[f"v(w{index})"], vdd_lv / 2, rising)
+                                              for rising in (True, False)]) for index in range(32)])
+    changes = changes[changes > after]
+    if changes.size == 0:
+        raise MeasurementError("no output bit changed after the settling time")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (changes - edges[0]) / period))) / (2 * np.pi) * period
+    first = edges[0] + phase + period / 2
+    instants = first + period * np.arange(int((time[-1] - first) / period) + 1)
+    instants = instants[(instants > after) & (instants < time[-1])]
+    words = np.array([sample_waveform(time, vectors[f"v(w{index})"], instants) > vdd_lv / 2 for index in range(32)])
+    return words.T.astype(np.uint8), instants
+
+
+def streams_from_words(words):
+    """Eight streams, each the time-ordered bits of one deserialiser."""
+    return [words[:, [WORD_BITS * stream + slot for slot in GROUP_ORDER]].reshape(-1) for stream in range(STREAMS)]
+
+
+def analyse(vectors, bits, vdd, vdd_lv, codes, clock_delay, settle=SETTLE):
+    """All lane figures from one run."""
+    time = vectors["time"]
+    figures = {}
+
+    words, instants = read_words(vectors, vdd_lv, PATTERN_START + settle)
+    result = compare_streams(streams_from_words(words), bits, range(0, len(bits) - STREAMS * WORD_BITS))
+    figures["errors"] = result["errors"]
+    figures["bits"] = result["bits"]
+    figures["words"] = len(instants)
+    figures["interleaved"] = int(result["interleaved"])
+
+    # eye at the slicer input
+    slicer_in = vectors["v(x1.dp)"] - vectors["v(x1.dn)"]
+    search = np.arange(0, 8e-9, 2e-12)
+    reference = min(300, int((time[-1] - PATTERN_START - search[-1]) / UNIT_INTERVAL) - 1)
+    latency, _ = find_latency(time, slicer_in, bits[:reference], PATTERN_START, UNIT_INTERVAL, search)
+    first_bit = int(np.ceil(settle / UNIT_INTERVAL))
+    last_bit = int((time[-1] - PATTERN_START - latency) / UNIT_INTERVAL) - 2
+    eye = eye_opening(time, slicer_in, bits[first_bit:last_bit], PATTERN_START + latency + first_bit * UNIT_INTERVAL,
+                      UNIT_INTERVAL, steps=100)
+    figures["eye_height_mv"] = 1e3 * eye["height"]
+    figures["eye_width_ui"] = eye["width"]
+    figures["slicer_latency_ps"] = 1e12 * latency
+
+    # slicer clock against the eye centre
+    clock = vectors["v(x1.kp)"] - vectors["v(x1.kn)"]
+    rising = crossings(time, clock, 0.0)
+    rising = rising[rising > PATTERN_START + settle]
+    if rising.size == 0:
+        raise MeasurementError("the slicer clock has no rising edge in the window")
+    centre = PATTERN_START + latency + eye["best_offset"]
+    phase = (rising - centre) / UNIT_INTERVAL
+    offset = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) * UNIT_INTERVAL
+    figures["clock_offset_ps"] = 1e12 * offset
+
+    # energy from both supplies
+    start, stop = PATTERN_START + settle, time[-1]
+    power = -vdd * window_stats(time, vectors["i(vsupply)"], start, stop) - vdd_lv * window_stats(
+        time, vectors["i(vsupply_lv)"], start, stop)
+    figures["power_mw"] = 1e3 * power
+    figures["energy_pj_per_bit"] = 1e12 * power / (1 / UNIT_INTERVAL)
+
+    # pad mean and common mode over the first and last 10 ns of the pattern
+    pad_difference = vectors["v(pad_p)"] - vectors["v(pad_n)"]
+    pad_common = (vectors["v(pad_p)"] + vectors["v(pad_n)"]) / 2
+    for label, (begin, end) in {"first": (PATTERN_START, PATTERN_START + 10e-9), "last": (stop - 10e-9, stop)}.items():
+        figures[f"pad_mean_{label}_mv"] = 1e3 * window_stats(time, pad_difference, begin, end)
+        figures[f"pad_common_{label}_v"] = window_stats(time, pad_common, begin, end)
+
+    for stage, code in enumerate(codes, start=1):
+        figures[f"alpha{stage}"] = code
+    figures["clock_delay_ps"] = 1e12 * clock_delay
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channel", default="long", choices=("long", "short"))
+    parser.add_argument("--behavioural", action="store_true", help="development run on the stand-in cells")
+    parser.add_argument("--stop", type=float, default=STOP, help="transient length in seconds")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="time from the pattern's start to the first bit compared")
+    parser.add_argument("--clock-delay", type=float, help="bench clock delay in seconds")
+    parser.add_argument("--codes", type=int, nargs=3, help="alpha codes of the three stages")
+    parser.add_argument("--analyse-only", action="store_true", help="measure the last run again without simulating")
+    arguments = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    parser_folder = os.environ.get("SIGNOFF_DIR") or os.environ.get("LANE_DIR") or ROOT / "build" / "lane"
+    folder = pathlib.Path(parser_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
+    vdd_lv = float(os.environ.get("SIGNOFF_VDD_LV", 1.2))
+    if arguments.behavioural:
+        models, includes = "* no kit models", [ROOT / "spice" / "behavioural" / "cells.sp"]
+    else:
+        try:
+            models = f".include {os.environ['SIGNOFF_HEADER']}"
+            includes = [os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "eq_stage.sp"]
+        except KeyError as missing:
+            print(f"lane: {missing} is not set; run the lane through signoff", file=sys.stderr)
+            return 2
+    codes = tuple(arguments.codes) if arguments.codes else CODES[arguments.channel]
+    clock_delay = CLOCK_DELAY.get(corner, 0.0) if arguments.clock_delay is None else arguments.clock_delay
+
+    bits = prbs7(int((arguments.stop - PATTERN_START) / UNIT_INTERVAL) + 1, seed=PRBS_SEED)
+    if not arguments.analyse_only:
+        deck = folder / "lane.sp"
+        (folder / "lane.raw").unlink(missing_ok=True)
+        deck.write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits, arguments.stop, vdd, vdd_lv))
+        print(f"lane: {corner}, {arguments.channel} channel, codes {codes}, {len(bits)} bits sent, running ngspice", flush=True)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        (folder / "lane.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not (folder / "lane.raw").exists():
+            print(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'lane.log'}", file=sys.stderr)
+            return 1
+    try:
+        figures = analyse(read_raw(folder / "lane.raw"), bits, vdd, vdd_lv, codes, clock_delay, arguments.settle)
+    except MeasurementError as error:
+        print(f"lane: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
