@@ -1,6 +1,6 @@
 demux chain timing
 
-* supplies and bias
+* supplies
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
 .param cm={vdd-0.2} swing=0.3
@@ -21,6 +21,7 @@ cslicern ck5n 0 20f
 vrst rst 0 pwl(0 {vdd_lv} 2.09n {vdd_lv} 2.12n 0)
 
 * slicer stand-ins, PRBS7 at 10 Gb/s split into even and odd bits
+* Each bit leaves its stand-in 35 ps after the bench clock edge, an assumed clkbuf plus slicer delay.
 vpattern0 pattern0 0 pwl(
 + 0 -1 1790p -1 1810p 1 1990p 1 2010p -1 2390p -1 2410p 1 2590p 1 2610p -1 2990p -1 3010p 1 3390p 1
 + 3410p -1 3590p -1 3610p 1 3990p 1 4010p -1 4190p -1 4210p 1 4390p 1 4410p -1 4590p -1 4610p 1
@@ -94,6 +95,7 @@ xconvert7 stream7p stream7n word7 ib_convert7 vcc vdd_lv 0 cml2cmos
 iconvert7 0 ib_convert7 100u
 xconvertclock i2p i2n clock125 ib_convertclock vcc vdd_lv 0 cml2cmos
 iconvertclock 0 ib_convertclock 100u
+* unused Q phase of the second divider
 cq2p q2p 0 10f
 cq2n q2n 0 10f
 
@@ -104,7 +106,7 @@ cq2n q2n 0 10f
 + v(ib_convert6)=0.9 v(ib_convert7)=0.9 v(ib_convertclock)=0.9
 
 .control
-tran 1p 27.0n
+tran 1p 21.0n
 let cksecond = v(i2p)-v(i2n)
 let stream0 = v(stream0p)-v(stream0n)
 let stream1 = v(stream1p)-v(stream1n)
@@ -169,19 +171,24 @@ while stage lt 6
   let setup = 1
   let hold = 1
   let search = 4.0e-9
-  while search lt 24.0e-9
+  while search lt 16.0e-9
+    let edge = 1
     meas tran edge when clock=0 cross=1 td=$&search
-    let from = edge - bit
-    meas tran before when data=0 cross=1 td=$&from
-    if before lt edge
-      if edge - before lt setup
-        let setup = edge - before
+    if edge lt 1
+      let from = edge - bit
+      let before = 1
+      meas tran before when data=0 cross=1 td=$&from
+      if before lt edge
+        if edge - before lt setup
+          let setup = edge - before
+        end
       end
-    end
-    meas tran after when data=0 cross=1 td=$&edge
-    if after lt edge + bit
-      if after - edge lt hold
-        let hold = after - edge
+      let after = 1
+      meas tran after when data=0 cross=1 td=$&edge
+      if after lt edge + bit
+        if after - edge lt hold
+          let hold = after - edge
+        end
       end
     end
     let search = edge + 5e-12
@@ -198,20 +205,23 @@ compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 
 let errors = 0
 let words = 0
 let search = 6.0e-9
-while search lt 26.5e-9
+while search lt 20.0e-9
+  let capture = 1
   meas tran capture when cksecond=0 rise=1 td=$&search
-  let first = floor((capture - 1200e-12)/100e-12) - 13
-  let k = 0
-  while k lt 8
-    meas tran level find stream{$&k} at=$&capture
-    let got = level gt 0
-    let expect = prbs[first + k]
-    if got ne expect
-      let errors = errors + 1
+  if capture lt 1
+    let first = floor((capture - 1200e-12)/100e-12) - 13
+    let k = 0
+    while k lt 8
+      meas tran level find stream{$&k} at=$&capture
+      let got = level gt 0
+      let expect = prbs[first + k]
+      if got ne expect
+        let errors = errors + 1
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let words = words + 1
   end
-  let words = words + 1
   let search = capture + 5e-12
 end
 echo chain_errors = $&errors

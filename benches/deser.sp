@@ -1,4 +1,5 @@
 Deserialiser bench
+* common mode at the low end of the CML window, least swing
 .param cm_off=0.3 swing=0.25 rs=400
 
 * supplies, one source a block
@@ -13,7 +14,8 @@ vhalf half 0 {vdd_lv/2}
 ibclk 0 ibias_clk 100u
 ibdat 0 ibias_dat 100u
 
-* CML clock and data behind CML load resistance; data moves 50 ps after the clock falls
+* CML clock and data behind a CML load resistance
+* data moves 50 ps after the clock falls
 vkp kp0 0 pulse({vdd-cm_off-swing/2} {vdd-cm_off+swing/2} 1n 40p 40p 360p 800p)
 vkn kn0 0 pulse({vdd-cm_off+swing/2} {vdd-cm_off-swing/2} 1n 40p 40p 360p 800p)
 rkp kp0 kp {rs}
@@ -47,40 +49,51 @@ crestload load 0 40f
 vpck pck0 0 pulse(0 {vdd_lv} 1n 60p 60p 340p 800p)
 xpckbuf pck pck0 vdd_probe 0 sg13g2_buf_2
 vpd0 pd00 0 pulse(0 {vdd_lv} 1800p 60p 60p 740p 1600p)
-xpdbuf0 pd0 pd00 vdd_probe 0 sg13g2_buf_1
+xpdbuf0 pd0 pd00 vdd_probe 0 sg13g2_buf_2
 xpff0 pq0 pqn0 pck pd0 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd1 pd10 0 pulse(0 {vdd_lv} 1780p 60p 60p 740p 1600p)
-xpdbuf1 pd1 pd10 vdd_probe 0 sg13g2_buf_1
+xpdbuf1 pd1 pd10 vdd_probe 0 sg13g2_buf_2
 xpff1 pq1 pqn1 pck pd1 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd2 pd20 0 pulse(0 {vdd_lv} 1760p 60p 60p 740p 1600p)
-xpdbuf2 pd2 pd20 vdd_probe 0 sg13g2_buf_1
+xpdbuf2 pd2 pd20 vdd_probe 0 sg13g2_buf_2
 xpff2 pq2 pqn2 pck pd2 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd3 pd30 0 pulse(0 {vdd_lv} 1740p 60p 60p 740p 1600p)
-xpdbuf3 pd3 pd30 vdd_probe 0 sg13g2_buf_1
+xpdbuf3 pd3 pd30 vdd_probe 0 sg13g2_buf_2
 xpff3 pq3 pqn3 pck pd3 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd4 pd40 0 pulse(0 {vdd_lv} 1720p 60p 60p 740p 1600p)
-xpdbuf4 pd4 pd40 vdd_probe 0 sg13g2_buf_1
+xpdbuf4 pd4 pd40 vdd_probe 0 sg13g2_buf_2
 xpff4 pq4 pqn4 pck pd4 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd5 pd50 0 pulse(0 {vdd_lv} 1700p 60p 60p 740p 1600p)
-xpdbuf5 pd5 pd50 vdd_probe 0 sg13g2_buf_1
+xpdbuf5 pd5 pd50 vdd_probe 0 sg13g2_buf_2
 xpff5 pq5 pqn5 pck pd5 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd6 pd60 0 pulse(0 {vdd_lv} 1680p 60p 60p 740p 1600p)
-xpdbuf6 pd6 pd60 vdd_probe 0 sg13g2_buf_1
+xpdbuf6 pd6 pd60 vdd_probe 0 sg13g2_buf_2
 xpff6 pq6 pqn6 pck pd6 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd7 pd70 0 pulse(0 {vdd_lv} 1660p 60p 60p 740p 1600p)
-xpdbuf7 pd7 pd70 vdd_probe 0 sg13g2_buf_1
+xpdbuf7 pd7 pd70 vdd_probe 0 sg13g2_buf_2
 xpff7 pq7 pqn7 pck pd7 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd8 pd80 0 pulse(0 {vdd_lv} 1640p 60p 60p 740p 1600p)
-xpdbuf8 pd8 pd80 vdd_probe 0 sg13g2_buf_1
+xpdbuf8 pd8 pd80 vdd_probe 0 sg13g2_buf_2
 xpff8 pq8 pqn8 pck pd8 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 vpd9 pd90 0 pulse(0 {vdd_lv} 1620p 60p 60p 740p 1600p)
-xpdbuf9 pd9 pd90 vdd_probe 0 sg13g2_buf_1
+xpdbuf9 pd9 pd90 vdd_probe 0 sg13g2_buf_2
 xpff9 pq9 pqn9 pck pd9 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
+vpd10 pd100 0 pulse(0 {vdd_lv} 1600p 60p 60p 740p 1600p)
+xpdbuf10 pd10 pd100 vdd_probe 0 sg13g2_buf_2
+xpff10 pq10 pqn10 pck pd10 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
+vpd11 pd110 0 pulse(0 {vdd_lv} 1580p 60p 60p 740p 1600p)
+xpdbuf11 pd11 pd110 vdd_probe 0 sg13g2_buf_2
+xpff11 pq11 pqn11 pck pd11 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
+vpd12 pd120 0 pulse(0 {vdd_lv} 1560p 60p 60p 740p 1600p)
+xpdbuf12 pd12 pd120 vdd_probe 0 sg13g2_buf_2
+xpff12 pq12 pqn12 pck pd12 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
+vpd13 pd130 0 pulse(0 {vdd_lv} 1540p 60p 60p 740p 1600p)
+xpdbuf13 pd13 pd130 vdd_probe 0 sg13g2_buf_2
+xpff13 pq13 pqn13 pck pd13 vdd_probe vdd_probe 0 sg13g2_dfrbp_1
 
 .control
-save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(q0) v(q1) v(q2) v(q3) v(half) v(xdes.ck) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.p0) v(xdes.p1) v(xdes.p2) v(xdes.p3) v(pck) v(pd0) v(pq0) v(pd1) v(pq1) v(pd2) v(pq2) v(pd3) v(pq3) v(pd4) v(pq4) v(pd5) v(pq5) v(pd6) v(pq6) v(pd7) v(pq7) v(pd8) v(pq8) v(pd9) v(pq9) v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes)
+save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(q0) v(q1) v(q2) v(q3) v(half) v(xdes.ck) v(xdes.cks) v(xdes.ckw) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3) v(pck) v(pd0) v(pq0) v(pd1) v(pq1) v(pd2) v(pq2) v(pd3) v(pq3) v(pd4) v(pq4) v(pd5) v(pq5) v(pd6) v(pq6) v(pd7) v(pq7) v(pd8) v(pq8) v(pd9) v(pq9) v(pd10) v(pq10) v(pd11) v(pq11) v(pd12) v(pq12) v(pd13) v(pq13) v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes)
 tran 5p 41.85n
-write deser.raw
 
 * power over whole words
 let tp0 = 12n
@@ -92,7 +105,7 @@ meas tran ides avg i(vdes) from=$&tp0 to=$&tp1
 let vsup = v(vcc)[0]
 let vlv = v(vdd_des)[0]
 let vcc_power_mw = -icc*vsup*1e3
-let vdd_lv_power_mw = -(iconv+idiv+8*ides)*vlv*1e3
+let vdd_lv_power_mw = -(iconv+idiv+ides)*vlv*1e3
 let conv_current_ua = -iconv*1e6/2
 let deser_power_mw = -ides*vlv*1e3
 let div_power_mw = -idiv*vlv*1e3
@@ -127,17 +140,12 @@ let ts = 8n
 let win = tt gt ts
 
 * latest data arrival at each flip-flop of the deserialiser, as a phase after its clock edge
-meas tran tck when v(xdes.ck)=$&h rise=10
+meas tran tck when v(xdes.cks)=$&h rise=10
 let rel = tt - tck
 let ph = rel - tb*floor(rel/tb)
 let late = 0
+let early = tb
 let s = v(d) gt h
-let tr = abs(s[1,n-1] - s[0,n-2])
-let a = vecmax(tr*win*ph)
-if a > late
-let late = a
-end
-let s = v(load) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
 let a = vecmax(tr*win*ph)
 if a > late
@@ -149,11 +157,19 @@ let a = vecmax(tr*win*ph)
 if a > late
 let late = a
 end
+let a = vecmin(tr*win*ph + (1 - tr*win)*tb)
+if a < early
+let early = a
+end
 let s = v(xdes.s1) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
 let a = vecmax(tr*win*ph)
 if a > late
 let late = a
+end
+let a = vecmin(tr*win*ph + (1 - tr*win)*tb)
+if a < early
+let early = a
 end
 let s = v(xdes.s2) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
@@ -161,167 +177,219 @@ let a = vecmax(tr*win*ph)
 if a > late
 let late = a
 end
-let s = v(xdes.p0) gt h
+let a = vecmin(tr*win*ph + (1 - tr*win)*tb)
+if a < early
+let early = a
+end
+let s = v(xdes.s3) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
 let a = vecmax(tr*win*ph)
 if a > late
 let late = a
 end
-let s = v(xdes.p1) gt h
-let tr = abs(s[1,n-1] - s[0,n-2])
-let a = vecmax(tr*win*ph)
-if a > late
-let late = a
+let a = vecmin(tr*win*ph + (1 - tr*win)*tb)
+if a < early
+let early = a
 end
-let s = v(xdes.p2) gt h
+* word clock edge against the shift clock, for hold
+meas tran tckw when v(xdes.ckw)=$&h rise=3
+let skew = (tckw - tck) - tb*floor((tckw - tck)/tb + 0.5)
+let hold_margin_ps = (early - skew)*1e12
+* load is held by the gate latch, which closes on the rising edge of the local clock
+meas tran tckl when v(xdes.ck)=$&h rise=10
+let rel = tt - tckl
+let phl = rel - tb*floor(rel/tb)
+let s = v(load) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let a = vecmax(tr*win*ph)
-if a > late
-let late = a
-end
-let s = v(xdes.p3) gt h
-let tr = abs(s[1,n-1] - s[0,n-2])
-let a = vecmax(tr*win*ph)
-if a > late
-let late = a
-end
+let late_load = vecmax(tr*win*phl)
+let load_margin_ps = (tb - late_load)*1e12
 let arrival_margin_ps = (tb - late)*1e12
 
 * setup time: least offset that still captures in time
 meas tran tpck when v(pck)=$&h rise=10
 let rel = tt - tpck
 let ph = rel - tb*floor(rel/tb)
-let nprobe = 10
 let setup = 1
-let offset = vector(nprobe)
-let delay = vector(nprobe)
-let good = vector(nprobe)
 let s = v(pd0) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[0] = tb - vecmax(tr*win*ph)
+let offset0 = tb - vecmax(tr*win*ph)
 let s = v(pq0) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[0] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[0] = (v(pq0)[ia] gt h)*(v(pq0)[ib] lt h)
+let delay0 = vecmax(tr*win*ph)
 let s = v(pd1) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[1] = tb - vecmax(tr*win*ph)
+let offset1 = tb - vecmax(tr*win*ph)
 let s = v(pq1) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[1] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[1] = (v(pq1)[ia] gt h)*(v(pq1)[ib] lt h)
+let delay1 = vecmax(tr*win*ph)
 let s = v(pd2) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[2] = tb - vecmax(tr*win*ph)
+let offset2 = tb - vecmax(tr*win*ph)
 let s = v(pq2) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[2] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[2] = (v(pq2)[ia] gt h)*(v(pq2)[ib] lt h)
+let delay2 = vecmax(tr*win*ph)
 let s = v(pd3) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[3] = tb - vecmax(tr*win*ph)
+let offset3 = tb - vecmax(tr*win*ph)
 let s = v(pq3) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[3] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[3] = (v(pq3)[ia] gt h)*(v(pq3)[ib] lt h)
+let delay3 = vecmax(tr*win*ph)
 let s = v(pd4) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[4] = tb - vecmax(tr*win*ph)
+let offset4 = tb - vecmax(tr*win*ph)
 let s = v(pq4) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[4] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[4] = (v(pq4)[ia] gt h)*(v(pq4)[ib] lt h)
+let delay4 = vecmax(tr*win*ph)
 let s = v(pd5) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[5] = tb - vecmax(tr*win*ph)
+let offset5 = tb - vecmax(tr*win*ph)
 let s = v(pq5) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[5] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[5] = (v(pq5)[ia] gt h)*(v(pq5)[ib] lt h)
+let delay5 = vecmax(tr*win*ph)
 let s = v(pd6) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[6] = tb - vecmax(tr*win*ph)
+let offset6 = tb - vecmax(tr*win*ph)
 let s = v(pq6) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[6] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[6] = (v(pq6)[ia] gt h)*(v(pq6)[ib] lt h)
+let delay6 = vecmax(tr*win*ph)
 let s = v(pd7) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[7] = tb - vecmax(tr*win*ph)
+let offset7 = tb - vecmax(tr*win*ph)
 let s = v(pq7) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[7] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[7] = (v(pq7)[ia] gt h)*(v(pq7)[ib] lt h)
+let delay7 = vecmax(tr*win*ph)
 let s = v(pd8) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[8] = tb - vecmax(tr*win*ph)
+let offset8 = tb - vecmax(tr*win*ph)
 let s = v(pq8) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[8] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
-let tb2 = ta + tb
-let ia = floor((ta - time[0])/dt + 0.5)
-let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[8] = (v(pq8)[ia] gt h)*(v(pq8)[ib] lt h)
+let delay8 = vecmax(tr*win*ph)
 let s = v(pd9) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let offset[9] = tb - vecmax(tr*win*ph)
+let offset9 = tb - vecmax(tr*win*ph)
 let s = v(pq9) gt h
 let tr = abs(s[1,n-1] - s[0,n-2])
-let delay[9] = vecmax(tr*win*ph)
-let ta = tpck + 10.4n + 2*delay[9]
+let delay9 = vecmax(tr*win*ph)
+let s = v(pd10) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let offset10 = tb - vecmax(tr*win*ph)
+let s = v(pq10) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let delay10 = vecmax(tr*win*ph)
+let s = v(pd11) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let offset11 = tb - vecmax(tr*win*ph)
+let s = v(pq11) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let delay11 = vecmax(tr*win*ph)
+let s = v(pd12) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let offset12 = tb - vecmax(tr*win*ph)
+let s = v(pq12) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let delay12 = vecmax(tr*win*ph)
+let s = v(pd13) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let offset13 = tb - vecmax(tr*win*ph)
+let s = v(pq13) gt h
+let tr = abs(s[1,n-1] - s[0,n-2])
+let delay13 = vecmax(tr*win*ph)
+let dref = delay13
+let ta = tpck + 9.6n + 2*dref
 let tb2 = ta + tb
 let ia = floor((ta - time[0])/dt + 0.5)
 let ib = floor((tb2 - time[0])/dt + 0.5)
-let good[9] = (v(pq9)[ia] gt h)*(v(pq9)[ib] lt h)
-let dref = delay[9]
-let k = 0
-while k < nprobe
-if good[k] > 0.5
-if delay[k] < 1.1*dref
-if offset[k] < setup
-let setup = offset[k]
+let good = (v(pq0)[ia] gt h)*(v(pq0)[ib] lt h)*(delay0 lt 1.1*dref)*(offset0 lt tb/2)
+if good > 0.5
+if offset0 < setup
+let setup = offset0
 end
 end
+let good = (v(pq1)[ia] gt h)*(v(pq1)[ib] lt h)*(delay1 lt 1.1*dref)*(offset1 lt tb/2)
+if good > 0.5
+if offset1 < setup
+let setup = offset1
 end
-let k = k + 1
+end
+let good = (v(pq2)[ia] gt h)*(v(pq2)[ib] lt h)*(delay2 lt 1.1*dref)*(offset2 lt tb/2)
+if good > 0.5
+if offset2 < setup
+let setup = offset2
+end
+end
+let good = (v(pq3)[ia] gt h)*(v(pq3)[ib] lt h)*(delay3 lt 1.1*dref)*(offset3 lt tb/2)
+if good > 0.5
+if offset3 < setup
+let setup = offset3
+end
+end
+let good = (v(pq4)[ia] gt h)*(v(pq4)[ib] lt h)*(delay4 lt 1.1*dref)*(offset4 lt tb/2)
+if good > 0.5
+if offset4 < setup
+let setup = offset4
+end
+end
+let good = (v(pq5)[ia] gt h)*(v(pq5)[ib] lt h)*(delay5 lt 1.1*dref)*(offset5 lt tb/2)
+if good > 0.5
+if offset5 < setup
+let setup = offset5
+end
+end
+let good = (v(pq6)[ia] gt h)*(v(pq6)[ib] lt h)*(delay6 lt 1.1*dref)*(offset6 lt tb/2)
+if good > 0.5
+if offset6 < setup
+let setup = offset6
+end
+end
+let good = (v(pq7)[ia] gt h)*(v(pq7)[ib] lt h)*(delay7 lt 1.1*dref)*(offset7 lt tb/2)
+if good > 0.5
+if offset7 < setup
+let setup = offset7
+end
+end
+let good = (v(pq8)[ia] gt h)*(v(pq8)[ib] lt h)*(delay8 lt 1.1*dref)*(offset8 lt tb/2)
+if good > 0.5
+if offset8 < setup
+let setup = offset8
+end
+end
+let good = (v(pq9)[ia] gt h)*(v(pq9)[ib] lt h)*(delay9 lt 1.1*dref)*(offset9 lt tb/2)
+if good > 0.5
+if offset9 < setup
+let setup = offset9
+end
+end
+let good = (v(pq10)[ia] gt h)*(v(pq10)[ib] lt h)*(delay10 lt 1.1*dref)*(offset10 lt tb/2)
+if good > 0.5
+if offset10 < setup
+let setup = offset10
+end
+end
+let good = (v(pq11)[ia] gt h)*(v(pq11)[ib] lt h)*(delay11 lt 1.1*dref)*(offset11 lt tb/2)
+if good > 0.5
+if offset11 < setup
+let setup = offset11
+end
+end
+let good = (v(pq12)[ia] gt h)*(v(pq12)[ib] lt h)*(delay12 lt 1.1*dref)*(offset12 lt tb/2)
+if good > 0.5
+if offset12 < setup
+let setup = offset12
+end
+end
+let good = (v(pq13)[ia] gt h)*(v(pq13)[ib] lt h)*(delay13 lt 1.1*dref)*(offset13 lt tb/2)
+if good > 0.5
+if offset13 < setup
+let setup = offset13
+end
 end
 let setup_ps = setup*1e12
 let setup_slack_ps = arrival_margin_ps - setup_ps
+if load_margin_ps < arrival_margin_ps
+let setup_slack_ps = load_margin_ps - setup_ps
+end
 let clk_to_q_ps = dref*1e12
-print arrival_margin_ps setup_ps setup_slack_ps clk_to_q_ps
+print arrival_margin_ps load_margin_ps hold_margin_ps setup_ps setup_slack_ps clk_to_q_ps
 
 * words at each clk_par rise, checked against the pattern at the best bit alignment
 compose pat values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0

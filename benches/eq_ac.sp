@@ -20,9 +20,15 @@ xs1 inp inn o1p o1n a1p a1n vdd_lv ib1c ib1b vcc vdd_lv vee eq_stage1
 xs2 o1p o1n o2p o2n a2p a2n vdd_lv ib2c ib2b vcc vdd_lv vee eq_stage
 xs3 o2p o2n o3p o3n a3p a3n vdd_lv ib3c ib3b vcc vdd_lv vee eq_stage
 xob o3p o3n outp outn ibo vcc vee obuf
-* four slicer pairs estimated at 60 fF a side
-xclp outp vee cap_cmim w=6.3u l=6.3u m=1
-xcln outn vee cap_cmim w=6.3u l=6.3u m=1
+* both slicers, static clock, and about 20 fF a side for limiter and detector
+isl0 vcc ibs0 100u
+isl1 vcc ibs1 100u
+vck0 ck0 vcc -0.2
+vck1 ck1 vcc -0.5
+xsl0 outp outn ck0 ck1 q0p q0n ibs0 vcc vee slicer
+xsl1 outp outn ck1 ck0 q1p q1n ibs1 vcc vee slicer
+xclp outp vee cap_cmim w=3.65u l=3.65u m=1
+xcln outn vee cap_cmim w=3.65u l=3.65u m=1
 .ends chain
 
 vcc vcc 0 {vdd}
@@ -43,7 +49,7 @@ xlow pp pn lop lon l1p l1n l2p l2n l3p l3n 0 0 0 0 0 vcc vdd_lv 0 chain
 xhigh pp pn hop hon h1p h1n h2p h2n h3p h3n hi hi hi hi hi vcc vdd_lv 0 chain
 
 .control
-ac dec 40 1e6 30e9
+ac dec 40 1e6 100e9
 let vin = v(pp)-v(pn)
 let l1 = db((v(l1p)-v(l1n))/vin)
 let l2 = db((v(l2p)-v(l2n))/(v(l1p)-v(l1n)))
@@ -65,6 +71,9 @@ meas ac stage2_high_dc_db find h2 at=10e6
 meas ac stage2_high_5g_db find h2 at=5e9
 meas ac stage3_high_dc_db find h3 at=10e6
 meas ac stage3_high_5g_db find h3 at=5e9
+let c2 = db((v(xlow.xs2.bstp)-v(xlow.xs2.bstn))/(v(l1p)-v(l1n)))
+meas ac ctle_dc_db find c2 at=10e6
+meas ac ctle_5g_db find c2 at=5e9
 meas ac obuf_dc_db find lo at=10e6
 meas ac obuf_5g_db find lo at=5e9
 let stage1_low_boost_db = stage1_low_5g_db - stage1_low_dc_db

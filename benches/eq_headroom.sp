@@ -8,10 +8,15 @@ vhi hi 0 {vdd_lv}
 * input common mode relative to vcc, and the largest linear peak
 vcm cm vcc dc -0.2
 vdiff d 0 dc 0
-e1p i1p cm d 0 0.5
-e1n i1n cm d 0 -0.5
-e2p i2p cm d 0 0.3125
-e2n i2n cm d 0 -0.3125
+e1p s1p cm d 0 0.5
+e1n s1n cm d 0 -0.5
+e2p s2p cm d 0 0.3125
+e2n s2n cm d 0 -0.3125
+* 50 ohm source impedance
+r1p s1p i1p 50
+r1n s1n i1n 50
+r2p s2p i2p 50
+r2n s2n i2n 50
 
 ixs1c0c vcc ibxs1c0c 100u
 ixs1c0b vcc ibxs1c0b 100u
@@ -238,6 +243,9 @@ if vecmin(v(xs1c0.xctle.e2)) < s1_code0_tail_vds_min
   let s1_code0_tail_vds_min = vecmin(v(xs1c0.xctle.e2))
 end
 print s1_code0_tail_vds_min
+let s1_code0_out_cm_drop_min = vecmin(v(vcc)-(v(oxs1c0p)+v(oxs1c0n))/2)
+let s1_code0_out_cm_drop_max = vecmax(v(vcc)-(v(oxs1c0p)+v(oxs1c0n))/2)
+print s1_code0_out_cm_drop_min s1_code0_out_cm_drop_max
 let t0 = vecmin(v(vcc)-v(xs2c0.xblend.fdp))
 let u0 = vecmax(v(i2p)-v(vcc))
 let t1 = vecmin(v(vcc)-v(xs2c0.xblend.fdn))
@@ -405,6 +413,9 @@ if vecmin(v(xs2c0.xctle.e2)) < s2_code0_tail_vds_min
   let s2_code0_tail_vds_min = vecmin(v(xs2c0.xctle.e2))
 end
 print s2_code0_tail_vds_min
+let s2_code0_out_cm_drop_min = vecmin(v(vcc)-(v(oxs2c0p)+v(oxs2c0n))/2)
+let s2_code0_out_cm_drop_max = vecmax(v(vcc)-(v(oxs2c0p)+v(oxs2c0n))/2)
+print s2_code0_out_cm_drop_min s2_code0_out_cm_drop_max
 let t0 = vecmin(v(vcc)-v(xs1c16.xblend.fdp))
 let u0 = vecmax(v(i1p)-v(vcc))
 let t1 = vecmin(v(vcc)-v(xs1c16.xblend.fdn))
@@ -572,6 +583,9 @@ if vecmin(v(xs1c16.xctle.e2)) < s1_code16_tail_vds_min
   let s1_code16_tail_vds_min = vecmin(v(xs1c16.xctle.e2))
 end
 print s1_code16_tail_vds_min
+let s1_code16_out_cm_drop_min = vecmin(v(vcc)-(v(oxs1c16p)+v(oxs1c16n))/2)
+let s1_code16_out_cm_drop_max = vecmax(v(vcc)-(v(oxs1c16p)+v(oxs1c16n))/2)
+print s1_code16_out_cm_drop_min s1_code16_out_cm_drop_max
 let t0 = vecmin(v(vcc)-v(xs2c16.xblend.fdp))
 let u0 = vecmax(v(i2p)-v(vcc))
 let t1 = vecmin(v(vcc)-v(xs2c16.xblend.fdn))
@@ -739,6 +753,9 @@ if vecmin(v(xs2c16.xctle.e2)) < s2_code16_tail_vds_min
   let s2_code16_tail_vds_min = vecmin(v(xs2c16.xctle.e2))
 end
 print s2_code16_tail_vds_min
+let s2_code16_out_cm_drop_min = vecmin(v(vcc)-(v(oxs2c16p)+v(oxs2c16n))/2)
+let s2_code16_out_cm_drop_max = vecmax(v(vcc)-(v(oxs2c16p)+v(oxs2c16n))/2)
+print s2_code16_out_cm_drop_min s2_code16_out_cm_drop_max
 let t0 = vecmin(v(vcc)-v(xs1c31.xblend.fdp))
 let u0 = vecmax(v(i1p)-v(vcc))
 let t1 = vecmin(v(vcc)-v(xs1c31.xblend.fdn))
@@ -906,6 +923,9 @@ if vecmin(v(xs1c31.xctle.e2)) < s1_code31_tail_vds_min
   let s1_code31_tail_vds_min = vecmin(v(xs1c31.xctle.e2))
 end
 print s1_code31_tail_vds_min
+let s1_code31_out_cm_drop_min = vecmin(v(vcc)-(v(oxs1c31p)+v(oxs1c31n))/2)
+let s1_code31_out_cm_drop_max = vecmax(v(vcc)-(v(oxs1c31p)+v(oxs1c31n))/2)
+print s1_code31_out_cm_drop_min s1_code31_out_cm_drop_max
 let t0 = vecmin(v(vcc)-v(xs2c31.xblend.fdp))
 let u0 = vecmax(v(i2p)-v(vcc))
 let t1 = vecmin(v(vcc)-v(xs2c31.xblend.fdn))
@@ -1073,5 +1093,8 @@ if vecmin(v(xs2c31.xctle.e2)) < s2_code31_tail_vds_min
   let s2_code31_tail_vds_min = vecmin(v(xs2c31.xctle.e2))
 end
 print s2_code31_tail_vds_min
+let s2_code31_out_cm_drop_min = vecmin(v(vcc)-(v(oxs2c31p)+v(oxs2c31n))/2)
+let s2_code31_out_cm_drop_max = vecmax(v(vcc)-(v(oxs2c31p)+v(oxs2c31n))/2)
+print s2_code31_out_cm_drop_min s2_code31_out_cm_drop_max
 .endc
 .end

@@ -2,6 +2,8 @@ slicer 20 mV decisions
 * Set bias and latch nodes near their working levels, because the HBT latches fail the plain operating point under mismatch.
 .nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8
 .nodeset v(qp)={vdd} v(qn)={vdd-0.35} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.35}
+* Gear integration and a 2 ps step limit, because the transient stalls at the first clock edge in some mismatch samples.
+.option method=gear
 
 * supplies and bias
 vcc vcc 0 {vdd}
@@ -64,7 +66,7 @@ eqd qd 0 qp qn 1
 eckd ckd 0 ckbp ckbn 1
 
 .control
-tran 5p 2.92n
+tran 5p 2.92n 0 2p
 * read each 20 mV decision 150 ps after its clock rise
 let errors = 0
 let want = 1

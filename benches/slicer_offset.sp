@@ -2,6 +2,8 @@ slicer offset by bisection
 * Set bias and latch nodes near their working levels, because the HBT latches fail the plain operating point under mismatch.
 .nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8
 .nodeset v(qp)={vdd} v(qn)={vdd-0.35} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.35}
+* Gear integration and a 2 ps step limit, because the transient stalls at the first clock edge in some mismatch samples.
+.option method=gear
 
 * supplies and bias
 vcc vcc 0 {vdd}
@@ -68,7 +70,7 @@ while step < 10
   alterparam vlow = $&vlow
   alterparam vhigh = $&vhigh
   reset
-  tran 5p 1.12n
+  tran 5p 1.12n 0 2p
   meas tran qlow find v(qd) at=0.67n
   meas tran qhigh find v(qd) at=1.07n
   if qlow gt 0

@@ -27,7 +27,7 @@ C {lab_pin.sym} 520 10 0 0 {name=l1_D lab=s0}
 C {lab_pin.sym} 480 40 0 1 {name=l1_G lab=ibias}
 C {lab_pin.sym} 520 70 0 0 {name=l1_S lab=vee}
 C {lab_pin.sym} 520 40 0 0 {name=l1_B lab=vee}
-T {1 units} 560 80 0 0 0.25 0.25 {}
+T {1 unit} 560 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=MA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 10 0 0 {name=l2_D lab=cn}
 C {lab_pin.sym} 980 40 0 1 {name=l2_G lab=code0}
@@ -172,35 +172,47 @@ C {lab_pin.sym} 480 1360 0 1 {name=l25_G lab=code4}
 C {lab_pin.sym} 520 1390 0 0 {name=l25_S lab=vee}
 C {lab_pin.sym} 520 1360 0 0 {name=l25_B lab=vee}
 T {inverter} 560 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1360 0 0 {name=MKN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1330 0 0 {name=l26_D lab=outn}
-C {lab_pin.sym} 980 1360 0 1 {name=l26_G lab=vdd_lv}
-C {lab_pin.sym} 1020 1390 0 0 {name=l26_S lab=cn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1360 0 0 {name=MHN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1330 0 0 {name=l26_D lab=cn}
+C {lab_pin.sym} 980 1360 0 1 {name=l26_G lab=ibias}
+C {lab_pin.sym} 1020 1390 0 0 {name=l26_S lab=vee}
 C {lab_pin.sym} 1020 1360 0 0 {name=l26_B lab=vee}
-T {cascode shields switches} 1060 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1360 0 0 {name=MKP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1330 0 0 {name=l27_D lab=outp}
-C {lab_pin.sym} 1480 1360 0 1 {name=l27_G lab=vdd_lv}
-C {lab_pin.sym} 1520 1390 0 0 {name=l27_S lab=cp}
+T {keeps the cascode on at code 0} 1060 1400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1360 0 0 {name=MHP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1330 0 0 {name=l27_D lab=cp}
+C {lab_pin.sym} 1480 1360 0 1 {name=l27_G lab=ibias}
+C {lab_pin.sym} 1520 1390 0 0 {name=l27_S lab=vee}
 C {lab_pin.sym} 1520 1360 0 0 {name=l27_B lab=vee}
-T {cascode shields switches} 1560 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1580 0 0 {name=RLP w=1u l=4.91u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 0 1550 0 0 {name=l28_P lab=top}
-C {lab_pin.sym} 0 1610 0 0 {name=l28_M lab=outp}
-T {1340 ohm, 130 mV full scale} 60 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 1580 0 0 {name=RLN w=1u l=4.91u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 500 1550 0 0 {name=l29_P lab=top}
-C {lab_pin.sym} 500 1610 0 0 {name=l29_M lab=outn}
-T {1340 ohm, 130 mV full scale} 560 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 1580 0 0 {name=RC w=1u l=3.13u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1000 1550 0 0 {name=l30_P lab=vcc}
-C {lab_pin.sym} 1000 1610 0 0 {name=l30_M lab=top}
-T {880 ohm, sets common mode} 1060 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1580 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 1550 0 0 {name=l31_c0 lab=outp}
-C {lab_pin.sym} 1500 1610 0 0 {name=l31_c1 lab=vee}
-T {wire load} 1560 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l32_c0 lab=outn}
-C {lab_pin.sym} 0 1830 0 0 {name=l32_c1 lab=vee}
-T {wire load} 60 1840 0 0 0.25 0.25 {}
+T {keeps the cascode on at code 31} 1560 1400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1580 0 0 {name=MKN l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 0 {name=l28_D lab=outn}
+C {lab_pin.sym} -20 1580 0 1 {name=l28_G lab=vdd_lv}
+C {lab_pin.sym} 20 1610 0 0 {name=l28_S lab=cn}
+C {lab_pin.sym} 20 1580 0 0 {name=l28_B lab=vee}
+T {cascode shields switches} 60 1620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1580 0 0 {name=MKP l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1550 0 0 {name=l29_D lab=outp}
+C {lab_pin.sym} 480 1580 0 1 {name=l29_G lab=vdd_lv}
+C {lab_pin.sym} 520 1610 0 0 {name=l29_S lab=cp}
+C {lab_pin.sym} 520 1580 0 0 {name=l29_B lab=vee}
+T {cascode shields switches} 560 1620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 1580 0 0 {name=RLP w=1u l=8.24u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 1000 1550 0 0 {name=l30_P lab=top}
+C {lab_pin.sym} 1000 1610 0 0 {name=l30_M lab=outp}
+T {2200 ohm, 213 mV full scale before base current} 1060 1620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 1580 0 0 {name=RLN w=1u l=8.24u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 1500 1550 0 0 {name=l31_P lab=top}
+C {lab_pin.sym} 1500 1610 0 0 {name=l31_M lab=outn}
+T {2200 ohm, 213 mV full scale before base current} 1560 1620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RC w=1u l=2.63u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 0 1770 0 0 {name=l32_P lab=vcc}
+C {lab_pin.sym} 0 1830 0 0 {name=l32_M lab=top}
+T {750 ohm, sets common mode} 60 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1800 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=l33_c0 lab=outp}
+C {lab_pin.sym} 500 1830 0 0 {name=l33_c1 lab=vee}
+T {wire load} 560 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1800 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l34_c0 lab=outn}
+C {lab_pin.sym} 1000 1830 0 0 {name=l34_c1 lab=vee}
+T {wire load} 1060 1840 0 0 0.25 0.25 {}

@@ -16,7 +16,7 @@ C {opin.sym} -200 210 0 0 {name=p7 lab=outn}
 C {ipin.sym} -200 240 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -200 270 0 0 {name=p9 lab=vcc}
 C {iopin.sym} -200 300 0 0 {name=p10 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MB l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MB l=0.5u w=6u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 0 {name=l0_D lab=ibias}
 C {lab_pin.sym} -20 40 0 1 {name=l0_G lab=ibias}
 C {lab_pin.sym} 20 70 0 0 {name=l0_S lab=vee}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 480 40 0 1 {name=l1_B lab=dirp}
 C {lab_pin.sym} 520 70 0 0 {name=l1_E lab=fdp}
 C {lab_pin.sym} 520 40 0 0 {name=l1_S lab=vee}
 T {level shift follower} 560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MFDIRP l=0.5u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MFDIRP l=0.5u w=6u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 10 0 0 {name=l2_D lab=fdp}
 C {lab_pin.sym} 980 40 0 1 {name=l2_G lab=ibias}
 C {lab_pin.sym} 1020 70 0 0 {name=l2_S lab=vee}
@@ -44,7 +44,7 @@ C {lab_pin.sym} -20 260 0 1 {name=l4_B lab=dirn}
 C {lab_pin.sym} 20 290 0 0 {name=l4_E lab=fdn}
 C {lab_pin.sym} 20 260 0 0 {name=l4_S lab=vee}
 T {level shift follower} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 260 0 0 {name=MFDIRN l=0.5u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 260 0 0 {name=MFDIRN l=0.5u w=6u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 230 0 0 {name=l5_D lab=fdn}
 C {lab_pin.sym} 480 260 0 1 {name=l5_G lab=ibias}
 C {lab_pin.sym} 520 290 0 0 {name=l5_S lab=vee}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1480 260 0 1 {name=l7_B lab=bstp}
 C {lab_pin.sym} 1520 290 0 0 {name=l7_E lab=fbp}
 C {lab_pin.sym} 1520 260 0 0 {name=l7_S lab=vee}
 T {level shift follower} 1560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MFBSTP l=0.5u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MFBSTP l=0.5u w=6u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l8_D lab=fbp}
 C {lab_pin.sym} -20 480 0 1 {name=l8_G lab=ibias}
 C {lab_pin.sym} 20 510 0 0 {name=l8_S lab=vee}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 480 0 1 {name=l10_B lab=bstn}
 C {lab_pin.sym} 1020 510 0 0 {name=l10_E lab=fbn}
 C {lab_pin.sym} 1020 480 0 0 {name=l10_S lab=vee}
 T {level shift follower} 1060 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 480 0 0 {name=MFBSTN l=0.5u w=10u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 480 0 0 {name=MFBSTN l=0.5u w=6u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l11_D lab=fbn}
 C {lab_pin.sym} 1480 480 0 1 {name=l11_G lab=ibias}
 C {lab_pin.sym} 1520 510 0 0 {name=l11_S lab=vee}
@@ -98,22 +98,22 @@ C {lab_pin.sym} 980 700 0 1 {name=l14_B lab=fdn}
 C {lab_pin.sym} 1020 730 0 0 {name=l14_E lab=de2}
 C {lab_pin.sym} 1020 700 0 0 {name=l14_S lab=vee}
 T {direct pair} 1060 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=MTD1 l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=MTD1 l=0.5u w=6u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 0 {name=l15_D lab=de1}
 C {lab_pin.sym} 1480 700 0 1 {name=l15_G lab=ibias}
 C {lab_pin.sym} 1520 730 0 0 {name=l15_S lab=vee}
 C {lab_pin.sym} 1520 700 0 0 {name=l15_B lab=vee}
 T {0.75 mA, constant} 1560 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 920 0 0 {name=MTD2 l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 920 0 0 {name=MTD2 l=0.5u w=6u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l16_D lab=de2}
 C {lab_pin.sym} -20 920 0 1 {name=l16_G lab=ibias}
 C {lab_pin.sym} 20 950 0 0 {name=l16_S lab=vee}
 C {lab_pin.sym} 20 920 0 0 {name=l16_B lab=vee}
 T {0.75 mA, constant} 60 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 920 0 0 {name=RD w=2u l=2.89u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 500 920 0 0 {name=RD w=2u l=3.51u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 500 890 0 0 {name=l17_P lab=de1}
 C {lab_pin.sym} 500 950 0 0 {name=l17_M lab=de2}
-T {410 ohm, direct gain} 560 960 0 0 0.25 0.25 {}
+T {490 ohm, direct gain} 560 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 920 0 0 {name=CD1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1000 890 0 0 {name=l18_c0 lab=dc1}
 C {lab_pin.sym} 1000 950 0 0 {name=l18_c1 lab=vee}
@@ -134,22 +134,22 @@ C {lab_pin.sym} 480 1140 0 1 {name=l21_B lab=fbn}
 C {lab_pin.sym} 520 1170 0 0 {name=l21_E lab=be2}
 C {lab_pin.sym} 520 1140 0 0 {name=l21_S lab=vee}
 T {boosted pair} 560 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1140 0 0 {name=MTB1 l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1140 0 0 {name=MTB1 l=0.5u w=6u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1110 0 0 {name=l22_D lab=be1}
 C {lab_pin.sym} 980 1140 0 1 {name=l22_G lab=ibias}
 C {lab_pin.sym} 1020 1170 0 0 {name=l22_S lab=vee}
 C {lab_pin.sym} 1020 1140 0 0 {name=l22_B lab=vee}
 T {0.75 mA, constant} 1060 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=MTB2 l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=MTB2 l=0.5u w=6u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1110 0 0 {name=l23_D lab=be2}
 C {lab_pin.sym} 1480 1140 0 1 {name=l23_G lab=ibias}
 C {lab_pin.sym} 1520 1170 0 0 {name=l23_S lab=vee}
 C {lab_pin.sym} 1520 1140 0 0 {name=l23_B lab=vee}
 T {0.75 mA, constant} 1560 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RB w=2u l=1.04u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RB w=2u l=2.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 0 1330 0 0 {name=l24_P lab=be1}
 C {lab_pin.sym} 0 1390 0 0 {name=l24_M lab=be2}
-T {170 ohm, boosted gain} 60 1400 0 0 0.25 0.25 {}
+T {420 ohm, boosted gain} 60 1400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 1360 0 0 {name=CB1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 500 1330 0 0 {name=l25_c0 lab=bc1}
 C {lab_pin.sym} 500 1390 0 0 {name=l25_c1 lab=vee}
@@ -206,14 +206,14 @@ C {lab_pin.sym} 980 1800 0 1 {name=l34_B lab=ctln}
 C {lab_pin.sym} 1020 1830 0 0 {name=l34_E lab=bc2}
 C {lab_pin.sym} 1020 1800 0 0 {name=l34_S lab=vee}
 T {boosted dump} 1060 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RLP w=4u l=3.43u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RLP w=4u l=4.66u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1500 1770 0 0 {name=l35_P lab=vcc}
 C {lab_pin.sym} 1500 1830 0 0 {name=l35_M lab=outp}
-T {240 ohm, 180 mV at any alpha} 1560 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 2020 0 0 {name=RLN w=4u l=3.43u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {320 ohm, 240 mV at any alpha} 1560 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 2020 0 0 {name=RLN w=4u l=4.66u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 0 1990 0 0 {name=l36_P lab=vcc}
 C {lab_pin.sym} 0 2050 0 0 {name=l36_M lab=outn}
-T {240 ohm, 180 mV at any alpha} 60 2060 0 0 0.25 0.25 {}
+T {320 ohm, 240 mV at any alpha} 60 2060 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 2020 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 500 1990 0 0 {name=l37_c0 lab=outp}
 C {lab_pin.sym} 500 2050 0 0 {name=l37_c1 lab=vee}
@@ -222,3 +222,11 @@ C {sg13g2_pr/cap_cpara.sym} 1000 2020 0 0 {name=CP2 model=cparasitic C=10f spice
 C {lab_pin.sym} 1000 1990 0 0 {name=l38_c0 lab=outn}
 C {lab_pin.sym} 1000 2050 0 0 {name=l38_c1 lab=vee}
 T {wire load} 1060 2060 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2020 0 0 {name=CCP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1990 0 0 {name=l39_c0 lab=ctlp}
+C {lab_pin.sym} 1500 2050 0 0 {name=l39_c1 lab=vcc}
+T {1000 fF, AC ground for quad bases} 1560 2060 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2240 0 0 {name=CCN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2210 0 0 {name=l40_c0 lab=ctln}
+C {lab_pin.sym} 0 2270 0 0 {name=l40_c1 lab=vcc}
+T {1000 fF, AC ground for quad bases} 60 2280 0 0 0.25 0.25 {}

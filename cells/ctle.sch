@@ -44,53 +44,61 @@ C {lab_pin.sym} -20 260 0 1 {name=l4_B lab=inn}
 C {lab_pin.sym} 20 290 0 0 {name=l4_E lab=e2}
 C {lab_pin.sym} 20 260 0 0 {name=l4_S lab=vee}
 T {signal pair} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 500 260 0 0 {name=RD w=1u l=88.2u model=rsil body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=RD w=1u l=1.08u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 500 230 0 0 {name=l5_P lab=e1}
 C {lab_pin.sym} 500 290 0 0 {name=l5_M lab=e2}
-T {620 ohm, DC gain -6 dB} 560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 260 0 0 {name=CD model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l6_c0 lab=e1}
-C {lab_pin.sym} 1000 290 0 0 {name=l6_c1 lab=e2}
-T {200 fF, zero near 1.3 GHz} 1060 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RLP w=4u l=2.32u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1500 230 0 0 {name=l7_P lab=vcc}
-C {lab_pin.sym} 1500 290 0 0 {name=l7_M lab=outp}
-T {168 ohm, 168 mV drop} 1560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RLN w=4u l=2.32u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 0 450 0 0 {name=l8_P lab=vcc}
-C {lab_pin.sym} 0 510 0 0 {name=l8_M lab=outn}
-T {168 ohm, 168 mV drop} 60 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 480 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 510 0 0 {name=l9_D lab=enb}
-C {lab_pin.sym} 480 480 0 1 {name=l9_G lab=en}
-C {lab_pin.sym} 520 450 0 0 {name=l9_S lab=vdd_lv}
-C {lab_pin.sym} 520 480 0 0 {name=l9_B lab=vdd_lv}
-T {enable inverter} 560 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 480 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 450 0 0 {name=l10_D lab=enb}
-C {lab_pin.sym} 980 480 0 1 {name=l10_G lab=en}
-C {lab_pin.sym} 1020 510 0 0 {name=l10_S lab=vee}
-C {lab_pin.sym} 1020 480 0 0 {name=l10_B lab=vee}
-T {enable inverter} 1060 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 480 0 0 {name=MOFF l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 450 0 0 {name=l11_D lab=ibias}
-C {lab_pin.sym} 1480 480 0 1 {name=l11_G lab=enb}
-C {lab_pin.sym} 1520 510 0 0 {name=l11_S lab=vee}
-C {lab_pin.sym} 1520 480 0 0 {name=l11_B lab=vee}
-T {sinks ibias when disabled} 1560 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l12_c0 lab=outp}
-C {lab_pin.sym} 0 730 0 0 {name=l12_c1 lab=vee}
-T {wire load} 60 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 670 0 0 {name=l13_c0 lab=outn}
-C {lab_pin.sym} 500 730 0 0 {name=l13_c1 lab=vee}
-T {wire load} 560 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 0 {name=l14_c0 lab=e1}
+T {350 ohm, DC gain 0 dB tracks the loads} 560 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1000 260 0 0 {name=RS w=2u l=5.89u model=rsil body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 1000 230 0 0 {name=l6_P lab=e1}
+C {lab_pin.sym} 1000 290 0 0 {name=l6_M lab=ez}
+T {25 ohm, limits the high-frequency gain} 1060 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=CD model=cap_cmim w=15.3u l=15.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 230 0 0 {name=l7_c0 lab=ez}
+C {lab_pin.sym} 1500 290 0 0 {name=l7_c1 lab=e2}
+T {350 fF, zero near 1.2 GHz} 1560 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 450 0 0 {name=l8_c0 lab=ez}
+C {lab_pin.sym} 0 510 0 0 {name=l8_c1 lab=vee}
+T {wire load} 60 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 500 480 0 0 {name=RLP w=4u l=2.81u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 500 450 0 0 {name=l9_P lab=vcc}
+C {lab_pin.sym} 500 510 0 0 {name=l9_M lab=outp}
+T {200 ohm, 200 mV drop} 560 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RLN w=4u l=2.81u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {lab_pin.sym} 1000 450 0 0 {name=l10_P lab=vcc}
+C {lab_pin.sym} 1000 510 0 0 {name=l10_M lab=outn}
+T {200 ohm, 200 mV drop} 1060 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 510 0 0 {name=l11_D lab=enb}
+C {lab_pin.sym} 1480 480 0 1 {name=l11_G lab=en}
+C {lab_pin.sym} 1520 450 0 0 {name=l11_S lab=vdd_lv}
+C {lab_pin.sym} 1520 480 0 0 {name=l11_B lab=vdd_lv}
+T {enable inverter} 1560 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l12_D lab=enb}
+C {lab_pin.sym} -20 700 0 1 {name=l12_G lab=en}
+C {lab_pin.sym} 20 730 0 0 {name=l12_S lab=vee}
+C {lab_pin.sym} 20 700 0 0 {name=l12_B lab=vee}
+T {enable inverter} 60 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=MOFF l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l13_D lab=ibias}
+C {lab_pin.sym} 480 700 0 1 {name=l13_G lab=enb}
+C {lab_pin.sym} 520 730 0 0 {name=l13_S lab=vee}
+C {lab_pin.sym} 520 700 0 0 {name=l13_B lab=vee}
+T {sinks ibias when disabled} 560 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l14_c0 lab=outp}
 C {lab_pin.sym} 1000 730 0 0 {name=l14_c1 lab=vee}
 T {wire load} 1060 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 0 {name=l15_c0 lab=e2}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 0 {name=l15_c0 lab=outn}
 C {lab_pin.sym} 1500 730 0 0 {name=l15_c1 lab=vee}
 T {wire load} 1560 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 920 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 890 0 0 {name=l16_c0 lab=e1}
+C {lab_pin.sym} 0 950 0 0 {name=l16_c1 lab=vee}
+T {wire load} 60 960 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 500 920 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 890 0 0 {name=l17_c0 lab=e2}
+C {lab_pin.sym} 500 950 0 0 {name=l17_c1 lab=vee}
+T {wire load} 560 960 0 0 0.25 0.25 {}

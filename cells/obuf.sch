@@ -42,18 +42,18 @@ C {lab_pin.sym} -20 260 0 1 {name=l4_B lab=inn}
 C {lab_pin.sym} 20 290 0 0 {name=l4_E lab=e2}
 C {lab_pin.sym} 20 260 0 0 {name=l4_S lab=vee}
 T {signal pair} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=RD w=2u l=1.33u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=RD w=2u l=1.12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 500 230 0 0 {name=l5_P lab=e1}
 C {lab_pin.sym} 500 290 0 0 {name=l5_M lab=e2}
-T {208 ohm, gain +6 dB} 560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RLP w=4u l=3.74u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {180 ohm, gain +6 dB} 560 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RLP w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1000 230 0 0 {name=l6_P lab=vcc}
 C {lab_pin.sym} 1000 290 0 0 {name=l6_M lab=outp}
-T {260 ohm, 260 mV drop} 1060 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RLN w=4u l=3.74u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {275 ohm, 275 mV drop} 1060 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RLN w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1500 230 0 0 {name=l7_P lab=vcc}
 C {lab_pin.sym} 1500 290 0 0 {name=l7_M lab=outn}
-T {260 ohm, 260 mV drop} 1560 300 0 0 0.25 0.25 {}
+T {275 ohm, 275 mV drop} 1560 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l8_c0 lab=outp}
 C {lab_pin.sym} 0 510 0 0 {name=l8_c1 lab=vee}

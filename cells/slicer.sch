@@ -56,14 +56,14 @@ C {lab_pin.sym} 980 260 0 1 {name=l6_B lab=ckn}
 C {lab_pin.sym} 1020 290 0 0 {name=l6_E lab=ckn_s}
 C {lab_pin.sym} 1020 260 0 0 {name=l6_S lab=vee}
 T {clock level shift} 1060 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RMP w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RMP w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1500 230 0 0 {name=l7_P lab=vcc}
 C {lab_pin.sym} 1500 290 0 0 {name=l7_M lab=mp}
-T {288 ohm, 320 mV at 1.1 mA} 1560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RMN w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {288 ohm, large area halves its mismatch} 1560 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RMN w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 0 450 0 0 {name=l8_P lab=vcc}
 C {lab_pin.sym} 0 510 0 0 {name=l8_M lab=mn}
-T {288 ohm, 320 mV at 1.1 mA} 60 520 0 0 0.25 0.25 {}
+T {288 ohm, large area halves its mismatch} 60 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 500 480 0 0 {name=QIP1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 520 450 0 0 {name=l9_C lab=mn}
 C {lab_pin.sym} 480 480 0 1 {name=l9_B lab=dp}

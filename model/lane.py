@@ -2,6 +2,7 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -17,16 +18,20 @@ CLOCK_PERIOD = 2 * UNIT_INTERVAL
 EDGE_FULL = 50e-12          # 0-100 % ramp, 30 ps from 20 to 80 %
 TX_OPEN_CIRCUIT = 0.4       # volts per side behind 50 ohm, 800 mVppd into a matched load
 CLOCK_SWING = 0.25          # volts per side, open circuit
-PATTERN_START = 2e-9
-RESET_END = 1e-9
-SETTLE = 30e-9
-STOP = 95e-9
+SUPPLY_RAMP = 1e-9
+WAKE = 300e-9               # bias start-up with the clock held, longer than the slowest corner's
+RESET_END = WAKE + 2e-9
+PATTERN_START = WAKE + 2e-9
+SETTLE = 12e-9
+STOP = PATTERN_START + SETTLE + 42e-9
 PRBS_SEED = 0x5B
 STREAMS = 8
 WORD_BITS = 4
 
-# alpha codes of the three stages, long channel, fixed by hand analysis until the logic finds them
-CODES = {"long": (31, 31, 18), "short": (20, 0, 0)}
+# Alpha codes of the three stages, fixed by hand until the logic finds them on the model. The long
+# channel loses 16.3 dB at 5 GHz with the pad. Stage 1 at code 31 gives 11.3 dB and stage 2 at
+# code 16 (alpha near 0.55) about 6 dB more. The short channel needs 4.3 dB, stage 1 near alpha 0.2.
+CODES = {"long": (31, 16, 0), "short": (13, 0, 0)}
 
 # bench clock delay (s) that places the slicer's sampling instant at the eye centre
 CLOCK_DELAY = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
@@ -57,17 +62,70 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv):
-    """The lane deck: transmitter, channel, bench clock, receiver, supplies, transient."""
-    pattern = pwl_pattern(bits, PATTERN_START, TX_OPEN_CIRCUIT)
-    negative = [(time, -volts) for time, volts in pattern]
-    clock_common = vdd - 0.2
-    code_sources = []
+FRONT_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xdac1")
+
+
+def front_subckt():
+    """The receiver top cut down to pads, termination, bias and stage 1, for the input operating point."""
+    lines, keep = [], False
+    for line in (ROOT / "spice" / "scire_rx.sp").read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                lines.append(line)
+            continue
+        word = line.split()[0] if line.strip() else ""
+        keep = not word.startswith("x") or word in FRONT_INSTANCES
+        if keep:
+            lines.append(line.replace(".subckt scire_rx", ".subckt scire_rx_front"))
+    return "\n".join(lines) + "\n"
+
+
+def sources(codes, vdd_lv_name="vdd_lv"):
+    """Code bits and stage enables as the logic would drive them."""
+    lines = []
     for stage, code in enumerate(codes, start=1):
         for bit, value in zip((4, 3, 2, 1, 0), code_bits(code)):
-            code_sources.append(f"va{stage}_{bit} a{stage}_{bit} 0 {{{'vdd_lv' if value else 0}}}")
-    enables = [f"ven{stage} en{stage} 0 {{{'vdd_lv' if codes[stage - 1] else 0}}}" for stage in (2, 3)]
+            lines.append(f"va{stage}_{bit} a{stage}_{bit} 0 {{{vdd_lv_name if value else 0}}}")
+    lines += [f"ven{stage} en{stage} 0 {{{vdd_lv_name if codes[stage - 1] else 0}}}" for stage in (2, 3)]
+    return "\n".join(lines)
+
+
+PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
++ a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
++ {words}
++ clk_par clk_word vcc vdd_lv 0"""
+
+
+def front_deck(models, includes, codes, vdd, vdd_lv):
+    """Operating point of the input: the termination's common mode with stage 1's base current."""
     words = " ".join(f"w{index}" for index in range(32))
+    return f"""SCIRE lane input operating point
+{models}
+{chr(10).join(f".include {path}" for path in includes)}
+.include front.sp
+.param vdd={vdd} vdd_lv={vdd_lv}
+vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+ven en 0 {{vdd_lv}}
+vrst rst 0 0
+{sources(codes)}
+x1 {PORTS.format(words=words)} scire_rx_front
+.control
+set num_threads=1
+option sparse
+op
+print v(pad_p) v(pad_n)
+.endc
+.end
+"""
+
+
+def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv, pad_common):
+    """The lane deck: power-up, transmitter, channel, bench clock, receiver, transient."""
+    pattern = pwl_pattern(bits, PATTERN_START, TX_OPEN_CIRCUIT)
+    negative = [(time, -volts) for time, volts in pattern]
+    words = " ".join(f"w{index}" for index in range(32))
+    ramp = f"{SUPPLY_RAMP * 1e12:.0f}p"
     saved = " ".join(["v(pad_p)", "v(pad_n)", "v(x1.dp)", "v(x1.dn)", "v(x1.kp)", "v(x1.kn)", "v(clk_par)",
                       "i(vsupply)", "i(vsupply_lv)"] + [f"v(w{index})" for index in range(32)])
     return f"""SCIRE lane, PRBS7 through the {channel} channel
@@ -77,39 +135,44 @@ def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vd
 .include {ROOT}/channel/{channel}.sp
 .param vdd={vdd} vdd_lv={vdd_lv}
 
-* supplies
-vsupply vcc 0 {{vdd}}
-vsupply_lv vdd_lv 0 {{vdd_lv}}
+* Supplies ramp up, so every latch starts from power-up. The bias reference needs up to 250 ns to
+* start, so the clock and the pattern wait for it, and the steps may grow to 1 ns meanwhile.
+vsupply vcc 0 pwl(0 0 {ramp} {{vdd}})
+vsupply_lv vdd_lv 0 pwl(0 0 {ramp} {{vdd_lv}})
 
-* transmitter, 50 ohm per side
+* transmitter at 0 V differential until the pattern starts, 50 ohm per side
 vtxp txp 0 pwl({pwl_text(pattern)})
 vtxn txn 0 pwl({pwl_text(negative)})
 rtxp txp chp 50
 rtxn txn chn 50
-xchannel chp chn pad_p pad_n channel_{channel}
+xchannel chp chn chop chon channel_{channel}
 
-* bench clock, 5 GHz through 50 ohm per side
-vckp ckpo 0 pulse({clock_common - CLOCK_SWING} {clock_common + CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
-vckn ckno 0 pulse({clock_common + CLOCK_SWING} {clock_common - CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
+* The board's coupling capacitors hold the input's common mode for 10 us and more, far longer than
+* the run, so their charge stands as a source in series that rises with the supplies to the input's
+* own operating point.
+vholdp pad_p chop pwl(0 0 {ramp} {pad_common[0]:.6f})
+vholdn pad_n chon pwl(0 0 {ramp} {pad_common[1]:.6f})
+
+* bench clock, 5 GHz through 50 ohm per side, common mode following the supply, held until the bias runs
+vckcm ckcm 0 pwl(0 0 {ramp} {{vdd - 0.2}})
+vckp ckpo ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
+vckn ckno ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
 rckp ckpo ck_p 50
 rckn ckno ck_n 50
 
 * control from the logic
-vrst rst 0 pwl(0 {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
-ven en 0 {{vdd_lv}}
-{chr(10).join(enables)}
-{chr(10).join(code_sources)}
+vrst rst 0 pwl(0 0 {ramp} {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
+ven en 0 pwl(0 0 {ramp} {{vdd_lv}})
+{sources(codes)}
 
-x1 pad_p pad_n ck_p ck_n rst en en2 en3
-+ a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
-+ {words}
-+ clk_par clk_word vcc vdd_lv 0 scire_rx
+x1 {PORTS.format(words=words)} scire_rx
 
 .control
 set num_threads=1
 set filetype=binary
+option sparse
 save {saved}
-tran 1p {stop * 1e9:.1f}n
+tran 5p {stop * 1e9:.1f}n {(WAKE - 5e-9) * 1e9:.1f}n 1n uic
 write lane.raw {saved}
 .endc
 .end
@@ -205,6 +268,13 @@ def analyse(vectors, bits, vdd, vdd_lv, codes, clock_delay, settle=SETTLE):
     return figures
 
 
+def run_ngspice(folder, deck):
+    """One ngspice run in batch mode, its output kept beside the deck."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    (folder / deck.replace(".sp", ".log")).write_text(done.stdout + done.stderr)
+    return done
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--channel", default="long", choices=("long", "short"))
@@ -236,12 +306,25 @@ def main(argv=None):
 
     bits = prbs7(int((arguments.stop - PATTERN_START) / UNIT_INTERVAL) + 1, seed=PRBS_SEED)
     if not arguments.analyse_only:
-        deck = folder / "lane.sp"
         (folder / "lane.raw").unlink(missing_ok=True)
-        deck.write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits, arguments.stop, vdd, vdd_lv))
-        print(f"lane: {corner}, {arguments.channel} channel, codes {codes}, {len(bits)} bits sent, running ngspice", flush=True)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        (folder / "lane.log").write_text(done.stdout + done.stderr)
+        if arguments.behavioural:
+            pad_common = (vdd - 0.2, vdd - 0.2)
+        else:
+            (folder / "front.sp").write_text(front_subckt())
+            (folder / "front_op.sp").write_text(front_deck(models, includes, codes, vdd, vdd_lv))
+            print(f"lane: {corner}, operating point of the input", flush=True)
+            done = run_ngspice(folder, "front_op.sp")
+            found = dict(re.findall(r"(?m)^v\((pad_[pn])\) = (\S+)", done.stdout))
+            if done.returncode != 0 or len(found) != 2:
+                print(f"lane: the input operating point failed; see {folder / 'front_op.log'}", file=sys.stderr)
+                return 1
+            pad_common = (float(found["pad_p"]), float(found["pad_n"]))
+        deck = folder / "lane.sp"
+        deck.write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits, arguments.stop, vdd,
+                                  vdd_lv, pad_common))
+        print(f"lane: {corner}, {arguments.channel} channel, codes {codes}, {len(bits)} bits sent, pads start at "
+              f"{pad_common[0]:.4f} V, running ngspice", flush=True)
+        done = run_ngspice(folder, deck.name)
         if done.returncode != 0 or not (folder / "lane.raw").exists():
             print(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'lane.log'}", file=sys.stderr)
             return 1

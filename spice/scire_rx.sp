@@ -11,13 +11,13 @@ xpadp pad_p inp vcc vee rx_pad
 xpadn pad_n inn vcc vee rx_pad
 xterm inp inn vcm vcc vee rx_term
 
-* bias
+* bias, spare outputs tied off
 xbias en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
-+ ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39
++ ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + vcm vdd_lv vcc vee bias
 
 * equaliser cascade
-xstage1 inp inn s1p s1n c1p c1n vdd_lv ib0 ib1 vcc vdd_lv vee eq_stage
+xstage1 inp inn s1p s1n c1p c1n vdd_lv ib0 ib1 vcc vdd_lv vee eq_stage1
 xdac1 a1_4 a1_3 a1_2 a1_1 a1_0 c1p c1n ib2 vdd_lv vcc vee alpha_dac
 xstage2 s1p s1n s2p s2n c2p c2n en2 ib3 ib4 vcc vdd_lv vee eq_stage
 xdac2 a2_4 a2_3 a2_2 a2_1 a2_0 c2p c2n ib5 vdd_lv vcc vee alpha_dac
@@ -32,15 +32,15 @@ xslicer1 dp dn kn kp e1p e1n ib12 vcc vee slicer
 
 * dividers
 xdiv1 kp kn rst ip in qp qn ib13 vcc vdd_lv vee div2
-xdiv2 qp qn rst jp jn rp rn ib14 vcc vdd_lv vee div2
+xdiv2 ip in rst jp jn rp rn ib14 vcc vdd_lv vee div2
 
 * demux tree, first stage at 2.5 GHz
 xdemux0 e0p e0n qp qn f0p f0n f1p f1n ib15 vcc vee demux12
 xdemux1 e1p e1n ip in g0p g0n g1p g1n ib16 vcc vee demux12
 
 * second stage at 1.25 GHz
-xdemux2 f0p f0n rp rn h0p h0n h1p h1n ib17 vcc vee demux12
-xdemux3 f1p f1n rp rn h2p h2n h3p h3n ib18 vcc vee demux12
+xdemux2 f0p f0n jp jn h0p h0n h1p h1n ib17 vcc vee demux12
+xdemux3 f1p f1n jp jn h2p h2n h3p h3n ib18 vcc vee demux12
 xdemux4 g0p g0n jp jn h4p h4n h5p h5n ib19 vcc vee demux12
 xdemux5 g1p g1n jp jn h6p h6n h7p h7n ib20 vcc vee demux12
 
@@ -53,7 +53,7 @@ xconv4 h4p h4n d4 ib25 vcc vdd_lv vee cml2cmos
 xconv5 h5p h5n d5 ib26 vcc vdd_lv vee cml2cmos
 xconv6 h6p h6n d6 ib27 vcc vdd_lv vee cml2cmos
 xconv7 h7p h7n d7 ib28 vcc vdd_lv vee cml2cmos
-xconvclk jn jp clk ib29 vcc vdd_lv vee cml2cmos
+xconvclk jp jn clk ib29 vcc vdd_lv vee cml2cmos
 
 * CMOS deserialiser
 xclkdiv clk rst load clk_par clk_word vdd_lv vee clkdiv4

@@ -1,0 +1,72 @@
+"""Known-answer tests of the lane bench's stimulus and word reading."""
+import numpy as np
+import pytest
+
+from model.lane import (EDGE_FULL, STREAMS, UNIT_INTERVAL, WORD_BITS, crossings, pwl_pattern, read_words,
+                        streams_from_words)
+from model.measure import MeasurementError, compare_streams, prbs7
+
+
+def test_pattern_levels_and_edges():
+    print("edges of 50 ps from 0 to 100 %, so 30 ps from 20 to 80 %")
+    points = np.array(pwl_pattern([1, 0, 0, 1], 1e-9, 0.4))
+    time, volts = points[:, 0], points[:, 1]
+    assert np.all(np.diff(time) >= 0)
+    assert volts.max() == pytest.approx(0.4) and volts.min() == pytest.approx(-0.4)
+    level = np.interp(1e-9 + 0.5 * UNIT_INTERVAL, time, volts)
+    assert level == pytest.approx(0.4)
+    assert np.interp(1e-9 + 1.5 * UNIT_INTERVAL, time, volts) == pytest.approx(-0.4)
+    edge = crossings(time, volts, 0.0, rising=False)
+    assert edge[0] == pytest.approx(1e-9 + UNIT_INTERVAL, abs=1e-13)
+    low, high = crossings(time, volts, -0.24, rising=False), crossings(time, volts, 0.24, rising=False)
+    assert (low[0] - high[0]) == pytest.approx(0.6 * EDGE_FULL, rel=1e-6)
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 4, 401)
+    value = -np.cos(2 * np.pi * time / 2)
+    rising = crossings(time, value, 0.0)
+    falling = crossings(time, value, 0.0, rising=False)
+    assert rising == pytest.approx([0.5, 2.5], abs=1e-3)
+    assert falling == pytest.approx([1.5, 3.5], abs=1e-3)
+
+
+def synthetic_outputs(bits, period, vdd, delay):
+    """32 outputs that change `delay` after each clk_par rising edge, bit order as the deserialisers give."""
+    step = 10e-12
+    words = len(bits) // (STREAMS * WORD_BITS)
+    time = np.arange(0, words * period, step)
+    vectors = {"time": time, "v(clk_par)": vdd * ((time % period) < period / 2)}
+    index = np.clip(((time - delay) // period).astype(int), 0, words - 1)
+    for stream in range(STREAMS):
+        for slot in range(WORD_BITS):
+            # stream s holds bits s, s + 8, ...; within a word slot 0 is the oldest
+            position = index * STREAMS * WORD_BITS + slot * STREAMS + stream
+            vectors[f"v(w{WORD_BITS * stream + slot})"] = vdd * bits[position]
+    return vectors
+
+
+def test_words_read_back_without_errors():
+    print("synthetic outputs changing 0.4 ns after clk_par read back with no error")
+    bits = prbs7(32 * 12)
+    vectors = synthetic_outputs(bits, 3.2e-9, 1.2, 0.4e-9)
+    words, instants = read_words(vectors, 1.2, 0.0)
+    assert words.shape[1] == 32 and len(words) >= 10
+    result = compare_streams(streams_from_words(words), bits, range(0, 64))
+    assert result["interleaved"]
+    assert result["errors"] == 0
+
+
+def test_sampling_avoids_the_change():
+    bits = prbs7(32 * 12)
+    for delay in (0.2e-9, 1.9e-9):
+        vectors = synthetic_outputs(bits, 3.2e-9, 1.2, delay)
+        _, instants = read_words(vectors, 1.2, 0.0)
+        phase = (instants - delay) % 3.2e-9
+        assert np.all(np.abs(phase - 1.6e-9) < 0.2e-9)
+
+
+def test_missing_word_clock_fails():
+    vectors = {"time": np.linspace(0, 1e-8, 100), "v(clk_par)": np.zeros(100)}
+    with pytest.raises(MeasurementError):
+        read_words(vectors, 1.2, 0.0)

@@ -1,0 +1,60 @@
+# Design failures
+
+Each entry is a failure met while the lane was built, with its cause and the fix that was taken.
+Figures are from schematic simulations at the corner named.
+
+## Equaliser
+
+- **Code 0 still boosted 2.4 to 4.4 dB a stage.** Quad base current through 1.3 kohm DAC loads cut the
+  control swing to ±86 mV, so alpha stayed at 0.035. Fix: 2.2 kohm loads give ±190 mV.
+- **DAC swing collapsed at ss_hot.** Cascodes 2 um wide pulled their sources to 78 mV and starved the
+  unit sources, so the code-0 cascade boost reached 11.7 dB. Fix: 20 um cascodes.
+- **Direct path peaked.** The wide sg13_hv tail capacitance sat on the degenerated emitters. Fix: denser
+  tail units (6 um for each 50 uA instead of 10 um).
+- **Stage 2 and 3 compression margin 2.5 to 2.8 dB** with 240 ohm loads. Fix: 320 ohm loads with the
+  degeneration scaled to match.
+- **Stage 2 at code 31 had 0.66 dB of compression margin at ff_cold.** An rsil DC degeneration against
+  rppd loads moved the ctle gain by 2 dB over corners. Fix: the DC degeneration is rppd, rsil stays in
+  series with the cmim only, and stages 2 and 3 get a 0 dB ctle while stage 1 keeps its -6 dB one.
+- **Headroom operating point failed at ss_cold** with ideal voltage sources on the HBT bases. Fix: 50 ohm
+  source resistors in the bench, as the previous stage gives.
+- **The SPICE level's title line broke the include.** signoff pastes included files inline, so a bare
+  title is a syntax error there. Fix: the title is a comment line.
+
+## Bias
+
+- **A CTAT resistor across the beta multiplier's diode made the current more PTAT**, because it shifts the
+  density ratio inside the loop. Fix: a separate Vgs-over-R loop, added in the output mirror.
+- **The start-up latched a wrong state at ss_cold (199 uA).** An NMOS start-up sensing a weak-inversion
+  gate near 0.2 V stayed half on. Fix: sense a PMOS copy of the loop current against a weak pull-down,
+  with a PMOS kick.
+- **en edges put 1.39 V across sg13_lv devices.** A long pull-down gated by en coupled the edges into the
+  start nodes. Fix: a small en switch in series with an always-on long device.
+- **A node between two off devices reached 4 V in the vdd_lv ramp.** It had no capacitance, a numerical
+  artefact. Fix: a 2 fF wire load.
+- **The lv mirror sink went into triode at ss_cold (0.19 V drain)** and lost 4%. Fix: a 100u/0.5u
+  sg13_hv cascode and an 8u/4u lv mirror.
+- **The PMOS gates rose 35 mV above vdd_lv** through the large Cgd of the 8x NMOS when the start-up
+  kicked. Fix: 1 pF cap_cmim from the PMOS gate line to vdd_lv.
+- **en pushed its inverse 31 mV below vee.** Fix: 24 fF cap_cmim on that node.
+
+## Front end and channels
+
+- **The pad strap was 3.1 ohm at 4 um width**, because its end resistance dominates, and the input read
+  106 ohm. Fix: a 10 um strap (1.3 ohm), the rppd trimmed to 1.61 um and the pad cap to 7.86 um.
+- **The channel generator ended the series arm in a 0 ohm resistor.** Fix: the last R-L pair ends on the
+  output node.
+- **The iFFT known-answer test picked any point of a flat-topped pulse.** Fix: compare the centroid.
+
+## Lane
+
+- **The behavioural stand-in closed the eye at codes 31, 31, 18.** Its first ctle model boosted by 6
+  times a stage, so the slicer input swung ±30 V. Fix: 8 dB of boost a stage, as the cells give.
+- **The whole lane found no operating point.** The latch chain of slicers and first-stage
+  demultiplexers defeated gmin and source stepping, and the transient fallback stopped on an HBT whose
+  self-heating model received NaN. Fix: the lane starts from power-up (supplies ramp from 0 with `uic`),
+  and only the input, where the board's coupling capacitors need a settled common mode, gets an
+  operating point of its own.
+- **Presetting the pads to their common mode at power-up forward-biased stage 1.** The bases sat at
+  2.28 V with the emitters at 0 V. Fix: the coupling capacitors' charge rises with the supplies, as a
+  source in series at the channel's end.
