@@ -17,29 +17,29 @@ C {lab_pin.sym} 20 10 0 0 {name=l0_C lab=vcc}
 C {lab_pin.sym} -20 40 0 1 {name=l0_B lab=inp}
 C {lab_pin.sym} 20 70 0 0 {name=l0_E lab=ep}
 C {lab_pin.sym} 20 40 0 0 {name=l0_S lab=vee}
-T {follower, 24 uA} 60 80 0 0 0.25 0.25 {}
+T {follower, 95 uA, stays on through the speed-up cap} 60 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 500 40 0 0 {name=q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 520 10 0 0 {name=l1_C lab=vcc}
 C {lab_pin.sym} 480 40 0 1 {name=l1_B lab=inn}
 C {lab_pin.sym} 520 70 0 0 {name=l1_E lab=en}
 C {lab_pin.sym} 520 40 0 0 {name=l1_S lab=vee}
-T {follower, 24 uA} 560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=r1p w=0.5e-6 l=40.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {follower, 95 uA, stays on through the speed-up cap} 560 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=r1p w=0.5e-6 l=10.15e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1000 10 0 0 {name=l2_P lab=ep}
 C {lab_pin.sym} 1000 70 0 0 {name=l2_M lab=gp}
-T {21 kohm, upper divider leg} 1060 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 40 0 0 {name=r2p w=0.5e-6 l=75.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {5.3 kohm, upper divider leg} 1060 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 40 0 0 {name=r2p w=0.5e-6 l=18.9e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 1500 10 0 0 {name=l3_P lab=gp}
 C {lab_pin.sym} 1500 70 0 0 {name=l3_M lab=vee}
-T {39 kohm, gate at 0.65 of emitter} 1560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=r1n w=0.5e-6 l=40.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {9.8 kohm, gate at 0.65 of emitter} 1560 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=r1n w=0.5e-6 l=10.15e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 0 230 0 0 {name=l4_P lab=en}
 C {lab_pin.sym} 0 290 0 0 {name=l4_M lab=gn}
-T {21 kohm, upper divider leg} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=r2n w=0.5e-6 l=75.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {5.3 kohm, upper divider leg} 60 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=r2n w=0.5e-6 l=18.9e-6 model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {lab_pin.sym} 500 230 0 0 {name=l5_P lab=gn}
 C {lab_pin.sym} 500 290 0 0 {name=l5_M lab=vee}
-T {39 kohm, gate at 0.65 of emitter} 560 300 0 0 0.25 0.25 {}
+T {9.8 kohm, gate at 0.65 of emitter} 560 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 260 0 0 {name=c1p model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 230 0 0 {name=l6_c0 lab=ep}
 C {lab_pin.sym} 1000 290 0 0 {name=l6_c1 lab=gp}

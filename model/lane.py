@@ -18,10 +18,9 @@ CLOCK_PERIOD = 2 * UNIT_INTERVAL
 EDGE_FULL = 50e-12          # 0-100 % ramp, 30 ps from 20 to 80 %
 TX_OPEN_CIRCUIT = 0.4       # volts per side behind 50 ohm, 800 mVppd into a matched load
 CLOCK_SWING = 0.25          # volts per side, open circuit
-SUPPLY_RAMP = 1e-9
-WAKE = 300e-9               # bias start-up with the clock held, longer than the slowest corner's
-RESET_END = WAKE + 2e-9
-PATTERN_START = WAKE + 2e-9
+SUPPLY_RAMP = 300e-12      # rise of the coupling capacitors' charge at the pads
+RESET_END = 4e-9
+PATTERN_START = 4e-9
 SETTLE = 12e-9
 STOP = PATTERN_START + SETTLE + 42e-9
 PRBS_SEED = 0x5B
@@ -33,8 +32,11 @@ WORD_BITS = 4
 # code 16 (alpha near 0.55) about 6 dB more. The short channel needs 4.3 dB, stage 1 near alpha 0.2.
 CODES = {"long": (31, 16, 0), "short": (13, 0, 0)}
 
-# bench clock delay (s) that places the slicer's sampling instant at the eye centre
-CLOCK_DELAY = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
+# The placement run starts the bench clock at CLOCK_START, then the lane moves it so that the slicer
+# clock crosses 3 ps ahead of the eye centre at the slicer input, because the latch decides a few
+# picoseconds after its clock crosses.
+CLOCK_START = 0.0
+SAMPLE_LEAD = -3e-12
 
 # time order of the deserialiser's outputs within one group: oldest first
 GROUP_ORDER = (0, 1, 2, 3)
@@ -62,11 +64,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-FRONT_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xdac1")
+# The demultiplexers and the CMOS part keep ngspice's operating point from converging, so the
+# operating point is taken without them, and stand-in copies fed from ideal 100 uA sources give the
+# voltage that their bias inputs settle to.
+LATER_INSTANCES = ("xdemux", "xconv", "xclkdiv", "xdeser")
+LATER_BIAS = {"demux12": range(15, 21), "cml2cmos": range(21, 30)}
 
 
-def front_subckt():
-    """The receiver top cut down to pads, termination, bias and stage 1, for the input operating point."""
+def start_subckt():
+    """The receiver top without the blocks that the operating point leaves out."""
     lines, keep = [], False
     for line in (ROOT / "spice" / "scire_rx.sp").read_text().splitlines():
         if line.startswith("+"):
@@ -74,9 +80,9 @@ def front_subckt():
                 lines.append(line)
             continue
         word = line.split()[0] if line.strip() else ""
-        keep = not word.startswith("x") or word in FRONT_INSTANCES
+        keep = not word.startswith(LATER_INSTANCES)
         if keep:
-            lines.append(line.replace(".subckt scire_rx", ".subckt scire_rx_front"))
+            lines.append(line.replace(".subckt scire_rx", ".subckt scire_rx_start"))
     return "\n".join(lines) + "\n"
 
 
@@ -96,49 +102,111 @@ PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
 + clk_par clk_word vcc vdd_lv 0"""
 
 
-def front_deck(models, includes, codes, vdd, vdd_lv):
-    """Operating point of the input: the termination's common mode with stage 1's base current."""
+def start_deck(models, includes, channel, codes, clock_delay, vdd, vdd_lv):
+    """Operating point of the lane without its later blocks, transmitter at 0 V, dividers in reset."""
     words = " ".join(f"w{index}" for index in range(32))
-    return f"""SCIRE lane input operating point
+    return f"""SCIRE lane operating point
 {models}
 {chr(10).join(f".include {path}" for path in includes)}
-.include front.sp
+.include start.sp
+.include {ROOT}/channel/{channel}.sp
 .param vdd={vdd} vdd_lv={vdd_lv}
 vsupply vcc 0 {{vdd}}
 vsupply_lv vdd_lv 0 {{vdd_lv}}
+vtx txp txn 0
+rtxp txp chp 50
+rtxn txn chn 50
+xchannel chp chn pad_p pad_n channel_{channel}
+vckp ckpo 0 {{vdd - 0.2 - {CLOCK_SWING}}}
+vckn ckno 0 {{vdd - 0.2 + {CLOCK_SWING}}}
+rckp ckpo ck_p 50
+rckn ckno ck_n 50
+vrst rst 0 {{vdd_lv}}
 ven en 0 {{vdd_lv}}
-vrst rst 0 0
 {sources(codes)}
-x1 {PORTS.format(words=words)} scire_rx_front
+x1 {PORTS.format(words=words)} scire_rx_start
+
 .control
 set num_threads=1
+set filetype=binary
 option sparse
 op
-print v(pad_p) v(pad_n)
+write start.raw all
 .endc
 .end
 """
 
 
-def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv, pad_common):
+STAND_INS = {
+    "demux12": "xstand vcc dlow vcc dlow q0p q0n q1p q1n ibias vcc 0 demux12",
+    "cml2cmos": "xstand vcc dlow out ibias vcc vdd_lv 0 cml2cmos",
+}
+
+
+def stand_in_deck(models, includes, cell, vdd, vdd_lv):
+    """One later block alone on an ideal 100 uA bias, for the voltage its bias input settles to."""
+    return f"""SCIRE lane, bias input of {cell}
+{models}
+{chr(10).join(f".include {path}" for path in includes)}
+.param vdd={vdd} vdd_lv={vdd_lv}
+vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+iin vcc ibias 100u
+rlow vcc dlow 350
+ilow dlow 0 1m
+{STAND_INS[cell]}
+.nodeset v(ibias)=0.9
+.control
+set num_threads=1
+option sparse
+op
+print v(ibias)
+.endc
+.end
+"""
+
+
+def initial_conditions(vectors, later):
+    """.ic lines for the bias block, from the operating point of the lane without its later blocks."""
+    values = {}
+    for name, value in vectors.items():
+        match = re.fullmatch(r"v\((x1\.(?:xbias\.[\w.]+|ib\d+))\)", name)
+        if match:
+            values[match[1]] = float(value[0])
+    for cell, outputs in LATER_BIAS.items():
+        for output in outputs:
+            values[f"x1.ib{output}"] = later[cell]
+    if not any(name.startswith("x1.xbias.") for name in values):
+        raise MeasurementError("the operating point holds no node of the bias block")
+    pairs = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
+    return "\n".join(".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+
+
+def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv, pad_common, start, top="scire_rx"):
+    placing = top != "scire_rx"
     """The lane deck: power-up, transmitter, channel, bench clock, receiver, transient."""
     pattern = pwl_pattern(bits, PATTERN_START, TX_OPEN_CIRCUIT)
     negative = [(time, -volts) for time, volts in pattern]
     words = " ".join(f"w{index}" for index in range(32))
     ramp = f"{SUPPLY_RAMP * 1e12:.0f}p"
-    saved = " ".join(["v(pad_p)", "v(pad_n)", "v(x1.dp)", "v(x1.dn)", "v(x1.kp)", "v(x1.kn)", "v(clk_par)",
-                      "i(vsupply)", "i(vsupply_lv)"] + [f"v(w{index})" for index in range(32)])
+    saved = " ".join(["v(pad_p)", "v(pad_n)", "v(x1.dp)", "v(x1.dn)", "v(x1.kp)", "v(x1.kn)", "i(vsupply)",
+                      "i(vsupply_lv)"] + ([] if placing else ["v(clk_par)"] + [f"v(w{index})" for index in range(32)]))
+    # the placement run has no deserialiser behind its output ports
+    loads = "\n".join(f"rport{index} {name} 0 1meg" for index, name in
+                      enumerate([f"w{bit}" for bit in range(32)] + ["clk_par", "clk_word"])) if placing else ""
     return f"""SCIRE lane, PRBS7 through the {channel} channel
 {models}
 {chr(10).join(f".include {path}" for path in includes)}
 .include {ROOT}/spice/scire_rx.sp
+.include start.sp
 .include {ROOT}/channel/{channel}.sp
 .param vdd={vdd} vdd_lv={vdd_lv}
 
-* Supplies ramp up, so every latch starts from power-up. The bias reference needs up to 250 ns to
-* start, so the clock and the pattern wait for it, and the steps may grow to 1 ns meanwhile.
-vsupply vcc 0 pwl(0 0 {ramp} {{vdd}})
-vsupply_lv vdd_lv 0 pwl(0 0 {ramp} {{vdd_lv}})
+* Supplies are on from the start. The bias block starts at its operating point, because its
+* reference takes 250 ns to start by itself, and the rest powers up from 0 V.
+vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+{start}
 
 * transmitter at 0 V differential until the pattern starts, 50 ohm per side
 vtxp txp 0 pwl({pwl_text(pattern)})
@@ -153,16 +221,16 @@ xchannel chp chn chop chon channel_{channel}
 vholdp pad_p chop pwl(0 0 {ramp} {pad_common[0]:.6f})
 vholdn pad_n chon pwl(0 0 {ramp} {pad_common[1]:.6f})
 
-* bench clock, 5 GHz through 50 ohm per side, common mode following the supply, held until the bias runs
-vckcm ckcm 0 pwl(0 0 {ramp} {{vdd - 0.2}})
-vckp ckpo ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
-vckn ckno ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
+* bench clock, 5 GHz through 50 ohm per side
+vckcm ckcm 0 {{vdd - 0.2}}
+vckp ckpo ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
+vckn ckno ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
 rckp ckpo ck_p 50
 rckn ckno ck_n 50
 
 * control from the logic
-vrst rst 0 pwl(0 0 {ramp} {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
-ven en 0 pwl(0 0 {ramp} {{vdd_lv}})
+vrst rst 0 pwl(0 {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
+ven en 0 {{vdd_lv}}
 {sources(codes)}
 
 x1 {PORTS.format(words=words)} scire_rx
@@ -172,8 +240,8 @@ set num_threads=1
 set filetype=binary
 option sparse
 save {saved}
-tran 5p {stop * 1e9:.1f}n {(WAKE - 5e-9) * 1e9:.1f}n 1n uic
-write lane.raw {saved}
+tran 5p {stop * 1e9:.1f}n 0 5p uic
+write {top}.raw {saved}
 .endc
 .end
 """
@@ -212,6 +280,32 @@ def streams_from_words(words):
     return [words[:, [WORD_BITS * stream + slot for slot in GROUP_ORDER]].reshape(-1) for stream in range(STREAMS)]
 
 
+def slicer_eye(vectors, bits, settle):
+    """Eye at the slicer input, its latency from the transmitter, and where the slicer clock sits in it.
+
+    The clock offset is the slicer clock's rising crossing less the eye centre, within half a UI.
+    """
+    time = vectors["time"]
+    slicer_in = vectors["v(x1.dp)"] - vectors["v(x1.dn)"]
+    search = np.arange(0, 8e-9, 2e-12)
+    reference = min(300, int((time[-1] - PATTERN_START - search[-1]) / UNIT_INTERVAL) - 1)
+    latency, _ = find_latency(time, slicer_in, bits[:reference], PATTERN_START, UNIT_INTERVAL, search)
+    first_bit = int(np.ceil(settle / UNIT_INTERVAL))
+    last_bit = int((time[-1] - PATTERN_START - latency) / UNIT_INTERVAL) - 2
+    eye = eye_opening(time, slicer_in, bits[first_bit:last_bit], PATTERN_START + latency + first_bit * UNIT_INTERVAL,
+                      UNIT_INTERVAL, steps=100)
+
+    clock = vectors["v(x1.kp)"] - vectors["v(x1.kn)"]
+    rising = crossings(time, clock, 0.0)
+    rising = rising[rising > PATTERN_START + settle]
+    if rising.size == 0:
+        raise MeasurementError("the slicer clock has no rising edge in the window")
+    centre = PATTERN_START + latency + eye["best_offset"]
+    phase = (rising - centre) / UNIT_INTERVAL
+    offset = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) * UNIT_INTERVAL
+    return eye | {"latency": latency, "clock_offset": float(offset)}
+
+
 def analyse(vectors, bits, vdd, vdd_lv, codes, clock_delay, settle=SETTLE):
     """All lane figures from one run."""
     time = vectors["time"]
@@ -224,29 +318,11 @@ def analyse(vectors, bits, vdd, vdd_lv, codes, clock_delay, settle=SETTLE):
     figures["words"] = len(instants)
     figures["interleaved"] = int(result["interleaved"])
 
-    # eye at the slicer input
-    slicer_in = vectors["v(x1.dp)"] - vectors["v(x1.dn)"]
-    search = np.arange(0, 8e-9, 2e-12)
-    reference = min(300, int((time[-1] - PATTERN_START - search[-1]) / UNIT_INTERVAL) - 1)
-    latency, _ = find_latency(time, slicer_in, bits[:reference], PATTERN_START, UNIT_INTERVAL, search)
-    first_bit = int(np.ceil(settle / UNIT_INTERVAL))
-    last_bit = int((time[-1] - PATTERN_START - latency) / UNIT_INTERVAL) - 2
-    eye = eye_opening(time, slicer_in, bits[first_bit:last_bit], PATTERN_START + latency + first_bit * UNIT_INTERVAL,
-                      UNIT_INTERVAL, steps=100)
+    eye = slicer_eye(vectors, bits, settle)
     figures["eye_height_mv"] = 1e3 * eye["height"]
     figures["eye_width_ui"] = eye["width"]
-    figures["slicer_latency_ps"] = 1e12 * latency
-
-    # slicer clock against the eye centre
-    clock = vectors["v(x1.kp)"] - vectors["v(x1.kn)"]
-    rising = crossings(time, clock, 0.0)
-    rising = rising[rising > PATTERN_START + settle]
-    if rising.size == 0:
-        raise MeasurementError("the slicer clock has no rising edge in the window")
-    centre = PATTERN_START + latency + eye["best_offset"]
-    phase = (rising - centre) / UNIT_INTERVAL
-    offset = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) * UNIT_INTERVAL
-    figures["clock_offset_ps"] = 1e12 * offset
+    figures["slicer_latency_ps"] = 1e12 * eye["latency"]
+    figures["clock_offset_ps"] = 1e12 * eye["clock_offset"]
 
     # energy from both supplies
     start, stop = PATTERN_START + settle, time[-1]
@@ -302,34 +378,66 @@ def main(argv=None):
             print(f"lane: {missing} is not set; run the lane through signoff", file=sys.stderr)
             return 2
     codes = tuple(arguments.codes) if arguments.codes else CODES[arguments.channel]
-    clock_delay = CLOCK_DELAY.get(corner, 0.0) if arguments.clock_delay is None else arguments.clock_delay
+    clock_delay = CLOCK_START if arguments.clock_delay is None else arguments.clock_delay
 
     bits = prbs7(int((arguments.stop - PATTERN_START) / UNIT_INTERVAL) + 1, seed=PRBS_SEED)
     if not arguments.analyse_only:
-        (folder / "lane.raw").unlink(missing_ok=True)
+        (folder / "scire_rx.raw").unlink(missing_ok=True)
         if arguments.behavioural:
-            pad_common = (vdd - 0.2, vdd - 0.2)
+            pad_common, start = (vdd - 0.2, vdd - 0.2), "* no bias block to start"
         else:
-            (folder / "front.sp").write_text(front_subckt())
-            (folder / "front_op.sp").write_text(front_deck(models, includes, codes, vdd, vdd_lv))
-            print(f"lane: {corner}, operating point of the input", flush=True)
-            done = run_ngspice(folder, "front_op.sp")
-            found = dict(re.findall(r"(?m)^v\((pad_[pn])\) = (\S+)", done.stdout))
-            if done.returncode != 0 or len(found) != 2:
-                print(f"lane: the input operating point failed; see {folder / 'front_op.log'}", file=sys.stderr)
+            (folder / "start.sp").write_text(start_subckt())
+            (folder / "start_op.sp").write_text(start_deck(models, includes, arguments.channel, codes, clock_delay,
+                                                          vdd, vdd_lv))
+            print(f"lane: {corner}, operating point without the later blocks", flush=True)
+            (folder / "start.raw").unlink(missing_ok=True)
+            done = run_ngspice(folder, "start_op.sp")
+            if done.returncode != 0 or not (folder / "start.raw").exists():
+                print(f"lane: the operating point failed; see {folder / 'start_op.log'}", file=sys.stderr)
                 return 1
-            pad_common = (float(found["pad_p"]), float(found["pad_n"]))
+            later = {}
+            for cell in LATER_BIAS:
+                (folder / f"bias_{cell}.sp").write_text(stand_in_deck(models, includes, cell, vdd, vdd_lv))
+                done = run_ngspice(folder, f"bias_{cell}.sp")
+                found = re.search(r"(?m)^v\(ibias\) = (\S+)", done.stdout)
+                if done.returncode != 0 or not found:
+                    print(f"lane: the bias input of {cell} was not found; see {folder / f'bias_{cell}.log'}",
+                          file=sys.stderr)
+                    return 1
+                later[cell] = float(found[1])
+            try:
+                operating = read_raw(folder / "start.raw")
+                start = initial_conditions(operating, later)
+                pad_common = (float(operating["v(pad_p)"][0]), float(operating["v(pad_n)"][0]))
+            except (MeasurementError, KeyError) as error:
+                print(f"lane: the operating point is unusable: {error}", file=sys.stderr)
+                return 1
+        if not arguments.behavioural and arguments.clock_delay is None:
+            # place the clock at the eye centre found by a run without the later blocks
+            placing_stop = PATTERN_START + 16e-9
+            (folder / "place.sp").write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits,
+                                                       placing_stop, vdd, vdd_lv, pad_common, start, "scire_rx_start"))
+            print(f"lane: {corner}, placing the clock on the slicer-input eye", flush=True)
+            (folder / "scire_rx_start.raw").unlink(missing_ok=True)
+            done = run_ngspice(folder, "place.sp")
+            if done.returncode != 0 or not (folder / "scire_rx_start.raw").exists():
+                print(f"lane: the placement run failed; see {folder / 'place.log'}", file=sys.stderr)
+                return 1
+            try:
+                placed = slicer_eye(read_raw(folder / "scire_rx_start.raw"), bits, 4e-9)
+            except MeasurementError as error:
+                print(f"lane: the placement run is unusable: {error}", file=sys.stderr)
+                return 1
+            clock_delay = (clock_delay - placed["clock_offset"] + SAMPLE_LEAD) % CLOCK_PERIOD
+            print(f"lane: placement eye {1e3 * placed['height']:.1f} mV, {placed['width']:.2f} UI, clock moved to "
+                  f"{1e12 * clock_delay:.1f} ps", flush=True)
         deck = folder / "lane.sp"
-        deck.write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits, arguments.stop, vdd,
-                                  vdd_lv, pad_common))
-        print(f"lane: {corner}, {arguments.channel} channel, codes {codes}, {len(bits)} bits sent, pads start at "
-              f"{pad_common[0]:.4f} V, running ngspice", flush=True)
         done = run_ngspice(folder, deck.name)
-        if done.returncode != 0 or not (folder / "lane.raw").exists():
+        if done.returncode != 0 or not (folder / "scire_rx.raw").exists():
             print(f"lane: ngspice failed (exit {done.returncode}); see {folder / 'lane.log'}", file=sys.stderr)
             return 1
     try:
-        figures = analyse(read_raw(folder / "lane.raw"), bits, vdd, vdd_lv, codes, clock_delay, arguments.settle)
+        figures = analyse(read_raw(folder / "scire_rx.raw"), bits, vdd, vdd_lv, codes, clock_delay, arguments.settle)
     except MeasurementError as error:
         print(f"lane: measurement failed: {error}", file=sys.stderr)
         return 1
