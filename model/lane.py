@@ -65,14 +65,33 @@ def code_bits(code):
 
 
 # The demultiplexers and the CMOS part keep ngspice's operating point from converging, so the
-# operating point is taken without them, and stand-in copies fed from ideal 100 uA sources give the
-# voltage that their bias inputs settle to.
+# operating point is taken without them.
 LATER_INSTANCES = ("xdemux", "xconv", "xclkdiv", "xdeser")
 LATER_BIAS = {"demux12": range(15, 21), "cml2cmos": range(21, 30)}
 
 
-def start_subckt():
-    """The receiver top without the blocks that the operating point leaves out."""
+def bias_diodes(netlist):
+    """The diode that terminates `ibias` in each later block, as its cell netlist draws it."""
+    diodes, cell = {}, None
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell in LATER_BIAS and len(words) > 5 and words[1:3] == ["ibias", "ibias"]:
+            diodes[cell] = " ".join(words[3:])
+    if set(diodes) != set(LATER_BIAS):
+        raise MeasurementError(f"no ibias diode found in {sorted(set(LATER_BIAS) - set(diodes))}")
+    return diodes
+
+
+def start_subckt(diodes):
+    """The receiver top without the blocks that the operating point leaves out.
+
+    Each bias output of a block left out is terminated in a copy of that block's own ibias diode,
+    so that the bias block's operating point is the one it has in the whole lane.
+    """
     lines, keep = [], False
     for line in (ROOT / "spice" / "scire_rx.sp").read_text().splitlines():
         if line.startswith("+"):
@@ -81,6 +100,9 @@ def start_subckt():
             continue
         word = line.split()[0] if line.strip() else ""
         keep = not word.startswith(LATER_INSTANCES)
+        if keep and word == ".ends":
+            lines += [f"xload{output} ib{output} ib{output} {diodes[cell]}" for cell, outputs in LATER_BIAS.items()
+                      for output in outputs]
         if keep:
             lines.append(line.replace(".subckt scire_rx", ".subckt scire_rx_start"))
     return "\n".join(lines) + "\n"
@@ -137,45 +159,13 @@ write start.raw all
 """
 
 
-STAND_INS = {
-    "demux12": "xstand vcc dlow vcc dlow q0p q0n q1p q1n ibias vcc 0 demux12",
-    "cml2cmos": "xstand vcc dlow out ibias vcc vdd_lv 0 cml2cmos",
-}
-
-
-def stand_in_deck(models, includes, cell, vdd, vdd_lv):
-    """One later block alone on an ideal 100 uA bias, for the voltage its bias input settles to."""
-    return f"""SCIRE lane, bias input of {cell}
-{models}
-{chr(10).join(f".include {path}" for path in includes)}
-.param vdd={vdd} vdd_lv={vdd_lv}
-vsupply vcc 0 {{vdd}}
-vsupply_lv vdd_lv 0 {{vdd_lv}}
-iin vcc ibias 100u
-rlow vcc dlow 350
-ilow dlow 0 1m
-{STAND_INS[cell]}
-.nodeset v(ibias)=0.9
-.control
-set num_threads=1
-option sparse
-op
-print v(ibias)
-.endc
-.end
-"""
-
-
-def initial_conditions(vectors, later):
+def initial_conditions(vectors):
     """.ic lines for the bias block, from the operating point of the lane without its later blocks."""
     values = {}
     for name, value in vectors.items():
         match = re.fullmatch(r"v\((x1\.(?:xbias\.[\w.]+|ib\d+))\)", name)
         if match:
             values[match[1]] = float(value[0])
-    for cell, outputs in LATER_BIAS.items():
-        for output in outputs:
-            values[f"x1.ib{output}"] = later[cell]
     if not any(name.startswith("x1.xbias.") for name in values):
         raise MeasurementError("the operating point holds no node of the bias block")
     pairs = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
@@ -386,7 +376,11 @@ def main(argv=None):
         if arguments.behavioural:
             pad_common, start = (vdd - 0.2, vdd - 0.2), "* no bias block to start"
         else:
-            (folder / "start.sp").write_text(start_subckt())
+            try:
+                (folder / "start.sp").write_text(start_subckt(bias_diodes(os.environ["SIGNOFF_NETLIST"])))
+            except MeasurementError as error:
+                print(f"lane: {error}", file=sys.stderr)
+                return 1
             (folder / "start_op.sp").write_text(start_deck(models, includes, arguments.channel, codes, clock_delay,
                                                           vdd, vdd_lv))
             print(f"lane: {corner}, operating point without the later blocks", flush=True)
@@ -395,19 +389,9 @@ def main(argv=None):
             if done.returncode != 0 or not (folder / "start.raw").exists():
                 print(f"lane: the operating point failed; see {folder / 'start_op.log'}", file=sys.stderr)
                 return 1
-            later = {}
-            for cell in LATER_BIAS:
-                (folder / f"bias_{cell}.sp").write_text(stand_in_deck(models, includes, cell, vdd, vdd_lv))
-                done = run_ngspice(folder, f"bias_{cell}.sp")
-                found = re.search(r"(?m)^v\(ibias\) = (\S+)", done.stdout)
-                if done.returncode != 0 or not found:
-                    print(f"lane: the bias input of {cell} was not found; see {folder / f'bias_{cell}.log'}",
-                          file=sys.stderr)
-                    return 1
-                later[cell] = float(found[1])
             try:
                 operating = read_raw(folder / "start.raw")
-                start = initial_conditions(operating, later)
+                start = initial_conditions(operating)
                 pad_common = (float(operating["v(pad_p)"][0]), float(operating["v(pad_n)"][0]))
             except (MeasurementError, KeyError) as error:
                 print(f"lane: the operating point is unusable: {error}", file=sys.stderr)
