@@ -18,9 +18,10 @@ CLOCK_PERIOD = 2 * UNIT_INTERVAL
 EDGE_FULL = 50e-12          # 0-100 % ramp, 30 ps from 20 to 80 %
 TX_OPEN_CIRCUIT = 0.4       # volts per side behind 50 ohm, 800 mVppd into a matched load
 CLOCK_SWING = 0.25          # volts per side, open circuit
-SUPPLY_RAMP = 300e-12      # rise of the coupling capacitors' charge at the pads
-RESET_END = 4e-9
-PATTERN_START = 4e-9
+SUPPLY_RAMP = 1e-9
+WAKE = 300e-9               # the bias reference starts within 250 ns at every corner
+RESET_END = WAKE + 2e-9
+PATTERN_START = WAKE + 2e-9
 SETTLE = 12e-9
 STOP = PATTERN_START + SETTLE + 42e-9
 PRBS_SEED = 0x5B
@@ -65,7 +66,7 @@ def code_bits(code):
 
 
 # The demultiplexers and the CMOS part keep ngspice's operating point from converging, so the
-# operating point is taken without them.
+# input's common mode comes from an operating point without them, and the lane starts from power-up.
 LATER_INSTANCES = ("xdemux", "xconv", "xclkdiv", "xdeser")
 LATER_BIAS = {"demux12": range(15, 21), "cml2cmos": range(21, 30)}
 
@@ -125,7 +126,10 @@ PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
 
 
 def start_deck(models, includes, channel, codes, clock_delay, vdd, vdd_lv):
-    """Operating point of the lane without its later blocks, transmitter at 0 V, dividers in reset."""
+    """Operating point of the lane without its later blocks, transmitter at 0 V, dividers in reset.
+
+    It gives the common mode at the pads, which the board's coupling capacitors hold.
+    """
     words = " ".join(f"w{index}" for index in range(32))
     return f"""SCIRE lane operating point
 {models}
@@ -159,20 +163,7 @@ write start.raw all
 """
 
 
-def initial_conditions(vectors):
-    """.ic lines for the bias block, from the operating point of the lane without its later blocks."""
-    values = {}
-    for name, value in vectors.items():
-        match = re.fullmatch(r"v\((x1\.(?:xbias\.[\w.]+|ib\d+))\)", name)
-        if match:
-            values[match[1]] = float(value[0])
-    if not any(name.startswith("x1.xbias.") for name in values):
-        raise MeasurementError("the operating point holds no node of the bias block")
-    pairs = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
-    return "\n".join(".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-
-
-def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv, pad_common, start, top="scire_rx"):
+def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vdd_lv, pad_common, top="scire_rx"):
     placing = top != "scire_rx"
     """The lane deck: power-up, transmitter, channel, bench clock, receiver, transient."""
     pattern = pwl_pattern(bits, PATTERN_START, TX_OPEN_CIRCUIT)
@@ -192,11 +183,10 @@ def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vd
 .include {ROOT}/channel/{channel}.sp
 .param vdd={vdd} vdd_lv={vdd_lv}
 
-* Supplies are on from the start. The bias block starts at its operating point, because its
-* reference takes 250 ns to start by itself, and the rest powers up from 0 V.
-vsupply vcc 0 {{vdd}}
-vsupply_lv vdd_lv 0 {{vdd_lv}}
-{start}
+* Supplies ramp up, so every latch starts from power-up. The bias reference needs up to 250 ns to
+* start, so the clock and the pattern wait for it, and the steps may grow to 100 ps meanwhile.
+vsupply vcc 0 pwl(0 0 {ramp} {{vdd}})
+vsupply_lv vdd_lv 0 pwl(0 0 {ramp} {{vdd_lv}})
 
 * transmitter at 0 V differential until the pattern starts, 50 ohm per side
 vtxp txp 0 pwl({pwl_text(pattern)})
@@ -211,16 +201,16 @@ xchannel chp chn chop chon channel_{channel}
 vholdp pad_p chop pwl(0 0 {ramp} {pad_common[0]:.6f})
 vholdn pad_n chon pwl(0 0 {ramp} {pad_common[1]:.6f})
 
-* bench clock, 5 GHz through 50 ohm per side
-vckcm ckcm 0 {{vdd - 0.2}}
-vckp ckpo ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
-vckn ckno ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {clock_delay * 1e12:.2f}p 20p 20p 80p 200p)
+* bench clock, 5 GHz through 50 ohm per side, held until the bias runs
+vckcm ckcm 0 pwl(0 0 {ramp} {{vdd - 0.2}})
+vckp ckpo ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
+vckn ckno ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {(WAKE + clock_delay) * 1e12:.2f}p 20p 20p 80p 200p)
 rckp ckpo ck_p 50
 rckn ckno ck_n 50
 
 * control from the logic
-vrst rst 0 pwl(0 {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
-ven en 0 {{vdd_lv}}
+vrst rst 0 pwl(0 0 {ramp} {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_END * 1e12 + 50:.0f}p 0)
+ven en 0 pwl(0 0 {ramp} {{vdd_lv}})
 {sources(codes)}
 
 x1 {PORTS.format(words=words)} scire_rx
@@ -230,7 +220,7 @@ set num_threads=1
 set filetype=binary
 option sparse
 save {saved}
-tran 5p {stop * 1e9:.1f}n 0 5p uic
+tran 5p {stop * 1e9:.1f}n {(WAKE - 2e-9) * 1e9:.1f}n 100p uic
 write {top}.raw {saved}
 .endc
 .end
@@ -374,7 +364,7 @@ def main(argv=None):
     if not arguments.analyse_only:
         (folder / "scire_rx.raw").unlink(missing_ok=True)
         if arguments.behavioural:
-            pad_common, start = (vdd - 0.2, vdd - 0.2), "* no bias block to start"
+            pad_common = (vdd - 0.2, vdd - 0.2)
         else:
             try:
                 (folder / "start.sp").write_text(start_subckt(bias_diodes(os.environ["SIGNOFF_NETLIST"])))
@@ -391,7 +381,6 @@ def main(argv=None):
                 return 1
             try:
                 operating = read_raw(folder / "start.raw")
-                start = initial_conditions(operating)
                 pad_common = (float(operating["v(pad_p)"][0]), float(operating["v(pad_n)"][0]))
             except (MeasurementError, KeyError) as error:
                 print(f"lane: the operating point is unusable: {error}", file=sys.stderr)
@@ -400,7 +389,7 @@ def main(argv=None):
             # place the clock at the eye centre found by a run without the later blocks
             placing_stop = PATTERN_START + 16e-9
             (folder / "place.sp").write_text(deck_text(models, includes, arguments.channel, codes, clock_delay, bits,
-                                                       placing_stop, vdd, vdd_lv, pad_common, start, "scire_rx_start"))
+                                                       placing_stop, vdd, vdd_lv, pad_common, "scire_rx_start"))
             print(f"lane: {corner}, placing the clock on the slicer-input eye", flush=True)
             (folder / "scire_rx_start.raw").unlink(missing_ok=True)
             done = run_ngspice(folder, "place.sp")
