@@ -65,8 +65,9 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-# The demultiplexers and the CMOS part keep ngspice's operating point from converging, so the
-# input's common mode comes from an operating point without them, and the lane starts from power-up.
+# The demultiplexers and the CMOS part keep ngspice's operating point from converging, so the lane
+# starts from power-up. The input's common mode comes from an operating point of the front end, and
+# the clock placement runs without the later blocks.
 LATER_INSTANCES = ("xdemux", "xconv", "xclkdiv", "xdeser")
 LATER_BIAS = {"demux12": range(15, 21), "cml2cmos": range(21, 30)}
 
@@ -85,6 +86,24 @@ def bias_diodes(netlist):
     if set(diodes) != set(LATER_BIAS):
         raise MeasurementError(f"no ibias diode found in {sorted(set(LATER_BIAS) - set(diodes))}")
     return diodes
+
+
+FRONT_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xdac1")
+
+
+def front_subckt():
+    """The receiver top cut down to pads, termination, bias and stage 1: the input's operating point."""
+    lines, keep = [], False
+    for line in (ROOT / "spice" / "scire_rx.sp").read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                lines.append(line)
+            continue
+        word = line.split()[0] if line.strip() else ""
+        keep = not word.startswith("x") or word in FRONT_INSTANCES
+        if keep:
+            lines.append(line.replace(".subckt scire_rx", ".subckt scire_rx_front"))
+    return "\n".join(lines) + "\n"
 
 
 def start_subckt(diodes):
@@ -126,15 +145,13 @@ PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
 
 
 def start_deck(models, includes, channel, codes, clock_delay, vdd, vdd_lv):
-    """Operating point of the lane without its later blocks, transmitter at 0 V, dividers in reset.
-
-    It gives the common mode at the pads, which the board's coupling capacitors hold.
-    """
+    """Operating point of the input with the transmitter at 0 V: the common mode at the pads, which the
+    board's coupling capacitors hold."""
     words = " ".join(f"w{index}" for index in range(32))
     return f"""SCIRE lane operating point
 {models}
 {chr(10).join(f".include {path}" for path in includes)}
-.include start.sp
+.include front.sp
 .include {ROOT}/channel/{channel}.sp
 .param vdd={vdd} vdd_lv={vdd_lv}
 vsupply vcc 0 {{vdd}}
@@ -150,7 +167,7 @@ rckn ckno ck_n 50
 vrst rst 0 {{vdd_lv}}
 ven en 0 {{vdd_lv}}
 {sources(codes)}
-x1 {PORTS.format(words=words)} scire_rx_start
+x1 {PORTS.format(words=words)} scire_rx_front
 
 .control
 set num_threads=1
@@ -184,7 +201,7 @@ def deck_text(models, includes, channel, codes, clock_delay, bits, stop, vdd, vd
 .param vdd={vdd} vdd_lv={vdd_lv}
 
 * Supplies ramp up, so every latch starts from power-up. The bias reference needs up to 250 ns to
-* start, so the clock and the pattern wait for it, and the steps may grow to 100 ps meanwhile.
+* start, so the clock and the pattern wait for it, and the steps may grow to 50 ps meanwhile.
 vsupply vcc 0 pwl(0 0 {ramp} {{vdd}})
 vsupply_lv vdd_lv 0 pwl(0 0 {ramp} {{vdd_lv}})
 
@@ -213,14 +230,14 @@ vrst rst 0 pwl(0 0 {ramp} {{vdd_lv}} {RESET_END * 1e12:.0f}p {{vdd_lv}} {RESET_E
 ven en 0 pwl(0 0 {ramp} {{vdd_lv}})
 {sources(codes)}
 
-x1 {PORTS.format(words=words)} scire_rx
+x1 {PORTS.format(words=words)} {top}
 
 .control
 set num_threads=1
 set filetype=binary
-option sparse
+option sparse method=gear
 save {saved}
-tran 5p {stop * 1e9:.1f}n {(WAKE - 2e-9) * 1e9:.1f}n 100p uic
+tran 5p {stop * 1e9:.1f}n {(WAKE - 2e-9) * 1e9:.1f}n 50p uic
 write {top}.raw {saved}
 .endc
 .end
@@ -371,9 +388,10 @@ def main(argv=None):
             except MeasurementError as error:
                 print(f"lane: {error}", file=sys.stderr)
                 return 1
+            (folder / "front.sp").write_text(front_subckt())
             (folder / "start_op.sp").write_text(start_deck(models, includes, arguments.channel, codes, clock_delay,
                                                           vdd, vdd_lv))
-            print(f"lane: {corner}, operating point without the later blocks", flush=True)
+            print(f"lane: {corner}, operating point of the input", flush=True)
             (folder / "start.raw").unlink(missing_ok=True)
             done = run_ngspice(folder, "start_op.sp")
             if done.returncode != 0 or not (folder / "start.raw").exists():

@@ -38,6 +38,45 @@ Figures are from schematic simulations at the corner named.
   kicked. Fix: 1 pF cap_cmim from the PMOS gate line to vdd_lv.
 - **en pushed its inverse 31 mV below vee.** Fix: 24 fF cap_cmim on that node.
 
+## Slicer and clock
+
+- **The mismatch operating point failed in 28 of 30 samples** (HBT latches, NaN in the self-heating
+  limiter). Fix: `.nodeset` on the bias inputs and the latch outputs in the bench.
+- **Four input devices a side gave 59 fF of tracking input capacitance** by Miller effect, so a 300 ohm
+  source reached 7 of 20 mV at the sampling instant. Fix: six base-emitter-shorted neutralisation copies
+  a side, 19 fF.
+- **A systematic -1.5 mV offset with no mismatch.** The operating point was taken with full-swing data,
+  which heated one side of the input pair (thermal time constant 4.9 ns). Fix: data at 0 V differential
+  at t = 0.
+- **Memory of 7.5 mV at tt and 11.9 mV at ss_hot** when sampling at the source-bit centre, from the obuf
+  pole. Fix: the clock sits 20 ps later, at the eye centre at the slicer input.
+- **The transient stalled at the first clock edge in 1 of 30 samples.** Fix: gear integration and a
+  2 ps step limit in the slicer bench.
+- **Tail NMOS at 4/1 um needed 0.6 V.** Fix: 20/0.5 um with 4 fingers for each 100 uA, 0.25 to 0.3 V.
+
+## Dividers and demultiplexers
+
+- **The div2 reset switch at 2 um sank only 100 uA**, so the latch kept toggling in reset. Fix: a 20 um
+  switch in series with 2.7 kohm rppd.
+- **The demux12 operating point failed** (NaN in the HBT thermal node) with an ideal 100 uA source into
+  an unbiased diode. Fix: `.nodeset v(ibias)=0.9` in the block benches.
+- **The chain bench looped for ever.** A failed `meas` keeps its old value, so a loop stepping from the
+  last edge never moved. Fix: a sentinel before each `meas` and loop bounds that leave a later edge.
+- **Comparisons in control blocks went wrong silently.** `>` and `<` redirect output there. Fix: `gt` and
+  `lt`.
+
+## CMOS interface
+
+- **The converter's fall took 430 ps against 250 ps rise (72% duty at ff_cold)**, because the amplifier
+  swing was not centred on the inverter threshold. Fix: a resistor self-biasing the first inverter.
+- **A divider ratio of 0.6 left the tail at 0.14 V at ss_cold.** Fix: ratio 0.65 and a wider tail.
+- **A 50 uA tail gave over 400 ps of delay** and no full swing at ss_cold. Fix: 100 uA.
+- **A mux-based load in deser14 missed setup by 19 ps at ss_hot.** Fix: clock gates (lgcp) for the shift
+  and word registers, +173 ps of slack.
+- **The clock converter's followers stopped the lane's transient** ("timestep too small" at its HBT).
+  At 24 uA into a 60 kohm divider the speed-up capacitor cut them off on every falling edge. Fix: the
+  divider is four times lower (95 uA a follower), the ratio and the speed-up capacitor unchanged.
+
 ## Front end and channels
 
 - **The pad strap was 3.1 ohm at 4 um width**, because its end resistance dominates, and the input read
@@ -50,11 +89,15 @@ Figures are from schematic simulations at the corner named.
 
 - **The behavioural stand-in closed the eye at codes 31, 31, 18.** Its first ctle model boosted by 6
   times a stage, so the slicer input swung ±30 V. Fix: 8 dB of boost a stage, as the cells give.
-- **The whole lane found no operating point.** The latch chain of slicers and first-stage
-  demultiplexers defeated gmin and source stepping, and the transient fallback stopped on an HBT whose
-  self-heating model received NaN. Fix: the lane starts from power-up (supplies ramp from 0 with `uic`),
-  and only the input, where the board's coupling capacitors need a settled common mode, gets an
-  operating point of its own.
+- **The whole lane found no operating point.** With the bias block feeding them, the demultiplexers
+  defeated gmin and source stepping, and the transient fallback stopped on an HBT whose self-heating
+  model received NaN. Nodesets from block operating points did not help. Fix: the lane starts from
+  power-up (supplies ramp from 0 with `uic`). Only the input, where the board's coupling capacitors need
+  a settled common mode, takes its value from an operating point of the lane without the
+  demultiplexers and the CMOS part.
 - **Presetting the pads to their common mode at power-up forward-biased stage 1.** The bases sat at
   2.28 V with the emitters at 0 V. Fix: the coupling capacitors' charge rises with the supplies, as a
   source in series at the channel's end.
+- **After power-up nothing moved for 160 ns.** The bias reference starts in 100 to 250 ns. Presetting
+  its nodes with `.ic` stopped the transient at its first point at the slow corners. Fix: the clock and
+  the pattern wait 300 ns, with steps of up to 100 ps meanwhile.
