@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells test lane clean
+.PHONY: all cells test lane review clean
 
 all: cells
 
@@ -27,6 +27,15 @@ test:
 
 lane: cells
 	signoff sim signoff/scire.toml lane --corner tt
+
+# benches that the design review asked for, at every corner; the logs stay in build/review
+REVIEW := slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance
+CORNERS := tt ss_hot ss_cold ff_cold
+review: cells
+	@mkdir -p build/review
+	for bench in $(REVIEW); do for corner in $(CORNERS); do \
+	  signoff sim signoff/scire.toml $$bench --corner $$corner | tee build/review/$$bench.$$corner.txt; \
+	done; done
 
 clean:
 	rm -rf build

@@ -35,7 +35,8 @@ row says so and the case stands in ``signoff/pending``.
      - blocks model agreement
      - Every signal pair is degenerated, stage 1 runs at -6 dB, ``obuf`` at +6 dB, and each stage's
        1 dB compression point lies 3 dB above its largest linear peak.
-     - bench ``eq_compression``; model agreement is not built yet
+     - bench ``eq_compression`` (static sweep, worst margin 3.6 dB at ff_cold); the eq_stage
+       transient on the pad waveform and the model agreement are not built yet
    * - 4
      - Spectrum balancing had no amplitude reference, and a detector offset larger than one code's
        step made the chopped comparisons disagree for ever.
@@ -55,8 +56,9 @@ row says so and the case stands in ``signoff/pending``.
        or fail on luck.
      - degrades slicer row
      - Input pair of four separately drawn instances a side, offset 4 sigma within 10 mV.
-     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and bench
-       ``slicer_offset``
+     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner, 0 errors) and bench
+       ``slicer_offset``; the offset budget is still missed (4 sigma 13.5 mV at tt, 20 mV at
+       ss_hot) and stands in ``signoff/pending``
    * - 7
      - The steering pair under the signal pairs had a base window of 70 mV at ss_cold.
      - blocks ss_cold rows
@@ -70,13 +72,15 @@ row says so and the case stands in ``signoff/pending``.
      - The operating point is taken with the transmitter at 0 V differential, and the pattern
        starts after t = 0.
      - bench ``lane`` prints the pad's differential mean and common mode over the first and last
-       10 ns
+       10 ns; it starts from power-up and takes the pads' common mode from an operating point of
+       the front end
    * - 9
      - With a tail off, loads rise to ``vcc`` and the next emitters near 2 V, so an HBT tail with a
        floating base sits above BVceo.
      - device breakdown
      - Every tail is an sg13_hv NMOS. The rule holds in every mode.
-     - bench ``powerdown`` at ff_cold (largest Vce of any npn13G2)
+     - not a committed bench yet; operating points run by hand at ff_cold gave a largest npn13G2 Vce of
+       0.45 V with the bias off and 1.34 V with a ctle disabled, on driven bases
    * - 10
      - Matching the swing on total power sets the reference 8 dB low on the long channel, so the
        search stops with 12 dB of loss left, and a 30 dB channel is not reported out of reach.

@@ -19,7 +19,39 @@ weights hold at every code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
+the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
+yet, and no model figure exists yet.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.42 | 0.66 | 1.82 | `boost` |
+| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
+| return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | `slicer` |
+| PRBS7 through the long channel | 0 errors | not yet | not yet | not yet | not yet | `lane` |
+
+The transistor lane does not carry data yet. Its transient stops in ngspice at the moment the bench
+clock starts, after the 300 ns that the bias reference needs to start (see `doc/failures.md`), so
+`signoff/pending` lists every lane row.
+
+Other figures from the block benches, at tt unless stated:
+
+| block | figure | value |
+|---|---|---|
+| channels | loss at 5 GHz, short and long (ngspice AC) | 4.003 dB, 16.000 dB |
+| channels | worst error against C(f,l), 10 MHz to 10 GHz | 0.004 dB, 0.011 dB |
+| rx_pad | pin capacitance | 149.7 fF |
+| eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
+| eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
+| slicer | clock to output, 20 mV input (`slicer`, ss_hot) | 24 to 29 ps |
+| slicer | offset sigma (`slicer_offset`, 30 samples) | 3.4 mV tt, 5.0 mV ss_hot |
+| demux chain | worst setup or hold margin (`demux_chain`, ss_hot) | 78 ps |
+| deser14 | setup slack at 1.25 GHz (`deser`, ss_hot) | 173 ps |
+| bias | output current over corners (`bias`) | 92.6 to 106.6 uA |
+
+The planned power is about 122 mW at tt (12 pJ/bit), summed from the block benches' supply currents,
+not from a lane run.
 
 ## Running it
 
@@ -28,7 +60,7 @@ You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit und
 its report with a verdict line; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
-Set up and run the lane at the typical corner:
+Set up and run the lane at the typical corner (it needs about an hour of one core):
 
 ```
 make lane
@@ -41,7 +73,9 @@ make test
 ```
 
 `make lane` netlists the xschem cells and runs the `lane` bench through `signoff sim` at tt. The
-whole sign-off, as CI runs it, is `make all && signoff run signoff/scire.toml`.
+whole sign-off, as CI runs it, is `make all && signoff run signoff/scire.toml`. `make review` runs
+the benches that the design review asked for (`doc/design_review.rst`) at every corner, which the
+sign-off leaves out because they have no rows.
 
 ## Layout of the project
 
