@@ -31,9 +31,11 @@ yet, and no model figure exists yet.
 | slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | `slicer` |
 | PRBS7 through the long channel | 0 errors | not yet | not yet | not yet | not yet | `lane` |
 
-The transistor lane does not carry data yet. Its transient stops in ngspice at the moment the bench
-clock starts, after the 300 ns that the bias reference needs to start (see `doc/failures.md`), so
-`signoff/pending` lists every lane row.
+The transistor lane does not carry data yet. Its transient stops in ngspice in a divider's HBT within
+2 ns of the bench clock's start, which waits 300 ns for the bias reference (see `doc/failures.md`), so
+`signoff/pending` lists every lane row. The behavioural stand-ins in `spice/behavioural/` close the
+same lane script with 0 errors in 128 bits (`python3 -m model.lane --behavioural`, 24 ns, before the
+300 ns wait was added).
 
 Other figures from the block benches, at tt unless stated:
 

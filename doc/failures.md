@@ -101,9 +101,10 @@ Figures are from schematic simulations at the corner named.
 - **After power-up nothing moved for 160 ns.** The bias reference starts in 100 to 250 ns. Presetting
   its nodes with `.ic` stopped the transient at its first point at the slow corners. Fix: the clock and
   the pattern wait 300 ns, with steps of up to 100 ps meanwhile.
-- **Open: the lane's transient stops in the second divider.** ngspice reports "timestep too small" at
-  the clock transistor of the second div2's hold pair (`x1.xdiv2.xqb6`) 0.2 to 2 ns after the bench
-  clock starts at 300 ns, at tt, ss_hot and ss_cold, and at the clock buffer's input pair at ff_cold.
-  It stays when the clock's swing grows over 2 ns and with gear integration. A run with the reset held
-  low and 20 ps steps stopped at the same transistor at 144 ns, while the bias was still starting and
-  no clock ran. The cause is not found yet, so no lane row is met.
+- **Open: the lane's transient stops in the dividers.** ngspice reports "timestep too small" 0.2 to
+  2 ns after the bench clock starts at 300 ns. At tt, ss_hot and ss_cold it happens in a div2 latch
+  transistor (the hold pair of the first divider, or the clock transistor of the second divider's hold
+  pair). At ff_cold it happens in the clock buffer's input pair. The stop stays when the clock's swing
+  grows over 2 ns and with gear integration. A run with the reset held low and 20 ps steps stopped at
+  the second divider at 144 ns, while the bias was still starting and no clock ran. The cause is not
+  found yet, so no lane row is met.
