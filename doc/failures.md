@@ -108,3 +108,14 @@ Figures are from schematic simulations at the corner named.
   grows over 2 ns and with gear integration. A run with the reset held low and 20 ps steps stopped at
   the second divider at 144 ns, while the bias was still starting and no clock ran. The cause is not
   found yet, so no lane row is met.
+  A deck with only the bias block, the clock buffer and the two dividers shows the same stop within
+  90 s of CPU. The run goes like this:
+  - It stops when the first divider's output moves fast: at the release of its reset, with or without
+    a clock, and also with ideal 100 uA sources in place of the bias block.
+  - It stops with 20 to 50 ps steps, under gear or trap.
+  - With 10 ps steps it runs through, but the second divider's output then stays near one level
+    (mean -0.38 V over 12 ns).
+  - With the second divider clocked from the clock buffer instead, it runs.
+  The reset pulls the first divider's output well below its normal low level (2.7 kohm against a
+  900 ohm load), so the second divider's clock pair sees a larger step than in operation. That is the
+  first place to look.
