@@ -49,7 +49,7 @@ Other figures from the block benches, at tt unless stated:
 | slicer | clock to output, 20 mV input (`slicer`, ss_hot) | 24 to 29 ps |
 | slicer | offset sigma (`slicer_offset`, 30 samples) | 3.4 mV tt, 5.0 mV ss_hot |
 | demux chain | worst setup or hold margin (`demux_chain`, ss_hot) | 78 ps |
-| deser14 | setup slack at 1.25 GHz (`deser`, ss_hot) | 173 ps |
+| deser14 | setup slack at 1.25 GHz (`deser`, ss_hot, before the converter's divider was made four times lower) | 173 ps |
 | bias | output current over corners (`bias`) | 92.6 to 106.6 uA |
 
 The planned power is about 122 mW at tt (12 pJ/bit), summed from the block benches' supply currents,
