@@ -116,6 +116,10 @@ Figures are from schematic simulations at the corner named.
   - With 10 ps steps it runs through, but the second divider's output then stays near one level
     (mean -0.38 V over 12 ns).
   - With the second divider clocked from the clock buffer instead, it runs.
-  The reset pulls the first divider's output well below its normal low level (2.7 kohm against a
-  900 ohm load), so the second divider's clock pair sees a larger step than in operation. That is the
-  first place to look.
+  Just before the stop (tt, first divider in reset, clock starting), the second divider's off clock
+  transistor (`xqb6`) holds 1.48 V from collector to emitter. Its hold node floats up to 2.07 V while
+  its tail sits at 0.59 V. The tail is that low because the reset pulls the first divider's output down
+  to 1.91 V, and the second divider's clock followers follow it. That is at the npn13G2's BVceo of 1.4
+  to 1.6 V, where the model's avalanche and self-heating stop the solver. A reset resistor twice as
+  large did not clear it. The next step is to keep the clock pair's collector-emitter voltage well
+  under 1.4 V in every state of the divider, reset included.
