@@ -4,69 +4,90 @@ K {}
 V {}
 S {}
 E {}
-T {Output buffer} 0 -120 0 0 0.5 0.5 {}
-C {ipin.sym} -200 0 0 0 {name=p0 lab=inp}
-C {ipin.sym} -200 30 0 0 {name=p1 lab=inn}
-C {opin.sym} -200 60 0 0 {name=p2 lab=outp}
-C {opin.sym} -200 90 0 0 {name=p3 lab=outn}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -200 150 0 0 {name=p5 lab=vcc}
-C {iopin.sym} -200 180 0 0 {name=p6 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MB l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 10 0 0 {name=l0_D lab=ibias}
-C {lab_pin.sym} -20 40 0 1 {name=l0_G lab=ibias}
-C {lab_pin.sym} 20 70 0 0 {name=l0_S lab=vee}
-C {lab_pin.sym} 20 40 0 0 {name=l0_B lab=vee}
-T {100 uA reference} 60 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 40 0 0 {name=MT1 l=0.5u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 10 0 0 {name=l1_D lab=e1}
-C {lab_pin.sym} 480 40 0 1 {name=l1_G lab=ibias}
-C {lab_pin.sym} 520 70 0 0 {name=l1_S lab=vee}
-C {lab_pin.sym} 520 40 0 0 {name=l1_B lab=vee}
-T {1 mA tail} 560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MT2 l=0.5u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 10 0 0 {name=l2_D lab=e2}
-C {lab_pin.sym} 980 40 0 1 {name=l2_G lab=ibias}
-C {lab_pin.sym} 1020 70 0 0 {name=l2_S lab=vee}
-C {lab_pin.sym} 1020 40 0 0 {name=l2_B lab=vee}
-T {1 mA tail} 1060 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 40 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 10 0 0 {name=l3_C lab=outn}
-C {lab_pin.sym} 1480 40 0 1 {name=l3_B lab=inp}
-C {lab_pin.sym} 1520 70 0 0 {name=l3_E lab=e1}
-C {lab_pin.sym} 1520 40 0 0 {name=l3_S lab=vee}
-T {signal pair} 1560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 230 0 0 {name=l4_C lab=outp}
-C {lab_pin.sym} -20 260 0 1 {name=l4_B lab=inn}
-C {lab_pin.sym} 20 290 0 0 {name=l4_E lab=e2}
-C {lab_pin.sym} 20 260 0 0 {name=l4_S lab=vee}
-T {signal pair} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=RD w=2u l=1.12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 500 230 0 0 {name=l5_P lab=e1}
-C {lab_pin.sym} 500 290 0 0 {name=l5_M lab=e2}
-T {180 ohm, gain +6 dB} 560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RLP w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1000 230 0 0 {name=l6_P lab=vcc}
-C {lab_pin.sym} 1000 290 0 0 {name=l6_M lab=outp}
-T {275 ohm, 275 mV drop} 1060 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RLN w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1500 230 0 0 {name=l7_P lab=vcc}
-C {lab_pin.sym} 1500 290 0 0 {name=l7_M lab=outn}
-T {275 ohm, 275 mV drop} 1560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l8_c0 lab=outp}
-C {lab_pin.sym} 0 510 0 0 {name=l8_c1 lab=vee}
-T {wire load} 60 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=CP2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 450 0 0 {name=l9_c0 lab=outn}
-C {lab_pin.sym} 500 510 0 0 {name=l9_c1 lab=vee}
-T {wire load} 560 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 480 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 450 0 0 {name=l10_c0 lab=e1}
-C {lab_pin.sym} 1000 510 0 0 {name=l10_c1 lab=vee}
-T {wire load} 1060 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 480 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 450 0 0 {name=l11_c0 lab=e2}
-C {lab_pin.sym} 1500 510 0 0 {name=l11_c1 lab=vee}
-T {wire load} 1560 520 0 0 0.25 0.25 {}
+T {Output buffer} -380 -330 0 0 0.5 0.5 {}
+C {ipin.sym} -380 0 0 0 {name=p0 lab=inp}
+C {ipin.sym} -380 -40 0 0 {name=p1 lab=inn}
+C {opin.sym} 1440 -100 0 0 {name=p2 lab=outp}
+C {opin.sym} 1440 -60 0 0 {name=p3 lab=outn}
+C {ipin.sym} -380 40 0 0 {name=p4 lab=ibias}
+C {iopin.sym} -380 -260 0 1 {name=p5 lab=vcc}
+C {iopin.sym} -380 -230 0 1 {name=p6 lab=vee}
+T {load, 275 ohm
+275 mV drop} 100 -195 0 0 0.25 0.25 {}
+T {load, 275 ohm
+275 mV drop} 865 -195 0 0 0.25 0.25 {}
+N 320 -220 740 -220 {lab=vcc}
+N 320 -220 320 -190 {lab=vcc}
+N 740 -220 740 -190 {lab=vcc}
+C {lab_pin.sym} 320 -220 0 0 {name=l_vcc lab=vcc}
+N 320 -130 320 -100 {lab=outn}
+N 320 -100 320 -30 {lab=outn}
+N 220 -100 320 -100 {lab=outn}
+C {lab_pin.sym} 220 -100 0 0 {name=l_outn lab=outn}
+T {wire load} 140 -77 0 0 0.25 0.25 {}
+C {lab_pin.sym} 220 -40 0 0 {name=l_cp2 lab=vee}
+N 740 -130 740 -100 {lab=outp}
+N 740 -100 740 -30 {lab=outp}
+N 740 -100 860 -100 {lab=outp}
+N 860 -100 1440 -100 {lab=outp}
+C {lab_pin.sym} 860 -40 0 0 {name=l_cp1 lab=vee}
+T {wire load} 875 -40 0 0 0.25 0.25 {}
+T {signal pair} 470 -75 0 0 0.25 0.25 {}
+N -380 0 280 0 {lab=inp}
+C {lab_pin.sym} 780 0 0 1 {name=l_inn lab=inn}
+N 320 0 370 0 {lab=vee}
+C {lab_pin.sym} 370 0 0 1 {name=l_sub1 lab=vee}
+N 690 0 740 0 {lab=vee}
+C {lab_pin.sym} 690 0 0 0 {name=l_sub2 lab=vee}
+N 320 30 320 60 {lab=e1}
+N 200 60 320 60 {lab=e1}
+N 320 60 400 60 {lab=e1}
+N 400 60 480 60 {lab=e1}
+N 480 60 560 60 {lab=e1}
+C {lab_wire.sym} 480 60 0 0 {name=l_e1 lab=e1}
+N 560 60 560 180 {lab=e1}
+N 200 60 200 80 {lab=e1}
+C {lab_pin.sym} 400 120 0 0 {name=l_cp3 lab=vee}
+T {wire load} 415 112 0 0 0.25 0.25 {}
+N 740 30 740 60 {lab=e2}
+N 740 60 800 60 {lab=e2}
+N 800 60 860 60 {lab=e2}
+C {lab_wire.sym} 800 60 0 0 {name=l_e2 lab=e2}
+N 860 60 860 80 {lab=e2}
+N 740 60 740 240 {lab=e2}
+N 650 240 740 240 {lab=e2}
+N 560 240 650 240 {lab=e2}
+T {degeneration
+180 ohm, gain +6 dB} 600 185 0 0 0.25 0.25 {}
+C {lab_pin.sym} 650 300 0 0 {name=l_cp4 lab=vee}
+T {wire load} 665 292 0 0 0.25 0.25 {}
+N 200 110 200 140 {lab=vee}
+C {lab_pin.sym} 200 140 0 0 {name=l_mt1 lab=vee}
+T {tail, 1 mA} 210 160 0 0 0.25 0.25 {}
+N 860 110 860 140 {lab=vee}
+C {lab_pin.sym} 860 140 0 1 {name=l_mt2 lab=vee}
+C {lab_pin.sym} 900 110 0 1 {name=l_mt2g lab=ibias}
+T {tail, 1 mA} 790 160 0 0 0.25 0.25 {}
+N 20 110 20 140 {lab=vee}
+C {lab_pin.sym} 20 140 0 0 {name=l_mb lab=vee}
+T {100 uA reference} 30 160 0 0 0.25 0.25 {}
+N -380 40 -40 40 {lab=ibias}
+N -40 40 20 40 {lab=ibias}
+N 20 40 140 40 {lab=ibias}
+N 20 40 20 80 {lab=ibias}
+N -40 40 -40 110 {lab=ibias}
+N -40 110 -20 110 {lab=ibias}
+N 140 40 140 110 {lab=ibias}
+N 140 110 160 110 {lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 110 0 0 {name=MB l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 110 0 0 {name=MT1 l=0.5u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 110 0 1 {name=MT2 l=0.5u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 760 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 560 210 0 1 {name=RD w=2u l=1.12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=RLP w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 320 -160 0 1 {name=RLN w=4u l=3.97u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/cap_cpara.sym} 860 -70 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 220 -70 0 0 {name=CP2 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 90 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 650 270 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}

@@ -4,299 +4,339 @@ K {}
 V {}
 S {}
 E {}
-T {HBT master-slave slicer} 0 -120 0 0 0.5 0.5 {}
-C {ipin.sym} -200 0 0 0 {name=p0 lab=dp}
-C {ipin.sym} -200 30 0 0 {name=p1 lab=dn}
-C {ipin.sym} -200 60 0 0 {name=p2 lab=ckp}
-C {ipin.sym} -200 90 0 0 {name=p3 lab=ckn}
-C {opin.sym} -200 120 0 0 {name=p4 lab=qp}
-C {opin.sym} -200 150 0 0 {name=p5 lab=qn}
-C {ipin.sym} -200 180 0 0 {name=p6 lab=ibias}
-C {iopin.sym} -200 210 0 0 {name=p7 lab=vcc}
-C {iopin.sym} -200 240 0 0 {name=p8 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MB l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 10 0 0 {name=l0_D lab=ibias}
-C {lab_pin.sym} -20 40 0 1 {name=l0_G lab=ibias}
-C {lab_pin.sym} 20 70 0 0 {name=l0_S lab=vee}
-C {lab_pin.sym} 20 40 0 0 {name=l0_B lab=vee}
-T {100 uA reference diode} 60 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 40 0 0 {name=MTM l=0.5u w=20u ng=4 m=11 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 10 0 0 {name=l1_D lab=mtail}
-C {lab_pin.sym} 480 40 0 1 {name=l1_G lab=ibias}
-C {lab_pin.sym} 520 70 0 0 {name=l1_S lab=vee}
-C {lab_pin.sym} 520 40 0 0 {name=l1_B lab=vee}
-T {master tail 1.1 mA} 560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MTS l=0.5u w=20u ng=4 m=11 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 10 0 0 {name=l2_D lab=stail}
-C {lab_pin.sym} 980 40 0 1 {name=l2_G lab=ibias}
-C {lab_pin.sym} 1020 70 0 0 {name=l2_S lab=vee}
-C {lab_pin.sym} 1020 40 0 0 {name=l2_B lab=vee}
-T {slave tail 1.1 mA} 1060 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 40 0 0 {name=MFP l=0.5u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 10 0 0 {name=l3_D lab=ckp_s}
-C {lab_pin.sym} 1480 40 0 1 {name=l3_G lab=ibias}
-C {lab_pin.sym} 1520 70 0 0 {name=l3_S lab=vee}
-C {lab_pin.sym} 1520 40 0 0 {name=l3_B lab=vee}
-T {follower 200 uA} 1560 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MFN l=0.5u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l4_D lab=ckn_s}
-C {lab_pin.sym} -20 260 0 1 {name=l4_G lab=ibias}
-C {lab_pin.sym} 20 290 0 0 {name=l4_S lab=vee}
-C {lab_pin.sym} 20 260 0 0 {name=l4_B lab=vee}
-T {follower 200 uA} 60 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 260 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 230 0 0 {name=l5_C lab=vcc}
-C {lab_pin.sym} 480 260 0 1 {name=l5_B lab=ckp}
-C {lab_pin.sym} 520 290 0 0 {name=l5_E lab=ckp_s}
-C {lab_pin.sym} 520 260 0 0 {name=l5_S lab=vee}
-T {clock level shift} 560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 260 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 230 0 0 {name=l6_C lab=vcc}
-C {lab_pin.sym} 980 260 0 1 {name=l6_B lab=ckn}
-C {lab_pin.sym} 1020 290 0 0 {name=l6_E lab=ckn_s}
-C {lab_pin.sym} 1020 260 0 0 {name=l6_S lab=vee}
-T {clock level shift} 1060 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RMP w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1500 230 0 0 {name=l7_P lab=vcc}
-C {lab_pin.sym} 1500 290 0 0 {name=l7_M lab=mp}
-T {288 ohm, large area halves its mismatch} 1560 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RMN w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 0 450 0 0 {name=l8_P lab=vcc}
-C {lab_pin.sym} 0 510 0 0 {name=l8_M lab=mn}
-T {288 ohm, large area halves its mismatch} 60 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 480 0 0 {name=QIP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 450 0 0 {name=l9_C lab=mn}
-C {lab_pin.sym} 480 480 0 1 {name=l9_B lab=dp}
-C {lab_pin.sym} 520 510 0 0 {name=l9_E lab=mdata}
-C {lab_pin.sym} 520 480 0 0 {name=l9_S lab=vee}
-T {separate instance averages area mismatch} 560 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 480 0 0 {name=QIP2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 450 0 0 {name=l10_C lab=mn}
-C {lab_pin.sym} 980 480 0 1 {name=l10_B lab=dp}
-C {lab_pin.sym} 1020 510 0 0 {name=l10_E lab=mdata}
-C {lab_pin.sym} 1020 480 0 0 {name=l10_S lab=vee}
-T {separate instance averages area mismatch} 1060 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 480 0 0 {name=QIP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 450 0 0 {name=l11_C lab=mn}
-C {lab_pin.sym} 1480 480 0 1 {name=l11_B lab=dp}
-C {lab_pin.sym} 1520 510 0 0 {name=l11_E lab=mdata}
-C {lab_pin.sym} 1520 480 0 0 {name=l11_S lab=vee}
-T {separate instance averages area mismatch} 1560 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=QIP4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 670 0 0 {name=l12_C lab=mn}
-C {lab_pin.sym} -20 700 0 1 {name=l12_B lab=dp}
-C {lab_pin.sym} 20 730 0 0 {name=l12_E lab=mdata}
-C {lab_pin.sym} 20 700 0 0 {name=l12_S lab=vee}
-T {separate instance averages area mismatch} 60 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 700 0 0 {name=QIN1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 670 0 0 {name=l13_C lab=mp}
-C {lab_pin.sym} 480 700 0 1 {name=l13_B lab=dn}
-C {lab_pin.sym} 520 730 0 0 {name=l13_E lab=mdata}
-C {lab_pin.sym} 520 700 0 0 {name=l13_S lab=vee}
-T {separate instance averages area mismatch} 560 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 700 0 0 {name=QIN2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 670 0 0 {name=l14_C lab=mp}
-C {lab_pin.sym} 980 700 0 1 {name=l14_B lab=dn}
-C {lab_pin.sym} 1020 730 0 0 {name=l14_E lab=mdata}
-C {lab_pin.sym} 1020 700 0 0 {name=l14_S lab=vee}
-T {separate instance averages area mismatch} 1060 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 700 0 0 {name=QIN3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 670 0 0 {name=l15_C lab=mp}
-C {lab_pin.sym} 1480 700 0 1 {name=l15_B lab=dn}
-C {lab_pin.sym} 1520 730 0 0 {name=l15_E lab=mdata}
-C {lab_pin.sym} 1520 700 0 0 {name=l15_S lab=vee}
-T {separate instance averages area mismatch} 1560 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 920 0 0 {name=QIN4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 890 0 0 {name=l16_C lab=mp}
-C {lab_pin.sym} -20 920 0 1 {name=l16_B lab=dn}
-C {lab_pin.sym} 20 950 0 0 {name=l16_E lab=mdata}
-C {lab_pin.sym} 20 920 0 0 {name=l16_S lab=vee}
-T {separate instance averages area mismatch} 60 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 920 0 0 {name=QXP1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 890 0 0 {name=l17_C lab=mp}
-C {lab_pin.sym} 480 920 0 1 {name=l17_B lab=dp}
-C {lab_pin.sym} 520 950 0 0 {name=l17_E lab=dp}
-C {lab_pin.sym} 520 920 0 0 {name=l17_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 560 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 920 0 0 {name=QXP2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 890 0 0 {name=l18_C lab=mp}
-C {lab_pin.sym} 980 920 0 1 {name=l18_B lab=dp}
-C {lab_pin.sym} 1020 950 0 0 {name=l18_E lab=dp}
-C {lab_pin.sym} 1020 920 0 0 {name=l18_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1060 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 920 0 0 {name=QXP3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 890 0 0 {name=l19_C lab=mp}
-C {lab_pin.sym} 1480 920 0 1 {name=l19_B lab=dp}
-C {lab_pin.sym} 1520 950 0 0 {name=l19_E lab=dp}
-C {lab_pin.sym} 1520 920 0 0 {name=l19_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1560 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 1140 0 0 {name=QXP4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1110 0 0 {name=l20_C lab=mp}
-C {lab_pin.sym} -20 1140 0 1 {name=l20_B lab=dp}
-C {lab_pin.sym} 20 1170 0 0 {name=l20_E lab=dp}
-C {lab_pin.sym} 20 1140 0 0 {name=l20_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 60 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 1140 0 0 {name=QXP5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 1110 0 0 {name=l21_C lab=mp}
-C {lab_pin.sym} 480 1140 0 1 {name=l21_B lab=dp}
-C {lab_pin.sym} 520 1170 0 0 {name=l21_E lab=dp}
-C {lab_pin.sym} 520 1140 0 0 {name=l21_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 560 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 1140 0 0 {name=QXP6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 1110 0 0 {name=l22_C lab=mp}
-C {lab_pin.sym} 980 1140 0 1 {name=l22_B lab=dp}
-C {lab_pin.sym} 1020 1170 0 0 {name=l22_E lab=dp}
-C {lab_pin.sym} 1020 1140 0 0 {name=l22_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1060 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1140 0 0 {name=QXN1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1110 0 0 {name=l23_C lab=mn}
-C {lab_pin.sym} 1480 1140 0 1 {name=l23_B lab=dn}
-C {lab_pin.sym} 1520 1170 0 0 {name=l23_E lab=dn}
-C {lab_pin.sym} 1520 1140 0 0 {name=l23_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1560 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 1360 0 0 {name=QXN2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1330 0 0 {name=l24_C lab=mn}
-C {lab_pin.sym} -20 1360 0 1 {name=l24_B lab=dn}
-C {lab_pin.sym} 20 1390 0 0 {name=l24_E lab=dn}
-C {lab_pin.sym} 20 1360 0 0 {name=l24_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 60 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 1360 0 0 {name=QXN3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 1330 0 0 {name=l25_C lab=mn}
-C {lab_pin.sym} 480 1360 0 1 {name=l25_B lab=dn}
-C {lab_pin.sym} 520 1390 0 0 {name=l25_E lab=dn}
-C {lab_pin.sym} 520 1360 0 0 {name=l25_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 560 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 1360 0 0 {name=QXN4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 1330 0 0 {name=l26_C lab=mn}
-C {lab_pin.sym} 980 1360 0 1 {name=l26_B lab=dn}
-C {lab_pin.sym} 1020 1390 0 0 {name=l26_E lab=dn}
-C {lab_pin.sym} 1020 1360 0 0 {name=l26_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1060 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1360 0 0 {name=QXN5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1330 0 0 {name=l27_C lab=mn}
-C {lab_pin.sym} 1480 1360 0 1 {name=l27_B lab=dn}
-C {lab_pin.sym} 1520 1390 0 0 {name=l27_E lab=dn}
-C {lab_pin.sym} 1520 1360 0 0 {name=l27_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 1560 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 1580 0 0 {name=QXN6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1550 0 0 {name=l28_C lab=mn}
-C {lab_pin.sym} -20 1580 0 1 {name=l28_B lab=dn}
-C {lab_pin.sym} 20 1610 0 0 {name=l28_E lab=dn}
-C {lab_pin.sym} 20 1580 0 0 {name=l28_S lab=vee}
-T {six against four cancel 1.5x the Miller charge} 60 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 1580 0 0 {name=QMLP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 1550 0 0 {name=l29_C lab=mn}
-C {lab_pin.sym} 480 1580 0 1 {name=l29_B lab=mp}
-C {lab_pin.sym} 520 1610 0 0 {name=l29_E lab=mlatch}
-C {lab_pin.sym} 520 1580 0 0 {name=l29_S lab=vee}
-T {master regeneration} 560 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 1580 0 0 {name=QMLN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 1550 0 0 {name=l30_C lab=mp}
-C {lab_pin.sym} 980 1580 0 1 {name=l30_B lab=mn}
-C {lab_pin.sym} 1020 1610 0 0 {name=l30_E lab=mlatch}
-C {lab_pin.sym} 1020 1580 0 0 {name=l30_S lab=vee}
-T {master regeneration} 1060 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1580 0 0 {name=QMCT model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1550 0 0 {name=l31_C lab=mdata}
-C {lab_pin.sym} 1480 1580 0 1 {name=l31_B lab=ckn_s}
-C {lab_pin.sym} 1520 1610 0 0 {name=l31_E lab=mtail}
-C {lab_pin.sym} 1520 1580 0 0 {name=l31_S lab=vee}
-T {track while clock low} 1560 1620 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 1800 0 0 {name=QMCH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1770 0 0 {name=l32_C lab=mlatch}
-C {lab_pin.sym} -20 1800 0 1 {name=l32_B lab=ckp_s}
-C {lab_pin.sym} 20 1830 0 0 {name=l32_E lab=mtail}
-C {lab_pin.sym} 20 1800 0 0 {name=l32_S lab=vee}
-T {hold while clock high} 60 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 500 1800 0 0 {name=RSP w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 500 1770 0 0 {name=l33_P lab=vcc}
-C {lab_pin.sym} 500 1830 0 0 {name=l33_M lab=qp}
-T {288 ohm, 320 mV at 1.1 mA} 560 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RSN w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {lab_pin.sym} 1000 1770 0 0 {name=l34_P lab=vcc}
-C {lab_pin.sym} 1000 1830 0 0 {name=l34_M lab=qn}
-T {288 ohm, 320 mV at 1.1 mA} 1060 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1800 0 0 {name=QSDP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1770 0 0 {name=l35_C lab=qn}
-C {lab_pin.sym} 1480 1800 0 1 {name=l35_B lab=mp}
-C {lab_pin.sym} 1520 1830 0 0 {name=l35_E lab=sdata}
-C {lab_pin.sym} 1520 1800 0 0 {name=l35_S lab=vee}
-T {full-swing input, one device} 1560 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 2020 0 0 {name=QSDN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1990 0 0 {name=l36_C lab=qp}
-C {lab_pin.sym} -20 2020 0 1 {name=l36_B lab=mn}
-C {lab_pin.sym} 20 2050 0 0 {name=l36_E lab=sdata}
-C {lab_pin.sym} 20 2020 0 0 {name=l36_S lab=vee}
-T {full-swing input, one device} 60 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 500 2020 0 0 {name=QSLP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 1990 0 0 {name=l37_C lab=qn}
-C {lab_pin.sym} 480 2020 0 1 {name=l37_B lab=qp}
-C {lab_pin.sym} 520 2050 0 0 {name=l37_E lab=slatch}
-C {lab_pin.sym} 520 2020 0 0 {name=l37_S lab=vee}
-T {slave regeneration} 560 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1000 2020 0 0 {name=QSLN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 1990 0 0 {name=l38_C lab=qp}
-C {lab_pin.sym} 980 2020 0 1 {name=l38_B lab=qn}
-C {lab_pin.sym} 1020 2050 0 0 {name=l38_E lab=slatch}
-C {lab_pin.sym} 1020 2020 0 0 {name=l38_S lab=vee}
-T {slave regeneration} 1060 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1500 2020 0 0 {name=QSCT model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1990 0 0 {name=l39_C lab=sdata}
-C {lab_pin.sym} 1480 2020 0 1 {name=l39_B lab=ckp_s}
-C {lab_pin.sym} 1520 2050 0 0 {name=l39_E lab=stail}
-C {lab_pin.sym} 1520 2020 0 0 {name=l39_S lab=vee}
-T {track while clock high} 1560 2060 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 2240 0 0 {name=QSCH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 2210 0 0 {name=l40_C lab=slatch}
-C {lab_pin.sym} -20 2240 0 1 {name=l40_B lab=ckn_s}
-C {lab_pin.sym} 20 2270 0 0 {name=l40_E lab=stail}
-C {lab_pin.sym} 20 2240 0 0 {name=l40_S lab=vee}
-T {hold while clock low} 60 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 2240 0 0 {name=CWMP model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 500 2210 0 0 {name=l41_c0 lab=mp}
-C {lab_pin.sym} 500 2270 0 0 {name=l41_c1 lab=vee}
-T {master output wiring} 560 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2240 0 0 {name=CWMN model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 2210 0 0 {name=l42_c0 lab=mn}
-C {lab_pin.sym} 1000 2270 0 0 {name=l42_c1 lab=vee}
-T {master output wiring} 1060 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2240 0 0 {name=CWQP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 2210 0 0 {name=l43_c0 lab=qp}
-C {lab_pin.sym} 1500 2270 0 0 {name=l43_c1 lab=vee}
-T {output wiring} 1560 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2460 0 0 {name=CWQN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2430 0 0 {name=l44_c0 lab=qn}
-C {lab_pin.sym} 0 2490 0 0 {name=l44_c1 lab=vee}
-T {output wiring} 60 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 2460 0 0 {name=CWCP model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 500 2430 0 0 {name=l45_c0 lab=ckp_s}
-C {lab_pin.sym} 500 2490 0 0 {name=l45_c1 lab=vee}
-T {clock to four bases} 560 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2460 0 0 {name=CWCN model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1000 2430 0 0 {name=l46_c0 lab=ckn_s}
-C {lab_pin.sym} 1000 2490 0 0 {name=l46_c1 lab=vee}
-T {clock to four bases} 1060 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2460 0 0 {name=CWMD model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 2430 0 0 {name=l47_c0 lab=mdata}
-C {lab_pin.sym} 1500 2490 0 0 {name=l47_c1 lab=vee}
-T {emitter node} 1560 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2680 0 0 {name=CWML model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2650 0 0 {name=l48_c0 lab=mlatch}
-C {lab_pin.sym} 0 2710 0 0 {name=l48_c1 lab=vee}
-T {emitter node} 60 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 2680 0 0 {name=CWSD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 2650 0 0 {name=l49_c0 lab=sdata}
-C {lab_pin.sym} 500 2710 0 0 {name=l49_c1 lab=vee}
-T {emitter node} 560 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2680 0 0 {name=CWSL model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 2650 0 0 {name=l50_c0 lab=slatch}
-C {lab_pin.sym} 1000 2710 0 0 {name=l50_c1 lab=vee}
-T {emitter node} 1060 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2680 0 0 {name=CWMT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 2650 0 0 {name=l51_c0 lab=mtail}
-C {lab_pin.sym} 1500 2710 0 0 {name=l51_c1 lab=vee}
-T {tail node} 1560 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2900 0 0 {name=CWST model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2870 0 0 {name=l52_c0 lab=stail}
-C {lab_pin.sym} 0 2930 0 0 {name=l52_c1 lab=vee}
-T {tail node} 60 2940 0 0 0.25 0.25 {}
+T {HBT master-slave slicer} -340 -540 0 0 0.5 0.5 {}
+T {master latch} 0 -460 0 0 0.4 0.4 {}
+T {slave latch} 3400 -460 0 0 0.4 0.4 {}
+T {clock followers} 160 160 0 0 0.3 0.3 {}
+C {ipin.sym} -340 80 0 0 {name=p0 lab=dp}
+C {ipin.sym} -340 40 0 0 {name=p1 lab=dn}
+C {ipin.sym} -340 300 0 0 {name=p2 lab=ckp}
+C {ipin.sym} -340 220 0 0 {name=p3 lab=ckn}
+C {opin.sym} 4360 -200 0 0 {name=p4 lab=qp}
+C {opin.sym} 4360 -90 0 0 {name=p5 lab=qn}
+C {ipin.sym} -340 340 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -340 -440 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -340 -400 0 0 {name=p8 lab=vee}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 420 0 0 {name=MB l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -340 340 -80 340 {lab=ibias}
+N -80 340 -80 390 {lab=ibias}
+N -120 340 -120 420 {lab=ibias}
+N -120 420 -120 500 {lab=ibias}
+N -120 500 3740 500 {lab=ibias}
+N -80 420 -80 470 {lab=vee}
+C {lab_pin.sym} -80 470 0 1 {name=l1 lab=vee}
+T {100 uA reference diode} -320 400 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 180 300 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=1}
+N -340 300 160 300 {lab=ckp}
+N 200 270 200 250 {lab=vcc}
+C {lab_pin.sym} 200 250 0 1 {name=l2 lab=vcc}
+C {lab_pin.sym} 200 300 0 1 {name=l3 lab=vee}
+T {clock level shift} 265 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 420 0 0 {name=MFP l=0.5u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
+N 200 330 200 390 {lab=ckp_s}
+N 160 420 160 500 {lab=ibias}
+N 200 420 200 470 {lab=vee}
+C {lab_pin.sym} 200 470 0 1 {name=l4 lab=vee}
+T {follower 200 uA} 220 480 0 0 0.25 0.25 {}
+N 200 360 420 360 {lab=ckp_s}
+C {lab_pin.sym} 420 360 0 1 {name=l5 lab=ckp_s}
+C {sg13g2_pr/cap_cpara.sym} 280 390 0 0 {name=CWCP model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 280 420 0 1 {name=l6 lab=vee}
+T {clock to four bases} 330 430 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 560 300 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
+N -340 220 540 220 {lab=ckn}
+N 540 220 540 300 {lab=ckn}
+N 580 270 580 250 {lab=vcc}
+C {lab_pin.sym} 580 250 0 1 {name=l7 lab=vcc}
+C {lab_pin.sym} 580 300 0 1 {name=l8 lab=vee}
+T {clock level shift} 645 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 420 0 0 {name=MFN l=0.5u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
+N 580 330 580 390 {lab=ckn_s}
+N 540 420 540 500 {lab=ibias}
+N 580 420 580 470 {lab=vee}
+C {lab_pin.sym} 580 470 0 1 {name=l9 lab=vee}
+T {follower 200 uA} 600 480 0 0 0.25 0.25 {}
+N 580 360 800 360 {lab=ckn_s}
+C {lab_pin.sym} 800 360 0 1 {name=l10 lab=ckn_s}
+C {sg13g2_pr/cap_cpara.sym} 660 390 0 0 {name=CWCN model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 660 420 0 1 {name=l11 lab=vee}
+T {clock to four bases} 710 430 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/rppd.sym} 620 -300 0 1 {name=RMN w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+N 620 -330 620 -350 {lab=vcc}
+C {lab_pin.sym} 620 -350 0 1 {name=l12 lab=vcc}
+N 620 -270 620 -50 {lab=mn}
+T {288 ohm, large area halves mismatch} 635 -250 0 0 0.25 0.25 {}
+N 620 -190 680 -190 {lab=mn}
+C {sg13g2_pr/cap_cpara.sym} 680 -160 0 0 {name=CWMN model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 680 -130 0 1 {name=l13 lab=vee}
+T {master output wiring} 770 -170 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/rppd.sym} 1940 -300 0 1 {name=RMP w=3u l=3.06u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+N 1940 -330 1940 -350 {lab=vcc}
+C {lab_pin.sym} 1940 -350 0 1 {name=l14 lab=vcc}
+N 1940 -270 1940 -50 {lab=mp}
+T {288 ohm, large area halves mismatch} 1955 -250 0 0 0.25 0.25 {}
+N 1940 -190 2000 -190 {lab=mp}
+C {sg13g2_pr/cap_cpara.sym} 2000 -160 0 0 {name=CWMP model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2000 -130 0 1 {name=l15 lab=vee}
+T {master output wiring} 2090 -170 0 0 0.25 0.25 {}
+
+N 20 -50 1180 -50 {lab=mn}
+N 1180 -50 1180 -90 {lab=mn}
+N 1180 -90 3000 -90 {lab=mn}
+C {lab_wire.sym} 1320 -90 0 0 {name=l16 lab=mn}
+N 1360 -50 2960 -50 {lab=mp}
+C {lab_wire.sym} 2700 -50 0 0 {name=l17 lab=mp}
+
+N -340 40 620 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QXN1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 0 0 1 {name=l18 lab=vee}
+N 20 -30 20 -50 {lab=mn}
+N -20 0 -20 40 {lab=dn}
+N 20 30 20 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QXN2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 140 0 0 1 {name=l19 lab=vee}
+N 140 -30 140 -50 {lab=mn}
+N 100 0 100 40 {lab=dn}
+N 140 30 140 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QXN3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 260 0 0 1 {name=l20 lab=vee}
+N 260 -30 260 -50 {lab=mn}
+N 220 0 220 40 {lab=dn}
+N 260 30 260 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=QXN4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 380 0 0 1 {name=l21 lab=vee}
+N 380 -30 380 -50 {lab=mn}
+N 340 0 340 40 {lab=dn}
+N 380 30 380 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QXN5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 500 0 0 1 {name=l22 lab=vee}
+N 500 -30 500 -50 {lab=mn}
+N 460 0 460 40 {lab=dn}
+N 500 30 500 40 {lab=dn}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QXN6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 0 0 1 {name=l23 lab=vee}
+N 620 -30 620 -50 {lab=mn}
+N 580 0 580 40 {lab=dn}
+N 620 30 620 40 {lab=dn}
+T {neutralisation} 80 100 0 0 0.3 0.3 {}
+T {six against four cancel 1.5x Miller} 80 125 0 0 0.25 0.25 {}
+
+N -340 80 1140 80 {lab=dp}
+N 820 50 1720 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QIP1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vee}
+N 820 -30 820 -50 {lab=mn}
+N 780 0 780 80 {lab=dp}
+N 820 30 820 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 920 0 0 0 {name=QIP2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 940 0 0 1 {name=l25 lab=vee}
+N 940 -30 940 -50 {lab=mn}
+N 900 0 900 80 {lab=dp}
+N 940 30 940 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QIP3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 0 0 1 {name=l26 lab=vee}
+N 1060 -30 1060 -50 {lab=mn}
+N 1020 0 1020 80 {lab=dp}
+N 1060 30 1060 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 1160 0 0 0 {name=QIP4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1180 0 0 1 {name=l27 lab=vee}
+N 1180 -30 1180 -50 {lab=mn}
+N 1140 0 1140 80 {lab=dp}
+N 1180 30 1180 50 {lab=mdata}
+T {separate instances average mismatch} 800 125 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 1380 0 0 1 {name=QIN1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 0 0 0 {name=l28 lab=vee}
+N 1360 -30 1360 -50 {lab=mp}
+N 1400 0 1400 80 {lab=dn}
+N 1360 30 1360 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 1 {name=QIN2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1480 0 0 0 {name=l29 lab=vee}
+N 1480 -30 1480 -50 {lab=mp}
+N 1520 0 1520 80 {lab=dn}
+N 1480 30 1480 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 1620 0 0 1 {name=QIN3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1600 0 0 0 {name=l30 lab=vee}
+N 1600 -30 1600 -50 {lab=mp}
+N 1640 0 1640 80 {lab=dn}
+N 1600 30 1600 50 {lab=mdata}
+C {sg13g2_pr/npn13G2.sym} 1740 0 0 1 {name=QIN4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 0 0 0 {name=l31 lab=vee}
+N 1720 -30 1720 -50 {lab=mp}
+N 1760 0 1760 80 {lab=dn}
+N 1720 30 1720 50 {lab=mdata}
+N 1400 80 1800 80 {lab=dn}
+C {lab_pin.sym} 1800 80 0 1 {name=l32 lab=dn}
+T {separate instances average mismatch} 1380 125 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 1960 0 0 1 {name=QXP1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1940 0 0 0 {name=l33 lab=vee}
+N 1940 -30 1940 -50 {lab=mp}
+N 1980 0 1980 40 {lab=dp}
+N 1940 30 1940 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2080 0 0 1 {name=QXP2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2060 0 0 0 {name=l34 lab=vee}
+N 2060 -30 2060 -50 {lab=mp}
+N 2100 0 2100 40 {lab=dp}
+N 2060 30 2060 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2200 0 0 1 {name=QXP3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2180 0 0 0 {name=l35 lab=vee}
+N 2180 -30 2180 -50 {lab=mp}
+N 2220 0 2220 40 {lab=dp}
+N 2180 30 2180 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2320 0 0 1 {name=QXP4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2300 0 0 0 {name=l36 lab=vee}
+N 2300 -30 2300 -50 {lab=mp}
+N 2340 0 2340 40 {lab=dp}
+N 2300 30 2300 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2440 0 0 1 {name=QXP5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 0 0 0 {name=l37 lab=vee}
+N 2420 -30 2420 -50 {lab=mp}
+N 2460 0 2460 40 {lab=dp}
+N 2420 30 2420 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2560 0 0 1 {name=QXP6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2540 0 0 0 {name=l38 lab=vee}
+N 2540 -30 2540 -50 {lab=mp}
+N 2580 0 2580 40 {lab=dp}
+N 2540 30 2540 40 {lab=dp}
+N 1940 40 2620 40 {lab=dp}
+C {lab_pin.sym} 2620 40 0 1 {name=l39 lab=dp}
+T {neutralisation} 2040 100 0 0 0.3 0.3 {}
+T {six against four cancel 1.5x Miller} 2040 125 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 2820 0 0 1 {name=QMLN model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2800 0 0 0 {name=l40 lab=vee}
+N 2800 -30 2800 -50 {lab=mp}
+N 2840 0 2840 -90 {lab=mn}
+N 2800 30 2800 50 {lab=mlatch}
+C {sg13g2_pr/npn13G2.sym} 2980 0 0 0 {name=QMLP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3000 0 0 1 {name=l41 lab=vee}
+N 3000 -30 3000 -90 {lab=mn}
+N 2960 0 2960 -50 {lab=mp}
+N 3000 30 3000 50 {lab=mlatch}
+N 2800 50 3000 50 {lab=mlatch}
+T {master regeneration} 3020 70 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 1250 260 0 0 {name=QMCT model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1270 260 0 1 {name=l42 lab=vee}
+N 1270 50 1270 230 {lab=mdata}
+C {lab_wire.sym} 1270 120 0 0 {name=l43 lab=mdata}
+C {lab_pin.sym} 1230 260 0 0 {name=l44 lab=ckn_s}
+N 1270 290 1270 330 {lab=mtail}
+T {track while clock low} 1330 250 0 0 0.25 0.25 {}
+N 1270 150 1330 150 {lab=mdata}
+C {sg13g2_pr/cap_cpara.sym} 1330 180 0 0 {name=CWMD model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1330 210 0 1 {name=l45 lab=vee}
+T {emitter node} 1430 165 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 2920 260 0 1 {name=QMCH model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2900 260 0 0 {name=l46 lab=vee}
+N 2900 50 2900 230 {lab=mlatch}
+C {lab_wire.sym} 2900 120 0 0 {name=l47 lab=mlatch}
+C {lab_pin.sym} 2940 260 0 1 {name=l48 lab=ckp_s}
+N 2900 290 2900 330 {lab=mtail}
+T {hold while clock high} 3010 255 0 0 0.25 0.25 {}
+N 2900 150 2960 150 {lab=mlatch}
+C {sg13g2_pr/cap_cpara.sym} 2960 180 0 0 {name=CWML model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2960 210 0 1 {name=l49 lab=vee}
+T {emitter node} 3060 165 0 0 0.25 0.25 {}
+
+N 1270 330 2900 330 {lab=mtail}
+C {lab_wire.sym} 1370 330 0 0 {name=l50 lab=mtail}
+C {sg13g2_pr/cap_cpara.sym} 1600 360 0 0 {name=CWMT model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 390 0 1 {name=l51 lab=vee}
+T {tail node} 1700 345 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 420 0 0 {name=MTM l=0.5u w=20u ng=4 m=11 model=sg13_hv_nmos spiceprefix=X}
+N 2080 330 2080 390 {lab=mtail}
+N 2040 420 2040 500 {lab=ibias}
+N 2080 420 2080 470 {lab=vee}
+C {lab_pin.sym} 2080 470 0 1 {name=l52 lab=vee}
+T {master tail 1.1 mA} 2180 415 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/rppd.sym} 3420 -300 0 1 {name=RSN w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+N 3420 -330 3420 -350 {lab=vcc}
+C {lab_pin.sym} 3420 -350 0 1 {name=l53 lab=vcc}
+N 3420 -270 3420 -30 {lab=qn}
+T {288 ohm, 320 mV at 1.1 mA} 3435 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 3700 -300 0 0 {name=RSP w=1.5u l=1.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+N 3700 -330 3700 -350 {lab=vcc}
+C {lab_pin.sym} 3700 -350 0 1 {name=l54 lab=vcc}
+N 3700 -270 3700 -30 {lab=qp}
+T {288 ohm, 320 mV at 1.1 mA} 3715 -240 0 0 0.25 0.25 {}
+N 3420 -90 4360 -90 {lab=qn}
+N 3700 -50 4060 -50 {lab=qp}
+N 3700 -200 4360 -200 {lab=qp}
+
+C {sg13g2_pr/npn13G2.sym} 3400 0 0 0 {name=QSDP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3420 0 0 1 {name=l55 lab=vee}
+N 3380 0 3340 0 {lab=mp}
+C {lab_pin.sym} 3340 0 0 0 {name=l56 lab=mp}
+N 3420 30 3420 50 {lab=sdata}
+C {sg13g2_pr/npn13G2.sym} 3720 0 0 1 {name=QSDN model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3700 0 0 0 {name=l57 lab=vee}
+N 3740 0 3780 0 {lab=mn}
+C {lab_pin.sym} 3780 0 0 1 {name=l58 lab=mn}
+N 3700 30 3700 50 {lab=sdata}
+N 3420 50 3700 50 {lab=sdata}
+T {full-swing input, one device} 3300 100 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 3920 0 0 1 {name=QSLN model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3900 0 0 0 {name=l59 lab=vee}
+N 3900 -30 3900 -50 {lab=qp}
+N 3940 0 3940 -90 {lab=qn}
+N 3900 30 3900 50 {lab=slatch}
+C {sg13g2_pr/npn13G2.sym} 4080 0 0 0 {name=QSLP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4100 0 0 1 {name=l60 lab=vee}
+N 4100 -30 4100 -90 {lab=qn}
+N 4060 0 4060 -50 {lab=qp}
+N 4100 30 4100 50 {lab=slatch}
+N 3900 50 4100 50 {lab=slatch}
+T {slave regeneration} 4120 70 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 3540 260 0 0 {name=QSCT model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3560 260 0 1 {name=l61 lab=vee}
+N 3560 50 3560 230 {lab=sdata}
+C {lab_wire.sym} 3560 120 0 0 {name=l62 lab=sdata}
+C {lab_pin.sym} 3520 260 0 0 {name=l63 lab=ckp_s}
+N 3560 290 3560 330 {lab=stail}
+T {track while clock high} 3620 250 0 0 0.25 0.25 {}
+N 3560 150 3620 150 {lab=sdata}
+C {sg13g2_pr/cap_cpara.sym} 3620 180 0 0 {name=CWSD model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3620 210 0 1 {name=l64 lab=vee}
+T {emitter node} 3720 165 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/npn13G2.sym} 4020 260 0 1 {name=QSCH model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4000 260 0 0 {name=l65 lab=vee}
+N 4000 50 4000 230 {lab=slatch}
+C {lab_wire.sym} 4000 120 0 0 {name=l66 lab=slatch}
+C {lab_pin.sym} 4040 260 0 1 {name=l67 lab=ckn_s}
+N 4000 290 4000 330 {lab=stail}
+T {hold while clock low} 4105 255 0 0 0.25 0.25 {}
+N 4000 150 4060 150 {lab=slatch}
+C {sg13g2_pr/cap_cpara.sym} 4060 180 0 0 {name=CWSL model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4060 210 0 1 {name=l68 lab=vee}
+T {emitter node} 4160 165 0 0 0.25 0.25 {}
+
+N 3560 330 4000 330 {lab=stail}
+C {lab_wire.sym} 3960 330 0 0 {name=l69 lab=stail}
+C {sg13g2_pr/cap_cpara.sym} 3640 360 0 0 {name=CWST model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3640 390 0 1 {name=l70 lab=vee}
+T {tail node} 3630 345 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3760 420 0 0 {name=MTS l=0.5u w=20u ng=4 m=11 model=sg13_hv_nmos spiceprefix=X}
+N 3780 330 3780 390 {lab=stail}
+N 3740 420 3740 500 {lab=ibias}
+N 3780 420 3780 470 {lab=vee}
+C {lab_pin.sym} 3780 470 0 1 {name=l71 lab=vee}
+T {slave tail 1.1 mA} 3880 415 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/cap_cpara.sym} 4200 -170 0 0 {name=CWQP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4200 -140 0 1 {name=l72 lab=vee}
+T {output wiring} 4215 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 -60 0 0 {name=CWQN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4200 -30 0 1 {name=l73 lab=vee}
+T {output wiring} 4215 -15 0 0 0.25 0.25 {}
