@@ -6,9 +6,9 @@ vlv vdd_lv 0 {vdd_lv}
 .param cm={vdd-0.2} swing=0.3
 .param period=200p edge=30p
 
-* bench clock, 5 GHz through 50 ohm per side
-vckp clockp 0 pulse({cm-swing/2} {cm+swing/2} {1165p-edge/2} {edge} {edge} {period/2-edge} {period})
-vckn clockn 0 pulse({cm+swing/2} {cm-swing/2} {1165p-edge/2} {edge} {edge} {period/2-edge} {period})
+* bench clock, 5 GHz through 50 ohm per side, toggling from t = 0 as in the lane
+vckp clockp 0 pulse({cm-swing/2} {cm+swing/2} {165p-edge/2} {edge} {edge} {period/2-edge} {period})
+vckn clockn 0 pulse({cm+swing/2} {cm-swing/2} {165p-edge/2} {edge} {edge} {period/2-edge} {period})
 rckp clockp ckp 50
 rckn clockn ckn 50
 xclock ckp ckn ck5p ck5n ib_clock vcc 0 clkbuf
@@ -16,9 +16,6 @@ iclock 0 ib_clock 100u
 * two slicer clock inputs
 cslicerp ck5p 0 20f
 cslicern ck5n 0 20f
-
-* divider reset
-vrst rst 0 pwl(0 {vdd_lv} 2.09n {vdd_lv} 2.12n 0)
 
 * slicer stand-ins, PRBS7 at 10 Gb/s split into even and odd bits
 * Each bit leaves its stand-in 35 ps after the bench clock edge, an assumed clkbuf plus slicer delay.
@@ -55,9 +52,9 @@ bslice180p s180p 0 v={vdd-0.15}+0.15*v(pattern180)
 bslice180n s180n 0 v={vdd-0.15}-0.15*v(pattern180)
 
 * dividers
-xdiv1 ck5p ck5n rst ip in qp qn ib_div1 vcc vdd_lv 0 div2
+xdiv1 ck5p ck5n ip in qp qn ib_div1 vcc 0 div2
 idiv1 0 ib_div1 100u
-xdiv2 ip in rst i2p i2n q2p q2n ib_div2 vcc vdd_lv 0 div2
+xdiv2 ip in i2p i2n q2p q2n ib_div2 vcc 0 div2
 idiv2 0 ib_div2 100u
 
 * first stage, each slicer sampled mid-bit by the other quadrature phase
@@ -200,39 +197,51 @@ while stage lt 6
   let stage = stage + 1
 end
 
-* stream k carries bit 8m+k, checked on the rising 1.25 GHz edge
+* Stream k carries bit 8m + k + shift, checked on the rising 1.25 GHz edge. The dividers have no
+* reset, so the shift is whichever of the even ones gives the fewest errors.
 compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
-let errors = 0
+let errors = 1000
 let words = 0
-let search = 6.0e-9
-while search lt 20.0e-9
-  let capture = 1
-  meas tran capture when cksecond=0 rise=1 td=$&search
-  if capture lt 1
-    let first = floor((capture - 1200e-12)/100e-12) - 13
-    let k = 0
-    while k lt 8
-      meas tran level find stream{$&k} at=$&capture
-      let got = level gt 0
-      let expect = prbs[first + k]
-      if got ne expect
-        let errors = errors + 1
+let best_shift = 0
+foreach shift -8 -6 -4 -2 0 2 4 6 8
+  let wrong = 0
+  let count = 0
+  let search = 6.0e-9
+  while search lt 20.0e-9
+    let capture = 1
+    meas tran capture when cksecond=0 rise=1 td=$&search
+    if capture lt 1
+      let first = floor((capture - 1200e-12)/100e-12) - 13 + $shift
+      let k = 0
+      while k lt 8
+        meas tran level find stream{$&k} at=$&capture
+        let got = level gt 0
+        let expect = prbs[first + k]
+        if got ne expect
+          let wrong = wrong + 1
+        end
+        let k = k + 1
       end
-      let k = k + 1
+      let count = count + 1
     end
-    let words = words + 1
+    let search = capture + 5e-12
   end
-  let search = capture + 5e-12
+  if wrong lt errors
+    let errors = wrong
+    let words = count
+    let best_shift = $shift
+  end
 end
 echo chain_errors = $&errors
 echo chain_words = $&words
+echo chain_shift = $&best_shift
 
 * latency from slicer output to stream
 let k = 0
 while k < 8
   meas tran change when stream{$&k}=0 cross=1 td=6.0e-9
   meas tran capture when cksecond=0 rise=1 td=$&change
-  let index = floor((capture - 1200e-12)/100e-12) - 13 + k
+  let index = floor((capture - 1200e-12)/100e-12) - 13 + k + best_shift
   let latency = (change - 1200e-12 - index*100e-12)*1e12
   echo stream{$&k}_latency_ps = $&latency
   let k = k + 1

@@ -39,9 +39,7 @@ cdn dn 0 25f
 * clock buffer loads: device under test, the 180 degree slicer and the first divider
 xdut dp dn ckbp ckbn qp qn ibdut vcc 0 slicer
 x180 dp dn ckbn ckbp q180p q180n ib180 vcc 0 slicer
-vlv vdd_lv 0 {vdd_lv}
-vrst rst 0 0
-xdiv ckbp ckbn rst qip qin qqp qqn ibdiv vcc vdd_lv 0 div2
+xdiv ckbp ckbn qip qin qqp qqn ibdiv vcc 0 div2
 
 * demux12 data input stand-in: two input pairs
 rl1 vcc l1p 300

@@ -31,8 +31,8 @@ xslicer0 dp dn kp kn e0p e0n ib11 vcc vee slicer
 xslicer1 dp dn kn kp e1p e1n ib12 vcc vee slicer
 
 * dividers
-xdiv1 kp kn rst ip in qp qn ib13 vcc vdd_lv vee div2
-xdiv2 ip in rst jp jn rp rn ib14 vcc vdd_lv vee div2
+xdiv1 kp kn ip in qp qn ib13 vcc vee div2
+xdiv2 ip in jp jn rp rn ib14 vcc vee div2
 
 * demux tree, first stage at 2.5 GHz
 xdemux0 e0p e0n qp qn f0p f0n f1p f1n ib15 vcc vee demux12

@@ -90,10 +90,11 @@ xs mp mn ckp ckn qp qn vcc vee blatch phase=1
 .ends
 
 * divide by two: I from the slave, Q from the master
-.subckt div2 ckp ckn rst qip qin qqp qqn ibias vcc vdd_lv vee
+.subckt div2 ckp ckn qip qin qqp qqn ibias vcc vee
 xm qin qip ckp ckn mp mn vcc vee blatch phase=-1
 xs mp mn ckp ckn sp sn vcc vee blatch phase=1
-br vee xm.y i = '(v(rst) > 0.6 ? 1e-2 * (0.3 - v(xm.y)) : 0)'
+* An ideal latch stays balanced for ever, so a short kick at the start picks a state.
+br vee xm.y i = '1e-4 * exp(-time / 50p)'
 ei qip vee vol = 'v(sp)'
 ej qin vee vol = 'v(sn)'
 ek qqp vee vol = 'v(mp)'
