@@ -83,6 +83,12 @@ vdd_lv4 vdd_lv4 0 dc {vdd_lv}
 ven4 en4 0 dc 0 pwl(0 0 500n 0 510n {vdd_lv} 2500n {vdd_lv} 2510n 0)
 xcopy4 en4 vdd_lv4 vcc4 loaded
 
+* copy 5: both supplies in 2 ns, en follows vdd_lv
+vcc5 vcc5 0 pwl(0 0 2n {vdd})
+vdd_lv5 vdd_lv5 0 pwl(0 0 2n {vdd_lv})
+ven5 en5 vdd_lv5 0
+xcopy5 en5 vdd_lv5 vcc5 loaded
+
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
@@ -135,49 +141,54 @@ tran 1n 4u 0 1n
 
 * largest voltage on sg13_lv devices
 * Each line below is a device of the cell, as drain, gate, source and bulk.
-foreach copy 1 2 3 4
+foreach copy 1 2 3 4 5
   let en = v(en{$copy})
   let vdd_lv = v(vdd_lv{$copy})
-  foreach node enb ngate pgate ptat cdrain cgate csource startp pullp startc pullc nmirror sink
+  foreach node enb en2 startp swp ngate pgate ptat startc kickc swc cdrain cgate csource nmirror srep sink
     let {$node} = v(xcopy{$copy}.xbias.{$node})
   end
   let worst = 0*time
   let worst = larger(worst, spread(enb, en, vdd_lv, vdd_lv))
   let worst = larger(worst, spread(enb, en, 0, 0))
-  let worst = larger(worst, spread(ngate, pgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(pgate, pgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(ngate, ngate, 0, 0))
-  let worst = larger(worst, spread(pgate, ngate, ptat, 0))
-  let worst = larger(worst, spread(cdrain, cgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(cgate, cgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(cdrain, csource, 0, 0))
-  let worst = larger(worst, spread(cgate, cdrain, csource, 0))
+  let worst = larger(worst, spread(en2, enb, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(en2, enb, 0, 0))
   let worst = larger(worst, spread(startp, pgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(startp, en, pullp, 0))
-  let worst = larger(worst, spread(pullp, vdd_lv, 0, 0))
-  let worst = larger(worst, spread(ngate, startp, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(startp, en, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(startc, cgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(startc, en, pullc, 0))
-  let worst = larger(worst, spread(pullc, vdd_lv, 0, 0))
-  let worst = larger(worst, spread(cdrain, startc, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(startc, en, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(pgate, en, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(cgate, en, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(startp, 0, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(startp, ngate, 0, 0))
+  let worst = larger(worst, spread(pgate, startp, swp, 0))
+  let worst = larger(worst, spread(swp, en2, ngate, 0))
   let worst = larger(worst, spread(ngate, enb, 0, 0))
-  let worst = larger(worst, spread(cdrain, enb, 0, 0))
-  let worst = larger(worst, spread(nmirror, enb, 0, 0))
+  let worst = larger(worst, spread(ngate, pgate, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(ngate, ngate, 0, 0))
+  let worst = larger(worst, spread(pgate, pgate, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(pgate, ngate, ptat, 0))
+  let worst = larger(worst, spread(pgate, en2, vdd_lv, vdd_lv))
   let worst = larger(worst, spread(nmirror, pgate, vdd_lv, vdd_lv))
   let worst = larger(worst, spread(nmirror, cgate, vdd_lv, vdd_lv))
-  let worst = larger(worst, spread(nmirror, nmirror, 0, 0))
+  let worst = larger(worst, spread(srep, nmirror, 0, 0))
   let worst = larger(worst, spread(sink, nmirror, 0, 0))
+  let worst = larger(worst, spread(nmirror, enb, 0, 0))
+  let worst = larger(worst, spread(startc, cgate, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(startc, 0, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(startc, csource, 0, 0))
+  let worst = larger(worst, spread(kickc, startc, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(kickc, startc, 0, 0))
+  let worst = larger(worst, spread(swc, kickc, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(cdrain, enb, swc, vdd_lv))
+  let worst = larger(worst, spread(cdrain, enb, 0, 0))
+  let worst = larger(worst, spread(cdrain, cgate, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(cdrain, csource, 0, 0))
+  let worst = larger(worst, spread(cgate, cgate, vdd_lv, vdd_lv))
+  let worst = larger(worst, spread(cgate, cdrain, csource, 0))
+  let worst = larger(worst, spread(cgate, en, vdd_lv, vdd_lv))
   let lv_max{$copy} = vecmax(worst)
 end
 let lv_max_en_low_v = lv_max1
 let lv_max_vcc_first_v = lv_max2
 let lv_max_vdd_lv_first_v = lv_max3
 let lv_max_en_toggle_v = lv_max4
-print lv_max_en_low_v lv_max_vcc_first_v lv_max_vdd_lv_first_v lv_max_en_toggle_v
+let lv_max_power_up_v = lv_max5
+print lv_max_en_low_v lv_max_vcc_first_v lv_max_vdd_lv_first_v lv_max_en_toggle_v lv_max_power_up_v
 
 * outputs at the end of the ramps
 let last = length(time) - 1
@@ -202,12 +213,25 @@ let vdd_lv_first_max_ua = 1e6*high3
 print off_after_ramp_na vcc_first_min_ua vcc_first_max_ua vdd_lv_first_min_ua vdd_lv_first_max_ua
 
 * settling, peaks, en response
+* settled: every output within 5% of its current at 2.4 us (copy 4) or at the end (copy 5)
 let vcc_first = i(v.xcopy2.xload0.vmeter)
 let vdd_lv_first = i(v.xcopy3.xload0.vmeter)
 let toggled = i(v.xcopy4.xload0.vmeter)
 let vcc_first_level = 0.95*vcc_first[last]
 let vdd_lv_first_level = 0.95*vdd_lv_first[last]
-foreach name time_vcc_first time_vdd_lv_first peak_vcc_first peak_vdd_lv_first current_en_high current_en_low time_en_on
+let before = time lt 2.4u
+let on_index = mean(before)*length(before)
+let error_en_on = 0*time
+let error_power_up = 0*time
+let pin = 0
+while pin lt 40
+  let current = i(v.xcopy4.xload{$&pin}.vmeter)
+  let error_en_on = larger(error_en_on, abs(current/current[on_index] - 1))
+  let current = i(v.xcopy5.xload{$&pin}.vmeter)
+  let error_power_up = larger(error_power_up, abs(current/current[last] - 1))
+  let pin = pin + 1
+end
+foreach name time_vcc_first time_vdd_lv_first peak_vcc_first peak_vdd_lv_first current_en_high current_en_low time_en_on time_power_up
   let $name = -1
 end
 meas tran time_vcc_first when vcc_first=$&vcc_first_level cross=last
@@ -216,10 +240,10 @@ meas tran peak_vcc_first max vcc_first
 meas tran peak_vdd_lv_first max vdd_lv_first
 meas tran current_en_high find toggled at=2.4u
 meas tran current_en_low find toggled at=3.9u
-let en_on_level = 0.95*current_en_high
-meas tran time_en_on when toggled=$&en_on_level rise=1
+meas tran time_en_on when error_en_on=0.05 cross=last from=500n to=2.4u
+meas tran time_power_up when error_power_up=0.05 cross=last
 let found = (time_vcc_first ne -1)*(time_vdd_lv_first ne -1)*(peak_vcc_first ne -1)*(peak_vdd_lv_first ne -1)
-let found = found*(current_en_high ne -1)*(current_en_low ne -1)*(time_en_on ne -1)
+let found = found*(current_en_high ne -1)*(current_en_low ne -1)*(time_en_on ne -1)*(time_power_up ne -1)
 let vcc_first_settle_ns = 1e9*(time_vcc_first - 300n)
 let vdd_lv_first_settle_ns = 1e9*(time_vdd_lv_first - 300n)
 let vcc_first_peak_ua = 1e6*peak_vcc_first
@@ -227,11 +251,12 @@ let vdd_lv_first_peak_ua = 1e6*peak_vdd_lv_first
 let en_high_ua = 1e6*current_en_high
 let en_low_after_1u4_na = 1e9*current_en_low
 let en_on_delay_ns = 1e9*(time_en_on - 500n)
+let power_up_settle_ns = 1e9*(time_power_up - 2n)
 if found
   print vcc_first_settle_ns vdd_lv_first_settle_ns vcc_first_peak_ua vdd_lv_first_peak_ua
-  print en_high_ua en_low_after_1u4_na en_on_delay_ns
+  print en_high_ua en_low_after_1u4_na en_on_delay_ns power_up_settle_ns
 else
-  foreach name vcc_first_settle_ns vdd_lv_first_settle_ns vcc_first_peak_ua vdd_lv_first_peak_ua en_high_ua en_low_after_1u4_na en_on_delay_ns
+  foreach name vcc_first_settle_ns vdd_lv_first_settle_ns vcc_first_peak_ua vdd_lv_first_peak_ua en_high_ua en_low_after_1u4_na en_on_delay_ns power_up_settle_ns
     echo $name = failed
   end
 end

@@ -59,30 +59,29 @@ T {level shift to vcc} 2700 -110 0 0 0.35 0.35 {}
 T {40 cascoded output mirrors, 100 uA each} 3660 -480 0 0 0.35 0.35 {}
 T {vcm divider} 4200 1560 0 0 0.35 0.35 {}
 N -720 0 -620 0 {lab=vdd_lv}
-N -620 0 220 0 {lab=vdd_lv}
+N -620 0 -180 0 {lab=vdd_lv}
+N -180 0 220 0 {lab=vdd_lv}
 N 220 0 520 0 {lab=vdd_lv}
-N 520 0 820 0 {lab=vdd_lv}
-N 820 0 1280 0 {lab=vdd_lv}
+N 520 0 1280 0 {lab=vdd_lv}
 N 1280 0 1620 0 {lab=vdd_lv}
-N 1620 0 1880 0 {lab=vdd_lv}
-N 1880 0 2320 0 {lab=vdd_lv}
+N 1620 0 2320 0 {lab=vdd_lv}
 N 2320 0 2720 0 {lab=vdd_lv}
 N 2720 0 2980 0 {lab=vdd_lv}
 N -720 450 -620 450 {lab=vee}
-N -620 450 520 450 {lab=vee}
-N 520 450 620 450 {lab=vee}
-N 620 450 1020 450 {lab=vee}
+N -620 450 -180 450 {lab=vee}
+N -180 450 520 450 {lab=vee}
+N 520 450 1020 450 {lab=vee}
 N 1020 450 1280 450 {lab=vee}
 N 1280 450 1540 450 {lab=vee}
 N 1540 450 1620 450 {lab=vee}
-N 1620 450 2500 450 {lab=vee}
-N 2500 450 2720 450 {lab=vee}
+N 1620 450 2400 450 {lab=vee}
+N 2400 450 2720 450 {lab=vee}
 N 2720 450 3220 450 {lab=vee}
 N 3220 450 3320 450 {lab=vee}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 80 0 0 {name=MPINV l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {long gate, soft en edges} -610 116 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 260 0 0 {name=MNINV l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long gate, soft en edges} -610 296 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 260 0 0 {name=MNINV l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong, enb falls early} -610 296 0 0 0.25 0.25 {}
 N -860 170 -700 170 {lab=en}
 N -660 80 -700 80 {lab=en}
 N -700 80 -700 170 {lab=en}
@@ -95,81 +94,110 @@ N -620 260 -620 290 {lab=vee}
 N -620 110 -620 170 {lab=enb}
 N -620 170 -620 230 {lab=enb}
 N -620 170 -480 170 {lab=enb}
-N -480 170 -60 170 {lab=enb}
-N -60 170 100 170 {lab=enb}
-C {lab_pin.sym} 100 170 0 1 {name=l0 lab=enb}
+N -480 170 -240 170 {lab=enb}
+N -240 80 -240 170 {lab=enb}
+N -240 170 -240 260 {lab=enb}
+N -240 260 -240 320 {lab=enb}
+N -240 320 -240 360 {lab=enb}
+N -240 80 -220 80 {lab=enb}
+N -240 260 -220 260 {lab=enb}
+C {lab_pin.sym} -240 360 0 0 {name=l0 lab=enb}
 C {sg13g2_pr/cap_cmim.sym} -480 200 0 1 {name=CENB model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 N -480 230 -480 250 {lab=vee}
 C {lab_pin.sym} -480 250 0 0 {name=l1 lab=vee}
-T {24 fF, damps en coupling} -468 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -60 200 0 0 {name=CWENB model=cparasitic C=5f spiceprefix=X}
+T {24 fF, damps en coupling} -468 236 0 0 0.25 0.25 {}
+N -300 320 -240 320 {lab=enb}
+C {sg13g2_pr/cap_cpara.sym} -300 350 0 1 {name=CWENB model=cparasitic C=5f spiceprefix=X}
+N -300 380 -300 390 {lab=vee}
+C {lab_pin.sym} -300 390 0 0 {name=l2 lab=vee}
+T {wire load} -315 374 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 80 0 0 {name=MPINV2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -180 50 -180 0 {lab=vdd_lv}
+N -180 80 -180 50 {lab=vdd_lv}
+T {fast en2 edge} -170 116 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=MNINV2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -180 290 -180 450 {lab=vee}
+N -180 260 -180 290 {lab=vee}
+T {fast en2 edge} -170 296 0 0 0.25 0.25 {}
+N -180 110 -180 170 {lab=en2}
+N -180 170 -180 230 {lab=en2}
+N -180 170 -60 170 {lab=en2}
+N -60 170 100 170 {lab=en2}
+C {lab_pin.sym} 100 170 0 1 {name=l54 lab=en2}
+C {sg13g2_pr/cap_cpara.sym} -60 200 0 0 {name=CWEN2 model=cparasitic C=5f spiceprefix=X}
 N -60 230 -60 250 {lab=vee}
-C {lab_pin.sym} -60 250 0 0 {name=l2 lab=vee}
+C {lab_pin.sym} -60 250 0 0 {name=l55 lab=vee}
 T {wire load} -45 224 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=MSOFFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 80 0 0 {name=l3 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=MSREFP l=0.5u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 80 0 0 {name=l3 lab=pgate}
 N 220 50 220 0 {lab=vdd_lv}
 N 220 80 220 50 {lab=vdd_lv}
-T {disabled: kick off} 230 116 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 80 0 0 {name=MSSENSEP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 80 0 0 {name=l4 lab=pgate}
+T {quarter of MP2} 230 116 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 80 0 0 {name=MSPULLP l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 80 0 0 {name=l4 lab=vee}
 N 520 50 520 0 {lab=vdd_lv}
 N 520 80 520 50 {lab=vdd_lv}
-T {loop copy holds start high} 530 116 0 0 0.25 0.25 {}
+T {0.3 uA pull-up, 0.15u/20u} 530 116 0 0 0.25 0.25 {}
 N 220 110 220 150 {lab=startp}
 N 220 150 520 150 {lab=startp}
 N 520 110 520 150 {lab=startp}
 N 520 150 520 190 {lab=startp}
 N 520 190 520 230 {lab=startp}
 N 520 190 680 190 {lab=startp}
-N 680 190 740 190 {lab=startp}
-N 740 190 740 80 {lab=startp}
-N 740 80 780 80 {lab=startp}
+N 680 190 760 190 {lab=startp}
 C {lab_wire.sym} 400 150 0 0 {name=l5 lab=startp}
 C {sg13g2_pr/cap_cpara.sym} 680 220 0 0 {name=CWSTARTP model=cparasitic C=2f spiceprefix=X}
 N 680 250 680 260 {lab=vee}
 C {lab_pin.sym} 680 260 0 1 {name=l6 lab=vee}
 T {wire load} 660 212 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MSKICKP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 820 50 820 0 {lab=vdd_lv}
-N 820 80 820 50 {lab=vdd_lv}
-T {kicks loop at zero current} 830 116 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MSSWP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 260 0 0 {name=l7 lab=en}
-N 520 260 680 260 {lab=vee}
-T {small gate, little en coupling} 530 296 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=MSPULLP l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 420 0 0 {name=l9 lab=vdd_lv}
-N 520 420 520 450 {lab=vee}
-T {1.4 uA pull-down, 0.15u/20u} 400 414 0 1 0.25 0.25 {}
-N 520 290 520 340 {lab=pullp}
-N 520 340 520 390 {lab=pullp}
-N 520 340 620 340 {lab=pullp}
-C {lab_wire.sym} 600 340 0 0 {name=l10 lab=pullp}
-C {sg13g2_pr/cap_cpara.sym} 620 370 0 0 {name=CWPULLP model=cparasitic C=2f spiceprefix=X}
-N 620 400 620 450 {lab=vee}
-T {wire load} 635 394 0 0 0.25 0.25 {}
-N 820 110 820 180 {lab=ngate}
-N 820 180 920 180 {lab=ngate}
-N 920 180 1020 180 {lab=ngate}
-N 1020 180 1280 180 {lab=ngate}
+C {sg13g2_pr/cap_cmim.sym} 300 330 0 0 {name=CSTARTP model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 300 0 0 {name=l67 lab=vdd_lv}
+C {lab_pin.sym} 300 360 0 0 {name=l68 lab=startp}
+T {14 fF, start high at power-up} 160 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MSSENSEP l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 260 0 0 {name=l7 lab=ngate}
+N 520 260 520 290 {lab=vee}
+N 520 290 520 450 {lab=vee}
+T {copy of MN1} 530 296 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 190 0 0 {name=MSKICKP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 800 160 800 130 {lab=pgate}
+C {lab_pin.sym} 800 130 0 1 {name=l8 lab=pgate}
+N 800 190 860 190 {lab=vee}
+C {lab_pin.sym} 860 190 0 1 {name=l9 lab=vee}
+T {pgate charge into ngate} 790 90 0 0 0.25 0.25 {}
+N 800 220 800 245 {lab=swp}
+N 800 245 800 270 {lab=swp}
+N 800 245 960 245 {lab=swp}
+C {lab_wire.sym} 940 245 0 0 {name=l10 lab=swp}
+C {sg13g2_pr/cap_cpara.sym} 960 275 0 0 {name=CWSWP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 305 0 0 {name=l56 lab=vee}
+T {wire load} 975 299 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=MSSWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 300 0 0 {name=l57 lab=en2}
+N 800 300 860 300 {lab=vee}
+C {lab_pin.sym} 860 300 0 1 {name=l58 lab=vee}
+N 800 330 800 380 {lab=ngate}
+C {lab_pin.sym} 800 380 0 1 {name=l59 lab=ngate}
+T {kick only when enabled} 790 396 0 1 0.25 0.25 {}
+N 1020 180 1100 180 {lab=ngate}
+N 1100 180 1280 180 {lab=ngate}
 C {lab_wire.sym} 1240 180 0 0 {name=l11 lab=ngate}
-C {sg13g2_pr/cap_cpara.sym} 920 210 0 0 {name=CWNGATE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 920 240 0 0 {name=l12 lab=vee}
-T {wire load} 935 234 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 210 0 0 {name=CWNGATE model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 240 0 0 {name=l12 lab=vee}
+T {wire load} 1115 234 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MENG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 420 0 0 {name=l13 lab=enb}
 N 1020 180 1020 390 {lab=ngate}
 N 1020 420 1020 450 {lab=vee}
 T {disabled: NMOS gates low} 1030 376 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 0 1 {name=MP1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 0 1 {name=MP1 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 1280 50 1280 0 {lab=vdd_lv}
 N 1280 80 1280 50 {lab=vdd_lv}
-T {8u/2u, 0.59 V Vsg at 10 uA} 1260 116 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 1 {name=MN1 l=2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 x 0.5u/0.5u, small gates} 1260 116 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 1 {name=MN1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 260 1280 290 {lab=vee}
 N 1280 290 1280 450 {lab=vee}
-T {40u/2u, weak inversion at 10 uA} 1260 296 0 1 0.25 0.25 {}
+T {2.5u/0.5u, fast ngate} 1260 296 0 1 0.25 0.25 {}
 N 1280 110 1280 180 {lab=ngate}
 N 1280 180 1280 200 {lab=ngate}
 N 1280 200 1280 230 {lab=ngate}
@@ -177,10 +205,10 @@ N 1360 260 1360 200 {lab=ngate}
 N 1360 200 1280 200 {lab=ngate}
 N 1320 260 1360 260 {lab=ngate}
 N 1360 260 1580 260 {lab=ngate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 80 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 80 0 0 {name=MP2 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 1620 50 1620 0 {lab=vdd_lv}
 N 1620 80 1620 50 {lab=vdd_lv}
-T {PTAT mirror diode, 8u/2u} 1630 116 0 0 0.25 0.25 {}
+T {PTAT diode, 17 uA} 1630 116 0 0 0.25 0.25 {}
 N 1320 80 1540 80 {lab=pgate}
 N 1540 80 1580 80 {lab=pgate}
 N 1540 80 1540 150 {lab=pgate}
@@ -188,19 +216,14 @@ N 1540 150 1620 150 {lab=pgate}
 N 1620 110 1620 150 {lab=pgate}
 N 1620 150 1620 190 {lab=pgate}
 N 1620 190 1620 230 {lab=pgate}
-N 1620 190 1880 190 {lab=pgate}
-N 1880 190 2320 190 {lab=pgate}
-C {sg13g2_pr/cap_cmim.sym} 1880 100 0 1 {name=CPGATE model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-N 1880 0 1880 70 {lab=vdd_lv}
-N 1880 130 1880 190 {lab=pgate}
-T {1 pF, holds pgate when MN2 is kicked} 1892 126 0 0 0.25 0.25 {}
+N 1620 190 2320 190 {lab=pgate}
 C {lab_wire.sym} 2280 190 0 0 {name=l14 lab=pgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MN2 l=2u w=40u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MN2 l=0.5u w=2.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 N 1620 260 1720 260 {lab=vee}
 C {lab_pin.sym} 1720 260 0 1 {name=l15 lab=vee}
-T {8 x MN1, 78 mV delta Vgs} 1630 296 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1620 420 0 0 {name=RPTAT w=1u l=30u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {7.8 kohm, 78 mV at 10 uA} 1740 404 0 0 0.25 0.25 {}
+T {16 x MN1, 145 mV delta Vgs} 1630 296 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1620 420 0 0 {name=RPTAT w=1u l=33.6u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {8.7 kohm, 145 mV at 17 uA} 1740 404 0 0 0.25 0.25 {}
 N 1620 290 1620 330 {lab=ptat}
 N 1620 330 1620 390 {lab=ptat}
 N 1540 330 1620 330 {lab=ptat}
@@ -209,7 +232,7 @@ C {sg13g2_pr/cap_cpara.sym} 1540 360 0 1 {name=CWPTAT model=cparasitic C=2f spic
 N 1540 390 1540 450 {lab=vee}
 T {wire load} 1525 380 0 1 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 80 0 0 {name=MEPG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 80 0 0 {name=l17 lab=en}
+C {lab_pin.sym} 2280 80 0 0 {name=l17 lab=en2}
 N 2320 50 2320 0 {lab=vdd_lv}
 N 2320 80 2320 50 {lab=vdd_lv}
 N 2320 110 2320 190 {lab=pgate}
@@ -221,42 +244,48 @@ N 2640 80 2680 80 {lab=pgate}
 C {sg13g2_pr/cap_cpara.sym} 2440 220 0 0 {name=CWPGATE model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2440 250 0 0 {name=l18 lab=vee}
 T {wire load} 2455 244 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 80 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 80 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 2720 50 2720 0 {lab=vdd_lv}
 N 2720 80 2720 50 {lab=vdd_lv}
-T {10 uA PTAT copy} 2730 116 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 80 0 0 {name=MPC3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {17 uA PTAT copy} 2730 116 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 80 0 0 {name=MPC3 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 80 0 0 {name=l19 lab=cgate}
 N 2980 50 2980 0 {lab=vdd_lv}
 N 2980 80 2980 50 {lab=vdd_lv}
-T {10 uA CTAT copy} 2990 116 0 0 0.25 0.25 {}
+T {2 x CTAT, 22 uA} 2990 116 0 0 0.25 0.25 {}
 N 2980 110 2980 150 {lab=nmirror}
 N 2720 150 2980 150 {lab=nmirror}
 N 2720 110 2720 150 {lab=nmirror}
-N 2720 150 2720 300 {lab=nmirror}
-N 2720 300 2720 360 {lab=nmirror}
-N 2720 360 2720 390 {lab=nmirror}
+N 2720 150 2720 270 {lab=nmirror}
+N 2720 270 2720 300 {lab=nmirror}
+N 2720 270 2840 270 {lab=nmirror}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 330 0 0 {name=MNC3 l=0.5u w=8.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 330 0 0 {name=l60 lab=vdd_lv}
+N 2720 330 2800 330 {lab=vee}
+C {lab_pin.sym} 2800 330 0 1 {name=l61 lab=vee}
+T {MN3 drain as sink} 2850 296 0 0 0.25 0.25 {}
+N 2720 360 2720 390 {lab=srep}
+C {lab_wire.sym} 2720 375 0 1 {name=l66 lab=srep}
 C {lab_wire.sym} 2880 150 0 0 {name=l20 lab=nmirror}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 420 0 1 {name=MN3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 420 0 1 {name=MN3 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 2720 420 2720 450 {lab=vee}
-T {8u/4u diode at 20 uA} 2690 376 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MN4 l=4u w=8u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {4 x 0.5u/0.5u at 40 uA} 2650 466 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=MN4 l=0.5u w=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 N 3220 420 3220 450 {lab=vee}
-T {5 x MN3, 100 uA sink} 3150 396 0 1 0.25 0.25 {}
-N 2760 420 2800 420 {lab=nmirror}
-N 2800 420 3180 420 {lab=nmirror}
-N 2800 420 2800 360 {lab=nmirror}
-N 2800 360 2720 360 {lab=nmirror}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 420 0 1 {name=MENM l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 420 0 1 {name=l21 lab=enb}
-N 2500 420 2500 450 {lab=vee}
-N 2500 390 2500 300 {lab=nmirror}
-N 2500 300 2600 300 {lab=nmirror}
-N 2600 300 2720 300 {lab=nmirror}
-T {disabled: output sink off} 2480 376 0 1 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 330 0 0 {name=CWNMIRROR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2600 360 0 0 {name=l22 lab=vee}
-T {wire load} 2615 354 0 0 0.25 0.25 {}
+T {10 x MN3, 400 uA sink} 3150 396 0 1 0.25 0.25 {}
+N 2760 420 2840 420 {lab=nmirror}
+N 2840 420 3180 420 {lab=nmirror}
+N 2840 270 2840 420 {lab=nmirror}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 420 0 1 {name=MENM l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 420 0 1 {name=l21 lab=enb}
+N 2400 420 2400 450 {lab=vee}
+N 2400 390 2400 300 {lab=nmirror}
+N 2400 300 2500 300 {lab=nmirror}
+N 2500 300 2720 300 {lab=nmirror}
+T {disabled: output sink off} 2380 376 0 1 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 330 0 0 {name=CWNMIRROR model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2500 360 0 0 {name=l22 lab=vee}
+T {wire load} 2515 354 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 260 0 0 {name=MNCASC l=0.5u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 260 0 0 {name=l23 lab=vdd_lv}
 N 3220 260 3320 260 {lab=vee}
@@ -277,12 +306,12 @@ N 3220 30 3300 30 {lab=pcasc}
 C {sg13g2_pr/cap_cpara.sym} 3300 60 0 0 {name=CWPCASC model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3300 90 0 0 {name=l26 lab=vee}
 T {wire load} 3315 84 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3220 -60 0 1 {name=RCASC w=1u l=12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {3.2 kohm, 0.32 V cascode offset} 3090 -66 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -200 0 1 {name=MPREFC l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3220 -60 0 1 {name=RCASC w=1u l=1.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {0.45 kohm, 0.18 V cascode offset} 3090 -66 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -200 0 1 {name=MPREFC l=0.4u w=20u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 N 3220 -200 3120 -200 {lab=vcc}
 C {lab_pin.sym} 3120 -200 0 0 {name=l27 lab=vcc}
-T {20u/0.5u cascode, diode side} 3200 -164 0 1 0.25 0.25 {}
+T {4 x output cascode} 3200 -164 0 1 0.25 0.25 {}
 N 3220 -170 3220 -130 {lab=pdiode}
 N 3220 -130 3220 -90 {lab=pdiode}
 N 3220 -130 3340 -130 {lab=pdiode}
@@ -291,11 +320,11 @@ N 3480 -130 3480 -380 {lab=pdiode}
 C {sg13g2_pr/cap_cpara.sym} 3340 -100 0 0 {name=CWPDIODE model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3340 -70 0 0 {name=l28 lab=vee}
 T {wire load} 3355 -76 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -380 0 1 {name=MPREF l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -380 0 1 {name=MPREF l=0.4u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 N 3220 -380 3220 -410 {lab=vcc}
 N 3220 -410 3220 -460 {lab=vcc}
 N 3220 -460 3360 -460 {lab=vcc}
-T {20u/1u, 1.24 V Vsg at 100 uA} 3200 -344 0 1 0.25 0.25 {}
+T {4 x output, fast pdiode} 3200 -344 0 1 0.25 0.25 {}
 N 3220 -350 3220 -320 {lab=pmid}
 N 3220 -320 3220 -230 {lab=pmid}
 N 3220 -320 3320 -320 {lab=pmid}
@@ -310,92 +339,110 @@ N 3260 -200 3540 -200 {lab=pcasc}
 C {lab_wire.sym} 3400 -200 0 0 {name=l32 lab=pcasc}
 N 140 620 220 620 {lab=vdd_lv}
 N 220 620 520 620 {lab=vdd_lv}
-N 520 620 820 620 {lab=vdd_lv}
-N 820 620 1280 620 {lab=vdd_lv}
+N 520 620 700 620 {lab=vdd_lv}
+N 700 620 900 620 {lab=vdd_lv}
+N 900 620 1280 620 {lab=vdd_lv}
 N 1280 620 1620 620 {lab=vdd_lv}
 N 1620 620 1920 620 {lab=vdd_lv}
 C {lab_pin.sym} 140 620 0 0 {name=l33 lab=vdd_lv}
 N 440 1070 520 1070 {lab=vee}
-N 520 1070 620 1070 {lab=vee}
-N 620 1070 1020 1070 {lab=vee}
+N 520 1070 700 1070 {lab=vee}
+N 700 1070 1020 1070 {lab=vee}
 N 1020 1070 1280 1070 {lab=vee}
 N 1280 1070 1480 1070 {lab=vee}
 N 1480 1070 1620 1070 {lab=vee}
 C {lab_pin.sym} 440 1070 0 0 {name=l34 lab=vee}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MSOFFC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 700 0 0 {name=l35 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MSREFC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 700 0 0 {name=l35 lab=cgate}
 N 220 670 220 620 {lab=vdd_lv}
 N 220 700 220 670 {lab=vdd_lv}
-T {disabled: kick off} 230 736 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MSSENSEC l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 700 0 0 {name=l36 lab=cgate}
+T {quarter of MPC2} 230 736 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MSPULLC l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 700 0 0 {name=l36 lab=vee}
 N 520 670 520 620 {lab=vdd_lv}
 N 520 700 520 670 {lab=vdd_lv}
-T {loop copy holds start high} 530 736 0 0 0.25 0.25 {}
+T {0.3 uA pull-up} 530 736 0 0 0.25 0.25 {}
 N 220 730 220 770 {lab=startc}
-N 220 770 520 770 {lab=startc}
+N 220 770 460 770 {lab=startc}
+N 460 770 520 770 {lab=startc}
 N 520 730 520 770 {lab=startc}
 N 520 770 520 810 {lab=startc}
 N 520 810 520 850 {lab=startc}
-N 520 810 680 810 {lab=startc}
-N 680 810 740 810 {lab=startc}
-N 740 810 740 700 {lab=startc}
-N 740 700 780 700 {lab=startc}
+N 520 810 640 810 {lab=startc}
 C {lab_wire.sym} 400 770 0 0 {name=l37 lab=startc}
-C {sg13g2_pr/cap_cpara.sym} 680 840 0 0 {name=CWSTARTC model=cparasitic C=2f spiceprefix=X}
-N 680 870 680 880 {lab=vee}
-C {lab_pin.sym} 680 880 0 1 {name=l38 lab=vee}
-T {wire load} 660 832 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MSKICKC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 820 670 820 620 {lab=vdd_lv}
-N 820 700 820 670 {lab=vdd_lv}
-T {kicks loop at zero current} 830 736 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 880 0 0 {name=MSSWC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 880 0 0 {name=l39 lab=en}
-N 520 880 680 880 {lab=vee}
-T {small gate, little en coupling} 530 916 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1040 0 0 {name=MSPULLC l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1040 0 0 {name=l41 lab=vdd_lv}
-N 520 1040 520 1070 {lab=vee}
-T {1.4 uA pull-down, 0.15u/20u} 400 1034 0 1 0.25 0.25 {}
-N 520 910 520 960 {lab=pullc}
-N 520 960 520 1010 {lab=pullc}
-N 520 960 620 960 {lab=pullc}
-C {lab_wire.sym} 600 960 0 0 {name=l42 lab=pullc}
-C {sg13g2_pr/cap_cpara.sym} 620 990 0 0 {name=CWPULLC model=cparasitic C=2f spiceprefix=X}
-N 620 1020 620 1070 {lab=vee}
-T {wire load} 635 1014 0 0 0.25 0.25 {}
-N 820 730 820 800 {lab=cdrain}
-N 820 800 920 800 {lab=cdrain}
-N 920 800 1020 800 {lab=cdrain}
-N 1020 800 1280 800 {lab=cdrain}
+C {sg13g2_pr/cap_cpara.sym} 460 800 0 1 {name=CWSTARTC model=cparasitic C=2f spiceprefix=X}
+N 460 830 460 840 {lab=vee}
+C {lab_pin.sym} 460 840 0 1 {name=l38 lab=vee}
+T {wire load} 445 824 0 1 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 300 950 0 0 {name=CSTARTC model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 920 0 0 {name=l69 lab=vdd_lv}
+C {lab_pin.sym} 300 980 0 0 {name=l70 lab=startc}
+T {14 fF, start high at power-up} 160 1010 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 880 0 0 {name=MSSENSEC l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 880 0 0 {name=l39 lab=csource}
+N 520 880 520 910 {lab=vee}
+N 520 910 520 1070 {lab=vee}
+T {copy of MNC1} 530 956 0 0 0.25 0.25 {}
+N 640 700 640 810 {lab=startc}
+N 640 810 640 880 {lab=startc}
+N 640 700 660 700 {lab=startc}
+N 640 880 660 880 {lab=startc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 700 0 0 {name=MSIPC l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 670 700 620 {lab=vdd_lv}
+N 700 700 700 670 {lab=vdd_lv}
+T {weak, soft release} 710 736 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 880 0 0 {name=MSINC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 910 700 1070 {lab=vee}
+N 700 880 700 910 {lab=vee}
+T {inverts startc} 710 916 0 0 0.25 0.25 {}
+N 700 730 700 760 {lab=kickc}
+N 700 760 700 850 {lab=kickc}
+N 700 760 820 760 {lab=kickc}
+N 820 760 820 700 {lab=kickc}
+N 820 700 860 700 {lab=kickc}
+C {lab_wire.sym} 760 760 0 0 {name=l40 lab=kickc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 700 0 0 {name=MSKICKC l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 900 670 900 620 {lab=vdd_lv}
+N 900 700 900 670 {lab=vdd_lv}
+T {pushes cdrain up} 910 656 0 0 0.25 0.25 {}
+N 900 730 900 760 {lab=swc}
+C {lab_wire.sym} 900 745 0 1 {name=l42 lab=swc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 790 0 0 {name=MSSWC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 790 0 0 {name=l63 lab=enb}
+N 900 790 960 790 {lab=vdd_lv}
+C {lab_pin.sym} 960 790 0 1 {name=l64 lab=vdd_lv}
+N 900 820 900 860 {lab=cdrain}
+C {lab_pin.sym} 900 860 0 1 {name=l65 lab=cdrain}
+T {kick only when enabled} 910 896 0 0 0.25 0.25 {}
+N 1020 800 1100 800 {lab=cdrain}
+N 1100 800 1280 800 {lab=cdrain}
 C {lab_wire.sym} 1240 800 0 0 {name=l43 lab=cdrain}
-C {sg13g2_pr/cap_cpara.sym} 920 830 0 0 {name=CWCDRAIN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 920 860 0 0 {name=l44 lab=vee}
-T {wire load} 935 854 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 830 0 0 {name=CWCDRAIN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 860 0 0 {name=l44 lab=vee}
+T {wire load} 1115 854 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1040 0 0 {name=MECD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1040 0 0 {name=l45 lab=enb}
 N 1020 800 1020 1010 {lab=cdrain}
 N 1020 1040 1020 1070 {lab=vee}
 T {disabled: NMOS gates low} 1030 996 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 1 {name=MPC1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 1 {name=MPC1 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1280 670 1280 620 {lab=vdd_lv}
 N 1280 700 1280 670 {lab=vdd_lv}
-T {CTAT mirror, 8u/2u} 1260 736 0 1 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 1 {name=MNC1 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CTAT mirror, small gates} 1260 736 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 1 {name=MNC1 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 1280 880 1280 910 {lab=vee}
 N 1280 910 1280 1070 {lab=vee}
-T {16u/1u, 0.23 V Vgs at 10 uA} 1260 916 0 1 0.25 0.25 {}
+T {4 x 2u/0.5u, 0.30 V Vgs} 1260 916 0 1 0.25 0.25 {}
 N 1280 730 1280 800 {lab=cdrain}
 N 1280 800 1280 820 {lab=cdrain}
 N 1280 820 1280 850 {lab=cdrain}
 N 1280 820 1560 820 {lab=cdrain}
 N 1560 820 1560 880 {lab=cdrain}
 N 1560 880 1580 880 {lab=cdrain}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MPC2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MPC2 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1620 670 1620 620 {lab=vdd_lv}
 N 1620 700 1620 670 {lab=vdd_lv}
-T {CTAT mirror diode, 8u/2u} 1630 736 0 0 0.25 0.25 {}
+T {CTAT diode, 11 uA} 1630 736 0 0 0.25 0.25 {}
 N 1320 700 1540 700 {lab=cgate}
 N 1540 700 1580 700 {lab=cgate}
 N 1540 700 1540 770 {lab=cgate}
@@ -405,10 +452,10 @@ N 1620 770 1620 810 {lab=cgate}
 N 1620 810 1620 850 {lab=cgate}
 N 1620 810 1920 810 {lab=cgate}
 C {lab_wire.sym} 1880 810 0 0 {name=l46 lab=cgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=MNC2 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=MNC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 880 1720 880 {lab=vee}
 C {lab_pin.sym} 1720 880 0 1 {name=l47 lab=vee}
-T {20u/1u follower, 1.14 V headroom} 1630 916 0 0 0.25 0.25 {}
+T {small follower, little coupling} 1630 916 0 0 0.25 0.25 {}
 N 1620 910 1620 950 {lab=csource}
 N 1620 950 1620 1010 {lab=csource}
 N 1620 950 1480 950 {lab=csource}
@@ -419,14 +466,14 @@ C {lab_wire.sym} 1460 950 0 0 {name=l48 lab=csource}
 C {sg13g2_pr/cap_cpara.sym} 1480 980 0 0 {name=CWCSOURCE model=cparasitic C=2f spiceprefix=X}
 N 1480 1010 1480 1070 {lab=vee}
 T {wire load} 1495 1004 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1620 1040 0 0 {name=RCTAT w=1u l=90u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {23 kohm, 0.23 V at 10 uA} 1740 1024 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MECG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1620 1040 0 0 {name=RCTAT w=1u l=104.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {27 kohm, 0.30 V at 11 uA} 1740 1024 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MECG l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 700 0 0 {name=l49 lab=en}
 N 1920 670 1920 620 {lab=vdd_lv}
 N 1920 700 1920 670 {lab=vdd_lv}
 N 1920 730 1920 810 {lab=cgate}
-T {disabled: PMOS gates high} 1930 736 0 0 0.25 0.25 {}
+T {holds cgate through en edge} 1930 736 0 0 0.25 0.25 {}
 N 1920 810 2040 810 {lab=cgate}
 C {sg13g2_pr/cap_cpara.sym} 2040 840 0 0 {name=CWCGATE model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2040 870 0 0 {name=l50 lab=vee}

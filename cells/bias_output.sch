@@ -10,10 +10,10 @@ C {ipin.sym} -120 160 0 0 {name=p1 lab=pcasc}
 C {opin.sym} 380 240 0 0 {name=p2 lab=ib}
 C {iopin.sym} -120 -80 0 1 {name=p3 lab=vcc}
 C {iopin.sym} -120 320 0 1 {name=p4 lab=vee}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPOUT l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MPREF, 100 uA} 30 36 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=MPCAS l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode, compliance to 1.8 V} 30 196 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPOUT l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy of MPREF unit, small gate} 30 36 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=MPCAS l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide cascode, keeps compliance} 30 196 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 140 270 0 0 {name=CWIB model=cparasitic C=20f spiceprefix=X}
 T {output wire} 155 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 260 120 0 0 {name=CWOMID model=cparasitic C=2f spiceprefix=X}
