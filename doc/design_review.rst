@@ -1,8 +1,9 @@
 Design review
 =============
 
-The receiver plan was reviewed against the specification before design work began, and a second
-reading of the plan added three more cases. Each row gives the failing case, its severity, the fix
+The receiver plan was reviewed against the specification before design work began, a second
+reading of the plan added three more cases, and a review of the first transistor lane added cases
+13 to 16. Each row gives the failing case, its severity, the fix
 taken in the design, and the bench or test that shows the fix. Where the part is not built yet, the
 row says so and the case stands in ``signoff/pending``.
 
@@ -102,3 +103,36 @@ row says so and the case stands in ``signoff/pending``.
      - The checker must refuse lock and count errors on 7 (PRBS7) or 31 (PRBS31) zeros in a row,
        and the logic bench needs a no-signal case that ends in a time-out.
      - not built yet (logic)
+   * - 13
+     - The divider reset pulled one latch output to ``vee`` through 2.7 kohm, and the next
+       divider's clock transistor then held a Vce of 1.68 to 1.71 V, above BVceo, and the
+       transient stopped.
+     - blocks every lane row
+     - ``div2`` has no reset. The word boundary is found by slipping the word until the PRBS
+       checker locks, and the lane's bit comparison aligns each stream on its own.
+     - bench ``divider`` (largest npn13G2 Vce at the operating point and over the run, and each
+       divider's period, at every corner); the ``lane`` at every corner
+   * - 14
+     - A bench clock held balanced while the bias started left every latch at its balanced point,
+       and the transient stopped when a latch regenerated from it.
+     - blocks every lane row
+     - The bench clock toggles from t = 0 in the lane and in bench ``divider``.
+     - bench ``divider``; the ``lane`` at every corner
+   * - 15
+     - The lane started from a 1 ns supply ramp and waited 300 ns for the bias reference, twice,
+       and stopped in the clock converter's follower.
+     - blocks lane rows, costs CI time
+     - The bias reference starts within 20 ns of the supplies, the supplies ramp over 2 ns, the
+       clock toggles from t = 0, and the placement run stops as soon as its eye is measured. A DC
+       operating point of the whole lane was tried first and failed (``doc/failures.md``).
+     - bench ``bias`` (``power_up_settle_ns``, ``en_on_delay_ns``); the ``lane`` printing the CPU
+       seconds of each ngspice run
+   * - 16
+     - An operating point with the clock at one level can land every hold latch on its balanced
+       solution, and the first clock edge then regenerates it from rounding error.
+     - blocks every lane row
+     - The lane takes no operating point of the latches. It starts from power-up with the clock
+       toggling, so each latch gains its current while it is clocked and never waits balanced.
+       The divider's phase is whatever the start gives, and the lane's comparison accepts any of
+       the four.
+     - the ``lane`` at every corner (``interleaved`` and ``errors``); bench ``divider``

@@ -37,6 +37,17 @@ Figures are from schematic simulations at the corner named.
 - **The PMOS gates rose 35 mV above vdd_lv** through the large Cgd of the 8x NMOS when the start-up
   kicked. Fix: 1 pF cap_cmim from the PMOS gate line to vdd_lv.
 - **en pushed its inverse 31 mV below vee.** Fix: 24 fF cap_cmim on that node.
+- **The reference took 130 to 290 ns to start** (en_on_delay_ns 213 at tt, 276 at ss_hot; 189 ns after a 2 ns
+  power-up at tt), where the lane needs every output within 5% some 20 ns after power-up or en. A 0.5u/0.5u kick
+  charged several pF of 2 um NMOS gates, the 1 pF cap_cmim slowed the PMOS gate line, and 100 uA slewed the 40
+  outputs' 3.5 pF gate line. Fix: 0.5 um loop devices (16 x MN1 at 17 uA), start-ups that kick until an NMOS copy
+  of the loop current catches up with a PMOS copy, a second en inverter, a replica cascode under the lv mirror,
+  8u/0.4u outputs and a 400 uA reference branch. en_on_delay_ns 15.0 (tt) to 18.2 (ss_hot), power_up_settle_ns
+  8.1 (tt) to 10.4 (ss_cold). Cost: overhead_ma 0.55 against 0.21 at tt, and an output's mismatch sigma 4.0%
+  against 1.1% (tt, 20 samples), mostly from the 0.5u/0.5u lv mirror.
+- **Without the 1 pF cap, the en edge pushed cgate 70 mV above vdd_lv at ff_cold** (1.34 V across MPC3), from
+  MECG's fast gate and MNC2's Cgd as the CTAT kick raised cdrain. Fix: MECG 1u wide on the slow en, MNC2 5u wide;
+  lv_max_en_toggle_v 1.29 at ff_cold.
 
 ## Slicer and clock
 
@@ -89,37 +100,39 @@ Figures are from schematic simulations at the corner named.
 
 - **The behavioural stand-in closed the eye at codes 31, 31, 18.** Its first ctle model boosted by 6
   times a stage, so the slicer input swung ±30 V. Fix: 8 dB of boost a stage, as the cells give.
-- **The whole lane found no operating point.** With the bias block feeding them, the demultiplexers
-  defeated gmin and source stepping, and the transient fallback stopped on an HBT whose self-heating
-  model received NaN. Nodesets from block operating points did not help. Fix: the lane starts from
-  power-up (supplies ramp from 0 with `uic`). Only the input, where the board's coupling capacitors need
-  a settled common mode, takes its value from an operating point of the lane without the
-  demultiplexers and the CMOS part.
 - **Presetting the pads to their common mode at power-up forward-biased stage 1.** The bases sat at
   2.28 V with the emitters at 0 V. Fix: the coupling capacitors' charge rises with the supplies, as a
   source in series at the channel's end.
-- **After power-up nothing moved for 160 ns.** The bias reference starts in 100 to 250 ns. Presetting
-  its nodes with `.ic` stopped the transient at its first point at the slow corners. Fix: the clock and
-  the pattern wait 300 ns, with steps of up to 100 ps meanwhile.
-- **Open: the lane's transient stops in the dividers.** ngspice reports "timestep too small" 0.2 to
-  2 ns after the bench clock starts at 300 ns. At tt, ss_hot and ss_cold it happens in a div2 latch
-  transistor (the hold pair of the first divider, or the clock transistor of the second divider's hold
-  pair). At ff_cold it happens in the clock buffer's input pair. The stop stays when the clock's swing
-  grows over 2 ns and with gear integration. A run with the reset held low and 20 ps steps stopped at
-  the second divider at 144 ns, while the bias was still starting and no clock ran. The cause is not
-  found yet, so no lane row is met.
-  A deck with only the bias block, the clock buffer and the two dividers shows the same stop within
-  90 s of CPU. The run goes like this:
-  - It stops when the first divider's output moves fast: at the release of its reset, with or without
-    a clock, and also with ideal 100 uA sources in place of the bias block.
-  - It stops with 20 to 50 ps steps, under gear or trap.
-  - With 10 ps steps it runs through, but the second divider's output then stays near one level
-    (mean -0.38 V over 12 ns).
-  - With the second divider clocked from the clock buffer instead, it runs.
-  Just before the stop (tt, first divider in reset, clock starting), the second divider's off clock
-  transistor (`xqb6`) holds 1.48 V from collector to emitter. Its hold node floats up to 2.07 V while
-  its tail sits at 0.59 V. The tail is that low because the reset pulls the first divider's output down
-  to 1.91 V, and the second divider's clock followers follow it. That is at the npn13G2's BVceo of 1.4
-  to 1.6 V, where the model's avalanche and self-heating stop the solver. A reset resistor twice as
-  large did not clear it. The next step is to keep the clock pair's collector-emitter voltage well
-  under 1.4 V in every state of the divider, reset included.
+- **After power-up nothing moved for 160 ns.** The bias reference started in 100 to 250 ns. Presetting
+  its nodes with `.ic` stopped the transient at its first point at the slow corners. First fix: the clock
+  and the pattern waited 300 ns, which cost most of a run's CPU time. Final fix: a faster start-up in
+  the bias block (below).
+- **The lane's transient stopped in the dividers** ("timestep too small" 0.2 to 2 ns after the bench clock
+  started at 300 ns). The divider reset pulled the first divider's output, and with it the second divider's
+  clock followers and tail, down by about 0.3 V, so the second divider's off clock transistor held 1.48 V
+  and more (1.68 to 1.71 V in a deck with ideal bias), at and above BVceo. A clock held balanced until the
+  bias had started left every latch at its balanced point as well. Fix: `div2` has no reset (the word
+  boundary is found by the lane's comparison and, later, by the logic) and the bench clock toggles from
+  t = 0. The `divider` bench then runs at every corner with the largest npn13G2 Vce at 1.19 to 1.32 V,
+  in the followers of the clock path.
+- **No operating point of the whole lane.** With the bias block feeding them, the demultiplexers defeated gmin
+  and source stepping in the first lane, and the plan then asked for a DC operating point with the bias running.
+  Each part converges alone (front end with bias, clock and dividers in 2 s at tt; the demultiplexers with
+  ideal inputs in under 1 s), but only to the balanced solution of every latch, and any `.nodeset` or
+  `.ic` that puts the dividers in a legal state makes the first Newton iteration return NaN in every
+  node ("the temperature limiting function received NaN"). The smallest deck that shows it is the bias
+  block with its forty diode loads beside one `demux12` with DC inputs and ideal bias: each converges
+  alone, the two together fail gmin and source stepping. With self-heating off (`selft=0`) the same deck
+  converges by source stepping. The demultiplexers, converters and deserialiser together did not
+  converge in 300 s even with fixed inputs, and the whole lane with the bias disabled did not converge in
+  400 s. Fix: the lane starts from power-up instead, with no latch waiting at its balanced point. The
+  supplies ramp over 2 ns, the clock toggles from t = 0, and the bias reference was made to start within
+  11 ns. Only the input's common mode, which the board's coupling capacitors hold, comes from an
+  operating point of the front end.
+- **The deserialiser's standard cells took 82 % of the lane's CPU time.** 10 ns of the whole lane with
+  ideal bias took 274 s at tt, and 48 s without the clock divider and deserialiser (about 2,700 PSP
+  transistors against about 600 other devices). KLU instead of the default sparse solver took the whole
+  lane to 187 s. Fix: the lane runs with KLU. Its operating-point weakness does not matter, because the
+  lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
+  fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
+  the lane keeps 1e-4.
