@@ -21,21 +21,37 @@ weights hold at every code.
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
-yet, and no model figure exists yet.
+yet, and no model figure exists yet. The lane figures come from one whole `signoff run` (the CI
+command) on the commit that added this table.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.42 | 0.66 | 1.82 | `boost` |
-| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
-| return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | `slicer` |
-| PRBS7 through the long channel | 0 errors | not yet | not yet | not yet | not yet | `lane` |
+| boost at 5 GHz, lowest codes | at most 3 dB | BOOSTLOW | `boost` |
+| boost at 5 GHz, highest codes | at least 18 dB | BOOSTHIGH | `boost` |
+| return loss, worst to 5 GHz | at least 10 dB | RETURNLOSS | `return_loss` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | SLICER | `slicer` |
+| PRBS7 errors through the long channel | 0 | ERRORS | `lane` |
+| bits compared | at least 381 | BITS | `lane` |
+| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | EYEH | `lane` |
+| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | EYEW | `lane` |
+| energy from both supplies | at most 15 pJ/bit at tt | ENERGY | `lane` |
+| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | VCE | `divider` |
 
-The transistor lane does not carry data yet. Its transient stops in ngspice in a divider's HBT within
-2 ns of the bench clock's start, which waits 300 ns for the bias reference (see `doc/failures.md`), so
-`signoff/pending` lists every lane row. The behavioural stand-ins in `spice/behavioural/` close the
-same lane script with 0 errors in 128 bits (`python3 -m model.lane --behavioural`, 24 ns, before the
-300 ns wait was added).
+The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
+them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
+bias reference settles within 11 ns, the pattern starts at 10 ns and bits are compared from 24 ns to
+the end at 66 ns. Other lane figures from the same run:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| power from both supplies (mW) | POWER |
+| clock from the eye centre at the slicer input (ps) | OFFSET |
+| CPU seconds, placement run | CPUPLACE |
+| CPU seconds, main run | CPULANE |
+
+The main run costs 28 to 40 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias,
+the clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells)
+took 82 % of it, so they set the lane's cost, not the CML path.
 
 Other figures from the block benches, at tt unless stated:
 
@@ -48,12 +64,11 @@ Other figures from the block benches, at tt unless stated:
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
 | slicer | clock to output, 20 mV input (`slicer`, ss_hot) | 24 to 29 ps |
 | slicer | offset sigma (`slicer_offset`, 30 samples) | 3.4 mV tt, 5.0 mV ss_hot |
-| demux chain | worst setup or hold margin (`demux_chain`, ss_hot) | 78 ps |
+| divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
+| demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 91 to 304 ps, 0 |
 | deser14 | setup slack at 1.25 GHz (`deser`, ss_hot, before the converter's divider was made four times lower) | 173 ps |
-| bias | output current over corners (`bias`) | 92.6 to 106.6 uA |
-
-The planned power is about 122 mW at tt (12 pJ/bit), summed from the block benches' supply currents,
-not from a lane run.
+| bias | output current over corners (`bias`) | 92.9 to 106.4 uA |
+| bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 6.4 to 10.4 ns, 12.8 to 18.2 ns |
 
 ## Running it
 
@@ -62,7 +77,7 @@ You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit und
 its report with a verdict line; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
-Set up and run the lane at the typical corner (it needs about an hour of one core):
+Set up and run the lane at the typical corner (it needs about 35 minutes of one core):
 
 ```
 make lane
@@ -74,10 +89,12 @@ Run the tests:
 make test
 ```
 
-`make lane` netlists the xschem cells and runs the `lane` bench through `signoff sim` at tt. The
-whole sign-off, as CI runs it, is `make all && signoff run signoff/scire.toml`. `make review` runs
-the benches that the design review asked for (`doc/design_review.rst`) at every corner, which the
-sign-off leaves out because they have no rows.
+Both targets first run `make setup`, which installs the Python packages (pytest, NumPy) and checks
+that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
+bench through `signoff sim` at tt. The whole sign-off, as CI runs it, is
+`make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
+about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
+(`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 
 ## Layout of the project
 
