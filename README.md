@@ -21,35 +21,40 @@ weights hold at every code.
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
-yet, and no model figure exists yet. The lane figures come from one whole `signoff run` (the CI
-command) on the commit that added this table.
+yet, and no model figure exists yet. The lane, boost, return-loss and divider figures come from one
+whole `.ci/run` on a clean clone; the slicer row is from `signoff sim` with 30 samples a corner after
+its bench gained a start value for the divider load.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| boost at 5 GHz, lowest codes | at most 3 dB | BOOSTLOW | `boost` |
-| boost at 5 GHz, highest codes | at least 18 dB | BOOSTHIGH | `boost` |
-| return loss, worst to 5 GHz | at least 10 dB | RETURNLOSS | `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | SLICER | `slicer` |
-| PRBS7 errors through the long channel | 0 | ERRORS | `lane` |
-| bits compared | at least 381 | BITS | `lane` |
-| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | EYEH | `lane` |
-| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | EYEW | `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | ENERGY | `lane` |
-| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | VCE | `divider` |
+| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.43 | 0.66 | 1.82 | `boost` |
+| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
+| return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | `slicer` |
+| PRBS7 errors through the long channel | 0 | 41 (missed) | 35 (missed) | 35 (missed) | 21 (missed) | `lane` |
+| bits compared | at least 381 | 416 | 384 | 384 | 416 | `lane` |
+| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 462 | 355 | 526 | 532 | `lane` |
+| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.84 | 0.78 | 0.79 | 0.88 | `lane` |
+| energy from both supplies | at most 15 pJ/bit at tt | 10.7 | 9.1 | 8.7 | 12.6 | `lane` |
+| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.24 | 1.19 | 1.33 | 1.28 | `divider` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
 bias reference settles within 11 ns, the pattern starts at 10 ns and bits are compared from 24 ns to
-the end at 66 ns. Other lane figures from the same run:
+the end at 66 ns. Every error lies in the first three words compared, none after 37 ns: the lane
+carries data, but its compare window starts before the lane has settled after the bias start (the
+cause is not traced yet), so the PRBS rows are missed. `make lane-long` runs the same lane to 82 ns and compares from 40 ns. ngspice's devices are
+silent in transient, so these bit counts say nothing of a low error rate. Other lane figures from the
+same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | POWER |
-| clock from the eye centre at the slicer input (ps) | OFFSET |
-| CPU seconds, placement run | CPUPLACE |
-| CPU seconds, main run | CPULANE |
+| power from both supplies (mW) | 106.8 | 90.6 | 87.3 | 125.6 |
+| clock from the eye centre at the slicer input (ps) | -2 | -4 | -1 | -18 |
+| CPU seconds, placement run | 75 | 67 | 84 | 100 |
+| CPU seconds, main run | 1,949 | 1,775 | 2,232 | 2,619 |
 
-The main run costs 28 to 40 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias,
+The main run costs 27 to 40 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias,
 the clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells)
 took 82 % of it, so they set the lane's cost, not the CML path.
 

@@ -136,3 +136,9 @@ Figures are from schematic simulations at the corner named.
   lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
   fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
   the lane keeps 1e-4.
+- **Open: errors in the first words after the start.** With the fast bias start the lane compares from
+  24 ns and has 21 to 41 errors in 384 to 416 bits at the four corners, all in the first three words
+  (none after 37 ns, at ss_cold), although the slicer-input eye over the same window is 355 to 532 mV.
+  With ideal bias sources and the comparison from 32 ns the same lane had 0 errors in 416 bits at every
+  corner. The cause is not traced. The next step is to compare from 40 ns in a longer run
+  (`make lane-long`) and to find what settles that late after the bias start.
