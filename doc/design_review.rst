@@ -57,9 +57,10 @@ row says so and the case stands in ``signoff/pending``.
        or fail on luck.
      - degrades slicer row
      - Input pair of four separately drawn instances a side, offset 4 sigma within 10 mV.
-     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner, 0 errors) and bench
+     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and bench
        ``slicer_offset``; the offset budget is still missed (4 sigma 13.5 mV at tt, 20 mV at
-       ss_hot) and stands in ``signoff/pending``
+       ss_hot), and ss_hot sample 6 now makes 3 wrong decisions, so the row and the budget stand
+       in ``signoff/pending``
    * - 7
      - The steering pair under the signal pairs had a base window of 70 mV at ss_cold.
      - blocks ss_cold rows
