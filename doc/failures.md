@@ -140,5 +140,6 @@ Figures are from schematic simulations at the corner named.
   24 ns and has 21 to 41 errors in 384 to 416 bits at the four corners, all in the first three words
   (none after 37 ns, at ss_cold), although the slicer-input eye over the same window is 355 to 532 mV.
   With ideal bias sources and the comparison from 32 ns the same lane had 0 errors in 416 bits at every
-  corner. The cause is not traced. The next step is to compare from 40 ns in a longer run
-  (`make lane-long`) and to find what settles that late after the bias start.
+  corner. The cause is not traced. The same lane run to 82 ns and compared from 40 ns (`make lane-long`)
+  had 0 errors in 416 bits at tt. The next step is that window in the signed-off lane at every corner, and
+  finding what settles that late after the bias start.
