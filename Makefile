@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells setup test lane lane-long review clean
+.PHONY: all cells setup test lane review clean
 
 all: cells
 
@@ -37,11 +37,6 @@ test: setup
 
 lane: setup cells
 	signoff sim signoff/scire.toml lane --corner tt
-
-# the lane run 16 ns longer and compared from 40 ns, past the start-up's first words; about 45 CPU minutes
-lane-long: setup cells
-	@mkdir -p build/review
-	signoff sim signoff/scire.toml lane_long --corner tt | tee build/review/lane_long.tt.txt
 
 # benches that the design review asked for, at every corner; the logs stay in build/review
 REVIEW := divider slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance

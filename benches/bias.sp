@@ -1,9 +1,10 @@
 Bias block bench
 
-* output load like a block input
+* output load like the heaviest block input, the slicer's: its diode and the 26 units of its mirror
 .subckt load pin
 vmeter pin gate 0
-xdiode gate gate 0 0 sg13_hv_nmos w=20u l=1u ng=1 m=1
+xdiode gate gate 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=1
+xmirror 0 gate 0 0 sg13_hv_nmos w=20u l=0.5u ng=4 m=26
 .ends
 
 * bias block, outputs loaded

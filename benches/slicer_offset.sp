@@ -2,8 +2,8 @@ slicer offset by bisection
 * Set bias and latch nodes near their working levels, because the HBT latches fail the plain operating point under mismatch.
 .nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8
 .nodeset v(qp)={vdd} v(qn)={vdd-0.35} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.35}
-* The divider load has no reset, so its outputs start from the balanced level.
-.nodeset v(qip)={vdd-0.18} v(qin)={vdd-0.18} v(qqp)={vdd-0.18} v(qqn)={vdd-0.18}
+* The divider load starts in a legal state: latch b tracks latch a, which holds qip high.
+.nodeset v(qip)={vdd} v(qin)={vdd-0.36} v(qqp)={vdd} v(qqn)={vdd-0.36}
 * Gear integration and a 2 ps step limit, because the transient stalls at the first clock edge in some mismatch samples.
 .option method=gear
 

@@ -77,7 +77,7 @@ N 460 350 550 350 {lab=m0_tail}
 N 350 350 350 410 {lab=m0_tail}
 C {lab_wire.sym} 440 350 0 0 {name=lm0_17 lab=m0_tail}
 T {clock pair} 190 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 440 0 0 {name=Mm0 l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 440 0 0 {name=Mm0 l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 350 440 350 470 {lab=vee}
 C {lab_pin.sym} 310 440 0 0 {name=lm0_18 lab=ibias}
 C {lab_pin.sym} 350 470 0 0 {name=lm0_19 lab=vee}
@@ -154,7 +154,7 @@ N 1560 350 1650 350 {lab=s0_tail}
 N 1450 350 1450 410 {lab=s0_tail}
 C {lab_wire.sym} 1540 350 0 0 {name=ls0_17 lab=s0_tail}
 T {clock pair} 1290 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1430 440 0 0 {name=Ms0 l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1430 440 0 0 {name=Ms0 l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 1450 440 1450 470 {lab=vee}
 C {lab_pin.sym} 1410 440 0 0 {name=ls0_18 lab=ibias}
 C {lab_pin.sym} 1450 470 0 0 {name=ls0_19 lab=vee}
@@ -234,7 +234,7 @@ N 2660 350 2750 350 {lab=r0_tail}
 N 2550 350 2550 410 {lab=r0_tail}
 C {lab_wire.sym} 2640 350 0 0 {name=lr0_17 lab=r0_tail}
 T {clock pair} 2390 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2530 440 0 0 {name=Mr0 l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2530 440 0 0 {name=Mr0 l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 2550 440 2550 470 {lab=vee}
 C {lab_pin.sym} 2510 440 0 0 {name=lr0_18 lab=ibias}
 C {lab_pin.sym} 2550 470 0 0 {name=lr0_19 lab=vee}
@@ -309,7 +309,7 @@ N 460 1100 550 1100 {lab=m1_tail}
 N 350 1100 350 1160 {lab=m1_tail}
 C {lab_wire.sym} 440 1100 0 0 {name=lm1_17 lab=m1_tail}
 T {clock pair} 190 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 1190 0 0 {name=Mm1 l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 1190 0 0 {name=Mm1 l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 350 1190 350 1220 {lab=vee}
 C {lab_pin.sym} 310 1190 0 0 {name=lm1_18 lab=ibias}
 C {lab_pin.sym} 350 1220 0 0 {name=lm1_19 lab=vee}
@@ -389,7 +389,7 @@ N 1560 1100 1650 1100 {lab=s1_tail}
 N 1450 1100 1450 1160 {lab=s1_tail}
 C {lab_wire.sym} 1540 1100 0 0 {name=ls1_17 lab=s1_tail}
 T {clock pair} 1290 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1430 1190 0 0 {name=Ms1 l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1430 1190 0 0 {name=Ms1 l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 1450 1190 1450 1220 {lab=vee}
 C {lab_pin.sym} 1410 1190 0 0 {name=ls1_18 lab=ibias}
 C {lab_pin.sym} 1450 1220 0 0 {name=ls1_19 lab=vee}
@@ -413,10 +413,11 @@ N 40 1520 100 1520 {lab=ibias}
 N 100 1520 100 1550 {lab=ibias}
 N 40 1520 40 1580 {lab=ibias}
 N 40 1580 60 1580 {lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 1580 0 0 {name=Mbias l=2u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 1580 0 0 {name=Mbias l=0.5u w=5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 N 100 1580 100 1610 {lab=vee}
 C {lab_pin.sym} 100 1610 0 0 {name=lck_1 lab=vee}
-T {bias diode, 100 uA in} 0 1630 0 0 0.25 0.25 {}
+T {bias diode, 100 uA in; 0.5 um units keep the gates small,} 0 1630 0 0 0.25 0.25 {}
+T {so the bias charges them within ns of start} 0 1655 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 400 1420 0 0 {name=Qfp model=npn13G2 spiceprefix=X Nx=1}
 N 420 1390 420 1360 {lab=vcc}
 C {lab_pin.sym} 420 1360 0 1 {name=lck_2 lab=vcc}
@@ -424,7 +425,7 @@ C {lab_pin.sym} 420 1420 0 1 {name=lck_3 lab=vee}
 T {clock follower} 480 1400 0 0 0.25 0.25 {}
 N 420 1450 420 1480 {lab=clkp}
 N 420 1480 420 1510 {lab=clkp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1540 0 0 {name=Mfp l=2u w=20u ng=4 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1540 0 0 {name=Mfp l=0.5u w=5u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 N 420 1540 420 1570 {lab=vee}
 C {lab_pin.sym} 380 1540 0 0 {name=lck_4 lab=ibias}
 C {lab_pin.sym} 420 1570 0 0 {name=lck_5 lab=vee}
@@ -442,7 +443,7 @@ C {lab_pin.sym} 920 1420 0 1 {name=lck_9 lab=vee}
 T {clock follower} 980 1400 0 0 0.25 0.25 {}
 N 920 1450 920 1480 {lab=clkn}
 N 920 1480 920 1510 {lab=clkn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1540 0 0 {name=Mfn l=2u w=20u ng=4 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1540 0 0 {name=Mfn l=0.5u w=5u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 N 920 1540 920 1570 {lab=vee}
 C {lab_pin.sym} 880 1540 0 0 {name=lck_10 lab=ibias}
 C {lab_pin.sym} 920 1570 0 0 {name=lck_11 lab=vee}

@@ -107,7 +107,7 @@ C {sg13g2_pr/cap_cpara.sym} 530 360 0 0 {name=Ca3 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 530 390 0 1 {name=l_ca3 lab=vee}
 T {wire} 615 350 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 410 380 0 0 {name=Ma l=2u w=20u ng=4 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 410 380 0 0 {name=Ma l=0.5u w=5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 N 390 380 370 380 {lab=ibias}
 C {lab_pin.sym} 370 380 0 0 {name=l_ga lab=ibias}
 N 430 380 430 410 {lab=vee}
@@ -209,7 +209,7 @@ C {sg13g2_pr/cap_cpara.sym} 1530 360 0 0 {name=Cb3 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1530 390 0 1 {name=l_cb3 lab=vee}
 T {wire} 1615 350 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1410 380 0 0 {name=Mb l=2u w=20u ng=4 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1410 380 0 0 {name=Mb l=0.5u w=5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 N 1390 380 1370 380 {lab=ibias}
 C {lab_pin.sym} 1370 380 0 0 {name=l_gb lab=ibias}
 N 1430 380 1430 410 {lab=vee}
@@ -261,7 +261,7 @@ N 160 620 160 640 {lab=clkn}
 C {sg13g2_pr/cap_cpara.sym} 160 670 0 0 {name=Cfn model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 160 700 0 1 {name=l_cfn_c lab=vee}
 T {wire to clock pairs} 250 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 690 0 0 {name=Mfn l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 690 0 0 {name=Mfn l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 60 690 60 720 {lab=vee}
 N 60 720 60 740 {lab=vee}
 C {lab_pin.sym} 60 740 0 0 {name=l_mfn lab=vee}
@@ -287,7 +287,7 @@ N 640 620 640 640 {lab=clkp}
 C {sg13g2_pr/cap_cpara.sym} 640 670 0 0 {name=Cfp model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 640 700 0 1 {name=l_cfp_c lab=vee}
 T {wire to clock pairs} 730 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 690 0 0 {name=Mfp l=2u w=20u ng=4 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 690 0 0 {name=Mfp l=0.5u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 N 540 690 540 720 {lab=vee}
 N 540 720 540 740 {lab=vee}
 C {lab_pin.sym} 540 740 0 0 {name=l_mfp lab=vee}
@@ -295,7 +295,7 @@ T {follower, 6 x 50 uA} 560 745 0 0 0.25 0.25 {}
 N 500 690 480 690 {lab=ibias}
 N 480 690 480 800 {lab=ibias}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 720 0 0 {name=Mbias l=2u w=20u ng=4 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 720 0 0 {name=Mbias l=0.5u w=5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 N -240 660 -160 660 {lab=ibias}
 N -160 660 -100 660 {lab=ibias}
 N -100 660 -100 690 {lab=ibias}
@@ -307,4 +307,5 @@ N 0 800 480 800 {lab=ibias}
 N -100 720 -100 750 {lab=vee}
 N -100 750 -100 770 {lab=vee}
 C {lab_pin.sym} -100 770 0 1 {name=l_mbias lab=vee}
-T {bias diode, 100 uA in} -150 815 0 0 0.25 0.25 {}
+T {bias diode, 100 uA in; 0.5 um units keep the gates small,} -150 815 0 0 0.25 0.25 {}
+T {so the bias charges them within ns of start} -150 840 0 0 0.25 0.25 {}

@@ -59,8 +59,8 @@ row says so and the case stands in ``signoff/pending``.
      - Input pair of four separately drawn instances a side, offset 4 sigma within 10 mV.
      - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and bench
        ``slicer_offset``; the offset budget is still missed (4 sigma 13.5 mV at tt, 20 mV at
-       ss_hot), and ss_hot sample 6 now makes 3 wrong decisions, so the row and the budget stand
-       in ``signoff/pending``
+       ss_hot), and ss_hot sample 6 makes 3 wrong decisions since the divider load lost its reset
+       and started in a legal state, so the row and the budget stand in ``signoff/pending``
    * - 7
      - The steering pair under the signal pairs had a base window of 70 mV at ss_cold.
      - blocks ss_cold rows
@@ -134,6 +134,9 @@ row says so and the case stands in ``signoff/pending``.
      - blocks every lane row
      - The lane takes no operating point of the latches. It starts from power-up with the clock
        toggling, so each latch gains its current while it is clocked and never waits balanced.
-       The divider's phase is whatever the start gives, and the lane's comparison accepts any of
-       the four.
+       The dividers' and demultiplexers' mirrors are small enough (0.5 um units) for the bias to
+       charge them within nanoseconds, and the pattern starts with the supplies, so no slicer
+       resolves a zero input for long. The divider's phase is whatever the start gives, and the
+       lane's comparison accepts any of the four. Benches that take an operating point with a
+       divider as a load (``slicer``, ``slicer_offset``) put it in a legal state by ``.nodeset``.
      - the ``lane`` at every corner (``interleaved`` and ``errors``); bench ``divider``

@@ -21,9 +21,12 @@ weights hold at every code.
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
-yet, and no model figure exists yet. The lane, boost, return-loss and divider figures come from one
-whole `.ci/run` on a clean clone; the slicer row is from `signoff sim` with 30 samples a corner after
-its bench gained a start value for the divider load.
+yet, and no model figure exists yet. The boost and return-loss figures come from the last whole
+`.ci/run` on a clean clone (their cells have not changed since). The lane figures come from a
+`signoff sim` run of the lane at the four corners on the present cells, which ran to 66 ns; its
+waveforms were measured again by the lane's own `analyse` over the present window (compared from 20 ns
+to the end at 62 ns, from the same waveform up to 62 ns). The slicer and divider rows are from
+`signoff sim` at every corner, the slicer with 30 mismatch samples a corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -31,32 +34,32 @@ its bench gained a start value for the divider load.
 | boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
 | return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
 | slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | `slicer` |
-| PRBS7 errors through the long channel | 0 | 41 (missed) | 35 (missed) | 35 (missed) | 21 (missed) | `lane` |
-| bits compared | at least 381 | 416 | 384 | 384 | 416 | `lane` |
-| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 462 | 355 | 526 | 532 | `lane` |
+| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | `lane` |
+| bits compared | at least 381 | 416 | 448 | 448 | 448 | `lane` |
+| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 462 | 355 | 526 | 533 | `lane` |
 | slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.84 | 0.78 | 0.79 | 0.88 | `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | 10.7 | 9.1 | 8.7 | 12.6 | `lane` |
-| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.24 | 1.19 | 1.33 | 1.28 | `divider` |
+| energy from both supplies | at most 15 pJ/bit at tt | 11.7 | 10.3 | 9.9 | 13.4 | `lane` |
+| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | `divider` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
-bias reference settles within 11 ns, the pattern starts at 10 ns and bits are compared from 24 ns to
-the end at 66 ns. Every error lies in the first three words compared, none after 37 ns: the lane
-carries data, but its compare window starts before the lane has settled after the bias start (the
-cause is not traced yet), so the PRBS rows are missed. `make lane-long` runs the same lane to 82 ns and compares from 40 ns: at tt it had 0 errors in 416 bits (2,801 CPU seconds for the main run), so the PRBS rows need that longer window in the signed-off lane. ngspice's devices are
-silent in transient, so these bit counts say nothing of a low error rate. Other lane figures from the
-same run:
+pattern starts at 2 ns, every bias output settles within 12.2 ns of the ramp, the clock divider's
+reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. At every corner the lane
+was free of errors from 18 ns on. ngspice's devices are silent in transient, so these bit counts say
+nothing of a low error rate. Other lane figures from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | 106.8 | 90.6 | 87.3 | 125.6 |
-| clock from the eye centre at the slicer input (ps) | -2 | -4 | -1 | -18 |
-| CPU seconds, placement run | 75 | 67 | 84 | 100 |
-| CPU seconds, main run | 1,949 | 1,775 | 2,232 | 2,619 |
+| power from both supplies (mW) | 116.8 | 102.5 | 98.6 | 134.3 |
+| clock from the eye centre at the slicer input (ps) | -3 | -4 | -3 | -2 |
+| CPU seconds, placement run | 119 | 113 | 135 | 150 |
+| CPU seconds, main run to 66 ns | 2,374 | 2,236 | 2,782 | 3,128 |
 
-The main run costs 27 to 40 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias,
-the clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells)
-took 82 % of it, so they set the lane's cost, not the CML path.
+The CPU seconds were taken with up to eight ngspice runs sharing the machine's eight cores. The main run
+costs 34 to 47 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the clock divider
+and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
+they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
+minutes a corner.
 
 Other figures from the block benches, at tt unless stated:
 
@@ -67,13 +70,13 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | clock to output, 20 mV input (`slicer`, ss_hot) | 24 to 29 ps |
-| slicer | offset sigma (`slicer_offset`, 30 samples) | 3.4 mV tt, 5.0 mV ss_hot |
+| slicer | clock to output, 20 mV input (`slicer`, ss_hot, 30 samples) | 24 to 33 ps |
+| slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
-| demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 91 to 304 ps, 0 |
+| demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 94 to 306 ps, 0 |
 | deser14 | setup slack at 1.25 GHz (`deser`, ss_hot, before the converter's divider was made four times lower) | 173 ps |
-| bias | output current over corners (`bias`) | 92.9 to 106.4 uA |
-| bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 6.4 to 10.4 ns, 12.8 to 18.2 ns |
+| bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
+| bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 
 ## Running it
 
@@ -82,7 +85,7 @@ You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit und
 its report with a verdict line; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
-Set up and run the lane at the typical corner (it needs about 35 minutes of one core):
+Set up and run the lane at the typical corner (it needs about 40 minutes of one core):
 
 ```
 make lane
@@ -98,7 +101,7 @@ Both targets first run `make setup`, which installs the Python packages (pytest,
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt. The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
-about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
+about 55 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 
 ## Layout of the project

@@ -64,6 +64,11 @@ Figures are from schematic simulations at the corner named.
 - **The transient stalled at the first clock edge in 1 of 30 samples.** Fix: gear integration and a
   2 ps step limit in the slicer bench.
 - **Tail NMOS at 4/1 um needed 0.6 V.** Fix: 20/0.5 um with 4 fingers for each 100 uA, 0.25 to 0.3 V.
+- **The mismatch operating point failed again, at ss_hot sample 18**, after the divider load's mirrors were
+  shortened, with the divider's outputs started at their balanced level. Fix: `.nodeset` puts the divider
+  load in a legal state (latch a holding `qip` high, latch b tracking it) in `slicer` and `slicer_offset`.
+  All 30 samples then run; sample 6 still makes 3 wrong decisions of 6 at 20 mV, its offset (the budget
+  row stands open).
 
 ## Dividers and demultiplexers
 
@@ -136,10 +141,25 @@ Figures are from schematic simulations at the corner named.
   lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
   fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
   the lane keeps 1e-4.
-- **Open: errors in the first words after the start.** With the fast bias start the lane compares from
-  24 ns and has 21 to 41 errors in 384 to 416 bits at the four corners, all in the first three words
-  (none after 37 ns, at ss_cold), although the slicer-input eye over the same window is 355 to 532 mV.
-  With ideal bias sources and the comparison from 32 ns the same lane had 0 errors in 416 bits at every
-  corner. The cause is not traced. The same lane run to 82 ns and compared from 40 ns (`make lane-long`)
-  had 0 errors in 416 bits at tt. The next step is that window in the signed-off lane at every corner, and
-  finding what settles that late after the bias start.
+- **Errors in the first words after the start: the dividers woke 15 ns after the bias.** With the fast
+  bias start the lane compared from 24 ns and had 21 to 41 errors in 384 to 416 bits at the four corners,
+  all in the first three words, with a 355 to 532 mV slicer-input eye over the same window. A 34 ns run at
+  tt that saved the clock path's nodes showed the cause: both dividers and the demultiplexers drew no
+  current until about 17 ns (their outputs sat at `vcc`), the dividers left their balanced point at 21 to
+  22 ns, and the clock converter's first edge came at 23.2 ns, so the words after the clock divider's reset
+  held no data yet. Their current mirrors were built of 2 um long units (w=20u l=2u, 40 um2 of gate a 50 uA
+  unit): 1,200 um2 of gate on a divider's `ibias` and 1,680 um2 on a demultiplexer's, some picofarads for
+  the bias block's 100 uA to charge. The bias bench had loaded each output with one 20 um2 diode, so its
+  settling figures did not show it. Fix: units of the same W/L at 0.5 um (w=5u l=0.5u; 75 and 105 um2 a
+  block), and the bias bench now loads every output like the heaviest block input, the slicer's (270 um2):
+  every output within 5 % 7.7 to 12.2 ns after the ramp. A six-unit output at 0.6 V gives 4 % less
+  than before (285 against 296 uA at tt, an ngspice DC check of one mirror). The lane's power figures
+  still rise, because the old window averaged over blocks that were still waking: at ss_hot the `vcc`
+  current was 32.5 mA over 24 to 40 ns and 38.8 mA over 40 to 66 ns, and is now 41.2 mA over both.
+  The divider bench's largest Vce went from 1.19-1.33 V to 1.19-1.34 V.
+- **With the dividers awake early, the lane stopped at tt 12.3 ns in** ("timestep too small" in the clock
+  buffer's `xqn`). The same lane without the clock divider and deserialisers ran to 16 ns at all four
+  corners, so the stop came from the whole lane's step sequence, and the circuit state at that moment was
+  the cause: the slicers had resolved a zero input from their bias start until the pattern, sent from
+  10 ns, reached them at 13.1 ns, regenerating from their balanced point every 200 ps. Fix: the pattern
+  starts at 2 ns, as the supplies reach their level, so the slicers decide data from the start.
