@@ -21,12 +21,9 @@ weights hold at every code.
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
-yet, and no model figure exists yet. The boost and return-loss figures come from the last whole
-`.ci/run` on a clean clone (their cells have not changed since). The lane figures come from a
-`signoff sim` run of the lane at the four corners on the present cells, which ran to 66 ns; its
-waveforms were measured again by the lane's own `analyse` over the present window (compared from 20 ns
-to the end at 62 ns, from the same waveform up to 62 ns). The slicer and divider rows are from
-`signoff sim` at every corner, the slicer with 30 mismatch samples a corner.
+yet, and no model figure exists yet. The boost, return-loss, slicer and lane figures come from one
+whole `.ci/run` on a clean clone of the commit that shortened the dividers' mirrors (42 minutes on 8
+cores); the divider row is from `signoff sim` of bench `divider` at every corner on the same cells.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -38,26 +35,26 @@ to the end at 62 ns, from the same waveform up to 62 ns). The slicer and divider
 | bits compared | at least 381 | 416 | 448 | 448 | 448 | `lane` |
 | slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 462 | 355 | 526 | 533 | `lane` |
 | slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.84 | 0.78 | 0.79 | 0.88 | `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | 11.7 | 10.3 | 9.9 | 13.4 | `lane` |
+| energy from both supplies | at most 15 pJ/bit at tt | 11.7 | 10.2 | 9.8 | 13.5 | `lane` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | `divider` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
 pattern starts at 2 ns, every bias output settles within 12.2 ns of the ramp, the clock divider's
-reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. At every corner the lane
-was free of errors from 18 ns on. ngspice's devices are silent in transient, so these bit counts say
+reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. An earlier `signoff sim`
+run of the same cells to 66 ns, measured again from 18 ns, had no error at any corner either, and 19
+to 20 errors at ss_hot and ff_cold when measured from 16 ns. ngspice's devices are silent in transient, so these bit counts say
 nothing of a low error rate. Other lane figures from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | 116.8 | 102.5 | 98.6 | 134.3 |
+| power from both supplies (mW) | 116.8 | 102.3 | 98.4 | 134.6 |
 | clock from the eye centre at the slicer input (ps) | -3 | -4 | -3 | -2 |
-| CPU seconds, placement run | 119 | 113 | 135 | 150 |
-| CPU seconds, main run to 66 ns | 2,374 | 2,236 | 2,782 | 3,128 |
+| CPU seconds, placement run | 88 | 80 | 100 | 115 |
+| CPU seconds, main run | 1,807 | 1,711 | 2,139 | 2,407 |
 
-The CPU seconds were taken with up to eight ngspice runs sharing the machine's eight cores. The main run
-costs 34 to 47 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the clock divider
-and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
+The main run costs 28 to 39 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
+clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
 they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
 minutes a corner.
 
@@ -74,7 +71,7 @@ Other figures from the block benches, at tt unless stated:
 | slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 94 to 306 ps, 0 |
-| deser14 | setup slack at 1.25 GHz (`deser`, ss_hot, before the converter's divider was made four times lower) | 173 ps |
+| deser14 | setup slack at 1.25 GHz, clock to output (`deser`, ss_hot) | 173 ps, 321 ps |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 
@@ -85,7 +82,7 @@ You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit und
 its report with a verdict line; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
-Set up and run the lane at the typical corner (it needs about 40 minutes of one core):
+Set up and run the lane at the typical corner (it needs about 35 minutes of one core):
 
 ```
 make lane
@@ -101,7 +98,7 @@ Both targets first run `make setup`, which installs the Python packages (pytest,
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt. The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
-about 55 minutes on 8 cores. `make review` runs the benches that the design review asked for
+about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 
 ## Layout of the project
