@@ -150,7 +150,8 @@ Figures are from schematic simulations at the corner named.
   held no data yet. Their current mirrors were built of 2 um long units (w=20u l=2u, 40 um2 of gate a 50 uA
   unit): 1,200 um2 of gate on a divider's `ibias` and 1,680 um2 on a demultiplexer's, some picofarads for
   the bias block's 100 uA to charge. The bias bench had loaded each output with one 20 um2 diode, so its
-  settling figures did not show it. Fix: units of the same W/L at 0.5 um (w=5u l=0.5u; 75 and 105 um2 a
+  settling figures did not show it. A 1.5 % shorter load resistor in `div2`, tried first as a start seed,
+  changed nothing, because the dividers had no tail current to regenerate with. Fix: units of the same W/L at 0.5 um (w=5u l=0.5u; 75 and 105 um2 a
   block), and the bias bench now loads every output like the heaviest block input, the slicer's (270 um2):
   every output within 5 % 7.7 to 12.2 ns after the ramp. A six-unit output at 0.6 V gives 4 % less
   than before (285 against 296 uA at tt, an ngspice DC check of one mirror). The lane's power figures
