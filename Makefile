@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells setup test lane review clean
+.PHONY: all cells setup test lane model plots review clean
 
 all: cells
 
@@ -17,7 +17,7 @@ all: cells
 setup: build/setup.done
 
 build/setup.done:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy scikit-rf matplotlib
 	@for tool in xschem ngspice signoff; do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; done
 	@mkdir -p build $(HOME)/.xschem
@@ -38,8 +38,21 @@ test: setup
 lane: setup cells
 	signoff sim signoff/scire.toml lane --corner tt
 
+model: setup cells
+	signoff sim signoff/scire.toml model --corner tt
+
+# plots of doc/: the channels from the model alone, the eyes and bathtub from the model bench at tt
+# signoff sim exits non-zero while the bench's settling rows stand pending, so only the copy can fail here
+MODEL_TT := build/signoff/scire.sim.model/spec/model/tt
+plots: setup cells
+	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+	rm -f $(MODEL_TT)/*.png
+	-signoff sim signoff/scire.toml model --corner tt
+	cp $(MODEL_TT)/eye_long.png $(MODEL_TT)/eye_short.png $(MODEL_TT)/bathtub_long.png doc/
+
 # benches that the design review asked for, at every corner; the logs stay in build/review
-REVIEW := divider slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance
+REVIEW := divider slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance \
+  limamp pwrdet det_cmp
 CORNERS := tt ss_hot ss_cold ff_cold
 review: setup cells
 	@mkdir -p build/review

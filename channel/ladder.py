@@ -2,6 +2,7 @@
 import sys
 
 import numpy as np
+from scipy.optimize import nnls
 
 Z0 = 50.0
 COUPLING = 100e-9
@@ -28,30 +29,6 @@ def target_response(f, skin, dielectric):
 def highpass_terms(f, corners):
     s_tau = 1j * np.outer(f, 1 / corners)
     return s_tau / (1 + s_tau)
-
-
-def nonnegative_least_squares(matrix, target, iterations=200):
-    # Lawson-Hanson active set
-    columns = matrix.shape[1]
-    passive = np.zeros(columns, dtype=bool)
-    weights = np.zeros(columns)
-    for _ in range(iterations):
-        gradient = matrix.T @ (target - matrix @ weights)
-        free = ~passive & (gradient > 1e-12 * np.abs(gradient).max())
-        if not free.any():
-            break
-        passive[np.argmax(np.where(free, gradient, -np.inf))] = True
-        while True:
-            trial = np.zeros(columns)
-            trial[passive] = np.linalg.lstsq(matrix[:, passive], target, rcond=None)[0]
-            if (trial[passive] > 0).all():
-                weights = trial
-                break
-            negative = passive & (trial <= 0)
-            step = np.min(weights[negative] / (weights[negative] - trial[negative]))
-            weights = weights + step * (trial - weights)
-            passive &= weights > 1e-15
-    return weights
 
 
 def line_abcd(f, weights, sections, ladder_delay):
@@ -92,7 +69,7 @@ def design(channel, rounds=6):
 
     # refit until the lumped line meets the distributed loss
     for _ in range(rounds):
-        weights = nonnegative_least_squares(highpass_terms(f, CORNERS).real, goal)
+        weights = nnls(highpass_terms(f, CORNERS).real, goal)[0]
         line = line_abcd(f, weights, channel["sections"], channel["ladder_delay"])
         goal -= -np.log(np.abs(s21(line))) - wanted
     return weights

@@ -2,8 +2,8 @@ Design review
 =============
 
 The receiver plan was reviewed against the specification before design work began, a second
-reading of the plan added three more cases, and a review of the first transistor lane added cases
-13 to 16. Each row gives the failing case, its severity, the fix
+reading of the plan added three more cases, a review of the first transistor lane added cases
+13 to 16, and the model and the adaptation blocks brought cases 17 to 20. Each row gives the failing case, its severity, the fix
 taken in the design, and the bench or test that shows the fix. Where the part is not built yet, the
 row says so and the case stands in ``signoff/pending``.
 
@@ -44,7 +44,9 @@ row says so and the case stands in ``signoff/pending``.
      - blocks PRBS, eye and settling rows
      - ``swing_dac`` sets the limiter's swing, matched first, and disagreeing comparisons mean
        balance.
-     - not built yet (limiter, detectors, logic, model)
+     - benches ``limamp`` (swing at every code, 159 to 768 mV over corners), ``pwrdet`` and
+       ``det_cmp`` (offset with ``swap`` at both levels), each run again inside bench ``model`` at
+       every corner; the loop itself waits for the logic and its cocotb bench
    * - 5
      - The boost budget left out the blend's output pole and stage 3's low ceiling, so the cascade
        fell short of 18 dB.
@@ -89,7 +91,8 @@ row says so and the case stands in ``signoff/pending``.
      - blocks adaptation rows
      - The detectors' ``lf`` mode must compare low-frequency power only (a low-pass near
        200 MHz), and the swing match is repeated when alpha moves the low-frequency gain.
-     - not built yet (detectors, logic, model)
+     - bench ``pwrdet`` (output against amplitude in both modes, and each mode's selectivity
+       between 100 MHz and 5 GHz, at every corner); the swing match waits for the logic
    * - 11
      - Steering the tails of degenerated pairs halves each pair's linear range at mid codes and
        gives weights of 0.83 instead of 0.5.
@@ -140,3 +143,34 @@ row says so and the case stands in ``signoff/pending``.
        lane's comparison accepts any of the four. Benches that take an operating point with a
        divider as a load (``slicer``, ``slicer_offset``) put it in a legal state by ``.nodeset``.
      - the ``lane`` at every corner (``interleaved`` and ``errors``); bench ``divider``
+   * - 17
+     - The lane placed its clock at the phase of the largest opening. The slicer-input eye is flat
+       on top, and that phase lay 19 ps before the middle of the open eye at tt.
+     - degrades timing margin
+     - The model predicts the slicer-input eye from the blocks' AC at the corner and the clock
+       buffer's delay from a short transient, and the lane places the clock at the middle of that
+       eye. The placement run is gone.
+     - the ``lane`` at every corner (``clock_offset_ps`` against the measured middle, and
+       ``model_error_pct``)
+   * - 18
+     - The two power detectors differ by about 0.9 dB (high-pass mode) and 1.3 dB (``lf`` mode),
+       one sigma, on equal inputs, against about 0.11 dB for one code's step. The comparator's
+       chopping takes out its own offset, not theirs, so the loop stops up to a dB or more from
+       balance.
+     - degrades adaptation accuracy
+     - None yet. An input swap ahead of the two detectors, chopped with ``swap``, would cancel it;
+       the loop model must carry the detectors' mismatch until then.
+     - by-hand mismatch runs of ``pwrdet`` (64 samples, tt); stands in ``signoff/pending``
+   * - 19
+     - ``det_cmp`` follows its chopped inputs through a continuous-time stage, so ``out`` is wrong
+       for up to 33 ns after each ``swap`` edge.
+     - blocks adaptation if the logic reads at once
+     - The logic reads ``out`` at least 100 ns after it toggles ``swap``, well within the 2 us of a
+       decision.
+     - bench ``det_cmp`` (``swap_settle_ns`` at every corner); the logic's bench, not built yet
+   * - 20
+     - ``pwrdet``'s ``lf`` path loads ``obuf`` with 2.6 to 3.2 kohm a side through its 4 kohm
+       low-pass resistor, and the adaptation blocks lower the slicer-input eye by about 8 %.
+     - degrades eye height
+     - Accepted: the lane's and the model's eyes carry the load, and both keep wide margins.
+     - the ``lane`` and bench ``model`` at every corner

@@ -84,7 +84,8 @@ def eye_opening(time, value, bits, first_centre, unit_interval, steps=100):
     Bit k is centred at first_centre + k * unit_interval. At each of `steps` phases across one UI
     the inner opening is the lowest sample of the ones less the highest of the zeros. The height is
     the largest opening; the width is the share of phases, around the best one and contiguous with
-    it (round the UI), at which the opening is positive.
+    it (round the UI), at which the opening is positive, and the middle is the centre of that run.
+    A flat-topped eye has its largest opening anywhere on the top, so a clock is placed at the middle.
     """
     bits = _as_bits(bits, "reference bits")
     if not (np.any(bits == 1) and np.any(bits == 0)):
@@ -100,11 +101,11 @@ def eye_opening(time, value, bits, first_centre, unit_interval, steps=100):
     best = int(np.argmax(openings))
     height = float(openings[best])
     if height <= 0:
-        return {"height": height, "width": 0.0, "best_offset": float(offsets[best])}
+        return {"height": height, "width": 0.0, "best_offset": float(offsets[best]), "middle_offset": float(offsets[best])}
     # the opening repeats every UI, so the open run may wrap round the scanned window
     open_phases = openings > 0
     if open_phases.all():
-        return {"height": height, "width": 1.0, "best_offset": float(offsets[best])}
+        return {"height": height, "width": 1.0, "best_offset": float(offsets[best]), "middle_offset": float(offsets[best])}
     run = 1
     while open_phases[(best - run) % steps]:
         run += 1
@@ -113,7 +114,9 @@ def eye_opening(time, value, bits, first_centre, unit_interval, steps=100):
     while open_phases[(best + run) % steps]:
         run += 1
     right = run - 1
-    return {"height": height, "width": (left + right + 1) / steps, "best_offset": float(offsets[best])}
+    middle = offsets[best] + (right - left) / 2 * unit_interval / steps
+    return {"height": height, "width": (left + right + 1) / steps, "best_offset": float(offsets[best]),
+            "middle_offset": float(middle)}
 
 
 def find_latency(time, value, bits, start, unit_interval, search):

@@ -1,11 +1,14 @@
-"""Reader for ngspice binary raw files (real transient data)."""
+"""Reader for ngspice binary raw files."""
 import numpy as np
 
 from model.measure import MeasurementError
 
 
 def read_raw(path):
-    """Return {vector name: numpy array} of the first plot of an ngspice binary raw file."""
+    """Return {vector name: numpy array} of the first plot of an ngspice binary raw file.
+
+    A complex plot (AC) gives complex arrays, its frequency included.
+    """
     try:
         data = open(path, "rb").read()
     except OSError as error:
@@ -30,13 +33,13 @@ def read_raw(path):
         count, points = int(fields["no. variables"]), int(fields["no. points"])
     except (KeyError, ValueError):
         raise MeasurementError(f"{path} has no variable or point count") from None
-    if "complex" in fields.get("flags", "").lower():
-        raise MeasurementError(f"{path} holds complex data, not a transient")
+    is_complex = "complex" in fields.get("flags", "").lower()
     if len(names) != count:
         raise MeasurementError(f"{path} names {len(names)} vectors but declares {count}")
     body = data[marker + len(b"Binary:\n"):]
-    expected = count * points * 8
+    width = 16 if is_complex else 8
+    expected = count * points * width
     if len(body) < expected:
         raise MeasurementError(f"{path} is cut short: {len(body)} of {expected} bytes")
-    table = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
+    table = np.frombuffer(body[:expected], dtype="<c16" if is_complex else "<f8").reshape(points, count)
     return {name: table[:, index].copy() for index, name in enumerate(names)}

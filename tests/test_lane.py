@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from model import lane
 from model.lane import (EDGE_FULL, STREAMS, UNIT_INTERVAL, WORD_BITS, crossings, pwl_pattern, read_words,
                         streams_from_words)
 from model.measure import MeasurementError, compare_streams, prbs7
@@ -70,3 +71,13 @@ def test_missing_word_clock_fails():
     vectors = {"time": np.linspace(0, 1e-8, 100), "v(clk_par)": np.zeros(100)}
     with pytest.raises(MeasurementError):
         read_words(vectors, 1.2, 0.0)
+
+
+def test_clock_placement_from_the_predicted_middle():
+    print("an eye middle at 5.126 ns, a 10 ps source crossing and a 6 ps buffer put the clock at 107 ps")
+    predicted = {"centre": 5.126e-9, "source_crossing": 10e-12, "clock_delay": 6e-12}
+    assert lane.clock_placement(predicted) == pytest.approx(107e-12, abs=1e-15)
+    later = dict(predicted, clock_delay=16e-12)
+    assert lane.clock_placement(later) == pytest.approx(97e-12, abs=1e-15)
+    wrapped = dict(predicted, centre=5.020e-9)
+    assert lane.clock_placement(wrapped) == pytest.approx(1e-12, abs=1e-15)

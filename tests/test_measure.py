@@ -106,13 +106,14 @@ def skewed_nrz(bits, unit, skew, rising=True):
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_eye_width_with_skewed_edges(rising):
-    print("edges of one direction 0.25 UI late leave a 0.75 UI eye")
+    print("edges of one direction 0.25 UI late leave a 0.75 UI eye centred 0.125 UI late")
     bits = prbs7(127)
     unit = 100e-12
     time, value = skewed_nrz(bits, unit, 0.25, rising)
     eye = eye_opening(time, value, bits[2:-2], 2.5 * unit, unit, steps=200)
     assert eye["width"] == pytest.approx(0.75, abs=0.01)
     assert eye["height"] == pytest.approx(2.0)
+    assert eye["middle_offset"] == pytest.approx(0.125 * unit, abs=0.01 * unit)
 
 
 def test_inverted_eye_is_closed():

@@ -57,3 +57,22 @@ write out.raw v(a)
     raw.write_bytes(whole[:-64])
     with pytest.raises(MeasurementError):
         read_raw(raw)
+
+
+def test_complex_plot_of_an_rc_low_pass(tmp_path):
+    print("an RC low-pass reads -45 degrees and 1/sqrt(2) at its corner")
+    raw = run_deck(tmp_path, """v1 a 0 dc 0 ac 1
+r1 a b 1k
+c1 b 0 1n
+.control
+set filetype=binary
+ac lin 3 79.5774715k 159.154943k
+write out.raw v(b)
+.endc""")
+    vectors = read_raw(raw)
+    corner = vectors["v(b)"][2]
+    assert np.iscomplexobj(corner)
+    assert vectors["frequency"][2].real == pytest.approx(159.154943e3, rel=1e-6)
+    assert abs(corner) == pytest.approx(1 / np.sqrt(2), rel=1e-4)
+    assert np.angle(corner, deg=True) == pytest.approx(-45, abs=0.01)
+    assert abs(vectors["v(b)"][0]) == pytest.approx(1 / np.sqrt(1.25), rel=1e-4)

@@ -1,0 +1,178 @@
+"""SCIRE model bench: channels, block responses at the corner and statistical eyes."""
+import sys
+
+import numpy as np
+
+from model import blocks, channel, eye
+from model.measure import MeasurementError, eye_opening, find_latency
+from model.spice import CPU_SECONDS, Corner
+
+# Jitter is assumed, because ngspice's devices are silent in transient and the bench clock is ideal:
+# the bench transmitter's and clock source's random jitter, and their duty-cycle and pattern jitter
+# as a dual-Dirac pair.
+RANDOM_JITTER = 0.5e-12
+DETERMINISTIC_JITTER = 5e-12
+ERROR_RATE = 1e-12
+
+# figures of the adaptation's block benches that the loop model needs
+ADAPTATION_BENCHES = {
+    "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("largest_vce_v",),
+    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db")
+    + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
+    "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
+}
+
+# channels of the statistical eye
+EYE_CHANNELS = ("short", "long", "20db", "30db")
+PLOTTED = ("short", "long")
+FULL = 31
+
+
+def reachable_codes():
+    """The codes that the adaptation can end on: stages engaged in order, earlier ones at 31."""
+    for code in blocks.CODES:
+        yield (code, 0, 0)
+    for code in blocks.CODES:
+        yield (FULL, code, 0)
+    for code in blocks.CODES:
+        yield (FULL, FULL, code)
+
+
+def held(frequency, values, f):
+    """Interpolate a measured transfer on f: magnitude and unwrapped phase linear in frequency, held
+    flat below the first point (the board's coupling corner lies far below it) and zero above the last."""
+    magnitude = np.interp(f, frequency, np.abs(values), right=0.0)
+    phase = np.interp(f, frequency, np.unwrap(np.angle(values)))
+    return magnitude * np.exp(1j * phase)
+
+
+def lane_transfer(fit, response, codes, delay=0.0):
+    """Transmitter to slicer input: the fitted channel with `delay` put back, then the front end at
+    three codes."""
+    front = blocks.cascade(response, codes)
+
+    def transfer(f):
+        return fit(f) * np.exp(-2j * np.pi * f * delay) * held(response["frequency"], front, f)
+    return transfer
+
+
+def worst_case_opening(time, pulse):
+    """Noise-free inner eye, 2 (h0 - sum |h_k|), at the best phase within half a UI of the peak."""
+    peak = time[int(np.argmax(pulse))]
+    phases = peak + np.linspace(-0.5, 0.5, 33) * eye.UNIT_INTERVAL
+    openings = []
+    for phase in phases:
+        sample = eye.cursors(time, pulse, phase)
+        openings.append(2 * (sample.main - np.abs(sample.pre).sum() - np.abs(sample.post).sum()))
+    return max(openings)
+
+
+def best_codes(fit, response):
+    """The reachable codes that open the noise-free worst-case eye most."""
+    scores = {}
+    for codes in reachable_codes():
+        time, pulse = eye.pulse_response(lane_transfer(fit, response, codes))
+        scores[codes] = worst_case_opening(time, pulse)
+    codes = max(scores, key=scores.get)
+    return codes, scores[codes]
+
+
+def model_eye(corner, fit, response, codes, label):
+    """Statistical eye at the slicer input, with the front end's own noise at those codes."""
+    noise = blocks.front_noise(corner, codes, label)
+    time, pulse = eye.pulse_response(lane_transfer(fit, response, codes))
+    result = eye.statistical_eye(time, pulse, noise, RANDOM_JITTER, DETERMINISTIC_JITTER, ERROR_RATE)
+    return result, noise
+
+
+def lane_waveform(name, fit, response, codes, bits, start):
+    """The model's slicer-input waveform for the lane's bits sent from `start`, with the whole delay
+    of the lane's channel (ladder and T line), on the lane's own time axis."""
+    delay = channel.CHANNELS[name]["total_delay"]
+    time, pulse = eye.pulse_response(lane_transfer(fit, response, codes, delay))
+    waveform_time, waveform = eye.superpose(time, pulse, bits)
+    return waveform_time + start + eye.UNIT_INTERVAL / 2, waveform
+
+
+def lane_prediction(corner, name, codes, bits, start, settle):
+    """The model's slicer-input eye for the lane's own bits and window, without noise or jitter as
+    ngspice's devices are silent, and where the bench clock must sit to sample its centre.
+
+    The latency and eye are measured as the lane measures its transistors' waveform. The clock's
+    rising crossing at the slicers lies the clock buffer's delay after the bench source's, which
+    crosses 10 ps into its 20 ps edge.
+    """
+    fit = channel.fit_channel(name)
+    response = blocks.front_response(corner, sorted(set(codes)))
+    time, waveform = lane_waveform(name, fit, response, codes, bits, start)
+    search = np.arange(0, 8e-9, 2e-12)
+    latency, _ = find_latency(time, waveform, bits[:300], start, eye.UNIT_INTERVAL, search)
+    first = int(np.ceil(settle / eye.UNIT_INTERVAL))
+    last = bits.size - 2 - int(np.ceil(latency / eye.UNIT_INTERVAL))
+    opening = eye_opening(time, waveform, bits[first:last], start + latency + first * eye.UNIT_INTERVAL,
+                          eye.UNIT_INTERVAL, steps=100)
+    centre = start + latency + opening["middle_offset"]
+    return {"height": opening["height"], "width": opening["width"], "latency": latency, "centre": centre,
+            "clock_delay": blocks.clock_delay(corner), "source_crossing": 10e-12}
+
+
+def main():
+    try:
+        corner = Corner()
+        figures = {}
+        print(f"model: {corner.name}, fitting the channels", flush=True)
+        fits = {name: channel.fit_channel(name) for name in EYE_CHANNELS}
+        errors = {name: channel.channel_error_db(channel.CHANNELS[name], fits[name]) for name in EYE_CHANNELS}
+        figures["fit_error_db"] = channel.fit_error_db(errors)
+        figures["short_loss_db"] = channel.loss_db(fits["short"])
+        figures["long_loss_db"] = channel.loss_db(fits["long"])
+        for name in ("20db", "30db"):
+            figures[f"channel_{name}_loss_db"] = channel.loss_db(fits[name])
+
+        print(f"model: {corner.name}, AC of the front end at every code", flush=True)
+        response = blocks.front_response(corner)
+        for stage in range(1, blocks.STAGES + 1):
+            figures[f"stage{stage}_boost_db"] = blocks.boost_db(response, stage, FULL)
+
+        run = f"model from schematic blocks at {corner.name}\nmade by signoff sim signoff/scire.toml model --corner {corner.name}"
+        for name in EYE_CHANNELS:
+            codes, opening = best_codes(fits[name], response)
+            print(f"model: {name} channel, codes {codes} open {1e3 * opening:.1f} mV without noise", flush=True)
+            result, noise = model_eye(corner, fits[name], response, codes, name)
+            if name in PLOTTED:
+                title = f"{name} channel, codes {codes}, {run}"
+                eye.plot_eye(result, corner.folder / f"eye_{name}.png", title)
+                if name == "long":
+                    eye.plot_bathtub(result, corner.folder / "bathtub_long.png", title)
+            figures[f"eye_height_{name}_mv"] = 1e3 * result.height
+            figures[f"eye_width_{name}_ui"] = result.width
+            figures[f"noise_{name}_mv"] = 1e3 * noise
+            for stage, code in enumerate(codes, start=1):
+                figures[f"alpha{stage}_{name}"] = code
+
+        print(f"model: {corner.name}, slicer offsets", flush=True)
+        offsets = blocks.slicer_offsets(corner)
+        figures["slicer_offset_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
+
+        # the adaptation's blocks, for the loop that the logic closes
+        for name in ADAPTATION_BENCHES:
+            print(f"model: {corner.name}, block bench {name}", flush=True)
+            printed = blocks.block_bench(corner, name)
+            missing = [figure for figure in ADAPTATION_BENCHES[name] if figure not in printed]
+            if missing:
+                raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
+            figures |= {f"{name}_{figure}": printed[figure] for figure in ADAPTATION_BENCHES[name]}
+    except (MeasurementError, channel.ChannelFitError, eye.EyeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures |= {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}
+    print(f"model: eyes at the codes that open them most, at {ERROR_RATE:g}, with the front end's noise from .noise "
+          f"at those codes and assumed jitter of {1e12 * RANDOM_JITTER:g} ps rms and "
+          f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,286 @@
+"""Block responses of the model from ngspice at the corner."""
+import numpy as np
+
+from model.measure import MeasurementError
+from model.spice import printed_figures, run_ngspice, simulate
+from model.top import PORTS, ROOT, cut_subckt, sources
+
+CODES = range(32)
+STAGES = 3
+
+# AC grid of the front end; the pulse response needs the transfer to about 40 GHz
+AC_START, AC_STOP, AC_POINTS_PER_DECADE = 1e6, 40e9, 40
+
+CLOCK_PERIOD = 200e-12
+CLOCK_RUN = 1.4e-9
+
+# slicer input operating point, as obuf drives it
+SLICER_COMMON = 0.28        # below vcc
+SLICER_SOURCE = 140.0       # ohm per side, obuf's two loads in parallel with its collector
+OFFSET_SAMPLES = 30
+OFFSET_SWEEP = 0.04         # volts differential either side of zero
+
+# the blocks of the signal path, with the slicers and the adaptation blocks as obuf's load
+SIGNAL_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xstage2", "xstage3", "xdac1", "xdac2",
+                    "xdac3", "xobuf", "xclkbuf", "xslicer0", "xslicer1", "xlimamp", "xswing", "xdetsig",
+                    "xdetref", "xcompare")
+NODES = ("inp", "inn", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "dp", "dn")
+
+
+def front_subckt():
+    return cut_subckt("scire_rx_signal", lambda word: word in SIGNAL_INSTANCES)
+
+
+def front_deck(corner, control, title):
+    """The signal path from a 1 V open-circuit differential source behind 50 ohm per side, coupled to
+    the pads as the board couples the channel, with the bench clock held."""
+    words = " ".join(f"w{index}" for index in range(32))
+    ports = [f"w{index}" for index in range(32)] + ["clk_par", "clk_word"]
+    loads = "\n".join(f"rport{index} {name} 0 1meg" for index, name in enumerate(ports))
+    return f"""SCIRE model, {title}
+{corner.models()}
+.include {corner.netlist}
+.include {ROOT}/spice/eq_stage.sp
+.include signal.sp
+.param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
+vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+
+* transmitter and board coupling
+vsrcp srcp 0 dc 0 ac 0.5
+vsrcn srcn 0 dc 0 ac -0.5
+rsrcp srcp chp 50
+rsrcn srcn chn 50
+ccouplep chp pad_p 100n
+ccouplen chn pad_n 100n
+
+* bench clock held, master latches tracking
+vckp ckpo 0 {{vdd - 0.2 - 0.25}}
+vckn ckno 0 {{vdd - 0.2 + 0.25}}
+rckp ckpo ck_p 50
+rckn ckno ck_n 50
+
+vrst rst 0 {{vdd_lv}}
+ven en 0 {{vdd_lv}}
+{sources((0, 0, 0))}
+x1 {PORTS.format(words=words)} scire_rx_signal
+{loads}
+
+.control
+set num_threads=1
+set filetype=binary
+{control}
+.endc
+.end
+"""
+
+
+def code_levels(corner, code, stage):
+    """alter lines that put one stage at a code, its ctle off at code 0 as the logic leaves it."""
+    lines = [f"alter va{stage}_{bit} dc = {corner.vdd_lv if (code >> bit) & 1 else 0}" for bit in range(5)]
+    if stage > 1:
+        lines.append(f"alter ven{stage} dc = {corner.vdd_lv if code else 0}")
+    return lines
+
+
+def saved_nodes():
+    return " ".join(f"v(x1.{node})" for node in NODES)
+
+
+def front_response(corner, codes=CODES):
+    """Each stage's transfer into its real load at every code, and the input network and obuf.
+
+    One AC run per code sets every stage to that code, so stage k's load is the next stage at the same
+    code. Returns frequency, the source-to-stage-1 transfer per code, the stage transfers per code and
+    obuf's transfer.
+    """
+    (corner.folder / "signal.sp").write_text(front_subckt())
+    control = []
+    for code in codes:
+        for stage in range(1, STAGES + 1):
+            control += code_levels(corner, code, stage)
+        control += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}", f"write ac{code}.raw {saved_nodes()}"]
+    raws = [f"ac{code}.raw" for code in codes]
+    runs = simulate(corner.folder, "front_ac.sp", front_deck(corner, "\n".join(control), "front end AC at every code"),
+                    raws)
+    runs = [runs] if len(raws) == 1 else runs
+
+    def difference(run, node):
+        return run[f"v(x1.{node}p)"] - run[f"v(x1.{node}n)"]
+
+    frequency = runs[0]["frequency"].real
+    response = {"frequency": frequency, "input": {}, "stages": {stage: {} for stage in range(1, STAGES + 1)}}
+    for code, run in zip(codes, runs):
+        if run["frequency"].size != frequency.size:
+            raise MeasurementError(f"the AC run at code {code} has a different frequency grid")
+        nodes = [run["v(x1.inp)"] - run["v(x1.inn)"], difference(run, "s1"), difference(run, "s2"),
+                 difference(run, "s3"), run["v(x1.dp)"] - run["v(x1.dn)"]]
+        if not all(np.all(np.isfinite(node)) and np.all(np.abs(node) > 0) for node in nodes):
+            raise MeasurementError(f"the AC run at code {code} has a zero or non-finite node")
+        response["input"][code] = nodes[0]
+        for stage in range(1, STAGES + 1):
+            response["stages"][stage][code] = nodes[stage] / nodes[stage - 1]
+        response.setdefault("obuf", nodes[4] / nodes[3])
+    return response
+
+
+def cascade(response, codes):
+    """Transfer from the open-circuit source to the slicer input at three stage codes."""
+    transfer = response["input"][codes[0]] * response["obuf"]
+    for stage, code in enumerate(codes, start=1):
+        transfer = transfer * response["stages"][stage][code]
+    return transfer
+
+
+def boost_db(response, stage, code, at=5e9, reference=10e6):
+    """A stage's gain at 5 GHz against 10 MHz."""
+    frequency, transfer = response["frequency"], np.abs(response["stages"][stage][code])
+    return float(20 * np.log10(np.interp(at, frequency, transfer) / np.interp(reference, frequency, transfer)))
+
+
+def front_noise(corner, codes, label):
+    """Integrated noise at the slicer input at three codes, from .noise (KLU off, as it breaks .noise)."""
+    control = []
+    for stage, code in enumerate(codes, start=1):
+        control += code_levels(corner, code, stage)
+    control += [f"noise v(x1.dp,x1.dn) vsrcp dec 20 {AC_START:g} {AC_STOP:g}", "setplot noise2",
+                "let noise_uv = 1e6 * onoise_total", "print noise_uv"]
+    deck = f"noise_{label}.sp"
+    (corner.folder / "signal.sp").write_text(front_subckt())
+    printed = run_printed(corner, deck, front_deck(corner, "\n".join(control), f"noise at codes {codes}"))
+    if "noise_uv" not in printed:
+        raise MeasurementError(f"{deck} printed no integrated noise")
+    return printed["noise_uv"] * 1e-6
+
+
+def run_printed(corner, deck, text):
+    """Run a deck that prints figures and return them."""
+    (corner.folder / deck).write_text(text)
+    done = run_ngspice(corner.folder, deck)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode})")
+    return printed_figures(done.stdout)
+
+
+def clock_delay(corner):
+    """Delay from the bench clock source's rising crossing to the slicers' clock, from a short transient
+    of the clock buffer with its lane loads (both slicers and the first divider) and the lane's drive.
+
+    The source rises from t = 0 over 20 ps, so it crosses at 10 ps and every period after.
+    """
+    text = f"""SCIRE model, clock buffer delay
+{corner.models()}
+.include {corner.netlist}
+.param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
+vsupply vcc 0 {{vdd}}
+iclock vcc ibclock 100u
+idivider vcc ibdivider 100u
+vckp ckpo ckcm pulse(-0.25 0.25 0 20p 20p 80p {CLOCK_PERIOD * 1e12:g}p)
+vckn ckno ckcm pulse(0.25 -0.25 0 20p 20p 80p {CLOCK_PERIOD * 1e12:g}p)
+vckcm ckcm 0 {{vdd - 0.2}}
+rckp ckpo ckp 50
+rckn ckno ckn 50
+xclock ckp ckn kp kn ibclock vcc 0 clkbuf
+xdivider kp kn qip qin qqp qqn ibdivider vcc 0 div2
+vdata data 0 {{vdd - {SLICER_COMMON}}}
+.subckt clock_load dp dn ckp ckn vcc
+ibias vcc ib 100u
+xslicer dp dn ckp ckn qp qn ib vcc 0 slicer
+.ends
+xload0 data data kp kn vcc clock_load
+xload1 data data kn kp vcc clock_load
+* latches start in legal states
+.nodeset v(ibclock)=0.9 v(ibdivider)=0.9 v(xload0.ib)=0.9 v(xload1.ib)=0.9
+.nodeset v(qip)={{vdd}} v(qin)={{vdd - 0.36}} v(qqp)={{vdd}} v(qqn)={{vdd - 0.36}}
+.nodeset v(xload0.qp)={{vdd}} v(xload0.qn)={{vdd - 0.35}} v(xload1.qp)={{vdd}} v(xload1.qn)={{vdd - 0.35}}
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+set filetype=binary
+tran 1p {CLOCK_RUN * 1e9:g}n 0 2p
+write clock.raw v(ckpo) v(ckno) v(kp) v(kn)
+.endc
+.end
+"""
+    run = simulate(corner.folder, "clock_delay.sp", text, "clock.raw")
+    time = run["time"]
+    source = crossings(time, run["v(ckpo)"] - run["v(ckno)"])
+    slicer = crossings(time, run["v(kp)"] - run["v(kn)"])
+    source, slicer = source[source > CLOCK_RUN / 2], slicer[slicer > CLOCK_RUN / 2]
+    if source.size < 2 or slicer.size < 2:
+        raise MeasurementError("the clock buffer's transient has too few rising crossings")
+    delays = np.mod(slicer[:, None] - source[None, :], CLOCK_PERIOD).min(axis=1)
+    return float(np.median(delays))
+
+
+def crossings(time, value):
+    """Interpolated times at which value rises through zero."""
+    above = value > 0
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def slicer_offsets(corner, samples=OFFSET_SAMPLES):
+    """Track-mode input offset of the slicer in `samples` mismatch draws, one seeded run each.
+
+    With the clock held low the master latch is a linear stage, so the offset is the input at which
+    its output crosses zero. The latch pair's own mismatch, which adds while it regenerates, is not in
+    this figure. One slicer a run, because a deck of thirty took minutes to converge at ss_hot.
+    """
+    offsets = []
+    for seed in range(1, samples + 1):
+        text = f"""SCIRE model, slicer offset in track mode, mismatch seed {seed}
+{corner.models(seed=seed)}
+.include {corner.netlist}
+.param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
+vsupply vcc 0 {{vdd}}
+vcm cm 0 {{vdd - {SLICER_COMMON}}}
+vdiff dp cm dc 0
+ediff dn cm dp cm -1
+rdp dp sp {SLICER_SOURCE:g}
+rdn dn sn {SLICER_SOURCE:g}
+ibias vcc ib 100u
+vlow ck_low 0 {{vdd - 0.45}}
+vhigh ck_high 0 {{vdd - 0.2}}
+xdut sp sn ck_low ck_high qp qn ib vcc 0 slicer
+
+* The slave latch holds, so it starts in a legal state, and the bias and the tracking master start
+* near their levels, because the latches fail the plain operating point under mismatch.
+.nodeset v(qp)={{vdd}} v(qn)={{vdd - 0.35}} v(ib)=0.8 v(xdut.mp)={{vdd - 0.17}} v(xdut.mn)={{vdd - 0.17}}
+
+.control
+set num_threads=1
+set filetype=binary
+dc vdiff {-OFFSET_SWEEP / 2:g} {OFFSET_SWEEP / 2:g} 0.0005
+write offset.raw v(dp) v(dn) v(xdut.mp) v(xdut.mn)
+.endc
+.end
+"""
+        sweep = simulate(corner.folder, f"slicer_offset_{seed}.sp", text, "offset.raw")
+        offsets.append(rising_zero(sweep["v(dp)"] - sweep["v(dn)"], sweep["v(xdut.mp)"] - sweep["v(xdut.mn)"],
+                                   f"slicer sample {seed}"))
+    return np.array(offsets)
+
+
+def rising_zero(x, y, name):
+    """The x at which y rises through zero, interpolated; exactly one such crossing must exist."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size < 2 or x.size != y.size or not np.all(np.isfinite(y)):
+        raise MeasurementError(f"{name}: the sweep is missing, uneven or not finite")
+    crossing = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if crossing.size != 1 or np.any((y[:-1] >= 0) & (y[1:] < 0)):
+        raise MeasurementError(f"{name} does not rise through zero exactly once within the sweep")
+    k = crossing[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def block_bench(corner, bench):
+    """Run one of the project's block benches at the corner and return what it prints.
+
+    The bench deck instantiates cells by name and feeds them from {vdd}, so the corner's models and
+    cells go in ahead of its body. Every figure that the model uses must be among those printed.
+    """
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    text = "\n".join([lines[0], corner.models(), f".include {corner.netlist}"] + lines[1:]) + "\n"
+    return run_printed(corner, f"block_{bench}.sp", text)

@@ -1,0 +1,49 @@
+"""SCIRE receiver top as the model and the lane instantiate it."""
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# the limiter's swing code while no logic drives it: about 470 mV, near the long channel's low-frequency level
+SWING_CODE = 8
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def cut_subckt(name, kept, extra=()):
+    """The receiver top under another name, with only the instances that `kept` accepts, and extra
+    lines at its end."""
+    lines, keep = [], False
+    for line in (ROOT / "spice" / "scire_rx.sp").read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                lines.append(line)
+            continue
+        word = line.split()[0] if line.strip() else ""
+        keep = not word.startswith("x") or kept(word)
+        if word == ".ends":
+            lines += list(extra)
+        if keep:
+            lines.append(line.replace(".subckt scire_rx", f".subckt {name}"))
+    return "\n".join(lines) + "\n"
+
+
+def sources(codes, swing=SWING_CODE):
+    """Code bits, stage enables and the adaptation's controls as the logic would drive them, the
+    detectors in high-pass mode and the comparison unswapped."""
+    lines = []
+    for stage, code in enumerate(codes, start=1):
+        for bit, value in zip((4, 3, 2, 1, 0), code_bits(code)):
+            lines.append(f"va{stage}_{bit} a{stage}_{bit} 0 {{{'vdd_lv' if value else 0}}}")
+    lines += [f"ven{stage} en{stage} 0 {{{'vdd_lv' if codes[stage - 1] else 0}}}" for stage in (2, 3)]
+    lines += [f"vsw{bit} sw{bit} 0 {{{'vdd_lv' if (swing >> bit) & 1 else 0}}}" for bit in range(4)]
+    lines += ["vlf lf 0 0", "vswap swap 0 0"]
+    return "\n".join(lines)
+
+
+PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
++ a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
++ sw3 sw2 sw1 sw0 lf swap compare
++ {words}
++ clk_par clk_word vcc vdd_lv 0"""

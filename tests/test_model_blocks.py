@@ -1,0 +1,127 @@
+"""Tests of the model's block runs and its lane prediction arithmetic."""
+import shutil
+
+import numpy as np
+import pytest
+
+from model import bench, blocks
+from model.measure import MeasurementError
+from model.spice import Corner, printed_figures, simulate
+
+
+def test_rising_zero_of_a_line():
+    print("y = 2 (x - 0.003) rises through zero at 3 mV")
+    x = np.linspace(-0.02, 0.02, 41)
+    assert blocks.rising_zero(x, 2 * (x - 0.003), "line") == pytest.approx(0.003, abs=1e-9)
+    assert blocks.rising_zero(x, 2 * (x + 0.003), "line") == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_rising_zero_refuses_a_falling_or_missing_crossing():
+    x = np.linspace(-0.02, 0.02, 41)
+    with pytest.raises(MeasurementError):
+        blocks.rising_zero(x, -(x - 0.003), "falling")
+    with pytest.raises(MeasurementError):
+        blocks.rising_zero(x, x + 1, "above")
+    with pytest.raises(MeasurementError):
+        blocks.rising_zero(x, np.sin(400 * x), "several")
+    with pytest.raises(MeasurementError):
+        blocks.rising_zero(x, np.full_like(x, np.nan), "garbled")
+    with pytest.raises(MeasurementError):
+        blocks.rising_zero(x[:1], x[:1], "short")
+
+
+def test_clock_crossings_direction():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.sin(2 * np.pi * 5e9 * time - 0.1)
+    rising = blocks.crossings(time, value)
+    assert rising[0] == pytest.approx(0.1 / (2 * np.pi * 5e9), rel=1e-3)
+    assert np.diff(rising) == pytest.approx(200e-12, rel=1e-3)
+
+
+def test_cascade_multiplies_the_stages_at_their_codes():
+    print("stage gains 2, 3 and 5 at their codes, input 0.5 and obuf 4 give 60")
+    ones = np.ones(3, dtype=complex)
+    response = {"frequency": np.array([1e6, 1e9, 1e10]), "obuf": 4 * ones,
+                "input": {31: 0.5 * ones, 0: 0.1 * ones},
+                "stages": {1: {31: 2 * ones, 0: 9 * ones}, 2: {16: 3 * ones, 0: 9 * ones},
+                           3: {0: 5 * ones, 16: 9 * ones}}}
+    assert blocks.cascade(response, (31, 16, 0)) == pytest.approx(60 * ones)
+    with pytest.raises(KeyError):
+        blocks.cascade(response, (31, 31, 0))
+
+
+def test_boost_is_gain_at_5_ghz_against_10_mhz():
+    frequency = np.logspace(6, 10, 81)
+    gain = np.where(frequency < 1e9, 1.0, 4.0)
+    response = {"frequency": frequency, "stages": {1: {31: gain.astype(complex)}}}
+    assert blocks.boost_db(response, 1, 31) == pytest.approx(20 * np.log10(4), abs=1e-9)
+
+
+def test_held_transfer_is_flat_below_and_zero_above_the_grid():
+    frequency = np.array([1e6, 1e9, 2e9])
+    values = np.array([2.0, 2.0j, -2.0])
+    f = np.array([0.0, 1e6, 1.5e9, 2e9, 3e9])
+    held = bench.held(frequency, values, f)
+    assert held[0] == pytest.approx(2.0)
+    assert held[2] == pytest.approx(2.0 * np.exp(0.75j * np.pi))
+    assert held[3] == pytest.approx(-2.0)
+    assert held[4] == 0
+
+
+def test_printed_figures_read_and_garbled():
+    assert printed_figures("noise_uv = 4.2e+03\nnoise_uv2 = 1, 2\nNote: x = y z\n") == {"noise_uv": 4200.0,
+                                                                                       "noise_uv2": 1.0}
+    with pytest.raises(MeasurementError):
+        printed_figures("noise_uv = nan-ish\n")
+
+
+def test_corner_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasurementError):
+        Corner()
+
+
+def test_mismatch_models_name_the_mismatch_sections(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerHBT.lib hbt_wcs\n.lib /kit/cornerDIO.lib dio_ss\n.option seed=1 \n.temp 125\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    corner = Corner(tmp_path)
+    assert corner.models(seed=7).splitlines() == [".lib /kit/cornerHBT.lib hbt_wcs_mismatch",
+                                                   ".lib /kit/cornerDIO.lib dio_ss", ".temp 125", ".option seed=7"]
+    assert corner.models().splitlines()[:3] == [".lib /kit/cornerHBT.lib hbt_wcs", ".lib /kit/cornerDIO.lib dio_ss",
+                                                ".option seed=1 "]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_run_that_writes_no_result_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        simulate(tmp_path, "empty.sp", "no result\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", "absent.raw")
+
+
+def flat_response(stage1_gain):
+    frequency = np.logspace(6, 11, 51)
+    ones = np.ones(frequency.size, dtype=complex)
+    stages = {1: {code: stage1_gain(code) * ones for code in blocks.CODES},
+              2: {code: ones for code in blocks.CODES}, 3: {code: ones for code in blocks.CODES}}
+    return {"frequency": frequency, "obuf": ones, "input": {code: ones for code in blocks.CODES}, "stages": stages}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_best_codes_pick_the_widest_opening_in_both_orders(rising):
+    print("flat stages: the code with the largest gain opens the eye most, 2 x 0.8 V x gain")
+    gain = (lambda code: 1 + code / 31) if rising else (lambda code: 2 - code / 31)
+    codes, opening = bench.best_codes(lambda f: np.ones(np.shape(f)), flat_response(gain))
+    assert codes == ((31, 0, 0) if rising else (0, 0, 0))
+    assert opening == pytest.approx(2 * 0.8 * 2, rel=1e-3)
+
+
+def test_worst_case_opening_of_two_cursors():
+    print("a main cursor of 0.3 V and a post cursor of 0.1 V leave 2 x 0.2 V")
+    step = 100e-12 / 64
+    time = np.arange(-512, 1024) * step
+    pulse = 0.3 * np.clip(1 - np.abs(time) / 100e-12, 0, None) + 0.1 * np.clip(1 - np.abs(time - 100e-12) / 100e-12,
+                                                                               0, None)
+    assert bench.worst_case_opening(time, pulse) == pytest.approx(0.4, rel=1e-6)
+    assert bench.worst_case_opening(time, 2 * pulse) == pytest.approx(0.8, rel=1e-6)

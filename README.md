@@ -8,7 +8,9 @@ path runs from 2.5 V, the CMOS logic, bias and DACs from 1.2 V.
 
 ```
  pad_p/n ─ rx_pad ─ rx_term ─ eq_stage1 ─ eq_stage2 ─ eq_stage3 ─ obuf ─┬─ slicer (ck0)   ─ demux12 ─┬─ demux12 ×4 ─ cml2cmos ×8 ─ deser14 ×8 ─ w[31:0]
-                              (ctle + blend, alpha_dac each)            └─ slicer (ck180) ─ demux12 ─┘      ↑ 1.25 GHz               ↑ 312.5 MHz (clkdiv4)
+                              (ctle + blend, alpha_dac each)            ├─ slicer (ck180) ─ demux12 ─┘      ↑ 1.25 GHz               ↑ 312.5 MHz (clkdiv4)
+                                                                        ├─ limamp (swing_dac) ─ pwrdet ─┐
+                                                                        └──────────────────── pwrdet ─┴─ det_cmp ─► compare
  bench ck 5 GHz ─ clkbuf ─► slicers, div2 ─ div2 ─ cml2cmos (clock)        bias (self-starting, 40 × 100 uA) ─► every tail, vcm
 ```
 
@@ -17,13 +19,26 @@ whose output is (1 - alpha) times the stage input plus alpha times the boosted s
 pairs run at constant current and steering quads above them set alpha, so the linear range and the
 weights hold at every code.
 
+The adaptation balances spectra. A limiting amplifier slices the equalised signal at a swing that
+`swing_dac` sets, two power detectors measure the equalised signal and that reference, and a
+chopped comparator tells the logic which is larger. In `lf` mode the detectors read only the power
+below about 200 MHz, which matches the reference's swing to the signal before alpha is searched.
+
+| adaptation port | meaning |
+|---|---|
+| `sw3` to `sw0` | limiter swing code, about 160 mV (code 0) to 730 mV (code 15) differential peak at tt |
+| `lf` | high: both detectors read power below about 200 MHz; low: above about 1 GHz |
+| `swap` | exchanges the comparator's inputs ahead of its gain and back after it, so its own offset changes sign |
+| `compare` | high when the equalised signal's detector reads more than the reference's; valid 100 ns after `swap` moves |
+
 ## Results
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
-the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`. Nothing is extracted
-yet, and no model figure exists yet. The boost, return-loss, slicer and lane figures come from one
-whole `.ci/run` on a clean clone of the commit that shortened the dividers' mirrors (42 minutes on 8
-cores); the divider row is from `signoff sim` of bench `divider` at every corner on the same cells.
+the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`, or from the model
+where the table says so. Nothing is extracted yet. The boost, return-loss, slicer and lane figures
+come from one whole `.ci/run` on a clean clone of the commit that shortened the dividers' mirrors (42
+minutes on 8 cores), before the adaptation blocks hung on `obuf`; the divider row is from
+`signoff sim` of bench `divider` at every corner on the same cells.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -74,6 +89,71 @@ Other figures from the block benches, at tt unless stated:
 | deser14 | setup slack at 1.25 GHz, clock to output (`deser`, ss_hot) | 173 ps, 321 ps |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
+| limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |
+| pwrdet | selectivity 5 GHz against 100 MHz, high-pass mode and `lf` mode (`pwrdet`, four corners) | 22 to 29 dB, 67 dB and more |
+| pwrdet | output range over corners, levels and modes; largest Vce (`pwrdet`) | 1.22 to 1.69 V; 1.33 V |
+| det_cmp | offset sigma with `swap` low, and of the chopped mean (`det_cmp`, 30 samples at tt and ss_hot) | 0.99 and 1.03 mV; under 0.01 mV |
+| det_cmp | decision time at 2 mV overdrive, either `swap` (`det_cmp`, four corners) | 28 to 37 ns |
+
+## Model
+
+The model (`model/`) builds the statistical eye at the slicer input from the channel and the
+blocks at the corner that it runs at. Each channel's S21 is the lane's own ladder without its
+coupling capacitor, with its delay taken out, vector-fitted with scikit-rf (10 real starting poles).
+ngspice then gives, at that corner: each stage's transfer into its real load at all 32 codes (one AC
+run a code, every stage at that code), the pad network and `obuf` into both slicers and the
+adaptation blocks, the front end's noise at the slicer input from `.noise` at the chosen codes, the
+slicer's track-mode offset in 30 seeded mismatch runs, the clock buffer's delay from a short
+transient, and the block benches `limamp`, `pwrdet` and `det_cmp`. The pulse response of channel and
+cascade gives the cursors, and the eye at 1e-12 combines them with Gaussian noise and dual-Dirac
+jitter.
+
+Until the logic exists, each channel's eye is taken at the codes that open its noise-free worst-case
+eye most among those that the adaptation can end on (stages engaged in order, earlier ones at 31).
+The noise is the front end's own, from `.noise`. The jitter is assumed: 0.5 ps rms random and 5 ps
+dual-Dirac, for the bench transmitter and clock, because ngspice's devices are silent in transient
+and the bench clock is ideal. The slicer's offset is printed beside the eye and not taken out of it.
+The model is linear: the stages' compression (bench `eq_compression`) is not in it.
+
+The figures below come from the model bench, `signoff sim signoff/scire.toml model` at each corner,
+on the schematic blocks with the adaptation blocks attached. The error rate is an estimate with the
+noise and jitter stated.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| worst fit error, both channels, 10 MHz to 10 GHz (dB) | at most 0.25 | 0.019 | 0.019 | 0.019 | 0.019 |
+| short and long channel loss at 5 GHz, from the fit (dB) | 3.9 to 4.1, 15.9 to 16.1 | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 |
+| eye height at 1e-12, long channel (mV) | at least 40 | 340.9 | 269.2 | 401.6 | 405.2 |
+| eye width at 1e-12, long channel (UI) | at least 0.3 | 0.63 | 0.54 | 0.58 | 0.69 |
+| codes of that eye, long channel | | 31, 31, 1 | 31, 31, 1 | 31, 31, 0 | 31, 31, 2 |
+| eye height at 1e-12, short channel (mV) | at least 40 | 607.8 | 469.2 | 681.3 | 725.1 |
+| eye width at 1e-12, short channel (UI) | at least 0.3 | 0.78 | 0.78 | 0.78 | 0.83 |
+| codes of that eye, short channel | | 23, 0, 0 | 16, 0, 0 | 19, 0, 0 | 26, 0, 0 |
+| eye height and width at 1e-12, 20 dB channel (stretch) | at least 40 mV, 0.3 UI | 284.4, 0.58 | 203.2, 0.48 | 345.1, 0.54 | 324.8, 0.62 |
+| eye height and width at 1e-12, 30 dB channel, all codes searched | none | 66.5, 0.24 | 42.0, 0.17 | 101.3, 0.23 | 10.8, 0.17 |
+| front-end noise at the slicer input, long channel codes (mV rms) | | 4.49 | 3.12 | 4.31 | 6.74 |
+| slicer track-mode offset sigma, 30 seeds (mV) | | 2.39 | 3.21 | 1.96 | 1.82 |
+| limiter swing, code 0 and code 15 (mV) | | 166, 733 | 178, 764 | 176, 768 | 159, 691 |
+| detector time constant, high-pass and `lf` (us) | | 0.30, 0.30 | 0.34, 0.38 | 0.38, 0.39 | 0.24, 0.25 |
+| comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
+| CPU seconds of the model bench | | 212 | 271 | 277 | 270 |
+
+The slicer's track-mode offset leaves out the latch pair's mismatch, which adds while it
+regenerates, so it reads about half of what bench `slicer_offset` finds by bisection in transient
+(3.6 mV at tt, 5.3 mV at ss_hot). The two detectors differ by about 1 dB (one sigma) on equal inputs,
+which the comparator's chopping does not remove (design review 18).
+
+The lane runs the model again at its own corner and codes. It builds the model's slicer-input
+waveform for the lane's own bits, measures its eye over the same window as the transistors', and
+prints `model_error_pct`, the difference of the two eye heights against the transistors'. It also
+places the bench clock at the middle of the model's eye, after the clock buffer's delay.
+
+![channel loss](doc/channel_loss.png)
+![long channel eye](doc/eye_long.png)
+![short channel eye](doc/eye_short.png)
+![long channel bathtub](doc/bathtub_long.png)
+
+`make plots` makes these from `python3 -m model.channel --plot` and from the model bench at tt.
 
 ## Running it
 
@@ -94,7 +174,8 @@ Run the tests:
 make test
 ```
 
-Both targets first run `make setup`, which installs the Python packages (pytest, NumPy) and checks
+Both targets first run `make setup`, which installs the Python packages (pytest, NumPy, SciPy,
+scikit-rf, matplotlib) and checks
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt. The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
@@ -109,7 +190,7 @@ about 45 minutes on 8 cores. `make review` runs the benches that the design revi
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |
-| `model/` | the lane bench and its measurements (Python) |
+| `model/` | the statistical model (channel fit, block runs, eye) and the lane bench, with their measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements and channels |
+| `tests/` | pytest tests of the measurements, channels and model, and `tests/faults/`, the planted faults |
 | `doc/` | design review, design failures |

@@ -164,3 +164,30 @@ Figures are from schematic simulations at the corner named.
   the cause: the slicers had resolved a zero input from their bias start until the pattern, sent from
   10 ns, reached them at 13.1 ns, regenerating from their balanced point every 200 ps. Fix: the pattern
   starts at 2 ns, as the supplies reach their level, so the slicers decide data from the start.
+
+## Model
+
+- **The clock-buffer delay from AC pointed 20 ps the wrong way.** The model first took the clock buffer's
+  phase delay at 5 GHz from an AC run with the bench clock held at one level. The buffer's pair was then
+  fully switched and only its feed-through capacitance passed, which leads in phase. Holding the clock
+  balanced instead made the operating point fail, because every slicer latch then has its balanced
+  solution. Fix: a 1.4 ns transient of the clock buffer with its lane loads (both slicers, the first
+  divider), which gives 5.99 ps at tt. The tt lane run before this change had 5.89 ps between its source
+  and the slicer clock.
+- **The placement run put the clock 19 ps from the eye's middle.** It placed the slicer clock at the
+  phase of the largest opening, and the slicer-input eye is flat on top (0.84 UI wide at tt), so that
+  phase lay 19 ps before the middle of the open run. The model's eye on the same bits had the same
+  height within 0.7 % and the same middle within 0.5 ps, but its largest opening fell elsewhere on the
+  flat top. Fix: the eye measurement gives the middle of the open run as well, and the clock is placed
+  at the middle that the model predicts. The lane's `clock_offset_ps` is measured against the middle.
+- **Thirty mismatch samples of the slicer in one deck took minutes to converge at ss_hot** (over 4 CPU
+  minutes, against 37 s at tt), and ten took 12.9 s against 1.8 s for three. Fix: one slicer a run with
+  its own seed, 30 runs in 10 s at ss_hot.
+- **The spectral eye refused its own voltage grid at ss_cold.** The grid step was set to a third of the
+  noise sigma, and the step read back from the grid came out larger by rounding. Fix: the check allows
+  a relative 1e-9.
+- **A zero capacitor drawn at a quarter of its area moved no model row.** Drawn so in `ctle`, `ctle1` or
+  both, it left the long channel's model eye at 379, 368 and 178 mV (366 mV without it, tt), because
+  the model searches the codes that open the eye most and the cascade has boost to spare. The circuit
+  fault of the model rows is therefore a pair of obuf load resistors drawn ten times too long, which
+  closes the long channel's model eye (-71 mV at tt).
