@@ -36,8 +36,9 @@ row says so and the case stands in ``signoff/pending``.
      - blocks model agreement
      - Every signal pair is degenerated, stage 1 runs at -6 dB, ``obuf`` at +6 dB, and each stage's
        1 dB compression point lies 3 dB above its largest linear peak.
-     - bench ``eq_compression`` (static sweep, worst margin 3.6 dB at ff_cold); the eq_stage
-       transient on the pad waveform and the model agreement are not built yet
+     - bench ``eq_compression`` (static sweep, worst margin 3.6 dB at ff_cold); the ``lane``'s
+       ``model_error_pct`` (the linear model's eye against the transistors', 1.3 to 3.4 % over the
+       corners); the eq_stage transient on the pad waveform is not built yet
    * - 4
      - Spectrum balancing had no amplitude reference, and a detector offset larger than one code's
        step made the chopped comparisons disagree for ever.

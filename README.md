@@ -35,10 +35,11 @@ below about 200 MHz, which matches the reference's swing to the signal before al
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`, or from the model
-where the table says so. Nothing is extracted yet. The boost, return-loss, slicer and lane figures
-come from one whole `.ci/run` on a clean clone of the commit that shortened the dividers' mirrors (42
-minutes on 8 cores), before the adaptation blocks hung on `obuf`; the divider row is from
-`signoff sim` of bench `divider` at every corner on the same cells.
+where the table says so. Nothing is extracted yet. The boost, return-loss, slicer, model and lane
+figures come from one whole `.ci/run` on a clean clone of the commit that hung the adaptation blocks
+on `obuf` and added the model (53 minutes on 8 cores, SIGNOFF OPEN with 18 of 27 specification items
+passed and the circuit fault caught); the divider row is from `signoff sim` of bench `divider` at
+every corner on the cells before that commit, whose clock path it did not change.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -47,28 +48,32 @@ minutes on 8 cores), before the adaptation blocks hung on `obuf`; the divider ro
 | return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
 | slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | `slicer` |
 | PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | `lane` |
-| bits compared | at least 381 | 416 | 448 | 448 | 448 | `lane` |
-| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 462 | 355 | 526 | 533 | `lane` |
-| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.84 | 0.78 | 0.79 | 0.88 | `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | 11.7 | 10.2 | 9.8 | 13.5 | `lane` |
+| bits compared | at least 381 | 416 | 448 | 448 | 416 | `lane` |
+| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 424 | 323 | 488 | 492 | `lane` |
+| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.83 | 0.79 | 0.80 | 0.86 | `lane` |
+| model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 1.3 | 3.4 | 2.3 | 2.6 | `lane` |
+| energy from both supplies | at most 15 pJ/bit at tt | 12.5 | 11.0 | 10.6 | 14.5 | `lane` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | `divider` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
 pattern starts at 2 ns, every bias output settles within 12.2 ns of the ramp, the clock divider's
-reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. An earlier `signoff sim`
-run of the same cells to 66 ns, measured again from 18 ns, had no error at any corner either, and 19
-to 20 errors at ss_hot and ff_cold when measured from 16 ns. ngspice's devices are silent in transient, so these bit counts say
-nothing of a low error rate. Other lane figures from the same run:
+reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. The bench clock is placed
+at the middle of the slicer-input eye that the model predicts for the corner and codes, 3 ps early
+because the latch decides a few picoseconds after its clock crosses. ngspice's devices are silent in
+transient, so these bit counts say nothing of a low error rate. Other lane figures from the same
+run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | 116.8 | 102.3 | 98.4 | 134.6 |
-| clock from the eye centre at the slicer input (ps) | -3 | -4 | -3 | -2 |
-| CPU seconds, placement run | 88 | 80 | 100 | 115 |
-| CPU seconds, main run | 1,807 | 1,711 | 2,139 | 2,407 |
+| power from both supplies (mW) | 125.4 | 109.6 | 105.5 | 144.5 |
+| model's eye height at the slicer input, same bits (mV) | 430.2 | 334.2 | 499.3 | 504.9 |
+| clock from the measured eye middle at the slicer input (ps) | -3.1 | -3.5 | -4.0 | -3.7 |
+| CPU seconds, the model's runs (AC at the lane's codes, clock buffer) | 11 | 15 | 17 | 13 |
+| CPU seconds, main run | 2,179 | 1,956 | 2,518 | 2,943 |
 
-The main run costs 28 to 39 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
+The adaptation blocks on `obuf` cost 8.6 mW at tt and lower the slicer-input eye by about 8 %,
+mostly through the 3 kohm input of the detector's `lf` path. The main run costs 33 to 49 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
 clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
 they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
 minutes a corner.
@@ -177,9 +182,9 @@ make test
 Both targets first run `make setup`, which installs the Python packages (pytest, NumPy, SciPy,
 scikit-rf, matplotlib) and checks
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
-bench through `signoff sim` at tt. The whole sign-off, as CI runs it, is
+bench through `signoff sim` at tt, and `make model` runs the model bench there (about 4 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
-about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
+about 55 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 
 ## Layout of the project
