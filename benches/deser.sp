@@ -55,7 +55,7 @@ xflop q q_n clock data supply supply 0 sg13g2_dfrbp_1
 .ends
 
 * setup probes
-* At the sources, the data of probe k leads a clock edge by 20 ps times k.
+* At the sources, the data of probe k comes ahead of a clock edge by 20 ps times k.
 vpck pck0 0 pulse(0 {vdd_lv} 1n 60p 60p 340p 800p)
 xpckbuf pck pck0 vdd_probe 0 sg13g2_buf_2
 xprobe0 pd0 pq0 pck vdd_probe probe delay=1800p
@@ -178,7 +178,7 @@ let load_margin_ps = (bit - late_load)*1e12
 let arrival_margin_ps = (bit - late)*1e12
 
 * flip-flop setup time
-* The least lead whose probe still captures, with at most 10% more delay than the last probe.
+* The least data-to-clock advance whose probe still captures, with at most 10% more delay than the last probe.
 meas tran tpck when v(pck)=$&threshold rise=10
 let offset = moment - tpck
 let phase = offset - bit*floor(offset/bit)
@@ -190,11 +190,11 @@ let low_index = floor((low_time - time[0])/step + 0.5)
 let setup = 1
 let probe = 0
 while probe lt 14
-  let lead = bit - vecmax(changes(v(pd{$&probe}) gt threshold)*phase)
+  let advance = bit - vecmax(changes(v(pd{$&probe}) gt threshold)*phase)
   let delay = vecmax(changes(v(pq{$&probe}) gt threshold)*phase)
   let captured = (v(pq{$&probe})[high_index] gt threshold)*(v(pq{$&probe})[low_index] lt threshold)
-  if captured*(delay lt 1.1*reference)*(lead lt bit/2)*(lead lt setup)
-    let setup = lead
+  if captured*(delay lt 1.1*reference)*(advance lt bit/2)*(advance lt setup)
+    let setup = advance
   end
   let probe = probe + 1
 end

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from model import blocks, channel, eye
-from model.measure import MeasurementError, eye_opening, find_latency
+from model.measure import MeasurementError, window_eye
 from model.spice import CPU_SECONDS, Corner
 
 # Jitter is assumed, because ngspice's devices are silent in transient and the bench clock is ideal:
@@ -105,15 +105,10 @@ def lane_prediction(corner, name, codes, bits, start, settle):
     fit = channel.fit_channel(name)
     response = blocks.front_response(corner, sorted(set(codes)))
     time, waveform = lane_waveform(name, fit, response, codes, bits, start)
-    search = np.arange(0, 8e-9, 2e-12)
-    latency, _ = find_latency(time, waveform, bits[:300], start, eye.UNIT_INTERVAL, search)
-    first = int(np.ceil(settle / eye.UNIT_INTERVAL))
-    last = bits.size - 2 - int(np.ceil(latency / eye.UNIT_INTERVAL))
-    opening = eye_opening(time, waveform, bits[first:last], start + latency + first * eye.UNIT_INTERVAL,
-                          eye.UNIT_INTERVAL, steps=100)
-    centre = start + latency + opening["middle_offset"]
-    return {"height": opening["height"], "width": opening["width"], "latency": latency, "centre": centre,
-            "clock_delay": blocks.clock_delay(corner), "source_crossing": 10e-12}
+    opening = window_eye(time, waveform, bits, start, settle, start + (bits.size - 1) * eye.UNIT_INTERVAL,
+                         eye.UNIT_INTERVAL)
+    return {"height": opening["height"], "width": opening["width"], "latency": opening["latency"],
+            "centre": opening["middle"], "clock_delay": blocks.clock_delay(corner), "source_crossing": 10e-12}
 
 
 def main():

@@ -1,9 +1,9 @@
 """Block responses of the model from ngspice at the corner."""
 import numpy as np
 
-from model.measure import MeasurementError
+from model.measure import MeasurementError, crossings
 from model.spice import printed_figures, run_ngspice, simulate
-from model.top import PORTS, ROOT, cut_subckt, sources
+from model.top import PORTS, ROOT, cut_subckt, held_inputs
 
 CODES = range(32)
 STAGES = 3
@@ -35,16 +35,15 @@ def front_deck(corner, control, title):
     """The signal path from a 1 V open-circuit differential source behind 50 ohm per side, coupled to
     the pads as the board couples the channel, with the bench clock held."""
     words = " ".join(f"w{index}" for index in range(32))
-    ports = [f"w{index}" for index in range(32)] + ["clk_par", "clk_word"]
-    loads = "\n".join(f"rport{index} {name} 0 1meg" for index, name in enumerate(ports))
     return f"""SCIRE model, {title}
 {corner.models()}
 .include {corner.netlist}
 .include {ROOT}/spice/eq_stage.sp
 .include signal.sp
 .param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
-vsupply vcc 0 {{vdd}}
-vsupply_lv vdd_lv 0 {{vdd_lv}}
+
+* bench clock held with the master latches tracking, codes set by alter
+{held_inputs((0, 0, 0))}
 
 * transmitter and board coupling
 vsrcp srcp 0 dc 0 ac 0.5
@@ -54,17 +53,7 @@ rsrcn srcn chn 50
 ccouplep chp pad_p 100n
 ccouplen chn pad_n 100n
 
-* bench clock held, master latches tracking
-vckp ckpo 0 {{vdd - 0.2 - 0.25}}
-vckn ckno 0 {{vdd - 0.2 + 0.25}}
-rckp ckpo ck_p 50
-rckn ckno ck_n 50
-
-vrst rst 0 {{vdd_lv}}
-ven en 0 {{vdd_lv}}
-{sources((0, 0, 0))}
 x1 {PORTS.format(words=words)} scire_rx_signal
-{loads}
 
 .control
 set num_threads=1
@@ -205,20 +194,13 @@ write clock.raw v(ckpo) v(ckno) v(kp) v(kn)
 """
     run = simulate(corner.folder, "clock_delay.sp", text, "clock.raw")
     time = run["time"]
-    source = crossings(time, run["v(ckpo)"] - run["v(ckno)"])
-    slicer = crossings(time, run["v(kp)"] - run["v(kn)"])
+    source = crossings(time, run["v(ckpo)"] - run["v(ckno)"], 0.0)
+    slicer = crossings(time, run["v(kp)"] - run["v(kn)"], 0.0)
     source, slicer = source[source > CLOCK_RUN / 2], slicer[slicer > CLOCK_RUN / 2]
     if source.size < 2 or slicer.size < 2:
         raise MeasurementError("the clock buffer's transient has too few rising crossings")
     delays = np.mod(slicer[:, None] - source[None, :], CLOCK_PERIOD).min(axis=1)
     return float(np.median(delays))
-
-
-def crossings(time, value):
-    """Interpolated times at which value rises through zero."""
-    above = value > 0
-    index = np.nonzero(above[1:] & ~above[:-1])[0]
-    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
 def slicer_offsets(corner, samples=OFFSET_SAMPLES):

@@ -61,13 +61,13 @@ def transmitter_pulse(time, unit_interval=UNIT_INTERVAL, edge=EDGE_FULL, amplitu
 
 
 def pulse_response(transfer, unit_interval=UNIT_INTERVAL, edge=EDGE_FULL, amplitude=AMPLITUDE, oversample=64,
-                   span=None, lead=None, settle=0.01):
+                   span=None, before=None, settle=0.01):
     """Response (time in s, volts) at a node to one +amplitude bit of the bench transmitter.
 
     `transfer(f)` gives the complex transfer from the transmitter's open-circuit voltage to the node
     at an array of frequencies in Hz, 0 Hz included; its delay may be included or taken out. The
-    source bit is centred at t = 0 and the time axis runs from -lead to span - lead, `oversample`
-    points a UI (defaults: 128 UI of span, 8 UI of lead).
+    source bit is centred at t = 0 and the time axis runs from -before to span - before, `oversample`
+    points a UI (defaults: 128 UI of span, 8 UI before the bit).
 
     The transmitter's trapezoid is sampled and filtered by FFT, so the window is periodic: the
     response must be quiet more than one UI before the bit and over the window's last UI, within
@@ -88,15 +88,15 @@ def pulse_response(transfer, unit_interval=UNIT_INTERVAL, edge=EDGE_FULL, amplit
     if isinstance(oversample, bool) or not isinstance(oversample, (int, np.integer)) or oversample < 4:
         raise EyeError(f"oversample must be a whole number of at least 4, not {oversample!r}")
     span = 128 * unit_interval if span is None else _number(span, "span", strict=True)
-    lead = 8 * unit_interval if lead is None else _number(lead, "lead")
-    if lead < 2 * unit_interval or span < lead + 2 * unit_interval:
-        raise EyeError("lead must reach two UI before the bit and span two UI beyond the lead")
+    before = 8 * unit_interval if before is None else _number(before, "time before the bit")
+    if before < 2 * unit_interval or span < before + 2 * unit_interval:
+        raise EyeError("the record must start two UI before the bit and span two UI beyond that")
     settle = _number(settle, "settle", strict=True)
 
     # sample the transmitter's bit
     step = unit_interval / oversample
     count = int(round(span / step))
-    time = -lead + np.arange(count) * step
+    time = -before + np.arange(count) * step
     source = transmitter_pulse(time, unit_interval, edge, amplitude)
 
     # read the transfer on the FFT's frequencies
@@ -122,7 +122,7 @@ def pulse_response(transfer, unit_interval=UNIT_INTERVAL, edge=EDGE_FULL, amplit
     ends = max(np.abs(response[time < -unit_interval]).max(), np.abs(response[-oversample:]).max())
     if ends > settle * peak:
         raise EyeError(f"the response has not settled within the window: {ends:.3g} V before the bit or in "
-                       f"the last UI against a peak of {peak:.3g} V; lengthen span or lead")
+                       f"the last UI against a peak of {peak:.3g} V; lengthen span or before")
     return time, response
 
 

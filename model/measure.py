@@ -154,3 +154,25 @@ def window_stats(time, value, start, stop):
         raise MeasurementError(f"fewer than two points between {start} and {stop}")
     t, v = time[inside], value[inside]
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window_eye(time, value, bits, start, settle, stop, unit_interval, search=np.arange(0, 8e-9, 2e-12)):
+    """Eye of a waveform that carries `bits` sent from `start`, over the bits whose centres fall from
+    `settle` after the start to two UI before `stop`, with its latency found on the first 300 bits.
+
+    Returns eye_opening's figures, the latency, and the absolute time of the eye's middle for bit 0.
+    """
+    reference = min(300, int((stop - start - search[-1]) / unit_interval) - 1)
+    latency, _ = find_latency(time, value, bits[:reference], start, unit_interval, search)
+    first = int(np.ceil(settle / unit_interval))
+    last = int((stop - start - latency) / unit_interval) - 2
+    eye = eye_opening(time, value, bits[first:last], start + latency + first * unit_interval, unit_interval, steps=100)
+    return eye | {"latency": latency, "middle": start + latency + eye["middle_offset"]}

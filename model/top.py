@@ -47,3 +47,17 @@ PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
 + sw3 sw2 sw1 sw0 lf swap compare
 + {words}
 + clk_par clk_word vcc vdd_lv 0"""
+
+
+def held_inputs(codes, clock_swing=0.25):
+    """Supplies, the bench clock held at one level through 50 ohm a side, reset and enable high, and
+    the logic's controls, for an operating point of part of the receiver."""
+    return f"""vsupply vcc 0 {{vdd}}
+vsupply_lv vdd_lv 0 {{vdd_lv}}
+vckp ckpo 0 {{vdd - 0.2 - {clock_swing}}}
+vckn ckno 0 {{vdd - 0.2 + {clock_swing}}}
+rckp ckpo ck_p 50
+rckn ckno ck_n 50
+vrst rst 0 {{vdd_lv}}
+ven en 0 {{vdd_lv}}
+{sources(codes)}"""

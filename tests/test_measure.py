@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, align_stream, compare_streams, eye_opening, find_latency,
+from model.measure import (MeasurementError, align_stream, compare_streams, eye_opening, find_latency, window_eye,
                            prbs7, sample_waveform, window_stats)
 
 
@@ -154,6 +154,21 @@ def test_latency_found_and_sign_kept():
     assert score > 0
     with pytest.raises(MeasurementError):
         find_latency(time, -delayed, bits[:100], 0.5 * unit, unit, [delay])
+
+
+@pytest.mark.parametrize("delay", [230e-12, 470e-12])
+def test_window_eye_middle_follows_the_delay(delay):
+    print("NRZ sent from 0 and delayed: the eye's middle lies half a UI after the delay")
+    bits = prbs7(300)
+    unit = 100e-12
+    time, value = nrz(bits, unit, 0.2, -0.2)
+    delayed = np.interp(time - delay, time, value)
+    eye = window_eye(time, delayed, bits, 0.0, 10 * unit, time[-1], unit, np.arange(0, 1e-9, 10e-12))
+    assert eye["height"] == pytest.approx(0.4)
+    assert eye["middle"] == pytest.approx(delay + unit / 2, abs=3e-12)
+    assert window_eye(time, -delayed, bits, 0.0, 10 * unit, time[-1], unit, np.arange(0, 1e-9, 10e-12))["height"] < 0
+    with pytest.raises(MeasurementError):
+        window_eye(time, delayed, bits[:0], 0.0, 10 * unit, time[-1], unit, np.arange(0, 1e-9, 10e-12))
 
 
 def test_window_mean():

@@ -30,14 +30,6 @@ def test_rising_zero_refuses_a_falling_or_missing_crossing():
         blocks.rising_zero(x[:1], x[:1], "short")
 
 
-def test_clock_crossings_direction():
-    time = np.linspace(0, 1e-9, 1001)
-    value = np.sin(2 * np.pi * 5e9 * time - 0.1)
-    rising = blocks.crossings(time, value)
-    assert rising[0] == pytest.approx(0.1 / (2 * np.pi * 5e9), rel=1e-3)
-    assert np.diff(rising) == pytest.approx(200e-12, rel=1e-3)
-
-
 def test_cascade_multiplies_the_stages_at_their_codes():
     print("stage gains 2, 3 and 5 at their codes, input 0.5 and obuf 4 give 60")
     ones = np.ones(3, dtype=complex)

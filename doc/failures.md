@@ -165,11 +165,32 @@ Figures are from schematic simulations at the corner named.
   10 ns, reached them at 13.1 ns, regenerating from their balanced point every 200 ps. Fix: the pattern
   starts at 2 ns, as the supplies reach their level, so the slicers decide data from the start.
 
+## Adaptation blocks
+
+- **An emitter follower ahead of the limiter's last stage put its off side near 1.9 V Vce at -40 C**,
+  two Vbe above the emitters. Fix: no followers; the first two stages hang their loads from a common
+  resistor, half rsil and half rppd, whose rise with temperature offsets the fall of Vbe, so the last
+  stage keeps 1.22 to 1.32 V.
+- **The limiter bench's DC sweep, run after its transient, gave a linear transfer.** Fix: the bench runs
+  its DC and AC analyses ahead of the transient loop.
+- **PRBS7 at 200 mV moved the detector's `lf` output by about 1 mV.** The low-pass alone left the
+  rectifier too little signal. Fix: an AC-coupled npn13G2 gain pair (about 3 times) ahead of the `lf`
+  followers.
+- **A resistor load and a follower at the detector's output spread its no-input level by about 19 mV**
+  over mismatch, because the level followed absolute currents. Fix: a reference follower at the same
+  current and an hv NMOS pair with a mirror load that compares the filtered node with it, into a
+  20k/20k divider.
+- **An npn13G2 input pair could not serve the comparator's 1.0 to 1.9 V input range**: at 1.0 V its tail
+  had no room (Vbe up to 1.01 V at ss_cold), and at 1.9 V its collectors could not stay out of saturation
+  and under 1.4 V Vce. Fix: an sg13_hv NMOS input pair.
+- **The comparator's output rang by up to 43 mV** with the default trapezoidal integration. Fix: its bench
+  runs with gear.
+
 ## Model
 
 - **The clock-buffer delay from AC pointed 20 ps the wrong way.** The model first took the clock buffer's
   phase delay at 5 GHz from an AC run with the bench clock held at one level. The buffer's pair was then
-  fully switched and only its feed-through capacitance passed, which leads in phase. Holding the clock
+  fully switched and only its feed-through capacitance passed, which is ahead in phase. Holding the clock
   balanced instead made the operating point fail, because every slicer latch then has its balanced
   solution. Fix: a 1.4 ns transient of the clock buffer with its lane loads (both slicers, the first
   divider), which gives 5.99 ps at tt. The tt lane run before this change had 5.89 ps between its source
@@ -191,3 +212,8 @@ Figures are from schematic simulations at the corner named.
   the model searches the codes that open the eye most and the cascade has boost to spare. The circuit
   fault of the model rows is therefore a pair of obuf load resistors drawn ten times too long, which
   closes the long channel's model eye (-71 mV at tt).
+- **The planted obuf fault crashed the model at ff_cold instead of failing its row.** The eye refused a
+  noise sigma larger than the pulse's peak (24 uV against 0.52 mV), a guard against millivolts passed as
+  volts, and then sized its voltage grid from that tiny peak, which needed 1.9 million points. Fix: no
+  such guard, because a closed eye is a result, and the grid takes a thousandth of the largest outcome.
+  The fault now closes the long channel's model eye at every corner (-54 to -93 mV).
