@@ -36,8 +36,8 @@ below about 200 MHz, which matches the reference's swing to the signal before al
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`, or from the model
 where the table says so. Nothing is extracted yet. The boost, return-loss, slicer, model and lane
-figures come from one whole `.ci/run` on a clean clone of the commit that hung the adaptation blocks
-on `obuf` and added the model (53 minutes on 8 cores, SIGNOFF OPEN with 18 of 27 specification items
+figures come from one whole `.ci/run` on a clean clone of the commit after the one that hung the
+adaptation blocks on `obuf` and added the model (43 minutes on 8 cores, SIGNOFF OPEN with 18 of 27 specification items
 passed and the circuit fault caught); the divider row is from `signoff sim` of bench `divider` at
 every corner on the cells before that commit, whose clock path it did not change.
 
@@ -69,11 +69,11 @@ run:
 | power from both supplies (mW) | 125.4 | 109.6 | 105.5 | 144.5 |
 | model's eye height at the slicer input, same bits (mV) | 430.2 | 334.2 | 499.3 | 504.9 |
 | clock from the measured eye middle at the slicer input (ps) | -3.1 | -3.5 | -4.0 | -3.7 |
-| CPU seconds, the model's runs (AC at the lane's codes, clock buffer) | 11 | 15 | 17 | 13 |
-| CPU seconds, main run | 2,179 | 1,956 | 2,518 | 2,943 |
+| CPU seconds, the model's runs (AC at the lane's codes, clock buffer) | 9 | 12 | 16 | 18 |
+| CPU seconds, main run | 1,770 | 1,622 | 2,086 | 2,354 |
 
 The adaptation blocks on `obuf` cost 8.6 mW at tt and lower the slicer-input eye by about 8 %,
-mostly through the 3 kohm input of the detector's `lf` path. The main run costs 33 to 49 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
+mostly through the 3 kohm input of the detector's `lf` path. The main run costs 26 to 38 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
 clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
 they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
 minutes a corner.
@@ -141,7 +141,7 @@ noise and jitter stated.
 | limiter swing, code 0 and code 15 (mV) | | 166, 733 | 178, 764 | 176, 768 | 159, 691 |
 | detector time constant, high-pass and `lf` (us) | | 0.30, 0.30 | 0.34, 0.38 | 0.38, 0.39 | 0.24, 0.25 |
 | comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
-| CPU seconds of the model bench | | 212 | 271 | 277 | 270 |
+| CPU seconds of the model bench, in the same CI run | | 159 | 211 | 232 | 226 |
 
 The slicer's track-mode offset leaves out the latch pair's mismatch, which adds while it
 regenerates, so it reads about half of what bench `slicer_offset` finds by bisection in transient
@@ -184,7 +184,7 @@ scikit-rf, matplotlib) and checks
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt, and `make model` runs the model bench there (about 4 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
-about 55 minutes on 8 cores. `make review` runs the benches that the design review asked for
+about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 
 ## Layout of the project
