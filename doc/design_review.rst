@@ -3,7 +3,9 @@ Design review
 
 The receiver plan was reviewed against the specification before design work began, a second
 reading of the plan added three more cases, a review of the first transistor lane added cases
-13 to 16, and the model and the adaptation blocks brought cases 17 to 20. Each row gives the failing case, its severity, the fix
+13 to 16, and the model and the adaptation blocks brought cases 17 to 20. A review of the landed
+cells, the model and the plan's adaptation and logic brought cases 21 to 32, and a reading of the plan
+as fixed for them brought cases 33 to 36. Each row gives the failing case, its severity, the fix
 taken in the design, and the bench or test that shows the fix. Where the part is not built yet, the
 row says so and the case stands in ``signoff/pending``.
 
@@ -175,3 +177,113 @@ row says so and the case stands in ``signoff/pending``.
      - degrades eye height
      - Accepted: the lane's and the model's eyes carry the load, and both keep wide margins.
      - the ``lane`` and bench ``model`` at every corner
+   * - 21
+     - The master's latch pair was one instance a side and counts at the input almost in full. In
+       ss_hot mismatch sample 6 its drawn areas were 0.657 and 1.133 (18.8 mV of Vbe), the offset
+       +17.6 mV, and the +20 mV bit after a low bit was decided wrong.
+     - blocks ``slicer_20mv``
+     - The master's input pair and its latch pair are each eight separately drawn instances a side.
+     - row ``slicer_20mv`` (30 samples at every corner); bench ``slicer_offset`` (each sample's
+       offset and memory at every corner)
+   * - 22
+     - The memory of the previous decision is the latch's kickback decaying in ``obuf``'s output
+       resistance: 5.5 mV at ss_hot at 260 ohm with no mismatch.
+     - blocks ``slicer_20mv`` at ss_hot
+     - ``obuf`` runs at more current into lower loads, so its output pole stays near 10 ps with
+       the larger slicer inputs, and the slicer benches drive through ``obuf`` itself.
+     - bench ``slicer_offset`` (memory at every corner); the ``lane``'s slicer-input eye
+   * - 23
+     - The slicer benches sent 200 ps bits to two slicers clocked 100 ps apart, so the 180 degree
+       slicer regenerated from every data edge and its kickback depended on the pattern.
+     - degrades the slicer row's evidence
+     - Each slicer samples its own 100 ps bits mid-bit, as in the lane.
+     - benches ``slicer`` and ``slicer_offset``
+   * - 24
+     - ``clkdiv4`` and the eight ``deser14`` held 2,704 standard-cell transistors and took about 80 %
+       of the lane's CPU time, so CI neared its limit.
+     - costs CI time
+     - Hand-drawn sg13_lv flip-flops, the load clock gated once in ``clkdiv4``.
+     - bench ``deser`` (setup and hold slack, clock to output at every corner); the ``lane``'s CPU
+       seconds at every corner against the old cells, side by side in the README
+   * - 25
+     - The two detectors differ by 0.9 dB (high-pass) and 1.3 dB (``lf``) one sigma, which moves the
+       long channel's stop and at 2.6 sigma closes its eye; the comparator's chopping acts after them.
+     - degrades the eye rows, blocks them at 2.6 sigma
+     - ``det_sel`` feeds the limiter output to both detectors, and ``det_trim`` on the reference
+       detector is bisected in each mode before every adaptation.
+     - not built yet (``det_sel``, ``det_trim``, the logic and its cocotb bench); stands in
+       ``signoff/pending``
+   * - 26
+     - At full codes the 30 dB channel reads 1.0 to 2.8 dB more high-frequency power than the
+       reference, so the loop would report it ready with a 52 mV, 0.20 UI eye.
+     - blocks ``reach_30db``
+     - A reach step raises the reference by a fixed ratio at full codes, and the signal must still
+       read more.
+     - not built yet (the logic and the cocotb 30 dB case); row ``reach_30db`` stands in
+       ``signoff/pending``
+   * - 27
+     - With no signal the limiter turns the front end's noise into a full-swing reference, and the
+       loop would report out of reach instead of a time-out.
+     - wrong status
+     - A signal-present check in ``lf`` mode at swing code 0, after the ``lf`` trim.
+     - not built yet (the logic and its no-signal cases)
+   * - 28
+     - PRBS obeys its recurrence at every offset, so a word slip does nothing, and a lane comparison
+       that asks only for distinct stream lags lets two swapped streams pass.
+     - dead logic, escapes a bit-order fault
+     - No slip state; the lane requires each stream's lag to be exactly lag_0 + k in the
+       gearbox's order.
+     - not built yet (the logic, and the lane's exact lag rule with its swapped-stream test)
+   * - 29
+     - ``clkdiv4`` held in reset leaves every flip-flop on ``clk_par`` and ``clk_word`` with a
+       synchronous or no reset unknown, a stopped word clock keeps lock, and a count crossing bit
+       by bit tears.
+     - blocks ``logic_reset_unknown``, a dead lane reads error-free
+     - Asynchronous resets on those clocks, a slow toggle flag with a clock-lost watch, and the
+       count crossing by request and acknowledge.
+     - not built yet (the logic, its Icarus reset test and cocotb cases)
+   * - 30
+     - One ``lf`` decision after every alpha step flips the swing code between two values and costs
+       29 to 31 decisions.
+     - costs settling time
+     - One ``lf`` decision only when a stage is engaged.
+     - not built yet (the logic and its long-channel cocotb case)
+   * - 31
+     - The channel fit was free at DC and above 20 GHz (long fit's DC gain 0.9816, a constant term
+       of 0.44 in the short fit), which raised the 30 dB channel's opening by 6.6 %.
+     - degrades model rows
+     - DC gain held at the ladder's, no constant term, the error printed up to 40 GHz.
+     - not built yet (the model's repair); the fit row ``channel_fit`` is met as it stands
+   * - 32
+     - ``model_error_pct`` measured the model and the lane over windows one bit apart, and six slips
+       planted in the model survived the tests.
+     - weakens ``model_agreement``'s evidence
+     - One bit range for both eyes, and known-answer tests of the lane prediction, waveform, front
+       response and error.
+     - not built yet (the model's repair and its tests)
+   * - 33
+     - The signal check ran before the trim, so from -2.8 sigma of ``lf`` mismatch the 30 dB
+       channel would wait for a signal and time out.
+     - blocks the 30 dB case at 3 sigma
+     - The ``lf`` trim comes first, then the signal check; the high-pass trim follows the swing
+       match.
+     - not built yet (the logic and its cocotb cases)
+   * - 34
+     - A trim of ±36 mV left nothing for ``det_sel``'s insertion or for the mismatch's growth at
+       125 C, and a code at its limit looked like a normal result.
+     - degrades the eye rows past 2.5 sigma, silently
+     - ``det_trim`` has 7 bits, ±64 mV in steps of at most 1.0 mV, and a code at its limit is
+       reported in STATUS.
+     - not built yet (``det_trim``, ``pwrdet`` mismatch with ``det_sel``, the cocotb case)
+   * - 35
+     - A Gray-coded error count is safe only for steps of one, and a burst adds up to 64 in one
+       ``clk_word`` cycle.
+     - a lane with errors can read error-free
+     - The count crosses by request and acknowledge and is copied while it stands still.
+     - not built yet (the logic and its cocotb case)
+   * - 36
+     - The clock-lost watch ran while ``clkdiv4`` was held, so a long bias wait set the sticky bit on
+       every clean start.
+     - wrong status
+     - The watch is armed at the first toggle after ``clkdiv4``'s release, and a restart clears it.
+     - not built yet (the logic and its cocotb bring-up case)
