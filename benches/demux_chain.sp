@@ -3,168 +3,142 @@ demux chain timing
 * supplies
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
-.param cm={vdd-0.2} swing=0.3
-.param period=200p edge=30p
+.param cm={vdd-0.2} swing=0.3 period=200p edge=30p
+* Both slicers' bias; 80u lowers their output swing by about a fifth, to see the first stage's margin.
+.param slicer_bias=100u
 
 * bench clock, 5 GHz through 50 ohm per side, toggling from t = 0 as in the lane
 vckp clockp 0 pulse({cm-swing/2} {cm+swing/2} {165p-edge/2} {edge} {edge} {period/2-edge} {period})
 vckn clockn 0 pulse({cm+swing/2} {cm-swing/2} {165p-edge/2} {edge} {edge} {period/2-edge} {period})
 rckp clockp ckp 50
 rckn clockn ckn 50
-xclock ckp ckn ck5p ck5n ib_clock vcc 0 clkbuf
+xclock ckp ckn kp kn ib_clock vcc 0 clkbuf
 iclock 0 ib_clock 100u
-* two slicer clock inputs
-cslicerp ck5p 0 20f
-cslicern ck5n 0 20f
 
-* slicer stand-ins, PRBS7 at 10 Gb/s split into even and odd bits
-* Each bit leaves its stand-in 35 ps after the bench clock edge, an assumed clkbuf plus slicer delay.
-vpattern0 pattern0 0 pwl(
-+ 0 -1 1790p -1 1810p 1 1990p 1 2010p -1 2390p -1 2410p 1 2590p 1 2610p -1 2990p -1 3010p 1 3390p 1
-+ 3410p -1 3590p -1 3610p 1 3990p 1 4010p -1 4190p -1 4210p 1 4390p 1 4410p -1 4590p -1 4610p 1
-+ 4990p 1 5010p -1 5190p -1 5210p 1 5990p 1 6010p -1 6190p -1 6210p 1 6590p 1 6610p -1 7190p -1
-+ 7210p 1 7590p 1 7610p -1 7790p -1 7810p 1 7990p 1 8010p -1 8390p -1 8410p 1 8590p 1 8610p -1 8790p
-+ -1 8810p 1 9390p 1 9410p -1 9590p -1 9610p 1 10190p 1 10210p -1 10590p -1 10610p 1 10990p 1 11010p
-+ -1 11390p -1 11410p 1 11590p 1 11610p -1 11790p -1 11810p 1 11990p 1 12010p -1 12190p -1 12210p 1
-+ 12390p 1 12410p -1 12590p -1 12610p 1 13990p 1 14010p -1 15190p -1 15210p 1 15390p 1 15410p -1
-+ 16390p -1 16410p 1 16790p 1 16810p -1 17590p -1 17610p 1 17790p 1 17810p -1 17990p -1 18010p 1
-+ 18190p 1 18210p -1 18790p -1 18810p 1 19590p 1 19610p -1 19990p -1 20010p 1 20190p 1 20210p -1
-+ 20790p -1 20810p 1 20990p 1 21010p -1 21190p -1 21210p 1 21590p 1 21610p -1 21990p -1 22010p 1
-+ 22590p 1 22610p -1 22790p -1 22810p 1 22990p 1 23010p -1 23190p -1 23210p 1 23390p 1 23410p -1
-+ 23790p -1 23810p 1 24790p 1 24810p -1 24990p -1 25010p 1 25190p 1 25210p -1 25990p -1 26010p 1 )
-vpattern180 pattern180 0 pwl(
-+ 0 -1 2490p -1 2510p 1 2690p 1 2710p -1 3690p -1 3710p 1 4090p 1 4110p -1 4890p -1 4910p 1 5090p 1
-+ 5110p -1 5290p -1 5310p 1 5490p 1 5510p -1 6090p -1 6110p 1 6890p 1 6910p -1 7290p -1 7310p 1
-+ 7490p 1 7510p -1 8090p -1 8110p 1 8290p 1 8310p -1 8490p -1 8510p 1 8890p 1 8910p -1 9290p -1
-+ 9310p 1 9890p 1 9910p -1 10090p -1 10110p 1 10290p 1 10310p -1 10490p -1 10510p 1 10690p 1 10710p
-+ -1 11090p -1 11110p 1 12090p 1 12110p -1 12290p -1 12310p 1 12490p 1 12510p -1 13290p -1 13310p 1
-+ 13890p 1 13910p -1 14490p -1 14510p 1 14690p 1 14710p -1 15090p -1 15110p 1 15290p 1 15310p -1
-+ 15690p -1 15710p 1 16090p 1 16110p -1 16290p -1 16310p 1 16690p 1 16710p -1 16890p -1 16910p 1
-+ 17090p 1 17110p -1 17290p -1 17310p 1 17690p 1 17710p -1 17890p -1 17910p 1 18690p 1 18710p -1
-+ 18890p -1 18910p 1 19290p 1 19310p -1 19890p -1 19910p 1 20290p 1 20310p -1 20490p -1 20510p 1
-+ 20690p 1 20710p -1 21090p -1 21110p 1 21290p 1 21310p -1 21490p -1 21510p 1 22090p 1 22110p -1
-+ 22290p -1 22310p 1 22890p 1 22910p -1 23290p -1 23310p 1 23690p 1 23710p -1 24090p -1 24110p 1
-+ 24290p 1 24310p -1 24490p -1 24510p 1 24690p 1 24710p -1 24890p -1 24910p 1 25090p 1 25110p -1
-+ 25290p -1 25310p 1 )
-bslice0p s0p 0 v={vdd-0.15}+0.15*v(pattern0)
-bslice0n s0n 0 v={vdd-0.15}-0.15*v(pattern0)
-bslice180p s180p 0 v={vdd-0.15}+0.15*v(pattern180)
-bslice180n s180n 0 v={vdd-0.15}-0.15*v(pattern180)
+* data, PRBS7 at 10 Gb/s from 1.7 ns, 400 mVppd differential
+* Bit j is centred 20 ps before the bench clock crosses at 165 ps + j*100 ps, where the slicer finds the eye
+* centre behind obuf's output pole; the ck0 slicer takes the even bits, the ck180 slicer the odd ones.
+vpattern pattern 0 pwl(
++ 0 -1 1685p -1 1705p 1 1785p 1 1805p -1 2285p -1 2305p 1 2485p 1 2505p -1 2885p -1 2905p 1
++ 2985p 1 3005p -1 3085p -1 3105p 1 3185p 1 3205p -1 3485p -1 3505p 1 3885p 1 3905p -1
++ 4085p -1 4105p 1 4185p 1 4205p -1 4485p -1 4505p 1 4585p 1 4605p -1 4685p -1 4705p 1
++ 4885p 1 4905p -1 5085p -1 5105p 1 5385p 1 5405p -1 5485p -1 5505p 1 5585p 1 5605p -1
++ 5685p -1 5705p 1 5785p 1 5805p -1 5985p -1 6005p 1 6485p 1 6505p -1 6585p -1 6605p 1
++ 6685p 1 6705p -1 7085p -1 7105p 1 7385p 1 7405p -1 7685p -1 7705p 1 7785p 1 7805p -1
++ 7985p -1 8005p 1 8085p 1 8105p -1 8285p -1 8305p 1 8485p 1 8505p -1 8585p -1 8605p 1
++ 8785p 1 8805p -1 8885p -1 8905p 1 8985p 1 9005p -1 9085p -1 9105p 1 9285p 1 9305p -1
++ 9385p -1 9405p 1 9785p 1 9805p -1 9885p -1 9905p 1 10085p 1 10105p -1 10385p -1 10405p 1
++ 10585p 1 10605p -1 10685p -1 10705p 1 10785p 1 10805p -1 10985p -1 11005p 1 11085p 1 11105p -1
++ 11185p -1 11205p 1 11485p 1 11505p -1 11585p -1 11605p 1 11885p 1 11905p -1 12085p -1 12105p 1
++ 12285p 1 12305p -1 12485p -1 12505p 1 12585p 1 12605p -1 12685p -1 12705p 1 12785p 1 12805p -1
++ 12885p -1 12905p 1 12985p 1 13005p -1 13085p -1 13105p 1 13785p 1 13805p -1 14385p -1 14405p 1
++ 14485p 1 14505p -1 14985p -1 15005p 1 15185p 1 15205p -1 15585p -1 15605p 1 15685p 1 15705p -1
++ 15785p -1 15805p 1 15885p 1 15905p -1 16185p -1 16205p 1 16585p 1 16605p -1 16785p -1 16805p 1
++ 16885p 1 16905p -1 17185p -1 17205p 1 17285p 1 17305p -1 17385p -1 17405p 1 17585p 1 17605p -1
++ 17785p -1 17805p 1 18085p 1 18105p -1 18185p -1 18205p 1 18285p 1 18305p -1 18385p -1 18405p 1
++ 18485p 1 18505p -1 18685p -1 18705p 1 19185p 1 19205p -1 19285p -1 19305p 1 19385p 1 19405p -1
++ 19785p -1 19805p 1 20085p 1 20105p -1 20385p -1 20405p 1 20485p 1 20505p -1 20685p -1 20705p 1
++ 20785p 1 20805p -1 20985p -1 21005p 1 21185p 1 21205p -1 21285p -1 21305p 1 21485p 1 21505p -1
++ 21585p -1 21605p 1 21685p 1 21705p -1 21785p -1 21805p 1 21985p 1 22005p -1 22085p -1 22105p 1
++ 22485p 1 22505p -1 22585p -1 22605p 1 )
+bdp dsp 0 v={cm}+0.1*v(pattern)
+bdn dsn 0 v={cm}-0.1*v(pattern)
+* obuf output resistance and its other loads
+rdp dsp dp 260
+rdn dsn dn 260
+cdp dp 0 25f
+cdn dn 0 25f
+
+* half-rate slicers
+xslicer0 dp dn kp kn s0p s0n ib_slicer0 vcc 0 slicer
+islicer0 0 ib_slicer0 {slicer_bias}
+xslicer180 dp dn kn kp s180p s180n ib_slicer180 vcc 0 slicer
+islicer180 0 ib_slicer180 {slicer_bias}
 
 * dividers
-xdiv1 ck5p ck5n ip in qp qn ib_div1 vcc 0 div2
+xdiv1 kp kn ip in qp qn ib_div1 vcc 0 div2
 idiv1 0 ib_div1 100u
 xdiv2 ip in i2p i2n q2p q2n ib_div2 vcc 0 div2
 idiv2 0 ib_div2 100u
-
-* first stage, each slicer sampled mid-bit by the other quadrature phase
-xfirst0 s0p s0n qp qn a0p a0n a1p a1n ib_first0 vcc 0 demux12
-ifirst0 0 ib_first0 100u
-xfirst180 s180p s180n ip in b0p b0n b1p b1n ib_first180 vcc 0 demux12
-ifirst180 0 ib_first180 100u
-
-* second stage on the 1.25 GHz I phase
-xsecond0 a0p a0n i2p i2n stream1p stream1n stream5p stream5n ib_second0 vcc 0 demux12
-xsecond1 a1p a1n i2p i2n stream3p stream3n stream7p stream7n ib_second1 vcc 0 demux12
-xsecond2 b0p b0n i2p i2n stream0p stream0n stream4p stream4n ib_second2 vcc 0 demux12
-xsecond3 b1p b1n i2p i2n stream2p stream2n stream6p stream6n ib_second3 vcc 0 demux12
-isecond0 0 ib_second0 100u
-isecond1 0 ib_second1 100u
-isecond2 0 ib_second2 100u
-isecond3 0 ib_second3 100u
-
-* lane loads, one converter per stream and one for the word clock
-xconvert0 stream0p stream0n word0 ib_convert0 vcc vdd_lv 0 cml2cmos
-iconvert0 0 ib_convert0 100u
-xconvert1 stream1p stream1n word1 ib_convert1 vcc vdd_lv 0 cml2cmos
-iconvert1 0 ib_convert1 100u
-xconvert2 stream2p stream2n word2 ib_convert2 vcc vdd_lv 0 cml2cmos
-iconvert2 0 ib_convert2 100u
-xconvert3 stream3p stream3n word3 ib_convert3 vcc vdd_lv 0 cml2cmos
-iconvert3 0 ib_convert3 100u
-xconvert4 stream4p stream4n word4 ib_convert4 vcc vdd_lv 0 cml2cmos
-iconvert4 0 ib_convert4 100u
-xconvert5 stream5p stream5n word5 ib_convert5 vcc vdd_lv 0 cml2cmos
-iconvert5 0 ib_convert5 100u
-xconvert6 stream6p stream6n word6 ib_convert6 vcc vdd_lv 0 cml2cmos
-iconvert6 0 ib_convert6 100u
-xconvert7 stream7p stream7n word7 ib_convert7 vcc vdd_lv 0 cml2cmos
-iconvert7 0 ib_convert7 100u
-xconvertclock i2p i2n clock125 ib_convertclock vcc vdd_lv 0 cml2cmos
-iconvertclock 0 ib_convertclock 100u
 * unused Q phase of the second divider
 cq2p q2p 0 10f
 cq2n q2n 0 10f
 
-* An ideal current source into a bias diode stalls the operating point, so each diode gets a start value.
-.nodeset v(ib_clock)=0.9 v(ib_div1)=0.9 v(ib_div2)=0.9 v(ib_first0)=0.9 v(ib_first180)=0.9
-+ v(ib_second0)=0.9 v(ib_second1)=0.9 v(ib_second2)=0.9 v(ib_second3)=0.9 v(ib_convert0)=0.9
-+ v(ib_convert1)=0.9 v(ib_convert2)=0.9 v(ib_convert3)=0.9 v(ib_convert4)=0.9 v(ib_convert5)=0.9
-+ v(ib_convert6)=0.9 v(ib_convert7)=0.9 v(ib_convertclock)=0.9
+* demultiplexers with their bias, a probe in their supply and start values
+.subckt first dp dn ckp ckn q0p q0n q1p q1n vcc
+.nodeset v(ib)=0.9 v(xd.m0p)={vdd-0.4} v(xd.m0n)={vdd} v(xd.s0p)={vdd-0.4} v(xd.s0n)={vdd}
+.nodeset v(q0p)={vdd-0.4} v(q0n)={vdd} v(xd.m1p)={vdd-0.4} v(xd.m1n)={vdd} v(q1p)={vdd-0.4} v(q1n)={vdd}
+vprobe vcc vccd 0
+ibias 0 ib 100u
+xd dp dn ckp ckn q0p q0n q1p q1n ib vccd 0 demux12
+.ends
+.subckt second dp dn ckp ckn q0p q0n q1p q1n vcc
+.nodeset v(ib)=0.82 v(xd.m0p)={vdd-0.4} v(xd.m0n)={vdd} v(xd.s0p)={vdd-0.4} v(xd.s0n)={vdd}
+.nodeset v(q0p)={vdd-0.4} v(q0n)={vdd} v(xd.m1p)={vdd-0.4} v(xd.m1n)={vdd} v(q1p)={vdd-0.4} v(q1n)={vdd}
+vprobe vcc vccd 0
+ibias 0 ib 100u
+xd dp dn ckp ckn q0p q0n q1p q1n ib vccd 0 demux12_slow
+.ends
+
+* first stage, each slicer sampled mid-bit by the other quadrature phase
+xfirst0 s0p s0n qp qn a0p a0n a1p a1n vcc first
+xfirst180 s180p s180n ip in b0p b0n b1p b1n vcc first
+* second stage on the 1.25 GHz I phase
+xsecond0 a0p a0n i2p i2n stream1p stream1n stream5p stream5n vcc second
+xsecond1 a1p a1n i2p i2n stream3p stream3n stream7p stream7n vcc second
+xsecond2 b0p b0n i2p i2n stream0p stream0n stream4p stream4n vcc second
+xsecond3 b1p b1n i2p i2n stream2p stream2n stream6p stream6n vcc second
+
+* lane loads, one converter per stream and one for the word clock
+.subckt load inp inn out vcc vdd_lv
+.nodeset v(ib)=0.9
+ibias 0 ib 100u
+xc inp inn out ib vcc vdd_lv 0 cml2cmos
+.ends
+xload0 stream0p stream0n word0 vcc vdd_lv load
+xload1 stream1p stream1n word1 vcc vdd_lv load
+xload2 stream2p stream2n word2 vcc vdd_lv load
+xload3 stream3p stream3n word3 vcc vdd_lv load
+xload4 stream4p stream4n word4 vcc vdd_lv load
+xload5 stream5p stream5n word5 vcc vdd_lv load
+xload6 stream6p stream6n word6 vcc vdd_lv load
+xload7 stream7p stream7n word7 vcc vdd_lv load
+xloadclock i2p i2n clock125 vcc vdd_lv load
+
+* An ideal current source into a bias diode stalls the operating point, so each diode gets a start value,
+* and every latch starts in the legal state of the low data and the clock at t = 0.
+.nodeset v(ib_clock)=0.9 v(ib_slicer0)=0.82 v(ib_slicer180)=0.82 v(ib_div1)=0.9 v(ib_div2)=0.9
+.nodeset v(s0p)={vdd-0.35} v(s0n)={vdd} v(xslicer0.mp)={vdd-0.35} v(xslicer0.mn)={vdd}
+.nodeset v(s180p)={vdd-0.35} v(s180n)={vdd} v(xslicer180.mp)={vdd-0.35} v(xslicer180.mn)={vdd}
+.nodeset v(ip)={vdd} v(in)={vdd-0.36} v(qp)={vdd} v(qn)={vdd-0.36}
+.nodeset v(i2p)={vdd-0.36} v(i2n)={vdd} v(q2p)={vdd} v(q2n)={vdd-0.36}
 
 .control
 tran 1p 21.0n
 let cksecond = v(i2p)-v(i2n)
-let stream0 = v(stream0p)-v(stream0n)
-let stream1 = v(stream1p)-v(stream1n)
-let stream2 = v(stream2p)-v(stream2n)
-let stream3 = v(stream3p)-v(stream3n)
-let stream4 = v(stream4p)-v(stream4n)
-let stream5 = v(stream5p)-v(stream5n)
-let stream6 = v(stream6p)-v(stream6n)
-let stream7 = v(stream7p)-v(stream7n)
+let k = 0
+while k lt 8
+  let stream{$&k} = v(stream{$&k}p)-v(stream{$&k}n)
+  let k = k + 1
+end
 
-* setup and hold at every demux, both clock edges
-let data0 = v(s0p)-v(s0n)
-let clock0 = v(qp)-v(qn)
-let data1 = v(s180p)-v(s180n)
-let clock1 = v(ip)-v(in)
-let data2 = v(a0p)-v(a0n)
-let clock2 = v(i2p)-v(i2n)
-let data3 = v(a1p)-v(a1n)
-let clock3 = v(i2p)-v(i2n)
-let data4 = v(b0p)-v(b0n)
-let clock4 = v(i2p)-v(i2n)
-let data5 = v(b1p)-v(b1n)
-let clock5 = v(i2p)-v(i2n)
-let stage = 0
-while stage lt 6
-  if stage = 0
-    set name = first0
-    let data = data0
-    let clock = clock0
-    let bit = 200e-12
-  end
-  if stage = 1
-    set name = first180
-    let data = data1
-    let clock = clock1
-    let bit = 200e-12
-  end
-  if stage = 2
-    set name = second0
-    let data = data2
-    let clock = clock2
-    let bit = 400e-12
-  end
-  if stage = 3
-    set name = second1
-    let data = data3
-    let clock = clock3
-    let bit = 400e-12
-  end
-  if stage = 4
-    set name = second2
-    let data = data4
-    let clock = clock4
-    let bit = 400e-12
-  end
-  if stage = 5
-    set name = second3
-    let data = data5
-    let clock = clock5
-    let bit = 400e-12
-  end
+* each demux: its data, clock and output nets and its bit time
+set names = ( first0 first180 second0 second1 second2 second3 )
+set datas = ( s0 s180 a0 a1 b0 b1 )
+set clocks = ( q i i2 i2 i2 i2 )
+set bits = ( 200e-12 200e-12 400e-12 400e-12 400e-12 400e-12 )
+set outs0 = ( a0 b0 stream1 stream3 stream0 stream2 )
+set outs1 = ( a1 b1 stream5 stream7 stream4 stream6 )
+let stage = 1
+while stage le 6
+  set name = $names[$&stage]
+  set d = $datas[$&stage]
+  set c = $clocks[$&stage]
+  let bit = $bits[$&stage]
+  let data = v({$d}p)-v({$d}n)
+  let clock = v({$c}p)-v({$c}n)
+
+* setup and hold, both clock edges
   let setup = 1
   let hold = 1
   let search = 4.0e-9
@@ -194,7 +168,46 @@ while stage lt 6
   let hold = hold*1e12
   echo {$name}_setup_ps = $&setup
   echo {$name}_hold_ps = $&hold
+
+* supply current and the largest npn13G2 Vce, over the whole run
+  meas tran supply avg i(v.x{$name}.vprobe) from=6n to=20n
+  let supply_ma = supply*1e3
+  echo {$name}_supply_ma = $&supply_ma
+  set x = x{$name}.xd
+  set q0 = $outs0[$&stage]
+  set q1 = $outs1[$&stage]
+  let vce = 0
+  foreach side p n
+    let across = vecmax(v(x{$name}.vccd)-v({$x}.clk{$side}))
+    let vce = (vce + across + abs(vce - across))/2
+  end
+  foreach pair track hold
+    foreach latch m0 s0 r0 m1 s1
+      let across = vecmax(v({$x}.{$latch}_{$pair})-v({$x}.{$latch}_tail))
+      let vce = (vce + across + abs(vce - across))/2
+    end
+    foreach side p n
+      foreach latch m0 s0 m1
+        let across = vecmax(v({$x}.{$latch}{$side})-v({$x}.{$latch}_{$pair}))
+        let vce = (vce + across + abs(vce - across))/2
+      end
+      let across = vecmax(v({$q0}{$side})-v({$x}.r0_{$pair}))
+      let vce = (vce + across + abs(vce - across))/2
+      let across = vecmax(v({$q1}{$side})-v({$x}.s1_{$pair}))
+      let vce = (vce + across + abs(vce - across))/2
+    end
+  end
+  echo {$name}_largest_vce_v = $&vce
   let stage = stage + 1
+end
+
+* slicer output swing, differential peak
+foreach d s0 s180
+  let out = v({$d}p)-v({$d}n)
+  meas tran high max out from=6n to=20n
+  meas tran low min out from=6n to=20n
+  let swing = (high - low)*500
+  echo slicer_{$d}_swing_mv = $&swing
 end
 
 * Stream k carries bit 8m + k + shift, checked on the rising 1.25 GHz edge. The dividers have no
@@ -238,7 +251,7 @@ echo chain_shift = $&best_shift
 
 * latency from slicer output to stream
 let k = 0
-while k < 8
+while k lt 8
   meas tran change when stream{$&k}=0 cross=1 td=6.0e-9
   meas tran capture when cksecond=0 rise=1 td=$&change
   let index = floor((capture - 1200e-12)/100e-12) - 13 + k + best_shift

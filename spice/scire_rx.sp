@@ -46,11 +46,11 @@ xdiv2 ip in jp jn rp rn ib14 vcc vee div2
 xdemux0 e0p e0n qp qn f0p f0n f1p f1n ib15 vcc vee demux12
 xdemux1 e1p e1n ip in g0p g0n g1p g1n ib16 vcc vee demux12
 
-* second stage at 1.25 GHz
-xdemux2 f0p f0n jp jn h0p h0n h1p h1n ib17 vcc vee demux12
-xdemux3 f1p f1n jp jn h2p h2n h3p h3n ib18 vcc vee demux12
-xdemux4 g0p g0n jp jn h4p h4n h5p h5n ib19 vcc vee demux12
-xdemux5 g1p g1n jp jn h6p h6n h7p h7n ib20 vcc vee demux12
+* second stage at 1.25 GHz, half current
+xdemux2 f0p f0n jp jn h0p h0n h1p h1n ib17 vcc vee demux12_slow
+xdemux3 f1p f1n jp jn h2p h2n h3p h3n ib18 vcc vee demux12_slow
+xdemux4 g0p g0n jp jn h4p h4n h5p h5n ib19 vcc vee demux12_slow
+xdemux5 g1p g1n jp jn h6p h6n h7p h7n ib20 vcc vee demux12_slow
 
 * CMOS conversion
 xconv0 h0p h0n d0 ib21 vcc vdd_lv vee cml2cmos

@@ -110,6 +110,11 @@ xd cp cn ckp ckn dp2 dn2 vcc vee blatch phase=-1
 xe dp2 dn2 ckp ckn q1p q1n vcc vee blatch phase=1
 .ends
 
+* the 1.25 GHz demultiplexer at half current behaves as demux12
+.subckt demux12_slow dp dn ckp ckn q0p q0n q1p q1n ibias vcc vee
+x1 dp dn ckp ckn q0p q0n q1p q1n ibias vcc vee demux12
+.ends
+
 .subckt cml2cmos inp inn out ibias vcc vdd_lv vee
 bo o vee v = 'v(vdd_lv) * 0.5 * (1 + tanh((v(inp) - v(inn)) / 0.02))'
 ro o out 1k

@@ -7,8 +7,8 @@ them to 32 bits at 312.5 MHz. One design serves a 4 dB and a 16 dB channel (loss
 path runs from 2.5 V, the CMOS logic, bias and DACs from 1.2 V.
 
 ```
- pad_p/n ─ rx_pad ─ rx_term ─ eq_stage1 ─ eq_stage2 ─ eq_stage3 ─ obuf ─┬─ slicer (ck0)   ─ demux12 ─┬─ demux12 ×4 ─ cml2cmos ×8 ─ deser14 ×8 ─ w[31:0]
-                              (ctle + blend, alpha_dac each)            ├─ slicer (ck180) ─ demux12 ─┘      ↑ 1.25 GHz               ↑ 312.5 MHz (clkdiv4)
+ pad_p/n ─ rx_pad ─ rx_term ─ eq_stage1 ─ eq_stage2 ─ eq_stage3 ─ obuf ─┬─ slicer (ck0)   ─ demux12 ─┬─ demux12_slow ×4 ─ cml2cmos ×8 ─ deser14 ×8 ─ w[31:0]
+                              (ctle + blend, alpha_dac each)            ├─ slicer (ck180) ─ demux12 ─┘      ↑ 1.25 GHz, half current      ↑ 312.5 MHz (clkdiv4)
                                                                         ├─ limamp (swing_dac) ─ pwrdet ─┐
                                                                         └──────────────────── pwrdet ─┴─ det_cmp ─► compare
  bench ck 5 GHz ─ clkbuf ─► slicers, div2 ─ div2 ─ cml2cmos (clock)        bias (self-starting, 40 × 100 uA) ─► every tail, vcm

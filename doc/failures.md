@@ -80,6 +80,15 @@ Figures are from schematic simulations at the corner named.
   last edge never moved. Fix: a sentinel before each `meas` and loop bounds that leave a later edge.
 - **Comparisons in control blocks went wrong silently.** `>` and `<` redirect output there. Fix: `gt` and
   `lt`.
+- **The chain bench's operating point failed with the half-current demultiplexer** (`demux_chain`, tt,
+  real slicers): NaN in an HBT thermal node, then gmin, source stepping and the transient operating
+  point all failed. The same bench with four `demux12` had converged only by true gmin stepping, to the
+  balanced solution of every latch. Fix: start values that put every slicer, divider and demultiplexer
+  latch in the legal state of the low data and the clock at t = 0, and each bias diode's start value
+  at its own level (0.82 V for the four-unit diode of `demux12_slow` and for the slicer's).
+- **The chain bench's Vce check named a demultiplexer's outputs as inner nodes** (`xd.q0p`), which are
+  its ports and carry the outer net's name, so ngspice refused 96 lines and the figure left out the
+  output latches. Fix: the output devices take the stage's output nets.
 
 ## CMOS interface
 
