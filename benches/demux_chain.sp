@@ -4,7 +4,7 @@ demux chain timing
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
 .param cm={vdd-0.2} swing=0.3 period=200p edge=30p
-* Both slicers' bias; 80u lowers their output swing by about a fifth, to see the first stage's margin.
+* Both slicers' bias; 78u lowers their output swing by a fifth, to see the first stage's margin.
 .param slicer_bias=100u
 
 * bench clock, 5 GHz through 50 ohm per side, toggling from t = 0 as in the lane

@@ -90,7 +90,10 @@ Other figures from the block benches, at tt unless stated:
 | slicer | clock to output, 20 mV input (`slicer`, ss_hot, 30 samples) | 24 to 33 ps |
 | slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
-| demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 94 to 306 ps, 0 |
+| demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |
+| demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |
+| demux chain | largest npn13G2 Vce in the six demultiplexers (`demux_chain`, four corners) | 1.28 V |
+| demux chain | first-stage margins and errors with the slicers' output swing a fifth lower (`demux_chain`, slicer bias 78 uA, tt and ss_hot) | 87 to 112 ps, 0 |
 | deser14 | setup slack at 1.25 GHz, clock to output (`deser`, ss_hot) | 173 ps, 321 ps |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
