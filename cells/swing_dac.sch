@@ -136,3 +136,55 @@ N 750 -400 1030 -400 {lab=vcc}
 C {lab_pin.sym} 670 -400 0 0 {name=l23 lab=vcc}
 N 1030 -270 1030 -220 {lab=out}
 N 1030 -220 1400 -220 {lab=out}
+T {estimated wire loads} -320 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -300 420 0 0 {name=CWIBIAS model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -300 370 0 1 {name=l24 lab=ibias}
+C {lab_pin.sym} -300 470 0 1 {name=l25 lab=vee}
+N -300 390 -300 370 {lab=ibias}
+N -300 450 -300 470 {lab=vee}
+T {gate line
+under the units} -250 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -60 420 0 0 {name=CWSUM model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -60 370 0 1 {name=l26 lab=sum}
+C {lab_pin.sym} -60 470 0 1 {name=l27 lab=vee}
+N -60 390 -60 370 {lab=sum}
+N -60 450 -60 470 {lab=vee}
+T {bus of the
+four switches} -10 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 180 420 0 0 {name=CWD0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 180 370 0 1 {name=l28 lab=d0}
+C {lab_pin.sym} 180 470 0 1 {name=l29 lab=vee}
+N 180 390 180 370 {lab=d0}
+N 180 450 180 470 {lab=vee}
+T {local} 230 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 360 420 0 0 {name=CWD1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 370 0 1 {name=l30 lab=d1}
+C {lab_pin.sym} 360 470 0 1 {name=l31 lab=vee}
+N 360 390 360 370 {lab=d1}
+N 360 450 360 470 {lab=vee}
+T {local} 410 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 540 420 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 540 370 0 1 {name=l32 lab=d2}
+C {lab_pin.sym} 540 470 0 1 {name=l33 lab=vee}
+N 540 390 540 370 {lab=d2}
+N 540 450 540 470 {lab=vee}
+T {local} 590 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 720 420 0 0 {name=CWD3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 720 370 0 1 {name=l34 lab=d3}
+C {lab_pin.sym} 720 470 0 1 {name=l35 lab=vee}
+N 720 390 720 370 {lab=d3}
+N 720 450 720 470 {lab=vee}
+T {local} 770 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 900 420 0 0 {name=CWMIRROR model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 370 0 1 {name=l36 lab=mirror}
+C {lab_pin.sym} 900 470 0 1 {name=l37 lab=vee}
+N 900 390 900 370 {lab=mirror}
+N 900 450 900 470 {lab=vee}
+T {mirror gates} 950 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 420 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1140 370 0 1 {name=l38 lab=out}
+C {lab_pin.sym} 1140 470 0 1 {name=l39 lab=vee}
+N 1140 390 1140 370 {lab=out}
+N 1140 450 1140 470 {lab=vee}
+T {route to the
+limiter's tail} 1190 440 0 0 0.25 0.25 {}
