@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells setup test lane model plots review clean
+.PHONY: all cells setup test lane model plots review crossed clean
 
 all: cells
 
@@ -59,6 +59,30 @@ review: setup cells
 	for bench in $(REVIEW); do for corner in $(CORNERS); do \
 	  signoff sim signoff/scire.toml $$bench --corner $$corner | tee build/review/$$bench.$$corner.txt; \
 	done; done
+
+# the block benches at the crossed corners of benches/crossed.toml, outside CI; the logs (signoff's
+# output and ngspice's log) stay in build/crossed. Each bench runs its crossings one after another, so
+# `make -j2 crossed` runs two benches side by side and never one bench twice at once. Failed runs are
+# listed and fail the target.
+CROSSED := return_loss pad_capacitance boost eq_ac eq_headroom eq_compression divider bias limamp pwrdet det_cmp
+CROSSINGS := ss_cold_hv ff_hot_lv rc_fast_q_slow rc_slow_q_fast
+crossed: $(CROSSED:%=build/crossed/%)
+	@failed=$$(cat $(CROSSED:%=build/crossed/%.failed)); \
+	  if [ -n "$$failed" ]; then echo "crossed: failed runs:$$failed"; exit 1; fi; \
+	  echo "crossed: every bench ran at every crossing; logs in build/crossed"
+
+.PHONY: $(CROSSED:%=build/crossed/%)
+$(CROSSED:%=build/crossed/%): setup cells
+	@mkdir -p build/crossed
+	@bench=$(notdir $@); : > $@.failed; for corner in $(CROSSINGS); do \
+	  echo "crossed: $$bench at $$corner started $$(date +%T)"; \
+	  /usr/bin/time -f "%U %S" -o $@.$$corner.cpu \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner > $@.$$corner.txt 2>&1; status=$$?; \
+	  cp build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log $@.$$corner.run.log 2> /dev/null; \
+	  cpu=$$(tail -n 1 $@.$$corner.cpu | awk '{print $$1 + $$2}'); \
+	  echo "crossed: $$bench at $$corner ended $$(date +%T), exit $$status, $$cpu CPU seconds"; \
+	  [ $$status -eq 0 ] || echo " $$bench/$$corner" >> $@.failed; \
+	done
 
 clean:
 	rm -rf build

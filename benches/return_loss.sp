@@ -31,8 +31,9 @@ xstage2 s1p s1n s2p s2n ctl ctl vdd_lv ib2c ib2b vcc vdd_lv 0 eq_stage
 vlone lone 0 dc {vdd-0.2} ac 1
 xlone lone lonecore vcc 0 rx_pad
 
-* Shunt every node with 1 Gohm, because the operating point of the two-stage chain fails at ss_hot without it.
-.option rshunt=1e9
+* Shunt every node with 1 Tohm: the two-stage chain's operating point fails at ss_hot with no shunt, and
+* at ff and 125 C with 1 Gohm.
+.option rshunt=1e12
 
 .control
 ac dec 50 10meg 5g
