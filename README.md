@@ -39,7 +39,8 @@ where the table says so. Nothing is extracted yet. The boost, return-loss, slice
 figures come from one whole `.ci/run` on a clean clone of the commit after the one that hung the
 adaptation blocks on `obuf` and added the model (43 minutes on 8 cores, SIGNOFF OPEN with 18 of 27 specification items
 passed and the circuit fault caught); the divider row is from `signoff sim` of bench `divider` at
-every corner on the cells before that commit, whose clock path it did not change.
+every corner on the cells before that commit, whose clock path it did not change. The row of the
+return loss at 125 C and 2.375 V is from `signoff sim` of bench `return_loss` on the commit that added it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -54,6 +55,7 @@ every corner on the cells before that commit, whose clock path it did not change
 | model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 1.3 | 3.4 | 2.3 | 2.6 | `lane` |
 | energy from both supplies | at most 15 pJ/bit at tt | 12.5 | 11.0 | 10.6 | 14.5 | `lane` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | `divider` |
+| return loss, each corner at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.2 | 15.9 | 15.9 | 17.9 | `return_loss` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
@@ -186,6 +188,8 @@ bench through `signoff sim` at tt, and `make model` runs the model bench there (
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
 about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
+`make -j2 crossed` runs the block benches at the crossed corners, outside CI (about 30 minutes);
+`doc/crossed_corners.md` says what they are and what they gave.
 
 ## Layout of the project
 

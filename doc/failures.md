@@ -20,6 +20,13 @@ Figures are from schematic simulations at the corner named.
   source resistors in the bench, as the previous stage gives.
 - **The SPICE level's title line broke the include.** signoff pastes included files inline, so a bare
   title is a syntax error there. Fix: the title is a comment line.
+- **Stage 2 boosted 6.99 dB at code 31 at the crossed corner `rc_fast_q_slow`** (resistors and capacitors
+  at bcs, HBTs and MOS slow, 125 C, 2.375 V), against its 7.5 dB share of the cascade budget (8.07 dB at
+  ss_hot). The loads and the DC degeneration are rppd and scale together, while the emitter resistance
+  of the 1 mA pair at 125 C and the zero capacitor's reactance at 5 GHz (about 100 ohm at 350 fF, more at
+  cap bcs) do not, so low resistors cut the high-frequency gain more than the DC gain. A 541 fF zero capacitor instead of 350 fF gave 7.51 dB, and 20 ohm instead
+  of 25 ohm in series with it 7.08 dB. Not fixed: the cascade gives 21.7 dB there against its 20 dB aim
+  and the 18 dB row, and stage 1 gives 9.27 dB against its 7.5 dB (open item `eq_boost_crossed`).
 
 ## Bias
 
@@ -100,6 +107,13 @@ Figures are from schematic simulations at the corner named.
 - **The channel generator ended the series arm in a 0 ohm resistor.** Fix: the last R-L pair ends on the
   output node.
 - **The iFFT known-answer test picked any point of a flat-topped pulse.** Fix: compare the centroid.
+- **The return-loss bench found no operating point at ff and 125 C** (crossed corner `ff_hot_lv`, 2.375 V;
+  also `ff_cold` moved to 125 C). gmin and source stepping failed with the 1 Gohm shunt that the bench had
+  taken for ss_hot. The hv MOS models at ff alone made the difference (mos_tt for the hv devices converged),
+  and the same deck with no shunt converged to 17.92 dB, so the circuit had its operating point and the
+  solver missed it. Fix: a 1 Tohm shunt, which converges at the four locked corners and the four crossings
+  with the locked figures unchanged (15.90 to 18.12 dB), and the row `return_loss_hot_low_supply`, which
+  judges every corner again at 125 C and 2.375 V.
 
 ## Lane
 
