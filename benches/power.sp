@@ -94,10 +94,10 @@ im2 s_second m2 100u
 im3 s_second m3 100u
 im4 s_second m4 100u
 im5 s_second m5 100u
-xdemux2 f0p f0n jp jn h0p h0n h1p h1n m2 s_second 0 demux12
-xdemux3 f1p f1n jp jn h2p h2n h3p h3n m3 s_second 0 demux12
-xdemux4 g0p g0n jp jn h4p h4n h5p h5n m4 s_second 0 demux12
-xdemux5 g1p g1n jp jn h6p h6n h7p h7n m5 s_second 0 demux12
+xdemux2 f0p f0n jp jn h0p h0n h1p h1n m2 s_second 0 demux12_slow
+xdemux3 f1p f1n jp jn h2p h2n h3p h3n m3 s_second 0 demux12_slow
+xdemux4 g0p g0n jp jn h4p h4n h5p h5n m4 s_second 0 demux12_slow
+xdemux5 g1p g1n jp jn h6p h6n h7p h7n m5 s_second 0 demux12_slow
 
 * converters, eight data and the clock
 .subckt converters h0p h0n h1p h1n h2p h2n h3p h3n h4p h4n h5p h5n h6p h6n h7p h7n jp jn
