@@ -44,77 +44,65 @@ cpar clk_par 0 20f
 cword clk_word 0 20f
 
 * load of seven more deserialisers
-crestclk clk 0 45f
-crestload load 0 40f
+* Pin charge of one deser14 over a full swing at tt, with its wire: clk 8.8 fF, load 17.6 fF.
+crestclk clk 0 61f
+crestload load 0 123f
 
-* setup probe flip-flop
-.subckt probe data q clock supply delay=0
-vdata source 0 pulse(0 {vdd_lv} {delay} 60p 60p 740p 1600p)
-xbuffer data source supply 0 sg13g2_buf_2
-xflop q q_n clock data supply supply 0 sg13g2_dfrbp_1
-.ends
-
-* setup probes
-* At the sources, the data of probe k comes ahead of a clock edge by 20 ps times k.
+* flip-flop probes
+* Two more deserialisers on a bench clock. Their first flip-flop samples data that toggles every
+* 807 ps, so the data edge walks 7 ps a period across the clock edge; the second probe's data is
+* inverted, so each edge direction is tried every 7 ps.
 vpck pck0 0 pulse(0 {vdd_lv} 1n 60p 60p 340p 800p)
 xpckbuf pck pck0 vdd_probe 0 sg13g2_buf_2
-xprobe0 pd0 pq0 pck vdd_probe probe delay=1800p
-xprobe1 pd1 pq1 pck vdd_probe probe delay=1780p
-xprobe2 pd2 pq2 pck vdd_probe probe delay=1760p
-xprobe3 pd3 pq3 pck vdd_probe probe delay=1740p
-xprobe4 pd4 pq4 pck vdd_probe probe delay=1720p
-xprobe5 pd5 pq5 pck vdd_probe probe delay=1700p
-xprobe6 pd6 pq6 pck vdd_probe probe delay=1680p
-xprobe7 pd7 pq7 pck vdd_probe probe delay=1660p
-xprobe8 pd8 pq8 pck vdd_probe probe delay=1640p
-xprobe9 pd9 pq9 pck vdd_probe probe delay=1620p
-xprobe10 pd10 pq10 pck vdd_probe probe delay=1600p
-xprobe11 pd11 pq11 pck vdd_probe probe delay=1580p
-xprobe12 pd12 pq12 pck vdd_probe probe delay=1560p
-xprobe13 pd13 pq13 pck vdd_probe probe delay=1540p
+vpd0 pd0 0 pulse(0 {vdd_lv} 870p 60p 60p 747p 1614p)
+vpd1 pd1 0 pulse({vdd_lv} 0 870p 60p 60p 747p 1614p)
+xpdbuf0 pdata0 pd0 vdd_probe 0 sg13g2_buf_2
+xpdbuf1 pdata1 pd1 vdd_probe 0 sg13g2_buf_2
+xprobe0 pdata0 pck 0 pw03 pw02 pw01 pw00 vdd_probe 0 deser14
+xprobe1 pdata1 pck 0 pw13 pw12 pw11 pw10 vdd_probe 0 deser14
+
+* The flip-flops' held nodes have no DC path; as in the lane, rshunt gives the operating point one.
+.option rshunt=1e12
 
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
-save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(q0) v(q1) v(q2) v(q3) v(half) v(pck)
-save v(xdes.ck) v(xdes.cks) v(xdes.ckw) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3)
+save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(clk_word) v(q0) v(q1) v(q2) v(q3) v(half)
+save v(xdes.ck) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3) v(xdiv.tg_n) v(xdiv.xc.m)
+save v(pdata0) v(pdata1) v(xprobe0.ck) v(xprobe1.ck) v(xprobe0.s0) v(xprobe1.s0)
 save v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes)
-let probe = 0
-while probe lt 14
-  save v(pd{$&probe}) v(pq{$&probe})
-  let probe = probe + 1
-end
 tran 5p 41.85n
 
+* uniform time grid
+linearize
+let bit = 800p
+let word = 3.2n
+let step = time[1] - time[0]
+let points = length(time)
+let moment = time[1,points-1]
+let window = moment gt 8n
+* A change is a sample where the level differs from the next one, after the first 8 ns.
+define changes(level) abs(level[1,points-1] - level[0,points-2])*window
+define sample(level, instant) level[floor((instant - time[0])/step + 0.5)]
+
 * power over whole words
-let start = 12n
-let stop = start + 25.6n
-foreach name icc iconv idiv ides
-  let $name = -1
+foreach supply cc conv div des
+  let i$supply = -1
+  meas tran i$supply avg i(v$supply) from=12n to=37.6n
 end
-meas tran icc avg i(vcc) from=$&start to=$&stop
-meas tran iconv avg i(vconv) from=$&start to=$&stop
-meas tran idiv avg i(vdiv) from=$&start to=$&stop
-meas tran ides avg i(vdes) from=$&start to=$&stop
-let supply = v(vcc)[0]
 let low_supply = v(vdd_des)[0]
-let vcc_power_mw = -icc*supply*1e3
+let threshold = v(half)[0]
+let vcc_power_mw = -icc*v(vcc)[0]*1e3
 let vdd_lv_power_mw = -(iconv+idiv+ides)*low_supply*1e3
 let deser_power_mw = -ides*low_supply*1e3
 let div_power_mw = -idiv*low_supply*1e3
+* The divider already drives the load pins of all eight.
+let cmos_energy_pj_per_word = (div_power_mw + 8*deser_power_mw)*3.2
 let conv_current_ua = -iconv*1e6/2
 let conv_vcc_ua = -icc*1e6/2
-if (icc ne -1)*(iconv ne -1)*(idiv ne -1)*(ides ne -1)
-  print vcc_power_mw vdd_lv_power_mw deser_power_mw div_power_mw
-  print conv_current_ua conv_vcc_ua
-else
-  foreach name vcc_power_mw vdd_lv_power_mw deser_power_mw div_power_mw conv_current_ua conv_vcc_ua
-    echo $name = failed
-  end
-end
+let valid = (icc ne -1)*(iconv ne -1)*(idiv ne -1)*(ides ne -1)
 
 * converter delay and duty
-let threshold = v(half)[0]
 let clock = v(kp) - v(kn)
 let data = v(dp) - v(dn)
 foreach name conv_rise_s conv_fall_s data_delay_s tclk20 tclk21 tclkf
@@ -130,115 +118,164 @@ let conv_rise_ps = conv_rise_s*1e12
 let conv_fall_ps = conv_fall_s*1e12
 let data_delay_ps = data_delay_s*1e12
 let clock_duty = (tclkf - tclk20)/(tclk21 - tclk20)
-if (conv_rise_s ne -1)*(conv_fall_s ne -1)*(data_delay_s ne -1)*(tclk20 ne -1)*(tclk21 ne -1)*(tclkf ne -1)
-  print conv_rise_ps conv_fall_ps data_delay_ps clock_duty
-else
-  foreach name conv_rise_ps conv_fall_ps data_delay_ps clock_duty
-    echo $name = failed
+let valid = valid*(conv_rise_s ne -1)*(conv_fall_s ne -1)*(data_delay_s ne -1)*(tclk20 ne -1)*(tclk21 ne -1)*(tclkf ne -1)
+set figures = ( vcc_power_mw vdd_lv_power_mw deser_power_mw div_power_mw cmos_energy_pj_per_word conv_current_ua )
+set figures = ( $figures conv_vcc_ua conv_rise_ps conv_fall_ps data_delay_ps clock_duty )
+
+* flip-flop setup and hold, from the probes
+* A cycle passes setup if its flip-flop holds the new data 10% after its clean clock to output and
+* at 700 ps, and hold if it holds the old data at both. Setup is the least advance of the first run
+* of setup passes, hold the least delay of the last run of hold passes, each the worst of the probes.
+let setup = -1
+let hold = -1
+foreach probe 0 1
+  let first_run = 1
+  let in_hold = 0
+  let nominal_0 = 0
+  let nominal_1 = 0
+  let cycle = 4
+  while cycle lt 50
+    let edge = cycle + 1
+    let tc = -1
+    let td = -1
+    meas tran tc when v(xprobe{$probe}.ck)=$&threshold rise=$&edge
+    meas tran td when v(pdata{$probe})=$&threshold cross=$&edge
+    let valid = valid*(tc ne -1)*(td ne -1)
+    let new = ((cycle - 2*floor(cycle/2)) eq 0) eq ($probe eq 0)
+    if cycle lt 6
+      let tq = -1
+      meas tran tq when v(xprobe{$probe}.s0)=$&threshold cross=1 from=$&tc
+      let valid = valid*(tq ne -1)
+      let nominal_1 = new*(tq - tc) + (1 - new)*nominal_1
+      let nominal_0 = (1 - new)*(tq - tc) + new*nominal_0
+    end
+    let to_new = tc + 1.1*(new*nominal_1 + (1 - new)*nominal_0)
+    let to_old = tc + 1.1*(new*nominal_0 + (1 - new)*nominal_1)
+    let late = sample(v(xprobe{$probe}.s0), tc + 700p) gt threshold
+    let setup_pass = ((sample(v(xprobe{$probe}.s0), to_new) gt threshold) eq new)*(late eq new)
+    let hold_pass = ((sample(v(xprobe{$probe}.s0), to_old) gt threshold) ne new)*(late ne new)
+    if first_run*setup_pass
+      let setup_here = tc - td
+    else
+      let first_run = 0
+    end
+    if hold_pass*(in_hold eq 0)
+      let hold_here = td - tc
+    end
+    let in_hold = hold_pass
+    let valid = valid*(((cycle gt 4) + setup_pass) gt 0)
+    let cycle = cycle + 1
   end
-end
-
-* uniform time grid
-linearize
-let threshold = v(half)[0]
-let bit = 800p
-let step = time[1] - time[0]
-let points = length(time)
-let moment = time[1,points-1]
-let window = moment gt 8n
-* A change is a sample where the level differs from the next one, after the first 8 ns.
-define changes(level) abs(level[1,points-1] - level[0,points-2])*window
-
-* data arrival after the shift clock
-* Arrival is a phase after the clock edge, latest at any flip-flop.
-foreach name tck tckw tckl tpck
-  let $name = -1
-end
-meas tran tck when v(xdes.cks)=$&threshold rise=10
-let offset = moment - tck
-let phase = offset - bit*floor(offset/bit)
-let late = vecmax(changes(v(d) gt threshold)*phase)
-let early = bit
-foreach node s0 s1 s2 s3
-  let edges = changes(v(xdes.{$node}) gt threshold)
-  let late = larger(late, vecmax(edges*phase))
-  let early = smaller(early, vecmin(edges*phase + (1 - edges)*bit))
-end
-* hold at the word clock
-meas tran tckw when v(xdes.ckw)=$&threshold rise=3
-let skew = (tckw - tck) - bit*floor((tckw - tck)/bit + 0.5)
-let hold_margin_ps = (early - skew)*1e12
-* load arrival
-* The gate latch holds load, and closes on the rising edge of the local clock.
-meas tran tckl when v(xdes.ck)=$&threshold rise=10
-let offset = moment - tckl
-let phase = offset - bit*floor(offset/bit)
-let late_load = vecmax(changes(v(load) gt threshold)*phase)
-let load_margin_ps = (bit - late_load)*1e12
-let arrival_margin_ps = (bit - late)*1e12
-
-* flip-flop setup time
-* The least data-to-clock advance whose probe still captures, with at most 10% more delay than the last probe.
-meas tran tpck when v(pck)=$&threshold rise=10
-let offset = moment - tpck
-let phase = offset - bit*floor(offset/bit)
-let reference = vecmax(changes(v(pq13) gt threshold)*phase)
-let high_time = tpck + 9.6n + 2*reference
-let low_time = high_time + bit
-let high_index = floor((high_time - time[0])/step + 0.5)
-let low_index = floor((low_time - time[0])/step + 0.5)
-let setup = 1
-let probe = 0
-while probe lt 14
-  let advance = bit - vecmax(changes(v(pd{$&probe}) gt threshold)*phase)
-  let delay = vecmax(changes(v(pq{$&probe}) gt threshold)*phase)
-  let captured = (v(pq{$&probe})[high_index] gt threshold)*(v(pq{$&probe})[low_index] lt threshold)
-  if captured*(delay lt 1.1*reference)*(advance lt bit/2)*(advance lt setup)
-    let setup = advance
-  end
-  let probe = probe + 1
+  let valid = valid*in_hold
+  let setup = larger(setup, setup_here)
+  let hold = larger(hold, hold_here)
 end
 let setup_ps = setup*1e12
+let hold_ps = hold*1e12
+
+* shift and word registers, data arrival at their clocks
+* Arrival is a phase after the rising edge of the local clock, or of load for the word register,
+* latest and earliest at any flip-flop.
+foreach name tck tld tedge tcapture tword tpar_word
+  let $name = -1
+end
+meas tran tck when v(xdes.ck)=$&threshold rise=10
+meas tran tld when v(load)=$&threshold rise=3
+let phase = (moment - tck) - bit*floor((moment - tck)/bit)
+let phase_word = (moment - tld) - bit*floor((moment - tld)/bit)
+let edges = changes(v(d) gt threshold)
+let late = vecmax(edges*phase)
+let early = vecmin(edges*phase + (1 - edges)*bit)
+let late_word = 0
+let early_word = bit
+foreach node xdes.s0 xdes.s1 xdes.s2 xdes.s3
+  let edges = changes(v({$node}) gt threshold)
+  let late = larger(late, vecmax(edges*phase))
+  let early = smaller(early, vecmin(edges*phase + (1 - edges)*bit))
+  let late_word = larger(late_word, vecmax(edges*phase_word))
+  let early_word = smaller(early_word, vecmin(edges*phase_word + (1 - edges)*bit))
+end
+let arrival_margin_ps = (bit - late)*1e12
 let setup_slack_ps = arrival_margin_ps - setup_ps
-if load_margin_ps lt arrival_margin_ps
-  let setup_slack_ps = load_margin_ps - setup_ps
+let hold_slack_ps = early*1e12 - hold_ps
+let word_setup_slack_ps = (bit - late_word)*1e12 - setup_ps
+let word_hold_slack_ps = early_word*1e12 - hold_ps
+
+* word clock to output
+* From the clk edge that loads the word to the last output that moves, and from the outputs to the
+* clk_par edge that captures them and back to the one before.
+let before = tld - 500p
+meas tran tedge when v(clk)=$&threshold fall=1 from=$&before
+meas tran tcapture when v(clk_par)=$&threshold rise=1 from=$&tld
+let phase = (moment - tedge) - word*floor((moment - tedge)/word)
+let late = 0
+let early = word
+foreach node q0 q1 q2 q3
+  let edges = changes(v({$node}) gt threshold)
+  let late = larger(late, vecmax(edges*phase))
+  let early = smaller(early, vecmin(edges*phase + (1 - edges)*word))
 end
-let clk_to_q_ps = reference*1e12
-if (tck ne -1)*(tckw ne -1)*(tckl ne -1)*(tpck ne -1)
-  print arrival_margin_ps load_margin_ps hold_margin_ps setup_ps setup_slack_ps clk_to_q_ps
-else
-  foreach name arrival_margin_ps load_margin_ps hold_margin_ps setup_ps setup_slack_ps clk_to_q_ps
-    echo $name = failed
+let word_clk_to_q_ps = late*1e12
+let word_capture_margin_ps = (tcapture - tedge - late)*1e12
+let word_hold_margin_ps = (early - (tcapture - tedge - word))*1e12
+* clk_word moves as clk_par rises
+meas tran tword when v(clk_word)=$&threshold cross=3
+let before = tword - 1.6n
+meas tran tpar_word when v(clk_par)=$&threshold rise=1 from=$&before
+let clk_word_skew_ps = (tword - tpar_word)*1e12
+
+* held levels
+* The word outputs and the clk_word master hold dynamically for 2.8 and 6 ns; the held margin is
+* their least distance from mid-supply just before each opens again.
+let valid = valid*(tck ne -1)*(tld ne -1)*(tedge ne -1)*(tcapture ne -1)*(tword ne -1)*(tpar_word ne -1)
+let held = threshold
+let edge = 3
+while edge lt 9
+  let topen = -1
+  meas tran topen when v(load)=$&threshold rise=$&edge
+  let valid = valid*(topen ne -1)
+  foreach node q0 q1 q2 q3
+    let level = sample(v({$node}), topen - 20p)
+    let held = smaller(held, abs(level - threshold))
   end
+  let topen = -1
+  meas tran topen when v(xdiv.tg_n)=$&threshold fall=$&edge
+  let valid = valid*(topen ne -1)
+  let level = sample(v(xdiv.xc.m), topen - 20p)
+  let held = smaller(held, abs(level - threshold))
+  let edge = edge + 1
 end
+let held_margin_mv = held*1e3
+set figures = ( $figures setup_ps hold_ps arrival_margin_ps setup_slack_ps hold_slack_ps word_setup_slack_ps )
+set figures = ( $figures word_hold_slack_ps word_clk_to_q_ps word_capture_margin_ps word_hold_margin_ps )
+set figures = ( $figures clk_word_skew_ps held_margin_mv deser_errors bits_checked deser_latency_bits )
 
 * words against the pattern
 * Each clk_par rise gives a word, checked at the best bit alignment.
 compose pattern values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0
 let tpar = -1
 meas tran tpar when v(clk_par)=$&threshold rise=2
-let words = floor((41.85n - 0.2n - tpar)/3.2n) + 1
+let words = (tpar ne -1)*floor((41.85n - 0.2n - tpar)/word) + 1
 let best = 1000
 let latency = -1
 let alignment = 0
 while alignment lt 12
   let errors = 0
   let count = 0
-  let word = 2
-  while word lt words
-    let sample = tpar + word*3.2n
-    let index = floor((sample - time[0])/step + 0.5)
-    let first = floor((sample - 1.45n)/bit) - alignment - 3
+  let index_word = 2
+  while index_word lt words
+    let instant = tpar + index_word*word
+    let first = floor((instant - 1.45n)/bit) - alignment - 3
     let output = 0
     while output lt 4
       let position = first + output
       if (position ge 0)*(position lt 48)
-        let errors = errors + abs((v(q{$&output})[index] gt threshold) - pattern[position])
+        let errors = errors + abs((sample(v(q{$&output}), instant) gt threshold) - pattern[position])
         let count = count + 1
       end
       let output = output + 1
     end
-    let word = word + 1
+    let index_word = index_word + 1
   end
   if errors lt best
     let best = errors
@@ -249,10 +286,12 @@ while alignment lt 12
 end
 let deser_errors = best
 let deser_latency_bits = latency
-if tpar ne -1
-  print deser_errors bits_checked deser_latency_bits
+if valid*(tpar ne -1)
+  foreach name $figures
+    print $name
+  end
 else
-  foreach name deser_errors bits_checked deser_latency_bits
+  foreach name $figures
     echo $name = failed
   end
 end

@@ -5,161 +5,212 @@ V {}
 S {}
 E {}
 T {1:4 deserialiser} -400 -240 0 0 0.5 0.5 {}
-T {shift register, clock cks} -90 -140 0 0 0.3 0.3 {}
-T {word register, clock ckw} 1000 470 0 0 0.3 0.3 {}
-T {q0 oldest} 1000 500 0 0 0.25 0.25 {}
-T {clock gates} -380 680 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p0 lab=d}
-C {ipin.sym} -400 760 0 0 {name=p1 lab=clk}
-C {ipin.sym} -400 920 0 0 {name=p2 lab=load}
-C {opin.sym} 1960 560 0 0 {name=p3 lab=q3}
-C {opin.sym} 1960 440 0 0 {name=p4 lab=q2}
-C {opin.sym} 1960 320 0 0 {name=p5 lab=q1}
-C {opin.sym} 1960 200 0 0 {name=p6 lab=q0}
-C {iopin.sym} -400 1040 0 1 {name=p7 lab=vdd_lv}
-C {iopin.sym} -400 1080 0 1 {name=p8 lab=vee}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 760 0 0 {name=xclk VDD=vdd_lv VSS=vee prefix=sg13g2_}
-T {local clock, two gates} -60 800 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 400 770 0 0 {name=xgs VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 310 780 0 0 {name=l1_GATE lab=vdd_lv}
-T {always on, matches word clock delay} 310 800 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 400 910 0 0 {name=xgw VDD=vdd_lv VSS=vee prefix=sg13g2_}
-T {word clock, one edge in four} 310 940 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xs0 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} -90 -20 0 0 {name=l3_CLK lab=cks}
-C {lab_pin.sym} -90 20 0 0 {name=l3_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 90 0 0 1 {name=l3_Q_N lab=s0_n}
-T {stage 0} -70 -70 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 0 0 0 {name=xs1 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 310 -20 0 0 {name=l4_CLK lab=cks}
-C {lab_pin.sym} 310 20 0 0 {name=l4_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 490 0 0 1 {name=l4_Q_N lab=s1_n}
-T {stage 1} 330 -70 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 0 0 0 {name=xs2 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 710 -20 0 0 {name=l5_CLK lab=cks}
-C {lab_pin.sym} 710 20 0 0 {name=l5_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 890 0 0 1 {name=l5_Q_N lab=s2_n}
-T {stage 2} 730 -70 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 0 0 0 {name=xs3 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 1110 -20 0 0 {name=l6_CLK lab=cks}
-C {lab_pin.sym} 1110 20 0 0 {name=l6_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 1290 0 0 1 {name=l6_Q_N lab=s3_n}
-T {stage 3} 1130 -70 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 220 0 0 {name=xq0 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 1510 200 0 0 {name=l7_CLK lab=ckw}
-C {lab_pin.sym} 1510 240 0 0 {name=l7_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 1690 220 0 1 {name=l7_Q_N lab=q0_n}
-T {word bit 0} 1530 260 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 340 0 0 {name=xq1 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 1110 320 0 0 {name=l8_CLK lab=ckw}
-C {lab_pin.sym} 1110 360 0 0 {name=l8_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 1290 340 0 1 {name=l8_Q_N lab=q1_n}
-T {word bit 1} 1130 380 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 460 0 0 {name=xq2 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 710 440 0 0 {name=l9_CLK lab=ckw}
-C {lab_pin.sym} 710 480 0 0 {name=l9_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 890 460 0 1 {name=l9_Q_N lab=q2_n}
-T {word bit 2} 730 500 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 580 0 0 {name=xq3 VDD=vdd_lv VSS=vee prefix=sg13g2_}
-C {lab_pin.sym} 310 560 0 0 {name=l10_CLK lab=ckw}
-C {lab_pin.sym} 310 600 0 0 {name=l10_RESET_B lab=vdd_lv}
-C {lab_pin.sym} 490 580 0 1 {name=l10_Q_N lab=q3_n}
-T {word bit 3} 330 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 120 790 0 0 {name=cw_ck model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 120 820 0 1 {name=l11_c1 lab=vee}
-T {clock to two gates} 60 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 790 0 0 {name=cw_cks model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 820 0 1 {name=l12_c1 lab=vee}
-T {clock to 4 flops} 580 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 930 0 0 {name=cw_ckw model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 960 0 1 {name=l13_c1 lab=vee}
-T {clock to 4 flops} 580 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -300 30 0 0 {name=cw_d model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -300 60 0 1 {name=l14_c1 lab=vee}
-T {input wire} -320 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -300 950 0 0 {name=cw_load model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -300 980 0 1 {name=l15_c1 lab=vee}
-T {input wire} -320 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 230 90 0 0 {name=cw_s0 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 230 120 0 1 {name=l16_c1 lab=vee}
+T {shift register on the local clock, rising edge} -60 -140 0 0 0.3 0.3 {}
+T {word register on load, the gated clock from clkdiv4: one pulse
+in four clock periods, while clk is low after the fourth bit is in} 240 120 0 0 0.3 0.3 {}
+T {q0 oldest} 1800 760 0 0 0.25 0.25 {}
+T {local clock and load} -400 660 0 0 0.3 0.3 {}
+T {no reset: the logic frames the word, and every node is written within four clock periods} -400 -190 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -20 0 0 {name=p0 lab=d}
+C {ipin.sym} -400 800 0 0 {name=p1 lab=clk}
+C {ipin.sym} -400 1040 0 0 {name=p2 lab=load}
+C {opin.sym} 1960 220 0 0 {name=p3 lab=q3}
+C {opin.sym} 1960 380 0 0 {name=p4 lab=q2}
+C {opin.sym} 1960 540 0 0 {name=p5 lab=q1}
+C {opin.sym} 1960 700 0 0 {name=p6 lab=q0}
+C {iopin.sym} -400 1200 0 1 {name=p7 lab=vdd_lv}
+C {iopin.sym} -400 1240 0 1 {name=p8 lab=vee}
+N -400 -20 -300 -20 {lab=d}
+N -300 -20 -60 -20 {lab=d}
+C {sg13g2_pr/cap_cpara.sym} -300 10 0 0 {name=cw_d model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} -300 40 0 1 {name=l0 lab=vee}
+T {input wire} -320 50 0 0 0.25 0.25 {}
+C {cells/dff_c2mos.sym} 0 0 0 0 {name=xs0}
+C {lab_pin.sym} -60 10 0 0 {name=l1 lab=ck}
+C {lab_pin.sym} -60 30 0 0 {name=l2 lab=ckb}
+C {lab_pin.sym} 0 -60 0 1 {name=l3 lab=vdd_lv}
+C {lab_pin.sym} 0 60 0 1 {name=l4 lab=vee}
+T {stage 0, newest bit} -40 -90 0 0 0.25 0.25 {}
+N 60 -20 200 -20 {lab=s0}
+N 200 -20 260 -20 {lab=s0}
+N 260 -20 340 -20 {lab=s0}
+C {lab_wire.sym} 200 -20 0 0 {name=l5 lab=s0}
+C {sg13g2_pr/cap_cpara.sym} 260 10 0 0 {name=cw_s0 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 260 40 0 1 {name=l6 lab=vee}
 T {to next stage
-and word bit} 210 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 630 90 0 0 {name=cw_s1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 630 120 0 1 {name=l17_c1 lab=vee}
+and word bit} 280 30 0 0 0.25 0.25 {}
+C {cells/dff_c2mos.sym} 400 0 0 0 {name=xs1}
+C {lab_pin.sym} 340 10 0 0 {name=l7 lab=ck}
+C {lab_pin.sym} 340 30 0 0 {name=l8 lab=ckb}
+C {lab_pin.sym} 400 -60 0 1 {name=l9 lab=vdd_lv}
+C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vee}
+T {stage 1} 360 -90 0 0 0.25 0.25 {}
+N 460 -20 600 -20 {lab=s1}
+N 600 -20 660 -20 {lab=s1}
+N 660 -20 740 -20 {lab=s1}
+C {lab_wire.sym} 600 -20 0 0 {name=l11 lab=s1}
+C {sg13g2_pr/cap_cpara.sym} 660 10 0 0 {name=cw_s1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 660 40 0 1 {name=l12 lab=vee}
 T {to next stage
-and word bit} 610 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1030 90 0 0 {name=cw_s2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1030 120 0 1 {name=l18_c1 lab=vee}
+and word bit} 680 30 0 0 0.25 0.25 {}
+C {cells/dff_c2mos.sym} 800 0 0 0 {name=xs2}
+C {lab_pin.sym} 740 10 0 0 {name=l13 lab=ck}
+C {lab_pin.sym} 740 30 0 0 {name=l14 lab=ckb}
+C {lab_pin.sym} 800 -60 0 1 {name=l15 lab=vdd_lv}
+C {lab_pin.sym} 800 60 0 1 {name=l16 lab=vee}
+T {stage 2} 760 -90 0 0 0.25 0.25 {}
+N 860 -20 1000 -20 {lab=s2}
+N 1000 -20 1060 -20 {lab=s2}
+N 1060 -20 1140 -20 {lab=s2}
+C {lab_wire.sym} 1000 -20 0 0 {name=l17 lab=s2}
+C {sg13g2_pr/cap_cpara.sym} 1060 10 0 0 {name=cw_s2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1060 40 0 1 {name=l18 lab=vee}
 T {to next stage
-and word bit} 1010 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1430 90 0 0 {name=cw_s3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1430 120 0 1 {name=l19_c1 lab=vee}
-T {to next stage
-and word bit} 1410 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 230 0 0 {name=cw_q0 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1800 260 0 1 {name=l20_c1 lab=vee}
-T {output wire} 1780 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 350 0 0 {name=cw_q1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1800 380 0 1 {name=l21_c1 lab=vee}
-T {output wire} 1780 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 470 0 0 {name=cw_q2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1800 500 0 1 {name=l22_c1 lab=vee}
-T {output wire} 1780 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 590 0 0 {name=cw_q3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1800 620 0 1 {name=l23_c1 lab=vee}
-T {output wire} 1780 640 0 0 0.25 0.25 {}
-C {lab_pin.sym} 720 760 0 1 {name=l1_GCLK lab=cks}
-C {lab_pin.sym} 720 900 0 1 {name=l2_GCLK lab=ckw}
-N -400 0 -300 0 {lab=d}
-N -300 0 -90 0 {lab=d}
-N 90 -20 190 -20 {lab=s0}
-N 190 -20 190 0 {lab=s0}
-N 190 0 310 0 {lab=s0}
-N 190 0 190 60 {lab=s0}
-N 190 60 230 60 {lab=s0}
-N 190 60 190 580 {lab=s0}
-N 190 580 310 580 {lab=s0}
-N 490 -20 590 -20 {lab=s1}
-N 590 -20 590 0 {lab=s1}
-N 590 0 710 0 {lab=s1}
-N 590 0 590 60 {lab=s1}
-N 590 60 630 60 {lab=s1}
-N 590 60 590 460 {lab=s1}
-N 590 460 710 460 {lab=s1}
-N 890 -20 990 -20 {lab=s2}
-N 990 -20 990 0 {lab=s2}
-N 990 0 1110 0 {lab=s2}
-N 990 0 990 60 {lab=s2}
-N 990 60 1030 60 {lab=s2}
-N 990 60 990 340 {lab=s2}
-N 990 340 1110 340 {lab=s2}
-N 1290 -20 1390 -20 {lab=s3}
-N 1390 -20 1390 60 {lab=s3}
-N 1390 60 1430 60 {lab=s3}
-N 1390 60 1390 220 {lab=s3}
-N 1390 220 1510 220 {lab=s3}
-N 1690 200 1800 200 {lab=q0}
-N 1800 200 1960 200 {lab=q0}
-N 1290 320 1800 320 {lab=q1}
-N 1800 320 1960 320 {lab=q1}
-N 890 440 1800 440 {lab=q2}
-N 1800 440 1960 440 {lab=q2}
-N 490 560 1800 560 {lab=q3}
-N 1800 560 1960 560 {lab=q3}
-N -400 760 -40 760 {lab=clk}
-N 40 760 120 760 {lab=ck}
-N 120 760 220 760 {lab=ck}
-N 220 760 310 760 {lab=ck}
-N 220 760 220 900 {lab=ck}
-N 220 900 310 900 {lab=ck}
-N -400 920 -300 920 {lab=load}
-N -300 920 310 920 {lab=load}
-N 490 760 600 760 {lab=cks}
-N 600 760 720 760 {lab=cks}
-N 490 900 600 900 {lab=ckw}
-N 600 900 720 900 {lab=ckw}
-C {lab_wire.sym} 190 -20 0 0 {name=l24 lab=s0}
-C {lab_wire.sym} 590 -20 0 0 {name=l25 lab=s1}
-C {lab_wire.sym} 990 -20 0 0 {name=l26 lab=s2}
-C {lab_wire.sym} 1390 -20 0 0 {name=l27 lab=s3}
-C {lab_wire.sym} 220 760 0 0 {name=l28 lab=ck}
+and word bit} 1080 30 0 0 0.25 0.25 {}
+C {cells/dff_c2mos.sym} 1200 0 0 0 {name=xs3}
+C {lab_pin.sym} 1140 10 0 0 {name=l19 lab=ck}
+C {lab_pin.sym} 1140 30 0 0 {name=l20 lab=ckb}
+C {lab_pin.sym} 1200 -60 0 1 {name=l21 lab=vdd_lv}
+C {lab_pin.sym} 1200 60 0 1 {name=l22 lab=vee}
+T {stage 3, oldest bit} 1160 -90 0 0 0.25 0.25 {}
+N 1260 -20 1400 -20 {lab=s3}
+N 1400 -20 1460 -20 {lab=s3}
+C {lab_wire.sym} 1400 -20 0 0 {name=l23 lab=s3}
+C {sg13g2_pr/cap_cpara.sym} 1460 10 0 0 {name=cw_s3 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1460 40 0 1 {name=l24 lab=vee}
+T {to word bit} 1480 30 0 0 0.25 0.25 {}
+N 200 -20 200 220 {lab=s0}
+N 200 220 240 220 {lab=s0}
+C {cells/dffw_c2mos.sym} 300 240 0 0 {name=xq3}
+C {lab_pin.sym} 240 250 0 0 {name=l25 lab=load}
+C {lab_pin.sym} 240 270 0 0 {name=l26 lab=ldb}
+C {lab_pin.sym} 300 180 0 1 {name=l27 lab=vdd_lv}
+C {lab_pin.sym} 300 300 0 1 {name=l28 lab=vee}
+T {word bit 3} 260 310 0 0 0.25 0.25 {}
+N 360 220 1800 220 {lab=q3}
+N 1800 220 1960 220 {lab=q3}
+N 600 -20 600 380 {lab=s1}
+N 600 380 640 380 {lab=s1}
+C {cells/dffw_c2mos.sym} 700 400 0 0 {name=xq2}
+C {lab_pin.sym} 640 410 0 0 {name=l29 lab=load}
+C {lab_pin.sym} 640 430 0 0 {name=l30 lab=ldb}
+C {lab_pin.sym} 700 340 0 1 {name=l31 lab=vdd_lv}
+C {lab_pin.sym} 700 460 0 1 {name=l32 lab=vee}
+T {word bit 2} 660 470 0 0 0.25 0.25 {}
+N 760 380 1800 380 {lab=q2}
+N 1800 380 1960 380 {lab=q2}
+N 1000 -20 1000 540 {lab=s2}
+N 1000 540 1040 540 {lab=s2}
+C {cells/dffw_c2mos.sym} 1100 560 0 0 {name=xq1}
+C {lab_pin.sym} 1040 570 0 0 {name=l33 lab=load}
+C {lab_pin.sym} 1040 590 0 0 {name=l34 lab=ldb}
+C {lab_pin.sym} 1100 500 0 1 {name=l35 lab=vdd_lv}
+C {lab_pin.sym} 1100 620 0 1 {name=l36 lab=vee}
+T {word bit 1} 1060 630 0 0 0.25 0.25 {}
+N 1160 540 1800 540 {lab=q1}
+N 1800 540 1960 540 {lab=q1}
+N 1400 -20 1400 700 {lab=s3}
+N 1400 700 1440 700 {lab=s3}
+C {cells/dffw_c2mos.sym} 1500 720 0 0 {name=xq0}
+C {lab_pin.sym} 1440 730 0 0 {name=l37 lab=load}
+C {lab_pin.sym} 1440 750 0 0 {name=l38 lab=ldb}
+C {lab_pin.sym} 1500 660 0 1 {name=l39 lab=vdd_lv}
+C {lab_pin.sym} 1500 780 0 1 {name=l40 lab=vee}
+T {word bit 0} 1460 790 0 0 0.25 0.25 {}
+N 1560 700 1800 700 {lab=q0}
+N 1800 700 1960 700 {lab=q0}
+C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=cw_q3 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1800 280 0 1 {name=l41 lab=vee}
+T {output wire} 1820 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 410 0 0 {name=cw_q2 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1800 440 0 1 {name=l42 lab=vee}
+T {output wire} 1820 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 570 0 0 {name=cw_q1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1800 600 0 1 {name=l43 lab=vee}
+T {output wire} 1820 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 730 0 0 {name=cw_q0 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1800 760 0 1 {name=l44 lab=vee}
+T {output wire} 1820 740 0 0 0.25 0.25 {}
+N -400 800 -300 800 {lab=clk}
+N -300 800 -260 800 {lab=clk}
+N -260 740 -260 800 {lab=clk}
+N -260 800 -260 860 {lab=clk}
+N -260 740 -220 740 {lab=clk}
+N -260 860 -220 860 {lab=clk}
+C {sg13g2_pr/cap_cpara.sym} -300 830 0 0 {name=cw_clk model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} -300 860 0 1 {name=l45 lab=vee}
+T {input wire} -360 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 740 0 0 {name=MPC1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 860 0 0 {name=MNC1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ckb: 17 fF, four flip-flops
+and the ck inverter; the
+converter's clk sees 2.4 um} -240 600 0 0 0.2 0.2 {}
+N -180 710 -180 690 {lab=vdd_lv}
+C {lab_pin.sym} -180 690 0 1 {name=l46 lab=vdd_lv}
+N -180 740 -140 740 {lab=vdd_lv}
+C {lab_pin.sym} -140 740 0 1 {name=l47 lab=vdd_lv}
+N -180 860 -140 860 {lab=vee}
+C {lab_pin.sym} -140 860 0 1 {name=l48 lab=vee}
+N -180 890 -180 910 {lab=vee}
+C {lab_pin.sym} -180 910 0 1 {name=l49 lab=vee}
+N -180 770 -180 800 {lab=ckb}
+N -180 800 -180 830 {lab=ckb}
+N -180 800 -60 800 {lab=ckb}
+N -60 800 0 800 {lab=ckb}
+N 0 740 0 800 {lab=ckb}
+N 0 800 0 860 {lab=ckb}
+N 0 740 20 740 {lab=ckb}
+N 0 860 20 860 {lab=ckb}
+C {lab_wire.sym} -60 800 0 0 {name=l50 lab=ckb}
+C {sg13g2_pr/cap_cpara.sym} -60 830 0 0 {name=cw_ckb model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} -60 860 0 1 {name=l51 lab=vee}
+T {clock to 4 flops} -120 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 740 0 0 {name=MPC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 860 0 0 {name=MNC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ck: 11 fF, four flip-flops;
+fast, so ck lags ckb little} 70 600 0 0 0.2 0.2 {}
+N 60 710 60 690 {lab=vdd_lv}
+C {lab_pin.sym} 60 690 0 1 {name=l52 lab=vdd_lv}
+N 60 740 100 740 {lab=vdd_lv}
+C {lab_pin.sym} 100 740 0 1 {name=l53 lab=vdd_lv}
+N 60 860 100 860 {lab=vee}
+C {lab_pin.sym} 100 860 0 1 {name=l54 lab=vee}
+N 60 890 60 910 {lab=vee}
+C {lab_pin.sym} 60 910 0 1 {name=l55 lab=vee}
+N 60 770 60 800 {lab=ck}
+N 60 800 60 830 {lab=ck}
+N 60 800 160 800 {lab=ck}
+N 160 800 220 800 {lab=ck}
+C {lab_pin.sym} 220 800 0 1 {name=l56 lab=ck}
+C {sg13g2_pr/cap_cpara.sym} 160 830 0 0 {name=cw_ck model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 160 860 0 1 {name=l57 lab=vee}
+T {clock to 4 flops} 120 880 0 0 0.25 0.25 {}
+N -400 1040 -300 1040 {lab=load}
+N -300 1040 -260 1040 {lab=load}
+N -260 980 -260 1040 {lab=load}
+N -260 1040 -260 1100 {lab=load}
+N -260 980 -220 980 {lab=load}
+N -260 1100 -220 1100 {lab=load}
+C {sg13g2_pr/cap_cpara.sym} -300 1070 0 0 {name=cw_load model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} -300 1100 0 1 {name=l58 lab=vee}
+T {input wire} -360 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 980 0 0 {name=MPL l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1100 0 0 {name=MNL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ldb: 15 fF, four word
+flip-flops' 1.6 um slaves} -240 940 0 0 0.2 0.2 {}
+N -180 950 -180 930 {lab=vdd_lv}
+C {lab_pin.sym} -180 930 0 1 {name=l59 lab=vdd_lv}
+N -180 980 -140 980 {lab=vdd_lv}
+C {lab_pin.sym} -140 980 0 1 {name=l60 lab=vdd_lv}
+N -180 1100 -140 1100 {lab=vee}
+C {lab_pin.sym} -140 1100 0 1 {name=l61 lab=vee}
+N -180 1130 -180 1150 {lab=vee}
+C {lab_pin.sym} -180 1150 0 1 {name=l62 lab=vee}
+N -180 1010 -180 1040 {lab=ldb}
+N -180 1040 -180 1070 {lab=ldb}
+N -180 1040 -60 1040 {lab=ldb}
+N -60 1040 0 1040 {lab=ldb}
+C {lab_pin.sym} 0 1040 0 1 {name=l63 lab=ldb}
+C {sg13g2_pr/cap_cpara.sym} -60 1070 0 0 {name=cw_ldb model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} -60 1100 0 1 {name=l64 lab=vee}
+T {clock to 4 flops} -120 1120 0 0 0.25 0.25 {}

@@ -91,7 +91,9 @@ Other figures from the block benches, at tt unless stated:
 | slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 94 to 306 ps, 0 |
-| deser14 | setup slack at 1.25 GHz, clock to output (`deser`, ss_hot) | 173 ps, 321 ps |
+| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners) | 369 to 398 ps, 63 to 130 ps, 337 to 693 ps, 0 |
+| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot) | 155 and -25 ps, 225 and -39 ps |
+| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt) | 3.5 pJ (11.5 pJ with the standard cells) |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 | limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |

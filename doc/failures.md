@@ -89,6 +89,29 @@ Figures are from schematic simulations at the corner named.
 - **A 50 uA tail gave over 400 ps of delay** and no full swing at ss_cold. Fix: 100 uA.
 - **A mux-based load in deser14 missed setup by 19 ps at ss_hot.** Fix: clock gates (lgcp) for the shift
   and word registers, +173 ps of slack.
+- **The hand-drawn C2MOS flip-flop needed 170 ps of setup for rising data, 64 ps for falling data** (tt,
+  the probes of bench `deser`). The local ckb, which closes the master's n-channel path, leads ck by
+  one inverter (60 ps), and 0.3 um master n-channel devices took 58 ps to pull the master node down.
+  A pass-gate copy of ckb matched to ck cut the skew to 11 ps but slowed clock to output from 52 to
+  112 ps, so it was not taken. Fix: 0.5 um master n-channel devices and a 1 um ck inverter: setup
+  152 ps at tt and 225 ps at ss_hot, against 536 and 624 ps of arrival margin.
+- **A clk_word flip-flop clocked by clk_par lagged clk_par by 139 ps** (tt), where the standard-cell
+  divider toggled it on the same clk edge. Fix: its clock is tg_n, a NAND of ckb and the state a=1 b=0,
+  so it moves on the clk edge that raises b: clk_word leads clk_par by 62 ps at tt and 95 ps at ss_hot.
+- **A toggle flip-flop reset in its slave alone would have started clk_word high** (found reading the
+  first drawing). Its clock tg_n stands high through the reset, so the slave is open, and the master
+  keeps what it last held, the next state. Fix: the reset holds the master node high as well
+  (`dffr_c2mos`, 11 devices), so every counter stage stays low until its first edge after the release.
+- **The operating point of bench `deser` failed at ss_cold** (gmin and source stepping, then the
+  transient operating point with "timestep too small"), and at tt it fell through to the transient
+  operating point. The dynamic nodes of the new flip-flops have no DC path while their clocked stage is
+  off. The word check then looped on a failed measure. Fix: the bench takes the lane's `rshunt=1e12`,
+  with which dynamic gmin stepping converges at every corner, and the word loop is bounded when its
+  measure fails. The lane starts with `uic` and takes no operating point of these cells.
+- **The word outputs held 0.24 to 0.33 V and 1.035 V at ss_hot** (bench `deser`, 242 mV from
+  mid-supply). The word flip-flop's 0.3 um slave could not settle the 17 fF word wire while load is high
+  (400 ps). Fix: a word flip-flop with a 0.8/1.6 um slave (`dffw_c2mos`): held levels 475 mV from
+  mid-supply at ss_hot.
 - **The clock converter's followers stopped the lane's transient** ("timestep too small" at its HBT).
   At 24 uA into a 60 kohm divider the speed-up capacitor cut them off on every falling edge. Fix: the
   divider is four times lower (95 uA a follower), the ratio and the speed-up capacitor unchanged.
