@@ -225,7 +225,7 @@ meas tran tpar_word when v(clk_par)=$&threshold rise=1 from=$&before
 let clk_word_skew_ps = (tword - tpar_word)*1e12
 
 * held levels
-* The word outputs and the clk_word master hold dynamically for 2.8 and 6 ns; the held margin is
+* The word outputs and the clk_word master hold dynamically for 2.8 ns; the held margin is
 * their least distance from mid-supply just before each opens again.
 let valid = valid*(tck ne -1)*(tld ne -1)*(tedge ne -1)*(tcapture ne -1)*(tword ne -1)*(tpar_word ne -1)
 let held = threshold

@@ -7,10 +7,10 @@ E {}
 T {Divide by four} -600 -340 0 0 0.5 0.5 {}
 T {Johnson counter a, b: 00, 10, 11, 01; clk_par = b} 100 -260 0 0 0.3 0.3 {}
 T {clk_word toggles as clk_par rises: its flip-flop is clocked
-by tg_n, which rises with clk in state a=1 b=0} 460 320 0 0 0.3 0.3 {}
+by tg_n, which rises with clk in state a=1 b=0} 900 220 0 0 0.3 0.3 {}
 T {load, the word clock of all eight deserialisers, gated here once:
 high while clk is low in state a=0 b=1. a and b move only while clk is
-high, so the gate needs no latch and cannot glitch} 460 820 0 0 0.3 0.3 {}
+high, so the gate needs no latch and cannot glitch} 1100 840 0 0 0.3 0.3 {}
 T {local clock and reset} -600 380 0 0 0.3 0.3 {}
 C {ipin.sym} -600 500 0 0 {name=p0 lab=clk}
 C {ipin.sym} -600 800 0 0 {name=p1 lab=rst}
@@ -220,7 +220,7 @@ N 660 480 780 480 {lab=tg_n}
 N 780 480 780 510 {lab=tg_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 540 0 0 {name=MNT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 540 0 0 {name=l61 lab=ckb}
-T {nand3 pull-down, three in series} 820 560 0 0 0.2 0.2 {}
+T {nand3 pull-down, three in series} 830 630 0 0 0.2 0.2 {}
 N 780 540 820 540 {lab=vee}
 C {lab_pin.sym} 820 540 0 1 {name=l62 lab=vee}
 N 780 570 780 590 {lab=tz1}

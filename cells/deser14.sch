@@ -38,7 +38,7 @@ C {lab_wire.sym} 200 -20 0 0 {name=l5 lab=s0}
 C {sg13g2_pr/cap_cpara.sym} 260 10 0 0 {name=cw_s0 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 260 40 0 1 {name=l6 lab=vee}
 T {to next stage
-and word bit} 280 30 0 0 0.25 0.25 {}
+and word bit} 215 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 400 0 0 0 {name=xs1}
 C {lab_pin.sym} 340 10 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 340 30 0 0 {name=l8 lab=ckb}
@@ -52,7 +52,7 @@ C {lab_wire.sym} 600 -20 0 0 {name=l11 lab=s1}
 C {sg13g2_pr/cap_cpara.sym} 660 10 0 0 {name=cw_s1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 660 40 0 1 {name=l12 lab=vee}
 T {to next stage
-and word bit} 680 30 0 0 0.25 0.25 {}
+and word bit} 615 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 800 0 0 0 {name=xs2}
 C {lab_pin.sym} 740 10 0 0 {name=l13 lab=ck}
 C {lab_pin.sym} 740 30 0 0 {name=l14 lab=ckb}
@@ -66,7 +66,7 @@ C {lab_wire.sym} 1000 -20 0 0 {name=l17 lab=s2}
 C {sg13g2_pr/cap_cpara.sym} 1060 10 0 0 {name=cw_s2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1060 40 0 1 {name=l18 lab=vee}
 T {to next stage
-and word bit} 1080 30 0 0 0.25 0.25 {}
+and word bit} 1015 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 1200 0 0 0 {name=xs3}
 C {lab_pin.sym} 1140 10 0 0 {name=l19 lab=ck}
 C {lab_pin.sym} 1140 30 0 0 {name=l20 lab=ckb}
@@ -197,7 +197,7 @@ T {input wire} -360 1120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 980 0 0 {name=MPL l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1100 0 0 {name=MNL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ldb: 15 fF, four word
-flip-flops' 1.6 um slaves} -240 940 0 0 0.2 0.2 {}
+flip-flops' 1.6 um slaves} -100 930 0 0 0.2 0.2 {}
 N -180 950 -180 930 {lab=vdd_lv}
 C {lab_pin.sym} -180 930 0 1 {name=l59 lab=vdd_lv}
 N -180 980 -140 980 {lab=vdd_lv}

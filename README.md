@@ -78,6 +78,18 @@ clock divider and the eight deserialisers (about 2,700 PSP transistors of kit st
 they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
 minutes a corner.
 
+The lane figures above are from the standard-cell deserialiser, and the lane has not been rerun since.
+`clkdiv4` and `deser14` are now drawn of sg13_lv C2MOS flip-flops (`dff_c2mos`, `dffw_c2mos` for the
+word, `dffr_c2mos` with reset in the divider), with the load clock gated once in `clkdiv4`: 65 and
+70 transistors, 625 for the divider and eight deserialisers against 2,704. A scratch deck of that part
+alone (nine converters fed from CML sources through 400 ohm, the lane's solver options, 10 ns at tt,
+run one after the other on one machine) took 179 and 200 CPU seconds with the standard cells and 74
+with the new cells, 27 of them in the operating point, because the flip-flops' held nodes have no DC
+path and the solver falls through to source stepping. Started with `uic`, as the lane starts, it took
+196 and 44 CPU seconds, 6 of them the converters', so the CMOS part costs a fifth of what it did. If
+the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane falls to
+about 35 % of its cost, short of the third that the plan aims at.
+
 Other figures from the block benches, at tt unless stated:
 
 | block | figure | value |
@@ -193,7 +205,7 @@ about 45 minutes on 8 cores. `make review` runs the benches that the design revi
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells, one block a file |
+| `cells/` | xschem leaf cells, one block a file, with the sub-cells that a block draws inside itself (`bias_output`, the C2MOS flip-flops) |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |

@@ -164,6 +164,16 @@ Figures are from schematic simulations at the corner named.
   lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
   fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
   the lane keeps 1e-4.
+- **The hand-drawn CMOS part costs a fifth of the standard cells' CPU time, where a lane at a third of
+  its cost needs about a sixth.** A scratch deck of the nine converters, `clkdiv4` and eight `deser14`
+  (10 ns at tt, the lane's solver options, one machine) was run with both. First attempt, C2MOS
+  flip-flops with the load clock gated once in `clkdiv4`, 625 transistors against 2,704: the CMOS part
+  took 38 CPU seconds against 190 when started with `uic` as the lane starts, and 67 against 173 to 194
+  with an operating point, which its held nodes push into source stepping (27 s against 16 s). Second,
+  a word register of latches (511 transistors) was dropped on paper: load falls 150 to 200 ps after clk
+  at tt, through the gate and its 160 fF driver, about when the shift register's outputs move. Third,
+  taking clk itself as the shift register's ck would save 16 transistors (3 %) and add about 30 fF to
+  the clock converter's load; not tried. Open: the lane has not been rerun with the new cells.
 - **Errors in the first words after the start: the dividers woke 15 ns after the bias.** With the fast
   bias start the lane compared from 24 ns and had 21 to 41 errors in 384 to 416 bits at the four corners,
   all in the first three words, with a 355 to 532 mV slicer-input eye over the same window. A 34 ns run at
