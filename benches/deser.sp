@@ -11,10 +11,6 @@ vdes vdd_des 0 {vdd_lv}
 vprobe vdd_probe 0 {vdd_lv}
 vhalf half 0 {vdd_lv/2}
 
-* converter bias currents
-ibclk 0 ibias_clk 100u
-ibdat 0 ibias_dat 100u
-
 * CML clock and data
 * Both come through a CML load resistance, and data moves 50 ps after the clock falls.
 vkp kp0 0 pulse({zero} {one} 1n 40p 40p 360p 800p)
@@ -27,7 +23,9 @@ vdn dn0 0 pwl(0 {one} 6250p {one} 6290p {zero} 7050p {zero} 7090p {one} 11050p {
 rdp dp0 dp {rs}
 rdn dn0 dn {rs}
 
-* converters
+* converters and their bias currents
+ibclk 0 ibias_clk 100u
+ibdat 0 ibias_dat 100u
 xconvclk kp kn clk ibias_clk vcc vdd_conv 0 cml2cmos
 xconvdat dp dn d ibias_dat vcc vdd_conv 0 cml2cmos
 
@@ -44,14 +42,13 @@ cpar clk_par 0 20f
 cword clk_word 0 20f
 
 * load of seven more deserialisers
-* Pin charge of one deser14 over a full swing at tt, with its wire: clk 8.8 fF, load 17.6 fF.
+* Pin charge of one deser14 over a full swing at tt, with its wire: clk 8.8 fF, load 15 fF.
 crestclk clk 0 61f
-crestload load 0 123f
+crestload load 0 105f
 
 * flip-flop probes
-* Two more deserialisers on a bench clock. Their first flip-flop samples data that toggles every
-* 807 ps, so the data edge walks 7 ps a period across the clock edge; the second probe's data is
-* inverted, so each edge direction is tried every 7 ps.
+* Two more deserialisers on a bench clock; their first flip-flop samples data that toggles every 807 ps,
+* so its edge walks 7 ps a period across the clock edge, inverted at the second to try both directions.
 vpck pck0 0 pulse(0 {vdd_lv} 1n 60p 60p 340p 800p)
 xpckbuf pck pck0 vdd_probe 0 sg13g2_buf_2
 vpd0 pd0 0 pulse(0 {vdd_lv} 870p 60p 60p 747p 1614p)
@@ -63,12 +60,12 @@ xprobe1 pdata1 pck 0 pw13 pw12 pw11 pw10 vdd_probe 0 deser14
 
 * The flip-flops' held nodes have no DC path; as in the lane, rshunt gives the operating point one.
 .option rshunt=1e12
-
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
 save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(clk_word) v(q0) v(q1) v(q2) v(q3) v(half)
 save v(xdes.ck) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3) v(xdiv.tg_n) v(xdiv.xc.m)
+save v(xdes.m1) v(xdes.m2) v(xdes.m3) v(xdes.m4)
 save v(pdata0) v(pdata1) v(xprobe0.ck) v(xprobe1.ck) v(xprobe0.s0) v(xprobe1.s0)
 save v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes)
 tran 5p 41.85n
@@ -173,33 +170,36 @@ end
 let setup_ps = setup*1e12
 let hold_ps = hold*1e12
 
-* shift and word registers, data arrival at their clocks
-* Arrival is a phase after the rising edge of the local clock, or of load for the word register,
-* latest and earliest at any flip-flop.
-foreach name tck tld tedge tcapture tword tpar_word
+* shift register and word latches, data arrival at their clocks
+* Arrival is a phase after the rising edge of the local clock at the shift register, and after the
+* falling edge of load, which closes the word latches on the master nodes m1 to m4.
+foreach name tck tld tlf tedge tcapture tword tpar_word
   let $name = -1
 end
 meas tran tck when v(xdes.ck)=$&threshold rise=10
 meas tran tld when v(load)=$&threshold rise=3
+meas tran tlf when v(load)=$&threshold fall=1 from=$&tld
 let phase = (moment - tck) - bit*floor((moment - tck)/bit)
-let phase_word = (moment - tld) - bit*floor((moment - tld)/bit)
-let edges = changes(v(d) gt threshold)
-let late = vecmax(edges*phase)
-let early = vecmin(edges*phase + (1 - edges)*bit)
-let late_word = 0
-let early_word = bit
-foreach node xdes.s0 xdes.s1 xdes.s2 xdes.s3
+let phase_word = (moment - tlf) - bit*floor((moment - tlf)/bit)
+let late = 0
+let early = bit
+foreach node d xdes.s0 xdes.s1 xdes.s2 xdes.s3
   let edges = changes(v({$node}) gt threshold)
   let late = larger(late, vecmax(edges*phase))
   let early = smaller(early, vecmin(edges*phase + (1 - edges)*bit))
+end
+let late_word = 0
+let early_word = bit
+foreach node xdes.m1 xdes.m2 xdes.m3 xdes.m4
+  let edges = changes(v({$node}) gt threshold)
   let late_word = larger(late_word, vecmax(edges*phase_word))
   let early_word = smaller(early_word, vecmin(edges*phase_word + (1 - edges)*bit))
 end
 let arrival_margin_ps = (bit - late)*1e12
 let setup_slack_ps = arrival_margin_ps - setup_ps
 let hold_slack_ps = early*1e12 - hold_ps
-let word_setup_slack_ps = (bit - late_word)*1e12 - setup_ps
-let word_hold_slack_ps = early_word*1e12 - hold_ps
+let latch_setup_margin_ps = (bit - late_word)*1e12
+let latch_hold_margin_ps = early_word*1e12
 
 * word clock to output
 * From the clk edge that loads the word to the last output that moves, and from the outputs to the
@@ -227,7 +227,7 @@ let clk_word_skew_ps = (tword - tpar_word)*1e12
 * held levels
 * The word outputs and the clk_word master hold dynamically for 2.8 ns; the held margin is
 * their least distance from mid-supply just before each opens again.
-let valid = valid*(tck ne -1)*(tld ne -1)*(tedge ne -1)*(tcapture ne -1)*(tword ne -1)*(tpar_word ne -1)
+let valid = valid*(tck ne -1)*(tld ne -1)*(tlf ne -1)*(tedge ne -1)*(tcapture ne -1)*(tword ne -1)*(tpar_word ne -1)
 let held = threshold
 let edge = 3
 while edge lt 9
@@ -246,8 +246,8 @@ while edge lt 9
   let edge = edge + 1
 end
 let held_margin_mv = held*1e3
-set figures = ( $figures setup_ps hold_ps arrival_margin_ps setup_slack_ps hold_slack_ps word_setup_slack_ps )
-set figures = ( $figures word_hold_slack_ps word_clk_to_q_ps word_capture_margin_ps word_hold_margin_ps )
+set figures = ( $figures setup_ps hold_ps arrival_margin_ps setup_slack_ps hold_slack_ps latch_setup_margin_ps )
+set figures = ( $figures latch_hold_margin_ps word_clk_to_q_ps word_capture_margin_ps word_hold_margin_ps )
 set figures = ( $figures clk_word_skew_ps held_margin_mv deser_errors bits_checked deser_latency_bits )
 
 * words against the pattern

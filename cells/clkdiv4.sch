@@ -368,7 +368,7 @@ N 900 1040 940 1040 {lab=ld_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 920 0 0 {name=MPD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=MND l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {load driver: eight deserialisers,
-96 fF of clock gates and 52 fF of wire} 1010 1070 0 0 0.2 0.2 {}
+120 fF with their wires, and 20 fF} 1010 1070 0 0 0.2 0.2 {}
 N 980 890 980 870 {lab=vdd_lv}
 C {lab_pin.sym} 980 870 0 1 {name=l108 lab=vdd_lv}
 N 980 920 1020 920 {lab=vdd_lv}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {1:4 deserialiser} -400 -240 0 0 0.5 0.5 {}
 T {shift register on the local clock, rising edge} -60 -140 0 0 0.3 0.3 {}
-T {word register on load, the gated clock from clkdiv4: one pulse
-in four clock periods, while clk is low after the fourth bit is in} 240 120 0 0 0.3 0.3 {}
+T {word register: latches on the shift register's master nodes, open while load, the gated
+clock from clkdiv4, is high: once in four clock periods, while clk is low after the fourth bit is in} 240 120 0 0 0.3 0.3 {}
 T {q0 oldest} 1800 760 0 0 0.25 0.25 {}
 T {local clock and load} -400 660 0 0 0.3 0.3 {}
 T {no reset: the logic frames the word, and every node is written within four clock periods} -400 -190 0 0 0.25 0.25 {}
@@ -28,6 +28,7 @@ T {input wire} -320 50 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 0 0 0 0 {name=xs0}
 C {lab_pin.sym} -60 10 0 0 {name=l1 lab=ck}
 C {lab_pin.sym} -60 30 0 0 {name=l2 lab=ckb}
+C {lab_pin.sym} 60 20 0 1 {name=l1m lab=m0}
 C {lab_pin.sym} 0 -60 0 1 {name=l3 lab=vdd_lv}
 C {lab_pin.sym} 0 60 0 1 {name=l4 lab=vee}
 T {stage 0, newest bit} -40 -90 0 0 0.25 0.25 {}
@@ -37,11 +38,11 @@ N 260 -20 340 -20 {lab=s0}
 C {lab_wire.sym} 200 -20 0 0 {name=l5 lab=s0}
 C {sg13g2_pr/cap_cpara.sym} 260 10 0 0 {name=cw_s0 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 260 40 0 1 {name=l6 lab=vee}
-T {to next stage
-and word bit} 215 60 0 0 0.25 0.25 {}
+T {to next stage} 215 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 400 0 0 0 {name=xs1}
 C {lab_pin.sym} 340 10 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 340 30 0 0 {name=l8 lab=ckb}
+C {lab_pin.sym} 460 20 0 1 {name=l7m lab=m1}
 C {lab_pin.sym} 400 -60 0 1 {name=l9 lab=vdd_lv}
 C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vee}
 T {stage 1} 360 -90 0 0 0.25 0.25 {}
@@ -51,11 +52,11 @@ N 660 -20 740 -20 {lab=s1}
 C {lab_wire.sym} 600 -20 0 0 {name=l11 lab=s1}
 C {sg13g2_pr/cap_cpara.sym} 660 10 0 0 {name=cw_s1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 660 40 0 1 {name=l12 lab=vee}
-T {to next stage
-and word bit} 615 60 0 0 0.25 0.25 {}
+T {to next stage} 615 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 800 0 0 0 {name=xs2}
 C {lab_pin.sym} 740 10 0 0 {name=l13 lab=ck}
 C {lab_pin.sym} 740 30 0 0 {name=l14 lab=ckb}
+C {lab_pin.sym} 860 20 0 1 {name=l13m lab=m2}
 C {lab_pin.sym} 800 -60 0 1 {name=l15 lab=vdd_lv}
 C {lab_pin.sym} 800 60 0 1 {name=l16 lab=vee}
 T {stage 2} 760 -90 0 0 0.25 0.25 {}
@@ -65,11 +66,11 @@ N 1060 -20 1140 -20 {lab=s2}
 C {lab_wire.sym} 1000 -20 0 0 {name=l17 lab=s2}
 C {sg13g2_pr/cap_cpara.sym} 1060 10 0 0 {name=cw_s2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1060 40 0 1 {name=l18 lab=vee}
-T {to next stage
-and word bit} 1015 60 0 0 0.25 0.25 {}
+T {to next stage} 1015 60 0 0 0.25 0.25 {}
 C {cells/dff_c2mos.sym} 1200 0 0 0 {name=xs3}
 C {lab_pin.sym} 1140 10 0 0 {name=l19 lab=ck}
 C {lab_pin.sym} 1140 30 0 0 {name=l20 lab=ckb}
+C {lab_pin.sym} 1260 20 0 1 {name=l19m lab=m3}
 C {lab_pin.sym} 1200 -60 0 1 {name=l21 lab=vdd_lv}
 C {lab_pin.sym} 1200 60 0 1 {name=l22 lab=vee}
 T {stage 3, oldest bit} 1160 -90 0 0 0.25 0.25 {}
@@ -78,44 +79,49 @@ N 1400 -20 1460 -20 {lab=s3}
 C {lab_wire.sym} 1400 -20 0 0 {name=l23 lab=s3}
 C {sg13g2_pr/cap_cpara.sym} 1460 10 0 0 {name=cw_s3 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1460 40 0 1 {name=l24 lab=vee}
-T {to word bit} 1480 30 0 0 0.25 0.25 {}
-N 200 -20 200 220 {lab=s0}
-N 200 220 240 220 {lab=s0}
-C {cells/dffw_c2mos.sym} 300 240 0 0 {name=xq3}
-C {lab_pin.sym} 240 250 0 0 {name=l25 lab=load}
-C {lab_pin.sym} 240 270 0 0 {name=l26 lab=ldb}
-C {lab_pin.sym} 300 180 0 1 {name=l27 lab=vdd_lv}
-C {lab_pin.sym} 300 300 0 1 {name=l28 lab=vee}
+T {to the last master} 1480 30 0 0 0.25 0.25 {}
+N 1460 -20 1540 -20 {lab=s3}
+C {cells/cinv_c2mos.sym} 1600 -20 0 0 {name=xm4}
+C {lab_pin.sym} 1590 20 0 0 {name=l65 lab=ckb}
+C {lab_pin.sym} 1590 -60 0 0 {name=l66 lab=ck}
+C {lab_pin.sym} 1600 -80 0 1 {name=l67 lab=vdd_lv}
+C {lab_pin.sym} 1600 40 0 1 {name=l68 lab=vee}
+T {master node after the last stage, m4 = not s3 while ck is low} 1560 -120 0 0 0.25 0.25 {}
+N 1660 -20 1720 -20 {lab=m4}
+C {lab_pin.sym} 1720 -20 0 1 {name=l69 lab=m4}
+C {cells/cinv_c2mos.sym} 300 220 0 0 {name=xq3}
+C {lab_pin.sym} 240 220 0 0 {name=l25m lab=m1}
+C {lab_pin.sym} 290 260 0 0 {name=l25 lab=load}
+C {lab_pin.sym} 290 180 0 0 {name=l26 lab=ldb}
+C {lab_pin.sym} 300 160 0 1 {name=l27 lab=vdd_lv}
+C {lab_pin.sym} 300 280 0 1 {name=l28 lab=vee}
 T {word bit 3} 260 310 0 0 0.25 0.25 {}
 N 360 220 1800 220 {lab=q3}
 N 1800 220 1960 220 {lab=q3}
-N 600 -20 600 380 {lab=s1}
-N 600 380 640 380 {lab=s1}
-C {cells/dffw_c2mos.sym} 700 400 0 0 {name=xq2}
-C {lab_pin.sym} 640 410 0 0 {name=l29 lab=load}
-C {lab_pin.sym} 640 430 0 0 {name=l30 lab=ldb}
-C {lab_pin.sym} 700 340 0 1 {name=l31 lab=vdd_lv}
-C {lab_pin.sym} 700 460 0 1 {name=l32 lab=vee}
+C {cells/cinv_c2mos.sym} 700 380 0 0 {name=xq2}
+C {lab_pin.sym} 640 380 0 0 {name=l29m lab=m2}
+C {lab_pin.sym} 690 420 0 0 {name=l29 lab=load}
+C {lab_pin.sym} 690 340 0 0 {name=l30 lab=ldb}
+C {lab_pin.sym} 700 320 0 1 {name=l31 lab=vdd_lv}
+C {lab_pin.sym} 700 440 0 1 {name=l32 lab=vee}
 T {word bit 2} 660 470 0 0 0.25 0.25 {}
 N 760 380 1800 380 {lab=q2}
 N 1800 380 1960 380 {lab=q2}
-N 1000 -20 1000 540 {lab=s2}
-N 1000 540 1040 540 {lab=s2}
-C {cells/dffw_c2mos.sym} 1100 560 0 0 {name=xq1}
-C {lab_pin.sym} 1040 570 0 0 {name=l33 lab=load}
-C {lab_pin.sym} 1040 590 0 0 {name=l34 lab=ldb}
-C {lab_pin.sym} 1100 500 0 1 {name=l35 lab=vdd_lv}
-C {lab_pin.sym} 1100 620 0 1 {name=l36 lab=vee}
+C {cells/cinv_c2mos.sym} 1100 540 0 0 {name=xq1}
+C {lab_pin.sym} 1040 540 0 0 {name=l33m lab=m3}
+C {lab_pin.sym} 1090 580 0 0 {name=l33 lab=load}
+C {lab_pin.sym} 1090 500 0 0 {name=l34 lab=ldb}
+C {lab_pin.sym} 1100 480 0 1 {name=l35 lab=vdd_lv}
+C {lab_pin.sym} 1100 600 0 1 {name=l36 lab=vee}
 T {word bit 1} 1060 630 0 0 0.25 0.25 {}
 N 1160 540 1800 540 {lab=q1}
 N 1800 540 1960 540 {lab=q1}
-N 1400 -20 1400 700 {lab=s3}
-N 1400 700 1440 700 {lab=s3}
-C {cells/dffw_c2mos.sym} 1500 720 0 0 {name=xq0}
-C {lab_pin.sym} 1440 730 0 0 {name=l37 lab=load}
-C {lab_pin.sym} 1440 750 0 0 {name=l38 lab=ldb}
-C {lab_pin.sym} 1500 660 0 1 {name=l39 lab=vdd_lv}
-C {lab_pin.sym} 1500 780 0 1 {name=l40 lab=vee}
+C {cells/cinv_c2mos.sym} 1500 700 0 0 {name=xq0}
+C {lab_pin.sym} 1440 700 0 0 {name=l37m lab=m4}
+C {lab_pin.sym} 1490 740 0 0 {name=l37 lab=load}
+C {lab_pin.sym} 1490 660 0 0 {name=l38 lab=ldb}
+C {lab_pin.sym} 1500 640 0 1 {name=l39 lab=vdd_lv}
+C {lab_pin.sym} 1500 760 0 1 {name=l40 lab=vee}
 T {word bit 0} 1460 790 0 0 0.25 0.25 {}
 N 1560 700 1800 700 {lab=q0}
 N 1800 700 1960 700 {lab=q0}
@@ -196,8 +202,8 @@ C {lab_pin.sym} -300 1100 0 1 {name=l58 lab=vee}
 T {input wire} -360 1120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 980 0 0 {name=MPL l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1100 0 0 {name=MNL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ldb: 15 fF, four word
-flip-flops' 1.6 um slaves} -100 930 0 0 0.2 0.2 {}
+T {ldb: 15 fF, the four word
+latches' 1.6 um clock devices} -100 930 0 0 0.2 0.2 {}
 N -180 950 -180 930 {lab=vdd_lv}
 C {lab_pin.sym} -180 930 0 1 {name=l59 lab=vdd_lv}
 N -180 980 -140 980 {lab=vdd_lv}

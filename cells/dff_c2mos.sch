@@ -10,13 +10,14 @@ word bits keep their polarity with no inverter; with no logic between master and
 is race-free in both clock overlaps, so the local ck and ckb may lag each other by an
 inverter and the converter's slow clock edge is only sharpened, not trusted (TSPC's
 precharged stage races on a slow edge and inverts). Master and slave nodes are dynamic
-for half a clock period, 400 ps; the word flip-flop dffw_c2mos holds its output 2.8 ns.} 40 -330 0 0 0.25 0.25 {}
+for half a clock period, 400 ps. The master node m is a port: the word latches read it.} 40 -330 0 0 0.25 0.25 {}
 T {master, transparent while ck is low} 80 240 0 0 0.3 0.3 {}
 T {slave, transparent while ck is high} 480 240 0 0 0.3 0.3 {}
 C {ipin.sym} 40 10 0 0 {name=p0 lab=d}
 C {ipin.sym} 40 320 0 0 {name=p1 lab=ck}
 C {ipin.sym} 40 360 0 0 {name=p2 lab=ckb}
 C {opin.sym} 880 10 0 0 {name=p3 lab=q}
+C {opin.sym} 380 220 0 0 {name=p6 lab=m}
 C {iopin.sym} 40 -220 0 1 {name=p4 lab=vdd_lv}
 C {iopin.sym} 40 400 0 1 {name=p5 lab=vee}
 N 40 10 100 10 {lab=d}
@@ -57,6 +58,9 @@ N 220 170 220 200 {lab=vee}
 C {lab_pin.sym} 220 200 0 1 {name=l8 lab=vee}
 N 380 -120 380 10 {lab=m}
 N 380 10 380 140 {lab=m}
+N 380 140 380 220 {lab=m}
+T {m: the master node, ~d while ck is low,
+held through ck high; the word latches read it} 250 260 0 0 0.2 0.2 {}
 N 380 -120 580 -120 {lab=m}
 N 380 140 580 140 {lab=m}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -79,16 +79,18 @@ they set the lane's cost, not the CML path. The lane does not yet meet the plan'
 minutes a corner.
 
 The lane figures above are from the standard-cell deserialiser, and the lane has not been rerun since.
-`clkdiv4` and `deser14` are now drawn of sg13_lv C2MOS flip-flops (`dff_c2mos`, `dffw_c2mos` for the
-word, `dffr_c2mos` with reset in the divider), with the load clock gated once in `clkdiv4`: 65 and
-70 transistors, 625 for the divider and eight deserialisers against 2,704. A scratch deck of that part
-alone (nine converters fed from CML sources through 400 ohm, the lane's solver options, 10 ns at tt,
-run one after the other on one machine) took 179 and 200 CPU seconds with the standard cells and 74
-with the new cells, 27 of them in the operating point, because the flip-flops' held nodes have no DC
-path and the solver falls through to source stepping. Started with `uic`, as the lane starts, it took
-196 and 44 CPU seconds, 6 of them the converters', so the CMOS part costs a fifth of what it did. If
-the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane falls to
-about 35 % of its cost, short of the third that the plan aims at.
+`clkdiv4` and `deser14` are now drawn of sg13_lv C2MOS stages, with the load clock gated once in
+`clkdiv4`: the shift register of four flip-flops (`dff_c2mos`), a word register of four clocked
+inverters (`cinv_c2mos`) that latch the shift register's master nodes while load is high, and in the
+divider flip-flops with an asynchronous reset (`dffr_c2mos`). That is 58 transistors a deserialiser
+and 65 in the divider, 529 in all against 2,704. A scratch deck of that part alone (nine converters fed
+from CML sources through 400 ohm, the lane's solver options, 10 ns at tt, runs one after the other on
+one machine) took 179 and 200 CPU seconds with the standard cells and 63 with the new cells, 27 of them
+in the operating point, because the held nodes have no DC path and the solver falls through to source
+stepping. Started with `uic`, as the lane starts, it took 196 CPU seconds with the standard cells and
+34 to 40 with the new ones, 6 of them the converters', so the CMOS part costs 15 to 18 % of what it
+did. If the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane
+falls to about a third of its cost.
 
 Other figures from the block benches, at tt unless stated:
 
@@ -103,9 +105,10 @@ Other figures from the block benches, at tt unless stated:
 | slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins, errors in 19 words (`demux_chain`, tt) | 94 to 306 ps, 0 |
-| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners) | 369 to 398 ps, 63 to 130 ps, 337 to 693 ps, 0 |
-| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot) | 155 and -25 ps, 225 and -39 ps |
-| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt) | 3.5 pJ (11.5 pJ with the standard cells) |
+| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners) | 362 to 391 ps, 67 to 107 ps, 317 to 658 ps, 0 |
+| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot) | 156 and -39 ps, 230 and 5 ps |
+| deser14 | word latches' margins to the closing load edge, held word levels from mid-supply (`deser`, four corners) | 498 and 125 ps or more, 475 mV or more |
+| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt) | 3.4 pJ (11.5 pJ with the standard cells) |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 | limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |

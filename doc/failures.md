@@ -110,8 +110,8 @@ Figures are from schematic simulations at the corner named.
   measure fails. The lane starts with `uic` and takes no operating point of these cells.
 - **The word outputs held 0.24 to 0.33 V and 1.035 V at ss_hot** (bench `deser`, 242 mV from
   mid-supply). The word flip-flop's 0.3 um slave could not settle the 17 fF word wire while load is high
-  (400 ps). Fix: a word flip-flop with a 0.8/1.6 um slave (`dffw_c2mos`): held levels 475 mV from
-  mid-supply at ss_hot.
+  (400 ps). Fix: a 0.8/1.6 um slave, held levels 475 mV from mid-supply at ss_hot; the word register
+  is now clocked inverters of that size (`cinv_c2mos`, below).
 - **The clock converter's followers stopped the lane's transient** ("timestep too small" at its HBT).
   At 24 uA into a 60 kohm divider the speed-up capacitor cut them off on every falling edge. Fix: the
   divider is four times lower (95 uA a follower), the ratio and the speed-up capacitor unchanged.
@@ -164,16 +164,20 @@ Figures are from schematic simulations at the corner named.
   lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
   fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
   the lane keeps 1e-4.
-- **The hand-drawn CMOS part costs a fifth of the standard cells' CPU time, where a lane at a third of
-  its cost needs about a sixth.** A scratch deck of the nine converters, `clkdiv4` and eight `deser14`
-  (10 ns at tt, the lane's solver options, one machine) was run with both. First attempt, C2MOS
-  flip-flops with the load clock gated once in `clkdiv4`, 625 transistors against 2,704: the CMOS part
-  took 38 CPU seconds against 190 when started with `uic` as the lane starts, and 67 against 173 to 194
-  with an operating point, which its held nodes push into source stepping (27 s against 16 s). Second,
-  a word register of latches (511 transistors) was dropped on paper: load falls 150 to 200 ps after clk
-  at tt, through the gate and its 160 fF driver, about when the shift register's outputs move. Third,
-  taking clk itself as the shift register's ck would save 16 transistors (3 %) and add about 30 fF to
-  the clock converter's load; not tried. Open: the lane has not been rerun with the new cells.
+- **The first hand-drawn CMOS part cost a fifth of the standard cells' CPU time, where a lane at a
+  third of its cost needs about a sixth.** A scratch deck of the nine converters, `clkdiv4` and eight
+  `deser14` (10 ns at tt, the lane's solver options, one machine, runs one after the other) was run
+  with both; the converters alone take 6 CPU seconds. First attempt, C2MOS flip-flops for the shift and
+  the word register with the load clock gated once in `clkdiv4`, 625 transistors against 2,704: the
+  CMOS part took 35 to 38 CPU seconds against 190 when started with `uic` as the lane starts, and 67
+  against 173 to 194 with an operating point, which its held nodes push into source stepping (27 s
+  against 16 s). Second, word latches on the shift register's outputs (511 transistors), dropped on
+  paper: load falls 150 to 200 ps after clk at tt, through the gate and its driver, about when those
+  outputs move. Third, taken: the word latches read the shift register's master nodes, which stand
+  still from one falling clk edge to the next, so the end of load falls in the middle of that window
+  (latch hold margin 125 to 213 ps over the corners); one more clocked inverter makes the master node
+  after the last stage. 58 transistors a deserialiser, 529 in all: the CMOS part took 28 to 34 CPU
+  seconds with `uic` (15 to 18 %) and 57 with the operating point. Open: the lane has not been rerun.
 - **Errors in the first words after the start: the dividers woke 15 ns after the bias.** With the fast
   bias start the lane compared from 24 ns and had 21 to 41 errors in 384 to 416 bits at the four corners,
   all in the first three words, with a 355 to 532 mV slicer-input eye over the same window. A 34 ns run at
