@@ -87,9 +87,9 @@ and 65 in the divider, 529 in all against 2,704. A scratch deck of that part alo
 from CML sources through 400 ohm, the lane's solver options, 10 ns at tt, runs one after the other on
 one machine) took 179 and 200 CPU seconds with the standard cells and 63 with the new cells, 27 of them
 in the operating point, because the held nodes have no DC path and the solver falls through to source
-stepping. Started with `uic`, as the lane starts, it took 196 CPU seconds with the standard cells and
-34 to 40 with the new ones, 6 of them the converters', so the CMOS part costs 15 to 18 % of what it
-did. If the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane
+stepping. Started with `uic`, as the lane starts, it took 191 and 196 CPU seconds with the standard
+cells and 34 to 41 with the new ones, 6 of them the converters', so the CMOS part costs 15 to 19 % of
+what it did, and draws 1.0 mW against 3.5 mW (3.3 against 11.2 pJ a word). If the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane
 falls to about a third of its cost.
 
 Other figures from the block benches, at tt unless stated:

@@ -176,8 +176,8 @@ Figures are from schematic simulations at the corner named.
   outputs move. Third, taken: the word latches read the shift register's master nodes, which stand
   still from one falling clk edge to the next, so the end of load falls in the middle of that window
   (latch hold margin 125 to 213 ps over the corners); one more clocked inverter makes the master node
-  after the last stage. 58 transistors a deserialiser, 529 in all: the CMOS part took 28 to 34 CPU
-  seconds with `uic` (15 to 18 %) and 57 with the operating point. Open: the lane has not been rerun.
+  after the last stage. 58 transistors a deserialiser, 529 in all: the CMOS part took 28 to 35 CPU
+  seconds with `uic` (15 to 19 %) and 57 with the operating point. Open: the lane has not been rerun.
 - **Errors in the first words after the start: the dividers woke 15 ns after the bias.** With the fast
   bias start the lane compared from 24 ns and had 21 to 41 errors in 384 to 416 bits at the four corners,
   all in the first three words, with a 355 to 532 mV slicer-input eye over the same window. A 34 ns run at
