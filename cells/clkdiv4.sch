@@ -385,3 +385,21 @@ C {sg13g2_pr/cap_cpara.sym} 1300 1010 0 0 {name=cw_load model=cparasitic C=20f s
 C {lab_pin.sym} 1300 1040 0 1 {name=l112 lab=vee}
 T {wire to 8
 deserialisers} 1310 1050 0 0 0.25 0.25 {}
+T {half the pmos} -400 615 0 0 0.2 0.2 {}
+T {half the pmos} -200 615 0 0 0.2 0.2 {}
+T {half the pmos} -400 915 0 0 0.2 0.2 {}
+T {twice the nmos} 860 -160 0 0 0.2 0.2 {}
+T {twice the nmos} 1100 -160 0 0 0.2 0.2 {}
+T {twice the nmos} 400 120 0 0 0.2 0.2 {}
+T {as MPT1} 610 455 0 0 0.2 0.2 {}
+T {as MPT1} 730 455 0 0 0.2 0.2 {}
+T {as MNT1} 800 645 0 0 0.2 0.2 {}
+T {as MNT1} 800 725 0 0 0.2 0.2 {}
+T {twice the nmos} 1000 345 0 0 0.2 0.2 {}
+T {half the pmos} 1420 740 0 0 0.2 0.2 {}
+T {half the pmos} 1640 740 0 0 0.2 0.2 {}
+T {as MPL1} 610 955 0 0 0.2 0.2 {}
+T {as MPL1} 730 955 0 0 0.2 0.2 {}
+T {as MNL1} 800 1145 0 0 0.2 0.2 {}
+T {as MNL1} 800 1225 0 0 0.2 0.2 {}
+T {twice the nmos, two fingers} 1010 860 0 0 0.2 0.2 {}

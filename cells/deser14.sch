@@ -220,3 +220,6 @@ C {lab_pin.sym} 0 1040 0 1 {name=l63 lab=ldb}
 C {sg13g2_pr/cap_cpara.sym} -60 1070 0 0 {name=cw_ldb model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} -60 1100 0 1 {name=l64 lab=vee}
 T {clock to 4 flops} -120 1120 0 0 0.25 0.25 {}
+T {half the pmos} -130 900 0 0 0.2 0.2 {}
+T {half the pmos} 110 900 0 0 0.2 0.2 {}
+T {half the pmos} -130 1140 0 0 0.2 0.2 {}
