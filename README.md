@@ -80,6 +80,20 @@ clock divider and the eight deserialisers (about 2,700 PSP transistors of kit st
 they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
 minutes a corner.
 
+The lane figures above are from the standard-cell deserialiser, and the lane has not been rerun since.
+`clkdiv4` and `deser14` are now drawn of sg13_lv C2MOS stages, with the load clock gated once in
+`clkdiv4`: the shift register of four flip-flops (`dff_c2mos`), a word register of four clocked
+inverters (`cinv_c2mos`) that latch the shift register's master nodes while load is high, and in the
+divider flip-flops with an asynchronous reset (`dffr_c2mos`). That is 58 transistors a deserialiser
+and 65 in the divider, 529 in all against 2,704. A scratch deck of that part alone (nine converters fed
+from CML sources through 400 ohm, the lane's solver options, 10 ns at tt, runs one after the other on
+one machine) took 179 and 200 CPU seconds with the standard cells and 63 with the new cells, 27 of them
+in the operating point, because the held nodes have no DC path and the solver falls through to source
+stepping. Started with `uic`, as the lane starts, it took 191 and 196 CPU seconds with the standard
+cells and 34 to 41 with the new ones, 6 of them the converters', so the CMOS part costs 15 to 19 % of
+what it did, and draws 1.0 mW against 3.5 mW (3.3 against 11.2 pJ a word). If the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane
+falls to about a third of its cost.
+
 Other figures from the block benches, at tt unless stated:
 
 | block | figure | value |
@@ -96,7 +110,10 @@ Other figures from the block benches, at tt unless stated:
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |
 | demux chain | largest npn13G2 Vce in the six demultiplexers (`demux_chain`, four corners) | 1.28 V |
 | demux chain | first-stage margins and errors with the slicers' output swing a fifth lower (`demux_chain`, slicer bias 78 uA, tt and ss_hot) | 87 to 112 ps, 0 |
-| deser14 | setup slack at 1.25 GHz, clock to output (`deser`, ss_hot) | 173 ps, 321 ps |
+| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners) | 362 to 391 ps, 67 to 107 ps, 317 to 658 ps, 0 |
+| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot) | 156 and -39 ps, 230 and 5 ps |
+| deser14 | word latches' margins to the closing load edge, held word levels from mid-supply (`deser`, four corners) | 498 and 125 ps or more, 475 mV or more |
+| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt) | 3.4 pJ (11.5 pJ with the standard cells) |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 | limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |
@@ -198,7 +215,7 @@ about 45 minutes on 8 cores. `make review` runs the benches that the design revi
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells, one block a file |
+| `cells/` | xschem leaf cells, one block a file, with the sub-cells that a block draws inside itself (`bias_output`, the C2MOS flip-flops) |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |

@@ -105,6 +105,29 @@ Figures are from schematic simulations at the corner named.
 - **A 50 uA tail gave over 400 ps of delay** and no full swing at ss_cold. Fix: 100 uA.
 - **A mux-based load in deser14 missed setup by 19 ps at ss_hot.** Fix: clock gates (lgcp) for the shift
   and word registers, +173 ps of slack.
+- **The hand-drawn C2MOS flip-flop needed 170 ps of setup for rising data, 64 ps for falling data** (tt,
+  the probes of bench `deser`). The local ckb, which closes the master's n-channel path, leads ck by
+  one inverter (60 ps), and 0.3 um master n-channel devices took 58 ps to pull the master node down.
+  A pass-gate copy of ckb matched to ck cut the skew to 11 ps but slowed clock to output from 52 to
+  112 ps, so it was not taken. Fix: 0.5 um master n-channel devices and a 1 um ck inverter: setup
+  152 ps at tt and 225 ps at ss_hot, against 536 and 624 ps of arrival margin.
+- **A clk_word flip-flop clocked by clk_par lagged clk_par by 139 ps** (tt), where the standard-cell
+  divider toggled it on the same clk edge. Fix: its clock is tg_n, a NAND of ckb and the state a=1 b=0,
+  so it moves on the clk edge that raises b: clk_word leads clk_par by 62 ps at tt and 95 ps at ss_hot.
+- **A toggle flip-flop reset in its slave alone would have started clk_word high** (found reading the
+  first drawing). Its clock tg_n stands high through the reset, so the slave is open, and the master
+  keeps what it last held, the next state. Fix: the reset holds the master node high as well
+  (`dffr_c2mos`, 11 devices), so every counter stage stays low until its first edge after the release.
+- **The operating point of bench `deser` failed at ss_cold** (gmin and source stepping, then the
+  transient operating point with "timestep too small"), and at tt it fell through to the transient
+  operating point. The dynamic nodes of the new flip-flops have no DC path while their clocked stage is
+  off. The word check then looped on a failed measure. Fix: the bench takes the lane's `rshunt=1e12`,
+  with which dynamic gmin stepping converges at every corner, and the word loop is bounded when its
+  measure fails. The lane starts with `uic` and takes no operating point of these cells.
+- **The word outputs held 0.24 to 0.33 V and 1.035 V at ss_hot** (bench `deser`, 242 mV from
+  mid-supply). The word flip-flop's 0.3 um slave could not settle the 17 fF word wire while load is high
+  (400 ps). Fix: a 0.8/1.6 um slave, held levels 475 mV from mid-supply at ss_hot; the word register
+  is now clocked inverters of that size (`cinv_c2mos`, below).
 - **The clock converter's followers stopped the lane's transient** ("timestep too small" at its HBT).
   At 24 uA into a 60 kohm divider the speed-up capacitor cut them off on every falling edge. Fix: the
   divider is four times lower (95 uA a follower), the ratio and the speed-up capacitor unchanged.
@@ -164,6 +187,20 @@ Figures are from schematic simulations at the corner named.
   lane takes no operating point of the latches. With reltol 1e-3 instead of 1e-4 the lane ran twice as
   fast but stopped 6 ns into power-up in the second divider at tt and ss_cold ("timestep too small"), so
   the lane keeps 1e-4.
+- **The first hand-drawn CMOS part cost a fifth of the standard cells' CPU time, where a lane at a
+  third of its cost needs about a sixth.** A scratch deck of the nine converters, `clkdiv4` and eight
+  `deser14` (10 ns at tt, the lane's solver options, one machine, runs one after the other) was run
+  with both; the converters alone take 6 CPU seconds. First attempt, C2MOS flip-flops for the shift and
+  the word register with the load clock gated once in `clkdiv4`, 625 transistors against 2,704: the
+  CMOS part took 35 to 38 CPU seconds against 190 when started with `uic` as the lane starts, and 67
+  against 173 to 194 with an operating point, which its held nodes push into source stepping (27 s
+  against 16 s). Second, word latches on the shift register's outputs (511 transistors), dropped on
+  paper: load falls 150 to 200 ps after clk at tt, through the gate and its driver, about when those
+  outputs move. Third, taken: the word latches read the shift register's master nodes, which stand
+  still from one falling clk edge to the next, so the end of load falls in the middle of that window
+  (latch hold margin 125 to 213 ps over the corners); one more clocked inverter makes the master node
+  after the last stage. 58 transistors a deserialiser, 529 in all: the CMOS part took 28 to 35 CPU
+  seconds with `uic` (15 to 19 %) and 57 with the operating point. Open: the lane has not been rerun.
 - **Errors in the first words after the start: the dividers woke 15 ns after the bias.** With the fast
   bias start the lane compared from 24 ns and had 21 to 41 errors in 384 to 416 bits at the four corners,
   all in the first three words, with a 355 to 532 mV slicer-input eye over the same window. A 34 ns run at
