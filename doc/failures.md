@@ -69,6 +69,32 @@ Figures are from schematic simulations at the corner named.
   load in a legal state (latch a holding `qip` high, latch b tracking it) in `slicer` and `slicer_offset`.
   All 30 samples then run; sample 6 still makes 3 wrong decisions of 6 at 20 mV, its offset (the budget
   row stands open).
+- **Memory of 6.4 mV at tt and 11 mV at ss_hot with no mismatch** (first attempt: eight input and
+  eight latch instances a side, twelve neutralisation devices, a 1.6 mA master with 200 ohm loads,
+  obuf at 137 ohm; `slicer_offset` rewritten to drive the slicers through obuf, 100 ps bits, each slicer
+  mid-bit). The slicer input held under 0.7 mV of the previous decision at the sampling instant, but
+  the master's outputs, loaded by 36 collectors and bases a side, recovered from the last decision with
+  a 36 ps time constant over the 100 ps of track, and still held 24 mV of it when the clock latched
+  (about 2Vt e^(-t/tau) at the input, whatever the current). Second attempt: 2.6 mA into 120 ohm,
+  memory 0.75 mV at tt and 3.5 mV at ss_hot. Fix: 3.2 mA into 100 ohm (320 mV swing), the clock
+  transistors at Nx=2: memory 0.25 mV at tt and 2.0 mV at ss_hot with no mismatch.
+- **The detector's low-pass input held 2.4 mV of the previous bits at the slicer input** (tt, no
+  mismatch): with two equal full-swing bits before a test, `pwrdet`'s 4 kohm `lf` path on obuf's
+  output shifted the slicer input by -2.2 and +2.6 mV at the sampling instant, against +-0.7 mV with
+  the detector removed, and the bisection read it as 3 mV of slicer memory. This is the eye's
+  baseline wander (design review 20), not the slicer's: the benches now put the opposite full-swing
+  bit of the other slicer ahead of each test's previous decision, so the two bits before a test
+  average to zero; the lane and the model carry the wander.
+- **The operating point of the benches with obuf, limamp and pwrdet failed** (NaN at the first
+  iteration): first at tt and ss_hot in every run until the bias inputs of swing_dac and pwrdet were
+  preset, then at tt until `rshunt=1e12`, then in 3 of 30 mismatch samples at ss_hot (3, 15, 24) from
+  swing_dac's PMOS mirror. Fix: the limiter's last tail takes swing_dac's code-0 current from a plain
+  20 uA source in the slicer benches; all three samples then converge.
+- **obuf's offset correction failed in 2 of 30 samples at tt**: operating points taken at +-10 mV
+  after `alterparam` returned a gain of 0 (sample 10) or failed in the transient's own operating point
+  (sample 19, which still printed 0 errors because its loop ran on missing vectors). Fix: gain and
+  offset from one DC sweep off the operating point, and the correction stepped in by a source after
+  t = 0, so the transient starts from the operating point that the sweep found.
 
 ## Dividers and demultiplexers
 
