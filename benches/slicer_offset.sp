@@ -1,7 +1,7 @@
 slicer offset and memory by bisection
 * Set bias and latch nodes near their working levels, because the HBT latches fail the plain operating point under mismatch.
 .nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8 v(ibobuf)=0.8 v(iblim)=0.8 v(ibdet)=0.8
-.nodeset v(isw)=0.7
+.nodeset v(isw)=0.7 v(q180p)={vdd} v(q180n)={vdd-0.3} v(x180.mp)={vdd} v(x180.mn)={vdd-0.32}
 .nodeset v(qp)={vdd} v(qn)={vdd-0.3} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.32}
 * The divider load starts in a legal state: latch b tracks latch a, which holds qip high.
 .nodeset v(qip)={vdd} v(qin)={vdd-0.36} v(qqp)={vdd} v(qqn)={vdd-0.36}

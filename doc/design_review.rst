@@ -59,11 +59,13 @@ row says so and the case stands in ``signoff/pending``.
      - One slicer input pair has 4.9 mV of offset sigma at 125 C, so a 30-sample draw could pass
        or fail on luck.
      - degrades slicer row
-     - Input pair of four separately drawn instances a side, offset 4 sigma within 10 mV.
-     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and bench
-       ``slicer_offset``; the offset budget is still missed (4 sigma 13.5 mV at tt, 20 mV at
-       ss_hot), and ss_hot sample 6 makes 3 wrong decisions since the divider load lost its reset
-       and started in a legal state, so the row and the budget stand in ``signoff/pending``
+     - Input pair and latch pair each of eight separately drawn instances a side, twelve
+       neutralisation devices a side, a 3.2 mA master into 100 ohm; offset 4 sigma within 10 mV,
+       memory within 3 mV; obuf at half its former output resistance.
+     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner, through obuf and its
+       loads with 100 ps bits) and bench ``slicer_offset``; 0 wrong decisions in every sample that
+       ran, but the operating point fails in 4 samples at ff_cold, and the 30-sample offset and
+       memory figures are not all run, so the row and the budget stand in ``signoff/pending``
    * - 7
      - The steering pair under the signal pairs had a base window of 70 mV at ss_cold.
      - blocks ss_cold rows

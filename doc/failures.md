@@ -89,7 +89,15 @@ Figures are from schematic simulations at the corner named.
   iteration): first at tt and ss_hot in every run until the bias inputs of swing_dac and pwrdet were
   preset, then at tt until `rshunt=1e12`, then in 3 of 30 mismatch samples at ss_hot (3, 15, 24) from
   swing_dac's PMOS mirror. Fix: the limiter's last tail takes swing_dac's code-0 current from a plain
-  20 uA source in the slicer benches; all three samples then converge.
+  20 uA source in the slicer benches; all three samples then converge. Then tt sample 4 failed
+  (singular matrix in the demux stand-in on the slicer under test): the ck180 slicer's latches had no
+  preset. Fix: the ck180 slicer's latch nodes are preset like the slicer under test's; sample 4 and
+  ss_hot samples 3 and 15 then converge.
+- **Still open: the operating point of `slicer` fails in 4 of 30 samples at ff_cold** (4, 7, 24, 28;
+  "timestep too small" at the clock buffer's transistor, NaN from the first iteration), with the bias
+  presets, `rshunt`, the plain iswing source and both slicers' latch presets in place. Dropping the
+  latch presets converged samples 4 and 7 but not 24 and 28 (by hand, same seeds). The 26 samples
+  that ran made 0 wrong decisions.
 - **obuf's offset correction failed in 2 of 30 samples at tt**: operating points taken at +-10 mV
   after `alterparam` returned a gain of 0 (sample 10) or failed in the transient's own operating point
   (sample 19, which still printed 0 errors because its loop ran on missing vectors). Fix: gain and
