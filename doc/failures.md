@@ -259,6 +259,24 @@ Figures are from schematic simulations at the corner named.
   10 ns, reached them at 13.1 ns, regenerating from their balanced point every 200 ps. Fix: the pattern
   starts at 2 ns, as the supplies reach their level, so the slicers decide data from the start.
 
+- **The lane cost about 60 % of its old CPU time after the CMOS was redrawn, not a third.** With the
+  hand-drawn deserialiser (529 transistors against 2,704) and the half-current second demultiplexers,
+  the tt lane took 2,089 CPU seconds for 60 ns, while the old lane's 62 ns ran past 3,000 on the same
+  loaded machine. Cut-down decks of the first 10 ns at tt (`uic`, the lane's options) found where the
+  time goes: the whole lane 211 s, without `clkdiv4` and the deserialisers 135 s, also without the
+  adaptation blocks 123 s, and with ideal bias in place of the bias block 174 s (more Newton iterations
+  while ideal currents meet ramping supplies). The CML path and its bias take about two thirds of the
+  time, because every device is evaluated at the 3 ps steps that the 5 GHz edges need (3,150 time
+  points and 10,600 iterations in 10 ns). Two more attempts failed. A DC operating point of the whole
+  lane with `.nodeset` on both dividers fell through dynamic and true gmin stepping after four CPU
+  minutes at tt ("the temperature limiting function received NaN"), as the first lane's did. With
+  `reltol=1e-3` the tt lane stopped 8.9 ns in ("timestep too small" in the clock converter's `xq2`).
+  Kept: the new CMOS, and a start 4 ns shorter (the divider's reset ends at 8 ns, bits are compared
+  from 16 ns). The lane's cost stays open in `signoff/pending`.
+- **Compared from 12 ns, the tt lane had 13 errors in its first word.** The divider's reset ended at
+  8 ns, and the first word after it was still wrong. From 14 ns on it had no error. Fix: bits are
+  compared from 16 ns.
+
 ## Adaptation blocks
 
 - **An emitter follower ahead of the limiter's last stage put its off side near 1.9 V Vce at -40 C**,
