@@ -131,10 +131,15 @@ xbias l_bias ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 ob8 ob9 ob10 ob11 ob12 ob13 ob14 ob
 + ob20 ob21 ob22 ob23 ob24 ob25 ob26 ob27 ob28 ob29 ob30 ob31 ob32 ob33 ob34 ob35 ob36 ob37 ob38 ob39
 + bvcm l_bias s_bias 0 bias
 
+* Bias inputs start a little above their level, because 100 uA takes tens of nanoseconds to charge
+* the largest mirrors' gates, while a diode above its level discharges within a nanosecond.
+.ic v(s1a)=0.9 v(s1b)=0.9 v(s1c)=0.9 v(s2a)=0.9 v(s2b)=0.9 v(s2c)=0.9 v(s3a)=0.9 v(s3b)=0.9 v(s3c)=0.9 v(ob)=0.9 v(la)=0.9 v(sw)=0.9 v(ds)=0.9
++ v(dr)=0.9 v(dc)=0.9 v(kb)=0.9 v(d1)=0.9 v(d2)=0.9 v(sl0)=0.9 v(sl1)=0.9 v(m0)=0.9 v(m1)=0.9 v(m2)=0.9 v(m3)=0.9 v(m4)=0.9 v(m5)=0.9 v(xconverters.b0)=0.9
++ v(xconverters.b1)=0.9 v(xconverters.b2)=0.9 v(xconverters.b3)=0.9 v(xconverters.b4)=0.9 v(xconverters.b5)=0.9 v(xconverters.b6)=0.9 v(xconverters.b7)=0.9 v(xconverters.b8)=0.9
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-tran 5p 6n 0 20p uic
+tran 5p 10n 0 20p uic
 * each group's mean power over the last 2 ns, in mW
 foreach group term stage1 stage2 stage3 obuf adapt detect clock slicer first second
   set cc = "v.xf_{$group}.vcc"
@@ -142,11 +147,11 @@ foreach group term stage1 stage2 stage3 obuf adapt detect clock slicer first sec
   set supply = "s_{$group}"
   set supply_lv = "l_{$group}"
   let drawn = -(i($cc)*v($supply) + i($lv)*v($supply_lv))*1e3
-  meas tran power_{$group}_mw avg drawn from=4n to=6n
+  meas tran power_{$group}_mw avg drawn from=8n to=10n
 end
 let drawn = -(i(v.xconverters.xf.vcc)*v(xconverters.s) + i(v.xconverters.xf.vlv)*v(xconverters.l))*1e3
-meas tran power_converters_mw avg drawn from=4n to=6n
+meas tran power_converters_mw avg drawn from=8n to=10n
 let drawn = -(i(vbias_cc)*v(s_bias) + i(vbias_lv)*v(l_bias))*1e3
-meas tran power_bias_mw avg drawn from=4n to=6n
+meas tran power_bias_mw avg drawn from=8n to=10n
 .endc
 .end

@@ -61,13 +61,11 @@ row says so and the case stands in ``signoff/pending``.
      - One slicer input pair has 4.9 mV of offset sigma at 125 C, so a 30-sample draw could pass
        or fail on luck.
      - degrades slicer row
-     - Input pair and latch pair each of eight separately drawn instances a side, twelve
-       neutralisation devices a side, a 3.2 mA master into 100 ohm; offset 4 sigma within 10 mV,
-       memory within 3 mV; obuf at half its former output resistance.
-     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner, through obuf and its
-       loads with 100 ps bits) and bench ``slicer_offset``; 0 wrong decisions in every sample that
-       ran, but the operating point fails in 4 samples at ff_cold, and the 30-sample offset and
-       memory figures are not all run, so the row and the budget stand in ``signoff/pending``
+     - Input pair of four separately drawn instances a side, offset 4 sigma within 10 mV.
+     - bench ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and bench
+       ``slicer_offset``; the offset budget is still missed (4 sigma 13.5 mV at tt, 20 mV at
+       ss_hot), and ss_hot sample 6 makes 3 wrong decisions since the divider load lost its reset
+       and started in a legal state, so the row and the budget stand in ``signoff/pending``
    * - 7
      - The steering pair under the signal pairs had a base window of 70 mV at ss_cold.
      - blocks ss_cold rows
@@ -185,21 +183,26 @@ row says so and the case stands in ``signoff/pending``.
        +17.6 mV, and the +20 mV bit after a low bit was decided wrong.
      - blocks ``slicer_20mv``
      - The master's input pair and its latch pair are each eight separately drawn instances a side.
-     - row ``slicer_20mv`` (30 samples at every corner); bench ``slicer_offset`` (each sample's
-       offset and memory at every corner)
+     - row ``slicer_20mv`` (30 samples at every corner); bench ``slicer_offset``. A master of eight
+       instances a side at 3.2 mA made 0 wrong decisions in all 30 samples at tt and ff_cold, but
+       with two of them on ``obuf`` the model's front-end operating point failed at ff_cold, so it
+       was withdrawn (``doc/failures.md``, Slicer and clock) and the row stands in
+       ``signoff/pending``
    * - 22
      - The memory of the previous decision is the latch's kickback decaying in ``obuf``'s output
        resistance: 5.5 mV at ss_hot at 260 ohm with no mismatch.
      - blocks ``slicer_20mv`` at ss_hot
      - ``obuf`` runs at more current into lower loads, so its output pole stays near 10 ps with
        the larger slicer inputs, and the slicer benches drive through ``obuf`` itself.
-     - bench ``slicer_offset`` (memory at every corner); the ``lane``'s slicer-input eye
+     - bench ``slicer_offset`` (memory at every corner); the ``lane``'s slicer-input eye; withdrawn
+       with case 21, so the memory budget stands in ``signoff/pending``
    * - 23
      - The slicer benches sent 200 ps bits to two slicers clocked 100 ps apart, so the 180 degree
        slicer regenerated from every data edge and its kickback depended on the pattern.
      - degrades the slicer row's evidence
      - Each slicer samples its own 100 ps bits mid-bit, as in the lane.
-     - benches ``slicer`` and ``slicer_offset``
+     - benches ``slicer`` and ``slicer_offset``; the benches that do so were withdrawn with case
+       21 and stand in ``signoff/pending``
    * - 24
      - ``clkdiv4`` and the eight ``deser14`` held 2,704 standard-cell transistors and took about 80 %
        of the lane's CPU time, so CI neared its limit.

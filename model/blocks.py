@@ -16,7 +16,7 @@ CLOCK_RUN = 1.4e-9
 
 # slicer input operating point, as obuf drives it
 SLICER_COMMON = 0.28        # below vcc
-SLICER_SOURCE = 70.0        # ohm per side, obuf's two loads in parallel with its collector
+SLICER_SOURCE = 140.0       # ohm per side, obuf's two loads in parallel with its collector
 OFFSET_SAMPLES = 30
 OFFSET_SWEEP = 0.04         # volts differential either side of zero
 

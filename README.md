@@ -41,20 +41,13 @@ adaptation blocks on `obuf` and added the model (43 minutes on 8 cores, SIGNOFF 
 passed and the circuit fault caught); the divider row is from `signoff sim` of bench `divider` at
 every corner on the cells before that commit, whose clock path it did not change. The row of the
 return loss at 125 C and 2.375 V is from `signoff sim` of bench `return_loss` on the commit that added it.
-every corner on the cells before that commit, whose clock path it did not change. The slicer row and
-the boost at tt and ss_hot are from `signoff sim` after the slicer's master was rebuilt of eight
-separately drawn input and latch instances a side at 3.2 mA and obuf's output resistance was halved;
-the lane and model figures predate that change. The `slicer` bench now drives both slicers through
-obuf itself (from 320 ohm a side), loaded by limamp and the signal detector, with 100 ps bits, each
-slicer sampling its own bits mid-bit, and takes obuf's measured offset out of the source so that the
-slicer input is ±20 mV. Runs that failed had no operating point (`doc/failures.md`).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| boost at 5 GHz, lowest codes | at most 3 dB | 1.26 | 0.67 | 0.66 | 1.82 | `boost` |
-| boost at 5 GHz, highest codes | at least 18 dB | 28.1 | 25.1 | 29.0 | 29.0 | `boost` |
+| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.43 | 0.66 | 1.82 | `boost` |
+| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
 | return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples (through obuf, 100 ps bits; see below) | 0 | 0 in 29, 1 run failed | 0 | 0 | 0 in 26, 4 runs failed | `slicer` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | `slicer` |
 | PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | `lane` |
 | bits compared | at least 381 | 416 | 448 | 448 | 416 | `lane` |
 | slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 424 | 323 | 488 | 492 | `lane` |
@@ -110,14 +103,8 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | input at the sampling instant of the ±20 mV bits (`slicer`, 30 samples, ss_hot, ss_cold) | 17.1 to 18.9 mV |
-| slicer | offset and memory with no mismatch (`slicer_offset`) | 0 and 0.25 mV tt, 0.75 and 2.0 mV ss_hot |
-| slicer | supply current (`slicer`, tt, 30 samples) | 4.00 to 4.36 mA |
-| obuf | supply current (`slicer`, tt, 30 samples) | 4.23 to 4.75 mA |
-| obuf | output offset at the slicer input, sigma (`slicer`, 30 samples) | 11.4 mV ss_hot, 9.7 mV ss_cold |
-| obuf | DC gain, -3 dB bandwidth into its lane loads (`eq_ac`) | 5.1 dB and 9.6 GHz tt, 4.6 dB and 7.1 GHz ss_hot |
-| obuf | 1 dB compression margin over ±400 mV at its output (`eq_compression`) | 4.5 dB tt, 4.4 dB ss_hot |
-| obuf | largest npn13G2 Vce in the slicer bench (`slicer`, 30 samples) | 1.13 V tt, 1.03 V ss_hot, 1.19 V ss_cold |
+| slicer | clock to output, 20 mV input (`slicer`, ss_hot, 30 samples) | 24 to 33 ps |
+| slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |

@@ -111,6 +111,19 @@ Figures are from schematic simulations at the corner named.
   offset from one DC sweep off the operating point, and the correction stepped in by a source after
   t = 0, so the transient starts from the operating point that the sweep found.
 
+- **The eight-instance slicer was withdrawn: with two of them on obuf the model's front-end operating
+  point failed at ff_cold.** The master of eight input and eight latch instances a side at 3.2 mA, with
+  obuf at half its output resistance, made 0 wrong decisions at ±20 mV in all 30 samples at tt and
+  ff_cold (ss_hot and ss_cold were stopped after 14 and 8 samples, all right) once the slicer bench read
+  obuf's gain from transient operating points and started the clock buffer's tail at its level. In the
+  lane's model run at ff_cold, the AC deck of the signal path (pads to obuf, both slicers and the
+  adaptation blocks, bench clock held) then had no operating point: "AC operating point failed", NaN in
+  every node. Either slicer alone converged in 12 s; both together defeated gmin and source stepping
+  with `.nodeset` on the clock buffer's tail and outputs and on both slicers' held latches, with
+  `rshunt=1e12`, with KLU, with more gmin and source steps, with `gmin=1e-10`, as the operating point of
+  a transient, and with the clock buffer replaced by 250 ohm from the held clock. The old slicer and
+  obuf stay until the cause is found; the row and the offset budget stand in `signoff/pending`.
+
 ## Dividers and demultiplexers
 
 - **The div2 reset switch at 2 um sank only 100 uA**, so the latch kept toggling in reset. Fix: a 20 um
