@@ -64,7 +64,8 @@ review: setup cells
 # output and ngspice's log) stay in build/crossed. Each bench runs its crossings one after another, so
 # `make -j2 crossed` runs two benches side by side and never one bench twice at once. Failed runs are
 # listed and fail the target.
-CROSSED := return_loss pad_capacitance boost eq_ac eq_headroom eq_compression divider bias limamp pwrdet det_cmp
+CROSSED := return_loss pad_capacitance boost eq_ac eq_headroom eq_compression divider bias limamp pwrdet det_cmp \
+  slicer deser demux_chain
 CROSSINGS := ss_cold_hv ff_hot_lv rc_fast_q_slow rc_slow_q_fast
 crossed: $(CROSSED:%=build/crossed/%)
 	@failed=$$(cat $(CROSSED:%=build/crossed/%.failed)); \
