@@ -63,9 +63,10 @@ review: setup cells
 # the block benches at the crossed corners of benches/crossed.toml, outside CI; the logs (signoff's
 # output and ngspice's log) stay in build/crossed. Each bench runs its crossings one after another, so
 # `make -j2 crossed` runs two benches side by side and never one bench twice at once. Failed runs are
-# listed and fail the target.
-CROSSED := return_loss pad_capacitance boost eq_ac eq_headroom eq_compression divider bias limamp pwrdet det_cmp \
-  slicer deser demux_chain
+# listed and fail the target. demux_chain comes first: its four crossings take an hour in one slot,
+# while the other benches share the second.
+CROSSED := demux_chain return_loss pad_capacitance boost eq_ac eq_headroom eq_compression divider bias limamp \
+  pwrdet det_cmp slicer deser
 CROSSINGS := ss_cold_hv ff_hot_lv rc_fast_q_slow rc_slow_q_fast
 crossed: $(CROSSED:%=build/crossed/%)
 	@failed=$$(cat $(CROSSED:%=build/crossed/%.failed)); \

@@ -221,7 +221,7 @@ bench through `signoff sim` at tt, and `make model` runs the model bench there (
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
 about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
-`make -j2 crossed` runs the block benches at the crossed corners, outside CI (about 30 minutes);
+`make -j2 crossed` runs the block benches at the crossed corners, outside CI (about 65 minutes);
 `doc/crossed_corners.md` says what they are and what they gave.
 
 ## Layout of the project

@@ -29,26 +29,30 @@ It netlists the cells, then runs each bench of its list at each crossing through
 (with the exit status and CPU seconds), and keeps signoff's output and ngspice's log in
 `build/crossed/BENCH.CROSSING.txt` and `.run.log`. Each bench runs its crossings one after another, so
 `-j2` runs two benches side by side and never two ngspice runs of one bench at once. The target fails
-and names the runs that failed. A whole run takes about 30 minutes with `-j2` (about 55 CPU minutes,
-most of it in `pwrdet` and `bias`). To run one bench at one crossing while you design:
+and names the runs that failed. A whole run takes about 65 minutes with `-j2` (about 120 CPU minutes):
+`demux_chain`, first in the list, runs its four crossings one after another in 60 CPU minutes, while
+the other benches share the second slot. To run one bench at one crossing while you design:
 
 ```
 signoff sim benches/crossed.toml divider --corner ss_cold_hv
 ```
 
+Two runs of one bench side by side need their own folders (`--out`): signoff refuses a second run into a
+folder in use.
+
 `benches/crossed.toml` is a configuration of kind models of its own, with the kit, the cells and
 `[spice]` of `signoff/scire.toml`, the four crossings as its `[[corner]]` entries and the benches below.
 It lives outside `signoff/`, so CI, which runs every configuration there, does not run it. It does not
-include the locked limits file, whose corners could not be replaced, so it repeats the four locked rows
-that its benches print (`boost_low`, `boost_high`, `return_loss`, `clock_path_vce`) with their limits,
-and `signoff sim` judges them at each crossing. `signoff validate benches/crossed.toml` accepts it, and
+include the locked limits file, whose corners could not be replaced, so it repeats the locked rows that
+its benches print (`boost_low`, `boost_high`, `return_loss`, `clock_path_vce`, and `slicer_20mv` without
+its mismatch samples) with their limits, and `signoff sim` judges them at each crossing. `signoff validate benches/crossed.toml` accepts it, and
 signoff refused nothing.
 
 Each block bench feeds its blocks from ideal 100 uA references. The bias block's own spread over the
 crossings (bench `bias`) is therefore not in the other benches' figures.
 
-The benches of the blocks that are being redrawn (`slicer`, `slicer_offset`, `demux_chain`, `deser`)
-are not in the list yet. Add them to `CROSSED` in the Makefile when those cells land.
+The benches of the redrawn blocks, `slicer` (nominal, no mismatch samples), `deser` and `demux_chain`,
+are in the list; their results are in their own section below. `slicer_offset` is not.
 
 ## Results
 
@@ -57,7 +61,7 @@ wire loads, nothing extracted). The locked range is the smallest and largest of 
 `tt`, `ss_hot`, `ss_cold` and `ff_cold` through `signoff sim signoff/scire.toml` on the same cells and
 benches, except where it says README, which are the README's figures.
 
-The rows that these benches print, judged at each crossing:
+The rows that these benches print, judged at each crossing (`slicer_20mv` is in the section below):
 
 | row | limit | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
 |---|---|---|---|---|---|---|
@@ -168,9 +172,100 @@ Nothing else failed. These figures came nearest to a row, a device rule or the p
 - **Detector output, up to 1.76 V at `ss_cold_hv`** (1.69 V in README), inside the comparator's 1.0 to
   1.9 V input range.
 
+## Slicer, deserialiser and demultiplexer chain
+
+The benches of the four redrawn blocks ran at each crossing on commit 5274d66 (the cells of dd14e62), on
+the schematic (estimated wire loads, nothing extracted), each through
+`signoff sim benches/crossed.toml BENCH --corner CROSSING` as `make crossed` runs them, two at a time:
+`slicer` through `obuf` into both slicers with no mismatch samples (the nominal run), `deser` with the
+converters, `clkdiv4` and `deser14`, and `demux_chain` with the clock buffer, both slicers, both dividers,
+two `demux12`, four `demux12_slow` and nine converters as loads. CPU seconds: `slicer` 24 to 33 a
+crossing, `deser` 86 to 123, `demux_chain` 733 (`ss_cold_hv`), 831 (`ff_hot_lv`), 1,164
+(`rc_fast_q_slow`) and 870 (`rc_slow_q_fast`).
+
+Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
+every margin and budget holds. The slicer's row:
+
+| row | limit | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
+|---|---|---|---|---|---|---|
+| `slicer_20mv`, no mismatch samples | at most 0 decisions | 0 | 0 | 0 | 0 | 0 (README: 0 in every sample that ran) |
+
+The locked range of `deser` is the smallest and largest of the same bench on the same cells at `tt`,
+`ss_hot`, `ss_cold` and `ff_cold` (the README's figures); that of `slicer` is the same nominal bench at
+those corners through `signoff sim signoff/scire.toml slicer --samples 0` (25 to 35 CPU seconds each).
+The README's `demux_chain` figures came before the slicer was redrawn (eight instances a side at 3.2 mA);
+its column gives the README's range first and, after the semicolon, the same bench on today's cells at
+`tt` and `ss_hot` (864 and 776 CPU seconds).
+
+| bench | figure | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
+|---|---|---|---|---|---|---|
+| `slicer` | wrong decisions at ±20 mV, 6 decisions | 0 | 0 | 0 | 0 | 0 |
+| `slicer` | smallest input at the sampling instant (mV) | 18.93 | 18.57 | 17.85 | 18.93 | 17.52 to 18.78 |
+| `slicer` | obuf DC gain into the slicers and its loads | 1.88 | 1.79 | 1.56 | 2.13 | 1.71 to 1.99 |
+| `slicer` | clock edge in its bit at the slicer input (ps) | 50.6 | 52.1 | 49.9 | 52.9 | 49.4 to 53.0 |
+| `slicer` | slave output swing (mV) | 339 | 279 | 272 | 319 | 274 to 331 |
+| `slicer` | slicer supply current (mA) | 4.13 | 4.32 | 4.18 | 4.05 | 3.89 to 4.31 |
+| `slicer` | obuf supply current (mA) | 4.43 | 4.39 | 4.26 | 4.38 | 4.21 to 4.61 |
+| `slicer` | obuf largest npn13G2 Vce (V) | 1.168 | 1.033 | 1.053 | 1.167 | 1.024 to 1.186 |
+| `deser` | shift register setup slack (ps) | 392.9 | 370.7 | 400.9 | 376.4 | 362.0 to 390.8 |
+| `deser` | shift register hold slack (ps) | 90.1 | 48.8 | 88.8 | 70.4 | 67.4 to 107.1 |
+| `deser` | flip-flop setup at its local clock (ps) | 169.9 | 150.4 | 223.4 | 144.7 | 122.0 to 229.5 |
+| `deser` | flip-flop hold at its local clock (ps) | -32.9 | -9.9 | -23.1 | -26.5 | -39.5 to 5.4 |
+| `deser` | data arrival margin to the next clock edge (ps) | 562.8 | 521.1 | 624.2 | 521.1 | 484.0 to 620.3 |
+| `deser` | word latches' setup and hold margins (ps) | 525.7, 159.3 | 536.9, 173.2 | 519.1, 140.9 | 510.7, 194.3 | 498.3 to 530.8, 125.2 to 213.2 |
+| `deser` | word clock to output, budget 1,600 ps (ps) | 486.2 | 398.0 | 624.7 | 404.9 | 316.8 to 657.8 |
+| `deser` | word capture and hold margins at clk_par (ps) | 2016, 1129 | 2024, 1141 | 1982, 1153 | 2005, 1155 | 1976 to 2025, 1130 to 1159 |
+| `deser` | clk_word against clk_par (ps) | -73.3 | -44.2 | -75.4 | -56.0 | -95.1 to -38.2 |
+| `deser` | held levels from mid-supply (mV) | 540.5 | 475.4 | 467.6 | 483.6 | 475.3 to 537.3 |
+| `deser` | word errors in 36 bits | 0 | 0 | 0 | 0 | 0 |
+| `deser` | converter rise and fall delay (ps) | 351, 333 | 291, 251 | 385, 389 | 306, 284 | 266 to 405, 228 to 417 |
+| `deser` | converted clock duty | 0.478 | 0.450 | 0.506 | 0.473 | 0.452 to 0.526 |
+| `deser` | energy a word, divider and eight deserialisers (pJ) | 3.85 | 3.12 | 2.95 | 3.25 | 3.13 to 3.76 |
+| `deser` | vdd_lv power, converters, divider, deserialiser (mW) | 0.816 | 0.736 | 0.674 | 0.701 | 0.655 to 0.840 |
+| `demux_chain` | first-stage setup and hold margins (ps) | 93.2 to 106.2 | 95.0 to 104.3 | 94.0 to 105.3 | 93.9 to 105.4 | 85.0 to 114.2; 92.5 to 106.7 |
+| `demux_chain` | second-stage setup and hold margins (ps) | 93.3 to 305.8 | 95.1 to 304.5 | 94.6 to 304.8 | 94.4 to 305.1 | 92.9 to 306.2; 92.8 to 306.1 |
+| `demux_chain` | errors, words of eight bits | 0, 19 | 0, 18 | 0, 19 | 0, 19 | 0, 19; 0, 19 |
+| `demux_chain` | largest npn13G2 Vce, six demultiplexers (V) | 1.299 | 1.078 | 1.090 | 1.276 | 1.158 to 1.279; 1.158 to 1.204 |
+| `demux_chain` | supply current, demux12 and demux12_slow (mA) | 2.01, 1.03 | 2.06, 1.07 | 2.01, 1.03 | 1.97, 1.01 | 1.92 to 2.07, 0.98 to 1.07; 2.00 to 2.03, 1.03 to 1.04 |
+| `demux_chain` | slicer output swing into demux12 (mV) | 358 | 321 | 307 | 349 | 350 to 393; 337 to 369 |
+| `demux_chain` | slicer output to stream latency (ps) | 314 to 1013 | 297 to 995 | 320 to 1020 | 293 to 993 | 271 to 1044; 302 to 1044 |
+
+At `ff_hot_lv` the word count is 18 because one fewer rising 1.25 GHz edge falls in the bench's 6 to
+20 ns window; the bit alignment is the same at every crossing.
+
+Nothing missed a row or a budget. Nearest:
+
+- **Shift register hold slack, 48.8 ps at `ff_hot_lv`** (67.4 to 107.1 ps at the locked corners). The
+  earliest data change after the local clock rises comes 38.9 ps after it (fast MOS; 36.0 ps at
+  `ff_cold`), while the C2MOS flip-flop's own hold at its local clock is -9.9 ps there (-31.4 ps at
+  `ff_cold`, +5.4 ps at `ss_hot`): its hold grows with temperature and a low supply, its launch is
+  shortest with fast devices, and no locked corner joins them. The slack stays positive and no word
+  errs. Were more needed, the lever is the flip-flop's own hold, the master closing on its local ck
+  edge, rather than delay added between the stages; it was not examined further.
+- **Word clock to output, 624.7 ps at `rc_fast_q_slow`**, against the 1,600 ps hand-over budget
+  (657.8 ps at `ss_hot`, where the wire capacitance is at wcs).
+- **Held levels, 467.6 mV from mid-supply at `rc_fast_q_slow`** (475.3 mV at `ss_hot`). The crossing
+  differs from `ss_hot` only in resistors and capacitors at bcs. The word outputs and the clk_word
+  master hold on their wire capacitance for 2.8 ns, so the likely cause is the same 125 C leakage
+  draining a smaller capacitance; it was not traced node by node.
+- **obuf's DC gain into the slicers, 1.56 at `rc_fast_q_slow`** (1.71 to 1.99 at the locked corners;
+  1.71 at `ss_hot`, which differs only in resistors and capacitors), for the reason that cuts the
+  cascade's DC gain there (above): rppd loads and degeneration at bcs against the emitter resistance of
+  slow HBTs at 125 C, which does not follow them down. The bench scales its source by the measured
+  gain, so the slicer still sees ±17.9 mV or more and decides right; in the lane the slicer sees that
+  much less signal. The slicer's slave swing is lowest there too, 272 mV (274 mV at `ff_cold`), and in
+  `demux_chain` the slicers drive 307 mV into `demux12` (337.6 mV at `tt`, 369.1 mV at `ss_hot`), with
+  first-stage margins of 94.0 ps or more; the README's run at a fifth less slicer swing (slicer bias
+  78 uA, older slicer) kept 87 ps.
+- **npn13G2 Vce in the demultiplexers, 1.299 V at `ss_cold_hv`** (rule 1.4 V; 1.279 V at `ss_cold` in the
+  README), the high supply adding to it as in the dividers.
+- **The smallest slicer input at its sampling instant, 17.85 mV at `rc_fast_q_slow`** (17.52 mV at
+  `ff_cold`), where ±20 mV is set at DC: obuf's output pole takes a little of each bit.
+
 ## Not run at the crossings yet
 
-- `slicer`, `slicer_offset`, `demux_chain` and `deser`, whose blocks are being redrawn.
+- `slicer_offset` (the slicer's offset and memory by bisection) and the `slicer` row with its 30 mismatch
+  samples.
 - The `model` and `lane` benches, which take 4 and 35 CPU minutes a corner.
 - The block benches with the bias block's own currents at each crossing, beyond the two runs by hand
   above.
