@@ -183,6 +183,13 @@ two `demux12`, four `demux12_slow` and nine converters as loads. CPU seconds: `s
 crossing, `deser` 86 to 123, `demux_chain` 733 (`ss_cold_hv`), 831 (`ff_hot_lv`), 1,164
 (`rc_fast_q_slow`) and 870 (`rc_slow_q_fast`).
 
+The `slicer` and `demux_chain` figures of this section were made with the eight-instance slicer at
+3.2 mA and the obuf of half the output resistance, which were then withdrawn (their master made the
+model's front-end operating point fail at ff_cold, `doc/failures.md`). The four-instance slicer and the
+first obuf, which the project uses again, were not run at the crossings, so for those two benches you
+should read this section as a record of the withdrawn cells. The `deser` figures hold as they stand,
+because neither the converters nor the CMOS changed.
+
 Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
 every margin and budget holds. The slicer's row:
 
@@ -264,6 +271,8 @@ Nothing missed a row or a budget. Nearest:
 
 ## Not run at the crossings yet
 
+- `slicer` and `demux_chain` on the four-instance slicer and the first obuf, which the project uses
+  again (the figures above are of the withdrawn eight-instance slicer).
 - `slicer_offset` (the slicer's offset and memory by bisection) and the `slicer` row with its 30 mismatch
   samples.
 - The `model` and `lane` benches, which take 4 and 35 CPU minutes a corner.
