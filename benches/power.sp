@@ -1,4 +1,4 @@
-Block power at the operating point
+Block power from separate supplies
 * Each group of blocks runs from its own supplies, with 100 uA into each bias input as the bias block
 * gives, so that each supply's current is that group's own. CML power is set by its tails and does not
 * depend on the data; the CMOS deserialiser's switching power is printed by bench deser.
@@ -28,8 +28,7 @@ vhi hi 0 pwl(0 0 2n {vdd_lv})
 vlo lo 0 0
 
 * front end
-xf_term s_term l_term feed
-xterm inp inn vcm s_term 0 rx_term
+xterm inp inn vcm s_stage1 0 rx_term
 vvcm vcm 0 pwl(0 0 2n {cm})
 xf_stage1 s_stage1 l_stage1 feed
 is1a s_stage1 s1a 100u
@@ -141,7 +140,7 @@ xbias l_bias ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 ob8 ob9 ob10 ob11 ob12 ob13 ob14 ob
 .control
 tran 5p 10n 0 20p uic
 * each group's mean power over the last 2 ns, in mW
-foreach group term stage1 stage2 stage3 obuf adapt detect clock slicer first second
+foreach group stage1 stage2 stage3 obuf adapt detect clock slicer first second
   set cc = "v.xf_{$group}.vcc"
   set lv = "v.xf_{$group}.vlv"
   set supply = "s_{$group}"

@@ -34,65 +34,71 @@ below about 200 MHz, which matches the reference's swing to the signal before al
 ## Results
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
-the bench named, through `signoff sim` or `signoff run` on `signoff/scire.toml`, or from the model
-where the table says so. Nothing is extracted yet. The boost, return-loss, slicer, model and lane
-figures come from one whole `.ci/run` on a clean clone of the commit after the one that hung the
-adaptation blocks on `obuf` and added the model (43 minutes on 8 cores, SIGNOFF OPEN with 18 of 27 specification items
-passed and the circuit fault caught); the divider row is from `signoff sim` of bench `divider` at
-every corner on the cells before that commit, whose clock path it did not change. The row of the
-return loss at 125 C and 2.375 V is from `signoff sim` of bench `return_loss` on the commit that added it.
+the bench named, or from the model where the table says so. Nothing is extracted yet. The rows come
+from one whole `.ci/run` on a clean clone of commit b0ccb78 (the hand-drawn CMOS deserialiser, the
+half-current second demultiplexers and the four-instance slicer), CI_SUMMARY.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source, bench |
 |---|---|---|---|---|---|---|
-| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.43 | 0.66 | 1.82 | `boost` |
-| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | `boost` |
-| return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | `slicer` |
-| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | `lane` |
-| bits compared | at least 381 | 416 | 448 | 448 | 416 | `lane` |
-| slicer-input eye height (schematic; the row asks for extraction) | at least 80 mV at ss | 424 | 323 | 488 | 492 | `lane` |
-| slicer-input eye width (schematic; the row asks for extraction) | at least 0.5 UI at ss | 0.83 | 0.79 | 0.80 | 0.86 | `lane` |
-| model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 1.3 | 3.4 | 2.3 | 2.6 | `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | 12.5 | 11.0 | 10.6 | 14.5 | `lane` |
-| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | `divider` |
-| return loss, each corner at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.2 | 15.9 | 15.9 | 17.9 | `return_loss` |
+ROWS
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
-pattern starts at 2 ns, every bias output settles within 12.2 ns of the ramp, the clock divider's
-reset ends at 15 ns, and bits are compared from 20 ns to the end at 62 ns. The bench clock is placed
-at the middle of the slicer-input eye that the model predicts for the corner and codes, 3 ps early
-because the latch decides a few picoseconds after its clock crosses. ngspice's devices are silent in
-transient, so these bit counts say nothing of a low error rate. Other lane figures from the same
-run:
+pattern starts at 2 ns, the clock divider's reset ends at 8 ns, and bits are compared from 16 ns to the
+end at 58 ns. The bench clock is placed at the middle of the slicer-input eye that the model predicts
+for the corner and codes, 3 ps early because the latch decides a few picoseconds after its clock
+crosses. ngspice's devices are silent in transient, so these bit counts say nothing of a low error
+rate. Other lane figures from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | 125.4 | 109.6 | 105.5 | 144.5 |
-| model's eye height at the slicer input, same bits (mV) | 430.2 | 334.2 | 499.3 | 504.9 |
-| clock from the measured eye middle at the slicer input (ps) | -3.1 | -3.5 | -4.0 | -3.7 |
-| CPU seconds, the model's runs (AC at the lane's codes, clock buffer) | 9 | 12 | 16 | 18 |
-| CPU seconds, main run | 1,770 | 1,622 | 2,086 | 2,354 |
+LANEFIG
 
-The adaptation blocks on `obuf` cost 8.6 mW at tt and lower the slicer-input eye by about 8 %,
-mostly through the 3 kohm input of the detector's `lf` path. The main run costs 26 to 38 CPU seconds a nanosecond. In 10 ns runs of the lane with ideal bias, the
-clock divider and the eight deserialisers (about 2,700 PSP transistors of kit standard cells) took 82 % of it, so
-they set the lane's cost, not the CML path. The lane does not yet meet the plan's aim of 20 CPU
-minutes a corner.
+### Lane cost
 
-The lane figures above are from the standard-cell deserialiser, and the lane has not been rerun since.
-`clkdiv4` and `deser14` are now drawn of sg13_lv C2MOS stages, with the load clock gated once in
-`clkdiv4`: the shift register of four flip-flops (`dff_c2mos`), a word register of four clocked
-inverters (`cinv_c2mos`) that latch the shift register's master nodes while load is high, and in the
-divider flip-flops with an asynchronous reset (`dffr_c2mos`). That is 58 transistors a deserialiser
-and 65 in the divider, 529 in all against 2,704. A scratch deck of that part alone (nine converters fed
-from CML sources through 400 ohm, the lane's solver options, 10 ns at tt, runs one after the other on
-one machine) took 179 and 200 CPU seconds with the standard cells and 63 with the new cells, 27 of them
-in the operating point, because the held nodes have no DC path and the solver falls through to source
-stepping. Started with `uic`, as the lane starts, it took 191 and 196 CPU seconds with the standard
-cells and 34 to 41 with the new ones, 6 of them the converters', so the CMOS part costs 15 to 19 % of
-what it did, and draws 1.0 mW against 3.5 mW (3.3 against 11.2 pJ a word). If the rest of the lane keeps its 18 % of the 187 CPU seconds that 10 ns took with KLU, the lane
-falls to about a third of its cost.
+The table gives the lane's main ngspice run in CPU seconds on this machine (8 cores). The old lane
+(commit 09a2ec0, standard-cell deserialiser, 62 ns) ran its four corners side by side with other block
+benches; the new lane's figures are from the CI run above, its four corners side by side with the rest
+of the sign-off. Both ran with a load of 7 to 13 processes on the 8 cores.
+
+| corner | old lane, 62 ns | this lane, 58 ns | ratio |
+|---|---|---|---|
+COST
+
+A tt lane of the new CMOS with the old start (60 ns), run beside the old lanes, took 2,089 CPU
+seconds. Cut-down decks of the first 10 ns at tt (`uic`, the lane's options) show where the time
+goes: the whole lane 211 s, without `clkdiv4` and the eight `deser14` 135 s, also without the
+adaptation blocks 123 s. The CML path and its bias take about two thirds of what is left, because every
+device is evaluated at the 3 ps steps that the 5 GHz edges need (about 3,150 time points and 10,600
+Newton iterations in 10 ns). The lane misses the aim of a third by a little; a DC operating point of the
+whole lane and `reltol=1e-3` both stopped the run (`doc/failures.md`, Lane).
+
+### Power of each block
+
+Bench `power` runs each group of blocks from its own supplies at tt, with 100 uA into each bias input
+as the bias block gives, and prints its mean power from 8 to 10 ns (the bias block's figure is its own
+overhead, with its outputs open). The CMOS deserialiser's switching power comes from bench `deser`.
+
+| group | blocks | mW |
+|---|---|---|
+| stage 1 | `ctle1`, `blend1`, `alpha_dac`, `rx_term` at code 31 | 15.4 |
+| stage 2 | `ctle`, `blend`, `alpha_dac` at code 16 | 15.2 |
+| stage 3 | `blend`, `alpha_dac` at code 0, `ctle` off | 9.9 |
+| obuf | `obuf` | 5.8 |
+| limiter | `limamp`, `swing_dac` | 3.6 |
+| detectors | two `pwrdet`, `det_cmp` | 2.5 |
+| clock | `clkbuf`, two `div2` | 12.0 |
+| slicers | two `slicer` | 13.6 |
+| first demultiplexers | two `demux12` at 2.5 GHz | 10.6 |
+| second demultiplexers | four `demux12_slow` at 1.25 GHz | 11.4 |
+| converters | nine `cml2cmos` | 7.9 |
+| CMOS | `clkdiv4`, eight `deser14` (`deser`) | 1.1 |
+| bias | `bias`, its own overhead | 1.2 |
+| sum | | 120.2 |
+
+The lane draws less (LANE_TT_MW mW at tt) because the bias block's outputs give 93 to 106 uA rather
+than the bench's ideal 100 uA. The four `demux12_slow` save 9.8 mW against four `demux12`, and the
+hand-drawn CMOS about 2.5 mW against the standard cells.
 
 Other figures from the block benches, at tt unless stated:
 

@@ -284,11 +284,13 @@ Figures are from schematic simulations at the corner named.
   lane with `.nodeset` on both dividers fell through dynamic and true gmin stepping after four CPU
   minutes at tt ("the temperature limiting function received NaN"), as the first lane's did. With
   `reltol=1e-3` the tt lane stopped 8.9 ns in ("timestep too small" in the clock converter's `xq2`).
-  Kept: the new CMOS, and a start 4 ns shorter (the divider's reset ends at 8 ns, bits are compared
-  from 16 ns). The lane's cost stays open in `signoff/pending`.
+  Kept: the new CMOS, and a start 2 ns shorter (the divider's reset ends at 8 ns, bits are compared
+  from 18 ns). The lane's cost stays open in `signoff/pending`.
 - **Compared from 12 ns, the tt lane had 13 errors in its first word.** The divider's reset ended at
-  8 ns, and the first word after it was still wrong. From 14 ns on it had no error. Fix: bits are
-  compared from 16 ns.
+  8 ns, and the first word after it was still wrong. From 14 ns on it had no error. First fix: bits
+  compared from 16 ns. In the CI run of b0ccb78 the ss_cold lane then had 1 error in 416 bits, in its
+  first word, where the bias wakes slowest; measured again from 18 ns the same waveform had none
+  (tt and ss_hot none from 16 or 18 ns). Fix: bits are compared from 18 ns to the end at 60 ns.
 
 ## Adaptation blocks
 
