@@ -39,13 +39,14 @@ from one whole `.ci/run` on a clean clone of commit b0ccb78 (the hand-drawn CMOS
 half-current second demultiplexers and the four-instance slicer), in which the specification's rows took 45 minutes on 8 cores with 18 of 28 items
 passed. That run missed one row that had been met: the ss_cold lane had 1 error in 416 bits, in its
 first word, compared from 16 ns. The lane has since compared bits from 18 ns to the end at 60 ns, and
-the ss_cold figures of the PRBS rows below are that waveform measured again from 18 ns (0 errors in 384
-bits) and SSCOLD_RUN.
+the ss_cold figures of the PRBS rows below come from `signoff sim` of the lane at ss_cold on commit
+a64209b, which compares so: 0 errors in 416 bits, the same eye (488.3 mV, 0.80 UI) and 2,211 CPU
+seconds for its 60 ns. The CI waveform measured again from 18 ns had no error either.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source, bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 (see above) | 0 | schematic, `lane` |
-| bits compared | at least 381 | 416 | 416 | 384 (see above) | 416 | schematic, `lane` |
+| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 (a64209b, see above) | 0 | schematic, `lane` |
+| bits compared | at least 381 | 416 | 416 | 416 (a64209b, see above) | 416 | schematic, `lane` |
 | slicer-input eye height (the row asks for extraction) | at least 80 mV at ss | 424.7 | 322.2 | 488.3 | 492.2 | schematic, `lane` |
 | slicer-input eye width (the row asks for extraction) | at least 0.5 UI at ss | 0.83 | 0.79 | 0.80 | 0.86 | schematic, `lane` |
 | slicer-input eye width, stretch | at least 0.6 UI | 0.83 | 0.79 | 0.80 | 0.86 | schematic, `lane` |
@@ -248,7 +249,7 @@ scikit-rf, matplotlib) and checks
 that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt, and `make model` runs the model bench there (about 9 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
-about 45 minutes on 8 cores. `make review` runs the benches that the design review asked for
+about an hour on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.
 `make -j2 crossed` runs the block benches at the crossed corners, outside CI (about 65 minutes);
 `doc/crossed_corners.md` says what they are and what they gave.
