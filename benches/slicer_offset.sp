@@ -1,11 +1,15 @@
-slicer offset by bisection
+slicer offset and memory by bisection
 * Set bias and latch nodes near their working levels, because the HBT latches fail the plain operating point under mismatch.
-.nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8
-.nodeset v(qp)={vdd} v(qn)={vdd-0.35} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.35}
+.nodeset v(ibclk)=0.8 v(ibdut)=0.8 v(ib180)=0.8 v(ibdiv)=0.8 v(ibobuf)=0.8 v(iblim)=0.8 v(ibdet)=0.8
+.nodeset v(isw)=0.7 v(q180p)={vdd} v(q180n)={vdd-0.3} v(x180.mp)={vdd} v(x180.mn)={vdd-0.32}
+.nodeset v(qp)={vdd} v(qn)={vdd-0.3} v(xdut.mp)={vdd} v(xdut.mn)={vdd-0.32}
 * The divider load starts in a legal state: latch b tracks latch a, which holds qip high.
 .nodeset v(qip)={vdd} v(qin)={vdd-0.36} v(qqp)={vdd} v(qqn)={vdd-0.36}
-* Gear integration and a 2 ps step limit, because the transient stalls at the first clock edge in some mismatch samples.
-.option method=gear
+* The clock buffer's tail starts a base-emitter drop below the high clock input.
+.nodeset v(xclk.tail)={ckcm-0.8} v(ckbp)={vdd-0.4} v(ckbn)={vdd}
+* Gear integration and a 2 ps step limit, because the transient stalls at the first clock edge in some mismatch samples;
+* rshunt, because the operating point with obuf and its loads fails at tt without it.
+.option method=gear rshunt=1e12
 
 * supplies and bias
 vcc vcc 0 {vdd}
@@ -13,9 +17,11 @@ iclk 0 ibclk 100u
 idut 0 ibdut 100u
 i180 0 ib180 100u
 idiv 0 ibdiv 100u
+iobuf 0 ibobuf 100u
+ilim 0 iblim 100u
+idet 0 ibdet 100u
 
 * bench clock, 5 GHz, 600 mVppd through 50 ohm per side, rising crossings at 120 ps + k*200 ps
-* The clock rises 20 ps after each source bit's centre, so the slicer samples the eye centre behind obuf's output pole.
 .param ckcm={vdd-0.2}
 vckp ckp_src 0 pulse({ckcm-0.15} {ckcm+0.15} 107.5p 25p 25p 75p 200p)
 vckn ckn_src 0 pulse({ckcm+0.15} {ckcm-0.15} 107.5p 25p 25p 75p 200p)
@@ -23,27 +29,45 @@ rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 xclk ckp ckn ckbp ckbn ibclk vcc 0 clkbuf
 
-* data, bit k from k*200 ps with 25 ps edges, 0 V differential at the operating point
-* pattern: 0, -400, vlow, +400, vhigh (differential)
-.param dcm={vdd-0.2}
-.param a=0.2 vlow=0 vhigh=0
-vdp dsp 0 pwl(0 {dcm} 0.200n {dcm} 0.225n {dcm-a} 0.400n {dcm-a} 0.425n {dcm+vlow/2}
-+ 0.600n {dcm+vlow/2} 0.625n {dcm+a} 0.800n {dcm+a} 0.825n {dcm+vhigh/2})
-vdn dsn 0 pwl(0 {dcm} 0.200n {dcm} 0.225n {dcm+a} 0.400n {dcm+a} 0.425n {dcm-vlow/2}
-+ 0.600n {dcm-vlow/2} 0.625n {dcm-a} 0.800n {dcm-a} 0.825n {dcm-vhigh/2})
+* data, 100 ps bits crossing at tb + j*100 ps with 25 ps edges, 0 V differential at the operating point
+* The ck0 slicer under test samples the even bits, the ck180 slicer the odd ones, each mid-bit at the
+* slicer input (tb is set so that clock_in_bit_ps below reads about 50 ps).
+* bits 0 to 8: 0, +a, -a, vlow, vlow, -a, +a, vhigh, vhigh (differential, at obuf's input)
+* vlow follows a low decision of the slicer under test, vhigh a high one. The odd bit before each
+* test bit carries the same level, so no edge falls within 150 ps of the sampling instant, and the
+* odd bit before each full-swing decision is its opposite, so the two bits before a test average to
+* zero: the detector's low-pass input (design review 20) then holds no memory of them.
+.param tb=59p u=100p e=12.5p a=0.2 vlow=0 vhigh=0
+vpat pat 0 pwl(0 0 {tb+u-e} 0 {tb+u+e} {a} {tb+2*u-e} {a} {tb+2*u+e} {-a} {tb+3*u-e} {-a} {tb+3*u+e} {vlow}
++ {tb+5*u-e} {vlow} {tb+5*u+e} {-a} {tb+6*u-e} {-a} {tb+6*u+e} {a} {tb+7*u-e} {a} {tb+7*u+e} {vhigh}
++ {tb+9*u-e} {vhigh} {tb+9*u+e} 0)
+vtest bits pat dc 0
 
-* obuf output resistance and its other loads
-rdp dsp dp 260
-rdn dsn dn 260
-cdp dp 0 25f
-cdn dn 0 25f
+* stage 3's output: 320 ohm a side near vcc - 0.3 V, into the obuf cell itself
+vcm cm vcc dc -0.3
+esp sp cm bits 0 0.5
+esn sn cm bits 0 -0.5
+rsp sp inp 320
+rsn sn inn 320
+xobuf inp inn dp dn ibobuf vcc 0 obuf
 
-* clock buffer loads: device under test, the 180 degree slicer and the first divider
+* obuf's other loads as in the lane: limamp at swing code 0, and the signal detector in high-pass mode
+* The limiter's last tail takes swing_dac's code-0 current (20 uA) from a plain source, because
+* swing_dac's mirror defeats the operating point in some mismatch samples at ss_hot.
+xlim dp dn lp ln isw iblim vcc 0 limamp
+isw0 0 isw 20u
+xlimp lp 0 cap_cmim w=3.65u l=3.65u m=1
+xlimn ln 0 cap_cmim w=3.65u l=3.65u m=1
+xdet dp dn 0 pdet ibdet vcc 0 pwrdet
+cdet pdet 0 20f
+
+* clock buffer loads: the slicer under test, the ck180 slicer and the first divider
 xdut dp dn ckbp ckbn qp qn ibdut vcc 0 slicer
 x180 dp dn ckbn ckbp q180p q180n ib180 vcc 0 slicer
 xdiv ckbp ckbn qip qin qqp qqn ibdiv vcc 0 div2
 
-* demux12 data input stand-in: two input pairs
+* demux12 data input stand-in on each slicer: two input pairs
+.subckt demuxin qp qn vcc
 rl1 vcc l1p 300
 rl2 vcc l1n 300
 rl3 vcc l2p 300
@@ -54,39 +78,74 @@ xl3 l2n qp e2 0 npn13G2 Nx=1
 xl4 l2p qn e2 0 npn13G2 Nx=1
 il1 e1 0 0.7m
 il2 e2 0 0.7m
+.ends demuxin
+xload qp qn vcc demuxin
+xload180 q180p q180n vcc demuxin
 
+* differential probes
 eqd qd 0 qp qn 1
+edd dd 0 dp dn 1
+eckd ckd 0 ckbp ckbn 1
 
 .control
-* bisect both thresholds at once: vlow follows a full-swing low bit, vhigh a full-swing high bit
-let low_lo = -0.025
-let low_hi = 0.025
-let high_lo = -0.025
-let high_hi = 0.025
+* Vectors shared between analyses live in the const plot, so they are made before the first one.
+let gain = 0
+let vos = 0
+let low_lo = -0.032
+let low_hi = 0.032
+let high_lo = -0.032
+let high_hi = 0.032
+let vlow = 0
+let vhigh = 0
 let step = 0
-while step < 10
-  let vlow = (low_lo + low_hi)/2
-  let vhigh = (high_lo + high_hi)/2
-  alterparam vlow = $&vlow
-  alterparam vhigh = $&vhigh
+* obuf's DC gain and output offset, from the operating points at 0 and +10 mV at its input
+* Transient operating points, because the DC operating point fails at ff_cold in some samples
+* (NaN in the clock buffer) where the transient's converges.
+tran 1p 1p
+meas tran vd0 find v(dd) at=0
+let const.vos = vd0
+alter vtest dc=0.01
+tran 1p 1p
+meas tran vd1 find v(dd) at=0
+let const.gain = (vd1 - vos)/0.01
+alter vtest dc=0
+let obuf_gain = gain
+let obuf_offset_mv = 1e3*vos
+print obuf_gain obuf_offset_mv
+
+* bisect both thresholds at once, at the slicer input: vlow after a low decision, vhigh after a high one
+while step < 7
+  let const.vlow = (low_lo + low_hi)/2
+  let const.vhigh = (high_lo + high_hi)/2
+  let slow = (vlow - vos)/gain
+  let shigh = (vhigh - vos)/gain
+  alterparam vlow = $&slow
+  alterparam vhigh = $&shigh
   reset
-  tran 5p 1.12n 0 2p
+  tran 5p 1.1n 0 2p
   meas tran qlow find v(qd) at=0.67n
   meas tran qhigh find v(qd) at=1.07n
   if qlow gt 0
-    let low_hi = vlow
+    let const.low_hi = vlow
   else
-    let low_lo = vlow
+    let const.low_lo = vlow
   end
   if qhigh gt 0
-    let high_hi = vhigh
+    let const.high_hi = vhigh
   else
-    let high_lo = vhigh
+    let const.high_lo = vhigh
   end
-  let step = step + 1
+  let const.step = step + 1
 end
 
-* report thresholds, offset and memory of the previous decision
+* where the clock falls in its bit: bit 2 starts at the slicer input where +a turns to -a,
+* and the ck0 clock that samples it crosses this later
+meas tran tedge when v(dd)=0 fall=1 td=220p
+meas tran tclock when v(ckd)=0 rise=2
+let clock_in_bit_ps = (tclock - tedge)*1e12
+print clock_in_bit_ps
+
+* report thresholds, offset and memory of the previous decision, at the slicer input
 let threshold_after_low_mv = 500*(low_lo + low_hi)
 let threshold_after_high_mv = 500*(high_lo + high_hi)
 let offset_mv = (threshold_after_low_mv + threshold_after_high_mv)/2

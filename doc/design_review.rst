@@ -183,26 +183,22 @@ row says so and the case stands in ``signoff/pending``.
        +17.6 mV, and the +20 mV bit after a low bit was decided wrong.
      - blocks ``slicer_20mv``
      - The master's input pair and its latch pair are each eight separately drawn instances a side.
-     - row ``slicer_20mv`` (30 samples at every corner); bench ``slicer_offset``. A master of eight
-       instances a side at 3.2 mA made 0 wrong decisions in all 30 samples at tt and ff_cold, but
-       with two of them on ``obuf`` the model's front-end operating point failed at ff_cold, so it
-       was withdrawn (``doc/failures.md``, Slicer and clock) and the row stands in
-       ``signoff/pending``
+     - row ``slicer_20mv`` (30 samples at every corner, 0 wrong decisions in every sample); bench
+       ``slicer_offset`` (offset at every corner, 30 samples); fault ``slicer_latch_m8`` (the latch
+       pair as one instance with m=8 must fail the row)
    * - 22
      - The memory of the previous decision is the latch's kickback decaying in ``obuf``'s output
        resistance: 5.5 mV at ss_hot at 260 ohm with no mismatch.
      - blocks ``slicer_20mv`` at ss_hot
      - ``obuf`` runs at more current into lower loads, so its output pole stays near 10 ps with
        the larger slicer inputs, and the slicer benches drive through ``obuf`` itself.
-     - bench ``slicer_offset`` (memory at every corner); the ``lane``'s slicer-input eye; withdrawn
-       with case 21, so the memory budget stands in ``signoff/pending``
+     - bench ``slicer_offset`` (memory at every corner, 30 samples); the ``lane``'s slicer-input eye
    * - 23
      - The slicer benches sent 200 ps bits to two slicers clocked 100 ps apart, so the 180 degree
        slicer regenerated from every data edge and its kickback depended on the pattern.
      - degrades the slicer row's evidence
      - Each slicer samples its own 100 ps bits mid-bit, as in the lane.
-     - benches ``slicer`` and ``slicer_offset``; the benches that do so were withdrawn with case
-       21 and stand in ``signoff/pending``
+     - benches ``slicer`` and ``slicer_offset`` (``clock_in_bit_ps`` printed in every run)
    * - 24
      - ``clkdiv4`` and the eight ``deser14`` held 2,704 standard-cell transistors and took about 80 %
        of the lane's CPU time, so CI neared its limit.

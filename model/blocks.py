@@ -41,6 +41,10 @@ def front_deck(corner, control, title):
 .include {ROOT}/spice/eq_stage.sp
 .include signal.sp
 .param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
+* 1 nS from every node to ground gives the common emitters of the held slicers' off pairs a DC level:
+* at ff_cold they float, and the operating point failed with the eight-instance master (NaN through
+* gmin and source stepping). It moves the slicer input by 0.2 mV and obuf's transfer by under 0.05 dB.
+.option rshunt=1e9
 
 * bench clock held with the master latches tracking, codes set by alter
 {held_inputs((0, 0, 0))}

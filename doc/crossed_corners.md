@@ -183,23 +183,24 @@ two `demux12`, four `demux12_slow` and nine converters as loads. CPU seconds: `s
 crossing, `deser` 86 to 123, `demux_chain` 733 (`ss_cold_hv`), 831 (`ff_hot_lv`), 1,164
 (`rc_fast_q_slow`) and 870 (`rc_slow_q_fast`).
 
-The `slicer` and `demux_chain` figures of this section were made with the eight-instance slicer at
-3.2 mA and the obuf of half the output resistance, which were then withdrawn (their master made the
-model's front-end operating point fail at ff_cold, `doc/failures.md`). The four-instance slicer and the
-first obuf, which the project uses again, were not run at the crossings, so for those two benches you
-should read this section as a record of the withdrawn cells. The `deser` figures hold as they stand,
-because neither the converters nor the CMOS changed.
+The `slicer` figures below are of today's cell: the eight-instance master at 3.2 mA with its
+neutralisation drawn as two Nx=6 devices a side, and the obuf of half the output resistance, run again
+at the four crossings with `make build/crossed/slicer` (30 to 39 CPU seconds a crossing). The
+`demux_chain` figures were made with the same master when its neutralisation was twelve Nx=1 devices a
+side (the same collector-base capacitance; the slicer's own figures moved by under 0.1 mV, 1 ps and
+1 % between the two), and were not run again. The `deser` figures hold as they stand, because neither
+the converters nor the CMOS changed.
 
 Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
 every margin and budget holds. The slicer's row:
 
 | row | limit | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
 |---|---|---|---|---|---|---|
-| `slicer_20mv`, no mismatch samples | at most 0 decisions | 0 | 0 | 0 | 0 | 0 (README: 0 in every sample that ran) |
+| `slicer_20mv`, no mismatch samples | at most 0 decisions | 0 | 0 | 0 | 0 | 0 (row `slicer_20mv`: 0 in each of 30 samples at every corner) |
 
 The locked range of `deser` is the smallest and largest of the same bench on the same cells at `tt`,
 `ss_hot`, `ss_cold` and `ff_cold` (the README's figures); that of `slicer` is the same nominal bench at
-those corners through `signoff sim signoff/scire.toml slicer --samples 0` (25 to 35 CPU seconds each).
+those corners through `signoff sim signoff/scire.toml slicer --samples 0`.
 The README's `demux_chain` figures came before the slicer was redrawn (eight instances a side at 3.2 mA);
 its column gives the README's range first and, after the semicolon, the same bench on today's cells at
 `tt` and `ss_hot` (864 and 776 CPU seconds).
@@ -207,13 +208,13 @@ its column gives the README's range first and, after the semicolon, the same ben
 | bench | figure | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
 |---|---|---|---|---|---|---|
 | `slicer` | wrong decisions at ±20 mV, 6 decisions | 0 | 0 | 0 | 0 | 0 |
-| `slicer` | smallest input at the sampling instant (mV) | 18.93 | 18.57 | 17.85 | 18.93 | 17.52 to 18.78 |
-| `slicer` | obuf DC gain into the slicers and its loads | 1.88 | 1.79 | 1.56 | 2.13 | 1.71 to 1.99 |
-| `slicer` | clock edge in its bit at the slicer input (ps) | 50.6 | 52.1 | 49.9 | 52.9 | 49.4 to 53.0 |
-| `slicer` | slave output swing (mV) | 339 | 279 | 272 | 319 | 274 to 331 |
+| `slicer` | smallest input at the sampling instant (mV) | 18.92 | 18.51 | 17.81 | 18.93 | 17.49 to 18.80 |
+| `slicer` | obuf DC gain into the slicers and its loads | 1.88 | 1.78 | 1.56 | 2.13 | 1.71 to 1.99 |
+| `slicer` | clock edge in its bit at the slicer input (ps) | 50.6 | 52.1 | 49.9 | 52.5 | 49.4 to 52.8 |
+| `slicer` | slave output swing (mV) | 339 | 278 | 271 | 318 | 274 to 330 |
 | `slicer` | slicer supply current (mA) | 4.13 | 4.32 | 4.18 | 4.05 | 3.89 to 4.31 |
 | `slicer` | obuf supply current (mA) | 4.43 | 4.39 | 4.26 | 4.38 | 4.21 to 4.61 |
-| `slicer` | obuf largest npn13G2 Vce (V) | 1.168 | 1.033 | 1.053 | 1.167 | 1.024 to 1.186 |
+| `slicer` | obuf largest npn13G2 Vce (V) | 1.169 | 1.033 | 1.053 | 1.167 | 1.024 to 1.187 |
 | `deser` | shift register setup slack (ps) | 392.9 | 370.7 | 400.9 | 376.4 | 362.0 to 390.8 |
 | `deser` | shift register hold slack (ps) | 90.1 | 48.8 | 88.8 | 70.4 | 67.4 to 107.1 |
 | `deser` | flip-flop setup at its local clock (ps) | 169.9 | 150.4 | 223.4 | 144.7 | 122.0 to 229.5 |
@@ -259,20 +260,20 @@ Nothing missed a row or a budget. Nearest:
   1.71 at `ss_hot`, which differs only in resistors and capacitors), for the reason that cuts the
   cascade's DC gain there (above): rppd loads and degeneration at bcs against the emitter resistance of
   slow HBTs at 125 C, which does not follow them down. The bench scales its source by the measured
-  gain, so the slicer still sees ±17.9 mV or more and decides right; in the lane the slicer sees that
-  much less signal. The slicer's slave swing is lowest there too, 272 mV (274 mV at `ff_cold`), and in
+  gain, so the slicer still sees ±17.8 mV or more and decides right; in the lane the slicer sees that
+  much less signal. The slicer's slave swing is lowest there too, 271 mV (274 mV at `ff_cold`), and in
   `demux_chain` the slicers drive 307 mV into `demux12` (337.6 mV at `tt`, 369.1 mV at `ss_hot`), with
   first-stage margins of 94.0 ps or more; the README's run at a fifth less slicer swing (slicer bias
   78 uA, older slicer) kept 87 ps.
 - **npn13G2 Vce in the demultiplexers, 1.299 V at `ss_cold_hv`** (rule 1.4 V; 1.279 V at `ss_cold` in the
   README), the high supply adding to it as in the dividers.
-- **The smallest slicer input at its sampling instant, 17.85 mV at `rc_fast_q_slow`** (17.52 mV at
+- **The smallest slicer input at its sampling instant, 17.81 mV at `rc_fast_q_slow`** (17.49 mV at
   `ff_cold`), where ±20 mV is set at DC: obuf's output pole takes a little of each bit.
 
 ## Not run at the crossings yet
 
-- `slicer` and `demux_chain` on the four-instance slicer and the first obuf, which the project uses
-  again (the figures above are of the withdrawn eight-instance slicer).
+- `demux_chain` on today's slicer (its figures above are of the same master with twelve Nx=1
+  neutralisation devices a side).
 - `slicer_offset` (the slicer's offset and memory by bisection) and the `slicer` row with its 30 mismatch
   samples.
 - The `model` and `lane` benches, which take 4 and 35 CPU minutes a corner.

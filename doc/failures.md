@@ -100,29 +100,44 @@ Figures are from schematic simulations at the corner named.
   (singular matrix in the demux stand-in on the slicer under test): the ck180 slicer's latches had no
   preset. Fix: the ck180 slicer's latch nodes are preset like the slicer under test's; sample 4 and
   ss_hot samples 3 and 15 then converge.
-- **Still open: the operating point of `slicer` fails in 4 of 30 samples at ff_cold** (4, 7, 24, 28;
-  "timestep too small" at the clock buffer's transistor, NaN from the first iteration), with the bias
-  presets, `rshunt`, the plain iswing source and both slicers' latch presets in place. Dropping the
-  latch presets converged samples 4 and 7 but not 24 and 28 (by hand, same seeds). The 26 samples
-  that ran made 0 wrong decisions.
+- **The operating point of `slicer` failed in 4 of 30 samples at ff_cold** (4, 7, 24, 28), with the
+  bias presets, `rshunt`, the plain iswing source and both slicers' latch presets in place. In all
+  four the first analysis, the DC sweep that measures obuf's gain and offset, got NaN in an HBT thermal
+  node at the first iteration (the clock buffer's tail went NaN), then gmin, source stepping and the
+  transient fallback failed, "trouble with xclk.xqp" (the clock buffer's off transistor). A plain `op`
+  failed the same way, and a DC sweep run after a good transient operating point converged to a false
+  state (obuf's outputs at 0.59 V). The transient's own operating point converged by source stepping in
+  every one of the four. Dropping the latch presets or presetting only the clock buffer's tail fixed
+  sample 4 only. Fix: obuf's gain and offset are read at t = 0 of two one-step transients, at 0 and
+  +10 mV, and the clock buffer's tail is preset one Vbe under the high clock input, in `slicer` and
+  `slicer_offset` alike.
 - **obuf's offset correction failed in 2 of 30 samples at tt**: operating points taken at +-10 mV
   after `alterparam` returned a gain of 0 (sample 10) or failed in the transient's own operating point
   (sample 19, which still printed 0 errors because its loop ran on missing vectors). Fix: gain and
   offset from one DC sweep off the operating point, and the correction stepped in by a source after
   t = 0, so the transient starts from the operating point that the sweep found.
 
-- **The eight-instance slicer was withdrawn: with two of them on obuf the model's front-end operating
-  point failed at ff_cold.** The master of eight input and eight latch instances a side at 3.2 mA, with
-  obuf at half its output resistance, made 0 wrong decisions at ±20 mV in all 30 samples at tt and
-  ff_cold (ss_hot and ss_cold were stopped after 14 and 8 samples, all right) once the slicer bench read
-  obuf's gain from transient operating points and started the clock buffer's tail at its level. In the
-  lane's model run at ff_cold, the AC deck of the signal path (pads to obuf, both slicers and the
-  adaptation blocks, bench clock held) then had no operating point: "AC operating point failed", NaN in
-  every node. Either slicer alone converged in 12 s; both together defeated gmin and source stepping
-  with `.nodeset` on the clock buffer's tail and outputs and on both slicers' held latches, with
-  `rshunt=1e12`, with KLU, with more gmin and source steps, with `gmin=1e-10`, as the operating point of
-  a transient, and with the clock buffer replaced by 250 ohm from the held clock. The old slicer and
-  obuf stay until the cause is found; the row and the offset budget stand in `signoff/pending`.
+- **With two eight-instance slicers on obuf the model's front-end operating point failed at ff_cold**
+  ("AC operating point failed", NaN in every node), and the slicer was withdrawn for a while. Cause, found
+  on the AC deck cut to one operating point at ff_cold (5 minutes a failure, seconds a success): the
+  held halves of the slicers. With the bench clock held, slicer 0's slave and slicer 1's master hold,
+  and the common emitter of each one's off data pair (`sdata`, `mdata`) has no DC path but junction
+  leakage, which at -40 C is far below gmin's 1 pA. The HBT thermal nodes went NaN at the first
+  iteration, and gmin stepping, source stepping and the transient fallback all failed. Either slicer
+  alone, both slicers with their masters tracking, both without the adaptation blocks, and self-heating
+  off in the slave's data pair alone all converged; both masters holding failed. Tried and failed:
+  nodesets of every node from an operating point without self-heating, nodesets of the held latches in
+  a decided state, a 1 uA current deciding each held latch, more gmin and source steps, `itl1=1000`,
+  `pivtol`, `pivrel`, KLU, `abstol`/`vntol`, and the neutralisation as two Nx=6 devices a side.
+  Self-heating off in both slicers converged at ff_cold (with twelve neutralisation devices a side) but
+  failed at tt (with two Nx=6). Fix: `rshunt=1e9` in the
+  model's front-end decks, 1 nS from every node to ground (`1e10` failed at a second code, `1e8` moved
+  the slicer input by 1.6 mV). With it the front end's operating point converges at ff_cold at every
+  code; at tt it moves the slicer input by 0.2 mV and obuf's transfer by under 0.05 dB up to 20 GHz.
+  The benches' and the lane's transients do not use it.
+- **Twelve neutralisation devices a side were 48 HBTs in the lane's two slicers**, each evaluated at every
+  time step. Fix: two Nx=6 devices a side, the same collector-base capacitance (it scales with Nx);
+  the neutralisation needs no matching, unlike the input and latch pairs.
 
 ## Dividers and demultiplexers
 
