@@ -119,21 +119,27 @@ overhead, with its outputs open). The CMOS deserialiser's switching power comes 
 | stage 1 | `ctle1`, `blend1`, `alpha_dac`, `rx_term` at code 31 | 15.4 |
 | stage 2 | `ctle`, `blend`, `alpha_dac` at code 16 | 15.2 |
 | stage 3 | `blend`, `alpha_dac` at code 0, `ctle` off | 9.9 |
-| obuf | `obuf` | 5.8 |
+| obuf | `obuf` | 10.5 |
 | limiter | `limamp`, `swing_dac` | 3.6 |
 | detectors | two `pwrdet`, `det_cmp` | 2.5 |
 | clock | `clkbuf`, two `div2` | 12.0 |
-| slicers | two `slicer` | 13.6 |
+| slicers | two `slicer` | 18.5 |
 | first demultiplexers | two `demux12` at 2.5 GHz | 10.6 |
 | second demultiplexers | four `demux12_slow` at 1.25 GHz | 11.4 |
 | converters | nine `cml2cmos` | 7.9 |
 | CMOS | `clkdiv4`, eight `deser14` (`deser`) | 1.1 |
 | bias | `bias`, its own overhead | 1.2 |
-| sum | | 120.2 |
+| sum | | 119.9 |
 
-The lane draws less (112.9 mW at tt) because the bias block's outputs give 93 to 106 uA rather
-than the bench's ideal 100 uA. The four `demux12_slow` save 9.8 mW against four `demux12`, and the
-hand-drawn CMOS about 2.5 mW against the standard cells.
+The groups' figures come from `signoff sim signoff/scire.toml power --corner tt` on today's cells
+(the eight-instance slicers and obuf at half its former output resistance). The lane at tt draws
+126.3 mW (`signoff sim` of the lane at tt, before the CI run below), 6.4 mW more than this sum; there
+every block takes its bias from the bias block (93 to 106 uA an output, against the bench's ideal
+100 uA), and the difference has not been broken down further. The four `demux12_slow` save 9.8 mW
+against four `demux12`, and the hand-drawn CMOS about 2.5 mW against the standard cells, while the
+slicers and obuf take 9.6 mW more than the four-instance slicers and the former obuf did (13.6 and
+5.8 mW); the lane's energy at tt is 12.6 pJ/bit, over the 12.5 pJ/bit that the lane had before the
+slicer, obuf, demultiplexers and CMOS were redrawn, and inside the specification's 15 pJ/bit.
 
 Other figures from the block benches, at tt unless stated:
 
@@ -144,8 +150,8 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | clock to output, 20 mV input (`slicer`, ss_hot, 30 samples) | 24 to 33 ps |
-| slicer | offset sigma and memory (`slicer_offset`, 30 samples) | 3.6 mV tt, 5.3 mV ss_hot; memory 2.0 to 4.2 mV tt, 4.6 to 7.0 mV ss_hot |
+| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner) | 16.3 to 19.1 mV |
+| slicer | offset 4 sigma and memory (`slicer_offset`, 30 samples at every corner; budget 10 and 3 mV) | 8.3 mV tt, 10.3 mV ss_hot, 7.4 mV ss_cold, 7.1 mV ff_cold; memory -0.25 to 3.0 mV |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |

@@ -139,6 +139,14 @@ Figures are from schematic simulations at the corner named.
   time step. Fix: two Nx=6 devices a side, the same collector-base capacitance (it scales with Nx);
   the neutralisation needs no matching, unlike the input and latch pairs.
 
+- **Offset 4 sigma 10.3 mV at ss_hot against the plan's 10 mV** (bench `slicer_offset`, 30 samples;
+  8.3 mV at tt, 7.4 mV at ss_cold, 7.1 mV at ff_cold; memory 3.0 mV or less everywhere), with eight
+  separately drawn input and latch instances a side. The plan's estimate from the two pairs alone,
+  sqrt(sigma_in^2 + (sigma_latch/1.3)^2) with 4.9 mV for a pair of single devices at 125 C, is 8.7 mV; the rest was not
+  broken down. The loads (100 ohm rppd) and the neutralisation (two Nx=6 devices a side, one area draw
+  each) are not in the estimate, and the neutralisation was not run under mismatch as twelve separate
+  devices. Open; row `slicer_20mv` is met in all 30 samples at every corner.
+
 ## Dividers and demultiplexers
 
 - **The div2 reset switch at 2 um sank only 100 uA**, so the latch kept toggling in reset. Fix: a 20 um
