@@ -174,7 +174,7 @@ Nothing else failed. These figures came nearest to a row, a device rule or the p
 
 ## Slicer, deserialiser and demultiplexer chain
 
-The benches of the four redrawn blocks ran at each crossing on commit 5274d66 (the cells of dd14e62), on
+The benches of the four redrawn blocks first ran at each crossing on commit 5274d66 (the cells of dd14e62), on
 the schematic (estimated wire loads, nothing extracted), each through
 `signoff sim benches/crossed.toml BENCH --corner CROSSING` as `make crossed` runs them, two at a time:
 `slicer` through `obuf` into both slicers with no mismatch samples (the nominal run), `deser` with the
@@ -186,9 +186,8 @@ crossing, `deser` 86 to 123, `demux_chain` 733 (`ss_cold_hv`), 831 (`ff_hot_lv`)
 The `slicer` figures below are of today's cell: the eight-instance master at 3.2 mA with its
 neutralisation drawn as two Nx=6 devices a side, and the obuf of half the output resistance, run again
 at the four crossings with `make build/crossed/slicer` (30 to 39 CPU seconds a crossing). The
-`demux_chain` figures were made with the same master when its neutralisation was twelve Nx=1 devices a
-side (the same collector-base capacitance; the slicer's own figures moved by under 0.1 mV, 1 ps and
-1 % between the two), and were not run again. The `deser` figures hold as they stand, because neither
+`demux_chain` figures are of today's cells too, run again with `make build/crossed/demux_chain` (642 to
+750 CPU seconds a crossing). The `deser` figures hold as they stand, because neither
 the converters nor the CMOS changed.
 
 Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
@@ -202,8 +201,9 @@ The locked range of `deser` is the smallest and largest of the same bench on the
 `ss_hot`, `ss_cold` and `ff_cold` (the README's figures); that of `slicer` is the same nominal bench at
 those corners through `signoff sim signoff/scire.toml slicer --samples 0`.
 The README's `demux_chain` figures came before the slicer was redrawn (eight instances a side at 3.2 mA);
-its column gives the README's range first and, after the semicolon, the same bench on today's cells at
-`tt` and `ss_hot` (864 and 776 CPU seconds).
+its column gives the README's range first and, after the semicolon, the same bench at `tt` and `ss_hot`
+with the eight-instance master when its neutralisation was twelve Nx=1 devices a side (864 and 776 CPU
+seconds).
 
 | bench | figure | `ss_cold_hv` | `ff_hot_lv` | `rc_fast_q_slow` | `rc_slow_q_fast` | locked corners |
 |---|---|---|---|---|---|---|
@@ -231,15 +231,15 @@ its column gives the README's range first and, after the semicolon, the same ben
 | `deser` | energy a word, divider and eight deserialisers (pJ) | 3.85 | 3.12 | 2.95 | 3.25 | 3.13 to 3.76 |
 | `deser` | vdd_lv power, converters, divider, deserialiser (mW) | 0.816 | 0.736 | 0.674 | 0.701 | 0.655 to 0.840 |
 | `demux_chain` | first-stage setup and hold margins (ps) | 93.2 to 106.2 | 95.0 to 104.3 | 94.0 to 105.3 | 93.9 to 105.4 | 85.0 to 114.2; 92.5 to 106.7 |
-| `demux_chain` | second-stage setup and hold margins (ps) | 93.3 to 305.8 | 95.1 to 304.5 | 94.6 to 304.8 | 94.4 to 305.1 | 92.9 to 306.2; 92.8 to 306.1 |
-| `demux_chain` | errors, words of eight bits | 0, 19 | 0, 18 | 0, 19 | 0, 19 | 0, 19; 0, 19 |
-| `demux_chain` | largest npn13G2 Vce, six demultiplexers (V) | 1.299 | 1.078 | 1.090 | 1.276 | 1.158 to 1.279; 1.158 to 1.204 |
+| `demux_chain` | second-stage setup and hold margins (ps) | 93.5 to 305.8 | 95.1 to 304.5 | 94.6 to 304.8 | 94.4 to 305.1 | 92.9 to 306.2; 92.8 to 306.1 |
+| `demux_chain` | errors, words of eight bits | 0, 18 | 0, 18 | 0, 19 | 0, 19 | 0, 19; 0, 19 |
+| `demux_chain` | largest npn13G2 Vce, six demultiplexers (V) | 1.301 | 1.078 | 1.090 | 1.276 | 1.158 to 1.279; 1.158 to 1.204 |
 | `demux_chain` | supply current, demux12 and demux12_slow (mA) | 2.01, 1.03 | 2.06, 1.07 | 2.01, 1.03 | 1.97, 1.01 | 1.92 to 2.07, 0.98 to 1.07; 2.00 to 2.03, 1.03 to 1.04 |
-| `demux_chain` | slicer output swing into demux12 (mV) | 358 | 321 | 307 | 349 | 350 to 393; 337 to 369 |
+| `demux_chain` | slicer output swing into demux12 (mV) | 357 | 320 | 307 | 348 | 350 to 393; 337 to 369 |
 | `demux_chain` | slicer output to stream latency (ps) | 314 to 1013 | 297 to 995 | 320 to 1020 | 293 to 993 | 271 to 1044; 302 to 1044 |
 
-At `ff_hot_lv` the word count is 18 because one fewer rising 1.25 GHz edge falls in the bench's 6 to
-20 ns window; the bit alignment is the same at every crossing.
+At `ss_cold_hv` and `ff_hot_lv` the word count is 18 because one fewer rising 1.25 GHz edge falls in the
+bench's 6 to 20 ns window; the bit alignment is the same at every crossing.
 
 Nothing missed a row or a budget. Nearest:
 
@@ -265,15 +265,13 @@ Nothing missed a row or a budget. Nearest:
   `demux_chain` the slicers drive 307 mV into `demux12` (337.6 mV at `tt`, 369.1 mV at `ss_hot`), with
   first-stage margins of 94.0 ps or more; the README's run at a fifth less slicer swing (slicer bias
   78 uA, older slicer) kept 87 ps.
-- **npn13G2 Vce in the demultiplexers, 1.299 V at `ss_cold_hv`** (rule 1.4 V; 1.279 V at `ss_cold` in the
+- **npn13G2 Vce in the demultiplexers, 1.301 V at `ss_cold_hv`** (rule 1.4 V; 1.279 V at `ss_cold` in the
   README), the high supply adding to it as in the dividers.
 - **The smallest slicer input at its sampling instant, 17.81 mV at `rc_fast_q_slow`** (17.49 mV at
   `ff_cold`), where ±20 mV is set at DC: obuf's output pole takes a little of each bit.
 
 ## Not run at the crossings yet
 
-- `demux_chain` on today's slicer (its figures above are of the same master with twelve Nx=1
-  neutralisation devices a side).
 - `slicer_offset` (the slicer's offset and memory by bisection) and the `slicer` row with its 30 mismatch
   samples.
 - The `model` and `lane` benches, which take 4 and 35 CPU minutes a corner.
