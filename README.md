@@ -105,8 +105,23 @@ seconds. Cut-down decks of the first 10 ns at tt (`uic`, the lane's options) sho
 goes: the whole lane 211 s, without `clkdiv4` and the eight `deser14` 135 s, also without the
 adaptation blocks 123 s. The CML path and its bias take about two thirds of what is left, because every
 device is evaluated at the 3 ps steps that the 5 GHz edges need (about 3,150 time points and 10,600
-Newton iterations in 10 ns). The lane misses the aim of a third by a little; a DC operating point of the
-whole lane and `reltol=1e-3` both stopped the run (`doc/failures.md`, Lane).
+Newton iterations in 10 ns). A DC operating point of the whole lane and `reltol=1e-3` both stopped the
+run (`doc/failures.md`, Lane).
+
+Device evaluation takes 82 % of a run, so the cost follows the Newton iterations. The lane now runs
+with twice ngspice's default `trtol` (14), `abstol=1e-9` and `vntol=1e-5`, which over the first 14 ns
+take 0.76 (tt) and 0.80 (ff_cold) of the iterations and move the slicer input by at most 4.5 mV and
+0.5 ps. The whole lane through `signoff sim`, each corner run side by side with an untouched checkout
+of commit 41e0a60 (60 ns, a load of about 7 on the 8 cores):
+
+| corner | CPU s, 41e0a60 | CPU s, these options | ratio | errors, bits (41e0a60; these) | eye, mV and UI (41e0a60; these) | model error, % (41e0a60; these) |
+|---|---|---|---|---|---|---|
+| tt | 2,082 | 1,610 | 0.77 | 0 in 416, 0 in 416 | 424.7, 0.83; 424.4, 0.83 | 1.30; 1.37 |
+| ff_cold | 2,538 | 2,047 | 0.81 | 0 in 416, 0 in 416 | 492.2, 0.86; 491.6, 0.86 | 2.57; 2.70 |
+
+Scaled by these ratios, the CI figures above (58 ns, times 60/58) come to 0.27 of the old lane at tt and
+0.30 at ff_cold; ss_hot and ss_cold, at 0.81, would come to 0.28 and 0.29. A CI run has not confirmed
+them yet.
 
 ### Power of each block
 

@@ -291,6 +291,23 @@ Figures are from schematic simulations at the corner named.
   compared from 16 ns. In the CI run of b0ccb78 the ss_cold lane then had 1 error in 416 bits, in its
   first word, where the bias wakes slowest; measured again from 18 ns the same waveform had none
   (tt and ss_hot none from 16 or 18 ns). Fix: bits are compared from 18 ns to the end at 60 ns.
+- **Solver options for the lane's cost, which at 60 ns needed about 12 % less CPU at every corner.**
+  Cut-down decks of the lane's first 14 ns, run by hand one option at a time: device evaluation takes
+  82 % of a run, so the cost follows the Newton iterations, and these are counted, because the CPU
+  seconds of one unchanged deck moved by 9 % with the machine's load. Default options: 4,978 time points
+  and 17,730 iterations at tt, 5,349 and 24,448 at ff_cold. About 30 % of the time points after 8 ns
+  crowd the clock's and the pattern's corners, where each source breakpoint cuts the step to a tenth
+  and the order to one. `minbreak=20p`, meant to merge those breakpoints, changed nothing (the same points to
+  the last one at tt and ff_cold), and `itl4=25` changed nothing at ff_cold (no point needs 10
+  iterations; every rejected point is a truncation-error rejection). `trtol=20` saved 26 % of the
+  iterations at tt, but moved the slicer input by up to 7.8 mV and its crossings by 0.9 ps, twice what
+  `trtol=14` does; not kept. With `trtol=14 abstol=1e-9 vntol=1e-5`, `chgtol=1e-13` and, instead,
+  `abstol=1e-8` each stopped ff_cold 7.06 ns in ("timestep too small" in the clock converter's `xq2`,
+  after "the temperature limiting function received NaN"), the device where `reltol=1e-3` stopped tt.
+  Around the kept options, `trtol` 12 and 16 and `abstol=3e-9` ran past that point at ff_cold, and so
+  did `abstol=1e-8` with the default `trtol`. Kept: `trtol=14 abstol=1e-9 vntol=1e-5`, 13,462 and 19,535
+  iterations (0.76 and 0.80), the slicer input within 4.5 mV and 0.5 ps of the default's at tt; ss_hot
+  and ss_cold ran the 14 ns too.
 
 ## Adaptation blocks
 
