@@ -121,7 +121,10 @@ of commit 41e0a60 (60 ns, a load of about 7 on the 8 cores):
 
 Scaled by these ratios, the CI figures above (58 ns, times 60/58) come to 0.27 of the old lane at tt and
 0.30 at ff_cold; ss_hot and ss_cold, at 0.81, would come to 0.28 and 0.29. A CI run has not confirmed
-them yet.
+them yet. With these options, run beside the ff_cold pair and then beside a CI run (no run of
+41e0a60 beside them), ss_hot had 0 errors in 416 bits, a 320.1 mV, 0.78 UI eye and a 4.4 % model
+error in 1,348 CPU seconds, and ss_cold 0 in 416, 486.9 mV, 0.80 UI and 2.5 % in 1,828 (a64209b:
+488.3 mV, 0.80 UI on the same window).
 
 ### Power of each block
 
