@@ -355,6 +355,16 @@ Figures are from schematic simulations at the corner named.
 
 ## Model
 
+- **The model at tt ran past its 20-minute time-out in the CI run of 1d34150**: the front end's AC deck
+  (32 codes in one run) took 928 CPU seconds, against 213 to 366 at the other corners, because code
+  31's operating point, started from code 30's, failed gmin and source stepping and went to ngspice's
+  transient fallback; the detector's block run then added 369 s. Code 31 alone from the netlist's start
+  converges in 7 s. Tried and failed by hand on the CI's deck: a `reset` before each code (code 10 then
+  stalled over 3 minutes at tt), `rshunt=1e8` (ff_cold stalled after code 0, ss_cold after code 9), and a balanced held
+  clock, which converged at every corner but left the held latches at their metastable point, whose AC
+  load moved obuf's transfer by up to 1 dB at 5 GHz. Kept: `rshunt=1e9`, and the model bench's time-out
+  at 60 minutes. Open: the held slicers' operating point needs a start that converges at every code.
+
 - **The clock-buffer delay from AC pointed 20 ps the wrong way.** The model first took the clock buffer's
   phase delay at 5 GHz from an AC run with the bench clock held at one level. The buffer's pair was then
   fully switched and only its feed-through capacitance passed, which is ahead in phase. Holding the clock
