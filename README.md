@@ -35,70 +35,81 @@ below about 200 MHz, which matches the reference's swing to the signal before al
 
 Every figure below is from a schematic simulation (kit devices with estimated wire loads), made by
 the bench named, or from the model where the table says so. Nothing is extracted yet. The rows come
-from one whole `.ci/run` on a clean clone of commit b0ccb78 (the hand-drawn CMOS deserialiser, the
-half-current second demultiplexers and the four-instance slicer), in which the specification's rows took 45 minutes on 8 cores with 18 of 28 items
-passed. That run missed one row that had been met: the ss_cold lane had 1 error in 416 bits, in its
-first word, compared from 16 ns. The lane has since compared bits from 18 ns to the end at 60 ns, and
-the ss_cold figures of the PRBS rows below come from `signoff sim` of the lane at ss_cold on commit
-a64209b, which compares so: 0 errors in 416 bits, the same eye (488.3 mV, 0.80 UI) and 2,211 CPU
-seconds for its 60 ns. The CI waveform measured again from 18 ns had no error either.
+from one whole `.ci/run` on a clean clone of commit a477f7e (the eight-instance slicer, obuf at half
+its former output resistance, the lane's solver tolerances), in which the specification's rows took
+2,219 s (37 minutes) on 8 cores with 20 of 28 items passed; the other 8 are the adaptation, reach,
+logic and flow rows of `signoff/pending`, which are not built yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source, bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 (a64209b, see above) | 0 | schematic, `lane` |
-| bits compared | at least 381 | 416 | 416 | 416 (a64209b, see above) | 416 | schematic, `lane` |
-| slicer-input eye height (the row asks for extraction) | at least 80 mV at ss | 424.7 | 322.2 | 488.3 | 492.2 | schematic, `lane` |
-| slicer-input eye width (the row asks for extraction) | at least 0.5 UI at ss | 0.83 | 0.79 | 0.80 | 0.86 | schematic, `lane` |
-| slicer-input eye width, stretch | at least 0.6 UI | 0.83 | 0.79 | 0.80 | 0.86 | schematic, `lane` |
-| boost at 5 GHz, lowest codes | at most 3 dB | 1.04 | 0.43 | 0.66 | 1.82 | schematic, `boost` |
-| boost at 5 GHz, highest codes | at least 18 dB | 27.9 | 24.9 | 29.0 | 29.0 | schematic, `boost` |
+| PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | schematic, `lane` |
+| bits compared | at least 381 | 416 | 416 | 416 | 416 | schematic, `lane` |
+| slicer-input eye height (the row asks for extraction) | at least 80 mV at ss | 440.8 | 327.5 | 503.1 | 511.9 | schematic, `lane` |
+| slicer-input eye width (the row asks for extraction) | at least 0.5 UI at ss | 0.84 | 0.78 | 0.79 | 0.86 | schematic, `lane` |
+| slicer-input eye width, stretch | at least 0.6 UI | 0.84 | 0.78 | 0.79 | 0.86 | schematic, `lane` |
+| boost at 5 GHz, lowest codes | at most 3 dB | 1.26 | 0.67 | 0.91 | 1.99 | schematic, `boost` |
+| boost at 5 GHz, highest codes | at least 18 dB | 28.1 | 25.1 | 29.3 | 29.1 | schematic, `boost` |
 | return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | schematic, `return_loss` |
 | return loss at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.2 | 15.9 | 15.9 | 17.9 | schematic, `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 3, in sample 6 (missed) | 0 | 0 | schematic, `slicer` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | schematic, `slicer` |
 | worst fit error, both channels, 10 MHz to 10 GHz | at most 0.25 dB | 0.019 | 0.019 | 0.019 | 0.019 | model |
 | short and long channel loss at 5 GHz | 3.9 to 4.1, 15.9 to 16.1 dB | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 | model |
-| eye height and width at 1e-12, long channel | at least 40 mV, 0.3 UI | 340.9, 0.63 | 269.2, 0.54 | 401.6, 0.58 | 405.2, 0.69 | model |
-| eye height and width at 1e-12, short channel | at least 40 mV, 0.3 UI | 607.8, 0.78 | 469.2, 0.78 | 681.3, 0.78 | 725.1, 0.83 | model |
-| eye height and width at 1e-12, 20 dB channel, stretch | at least 40 mV, 0.3 UI | 284.4, 0.58 | 203.2, 0.48 | 345.1, 0.54 | 324.8, 0.62 | model |
+| eye height and width at 1e-12, long channel | at least 40 mV, 0.3 UI | 354.0, 0.64 | 275.4, 0.54 | 419.4, 0.58 | 424.4, 0.69 | model |
+| eye height and width at 1e-12, short channel | at least 40 mV, 0.3 UI | 628.6, 0.82 | 486.6, 0.79 | 709.2, 0.79 | 739.9, 0.84 | model |
+| eye height and width at 1e-12, 20 dB channel, stretch | at least 40 mV, 0.3 UI | 301.0, 0.59 | 210.6, 0.48 | 359.0, 0.54 | 344.5, 0.64 | model |
 | adaptation settling, long and short channel | at most 400 us | not built | not built | not built | not built | model with the logic |
 | 30 dB channel reported out of reach | 1 | not built | not built | not built | not built | model with the logic |
-| model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 1.3 | 3.7 | 2.3 | 2.6 | schematic and model, `lane` |
-| energy from both supplies | at most 15 pJ/bit at tt | 11.3 | 9.8 | 9.5 | 13.0 | schematic, `lane` |
+| model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 0.9 | 3.9 | 2.6 | 2.6 | schematic and model, `lane` |
+| energy from both supplies | at most 15 pJ/bit at tt | 12.6 | 11.0 | 10.6 | 14.6 | schematic, `lane` |
 | logic bench failures, unknown outputs after reset | 0, 0 | not built | | | | `logic` |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | not built | | | | `flow` |
-| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.32 | 1.19 | 1.34 | 1.30 | schematic, `divider` |
+| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.26 | 1.19 | 1.34 | 1.31 | schematic, `divider` |
 
 The lane runs PRBS7 through the long channel at codes 31, 16, 0 (fixed by hand until the logic finds
 them). It starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
-pattern starts at 2 ns, the clock divider's reset ends at 8 ns, and bits are compared from 16 ns to the
-end at 58 ns. The bench clock is placed at the middle of the slicer-input eye that the model predicts
+pattern starts at 2 ns, the clock divider's reset ends at 8 ns, and bits are compared from 18 ns to the
+end at 60 ns. The bench clock is placed at the middle of the slicer-input eye that the model predicts
 for the corner and codes, 3 ps early because the latch decides a few picoseconds after its clock
 crosses. ngspice's devices are silent in transient, so these bit counts say nothing of a low error
 rate. Other lane figures from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| power from both supplies (mW) | 112.9 | 98.4 | 94.7 | 130.4 |
-| model's eye height at the slicer input, same bits (mV) | 430.2 | 334.2 | 499.3 | 504.9 |
-| clock from the measured eye middle at the slicer input (ps) | -3.1 | -3.5 | -4.0 | -3.7 |
-| CPU seconds, the model's runs (input operating point, AC at the lane's codes, clock buffer) | 23 | 35 | 38 | 36 |
-| CPU seconds, main run (58 ns) | 1,657 | 1,486 | 1,986 | 2,373 |
+| power from both supplies (mW) | 126.3 | 110.1 | 105.9 | 146.0 |
+| model's eye height at the slicer input, same bits (mV) | 444.7 | 340.1 | 516.0 | 525.2 |
+| clock from the measured eye middle at the slicer input (ps) | -3.5 | -3.9 | -4.0 | -4.2 |
+| CPU seconds, the model's runs (input operating point, AC at the lane's codes, clock buffer) | 30 | 33 | 22 | 35 |
+| CPU seconds, main run (60 ns) | 1,576 | 1,407 | 1,928 | 2,144 |
+
+The model bench (`model`, its own run at each corner) took longest at tt: the front end's AC deck
+took 839 CPU seconds there, against 225 to 379 at the other corners, because at one code its
+operating point fails gmin and source stepping there and falls to ngspice's transient fallback, which
+failed too at code 31: that code's AC ran from ngspice's last iterate, and the model did not refuse it
+(`signoff/pending`, `model_front_op`). Its transfers lie on the trend of codes 29 and 30, and the long
+channel's model eye at tt uses stage 1 at code 31; the lane's own AC at its codes converged.
 
 ### Lane cost
 
 The table gives the lane's main ngspice run in CPU seconds on this machine (8 cores). The old lane
 (commit 09a2ec0, standard-cell deserialiser, 62 ns) ran its four corners side by side with other block
-benches; the new lane's figures are from the CI run above, its four corners side by side with the rest
-of the sign-off (58 ns, compared from 16 ns; the lane now runs to 60 ns, about 3 % more). Both ran with a
-load of 7 to 13 processes on the 8 cores, which is why the old lane took more than the 1,622 to 2,354
-CPU seconds that it took where it landed.
+benches; this lane's figures are from the CI run above (60 ns), its four corners side by side with the
+rest of the sign-off. Both ran with a load of 7 to 13 processes on the 8 cores, which is why the old
+lane took more than the 1,622 to 2,354 CPU seconds that it took where it landed; the two runs were not
+made at the same time, so each ratio carries the load's spread (one unchanged deck moved by 9 % with
+the load).
 
-| corner | old lane, 62 ns | this lane, 58 ns | ratio |
+| corner | old lane, 62 ns | this lane, 60 ns | ratio |
 |---|---|---|---|
-| tt | 4,921 | 1,657 | 0.34 |
-| ss_hot | 4,378 | 1,486 | 0.34 |
-| ss_cold | 5,704 | 1,986 | 0.35 |
-| ff_cold | 6,559 | 2,373 | 0.36 |
+| tt | 4,921 | 1,576 | 0.32 |
+| ss_hot | 4,378 | 1,407 | 0.32 |
+| ss_cold | 5,704 | 1,928 | 0.34 |
+| ff_cold | 6,559 | 2,144 | 0.33 |
+
+ss_cold misses the aim of a third by a little on these figures. The steps that brought the cost down:
+the hand-drawn CMOS deserialiser and divider (529 transistors against 2,704), a start 2 ns shorter,
+the slicers' neutralisation as two Nx=6 devices a side (40 fewer HBTs in the lane), and the solver
+tolerances below. In the CI run of b0ccb78, before the last two, the lane's main run took 1,657,
+1,486, 1,986 and 2,373 CPU seconds (58 ns).
 
 A tt lane of the new CMOS with the old start (60 ns), run beside the old lanes, took 2,089 CPU
 seconds. Cut-down decks of the first 10 ns at tt (`uic`, the lane's options) show where the time
@@ -119,9 +130,9 @@ of commit 41e0a60 (60 ns, a load of about 7 on the 8 cores):
 | tt | 2,082 | 1,610 | 0.77 | 0 in 416, 0 in 416 | 424.7, 0.83; 424.4, 0.83 | 1.30; 1.37 |
 | ff_cold | 2,538 | 2,047 | 0.81 | 0 in 416, 0 in 416 | 492.2, 0.86; 491.6, 0.86 | 2.57; 2.70 |
 
-Scaled by these ratios, the CI figures above (58 ns, times 60/58) come to 0.27 of the old lane at tt and
-0.30 at ff_cold; ss_hot and ss_cold, at 0.81, would come to 0.28 and 0.29. A CI run has not confirmed
-them yet. With these options, run beside the ff_cold pair and then beside a CI run (no run of
+Scaled by these ratios, the CI run of b0ccb78 (58 ns, times 60/58) comes to 0.27 of the old lane at
+tt and 0.30 at ff_cold, against the 0.32 and 0.33 that the CI run above gives directly. With these
+options, run beside the ff_cold pair and then beside a CI run (no run of
 41e0a60 beside them), ss_hot had 0 errors in 416 bits, a 320.1 mV, 0.78 UI eye and a 4.4 % model
 error in 1,348 CPU seconds, and ss_cold 0 in 416, 486.9 mV, 0.80 UI and 2.5 % in 1,828 (a64209b:
 488.3 mV, 0.80 UI on the same window).

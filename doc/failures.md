@@ -364,6 +364,11 @@ Figures are from schematic simulations at the corner named.
   clock, which converged at every corner but left the held latches at their metastable point, whose AC
   load moved obuf's transfer by up to 1 dB at 5 GHz. Kept: `rshunt=1e9`, and the model bench's time-out
   at 60 minutes. Open: the held slicers' operating point needs a start that converges at every code.
+- **In the CI run of a477f7e the front end's operating point at tt, code 31, failed outright**: gmin
+  stepping, source stepping and the transient fallback ("timestep too small") all failed, and ngspice
+  ran that code's AC from its last iterate. Its transfers lie on the trend of codes 29 and 30, but the
+  model read them without a check of the operating point. Open, with the previous entry: the model
+  must refuse an AC run whose operating point failed, once every code's operating point converges.
 
 - **The clock-buffer delay from AC pointed 20 ps the wrong way.** The model first took the clock buffer's
   phase delay at 5 GHz from an AC run with the bench clock held at one level. The buffer's pair was then
