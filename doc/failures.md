@@ -147,6 +147,14 @@ Figures are from schematic simulations at the corner named.
   each) are not in the estimate, and the neutralisation was not run under mismatch as twelve separate
   devices. Open; row `slicer_20mv` is met in all 30 samples at every corner.
 
+- **The lane's energy at tt rose to 12.6 pJ/bit** (CI run of a477f7e; 126.3 mW) against the 12.5 pJ/bit
+  that the redraw was to stay under: the eight-instance slicers and obuf at half its former output
+  resistance take 9.6 mW more (bench `power`, tt), and the half-current `demux12_slow` and the
+  hand-drawn CMOS did not pay all of it back. Open; the specification's 15 pJ/bit is met.
+- **The obuf fault patch no longer applied** after obuf was redrawn (CI run of 1d34150, "1 out of 1 hunk
+  FAILED"). Fix: the patch lengthens today's loads (w=8u, l=3.97u to 39.7u); it failed its row in the
+  CI run of a477f7e.
+
 ## Dividers and demultiplexers
 
 - **The div2 reset switch at 2 um sank only 100 uA**, so the latch kept toggling in reset. Fix: a 20 um
