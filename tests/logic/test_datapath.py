@@ -1,0 +1,88 @@
+"""Builds the logic data path in Icarus and runs its cocotb cases; synthesises each module in Yosys."""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from cocotb_tools.runner import get_results, get_runner
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RTL = ROOT / "rtl"
+BUILD = ROOT / "build" / "logic"
+sys.path.insert(0, str(HERE))
+
+import datapath_cases as cases  # noqa: E402
+
+MODULES = ["gearbox", "prbs_gen", "prbs_chk"]
+TOPS = {
+    "gearbox": ("gearbox_", [RTL / "gearbox.sv"]),
+    "prbs_gen": ("gen_", [RTL / "prbs_gen.sv"]),
+    "prbs_chk": ("chk_", [RTL / "prbs_chk.sv"]),
+    "datapath_top": ("datapath_", [RTL / "gearbox.sv", RTL / "prbs_chk.sv", HERE / "datapath_top.sv"]),
+}
+
+
+@pytest.mark.parametrize("top", TOPS)
+def test_cocotb_cases(top):
+    prefix, sources = TOPS[top]
+    names = re.findall(rf"^@cocotb\.test\(\)\nasync def ({prefix}\w+)", (HERE / "datapath_cases.py").read_text(), re.M)
+    assert names, f"no cases for {top}"
+    runner = get_runner("icarus")
+    build = BUILD / top
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build, always=True, timescale=("1ns", "1ps"))
+    results = runner.test(hdl_toplevel=top, test_module="datapath_cases", build_dir=build, test_dir=build,
+                          test_filter=rf"^datapath_cases\.{prefix}", extra_env={"PYTHONPATH": str(HERE)})
+    ran, failed = get_results(results)
+    assert (ran, failed) == (len(names), 0), f"{top}: {failed} of {ran} cases failed, {len(names)} written"
+
+
+@pytest.mark.parametrize("top", MODULES)
+def test_synthesis(top):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is missing from this machine"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    log = BUILD / f"synth_{top}.log"
+    script = (f"read_slang {RTL / (top + '.sv')}; synth -top {top}; check -assert; "
+              "select -assert-none t:$*latch* t:$_DLATCH* t:$_SR_* t:$sr; stat")
+    done = subprocess.run([yosys, "-l", str(log), "-p", script], capture_output=True, text=True)
+    text = log.read_text() if log.exists() else done.stdout + done.stderr
+    assert done.returncode == 0, text[-3000:]
+    assert "Latch inferred" not in text and not re.search(r"^Warning", text, re.M), "warnings in synthesis"
+    cells = re.findall(r"^\s+(\d+) cells$", text, re.M)
+    assert cells and int(cells[-1]) > 0
+    print(f"{top}: {cells[-1]} cells")
+
+
+# the reference itself, known answers without a simulator
+
+def test_reference_prbs7_is_the_lanes():
+    from model.measure import prbs7
+    lane = [int(bit) for bit in prbs7(300)]
+    ours = cases.prbs(7, 127 + 100)
+    assert cases.find(ours[100:], lane * 1), "the lane's PRBS7 breaks the checker's recurrence"
+    assert sum(ours[:127]) == 64 and ours[:100] == ours[127:]
+
+
+def test_reference_checker_counts():
+    for poly in (7, 31):
+        bits = cases.stream(poly, 64 * 30)
+        clean = cases.model_run(poly, bits)
+        assert clean[-1] == (True, 0)
+        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5]))[-1] == (True, 3)
+        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5, 64 * 20]))[-1] == (True, 6)
+        dead = cases.model_run(poly, [0] * 64 * 10)
+        assert dead == [(False, count) for count in range(1, 11)]
+        late = cases.model_run(poly, bits[:64 * 10] + [0] * poly + bits[64 * 10 + poly:])
+        assert not all(locked for locked, _ in late[10:])
+
+
+def test_reference_gearbox_order():
+    bits = [(index * 37 + index // 5) % 2 for index in range(32)]
+    word = cases.par_word(bits)
+    assert (word >> 16) & 1 == bits[0]          # t = 0 is w[4 * 4 + 0]
+    assert (word >> 15) & 1 == bits[31]         # t = 31 is w[4 * 3 + 3]
+    assert sorted(4 * cases.ORDER[t % 8] + t // 8 for t in range(32)) == list(range(32))
+    assert cases.par_word(bits, swap=(0, 1)) != word
