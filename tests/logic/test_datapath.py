@@ -25,18 +25,31 @@ TOPS = {
 }
 
 
-@pytest.mark.parametrize("top", TOPS)
-def test_cocotb_cases(top):
-    prefix, sources = TOPS[top]
-    names = re.findall(rf"^@cocotb\.test\(\)\nasync def ({prefix}\w+)", (HERE / "datapath_cases.py").read_text(), re.M)
-    assert names, f"no cases for {top}"
+def run_cases(top, pattern, label):
+    """build top in Icarus and run the cases whose names match pattern; all of them must pass."""
+    sources = TOPS[top][1]
+    text = (HERE / "datapath_cases.py").read_text()
+    names = [name for name in re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", text, re.M)
+             if re.match(pattern, name)]
+    assert names, f"no cases for {top} match {pattern}"
     runner = get_runner("icarus")
-    build = BUILD / top
+    build = BUILD / f"{top}_{label}"
     runner.build(sources=sources, hdl_toplevel=top, build_dir=build, always=True, timescale=("1ns", "1ps"))
     results = runner.test(hdl_toplevel=top, test_module="datapath_cases", build_dir=build, test_dir=build,
-                          test_filter=rf"^datapath_cases\.{prefix}", extra_env={"PYTHONPATH": str(HERE)})
+                          test_filter=rf"^datapath_cases\.{pattern}", extra_env={"PYTHONPATH": str(HERE)})
     ran, failed = get_results(results)
     assert (ran, failed) == (len(names), 0), f"{top}: {failed} of {ran} cases failed, {len(names)} written"
+
+
+@pytest.mark.parametrize("top", TOPS)
+def test_cocotb_cases(top):
+    run_cases(top, rf"{TOPS[top][0]}(?!reset)", "cases")
+
+
+@pytest.mark.parametrize("top", TOPS)
+def test_reset_with_clocks_held(top):
+    """a simulation of its own, so that nothing but the reset can have set a flip-flop"""
+    run_cases(top, rf"{TOPS[top][0]}reset", "reset")
 
 
 @pytest.mark.parametrize("top", MODULES)
