@@ -31,7 +31,9 @@ module prbs_chk #(
   logic [8:0]  lo_sum;             // low byte plus inc, with its carry
   logic [23:0] hi_up;              // high bits plus one, beside the low sum
   logic [31:0] next_errors;
-  logic [$clog2(LOCK_WORDS+1)-1:0] good;   // clean words in a row, saturating
+  localparam int GW = $clog2(LOCK_WORDS + 1);
+  localparam logic [GW-1:0] LOCK = GW'(LOCK_WORDS);
+  logic [GW-1:0] good;             // clean words in a row, saturating at LOCK
 
   assign seq = {word, hist};
 
@@ -84,9 +86,9 @@ module prbs_chk #(
         errors <= '0;
       end else begin
         if (!clean_qq)               good <= '0;
-        else if (good != LOCK_WORDS) good <= good + 1'b1;
+        else if (good != LOCK)       good <= good + 1'b1;
         if (zeros_qq)                                 locked <= 1'b0;
-        else if (clean_qq && good >= LOCK_WORDS - 1)  locked <= 1'b1;
+        else if (clean_qq && good >= LOCK - 1'b1)     locked <= 1'b1;
         errors <= next_errors;
       end
     end

@@ -17,13 +17,11 @@ module prbs_gen (
 
   // next 64 bits by the recurrence
   assign start = stuck ? SEED : hist;   // restart a stuck history from the seed
-  always_comb begin
-    s7[30:0]  = start;
-    s31[30:0] = start;
-    for (int n = 31; n < 95; n++) begin
-      s7[n]  = s7[n-6] ^ s7[n-7];
-      s31[n] = s31[n-28] ^ s31[n-31];
-    end
+  assign s7[30:0]  = start;
+  assign s31[30:0] = start;
+  for (genvar n = 31; n < 95; n++) begin : step
+    assign s7[n]  = s7[n-6] ^ s7[n-7];
+    assign s31[n] = s31[n-28] ^ s31[n-31];
   end
 
   // state and output

@@ -145,12 +145,12 @@ def start_clock(dut):
     cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns").start())
 
 
-async def restart(dut, poly):
-    """prbs_chk enabled for poly, from reset, between two edges of clk_word."""
+async def restart(dut, poly, first=2**64 - 1):
+    """prbs_chk enabled for poly, from reset, between two edges of clk_word; first is the next word."""
     await FallingEdge(dut.clk_word)
     dut.enable.value = 1
     dut.mode31.value = int(poly == 31)
-    dut.word.value = 2**64 - 1          # ones until the first word: the state that reset leaves
+    dut.word.value = first              # by default ones: the state that reset leaves
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
@@ -461,6 +461,28 @@ async def chk_zero_runs(dut):
         first = next(index for index, (locked, _) in enumerate(results) if locked)
         assert any(r // 64 > first and r // 64 != (r + poly - 2) // 64 for r in longest), "no crossing run after lock"
         assert all(result == (True, 0) for result in results[first:]), f"{poly - 1} zeros tripped the checker"
+
+
+@cocotb.test()
+async def chk_longest_run_first_after_reset(dut):
+    """the first word after reset opens with the longest real run: no zero run is made of the reset state."""
+    start_clock(dut)
+    for poly in (7, 31):
+        if poly == 7:
+            bits = stream(7, 64 * 20 + 127)
+            six = next(r for r, length in runs(bits) if length == 6)
+            bits = bits[six:six + 64 * 20]
+        else:
+            bits = [0] * 30 + prbs(31, 64 * 20 - 30, [1] + [0] * 30)
+        words = words_of(bits)
+        await restart(dut, poly, first=words[0])
+        seen = []
+        for word in words[1:]:
+            await FallingEdge(dut.clk_word)
+            dut.word.value = word
+            await ReadOnly()
+            seen.append((int(dut.locked.value), int(dut.errors.value)))
+        assert all(errors == 0 for _, errors in seen) and seen[-1] == (1, 0), f"PRBS{poly}: {seen}"
 
 
 @cocotb.test()

@@ -407,3 +407,31 @@ Figures are from schematic simulations at the corner named.
   volts, and then sized its voltage grid from that tiny peak, which needed 1.9 million points. Fix: no
   such guard, because a closed eye is a result, and the grid takes a thousandth of the largest outcome.
   The fault now closes the long channel's model eye at every corner (-54 to -93 mV).
+
+## Logic
+
+Timing figures are from Yosys (`synth`, `abc` on the kit's slow library, 1.08 V and 125 C) and OpenSTA
+at 156.25 MHz with ideal clocks and no wires, run by hand outside the flow.
+
+- **Icarus 13 refused the gearbox's ORDER table** ("sorry: unpacked array parameters are not supported
+  yet"). Fix: a function with a case statement, which Icarus and `read_slang` both read.
+- **The checker missed 156.25 MHz by 3.8 ns** with the mismatch count of 64 flags and the 32-bit
+  saturating sum in one cycle: the count mapped to a chain of adders (4 ns) and the sum to a ripple
+  into a saturation mux with a fanout of 29 (6 ns). Fix: three stages (flags, their count, lock and sum)
+  and a carry select on the sum's low byte, so that the high bits' increment and their all-ones test
+  run beside it: +1.1 ns of slack. A tree of byte counts instead of the chain gained nothing (abc maps
+  both to the same xor chain), so the count stays a loop.
+- **The generator missed by 0.65 ns** with the PRBS7 or PRBS31 choice inside each of the 64 recurrence
+  steps, a chain of muxes. Fix: both recurrences in full and one mux at the register: +2.3 ns.
+- **The checker counted one error after every reset in the gearbox bench.** The gearbox's reset words
+  are zeros, and a run of zeros counts even while unlocked (design review 12), so a checker enabled from
+  reset counts the words that the pipeline held. Fix in the bench: enable rises once the gearbox's words
+  carry data (16 `clk_par` cycles after reset), as the sequencer raises it after adaptation; the
+  sequencer must do the same.
+- **A gearbox with a synchronous reset on its output passed the reset case** when that case ran after
+  the others in one simulation, because the earlier cases had left the flip-flops at known values. Fix:
+  each reset case runs in a simulation of its own; the planted fault now fails it.
+- **A checker whose history reset to zeros passed every case**, because each case drove a word of ones
+  before its first word. With zeros a lane whose first word opens with 6 (PRBS7) or 30 (PRBS31) zeros
+  would count a false zero run. Fix: a case that starts each sequence at its longest run right after
+  reset; the planted fault fails it.
