@@ -36,7 +36,8 @@ module gearbox (
       older <= newer;
     end
 
-  // one word on clk_word
+  // one word on clk_word, which rises on every second clk_par rise and leads it (62 to 95 ps in
+  // bench deser), so the word takes the two par words held before that edge
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) word <= '0;
     else        word <= {newer, older};

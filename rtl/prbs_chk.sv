@@ -6,7 +6,8 @@
 // A run of 7 (PRBS7) or 31 (PRBS31) zeros, across word borders too, refuses lock, drops it if held
 // and counts one error for that word, so a dead lane that sends zeros never reads as locked and
 // error-free. Lock takes LOCK_WORDS clean words in a row; while locked every mismatch counts.
-// Three stages: flags, their count, then lock and the saturating sum.
+// Three stages: flags, their count, then lock and the saturating sum. Raise enable only once the
+// words carry data: the gearbox's reset words are zeros, which count as a dead lane.
 module prbs_chk #(
   parameter int LOCK_WORDS = 4     // clean words in a row for lock
 ) (

@@ -75,7 +75,7 @@ def test_reference_prbs7_is_the_lanes():
     from model.measure import prbs7
     lane = [int(bit) for bit in prbs7(300)]
     ours = cases.prbs(7, 127 + 100)
-    assert cases.find(ours[100:], lane * 1), "the lane's PRBS7 breaks the checker's recurrence"
+    assert cases.find(ours[100:], lane), "the lane's PRBS7 breaks the checker's recurrence"
     assert sum(ours[:127]) == 64 and ours[:100] == ours[127:]
 
 

@@ -280,8 +280,8 @@ make test
 ```
 
 Both targets first run `make setup`, which installs the Python packages (pytest, NumPy, SciPy,
-scikit-rf, matplotlib) and checks
-that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
+scikit-rf, matplotlib, cocotb) and checks
+that xschem, ngspice, signoff, Icarus Verilog and Yosys are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt, and `make model` runs the model bench there (about 9 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
 about an hour on 8 cores. `make review` runs the benches that the design review asked for
@@ -299,5 +299,6 @@ about an hour on 8 cores. `make review` runs the benches that the design review 
 | `benches/` | ngspice decks, one a bench |
 | `model/` | the statistical model (channel fit, block runs, eye) and the lane bench, with their measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements, channels and model, and `tests/faults/`, the planted faults |
+| `rtl/` | the logic in synthesisable SystemVerilog, one module a file (so far the data path: `gearbox`, `prbs_gen`, `prbs_chk`) |
+| `tests/` | pytest tests of the measurements, channels and model, `tests/logic/`, the cocotb cases of the logic in Icarus and its Yosys synthesis, and `tests/faults/`, the planted faults |
 | `doc/` | design review, design failures |
