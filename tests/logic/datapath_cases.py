@@ -287,19 +287,25 @@ async def gearbox_time_order_both_phases(dut):
 
 @cocotb.test()
 async def gearbox_swapped_groups_break_the_sequence(dut):
-    """two deserialisers' groups swapped: no 64-bit word of the output is found in the sequence."""
+    """d0's and d1's groups swapped: the words no longer carry the sequence, but the sequence with the
+    two time positions of those deserialisers exchanged in every 8 UI."""
     rng = random.Random(11)
     bits = [rng.randrange(2) for _ in range(32 * 24)]
     dut.rst_n.value = 0
     dut.par.value = 0
-    await start_par_clocks(dut, 0)
+    clocks = await start_par_clocks(dut, 0)
     await reset(dut, dut.clk_par)
     words = await drive_par(dut, bits, swap=(0, 1))
+    clocks.cancel()
     out = sum((unpack(int(word), 64) for word in words[3:]), [])
     assert len(out) >= 64 * 8
     assert not find(out, bits), "the words with two groups swapped still carry the sequence"
-    straight = sum((unpack(pack(bits[index:index + 64]), 64) for index in range(0, len(bits) - 63, 64)), [])
-    assert find(straight, bits), "the reference itself is broken"
+    one, five = ORDER.index(0), ORDER.index(1)
+    moved = list(bits)
+    for group in range(0, len(bits), 8):
+        moved[group + one], moved[group + five] = bits[group + five], bits[group + one]
+    where = find(out, moved)
+    assert len(where) == 1 and where[0] % 32 == 0, "the swap did not move the bits that it should"
 
 
 @cocotb.test()

@@ -59,7 +59,9 @@ def test_synthesis(top):
     BUILD.mkdir(parents=True, exist_ok=True)
     log = BUILD / f"synth_{top}.log"
     script = (f"read_slang {RTL / (top + '.sv')}; synth -top {top}; check -assert; "
-              "select -assert-none t:$*latch* t:$_DLATCH* t:$_SR_* t:$sr; stat")
+              "select -assert-none t:$*latch* t:$_DLATCH* t:$_SR_* t:$sr; "
+              # every flip-flop has its asynchronous reset (design review 29)
+              "select -assert-none t:$_DFF_?_ t:$_DFFE_??_ t:$_SDFF* t:$_ALDFF* t:$_DFFSR*; stat")
     done = subprocess.run([yosys, "-l", str(log), "-p", script], capture_output=True, text=True)
     text = log.read_text() if log.exists() else done.stdout + done.stderr
     assert done.returncode == 0, text[-3000:]
