@@ -93,13 +93,16 @@ class CheckerModel:
         self.locked = False
         self.errors = 0
 
-    def word(self, bits):
+    def word(self, bits, enable=True):
         miss, zeros = 0, False
         for bit in bits:
             miss += bit ^ self.history[-self.a] ^ self.history[-self.b]
             self.run = self.run + 1 if bit == 0 else 0
             zeros |= self.run >= self.run_limit
             self.history = self.history[1:] + [bit]
+        if not enable:
+            self.good, self.locked, self.errors = 0, False, 0
+            return self.locked, self.errors
         clean = miss == 0 and not zeros
         self.errors = min(FULL, self.errors + (miss if self.locked else 0) + int(zeros))
         if zeros:
@@ -110,13 +113,14 @@ class CheckerModel:
         return self.locked, self.errors
 
 
-def model_run(poly, bits, deposits=None):
-    """the checker model's (locked, errors) after each 64-bit word; deposits sets errors before a word."""
+def model_run(poly, bits, deposits=None, enables=None):
+    """the checker model's (locked, errors) after each 64-bit word; deposits sets errors before a word,
+    enables gives enable as the word reaches the last stage."""
     model, results = CheckerModel(poly), []
     for index, word in enumerate(words_of(bits)):
         if deposits and index in deposits:
             model.errors = deposits[index]
-        results.append(model.word(unpack(word, 64)))
+        results.append(model.word(unpack(word, 64), enables[index] if enables else True))
     return results
 
 
@@ -156,19 +160,22 @@ async def restart(dut, poly, first=2**64 - 1):
     dut.rst_n.value = 1
 
 
-async def check_words(dut, poly, bits, deposits=None):
+async def check_words(dut, poly, bits, deposits=None, enables=None):
     """drive bits into prbs_chk 64 a clock and compare each result with the model; returns them.
 
     The checker has three stages, so the outputs after the edge that takes word k show word k - 2.
-    A deposit {k: n} writes n into the count so that the sum of word k starts from it.
+    A deposit {k: n} writes n into the count so that the sum of word k starts from it; enables[k] is
+    enable at the edge where word k reaches the last stage.
     """
     words = words_of(bits)
-    expected = model_run(poly, bits, deposits)
+    expected = model_run(poly, bits, deposits, enables)
     seen = []
     for index, word in enumerate(words):
         await FallingEdge(dut.clk_word)
         if deposits and index - 2 in deposits:
             dut.errors.value = deposits[index - 2]
+        if enables and index >= 2:
+            dut.enable.value = int(enables[index - 2])
         dut.word.value = word
         await RisingEdge(dut.clk_word)
         await ReadOnly()
@@ -177,7 +184,9 @@ async def check_words(dut, poly, bits, deposits=None):
         assert seen[index] == expected[index - 2], \
             f"word {index - 2}: RTL locked, errors {seen[index]}, model {expected[index - 2]}"
     counts = [errors for _, errors in seen]
-    assert all(later >= earlier for earlier, later in zip(counts, counts[1:])), f"the count fell: {counts}"
+    cleared = [index for index in range(2, len(words)) if enables and not enables[index - 2]]
+    assert all(later >= earlier for index, (earlier, later) in enumerate(zip(counts, counts[1:]))
+               if index + 1 not in cleared), f"the count fell: {counts}"
     return expected[:len(words) - 2]
 
 
@@ -489,6 +498,35 @@ async def chk_longest_run_first_after_reset(dut):
             await ReadOnly()
             seen.append((int(dut.locked.value), int(dut.errors.value)))
         assert all(errors == 0 for _, errors in seen) and seen[-1] == (1, 0), f"PRBS{poly}: {seen}"
+
+
+@cocotb.test()
+async def chk_random_errors_and_enable(dut):
+    """random single errors, pairs a tap apart, short bursts and runs of zeros, with enable dropped now
+    and then: every word's lock and count as the model gives them."""
+    rng = random.Random(29)
+    start_clock(dut)
+    for poly in (7, 31):
+        a, b = TAPS[poly]
+        bits = stream(poly, 64 * 400)
+        for word in range(8, 400):
+            kind = rng.randrange(12)
+            at = 64 * word + rng.randrange(64)
+            if kind == 0:
+                bits = flip(bits, [at])
+            elif kind == 1:
+                bits = flip(bits, [at, min(at + rng.choice((1, a, b, b - a)), len(bits) - 1)])
+            elif kind == 2:
+                bits = flip(bits, range(at, min(at + rng.randrange(2, 40), len(bits))))
+            elif kind == 3 and rng.random() < 0.3:
+                length = rng.choice((poly - 1, poly, poly + 3))
+                bits[at:at + length] = [0] * length
+                bits = bits[:64 * 400]
+        enables = [rng.random() > 0.02 for _ in range(400)]
+        await restart(dut, poly)
+        results = await check_words(dut, poly, bits, enables=enables)
+        dut._log.info(f"PRBS{poly}: {len(results)} words as the model, count {results[-1][1]}, "
+                      f"locked in {sum(locked for locked, _ in results)}")
 
 
 @cocotb.test()
