@@ -6,7 +6,7 @@
 // A run of 7 (PRBS7) or 31 (PRBS31) zeros, across word borders too, refuses lock, drops it if held
 // and counts one error for that word, so a dead lane that sends zeros never reads as locked and
 // error-free. Lock takes LOCK_WORDS clean words in a row; while locked every mismatch counts.
-// Three stages: flags, their count, then lock and the saturating sum. Raise enable only once the
+// Three stages: flags and each byte's count, the word's count, then lock and the saturating sum. Raise enable only once the
 // words carry data: the gearbox's reset words are zeros, which count as a dead lane.
 module prbs_chk #(
   parameter int LOCK_WORDS = 4     // clean words in a row for lock
@@ -23,10 +23,11 @@ module prbs_chk #(
   logic [94:0] seq;                // hist then word, in time order
   logic [63:0] miss;               // bits that break the recurrence
   logic [63:0] run7, run31;        // a run of 7 or 31 zeros ends at this bit
-  logic [63:0] miss_q;             // stage 1: the word's flags
-  logic        zeros_q;
+  logic        zeros;              // one ends in this word
+  logic [31:0] bytes_q;            // stage 1: mismatches in each byte, four bits a byte
+  logic        zeros_q, clean_q;
   logic [6:0]  n_miss;
-  logic [6:0]  n_miss_q;           // stage 2: their count
+  logic [6:0]  n_miss_q;           // stage 2: mismatches in the word
   logic        zeros_qq, clean_qq;
   logic [7:0]  inc;                // errors this word
   logic [8:0]  lo_sum;             // low byte plus inc, with its carry
@@ -45,11 +46,16 @@ module prbs_chk #(
       run7[n]  = seq[n+31 -: 7] == '0;
       run31[n] = seq[n+31 -: 31] == '0;
     end
+  assign zeros = mode31 ? |run31 : |run7;
 
-  // count of the flags
+  // count: each byte in stage 1, their sum in stage 2
+  function automatic logic [3:0] ones8(input logic [7:0] bits);
+    ones8 = '0;
+    for (int i = 0; i < 8; i++) ones8 = ones8 + 4'(bits[i]);
+  endfunction
   always_comb begin
     n_miss = '0;
-    for (int n = 0; n < 64; n++) n_miss = n_miss + 7'(miss_q[n]);
+    for (int b = 0; b < 8; b++) n_miss = n_miss + 7'(bytes_q[4*b +: 4]);
   end
 
   // saturating sum: carry select on the low byte, so the high bits' increment runs beside it
@@ -63,8 +69,9 @@ module prbs_chk #(
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       hist     <= '1;              // ones, so that no zero run starts in the reset state
-      miss_q   <= '1;              // the empty pipeline reads as unclean, uncounted words
+      bytes_q  <= '0;
       zeros_q  <= 1'b0;
+      clean_q  <= 1'b0;            // the empty pipeline reads as unclean, uncounted words
       n_miss_q <= '0;
       zeros_qq <= 1'b0;
       clean_qq <= 1'b0;
@@ -74,12 +81,13 @@ module prbs_chk #(
     end else begin
       // stage 1: history and flags
       hist     <= seq[94:64];
-      miss_q   <= miss;
-      zeros_q  <= mode31 ? |run31 : |run7;
+      for (int b = 0; b < 8; b++) bytes_q[4*b +: 4] <= ones8(miss[8*b +: 8]);
+      zeros_q  <= zeros;
+      clean_q  <= miss == '0 && !zeros;
       // stage 2: count
       n_miss_q <= n_miss;
       zeros_qq <= zeros_q;
-      clean_qq <= !zeros_q && miss_q == '0;
+      clean_qq <= clean_q;
       // stage 3: lock and sum
       if (!enable) begin
         good   <= '0;
