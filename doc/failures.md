@@ -417,10 +417,11 @@ at 156.25 MHz with ideal clocks and no wires, run by hand outside the flow.
   yet"). Fix: a function with a case statement, which Icarus and `read_slang` both read.
 - **The checker missed 156.25 MHz by 3.8 ns** with the mismatch count of 64 flags and the 32-bit
   saturating sum in one cycle: the count mapped to a chain of adders (4 ns) and the sum to a ripple
-  into a saturation mux with a fanout of 29 (6 ns). Fix: three stages (flags, their count, lock and sum)
-  and a carry select on the sum's low byte, so that the high bits' increment and their all-ones test
-  run beside it: +1.1 ns of slack. A tree of byte counts instead of the chain gained nothing (abc maps
-  both to the same xor chain), so the count stays a loop.
+  into a saturation mux with a fanout of 29 (6 ns). Three stages (flags, their count, lock and sum) and
+  a carry select on the sum's low byte, so that the high bits' increment and their all-ones test run
+  beside it, gave +1.1 ns, with the count of 64 flags still a 4 ns xor chain (a tree of byte counts
+  written out maps to the same chain). Fix: each byte's count in the first stage and their sum in the
+  second, +1.8 ns, with 31 fewer flip-flops; the high bits' increment is now the longest path.
 - **The generator missed by 0.65 ns** with the PRBS7 or PRBS31 choice inside each of the 64 recurrence
   steps, a chain of muxes. Fix: both recurrences in full and one mux at the register: +2.3 ns.
 - **The checker counted one error after every reset in the gearbox bench.** The gearbox's reset words
