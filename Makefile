@@ -13,12 +13,12 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 all: cells
 
-# Python packages of the tests and the lane; xschem, ngspice and signoff come with the machine image
+# Python packages of the tests and the lane; xschem, ngspice, signoff, Icarus and Yosys come with the machine image
 setup: build/setup.done
 
 build/setup.done:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy scikit-rf matplotlib
-	@for tool in xschem ngspice signoff; do \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy scikit-rf matplotlib "cocotb>=2,<3"
+	@for tool in xschem ngspice signoff iverilog yosys; do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; done
 	@mkdir -p build $(HOME)/.xschem
 	@touch $@

@@ -1,0 +1,157 @@
+// Adaptation on clk_ref: detector trims, signal check, swing match,
+// alpha search and reach (plan, Adaptation steps 1 to 6).
+// Conventions: compare high = the signal's detector reads more than the
+// reference's; a positive trim code makes the reference read more.
+// trim codes are two's complement (-64..63); the bisection runs on the
+// offset-binary code u = trim + 64, so trim = u with its top bit inverted.
+module adapt #(
+  parameter int          SETTLE   = 407,  // clk_ref cycles after a change, 2.6 us
+  parameter int          CMP_WAIT = 20,   // clk_ref cycles before each comparison
+  parameter logic [3:0]  SW_CAL   = 4'd4, // swing code of the lf trim
+  // reach table: entry i (bits 4i+3..4i) is the swing code about 4 dB above
+  // code i (159 mV + 37 mV a code); codes 8 and up can rise only to 15
+  parameter logic [63:0] REACH    = 64'hFFFF_FFFF_ECA9_7643
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       run,        // high: adapt; a rising run starts afresh
+  input  logic       manual,     // skip the alpha search, use man_a*
+  input  logic [4:0] man_a1, man_a2, man_a3,
+  input  logic       compare,    // det_cmp, asynchronous
+  output logic [4:0] a1, a2, a3,
+  output logic       en2, en3,   // ctle enables of stages 2 and 3
+  output logic [3:0] sw,
+  output logic       lf, cal, swap,
+  output logic [6:0] trim,       // det_trim code driven
+  output logic [6:0] trim_lf, trim_hf,
+  output logic       trim_lim,   // a trim code at either end of its range
+  output logic       done,
+  output logic       oor,        // out of reach
+  output logic [7:0] decisions
+);
+  typedef enum logic [3:0] {
+    IDLE, LF_TRIM, SIGNAL, SWING, HF_TRIM, ENGAGE, REACH_CHK, SEARCH, DONE
+  } st_t;
+  st_t st;
+
+  logic       go, d_done, d_more, d_less, equal;
+  logic [6:0] u;        // trim trial, offset binary
+  logic [2:0] bi;       // bit under trial
+  logic [1:0] k;        // stage being searched
+  logic [3:0] sw_keep;  // swing while the reference is raised
+  logic [4:0] cur;      // alpha of stage k
+  logic [6:0] u_kept, u_next;
+  logic [3:0] sw_kept, sw_next, sw_step;
+
+  decide #(.SETTLE(SETTLE), .CMP_WAIT(CMP_WAIT)) u_dec (
+    .clk(clk), .rst_n(rst_n), .clr(!run), .go(go), .compare(compare),
+    .swap(swap), .done(d_done), .more(d_more), .less(d_less));
+
+  // bisection: keep the trial bit when the signal reads more
+  always_comb begin
+    equal   = !d_more && !d_less;
+    u_kept  = d_more ? u : (u & ~(7'd1 << bi));
+    u_next  = u_kept | (7'd1 << (bi - 3'd1));
+    sw_kept = d_more ? sw : (sw & ~(4'd1 << bi));
+    sw_next = sw_kept | (4'd1 << (bi - 3'd1));
+    // one swing code on an lf imbalance
+    if (d_more && sw != 4'd15)     sw_step = sw + 4'd1;
+    else if (d_less && sw != 4'd0) sw_step = sw - 4'd1;
+    else                           sw_step = sw;
+    case (k)
+      2'd1:    cur = a1;
+      2'd2:    cur = a2;
+      default: cur = a3;
+    endcase
+  end
+
+  // sequence
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= IDLE; go <= 1'b0;
+      a1 <= '0; a2 <= '0; a3 <= '0; sw <= '0; lf <= 1'b0; cal <= 1'b0;
+      u <= 7'h40; bi <= '0; k <= 2'd1; sw_keep <= '0;
+      trim_lf <= '0; trim_hf <= '0; oor <= 1'b0; decisions <= '0;
+    end else begin
+      go <= 1'b0;
+      if (!run) st <= IDLE;                       // hold the codes
+      else if (st == IDLE) begin                  // 1: lf trim on the limiter
+        a1 <= '0; a2 <= '0; a3 <= '0; k <= 2'd1;
+        sw <= SW_CAL; cal <= 1'b1; lf <= 1'b1;
+        u <= 7'h40; bi <= 3'd6;
+        trim_lf <= '0; trim_hf <= '0; oor <= 1'b0; decisions <= '0;
+        st <= LF_TRIM; go <= 1'b1;
+      end else if (st == DONE) begin              // manual codes follow CTRL
+        if (manual) begin a1 <= man_a1; a2 <= man_a2; a3 <= man_a3; end
+      end else if (d_done) begin
+        if (decisions != 8'hFF) decisions <= decisions + 8'd1;
+        go <= 1'b1;
+        case (st)
+          LF_TRIM:
+            if (bi == 0 || equal) begin             // 2: signal check
+              trim_lf <= (equal ? u : u_kept) ^ 7'h40;
+              cal <= 1'b0; sw <= 4'd0; st <= SIGNAL;
+            end else begin u <= u_next; bi <= bi - 3'd1; end
+          SIGNAL:
+            if (d_more) begin                       // 3: swing match
+              sw <= 4'b1000; bi <= 3'd3; st <= SWING;
+            end                                     // else wait for a signal
+          SWING:
+            if (bi == 0 || equal) begin             // 3: high-pass trim
+              sw <= equal ? sw : sw_kept;
+              cal <= 1'b1; lf <= 1'b0; u <= 7'h40; bi <= 3'd6; st <= HF_TRIM;
+            end else begin sw <= sw_next; bi <= bi - 3'd1; end
+          HF_TRIM:
+            if (bi == 0 || equal) begin
+              trim_hf <= (equal ? u : u_kept) ^ 7'h40;
+              cal <= 1'b0;
+              if (manual) begin                     // manual codes
+                a1 <= man_a1; a2 <= man_a2; a3 <= man_a3;
+                st <= DONE; go <= 1'b0;
+              end else begin                        // 4: engage stage 1
+                a1 <= 5'd31; k <= 2'd1; lf <= 1'b1; st <= ENGAGE;
+              end
+            end else begin u <= u_next; bi <= bi - 3'd1; end
+          ENGAGE: begin                             // one lf decision
+            lf <= 1'b0;
+            if (k == 2'd3) begin                    // 5: raise the reference
+              sw_keep <= sw_step; sw <= REACH[4*sw_step +: 4]; st <= REACH_CHK;
+            end else begin
+              sw <= sw_step; st <= SEARCH;
+            end
+          end
+          REACH_CHK: begin
+            sw <= sw_keep;
+            if (d_more) st <= SEARCH;
+            else begin oor <= 1'b1; st <= DONE; go <= 1'b0; end
+          end
+          SEARCH:
+            if (d_more && cur != 5'd0) begin        // step down
+              case (k)
+                2'd1:    a1 <= cur - 5'd1;
+                2'd2:    a2 <= cur - 5'd1;
+                default: a3 <= cur - 5'd1;
+              endcase
+            end else if (d_less && cur == 5'd31 && k != 2'd3) begin
+              k <= k + 2'd1; lf <= 1'b1; st <= ENGAGE;   // engage the next
+              if (k == 2'd1) a2 <= 5'd31; else a3 <= 5'd31;
+            end else begin st <= DONE; go <= 1'b0; end   // 6: stop here
+          default: st <= IDLE;
+        endcase
+      end
+    end
+
+  // analog drive: enables and trim one cycle after the codes, inside the wait
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      en2 <= 1'b0; en3 <= 1'b0; trim <= '0; trim_lim <= 1'b0;
+    end else begin
+      en2  <= a2 != 5'd0;                  // stages at alpha 0 powered down
+      en3  <= a3 != 5'd0;
+      trim <= cal ? (u ^ 7'h40) : (lf ? trim_lf : trim_hf);
+      trim_lim <= trim_lf == 7'h40 || trim_lf == 7'h3F ||
+                  trim_hf == 7'h40 || trim_hf == 7'h3F;
+    end
+
+  assign done = st == DONE;
+endmodule

@@ -1,0 +1,420 @@
+"""cocotb cases of the control logic (tests/logic/tb_ctrl.sv).
+
+The analog front end is a small stand-in: detector readings in dB as simple
+functions of the codes, a detector mismatch in each mode that det_trim
+cancels, and a comparator whose offset changes sign with swap. The waits are
+shortened (test_control.py passes the parameters): 24 cycles to settle, 6
+before each comparison, so a decision takes 36 clk_ref cycles, not 447.
+"""
+import math
+import random
+from collections import deque
+from dataclasses import dataclass
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+
+T_REF = 6.4        # clk_ref period, ns
+SETTLE = 24        # parameters of the test build (test_control.py)
+CMP_WAIT = 6
+DECISION = SETTLE + 2 * CMP_WAIT
+DECISION_REAL = 407 + 2 * 20     # cycles of a decision at the real parameters
+DET_DELAY = SETTLE - 4           # the stand-in detectors follow the codes this late
+
+CTRL, STATUS, ALPHA1, ALPHA2, ALPHA3, SWING, TRIM_HF, TRIM_LF, STAGE_EN, PRBS_ERRORS, SETTLE_R = range(11)
+ST_BIAS, ST_CLKCHK, ST_ADAPT, ST_LOCK, ST_READY, ST_HALT = 1, 2, 3, 4, 5, 6
+OUTPUTS = ["rst", "en", "en2", "en3", "lf", "swap", "cal", "a1", "a2", "a3", "sw", "trim", "rdata", "errors"]
+
+
+def swing_db(code):
+    """Limiter swing in dB(mV): 159 mV + 37 mV a code."""
+    return 20 * math.log10(159 + 37 * code)
+
+
+@dataclass
+class Channel:
+    """Detector readings in dB: the reference is the limiter's swing plus the
+    trim; the signal's lf level sits lf_db above swing code 5 and falls a little
+    with boost; its high-pass level is that plus the boost less the channel's
+    high-frequency loss."""
+    loss_db: float = 4.0
+    lf_db: float = 0.5                 # signal lf level above swing code 5
+    boost_db: tuple = (10.0, 8.0, 6.0) # each stage at code 31
+    lf_per_code: float = 0.005         # lf level lost a code of alpha
+    mis_lf: float = 0.8                # signal detector reads this much more, lf
+    mis_hf: float = -0.6               # and high-pass
+    trim_step: float = 0.05            # dB a trim code (positive raises the reference)
+    cmp_off: float = 0.05              # comparator offset, sign follows swap
+    present: bool = True
+
+    def diff(self, s):
+        """Signal minus reference reading (dB) at settings s."""
+        ref = swing_db(s["sw"]) + s["trim"] * self.trim_step
+        mis = self.mis_lf if s["lf"] else self.mis_hf
+        if s["cal"]:                      # both detectors read the limiter
+            return swing_db(s["sw"]) + mis - ref
+        if not self.present:
+            return -40.0 - ref
+        codes = (s["a1"], s["a2"], s["a3"])
+        sig = swing_db(5) + self.lf_db + mis
+        if s["lf"]:
+            sig -= self.lf_per_code * sum(codes)
+        else:
+            on = (1, s["en2"], s["en3"])
+            sig += sum(b * a / 31 * e for b, a, e in zip(self.boost_db, codes, on)) - self.loss_db
+        return sig - ref
+
+
+def signed7(v):
+    return v - 128 if v & 64 else v
+
+
+class Bench:
+    """Clocks, the front-end stand-in, the word clock and the PRBS lock."""
+
+    def __init__(self, dut, ch):
+        self.dut, self.ch = dut, ch
+        self.word_stopped = False
+        self.errors = []                  # stages enabled wrongly, and so on
+        self.hist = deque(maxlen=DET_DELAY)
+        self.swaps = 0
+
+    async def start(self, bias=100):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.compare.value = 0
+        dut.lock_w.value = 0
+        dut.errs_w.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.wr.value = 0
+        dut.clk_word.value = 0
+        Clock(dut.clk_ref, T_REF, unit="ns").start()
+        await ClockCycles(dut.clk_ref, 4)
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.front_end())
+        cocotb.start_soon(self.word_clock())
+
+    def settings(self):
+        d = self.dut
+        s = {n: int(getattr(d, n).value) for n in ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal")}
+        s["trim"] = signed7(int(d.trim.value))
+        return s
+
+    async def front_end(self):
+        """compare from the settings DET_DELAY cycles ago, and the swap now."""
+        d = self.dut
+        last_swap = 0
+        while True:
+            await FallingEdge(d.clk_ref)
+            s = self.settings()
+            for k in (2, 3):
+                if s[f"a{k}"] and not s[f"en{k}"] and len(self.hist) and self.hist[0][f"a{k}"]:
+                    self.errors.append(f"stage {k} at code {s[f'a{k}']} with its ctle off")
+            self.hist.append(s)
+            swap = int(d.swap.value)
+            self.swaps += swap != last_swap
+            last_swap = swap
+            off = self.ch.cmp_off if swap == 0 else -self.ch.cmp_off
+            d.compare.value = int(self.ch.diff(self.hist[0]) + off > 0)
+
+    async def word_clock(self):
+        """clk_word runs only while the bias is on and clkdiv4 is released;
+        the PRBS checker's lock follows the adaptation's end."""
+        d = self.dut
+        run = 0
+        while True:
+            await Timer(3.2, unit="ns")
+            if int(d.en.value) and not int(d.rst.value) and not self.word_stopped:
+                d.clk_word.value = 1 - int(d.clk_word.value)
+                if int(d.clk_word.value):
+                    run += 1
+                    d.lock_w.value = int(run > 8 and int(d.u_seq.st.value) >= ST_LOCK)
+            else:
+                run = 0
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk_ref)
+        d.addr.value = addr
+        await RisingEdge(d.clk_ref)
+        await RisingEdge(d.clk_ref)
+        await ReadOnly()
+        v = int(d.rdata.value)
+        await FallingEdge(d.clk_ref)
+        return v
+
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk_ref)
+        d.addr.value, d.wdata.value, d.wr.value = addr, data, 1
+        await FallingEdge(d.clk_ref)
+        d.wr.value = 0
+
+    async def wait_state(self, states, limit):
+        """clk_ref cycles until the sequencer is in one of states."""
+        for n in range(limit):
+            await RisingEdge(self.dut.clk_ref)
+            if int(self.dut.u_seq.st.value) in states:
+                return n
+        raise AssertionError(f"sequencer still in state {int(self.dut.u_seq.st.value)} after {limit} cycles")
+
+    async def status(self):
+        v = await self.read(STATUS)
+        return dict(state=v & 7, ready=v >> 3 & 1, oor=v >> 4 & 1, timeout=v >> 5 & 1, wclk=v >> 6 & 1,
+                    lost=v >> 7 & 1, trim_lim=v >> 8 & 1, lock=v >> 9 & 1, to_state=v >> 12 & 7)
+
+    async def codes(self):
+        a = [await self.read(r) for r in (ALPHA1, ALPHA2, ALPHA3)]
+        st = await self.read(SETTLE_R)
+        return dict(alpha=tuple(a), sw=await self.read(SWING), stage_en=await self.read(STAGE_EN),
+                    trim_lf=signed7(await self.read(TRIM_LF)), trim_hf=signed7(await self.read(TRIM_HF)),
+                    settle=st & 0xFFFFFF, decisions=st >> 24)
+
+
+async def bring_up(dut, ch, limit=20000):
+    """Reset, run to ready, out of reach or a time-out; return the bench and its figures."""
+    b = Bench(dut, ch)
+    await b.start()
+    n = await b.wait_state((ST_READY, ST_HALT), limit)
+    st, c = await b.status(), await b.codes()
+    dut._log.info("ended after %d clk_ref cycles: %s", n, st)
+    dut._log.info("codes %s swing %d stage_en %s trim lf %d hf %d; %d decisions, %d swap toggles, "
+                  "adaptation %d cycles here (%.0f us at the real waits)", c["alpha"], c["sw"],
+                  bin(c["stage_en"]), c["trim_lf"], c["trim_hf"], c["decisions"], b.swaps, c["settle"],
+                  c["decisions"] * DECISION_REAL * T_REF / 1000)
+    assert not b.errors, b.errors[:3]
+    return b, st, c
+
+
+def check_trims(c, ch):
+    """Both trims within one code of the mismatch they cancel."""
+    for name, mis in (("trim_lf", ch.mis_lf), ("trim_hf", ch.mis_hf)):
+        want = round(mis / ch.trim_step)
+        assert abs(c[name] - want) <= 1, f"{name} {c[name]}, mismatch wants {want}"
+
+
+@cocotb.test()
+async def stage1_only(dut):
+    """Short channel: stage 1 stops at code 13, stages 2 and 3 off."""
+    ch = Channel(loss_db=4.0)
+    b, st, c = await bring_up(dut, ch)
+    assert st["ready"] and st["lock"] and not st["lost"] and not st["timeout"] and not st["oor"], st
+    check_trims(c, ch)
+    # swing 5 from the match, 6 after the lf decision at engagement; then the
+    # signal reads more from code 14 up (0.3226 dB a code against 4.39 dB)
+    assert c["sw"] == 6, c
+    assert c["alpha"] == (13, 0, 0) and c["stage_en"] == 0b001, c
+    # the lf trim balances at its third trial (16) and the high-pass trim at its
+    # fifth (-12); then signal, swing, one lf decision, 31 down to 13
+    assert c["decisions"] == 3 + 1 + 4 + 5 + 1 + 19, c
+    assert c["decisions"] == b.swaps
+
+
+@cocotb.test()
+async def three_stages(dut):
+    """Long channel: all three stages engaged, stage 3 stepped down to 2."""
+    ch = Channel(loss_db=18.9)
+    b, st, c = await bring_up(dut, ch)
+    assert st["ready"] and not st["lost"] and not st["timeout"] and not st["oor"], st
+    check_trims(c, ch)
+    assert c["alpha"] == (31, 31, 2) and c["stage_en"] == 0b111, c
+    # 13 to match (as stage1_only), then 2 + 2 for stages 1 and 2, lf + reach + 30 for stage 3
+    assert c["decisions"] == 13 + 2 + 2 + 2 + 30, c
+    t_us = c["decisions"] * DECISION_REAL * T_REF / 1000
+    dut._log.info("settling at the real waits: %.0f us against the adapt time-out of 412 us", t_us)
+    assert t_us < 400
+
+
+@cocotb.test()
+async def offset_one_step(dut):
+    """Comparator offset as large as one stage-1 code's step (0.32 dB): the
+    searches end on disagreeing comparisons and the sequencer reports ready."""
+    ch = Channel(loss_db=4.0, cmp_off=0.33)
+    b, st, c = await bring_up(dut, ch)
+    assert st["ready"] and not st["timeout"], st
+    assert 11 <= c["alpha"][0] <= 15 and c["alpha"][1:] == (0, 0), c
+
+
+@cocotb.test()
+async def no_signal(dut):
+    """The signal always reads less: adapt waits at the signal check until its time-out."""
+    ch = Channel(present=False)
+    b = Bench(dut, ch)
+    await b.start()
+    for n in range(9000):
+        await RisingEdge(dut.clk_ref)
+        assert int(dut.u_seq.st.value) != ST_READY, "ready without a signal"
+        if int(dut.u_seq.st.value) == ST_HALT:
+            break
+    st = await b.status()
+    c = await b.codes()
+    dut._log.info("halted after %d cycles: %s, %d decisions, swing %d", n, st, c["decisions"], c["sw"])
+    assert st["timeout"] and st["to_state"] == ST_ADAPT and not st["ready"] and not st["oor"], st
+    assert c["alpha"] == (0, 0, 0) and c["sw"] == 0 and c["stage_en"] == 1, c
+    assert c["decisions"] > 100          # 7 for the trim, the rest at the signal check
+
+
+@cocotb.test()
+async def out_of_reach(dut):
+    """A 30 dB-like channel: at full codes the signal is 0.5 dB over the reference,
+    under the 3.7 dB that the reach table adds: out of reach."""
+    ch = Channel(loss_db=24.0)
+    b, st, c = await bring_up(dut, ch)
+    assert st["oor"] and st["state"] == ST_HALT and not st["ready"] and not st["timeout"], st
+    assert c["alpha"] == (31, 31, 31) and c["sw"] == 5, c   # swing restored after the raise
+
+
+@cocotb.test()
+async def trim_at_limit(dut):
+    """An lf mismatch of 4 dB asks for 80 trim codes: TRIM_LF rails at 63 and STATUS says so."""
+    ch = Channel(loss_db=4.0, mis_lf=4.0)
+    b, st, c = await bring_up(dut, ch)
+    assert c["trim_lf"] == 63 and st["trim_lim"], (st, c)
+    ch2 = Channel(loss_db=4.0)          # and a trim inside its range leaves the flag clear
+    assert abs(c["trim_hf"] - round(ch2.mis_hf / ch2.trim_step)) <= 1
+
+
+@cocotb.test()
+async def reset_outputs_known(dut):
+    """Reset with clk_word held: every output and every word-side flop known."""
+    b = Bench(dut, Channel())
+    dut.clk_word.value = 0
+    b.word_stopped = True
+    await b.start()
+    inner = [dut.u_flag.tog, dut.u_cross.hold, dut.u_cross.req, dut.u_cross.u_ack.q]
+    for n in range(300):                 # through the bias wait into the clock check
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        for h in [getattr(dut, o) for o in OUTPUTS] + inner:
+            assert h.value.is_resolvable, f"{h._name} = {h.value} at cycle {n}"
+    for r in range(11):
+        v = await b.read(r)
+        dut._log.info("register %d reads 0x%08x", r, v)
+    dut._log.info("300 cycles after reset with clk_word held: %d signals known", len(OUTPUTS) + len(inner))
+    assert int(dut.rst.value) == 0 and int(dut.en.value) == 1   # released after the bias wait
+
+
+@cocotb.test()
+async def clock_lost(dut):
+    """clk_word stops after ready: ready and lock clear and clock lost sets;
+    a restart clears it and a clean bring-up (bias wait 100 > 64) ends ready."""
+    ch = Channel(loss_db=4.0)
+    b, st, c = await bring_up(dut, ch)
+    assert st["ready"] and st["lock"] and st["wclk"] and not st["lost"], st
+    b.word_stopped = True
+    n = await b.wait_state((ST_HALT,), 200)
+    st = await b.status()
+    dut._log.info("clk_word stopped: halted %d cycles later, %s", n, st)
+    assert not st["ready"] and not st["lock"] and st["lost"] and not st["wclk"], st
+    assert n <= 70                       # 64 cycles from the last toggle, one every 16
+    await b.write(CTRL, 0b0011)          # restart, word clock still stopped
+    await ClockCycles(dut.clk_ref, 20)
+    st = await b.status()
+    assert not st["lost"] and not st["wclk"] and st["state"] == ST_BIAS, st
+    b.word_stopped = False
+    n = await b.wait_state((ST_READY, ST_HALT), 20000)
+    st = await b.status()
+    dut._log.info("after restart: %s", st)
+    assert st["ready"] and not st["lost"], st
+
+
+@cocotb.test()
+async def registers(dut):
+    """Every register: read-write fields read back, read-only fields ignore
+    writes and read the live value; manual alpha codes reach the outputs."""
+    ch = Channel(loss_db=4.0)
+    b = Bench(dut, ch)
+    await b.start()
+    assert await b.read(CTRL) == 0b0001                 # enabled from reset
+    await b.write(CTRL, 0b1101)                         # manual, PRBS31
+    assert await b.read(CTRL) == 0b1101
+    assert int(dut.u_regs.prbs31.value) == 1
+    for r, v in ((ALPHA1, 5), (ALPHA2, 17), (ALPHA3, 0)):
+        await b.write(r, 0xFFFFFFE0 | v)
+    assert (await b.read(ALPHA1), await b.read(ALPHA2)) == (0, 0)   # codes driven, not yet the manual ones
+    await b.write(CTRL, 0b1111)                         # restart in manual mode
+    assert await b.read(CTRL) == 0b1101                 # restart reads 0
+    await b.wait_state((ST_READY, ST_HALT), 20000)
+    st, c = await b.status(), await b.codes()
+    dut._log.info("manual bring-up: %s %s", st, c)
+    assert st["ready"] and c["alpha"] == (5, 17, 0) and c["stage_en"] == 0b011, (st, c)
+    assert c["decisions"] == 13                         # no alpha search
+    await b.write(ALPHA1, 9)
+    await ClockCycles(dut.clk_ref, 2)
+    assert await b.read(ALPHA1) == 9 and int(dut.a1.value) == 9
+    dut.errs_w.value = 0x12345678
+    await ClockCycles(dut.clk_ref, 20)
+    live = {STATUS: None, SWING: int(dut.sw.value), TRIM_HF: int(dut.u_adapt.trim_hf.value),
+            TRIM_LF: int(dut.u_adapt.trim_lf.value), STAGE_EN: 0b011, PRBS_ERRORS: 0x12345678,
+            SETTLE_R: int(dut.u_seq.settle.value) | int(dut.u_adapt.decisions.value) << 24}
+    for r, want in live.items():
+        before = await b.read(r)
+        await b.write(r, 0xFFFFFFFF)
+        after = await b.read(r)
+        dut._log.info("register %d: 0x%08x, after writing ones 0x%08x", r, before, after)
+        assert after == before, r
+        if want is not None:
+            assert after == want, (r, after, want)
+    assert await b.read(11) == 0 and await b.read(15) == 0
+    await b.write(CTRL, 0b0000)                         # disable: bias off, clkdiv4 held
+    await ClockCycles(dut.clk_ref, 4)
+    assert int(dut.en.value) == 0 and int(dut.rst.value) == 1 and (await b.status())["state"] == 0
+    await b.write(CTRL, 0b0001)
+    await ClockCycles(dut.clk_ref, 4)
+    assert int(dut.en.value) == 1 and (await b.status())["state"] == ST_BIAS
+
+
+@cocotb.test()
+async def count_crossing(dut):
+    """Error count across clocks, every synchronised bit a random extra cycle
+    late (sync2_jitter.sv): read every clk_ref cycle, it never falls and never
+    exceeds the true count, and it ends at the true count."""
+    rng = random.Random(7)
+    d = dut
+    assert hasattr(d.u_cross.u_req, "late"), "built without the jittered synchroniser"
+    d.rst_n.value = 0
+    d.errs_w.value = 0
+    d.compare.value = 0
+    d.lock_w.value = 0
+    d.wr.value = 0
+    d.addr.value = 0
+    d.wdata.value = 0
+    Clock(d.clk_ref, T_REF, unit="ns").start()
+    Clock(d.clk_word, 6.37, unit="ns").start(start_high=False)   # a slow walk of the phase
+    await ClockCycles(d.clk_ref, 3)
+    d.rst_n.value = 1
+    true = [0]
+
+    async def errors_source():
+        """two single errors and a 64-error burst, then random steps and gaps,
+        a step on every word cycle among them"""
+        steps = [(1, 20), (1, 9), (64, 11)] + [(rng.choice((1, 3, 64)), rng.choice((0, 0, 1, 2, 5, 12)))
+                                               for _ in range(200)]
+        for s, gap in steps:
+            for _ in range(gap):
+                await RisingEdge(d.clk_word)
+            true[0] += s
+            d.errs_w.value = true[0]
+            await RisingEdge(d.clk_word)
+        for _ in range(40):
+            await RisingEdge(d.clk_word)
+        return sum(s for s, _ in steps)
+
+    src = cocotb.start_soon(errors_source())
+    last, reads, changes, late = 0, 0, 0, 0
+    while not src.done():
+        await RisingEdge(d.clk_ref)
+        await ReadOnly()
+        v = int(d.errors.value)
+        reads += 1
+        assert v >= last, f"count fell from {last} to {v}"
+        assert v <= true[0], f"count {v} above the true {true[0]}"
+        changes += v != last
+        late += int(d.u_cross.u_req.late.value)
+        last = v
+    dut._log.info("%d reads, %d changes, %d requests held a cycle late, ended at %d of %d",
+                  reads, changes, late, last, true[0])
+    assert late > 5
+    assert last == true[0] == src.result()

@@ -280,8 +280,8 @@ make test
 ```
 
 Both targets first run `make setup`, which installs the Python packages (pytest, NumPy, SciPy,
-scikit-rf, matplotlib) and checks
-that xschem, ngspice and signoff are there. `make lane` netlists the xschem cells and runs the `lane`
+scikit-rf, matplotlib, cocotb) and checks
+that xschem, ngspice, signoff, Icarus and Yosys are there. `make lane` netlists the xschem cells and runs the `lane`
 bench through `signoff sim` at tt, and `make model` runs the model bench there (about 9 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
 about an hour on 8 cores. `make review` runs the benches that the design review asked for
@@ -294,6 +294,7 @@ about an hour on 8 cores. `make review` runs the benches that the design review 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the sub-cells that a block draws inside itself (`bias_output`, the C2MOS flip-flops) |
+| `rtl/` | the control logic in SystemVerilog, one module a file (adaptation, sequencer, registers, clock crossings) |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |
