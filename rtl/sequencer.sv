@@ -77,6 +77,7 @@ module sequencer #(
       oor <= 1'b0; timeout <= 1'b0; to_state <= '0; settle <= '0; timer <= '0;
     end else if (clk_lost && st != HALT) begin        // dead word clock
       st <= HALT;
+      if (st == ADAPT) adapt_run <= 1'b0;
     end else begin
       timer <= timer + 24'd1;
       case (st)

@@ -2,9 +2,11 @@
 
 The analog front end is a small stand-in: detector readings in dB as simple
 functions of the codes, a detector mismatch in each mode that det_trim
-cancels, and a comparator whose offset changes sign with swap. The waits are
-shortened (test_control.py passes the parameters): 24 cycles to settle, 6
-before each comparison, so a decision takes 36 clk_ref cycles, not 447.
+cancels, and a comparator whose offset changes sign with swap. Most builds
+shorten the waits (test_control.py passes the parameters): 24 cycles to
+settle, 6 before each comparison, so a decision takes 36 clk_ref cycles, not
+447; the stand-in reads the build's own parameters, so the same cases run at
+the real waits too.
 """
 import math
 import random
@@ -16,11 +18,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 T_REF = 6.4        # clk_ref period, ns
-SETTLE = 24        # parameters of the test build (test_control.py)
-CMP_WAIT = 6
-DECISION = SETTLE + 2 * CMP_WAIT
 DECISION_REAL = 407 + 2 * 20     # cycles of a decision at the real parameters
-DET_DELAY = SETTLE - 4           # the stand-in detectors follow the codes this late
 
 CTRL, STATUS, ALPHA1, ALPHA2, ALPHA3, SWING, TRIM_HF, TRIM_LF, STAGE_EN, PRBS_ERRORS, SETTLE_R = range(11)
 ST_BIAS, ST_CLKCHK, ST_ADAPT, ST_LOCK, ST_READY, ST_HALT = 1, 2, 3, 4, 5, 6
@@ -44,13 +42,15 @@ class Channel:
     lf_per_code: float = 0.005         # lf level lost a code of alpha
     mis_lf: float = 0.8                # signal detector reads this much more, lf
     mis_hf: float = -0.6               # and high-pass
-    trim_step: float = 0.05            # dB a trim code (positive raises the reference)
+    trim_step: float = 0.05            # dB a trim code (positive raises the reference), lf
+    trim_step_hf: float = 0.05         # and high-pass
     cmp_off: float = 0.05              # comparator offset, sign follows swap
     present: bool = True
 
     def diff(self, s):
         """Signal minus reference reading (dB) at settings s."""
-        ref = swing_db(s["sw"]) + s["trim"] * self.trim_step
+        step = self.trim_step if s["lf"] else self.trim_step_hf
+        ref = swing_db(s["sw"]) + s["trim"] * step
         mis = self.mis_lf if s["lf"] else self.mis_hf
         if s["cal"]:                      # both detectors read the limiter
             return swing_db(s["sw"]) + mis - ref
@@ -77,7 +77,9 @@ class Bench:
         self.dut, self.ch = dut, ch
         self.word_stopped = False
         self.errors = []                  # stages enabled wrongly, and so on
-        self.hist = deque(maxlen=DET_DELAY)
+        # the stand-in detectors follow the codes 4 cycles before the logic decides
+        self.hist = deque(maxlen=int(dut.SETTLE.value) - 4)
+        self.limit = int(dut.T_BIAS.value) + int(dut.T_CLK.value) + int(dut.T_ADAPT.value) + 2000
         self.swaps = 0
 
     async def start(self, bias=100):
@@ -173,13 +175,13 @@ class Bench:
                     settle=st & 0xFFFFFF, decisions=st >> 24)
 
 
-async def bring_up(dut, ch, limit=20000):
+async def bring_up(dut, ch):
     """Reset, run to ready, out of reach or a time-out; return the bench and its figures."""
     b = Bench(dut, ch)
     await b.start()
-    n = await b.wait_state((ST_READY, ST_HALT), limit)
+    n = await b.wait_state((ST_READY, ST_HALT), b.limit)
     st, c = await b.status(), await b.codes()
-    dut._log.info("ended after %d clk_ref cycles: %s", n, st)
+    dut._log.info("ended after %d clk_ref cycles (%.1f us): %s", n, n * T_REF / 1000, st)
     dut._log.info("codes %s swing %d stage_en %s trim lf %d hf %d; %d decisions, %d swap toggles, "
                   "adaptation %d cycles here (%.0f us at the real waits)", c["alpha"], c["sw"],
                   bin(c["stage_en"]), c["trim_lf"], c["trim_hf"], c["decisions"], b.swaps, c["settle"],
@@ -190,8 +192,8 @@ async def bring_up(dut, ch, limit=20000):
 
 def check_trims(c, ch):
     """Both trims within one code of the mismatch they cancel."""
-    for name, mis in (("trim_lf", ch.mis_lf), ("trim_hf", ch.mis_hf)):
-        want = round(mis / ch.trim_step)
+    for name, mis, step in (("trim_lf", ch.mis_lf, ch.trim_step), ("trim_hf", ch.mis_hf, ch.trim_step_hf)):
+        want = round(mis / step)
         assert abs(c[name] - want) <= 1, f"{name} {c[name]}, mismatch wants {want}"
 
 
@@ -238,19 +240,46 @@ async def offset_one_step(dut):
 
 
 @cocotb.test()
+async def mismatch_signs(dut):
+    """Detector mismatch at +-1 and +-3 sigma (1.3 dB lf, 0.9 dB high-pass) in
+    all four sign combinations, trim steps of 0.12 and 0.045 dB (64 mV over
+    the detectors' mV/dB): each bring-up, begun by a CTRL restart, trims it
+    out and stops stage 1 within a code of 13, its code with no mismatch."""
+    b = Bench(dut, Channel(loss_db=4.0))
+    await b.start()
+    for k in (1, 3):
+        for slf in (1, -1):
+            for shf in (1, -1):
+                ch = Channel(loss_db=4.0, mis_lf=slf * k * 1.3, mis_hf=shf * k * 0.9,
+                             trim_step=0.12, trim_step_hf=0.045)
+                b.ch = ch
+                await b.write(CTRL, 0b0011)
+                await ClockCycles(dut.clk_ref, 2)
+                await b.wait_state((ST_READY, ST_HALT), b.limit)
+                st, c = await b.status(), await b.codes()
+                dut._log.info("mismatch %+.1f lf, %+.1f dB hf: trims %d, %d; codes %s; %s", ch.mis_lf, ch.mis_hf,
+                              c["trim_lf"], c["trim_hf"], c["alpha"], "ready" if st["ready"] else st)
+                assert st["ready"] and not st["trim_lim"], st
+                check_trims(c, ch)
+                assert abs(c["alpha"][0] - 13) <= 1 and c["alpha"][1:] == (0, 0), c
+    assert not b.errors, b.errors[:3]
+
+
+@cocotb.test()
 async def no_signal(dut):
     """The signal always reads less: adapt waits at the signal check until its time-out."""
     ch = Channel(present=False)
     b = Bench(dut, ch)
     await b.start()
-    for n in range(9000):
+    for n in range(b.limit):
         await RisingEdge(dut.clk_ref)
         assert int(dut.u_seq.st.value) != ST_READY, "ready without a signal"
         if int(dut.u_seq.st.value) == ST_HALT:
             break
     st = await b.status()
     c = await b.codes()
-    dut._log.info("halted after %d cycles: %s, %d decisions, swing %d", n, st, c["decisions"], c["sw"])
+    dut._log.info("halted after %d cycles (%.1f us): %s, %d decisions, swing %d", n, n * T_REF / 1000, st,
+                  c["decisions"], c["sw"])
     assert st["timeout"] and st["to_state"] == ST_ADAPT and not st["ready"] and not st["oor"], st
     assert c["alpha"] == (0, 0, 0) and c["sw"] == 0 and c["stage_en"] == 1, c
     assert c["decisions"] > 100          # 7 for the trim, the rest at the signal check
@@ -299,7 +328,8 @@ async def reset_outputs_known(dut):
 @cocotb.test()
 async def clock_lost(dut):
     """clk_word stops after ready: ready and lock clear and clock lost sets;
-    a restart clears it and a clean bring-up (bias wait 100 > 64) ends ready."""
+    a restart clears it and a clean bring-up (bias wait 100 > 64) ends ready;
+    clk_word stopped while adapting halts the adaptation too."""
     ch = Channel(loss_db=4.0)
     b, st, c = await bring_up(dut, ch)
     assert st["ready"] and st["lock"] and st["wclk"] and not st["lost"], st
@@ -314,10 +344,23 @@ async def clock_lost(dut):
     st = await b.status()
     assert not st["lost"] and not st["wclk"] and st["state"] == ST_BIAS, st
     b.word_stopped = False
-    n = await b.wait_state((ST_READY, ST_HALT), 20000)
+    n = await b.wait_state((ST_READY, ST_HALT), b.limit)
     st = await b.status()
     dut._log.info("after restart: %s", st)
     assert st["ready"] and not st["lost"], st
+    await b.write(CTRL, 0b0011)          # restart, and stop clk_word during the adaptation
+    await b.wait_state((ST_ADAPT,), 1000)
+    await ClockCycles(dut.clk_ref, 100)
+    b.word_stopped = True
+    n = await b.wait_state((ST_HALT,), 200)
+    await ClockCycles(dut.clk_ref, 5)
+    st = await b.status()
+    dut._log.info("clk_word stopped while adapting: halted %d cycles later, %s", n, st)
+    assert st["lost"] and not st["ready"] and int(dut.u_adapt.st.value) == 0, st   # adapt stopped
+    b.word_stopped = False
+    await b.write(CTRL, 0b0011)
+    await b.wait_state((ST_READY,), b.limit)
+    assert not (await b.status())["lost"]
 
 
 @cocotb.test()
@@ -336,7 +379,7 @@ async def registers(dut):
     assert (await b.read(ALPHA1), await b.read(ALPHA2)) == (0, 0)   # codes driven, not yet the manual ones
     await b.write(CTRL, 0b1111)                         # restart in manual mode
     assert await b.read(CTRL) == 0b1101                 # restart reads 0
-    await b.wait_state((ST_READY, ST_HALT), 20000)
+    await b.wait_state((ST_READY, ST_HALT), b.limit)
     st, c = await b.status(), await b.codes()
     dut._log.info("manual bring-up: %s %s", st, c)
     assert st["ready"] and c["alpha"] == (5, 17, 0) and c["stage_en"] == 0b011, (st, c)

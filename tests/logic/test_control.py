@@ -21,10 +21,10 @@ DEPS = {"sync2": [], "clk_flag": [], "count_cross": ["sync2"], "decide": ["sync2
         "adapt": ["sync2", "decide"], "sequencer": ["sync2"], "regs": []}
 
 
-def build(name, sync):
+def build(name, sync, params=PARAMS):
     runner = get_runner("icarus")
     runner.build(sources=[RTL / f"{m}.sv" for m in MODULES] + [sync, HERE / "tb_ctrl.sv"],
-                 hdl_toplevel="tb_ctrl", parameters=PARAMS, build_dir=BUILD / name,
+                 hdl_toplevel="tb_ctrl", parameters=params, build_dir=BUILD / name,
                  timescale=("1ns", "1ps"), always=True)
     return runner
 
@@ -39,6 +39,12 @@ def jitter():
     return build("jitter", HERE / "sync2_jitter.sv")
 
 
+@pytest.fixture(scope="module")
+def real():
+    """the waits and time-outs of the RTL's own defaults"""
+    return build("real", RTL / "sync2.sv", {})
+
+
 def run(runner, name, case):
     xml = runner.test(test_module="control_cases", hdl_toplevel="tb_ctrl", testcase=case,
                       build_dir=BUILD / name, test_dir=BUILD / name,
@@ -48,10 +54,15 @@ def run(runner, name, case):
     assert total == 1 and failed == 0, f"{case}: {failed} of {total} failed"
 
 
-@pytest.mark.parametrize("case", ["stage1_only", "three_stages", "offset_one_step", "no_signal", "out_of_reach",
+@pytest.mark.parametrize("case", ["stage1_only", "three_stages", "offset_one_step", "mismatch_signs", "no_signal", "out_of_reach",
                                   "trim_at_limit", "reset_outputs_known", "clock_lost", "registers"])
 def test_case(plain, case):
     run(plain, "plain", case)
+
+
+@pytest.mark.parametrize("case", ["three_stages", "no_signal"])
+def test_case_real_waits(real, case):
+    run(real, "real", case)
 
 
 def test_count_crossing(jitter):

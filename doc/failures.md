@@ -407,3 +407,20 @@ Figures are from schematic simulations at the corner named.
   volts, and then sized its voltage grid from that tiny peak, which needed 1.9 million points. Fix: no
   such guard, because a closed eye is a result, and the grid takes a thousandth of the largest outcome.
   The fault now closes the long channel's model eye at every corner (-54 to -93 mV).
+
+## Logic
+
+- **A latch check that looks for latch cells misses an incomplete `always_comb`.** Yosys's `read_slang`
+  turns `always_comb if (e) q = d;` into a multiplexer fed back on itself, with no latch cell; only
+  `check -assert` finds it (a logic loop). Written as `always @*` the same line gives a `$_DLATCH_P_`
+  and passes `check -assert`. Fix: the synthesis test fails on either, and plants both forms to show it.
+- **A count crossed bit by bit fell from 69 to 64** in the cocotb case with a random extra cycle on each
+  synchronised bit (planted in `count_cross`, 32 two-flop synchronisers instead of the handshake). The
+  request and acknowledge never fell and never ran ahead in 885 reads over 4,725 counted errors.
+- **A clock watch armed from reset set clock-lost on every bring-up** (design review 36, planted): with the
+  test's bias wait of 100 `clk_ref` cycles, over the 64 of the watch, the short-channel bring-up, the
+  clock-lost case and the register case failed. Armed at the first toggle after `clkdiv4`'s release,
+  all end ready with clock-lost clear.
+- **A copy of the live count with no synchroniser at all passes the crossing case**, because an RTL
+  simulation samples a whole register at once; the case shows a bit-by-bit crossing fails, not a missing
+  handshake. Left as it is: the handshake is checked by reading `count_cross.sv`.
