@@ -265,6 +265,36 @@ async def mismatch_signs(dut):
     assert not b.errors, b.errors[:3]
 
 
+def expected_stop(ch, c):
+    """Stage 1's stop from 31 down at the logic's final swing and trims: the
+    first code at which the two chopped comparisons do not both read more."""
+    for code in range(31, -1, -1):
+        s = dict(a1=code, a2=0, a3=0, en2=0, en3=0, sw=c["sw"], lf=0, cal=0, trim=c["trim_hf"])
+        if ch.diff(s) - ch.cmp_off <= 0:
+            return code
+    return 0
+
+
+@cocotb.test()
+async def swing_levels(dut):
+    """The signal's level 3 dB under, 0.5 dB over and 4 dB over swing code 5:
+    the swing matches below the signal (codes 2, 5, 10), one code more at the lf
+    decision of stage 1, and stage 1 stops where the stand-in says it must."""
+    b = Bench(dut, Channel(loss_db=4.0))
+    await b.start()
+    for lf_db, sw in ((-3.0, 3), (0.5, 6), (4.0, 11)):
+        b.ch = ch = Channel(loss_db=4.0, lf_db=lf_db)
+        await b.write(CTRL, 0b0011)
+        await ClockCycles(dut.clk_ref, 2)
+        await b.wait_state((ST_READY, ST_HALT), b.limit)
+        st, c = await b.status(), await b.codes()
+        want = expected_stop(ch, c)
+        dut._log.info("signal %+.1f dB on swing code 5: swing %d, codes %s (stand-in %d), %d decisions, %s",
+                      lf_db, c["sw"], c["alpha"], want, c["decisions"], "ready" if st["ready"] else st)
+        assert st["ready"] and c["sw"] == sw and c["alpha"] == (want, 0, 0), (st, c)
+    assert not b.errors, b.errors[:3]
+
+
 @cocotb.test()
 async def no_signal(dut):
     """The signal always reads less: adapt waits at the signal check until its time-out."""

@@ -54,7 +54,7 @@ def run(runner, name, case):
     assert total == 1 and failed == 0, f"{case}: {failed} of {total} failed"
 
 
-@pytest.mark.parametrize("case", ["stage1_only", "three_stages", "offset_one_step", "mismatch_signs", "no_signal", "out_of_reach",
+@pytest.mark.parametrize("case", ["stage1_only", "three_stages", "offset_one_step", "mismatch_signs", "swing_levels", "no_signal", "out_of_reach",
                                   "trim_at_limit", "reset_outputs_known", "clock_lost", "registers"])
 def test_case(plain, case):
     run(plain, "plain", case)
