@@ -17,7 +17,7 @@ all: cells
 setup: build/setup.done
 
 build/setup.done:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy scikit-rf matplotlib cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy scikit-rf matplotlib "cocotb>=2,<3"
 	@for tool in xschem ngspice signoff iverilog yosys; do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; done
 	@mkdir -p build $(HOME)/.xschem

@@ -294,11 +294,11 @@ about an hour on 8 cores. `make review` runs the benches that the design review 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the sub-cells that a block draws inside itself (`bias_output`, the C2MOS flip-flops) |
+| `rtl/` | the logic in synthesisable SystemVerilog, one module a file: data path (`gearbox`, `prbs_gen`, `prbs_chk`), adaptation, sequencer, registers and clock crossings; the top `scire_ctrl` is not written yet |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |
 | `model/` | the statistical model (channel fit, block runs, eye) and the lane bench, with their measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `rtl/` | the logic in synthesisable SystemVerilog, one module a file (so far the data path: `gearbox`, `prbs_gen`, `prbs_chk`) |
 | `tests/` | pytest tests of the measurements, channels and model, `tests/logic/`, the cocotb cases of the logic in Icarus and its Yosys synthesis, and `tests/faults/`, the planted faults |
 | `doc/` | design review, design failures |
