@@ -1,0 +1,129 @@
+"""Logic bench: the reset test of the logic's top, scire_ctrl, in Icarus.
+
+Builds rtl/*.sv with scire_ctrl on top at the RTL's own parameters and runs the two reset cases of
+model/logic_reset.py, each in a simulation of its own: clk_par and clk_word held still, and running.
+It prints unknown_outputs, the number of output ports of scire_ctrl that were ever unknown (X or Z)
+in either case, read 1 ns into the reset and at every clk_ref cycle after it. A missing tool, a build
+that fails or a simulation that ends without its result exits non-zero and prints no figure.
+
+    python3 -m model.logic [--build DIR]
+
+The cocotb bench around the model's detectors (logic.failures) is not built yet.
+"""
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOP = "scire_ctrl"
+CASES = ("reset_clocks_held", "reset_clocks_running")
+TIMESCALE = ("1ns", "1ps")
+
+
+class LogicError(Exception):
+    pass
+
+
+def output_ports(source):
+    """names of the output ports declared in a module's source, in order."""
+    text = re.sub(r"//[^\n]*", "", Path(source).read_text())
+    header = re.search(r"\bmodule\s+\w+\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S)
+    if not header:
+        raise LogicError(f"no port list in {source}")
+    names = []
+    for declaration in re.split(r"\b(?=input\b|output\b|inout\b)", header.group(1)):
+        if declaration.startswith("output"):
+            body = re.sub(r"^output\s+(logic|wire|reg)?\s*(\[[^\]]*\])?", "", declaration)
+            names += [name for name in re.findall(r"\w+", body)]
+    if not names:
+        raise LogicError(f"no output ports in {source}")
+    return names
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of the simulators it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def build(folder, sources=None, parameters=None):
+    """scire_ctrl in Icarus; the build log goes to folder/build.log."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise LogicError(f"{tool} is missing from this machine")
+    from cocotb_tools.runner import get_runner
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources or sorted(RTL.glob("*.sv")), hdl_toplevel=TOP, build_dir=folder,
+                     parameters=parameters or {}, timescale=TIMESCALE, always=True,
+                     log_file=folder / "build.log")
+    except (RuntimeError, OSError, SystemExit) as error:
+        raise LogicError(f"Icarus build failed ({error}), see {folder / 'build.log'}") from error
+    return runner
+
+
+def reset_case(runner, folder, case, outputs):
+    """run one reset case in its own simulation; its result as the case wrote it."""
+    result = folder / f"{case}.json"
+    log = folder / f"{case}.log"
+    result.unlink(missing_ok=True)
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+           "LOGIC_RESULT": str(result), "LOGIC_OUTPUTS": ",".join(outputs)}
+    try:
+        runner.test(test_module="model.logic_reset", hdl_toplevel=TOP, testcase=case, build_dir=folder,
+                    test_dir=folder, extra_env=env, results_xml=str(folder / f"{case}.xml"),
+                    timescale=TIMESCALE, log_file=log)
+    except (RuntimeError, OSError, SystemExit) as error:
+        raise LogicError(f"{case}: the simulation failed ({error}), see {log}") from error
+    if not result.exists():
+        raise LogicError(f"{case}: the simulation ended without its result, see {log}")
+    data = json.loads(result.read_text())
+    if not data.get("complete") or data.get("outputs") != list(outputs) or not data.get("reads"):
+        raise LogicError(f"{case}: incomplete result {data}, see {log}")
+    return data
+
+
+def reset_test(folder, sources=None, top_source=None, label="logic"):
+    """both reset cases; returns the unknown output ports of each case."""
+    outputs = output_ports(top_source or RTL / f"{TOP}.sv")
+    print(f"{label}: building {TOP} in Icarus ({len(outputs)} output ports)", flush=True)
+    runner = build(folder, sources)
+    found = {}
+    for case in CASES:
+        start = cpu_seconds()
+        print(f"{label}: {case} simulating", flush=True)
+        data = reset_case(runner, folder, case, outputs)
+        found[case] = data["unknown"]
+        print(f"{label}: {case} ended after {cpu_seconds() - start:.1f} CPU seconds: {data['reads']} reads over "
+              f"{data['cycles']} clk_ref cycles, sequencer in state {data['state']}, "
+              f"{len(data['unknown'])} outputs unknown{': ' + ', '.join(data['unknown']) if data['unknown'] else ''}",
+              flush=True)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--build", type=Path, default=None, help="build folder (default: $SIGNOFF_DIR/logic)")
+    args = parser.parse_args(argv)
+    folder = args.build or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "logic"
+    start = cpu_seconds()
+    try:
+        found = reset_test(folder.resolve())
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr, flush=True)
+        return 1
+    unknown = sorted(set().union(*found.values()))
+    print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
+    print(f"unknown_outputs = {len(unknown)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -61,7 +61,7 @@ logic and flow rows of `signoff/pending`, which are not built yet.
 | 30 dB channel reported out of reach | 1 | not built | not built | not built | not built | model with the logic |
 | model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 0.9 | 3.9 | 2.6 | 2.6 | schematic and model, `lane` |
 | energy from both supplies | at most 15 pJ/bit at tt | 12.6 | 11.0 | 10.6 | 14.6 | schematic, `lane` |
-| logic bench failures, unknown outputs after reset | 0, 0 | not built | | | | `logic` |
+| logic bench failures, unknown outputs after reset | 0, 0 | not built; 0 (`signoff sim`, after that run) | | | | `logic` |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | not built | | | | `flow` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.26 | 1.19 | 1.34 | 1.31 | schematic, `divider` |
 
@@ -294,11 +294,11 @@ about an hour on 8 cores. `make review` runs the benches that the design review 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the sub-cells that a block draws inside itself (`bias_output`, the C2MOS flip-flops) |
-| `rtl/` | the logic in synthesisable SystemVerilog, one module a file: data path (`gearbox`, `prbs_gen`, `prbs_chk`), adaptation, sequencer, registers and clock crossings; the top `scire_ctrl` is not written yet |
+| `rtl/` | the logic in synthesisable SystemVerilog, one module a file: data path (`gearbox`, `prbs_gen`, `prbs_chk`), adaptation, sequencer, registers and clock crossings, and the top `scire_ctrl` |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |
-| `model/` | the statistical model (channel fit, block runs, eye) and the lane bench, with their measurements (Python) |
+| `model/` | the statistical model (channel fit, block runs, eye), the lane bench and the logic bench (`model/logic.py`, the reset test of `scire_ctrl` in Icarus), with their measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, channels and model, `tests/logic/`, the cocotb cases of the logic in Icarus and its Yosys synthesis, and `tests/faults/`, the planted faults |
 | `doc/` | design review, design failures |

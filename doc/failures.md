@@ -450,3 +450,17 @@ at 156.25 MHz with ideal clocks and no wires, run by hand outside the flow.
 - **A copy of the live count with no synchroniser at all passes the crossing case**, because an RTL
   simulation samples a whole register at once; the case shows a bit-by-bit crossing fails, not a missing
   handshake. Left as it is: the handshake is checked by reading `count_cross.sv`.
+- **A checker enabled from reset read 3 errors at ready through the top** (planted in `scire_ctrl`,
+  enable tied high): the gearbox's reset words are zeros, which the checker counts as a dead lane.
+  Fix: the top enables the checker when the sequencer enters its lock state, after the adaptation and
+  long after the gearbox carries data, through a two-flop synchroniser into `clk_word`, and keeps it
+  through ready and a halt that follows. The bring-up through the top then reads 0 in PRBS_ERRORS,
+  3 after one line error and 9 after two more.
+- **The stand-in `clkdiv4` of the top's cases stopped at its first edge**: cocotb refused a wait of
+  1.6 + 0.08 ns, which is 1.6800000000000002 ns in floating point, at Icarus's 1 ps precision. Fix:
+  the waits in whole picoseconds.
+- **A reset case that fails or a simulator that exits non-zero ends the calling process**: cocotb's
+  runner calls `sys.exit` then (for a failed case only under pytest), past an `except RuntimeError`.
+  Fix: the logic bench catches it as a failed simulation and takes its figure only from the result
+  file that the case writes at its end, so a crashed or cut-short simulation exits 1 with no figure
+  (tested with a port that the top lacks, a missing `iverilog` and a source that does not parse).
