@@ -55,6 +55,20 @@ def run_ngspice(folder, deck, label="model"):
     return done
 
 
+# ngspice's words when gmin stepping, source stepping and its transient fallback have all failed. The
+# analysis is then skipped, and a `write` that follows writes the previous plot again under the new name
+# (in one front-end run at tt, ac10.raw held code 9's AC and ac17.raw code 16's).
+FAILED_OPERATING_POINT = ("operating point could not be simulated", "AC operating point failed")
+
+
+def refuse_failed_operating_point(log_text, deck):
+    """Raise when an ngspice log says that an operating point failed, because a result written after it
+    is another analysis's or an unconverged circuit's."""
+    count = sum(log_text.count(words) for words in FAILED_OPERATING_POINT)
+    if count:
+        raise MeasurementError(f"{count} failed operating point message(s) in the log of {deck}; its results are not used")
+
+
 def simulate(folder, deck, text, raws, label="model"):
     """Write a deck, run it, and read the raw files that it writes; a failed run raises."""
     folder = pathlib.Path(folder)
@@ -66,6 +80,7 @@ def simulate(folder, deck, text, raws, label="model"):
     log = folder / deck.replace(".sp", ".log")
     if done.returncode != 0 or not all((folder / raw).exists() for raw in raws):
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
+    refuse_failed_operating_point(log.read_text(), deck)
     results = [read_raw(folder / raw) for raw in raws]
     return results[0] if len(results) == 1 else results
 

@@ -1,12 +1,14 @@
 """Tests of the model's block runs and its lane prediction arithmetic."""
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
 from model import bench, blocks
 from model.measure import MeasurementError
-from model.spice import Corner, printed_figures, simulate
+from model import spice
+from model.spice import Corner, printed_figures, refuse_failed_operating_point, simulate
 
 
 def test_rising_zero_of_a_line():
@@ -90,6 +92,43 @@ def test_mismatch_models_name_the_mismatch_sections(tmp_path, monkeypatch):
 def test_a_run_that_writes_no_result_fails(tmp_path):
     with pytest.raises(MeasurementError):
         simulate(tmp_path, "empty.sp", "no result\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", "absent.raw")
+
+
+FAILED_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+"""
+
+RECOVERED_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_a_failed_operating_point_is_refused_and_a_recovered_one_kept():
+    with pytest.raises(MeasurementError, match="^2 failed operating point"):
+        refuse_failed_operating_point(RECOVERED_LOG + FAILED_LOG + FAILED_LOG, "front_ac.sp")
+    with pytest.raises(MeasurementError, match="^1 failed operating point"):
+        refuse_failed_operating_point(RECOVERED_LOG + "\nAC operating point failed -\n", "front_ac.sp")
+    refuse_failed_operating_point(RECOVERED_LOG, "front_ac.sp")
+
+
+def test_simulate_refuses_a_raw_file_written_after_a_failed_operating_point(tmp_path, monkeypatch):
+    def fake_run(folder, deck, label="model"):
+        (folder / "ac31.raw").write_text("not read")
+        (folder / deck.replace(".sp", ".log")).write_text(FAILED_LOG)
+        return subprocess.CompletedProcess(["ngspice"], 0, "", "")
+
+    monkeypatch.setattr(spice, "run_ngspice", fake_run)
+    with pytest.raises(MeasurementError, match="operating point"):
+        simulate(tmp_path, "front_ac.sp", "deck\n", "ac31.raw")
 
 
 def flat_response(stage1_gain):
