@@ -256,14 +256,17 @@ row says so and the case stands in ``signoff/pending``.
        of 0.44 in the short fit), which raised the 30 dB channel's opening by 6.6 %.
      - degrades model rows
      - DC gain held at the ladder's, no constant term, the error printed up to 40 GHz.
-     - not built yet (the model's repair); the fit row ``channel_fit`` is met as it stands
+     - ``tests/test_model_channel.py`` (DC gain within 0.002, no constant term, the error to 40 GHz,
+       a planted constant term refused, worst-case openings against the ladder's); the model bench's
+       ``fit_error_40ghz_db``, ``fit_residual_40ghz_db`` and ``fit_dc_gain_error``
    * - 32
      - ``model_error_pct`` measured the model and the lane over windows one bit apart, and six slips
        planted in the model survived the tests.
      - weakens ``model_agreement``'s evidence
      - One bit range for both eyes, and known-answer tests of the lane prediction, waveform, front
        response and error.
-     - not built yet (the model's repair and its tests)
+     - ``tests/test_model_lane.py``, and the phase-search tests in ``tests/test_model_blocks.py`` and
+       ``tests/test_model_eye.py``; the lane prints the bits its eyes take
    * - 33
      - The signal check ran before the trim, so from -2.8 sigma of ``lf`` mismatch the 30 dB
        channel would wait for a signal and time out.

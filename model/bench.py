@@ -96,7 +96,8 @@ def lane_waveform(name, fit, response, codes, bits, start):
 
 def lane_prediction(corner, name, codes, bits, start, settle):
     """The model's slicer-input eye for the lane's own bits and window, without noise or jitter as
-    ngspice's devices are silent, and where the bench clock must sit to sample its centre.
+    ngspice's devices are silent, where the bench clock must sit to sample its centre, and the
+    waveform itself, so that `prediction_eye` can measure it again over the lane's own bits.
 
     The latency and eye are measured as the lane measures its transistors' waveform. The clock's
     rising crossing at the slicers lies the clock buffer's delay after the bench source's, which
@@ -105,10 +106,18 @@ def lane_prediction(corner, name, codes, bits, start, settle):
     fit = channel.fit_channel(name)
     response = blocks.front_response(corner, sorted(set(codes)))
     time, waveform = lane_waveform(name, fit, response, codes, bits, start)
-    opening = window_eye(time, waveform, bits, start, settle, start + (bits.size - 1) * eye.UNIT_INTERVAL,
-                         eye.UNIT_INTERVAL)
+    stop = start + (bits.size - 1) * eye.UNIT_INTERVAL
+    opening = window_eye(time, waveform, bits, start, settle, stop, eye.UNIT_INTERVAL)
     return {"height": opening["height"], "width": opening["width"], "latency": opening["latency"],
-            "centre": opening["middle"], "clock_delay": blocks.clock_delay(corner), "source_crossing": 10e-12}
+            "centre": opening["middle"], "span": opening["span"], "clock_delay": blocks.clock_delay(corner),
+            "source_crossing": 10e-12, "time": time, "waveform": waveform, "start": start, "stop": stop}
+
+
+def prediction_eye(predicted, bits, settle, span):
+    """The model's eye of `lane_prediction` over the bits [first, last) of `span`, which the lane's own
+    eye took: both eyes then hold the same bits, each at its own latency."""
+    return window_eye(predicted["time"], predicted["waveform"], bits, predicted["start"], settle, predicted["stop"],
+                      eye.UNIT_INTERVAL, span=span)
 
 
 def main():
@@ -119,6 +128,8 @@ def main():
         fits = {name: channel.fit_channel(name) for name in EYE_CHANNELS}
         errors = {name: channel.channel_error_db(channel.CHANNELS[name], fits[name]) for name in EYE_CHANNELS}
         figures["fit_error_db"] = channel.fit_error_db(errors)
+        # the error against the ladder up to the top of the front end's AC grid, and the DC gain
+        figures |= channel.wide_figures(fits)
         figures["short_loss_db"] = channel.loss_db(fits["short"])
         figures["long_loss_db"] = channel.loss_db(fits["long"])
         for name in ("20db", "30db"):

@@ -164,15 +164,29 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def window_eye(time, value, bits, start, settle, stop, unit_interval, search=np.arange(0, 8e-9, 2e-12)):
-    """Eye of a waveform that carries `bits` sent from `start`, over the bits whose centres fall from
-    `settle` after the start to two UI before `stop`, with its latency found on the first 300 bits.
-
-    Returns eye_opening's figures, the latency, and the absolute time of the eye's middle for bit 0.
-    """
-    reference = min(300, int((stop - start - search[-1]) / unit_interval) - 1)
-    latency, _ = find_latency(time, value, bits[:reference], start, unit_interval, search)
+def eye_bits(start, settle, stop, latency, unit_interval):
+    """The bits whose eye is measured, as indices [first, last): those whose centres at the node fall
+    from `settle` after the start to two UI before `stop`, for a node `latency` behind the source."""
     first = int(np.ceil(settle / unit_interval))
     last = int((stop - start - latency) / unit_interval) - 2
+    if last <= first:
+        raise MeasurementError(f"no bit falls between {settle} s after the start and two UI before {stop} s")
+    return first, last
+
+
+def window_eye(time, value, bits, start, settle, stop, unit_interval, search=np.arange(0, 8e-9, 2e-12), span=None):
+    """Eye of a waveform that carries `bits` sent from `start`, with its latency found on the first 300
+    bits, over the bits [first, last) of `span`, or by default over those that `eye_bits` gives.
+
+    Two waveforms compared bit for bit take one span, the first one's, so that both eyes hold the
+    same bits whatever their latencies. Returns eye_opening's figures, the latency, the absolute time
+    of the eye's middle for bit 0, and the span.
+    """
+    bits = _as_bits(bits, "reference bits")
+    reference = min(300, int((stop - start - search[-1]) / unit_interval) - 1)
+    latency, _ = find_latency(time, value, bits[:reference], start, unit_interval, search)
+    first, last = eye_bits(start, settle, stop, latency, unit_interval) if span is None else span
+    if not 0 <= first < last <= bits.size:
+        raise MeasurementError(f"bits {first} to {last} do not lie among the {bits.size} bits sent")
     eye = eye_opening(time, value, bits[first:last], start + latency + first * unit_interval, unit_interval, steps=100)
-    return eye | {"latency": latency, "middle": start + latency + eye["middle_offset"]}
+    return eye | {"latency": latency, "middle": start + latency + eye["middle_offset"], "span": (first, last)}

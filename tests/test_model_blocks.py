@@ -117,3 +117,18 @@ def test_worst_case_opening_of_two_cursors():
                                                                                0, None)
     assert bench.worst_case_opening(time, pulse) == pytest.approx(0.4, rel=1e-6)
     assert bench.worst_case_opening(time, 2 * pulse) == pytest.approx(0.8, rel=1e-6)
+
+
+def spike_pulse():
+    """A 0.5 V spike 20 ps wide at t = 0 on a 0.4 V triangle centred 80 ps later: the peak is the spike,
+    while the cleanest sample lies near 0.8 UI after it."""
+    step = 100e-12 / 64
+    time = np.arange(-512, 1024) * step
+    pulse = 0.5 * np.clip(1 - np.abs(time) / 20e-12, 0, None) + 0.4 * np.clip(1 - np.abs(time - 80e-12) / 100e-12, 0, None)
+    return time, pulse
+
+
+def test_worst_case_opening_searches_half_a_ui_about_the_peak():
+    print("at the spike 2 (0.58 - 0.32) = 0.52 V; 0.8 UI later, outside the search, 0.79 V would open")
+    time, pulse = spike_pulse()
+    assert bench.worst_case_opening(time, pulse) == pytest.approx(0.52, rel=1e-6)

@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from model import bench, eye
 from model import channel as model
 from model.channel import ChannelFitError
 
@@ -85,7 +86,6 @@ def test_response_at_dc_and_delay(fits):
         at_dc = fits[name](np.array([0.0, 1e6]))
         assert fits[name].delay == pytest.approx(delay)
         assert at_dc[0].imag == pytest.approx(0, abs=1e-12)
-        assert abs(at_dc[0]) == pytest.approx(1, abs=0.03)
         assert abs(at_dc[1]) == pytest.approx(abs(at_dc[0]), abs=0.01)
 
     # Compare with the short ladder line, its 40 ps taken out by hand
@@ -94,6 +94,80 @@ def test_response_at_dc_and_delay(fits):
     weights = model.ladder.design(channel)
     line = model.ladder.s21(model.ladder.line_abcd(f, weights, channel["sections"], channel["ladder_delay"]))
     assert np.abs(fits["short"](f) - line * np.exp(2j * np.pi * f * 40e-12)).max() < 0.005
+
+
+@pytest.mark.parametrize("name", list(model.CHANNELS))
+def test_dc_gain_is_the_ladders_and_no_constant_term(fits, name):
+    print("the ladder passes DC unattenuated; the fit must too, and fall with frequency")
+    channel = model.CHANNELS[name]
+    assert model.ladder_dc_gain(channel) == pytest.approx(1.0, abs=1e-12)
+    assert abs(fits[name](np.array([0.0]))[0] - model.ladder_dc_gain(channel)) < 0.002
+    assert fits[name].constant == 0 and fits[name].proportional == 0
+    # a strictly proper fit falls as 1/f at least: far above the band it passes next to nothing
+    far = np.abs(fits[name](np.array([1e14, 1e15])))
+    assert far[1] < 1e-3 and far[1] < far[0] / 5
+
+
+def test_error_to_40_ghz(fits):
+    print("short and long fits against their ladders, 10 MHz to 40 GHz, delay taken out")
+    wide = {name: model.wide_error_db(model.CHANNELS[name], fits[name]) for name in ("short", "long")}
+    residual = {name: model.residual_db(model.CHANNELS[name], fits[name]) for name in ("short", "long")}
+    print(f"worst error to 40 GHz {wide} dB; largest residual against the DC gain {residual} dB")
+    # The short ladder is 27 dB down at 40 GHz, and the fit follows it within 1.5 dB. The long ladder is
+    # 81 dB down there, where the fit's error in dB grows to about 27 dB, but its residual stays 54 dB
+    # under the DC gain; under 40 dB for both.
+    assert wide["short"] < 1.5
+    assert wide["long"] < 30
+    assert max(residual.values()) < -40
+    figures = model.wide_figures(fits)
+    assert figures["fit_error_40ghz_db"] == pytest.approx(max(wide.values()))
+    assert figures["fit_residual_40ghz_db"] == pytest.approx(max(residual.values()))
+    assert figures["fit_dc_gain_error"] < 0.002
+
+
+def test_wide_error_and_residual_of_known_offsets():
+    channel = model.CHANNELS["short"]
+
+    def response(offset_db, high):
+        return lambda f: model.ladder_s21(channel, f) * np.where(f > high, 10 ** (offset_db / 20), 1.0)
+
+    assert model.wide_error_db(channel, response(0.5, 30e9)) == pytest.approx(0.5)
+    assert model.wide_error_db(channel, response(0.5, 50e9)) == pytest.approx(0, abs=1e-12)
+    # a tenfold error at 1 GHz and above: the residual is 9 times the gain there, which is 1 dB down
+    assert model.residual_db(channel, response(20, 1e9)) == pytest.approx(
+        20 * np.log10(9 * np.abs(model.ladder_s21(channel, np.array([1.0048e9]))[0])), abs=0.05)
+
+
+@pytest.mark.parametrize("planted", ["constant", "proportional", "dc gain"])
+def test_a_fit_free_at_dc_or_infinity_is_refused(monkeypatch, planted):
+    print("a fit with a constant term (the short one once kept 0.44), or with a DC gain of 0.9816, is refused")
+    honest = model.vector_fit
+
+    def planted_fit(f, samples, real_poles, complex_poles=0, dc_gain=None):
+        fit = honest(f, samples, real_poles, complex_poles, dc_gain)
+        if planted == "constant":
+            return model.replace(fit, constant=0.44)
+        if planted == "proportional":
+            return model.replace(fit, proportional=1e-12)
+        return model.replace(fit, residues=fit.residues * 0.9816)
+
+    monkeypatch.setattr(model, "vector_fit", planted_fit)
+    with pytest.raises(ChannelFitError):
+        model.fit_channel("short")
+
+
+def test_constrained_residues_hold_the_dc_gain():
+    print("residues refitted on known poles with H(0) held at 0.5 and at the rational's own value")
+    poles = np.concatenate([REAL_POLES, [PAIR_POLE]])
+
+    def strictly_proper(f):
+        return known_rational(f) - CONSTANT
+
+    own = strictly_proper(np.array([0.0]))[0].real
+    residues = model.residues_at_dc(GRID, strictly_proper(GRID), poles, own)
+    assert np.allclose(residues, np.concatenate([REAL_RESIDUES, [PAIR_RESIDUE]]), rtol=1e-6)
+    held = model.Rational(poles, model.residues_at_dc(GRID, strictly_proper(GRID), poles, 0.5), 0.0, 0.0)
+    assert held(np.array([0.0]))[0] == pytest.approx(0.5, abs=1e-12)
 
 
 @pytest.mark.parametrize("fault", ["nan sample", "empty", "not increasing", "mismatched", "negative"])
@@ -122,3 +196,25 @@ def test_fit_that_does_not_converge_raises(monkeypatch):
     monkeypatch.setattr(model, "MAX_ITERATIONS", 1)
     with pytest.raises(ChannelFitError):
         model.fit_channel("long")
+
+
+def synthetic_equaliser(zero):
+    """A zero at `zero` Hz and poles at 8 and 20 GHz, passing nothing above 40 GHz as the model's
+    front end does."""
+    def transfer(f):
+        f = np.asarray(f)
+        return (1 + 1j * f / zero) / ((1 + 1j * f / 8e9) * (1 + 1j * f / 20e9)) * (f <= 40e9)
+    return transfer
+
+
+@pytest.mark.parametrize("name, zero", [("short", 3e9), ("long", 0.7e9), ("20db", 0.5e9), ("30db", 0.3e9)])
+def test_fit_opens_the_eye_as_the_ladder_does(fits, name, zero):
+    print("through one synthetic equaliser the fit's worst-case opening is the ladder's within 0.5 %; the fit "
+          "free at DC and above 20 GHz read 3 to 15 % more on the long, 20 dB and 30 dB channels")
+    channel, equaliser = model.CHANNELS[name], synthetic_equaliser(zero)
+    openings = []
+    for response in (fits[name], lambda f: model.ladder_s21(channel, f)):
+        time, pulse = eye.pulse_response(lambda f: response(f) * equaliser(f), span=256e-10)
+        openings.append(bench.worst_case_opening(time, pulse))
+    print(f"{name}: fit {1e3 * openings[0]:.1f} mV, ladder {1e3 * openings[1]:.1f} mV")
+    assert openings[0] == pytest.approx(openings[1], rel=0.005)

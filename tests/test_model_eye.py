@@ -256,3 +256,14 @@ def test_plot_needs_a_title(tmp_path):
     eye = statistical_eye(TIME, 0.1 * triangle(TIME), 2e-3, 0, 0, unit_interval=UI)
     with pytest.raises(EyeError):
         plot_eye(eye, tmp_path / "eye.png", "")
+
+
+def test_best_phase_lies_within_half_a_ui_of_the_peak():
+    print("a 0.5 V spike at the peak on a 0.4 V triangle 80 ps later: the eye at the spike is 0.52 V, "
+          "while 0.8 UI later, outside the search, 0.79 V would open")
+    step = UI / 64
+    time = np.arange(-512, 1024) * step
+    pulse = 0.5 * np.clip(1 - np.abs(time) / 20e-12, 0, None) + 0.4 * np.clip(1 - np.abs(time - 80e-12) / 100e-12, 0, None)
+    result = statistical_eye(time, pulse, 0.0, 0.0, 0.0)
+    assert abs(result.best_offset) <= UI / 2
+    assert result.height == pytest.approx(0.52, abs=0.005)

@@ -202,7 +202,10 @@ Other figures from the block benches, at tt unless stated:
 
 The model (`model/`) builds the statistical eye at the slicer input from the channel and the
 blocks at the corner that it runs at. Each channel's S21 is the lane's own ladder without its
-coupling capacitor, with its delay taken out, vector-fitted with scikit-rf (10 real starting poles).
+coupling capacitor, with its delay taken out, vector-fitted with scikit-rf from 10 MHz to 40 GHz
+(15 real starting poles, no constant term), its residues solved again with the DC gain held at the
+ladder's. The bench prints the fit's worst error against its ladder to 40 GHz (`fit_error_40ghz_db`),
+its largest residual there against the DC gain (`fit_residual_40ghz_db`) and its DC gain error.
 ngspice then gives, at that corner: each stage's transfer into its real load at all 32 codes (one AC
 run a code, every stage at that code), the pad network and `obuf` into both slicers and the
 adaptation blocks, the front end's noise at the slicer input from `.noise` at the chosen codes, the
@@ -249,8 +252,9 @@ regenerates, so it reads about half of what bench `slicer_offset` finds by bisec
 which the comparator's chopping does not remove (design review 18).
 
 The lane runs the model again at its own corner and codes. It builds the model's slicer-input
-waveform for the lane's own bits, measures its eye over the same window as the transistors', and
-prints `model_error_pct`, the difference of the two eye heights against the transistors'. It also
+waveform for the lane's own bits, measures its eye over the same bits as the transistors' eye took
+(`eye_first_bit`, `eye_bits`), and prints `model_error_pct`, the difference of the two eye heights
+against the transistors'. It also
 places the bench clock at the middle of the model's eye, after the clock buffer's delay.
 
 ![channel loss](doc/channel_loss.png)

@@ -378,6 +378,31 @@ Figures are from schematic simulations at the corner named.
   model read them without a check of the operating point. Open, with the previous entry: the model
   must refuse an AC run whose operating point failed, once every code's operating point converges.
 
+- **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
+  with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
+  (-7 dB at any frequency above the band, where its ladder falls to -25 dB at 40 GHz). Its worst-case
+  opening at tt through the front end at (31, 31, 31) read 139.4 mV on the 30 dB channel against
+  131.6 mV for the ladder's own S21, and 329.1 against 315.5 mV on the 20 dB channel. First tries that
+  failed: scikit-rf's own DC enforcement (a 0 Hz sample, the first residue eliminated) with no constant
+  term gave errors against C(f,l) to 10 GHz that jumped with the pole count (0.06 dB on the long
+  channel with 10 poles over 10 MHz to 40 GHz, 4.4 dB with 16; 7.0 dB on the 20 dB channel with 10 poles
+  to 20 GHz), and residues
+  weighted by 1/|S21| to follow the ladder in dB above 20 GHz cost up to 0.65 dB below 10 GHz. Fix:
+  scikit-rf's poles with no constant term over 10 MHz to 40 GHz (the top of the front end's AC grid),
+  the residues solved again by least squares with H(0) held at the ladder's as an equality constraint,
+  15 real starting poles: every channel within 0.053 dB of C(f,l) to 10 GHz, DC gain exact to 2e-15,
+  and the four worst-case openings at tt within 0.6 mV of the ladder's (30 dB 131.4 against 131.6 mV).
+  The fit's error against its ladder to 40 GHz is printed: 1.33 dB short, 27.3 dB long where the long
+  ladder is 81 dB down, its residual at most -40.7 dB under the DC gain (short).
+- **`model_error_pct` could measure the two eyes over different bits** (design review 32): each eye
+  took its bits from its own latency and its own end, the model's at (bits - 1) UI after the start and
+  the lane's at the end of its transient, so a stop off the bit grid or latencies on either side of a
+  bit boundary put one bit more into one eye. In the CI run of a477f7e both windows happened to hold bits
+  160 to 545 at all four corners. Six slips planted in the model survived the tests. Fix: the lane's eye
+  gives its bits, and the model's eye is measured again over those; known-answer tests of the lane
+  transfer, waveform and prediction on a pure delay, of the front response on synthetic AC runs, of the
+  window's first and last bits, of both phase searches and of the error; each planted slip now fails
+  at least one test.
 - **The clock-buffer delay from AC pointed 20 ps the wrong way.** The model first took the clock buffer's
   phase delay at 5 GHz from an AC run with the bench clock held at one level. The buffer's pair was then
   fully switched and only its feed-through capacitance passed, which is ahead in phase. Holding the clock
