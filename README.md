@@ -246,6 +246,22 @@ noise and jitter stated.
 | comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
 | CPU seconds of the model bench (its ngspice runs), in the same CI run | | 532 | 703 | 701 | 683 |
 
+The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
+the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
+its parent) it moved the model's figures as follows: worst fit error 0.053 dB (0.019 before), losses
+4.00 and 15.99 dB (4.00 and 16.00), long-channel eye 352.1 mV and 0.63 UI (354.0, 0.64), short 629.6 mV
+and 0.83 UI at codes 13, 0, 0 (628.6, 0.82 at 14, 0, 0), 20 dB 298.2 mV and 0.58 UI (301.0, 0.59), 30 dB
+73.7 mV and 0.25 UI (75.9, 0.25). The fit's worst error against its ladder to 40 GHz is 27.3 dB, on
+the long channel, whose error passes 1 dB at 19 GHz where that ladder is 43 dB down and reaches 27 dB
+at 40 GHz where it is 81 dB down; the largest residual there is 40.7 dB under the DC gain (short
+channel, which follows its ladder within 1.33 dB to 40 GHz).
+Through the front end's AC at tt, the old fit's noise-free worst-case opening read 8 mV over the
+ladder's own S21 on the 30 dB channel (139.4 against 131.6 mV) and 13.6 mV over on the 20 dB channel;
+the new fit reads within 0.6 mV of the ladder's on all four channels. Measured again on the files of
+the CI run of a477f7e without a new simulation, the lane's model eye moves by -0.01, +0.56, +0.22 and
++0.02 mV (tt, ss_hot, ss_cold, ff_cold) and `model_error_pct` to 0.88, 4.04, 2.60 and 2.60 %; both
+eyes there took bits 160 to 545 at every corner, so the shared bit range changes nothing in that run.
+
 The slicer's track-mode offset leaves out the latch pair's mismatch, which adds while it
 regenerates, so it reads about half of what bench `slicer_offset` finds by bisection in transient
 (3.6 mV at tt, 5.3 mV at ss_hot). The two detectors differ by about 1 dB (one sigma) on equal inputs,
