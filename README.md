@@ -202,7 +202,10 @@ Other figures from the block benches, at tt unless stated:
 
 The model (`model/`) builds the statistical eye at the slicer input from the channel and the
 blocks at the corner that it runs at. Each channel's S21 is the lane's own ladder without its
-coupling capacitor, with its delay taken out, vector-fitted with scikit-rf (10 real starting poles).
+coupling capacitor, with its delay taken out, vector-fitted with scikit-rf from 10 MHz to 40 GHz
+(15 real starting poles, no constant term), its residues solved again with the DC gain held at the
+ladder's. The bench prints the fit's worst error against its ladder to 40 GHz (`fit_error_40ghz_db`),
+its largest residual there against the DC gain (`fit_residual_40ghz_db`) and its DC gain error.
 ngspice then gives, at that corner: each stage's transfer into its real load at all 32 codes (one AC
 run a code, every stage at that code), the pad network and `obuf` into both slicers and the
 adaptation blocks, the front end's noise at the slicer input from `.noise` at the chosen codes, the
@@ -243,14 +246,31 @@ noise and jitter stated.
 | comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
 | CPU seconds of the model bench (its ngspice runs), in the same CI run | | 532 | 703 | 701 | 683 |
 
+The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
+the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
+its parent) it moved the model's figures as follows: worst fit error 0.053 dB (0.019 before), losses
+4.00 and 15.99 dB (4.00 and 16.00), long-channel eye 352.1 mV and 0.63 UI (354.0, 0.64), short 629.6 mV
+and 0.83 UI at codes 13, 0, 0 (628.6, 0.82 at 14, 0, 0), 20 dB 298.2 mV and 0.58 UI (301.0, 0.59), 30 dB
+73.7 mV and 0.25 UI (75.9, 0.25). The fit's worst error against its ladder to 40 GHz is 27.3 dB, on
+the long channel, whose error passes 1 dB at 19 GHz where that ladder is 43 dB down and reaches 27 dB
+at 40 GHz where it is 81 dB down; the largest residual there is 40.7 dB under the DC gain (short
+channel, which follows its ladder within 1.33 dB to 40 GHz).
+Through the front end's AC at tt, the old fit's noise-free worst-case opening read 8 mV over the
+ladder's own S21 on the 30 dB channel (139.4 against 131.6 mV) and 13.6 mV over on the 20 dB channel;
+the new fit reads within 0.6 mV of the ladder's on all four channels. Measured again on the files of
+the CI run of a477f7e without a new simulation, the lane's model eye moves by -0.01, +0.56, +0.22 and
++0.02 mV (tt, ss_hot, ss_cold, ff_cold) and `model_error_pct` to 0.88, 4.04, 2.60 and 2.60 %; both
+eyes there took bits 160 to 545 at every corner, so the shared bit range changes nothing in that run.
+
 The slicer's track-mode offset leaves out the latch pair's mismatch, which adds while it
 regenerates, so it reads about half of what bench `slicer_offset` finds by bisection in transient
 (3.6 mV at tt, 5.3 mV at ss_hot). The two detectors differ by about 1 dB (one sigma) on equal inputs,
 which the comparator's chopping does not remove (design review 18).
 
 The lane runs the model again at its own corner and codes. It builds the model's slicer-input
-waveform for the lane's own bits, measures its eye over the same window as the transistors', and
-prints `model_error_pct`, the difference of the two eye heights against the transistors'. It also
+waveform for the lane's own bits, measures its eye over the same bits as the transistors' eye took
+(`eye_first_bit`, `eye_bits`), and prints `model_error_pct`, the difference of the two eye heights
+against the transistors'. It also
 places the bench clock at the middle of the model's eye, after the clock buffer's delay.
 
 ![channel loss](doc/channel_loss.png)
