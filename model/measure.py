@@ -47,19 +47,24 @@ def align_stream(received, sent, streams, lags):
     return best
 
 
-def compare_streams(streams, sent, lags):
+def compare_streams(streams, sent, lags, order=None):
     """Align each of N parallel streams and count bit errors over all of them.
 
-    Consecutive sent bits go to consecutive streams in some order, so the lags found must differ
-    modulo N, or the data were not what the lane should deliver and every bit counts as wrong.
-    Returns a dict with errors, bits, lags and whether the lags form a proper interleave.
+    Consecutive sent bits go to consecutive streams in `order` (stream indices in time order, the
+    order in which the gearbox assembles a word; natural order when None), so the lag of the stream at
+    position p must be the first one's plus p. Any other set of lags means the data were not what the
+    lane should deliver (two swapped streams, say), and every bit counts as wrong.
+    Returns a dict with errors, bits, lags (by stream index) and whether they follow the order.
     """
     count = len(streams)
     if count == 0:
         raise MeasurementError("no streams to compare")
+    order = list(range(count)) if order is None else list(order)
+    if sorted(order) != list(range(count)):
+        raise MeasurementError(f"the stream order {order} is not a permutation of the {count} streams")
     found = [align_stream(stream, sent, count, lags) for stream in streams]
-    phases = sorted(lag % count for lag, _, _ in found)
-    interleaved = phases == list(range(count))
+    first = found[order[0]][0]
+    interleaved = all(found[stream][0] == first + position for position, stream in enumerate(order))
     bits = sum(compared for _, _, compared in found)
     errors = sum(errors for _, errors, _ in found) if interleaved else bits
     return {"errors": errors, "bits": bits, "lags": [lag for lag, _, _ in found], "interleaved": interleaved}

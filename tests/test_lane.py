@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from model import lane
-from model.lane import (EDGE_FULL, STREAMS, UNIT_INTERVAL, WORD_BITS, crossings, pwl_pattern, read_words,
+from model.lane import (EDGE_FULL, GEARBOX_ORDER, STREAMS, UNIT_INTERVAL, WORD_BITS, crossings, pwl_pattern, read_words,
                         streams_from_words)
 from model.measure import MeasurementError, compare_streams, prbs7
 
@@ -39,10 +39,10 @@ def synthetic_outputs(bits, period, vdd, delay):
     time = np.arange(0, words * period, step)
     vectors = {"time": time, "v(clk_par)": vdd * ((time % period) < period / 2)}
     index = np.clip(((time - delay) // period).astype(int), 0, words - 1)
-    for stream in range(STREAMS):
+    for place, stream in enumerate(GEARBOX_ORDER):
         for slot in range(WORD_BITS):
-            # stream s holds bits s, s + 8, ...; within a word slot 0 is the oldest
-            position = index * STREAMS * WORD_BITS + slot * STREAMS + stream
+            # the stream at place p in the gearbox's order holds bits p, p + 8, ...; slot 0 is the oldest
+            position = index * STREAMS * WORD_BITS + slot * STREAMS + place
             vectors[f"v(w{WORD_BITS * stream + slot})"] = vdd * bits[position]
     return vectors
 
@@ -53,9 +53,25 @@ def test_words_read_back_without_errors():
     vectors = synthetic_outputs(bits, 3.2e-9, 1.2, 0.4e-9)
     words, instants = read_words(vectors, 1.2, 0.0)
     assert words.shape[1] == 32 and len(words) >= 10
-    result = compare_streams(streams_from_words(words), bits, range(0, 64))
+    result = compare_streams(streams_from_words(words), bits, range(0, 64), GEARBOX_ORDER)
     assert result["interleaved"]
     assert result["errors"] == 0
+
+
+def test_two_swapped_deserialisers_fail_the_gearbox_order():
+    print("deserialisers 2 and 6 swapped: every lag still differs modulo 8, but the order is broken")
+    bits = prbs7(32 * 12)
+    vectors = synthetic_outputs(bits, 3.2e-9, 1.2, 0.4e-9)
+    for slot in range(WORD_BITS):
+        a, b = f"v(w{WORD_BITS * 2 + slot})", f"v(w{WORD_BITS * 6 + slot})"
+        vectors[a], vectors[b] = vectors[b], vectors[a]
+    words, _ = read_words(vectors, 1.2, 0.0)
+    streams = streams_from_words(words)
+    result = compare_streams(streams, bits, range(0, 64), GEARBOX_ORDER)
+    assert not result["interleaved"]
+    assert result["errors"] == result["bits"] > 0
+    lags = result["lags"]
+    assert sorted(lag % STREAMS for lag in lags) == list(range(STREAMS))
 
 
 def test_sampling_avoids_the_change():

@@ -59,6 +59,23 @@ def test_swapped_streams_fail_interleave():
     assert result["errors"] == result["bits"]
 
 
+def test_streams_in_a_stated_order_pass_and_a_wrong_order_fails():
+    print("streams placed in the order 4 0 6 2 5 1 7 3 pass with that order and fail with their natural one")
+    order = (4, 0, 6, 2, 5, 1, 7, 3)
+    sent = prbs7(600)
+    placed = [stream[:60] for stream in split(sent, 8, 9)]
+    streams = [None] * 8
+    for position, stream in enumerate(order):
+        streams[stream] = placed[position]
+    result = compare_streams(streams, sent, range(0, 40), order)
+    assert result["interleaved"] and result["errors"] == 0 and result["bits"] == 480
+    assert [result["lags"][stream] for stream in order] == list(range(9, 17))
+    wrong = compare_streams(streams, sent, range(0, 40))
+    assert not wrong["interleaved"] and wrong["errors"] == 480
+    with pytest.raises(MeasurementError):
+        compare_streams(streams, sent, range(0, 40), (0, 1, 2, 3, 4, 5, 6, 6))
+
+
 def test_inverted_stream_is_all_wrong():
     sent = prbs7(600)
     streams = [stream[:60] for stream in split(sent, 8, 3)]
