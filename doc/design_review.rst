@@ -229,14 +229,18 @@ row says so and the case stands in ``signoff/pending``.
        loop would report out of reach instead of a time-out.
      - wrong status
      - A signal-present check in ``lf`` mode at swing code 0, after the ``lf`` trim.
-     - not built yet (the logic and its no-signal cases)
+     - ``adapt`` and ``sequencer``: ``tests/logic/control_cases.py`` ``no_signal`` (time-out, never
+       ready; cocotb cases in Icarus against a stand-in of the front end written in the test, not yet the model's detectors)
    * - 28
      - PRBS obeys its recurrence at every offset, so a word slip does nothing, and a lane comparison
        that asks only for distinct stream lags lets two swapped streams pass.
      - dead logic, escapes a bit-order fault
      - No slip state; the lane requires each stream's lag to be exactly lag_0 + k in the
        gearbox's order.
-     - not built yet (the logic, and the lane's exact lag rule with its swapped-stream test)
+     - ``prbs_chk`` has no slip: ``tests/logic/datapath_cases.py`` (``chk_locks_at_every_boundary``,
+       ``datapath_locks_at_every_boundary``: all 64 boundary states lock; ``datapath_swapped_streams_never_lock``);
+       the lane's lag rule in the gearbox's order, ``tests/test_lane.py`` (two swapped deserialisers
+       fail) and ``tests/test_measure.py``; the lane prints its lags
    * - 29
      - ``clkdiv4`` held in reset leaves every flip-flop on ``clk_par`` and ``clk_word`` with a
        synchronous or no reset unknown, a stopped word clock keeps lock, and a count crossing bit
@@ -244,13 +248,15 @@ row says so and the case stands in ``signoff/pending``.
      - blocks ``logic_reset_unknown``, a dead lane reads error-free
      - Asynchronous resets on those clocks, a slow toggle flag with a clock-lost watch, and the
        count crossing by request and acknowledge.
-     - not built yet (the logic, its Icarus reset test and cocotb cases)
+     - bench ``logic`` (the top's reset test with ``clk_par`` and ``clk_word`` held and running,
+       row ``logic_reset_unknown``); ``tests/logic/control_cases.py`` ``clock_lost`` and
+       ``count_crossing`` (a random extra cycle on each synchronised bit)
    * - 30
      - One ``lf`` decision after every alpha step flips the swing code between two values and costs
        29 to 31 decisions.
      - costs settling time
      - One ``lf`` decision only when a stage is engaged.
-     - not built yet (the logic and its long-channel cocotb case)
+     - ``tests/logic/control_cases.py`` ``three_stages`` (decisions and cycles printed; cocotb cases in Icarus against a stand-in of the front end written in the test, not yet the model's detectors)
    * - 31
      - The channel fit was free at DC and above 20 GHz (long fit's DC gain 0.9816, a constant term
        of 0.44 in the short fit), which raised the 30 dB channel's opening by 6.6 %.
@@ -273,7 +279,7 @@ row says so and the case stands in ``signoff/pending``.
      - blocks the 30 dB case at 3 sigma
      - The ``lf`` trim comes first, then the signal check; the high-pass trim follows the swing
        match.
-     - not built yet (the logic and its cocotb cases)
+     - the order is in ``rtl/adapt.sv``; the 30 dB case at -3 sigma around the model is not built yet
    * - 34
      - A trim of ±36 mV left nothing for ``det_sel``'s insertion or for the mismatch's growth at
        125 C, and a code at its limit looked like a normal result.
@@ -286,10 +292,12 @@ row says so and the case stands in ``signoff/pending``.
        ``clk_word`` cycle.
      - a lane with errors can read error-free
      - The count crosses by request and acknowledge and is copied while it stands still.
-     - not built yet (the logic and its cocotb case)
+     - ``rtl/count_cross.sv``; ``tests/logic/control_cases.py`` ``count_crossing`` (885 reads, never
+       fell, never above the true count)
    * - 36
      - The clock-lost watch ran while ``clkdiv4`` was held, so a long bias wait set the sticky bit on
        every clean start.
      - wrong status
      - The watch is armed at the first toggle after ``clkdiv4``'s release, and a restart clears it.
-     - not built yet (the logic and its cocotb bring-up case)
+     - ``tests/logic/control_cases.py`` ``clock_lost`` and ``bring_up`` with a bias wait longer than
+       the watch (ends ready with clock-lost clear); ``tests/logic/top_cases.py`` through the top
