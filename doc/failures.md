@@ -141,11 +141,23 @@ Figures are from schematic simulations at the corner named.
 
 - **Offset 4 sigma 10.3 mV at ss_hot against the plan's 10 mV** (bench `slicer_offset`, 30 samples;
   8.3 mV at tt, 7.4 mV at ss_cold, 7.1 mV at ff_cold; memory 3.0 mV or less everywhere), with eight
-  separately drawn input and latch instances a side. The plan's estimate from the two pairs alone,
-  sqrt(sigma_in^2 + (sigma_latch/1.3)^2) with 4.9 mV for a pair of single devices at 125 C, is 8.7 mV; the rest was not
-  broken down. The loads (100 ohm rppd) and the neutralisation (two Nx=6 devices a side, one area draw
-  each) are not in the estimate, and the neutralisation was not run under mismatch as twelve separate
-  devices. Open; row `slicer_20mv` is met in all 30 samples at every corner.
+  separately drawn input and latch instances a side. The plan's estimate from the two pairs alone was
+  8.7 mV. Broken down at tt on the deck of bench `slicer_offset` with no mismatch, one device changed at
+  a time and the bisection run to 0.03 mV: one of the eight input devices drawn 50 % larger moved the
+  offset 2.1 mV (its Vbe alone gives 1.6 mV), one latch device 0.42 mV, one device of the slave's data
+  pair 0.34 mV, one load 5 % longer 2.07 mV, one neutralisation device 0.14 mV, a clock follower 0. With
+  the kit's 10 % area sigma on every HBT and 0.7 % on each load (100 draws of the rppd, 4 by 1.28 um),
+  that is a sigma of 1.70 mV from the input pair, 0.41 mV from the loads, 0.34 mV from the latch and
+  0.10 mV from the slave: 7.1 mV 4 sigma against the 8.3 mV that the 30 samples gave. The input pair
+  is nine tenths of the variance.
+- **Ten input instances a side put the memory over its budget** (third attempt). At ss_hot with no
+  mismatch the memory rose from 1.9 mV (eight a side, neutralisation two Nx=6) to 3.2 mV (ten) and
+  5.3 mV (twelve): the larger inputs load obuf, and the previous bits' tail still sits at the slicer
+  input. More neutralisation brought ten a side back to 2.0 mV (three Nx=8 a side; three Nx=10 gave
+  1.95), and eight a side to 0.45 mV (two Nx=9). In 30 samples at ss_hot, ten a side with three Nx=8
+  gave an offset 4 sigma of 8.7 mV but memory up to 3.75 mV. Fix: nine a side with two Nx=10 a side
+  (1.3 mV of memory at ss_hot with no mismatch): 30 samples at ss_hot give 9.75 mV 4 sigma (sample
+  sigma) and memory 0.25 to 2.75 mV, and row `slicer_20mv` has no wrong decision in any of them.
 
 - **The lane's energy at tt rose to 12.6 pJ/bit** (CI run of a477f7e; 126.3 mW) against the 12.5 pJ/bit
   that the redraw was to stay under: the eight-instance slicers and obuf at half its former output
@@ -377,6 +389,20 @@ Figures are from schematic simulations at the corner named.
   ran that code's AC from its last iterate. Its transfers lie on the trend of codes 29 and 30, but the
   model read them without a check of the operating point. Open, with the previous entry: the model
   must refuse an AC run whose operating point failed, once every code's operating point converges.
+- **A failed operating point made ngspice write the previous code's AC under the next code's name.**
+  Cut down to the front end's AC at tt on its own (commit 5fd608b's cells), the chain of 32 codes failed
+  at codes 10 and 17 in one run ("AC operating point failed", NaN at every node, 740 CPU seconds with the
+  fallbacks); ngspice skipped those analyses, and `ac10.raw` held code 9's AC and `ac17.raw` code 16's,
+  to the last digit. Codes 28 to 31 run on their own converged in 30 CPU seconds, so the failure comes
+  from the chain's starting points. Cause in the circuit: with the clock held, the off pair of every
+  held latch (the master's latch pair in one slicer, its data pair in the other, and the slaves) has
+  its common emitter on an off clock transistor, with no DC path but leakage, and the self-heating
+  node goes to NaN on the way. Fix in the slicer: 100 kohm (rhigh) across each of its four clock
+  transistors, from the emitter node to its tail, so every pair's emitters keep a level with the clock
+  stopped; the bypass takes its few microamperes from the tail, not the supply. The whole chain then
+  converged at every code (216 CPU seconds; a 100 kohm to `vee` instead did too, 183 s), and stage 1's
+  and obuf's transfers at 5 GHz moved by 0.015 dB or less at every code that had converged before.
+  The model now refuses a run whose log holds either failure message.
 
 - **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
   with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
