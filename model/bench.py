@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from model import blocks, channel, eye
+from model import adapt_bench, adaptation, blocks, channel, eye
+from model.logic import LogicError
 from model.measure import MeasurementError, window_eye
 from model.spice import CPU_SECONDS, Corner
 
@@ -157,7 +158,28 @@ def main():
             if missing:
                 raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
             figures |= {f"{name}_{figure}": printed[figure] for figure in ADAPTATION_BENCHES[name]}
-    except (MeasurementError, channel.ChannelFitError, eye.EyeError) as error:
+
+        # the logic's adaptation around the model at this corner (model/adapt_bench.py)
+        print(f"model: {corner.name}, the logic's adaptation on the long, short and 30 dB channels", flush=True)
+        inputs = dict(fits=fits, response=response, figures=figures,
+                      noise=blocks.front_noise(corner, (0, 0, 0), "codes0"))
+        for name in EYE_CHANNELS:
+            front = adaptation.FrontEnd(fits[name], response, figures, noise=inputs["noise"])
+            figures[f"excess_hf_{name}_db"] = front.excess_db()
+        cases = {spec["name"]: spec for spec in adapt_bench.CASES if spec["name"] in ("long", "short", "30db")}
+        ended = {r["name"]: r for r in adapt_bench.run(corner.folder / "adapt", cases.values(), inputs, corner)}
+        for name in ("long", "short"):
+            if ended[name]["ready"]:
+                figures[f"settle_{name}_us"] = ended[name]["settle_us"]
+            else:
+                print(f"model: the {name} channel's adaptation did not end ready, so it has no settling time",
+                      flush=True)
+        figures["out_of_reach_30db"] = int(ended["30db"]["oor"] == 1 and not ended["30db"]["ready"])
+        figures["adaptation_cases_failed"] = sum(not r["passed"] for r in ended.values())
+    except (MeasurementError, channel.ChannelFitError, eye.EyeError, adaptation.AdaptationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    except LogicError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures |= {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}

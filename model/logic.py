@@ -6,9 +6,17 @@ It prints unknown_outputs, the number of output ports of scire_ctrl that were ev
 in either case, read 1 ns into the reset and at every clk_ref cycle after it. A missing tool, a build
 that fails or a simulation that ends without its result exits non-zero and prints no figure.
 
-    python3 -m model.logic [--build DIR]
+Then the adaptation bench: the model at the corner that signoff gives (tt; channel fits, the front
+end's transfers at every code and the block benches of limamp, pwrdet and det_cmp), and scire_ctrl's
+adaptation closed around it in cocotb (model/adapt_cases.py, model/adaptation.py), one simulation a
+case: the long and short channels, the 30 dB channel, no signal, and the detector pair at +-1 and +-3
+sigma in the four sign combinations on both channels. It prints failures, the cases failed of those
+run. A case fails when the sequencer ends otherwise than expected (ready; out of reach for 30 dB; a
+time-out in the adaptation with no signal), when the model was driven at settings it has no transfer
+for, when a ready case took more than 400 us, or when the eye at the codes found is under 40 mV or
+0.3 UI (statistical for the long and short cases, noise-free worst case for the mismatch cases).
 
-The cocotb bench around the model's detectors (logic.failures) is not built yet.
+    python3 -m model.logic [--build DIR] [--reset-only]
 """
 import argparse
 import json
@@ -111,17 +119,23 @@ def reset_test(folder, sources=None, top_source=None, label="logic"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", type=Path, default=None, help="build folder (default: $SIGNOFF_DIR/logic)")
+    parser.add_argument("--reset-only", action="store_true", help="the reset test alone")
     args = parser.parse_args(argv)
     folder = args.build or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "logic"
     start = cpu_seconds()
+    from model import adapt_bench    # it imports model.logic, not this __main__, so both errors are caught
     try:
         found = reset_test(folder.resolve())
-    except LogicError as error:
+        unknown = sorted(set().union(*found.values()))
+        print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
+        if not args.reset_only:
+            results = adapt_bench.run(folder.resolve() / "adapt", adapt_bench.CASES)
+    except (LogicError, adapt_bench.LogicError) as error:
         print(f"logic: {error}", file=sys.stderr, flush=True)
         return 1
-    unknown = sorted(set().union(*found.values()))
-    print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
     print(f"unknown_outputs = {len(unknown)}")
+    if not args.reset_only:
+        print(f"failures = {sum(not r['passed'] for r in results)}")
     return 0
 
 

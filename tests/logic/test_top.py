@@ -80,10 +80,19 @@ def test_bench_with_a_broken_build_prints_no_figure(tmp_path, monkeypatch, capsy
 
 
 def test_bench_prints_its_figure(tmp_path, capsys):
-    assert logic.main(["--build", str(tmp_path)]) == 0
+    assert logic.main(["--build", str(tmp_path), "--reset-only"]) == 0
     out = capsys.readouterr().out
     assert re.search(r"^unknown_outputs = 0$", out, re.M), out
     assert re.search(r"CPU seconds", out)
+    assert "failures" not in out
+
+
+def test_bench_without_the_model_fails(tmp_path, capsys, monkeypatch):
+    """outside signoff the model has no corner: the bench exits 1 and prints no figure"""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert logic.main(["--build", str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert " = " not in out.out and "SIGNOFF_HEADER" in out.err
 
 
 def bring_up(folder, sources=None):

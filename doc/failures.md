@@ -407,6 +407,19 @@ Figures are from schematic simulations at the corner named.
   volts, and then sized its voltage grid from that tiny peak, which needed 1.9 million points. Fix: no
   such guard, because a closed eye is a result, and the grid takes a thousandth of the largest outcome.
   The fault now closes the long channel's model eye at every corner (-54 to -93 mV).
+- **The adaptation model's short-channel case at +3 sigma high-pass and -3 sigma `lf` rails the
+  high-pass trim at +63** (design review 34): at tt the short channel's matched swing is code 5 or 6
+  (360 to 400 mV), where pwrdet's high-pass curve climbs 23 to 31 mV/dB, so 2.7 dB of mismatch asks for
+  about 63 mV against the trim's 63 codes of 1.0 mV. The logic ends ready at (12, 0, 0) against (14, 0, 0)
+  and sets the trim-limit bit; the long channel (matched at code 3) asks for 49 to 50 codes. Not fixed:
+  at 125 C the mismatch grows 1.32 times, so the plan's ±64 mV covers 3 sigma in high-pass mode only at
+  the lower swing codes (bench logic, tt, model blocks; the drawn det_trim's figures are not in yet).
+- **cocotb refused det_cmp's decision time as a Timer** (31.1459 ns at a 1 ps precision). Fix: the
+  adaptation bench rounds the delay to a picosecond.
+- **The adaptation bench's cases took about 32 CPU seconds for 90 us** with clkdiv4's clocks and data
+  written from Python every half period. Fix: clk_par and clk_word as cocotb clocks from clkdiv4's
+  release and PRBS7 words only from the checker's enable (15 CPU seconds); the mismatch cases run at a
+  tenth of the waits with the time-out scaled alike.
 
 ## Logic
 
