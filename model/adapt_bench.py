@@ -18,7 +18,7 @@ from model.spice import Corner
 T_REF_US = 6.4e-3
 SETTLE_LIMIT_US = 400.0               # rows settle_long and settle_short
 EYE_HEIGHT, EYE_WIDTH = 40e-3, 0.3    # the model eye rows
-CHANNELS = ("long", "short", "30db")
+CHANNELS = ("long", "short", "20db", "30db")
 SIGMA = adaptation.MISMATCH_SIGMA_DB
 # Waits. The cases whose settling time is a row (long, short, 30 dB, the comparator offset) run at the
 # RTL's own waits, SETTLE 407 and CMP_WAIT 20 clk_ref cycles, a decision 450 cycles. The mismatch and
@@ -46,6 +46,8 @@ for _name in ("long", "short"):
             for _slf in (1, -1):
                 CASES.append(case(f"{_name}_hf{_shf * _k:+d}s_lf{_slf * _k:+d}s", _name, "ready",
                                   hf=_shf * _k * SIGMA["hf"], lf=_slf * _k * SIGMA["lf"]))
+# the 20 dB channel, which the reach step must pass (plan, Reach)
+CASES.append(case("20db", "20db", "ready"))
 # the 30 dB channel and no signal with the pair at +-3 sigma (design review 26, 27 and 33), and a
 # comparator offset of about one alpha code's high-frequency step, 0.11 dB at 18 mV/dB (review 4)
 for _s in (1, -1):
