@@ -57,6 +57,11 @@ for _s in (1, -1):
     CASES.append(case(f"no_signal_hf{3 * _s:+d}s_lf{3 * _s:+d}s", "long", "timeout", hf=3 * _s * SIGMA["hf"],
                       lf=3 * _s * SIGMA["lf"], present=False, eye_kind=None))
 CASES.append(dict(case("long_comparator_2mv", "long", "ready", waits="real"), offset_mv=2.0))
+# the limiter's swing at every code moved by -8.5, -4 and +4 dB (design review 4): the swing match takes
+# up what lies within the swing code's range
+for _name in ("long", "short"):
+    for _db in (-8.5, -4.0, 4.0):
+        CASES.append(dict(case(f"{_name}_swing{_db:+g}db", _name, "ready"), swing_db=_db))
 
 
 def model_inputs(corner):
@@ -148,7 +153,8 @@ def run(folder, cases, inputs=None, corner=None):
                "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING"}
         start = cpu_seconds()
         print(f"logic: case {name} ({spec['channel']} channel, mismatch hf {spec['mismatch_hf_db']:+.2f} dB, "
-              f"lf {spec['mismatch_lf_db']:+.2f} dB, comparator offset {spec.get('offset_mv', 0.0):+.1f} mV"
+              f"lf {spec['mismatch_lf_db']:+.2f} dB, comparator offset {spec.get('offset_mv', 0.0):+.1f} mV, "
+              f"limiter swing {spec.get('swing_db', 0.0):+.1f} dB"
               f"{', no signal' if not spec['present'] else ''}, {spec['waits']} waits) simulating",
               flush=True)
         try:

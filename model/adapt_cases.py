@@ -94,7 +94,8 @@ async def adaptation_case(dut):
     name = case["name"]
     model = FrontEnd(inputs["fit"], inputs["response"], inputs["figures"],
                      mismatch_db={"hf": case["mismatch_hf_db"], "lf": case["mismatch_lf_db"]},
-                     offset=1e-3 * case.get("offset_mv", 0.0), present=case["present"], noise=inputs["noise"])
+                     offset=1e-3 * case.get("offset_mv", 0.0), present=case["present"], noise=inputs["noise"],
+                     swing_db=case.get("swing_db", 0.0))
     delay_ns = inputs["figures"]["det_cmp_decision_2mv_swap0_ns"]
     settle, cmp_wait = int(dut.SETTLE.value), int(dut.CMP_WAIT.value)
     limit = int(dut.T_BIAS.value) + int(dut.T_CLK.value) + int(dut.T_ADAPT.value) + int(dut.T_LOCK.value) + 2000

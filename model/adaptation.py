@@ -203,10 +203,11 @@ class FrontEnd:
     present: bool = True
     noise: float = 1e-3 * NOISE_MV      # V rms at obuf's output with no signal
     edge: float = TRANSMIT_EDGE         # the transmitter's edge, 0 to 100 %
+    swing_db: float = 0.0               # the limiter's swing at every code moved by this much
 
     def __post_init__(self):
         self.detector = detectors_from(self.figures)
-        self.swings = swings_from(self.figures)
+        self.swings = swings_from(self.figures) * 10 ** (self.swing_db / 20)
         self.trips = trip_points(self.figures)
         if set(self.mismatch_db) != {"hf", "lf"}:
             raise AdaptationError("the mismatch needs an hf and an lf value")
@@ -301,7 +302,7 @@ def assumptions(front):
         f"(one sigma {MISMATCH_SIGMA_DB['hf']} and {MISMATCH_SIGMA_DB['lf']} dB), det_sel {front.select_db:+.2f} dB, "
         f"trim {1e3 * front.trim_step:g} mV a code over {TRIM_RANGE[0]}..{TRIM_RANGE[1]}",
         f"adaptation model: comparator trip {1e3 * front.trips[0]:+.3f} mV (swap 0), {1e3 * front.trips[1]:+.3f} mV "
-        f"(swap 1), extra offset {1e3 * front.offset:+.2f} mV",
+        f"(swap 1), extra offset {1e3 * front.offset:+.2f} mV; limiter swing moved {front.swing_db:+.1f} dB",
         f"adaptation model: no signal: front-end noise {1e3 * front.noise:.2f} mV rms white to "
         f"{NOISE_BANDWIDTH / 1e9:g} GHz, limiter output random full-swing NRZ at 10 GBd",
     ]

@@ -119,7 +119,7 @@ def test_judge_of_a_case():
 def test_cases_cover_both_channels_and_every_sign():
     from model import adapt_bench
     names = [spec["name"] for spec in adapt_bench.CASES]
-    assert len(names) == len(set(names)) == 4 + 16 + 6
+    assert len(names) == len(set(names)) == 4 + 16 + 6 + 6
     signs = {(spec["channel"], np.sign(spec["mismatch_hf_db"]), np.sign(spec["mismatch_lf_db"]),
               round(abs(spec["mismatch_lf_db"]) / 1.3)) for spec in adapt_bench.CASES[4:20]}
     assert len(signs) == 16
