@@ -214,22 +214,25 @@ row says so and the case stands in ``signoff/pending``.
      - degrades the eye rows, blocks them at 2.6 sigma
      - ``det_sel`` feeds the limiter output to both detectors, and ``det_trim`` on the reference
        detector is bisected in each mode before every adaptation.
-     - not built yet (``det_sel``, ``det_trim``, the logic and its cocotb bench); stands in
-       ``signoff/pending``
+     - bench ``logic``: cocotb cases with the pair at ±1 and ±3 sigma in the four sign combinations
+       on both channels, around the model with the plan's trim (all ready at tt, the long channel at
+       31, 12, 0 each time); ``det_sel`` and ``det_trim`` as drawn cells stand in ``signoff/pending``
    * - 26
      - At full codes the 30 dB channel reads 1.0 to 2.8 dB more high-frequency power than the
        reference, so the loop would report it ready with a 52 mV, 0.20 UI eye.
      - blocks ``reach_30db``
      - A reach step raises the reference by a fixed ratio at full codes, and the signal must still
        read more.
-     - not built yet (the logic and the cocotb 30 dB case); row ``reach_30db`` stands in
-       ``signoff/pending``
+     - row ``reach_30db`` from bench ``model`` (out of reach at tt: 1.7 dB of excess against the
+       table's 4 dB), bench ``logic``'s 30 dB cases at 0 and ±3 sigma; the model prints
+       ``excess_hf_*_db`` at every corner; the other corners stand in ``signoff/pending``
    * - 27
      - With no signal the limiter turns the front end's noise into a full-swing reference, and the
        loop would report out of reach instead of a time-out.
      - wrong status
      - A signal-present check in ``lf`` mode at swing code 0, after the ``lf`` trim.
-     - not built yet (the logic and its no-signal cases)
+     - bench ``logic``: no-signal cases with the limiter's limited noise at 0 and ±3 sigma (time-out
+       in the adaptation, never ready); the static limiter is not a case yet
    * - 28
      - PRBS obeys its recurrence at every offset, so a word slip does nothing, and a lane comparison
        that asks only for distinct stream lags lets two swapped streams pass.
@@ -250,7 +253,7 @@ row says so and the case stands in ``signoff/pending``.
        29 to 31 decisions.
      - costs settling time
      - One ``lf`` decision only when a stage is engaged.
-     - not built yet (the logic and its long-channel cocotb case)
+     - bench ``model`` and bench ``logic``, long-channel case: 30 decisions, 86.2 us at tt
    * - 31
      - The channel fit was free at DC and above 20 GHz (long fit's DC gain 0.9816, a constant term
        of 0.44 in the short fit), which raised the 30 dB channel's opening by 6.6 %.
@@ -270,14 +273,17 @@ row says so and the case stands in ``signoff/pending``.
      - blocks the 30 dB case at 3 sigma
      - The ``lf`` trim comes first, then the signal check; the high-pass trim follows the swing
        match.
-     - not built yet (the logic and its cocotb cases)
+     - bench ``logic``: the 30 dB channel with both modes at -3 sigma ends out of reach and no signal
+       at +3 sigma times out (tt; ``det_sel``'s gain limit is not a case yet)
    * - 34
      - A trim of ±36 mV left nothing for ``det_sel``'s insertion or for the mismatch's growth at
        125 C, and a code at its limit looked like a normal result.
      - degrades the eye rows past 2.5 sigma, silently
      - ``det_trim`` has 7 bits, ±64 mV in steps of at most 1.0 mV, and a code at its limit is
        reported in STATUS.
-     - not built yet (``det_trim``, ``pwrdet`` mismatch with ``det_sel``, the cocotb case)
+     - bench ``logic``: the short channel at +3 sigma high-pass rails the trim at +63 and sets the
+       limit bit (tt); ``det_trim`` and ``pwrdet`` mismatch with ``det_sel`` stand in
+       ``signoff/pending``
    * - 35
      - A Gray-coded error count is safe only for steps of one, and a burst adds up to 64 in one
        ``clk_word`` cycle.

@@ -57,8 +57,8 @@ logic and flow rows of `signoff/pending`, which are not built yet.
 | eye height and width at 1e-12, long channel | at least 40 mV, 0.3 UI | 354.0, 0.64 | 275.4, 0.54 | 419.4, 0.58 | 424.4, 0.69 | model |
 | eye height and width at 1e-12, short channel | at least 40 mV, 0.3 UI | 628.6, 0.82 | 486.6, 0.79 | 709.2, 0.79 | 739.9, 0.84 | model |
 | eye height and width at 1e-12, 20 dB channel, stretch | at least 40 mV, 0.3 UI | 301.0, 0.59 | 210.6, 0.48 | 359.0, 0.54 | 344.5, 0.64 | model |
-| adaptation settling, long and short channel | at most 400 us | not built | not built | not built | not built | model with the logic |
-| 30 dB channel reported out of reach | 1 | not built | not built | not built | not built | model with the logic |
+| adaptation settling, long and short channel | at most 400 us | 86.2, 74.7 (`signoff sim`, after that run) | not run | not run | not run | model with the logic, `model` |
+| 30 dB channel reported out of reach | 1 | 1 (`signoff sim`, after that run) | not run | not run | not run | model with the logic, `model` |
 | model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 0.9 | 3.9 | 2.6 | 2.6 | schematic and model, `lane` |
 | energy from both supplies | at most 15 pJ/bit at tt | 12.6 | 11.0 | 10.6 | 14.6 | schematic, `lane` |
 | logic bench failures, unknown outputs after reset | 0, 0 | not built; 0 (`signoff sim`, after that run) | | | | `logic` |
@@ -260,6 +260,59 @@ places the bench clock at the middle of the model's eye, after the clock buffer'
 
 `make plots` makes these from `python3 -m model.channel --plot` and from the model bench at tt.
 
+### Adaptation around the model
+
+`model/adaptation.py` answers the logic's analog controls with det_cmp's output. The signal detector
+reads obuf's output for PRBS7 through the fitted channel and the cascade at the codes (the model's
+own stage transfers at every code, the ctle off at code 0 of stages 2 and 3); the reference detector
+reads the limiter's output, full-swing NRZ of the same bits at the swing that bench `limamp` gives for
+the code, or both read it while `cal` is high. What it assumes, printed with every run:
+
+- each detector's filter is first order at the plan's corners (high-pass 1 GHz, `lf` low-pass 200 MHz);
+  the pwrdet bench does not print its shape;
+- the detector is not logarithmic: an input reads as the bench's PRBS7 of the same filtered power, and
+  its output is bench `pwrdet`'s curve at that amplitude (linear in dB between 50, 100, 200, 400 and
+  750 mV, square law below 50 mV, the last segment's slope above 750 mV), 18 mV/dB in high-pass mode
+  and 10 mV/dB in `lf` mode at 200 mV (tt);
+- the limiter's edges are those of the pwrdet bench's PRBS7 (30 ps), the transmitter's 50 ps;
+- the detectors' mismatch is a gain of the signal detector in dB, a parameter per mode (plan: 0.9 dB
+  high-pass, 1.3 dB `lf`, one sigma); det_trim adds 1.0 mV a code over -64 to +63 to the reference
+  detector's output, as the plan sizes it, until the drawn cell's figures exist; det_sel's insertion
+  is a parameter (0 dB here);
+- the comparator trips at bench `det_cmp`'s offset for the present `swap` (-0.03 and +0.03 mV at tt),
+  31 ns after any change of the controls, with the detectors taken as settled (the logic waits 6.7
+  time constants);
+- with no signal the signal detector reads the front end's noise (from `.noise` at codes 0, white to
+  10 GHz), and the limiter's output is its limited noise, taken as random full-swing NRZ at 10 GBd.
+
+`model/adapt_cases.py` closes `scire_ctrl`'s adaptation around it in cocotb (Icarus), one simulation a
+case, with the word clocks running from clkdiv4's release and PRBS7 on `par` so that the checker
+locks. Bench `model` runs the long, short and 30 dB cases and prints `settle_long_us`,
+`settle_short_us` and `out_of_reach_30db`; bench `logic` runs all 32 cases and prints `failures`. The
+long, short, 30 dB, no-signal and comparator-offset cases run at the RTL's waits (450 clk_ref cycles a
+decision); the others at a tenth (52 cycles, the time-out alike) with their settling times scaled
+back. Figures at tt (bench `model` and bench `logic`, schematic blocks):
+
+| case | ends | codes | swing | trims lf, hf | decisions | settling (us) | eye at the codes found | eye at the model's best codes |
+|---|---|---|---|---|---|---|---|---|
+| long channel | ready | 31, 12, 0 | 3 | 0, 0 | 30 | 86.2 | 356.1 mV, 0.672 UI | 354.0 mV, 0.635 UI at 31, 31, 0 |
+| short channel | ready | 14, 0, 0 | 6 | 0, 0 | 26 | 74.7 | 628.6 mV, 0.824 UI | the same codes |
+| 30 dB channel | out of reach | 31, 31, 31 | 2 | 0, 0 | 13 | (37.4 to the report) | | |
+| no signal | time-out in the adaptation, never ready | 0, 0, 0 | 0 | 0, 0 | 143 | | | |
+
+The eyes are the statistical ones at 1e-12; the best codes are those whose noise-free worst-case
+opening is largest, as the model bench picks them. At full codes the signal reads 10.3 dB (long),
+18.7 dB (short), 7.7 dB (20 dB) and 1.7 dB (30 dB) more high-frequency power than the `lf`-matched
+reference (`excess_hf_*_db`), against the reach table's 4 dB.
+
+With the detector pair at ±1 and ±3 sigma in the four sign combinations, the long channel ends at
+31, 12, 0 every time (lf trims +12, -13, +32 and -39 codes; high-pass +16, -17, +49 and -50), and the
+short channel at 10 to 14, 0, 0; at +3 sigma high-pass with -3 sigma `lf` the short channel's
+high-pass trim rails at +63 (doc/failures.md, Model). The 30 dB channel at ±3 sigma is out of reach,
+no signal at ±3 sigma times out, a comparator offset of 2 mV (about one code's high-frequency step)
+ends the long channel ready at 31, 17, 0, and the limiter's swing moved by -8.5, -4 and +4 dB ends
+both channels ready (the short channel at -8.5 dB at 0, 0, 0 with the swing code at 15).
+
 ## Running it
 
 You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit under `$PDK_ROOT`, and
@@ -298,7 +351,7 @@ about an hour on 8 cores. `make review` runs the benches that the design review 
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
 | `benches/` | ngspice decks, one a bench |
-| `model/` | the statistical model (channel fit, block runs, eye), the lane bench and the logic bench (`model/logic.py`, the reset test of `scire_ctrl` in Icarus), with their measurements (Python) |
+| `model/` | the statistical model (channel fit, block runs, eye), the lane bench and the logic bench (`model/logic.py`, the reset test of `scire_ctrl` in Icarus, then its adaptation closed around the front-end model of `model/adaptation.py` by the cocotb cases of `model/adapt_cases.py` and `model/adapt_bench.py`), with their measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, channels and model, `tests/logic/`, the cocotb cases of the logic in Icarus and its Yosys synthesis, and `tests/faults/`, the planted faults |
 | `doc/` | design review, design failures |
