@@ -61,7 +61,7 @@ logic and flow rows of `signoff/pending`, which are not built yet.
 | 30 dB channel reported out of reach | 1 | 1 (`signoff sim`, after that run) | not run | not run | not run | model with the logic, `model` |
 | model's slicer-input eye height against the transistors', same bits and codes | at most 20 % | 0.9 | 3.9 | 2.6 | 2.6 | schematic and model, `lane` |
 | energy from both supplies | at most 15 pJ/bit at tt | 12.6 | 11.0 | 10.6 | 14.6 | schematic, `lane` |
-| logic bench failures, unknown outputs after reset | 0, 0 | not built; 0 (`signoff sim`, after that run) | | | | `logic` |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 of 32 cases, 0 (`signoff sim`, after that run) | | | | `logic` |
 | flow slack at slow and fast, violations | at least 0 ns, 0 | not built | | | | `flow` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.26 | 1.19 | 1.34 | 1.31 | schematic, `divider` |
 
@@ -282,8 +282,8 @@ the code, or both read it while `cal` is high. What it assumes, printed with eve
 - the comparator trips at bench `det_cmp`'s offset for the present `swap` (-0.03 and +0.03 mV at tt),
   31 ns after any change of the controls, with the detectors taken as settled (the logic waits 6.7
   time constants);
-- with no signal the signal detector reads the front end's noise (from `.noise` at codes 0, white to
-  10 GHz), and the limiter's output is its limited noise, taken as random full-swing NRZ at 10 GBd.
+- with no signal the signal detector reads the front end's noise (from `.noise` at codes 0, 2.14 mV rms
+  at tt, white to 10 GHz), and the limiter's output is its limited noise, taken as random full-swing NRZ at 10 GBd.
 
 `model/adapt_cases.py` closes `scire_ctrl`'s adaptation around it in cocotb (Icarus), one simulation a
 case, with the word clocks running from clkdiv4's release and PRBS7 on `par` so that the checker
