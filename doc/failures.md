@@ -361,6 +361,41 @@ Figures are from schematic simulations at the corner named.
 - **The comparator's output rang by up to 43 mV** with the default trapezoidal integration. Fix: its bench
   runs with gear.
 
+## Detector trim
+
+- **The selector's gain from its two inputs differed by 0.12 dB (3 sigma) at 5 GHz** (`det_sel`, 30
+  samples at tt, sigma 0.041 dB, range -0.105 to +0.059 dB; 0.016 dB sigma at 1 GHz). Each side's a and b
+  devices shared an emitter, with the degeneration between the two emitters and a 250 uA tail on each
+  (50 um of hv NMOS drain). With the HBT mismatch switched off the sigma fell to 0.0005 dB, so it came
+  from the kit's 10% area draw: the unselected input's emitter-base capacitance sits on the shared
+  emitter, whose tail capacitance put the degeneration's pole near 5 GHz, and it is a different device
+  in each mode. Two separately drawn devices a position cut the 1 GHz sigma to 0.006 dB but raised the
+  5 GHz one to 0.096 dB (Nx=2: 0.118 dB), because they double that capacitance. Fix: the degeneration in
+  two halves to one common tail, whose capacitance then sits on a node that carries no differential
+  signal, and one instance a position: 0.0054 dB sigma at 5 GHz, 0.018 dB at 1 GHz (tt, 30 samples; two
+  instances with the common tail gave 0.030 dB at 5 GHz).
+- **The selector lost 2.7 dB at 1 GHz into the signal detector** (`det_sel`, tt, 1.2 kohm loads straight
+  into `pwrdet`): the detector's input (the 4 kohm `lf` path past its 65 fF, and the high-pass path)
+  is about 3.5 kohm differential at 1 GHz and 2.4 kohm at 5 GHz, against 2.4 kohm of loads. Without the
+  emitter peaking of the first version it lost 4.9 dB at 5 GHz. In high-pass mode (18 to 31 mV/dB) this
+  alone would take 50 to 80 mV of the trim's 64. Fix: 80 uA emitter followers on 1.65 kohm loads, the
+  tail cut to 400 uA and the select current to 10 uA to stay inside 0.6 mA: +0.85, -0.32 and -2.0 dB at
+  100 MHz, 1 GHz and 5 GHz at tt. The 5 GHz loss remains (the followers' 325 ohm into the detector).
+- **The followers' collectors at vcc put 1.48 V across the input devices at ss_cold** with 400 mV at
+  5 GHz into a (`det_sel`), and the followers themselves near 1.5 V. Fix: the followers' collectors
+  hang from 2.2 kohm (0.35 V), and the input bases sit 0.2 V under vcc instead of 0.3 V: 1.32 V at
+  ss_cold, 0.47 V at least at ss_hot.
+- **The bias-off operating point of the selector bench failed in 2 of 30 samples at tt** (NaN at the
+  diode-connected bias inputs with no current). Fix: the bench sets `rshunt=1e12`.
+- **With an ideal 100 uA bias no unit current gives the trim both steps of at most 1.0 mV and +-64 mV**:
+  the detector's output resistance (its rppd divider) is 9.91, 11.12, 10.80 and 8.83 kohm at tt,
+  ss_hot, ss_cold and ff_cold, a spread of +-11.5%. The bias block's output (99.5, 93.0, 93.0 and
+  106.5 uA) is Vgs and delta-Vgs over rppd, so the product spreads only 0.940 to 1.034 V. Fix: the unit
+  is ibias/1056 and the trim bench takes every bias from the bias block; the range is still short of
+  +-64 mV where the product is lowest (see `det_trim`).
+- **128 separate operating points of the trim bench took 3.7 CPU minutes at tt**, each with dynamic gmin
+  stepping in the bias block. Fix: one DC sweep of the code, the bits made from it in the bench.
+
 ## Model
 
 - **The model at tt ran past its 20-minute time-out in the CI run of 1d34150**: the front end's AC deck
