@@ -52,7 +52,7 @@ plots: setup cells
 
 # benches that the design review asked for, at every corner; the logs stay in build/review
 REVIEW := divider slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance \
-  limamp pwrdet det_cmp det_sel det_trim power
+  limamp pwrdet det_cmp det_sel det_trim pwrdet_trim power
 CORNERS := tt ss_hot ss_cold ff_cold
 review: setup cells
 	@mkdir -p build/review

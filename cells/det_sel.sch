@@ -67,7 +67,7 @@ C {sg13g2_pr/rhigh.sym} -850 820 0 0 {name=RBN w=0.5u l=29.4u model=rhigh body=v
 T {80 kohm} -820 810 0 0 0.25 0.25 {}
 N -850 850 -850 880 {lab=vbb}
 C {lab_pin.sym} -850 880 3 0 {name=l8 lab=vbb}
-T {loads, 1.65 kohm: 0.33 V drop} -420 -560 0 0 0.3 0.3 {}
+T {loads, 1.65 kohm: 0.28 V drop} -420 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -330 -400 0 0 {name=RLN w=1u l=6.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} 330 -400 0 0 {name=RLP w=1u l=6.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 T {1.65 kohm, gain +1.2 dB with the
@@ -91,11 +91,11 @@ C {sg13g2_pr/npn13G2.sym} -500 -200 0 0 {name=QAP model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} -200 -200 0 0 {name=QBP model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 200 -200 0 1 {name=QBN model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 500 -200 0 1 {name=QAN model=npn13G2 spiceprefix=X Nx=1}
-T {a, 200 uA; one instance each:
+T {a, 170 uA; one instance each:
 a second halves the 1 GHz spread
 but doubles the off input's emitter
 capacitance, which sets the 5 GHz one} -720 -150 0 0 0.25 0.25 {}
-T {b, 200 uA
+T {b, 170 uA
 off with its
 base 0.9 V low} -330 -160 0 0 0.25 0.25 {}
 T {b} 230 -160 0 0 0.25 0.25 {}
@@ -133,7 +133,7 @@ C {lab_wire.sym} 400 -100 0 0 {name=l22 lab=en}
 C {sg13g2_pr/rppd.sym} -330 -40 0 0 {name=REP w=1u l=4.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} 330 -40 0 0 {name=REN w=1u l=4.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 T {degeneration 1.3 kohm a side: linear to
-0.57 V differential; to a common tail, so the
+0.5 V differential; to a common tail, so the
 emitters carry no tail capacitance} -300 -60 0 0 0.25 0.25 {}
 T {1.3 kohm} 360 -60 0 0 0.25 0.25 {}
 N -330 -100 -330 -70 {lab=ep}
@@ -143,10 +143,11 @@ N -330 60 0 60 {lab=tl}
 N 0 60 330 60 {lab=tl}
 N 330 60 330 -10 {lab=tl}
 C {lab_wire.sym} 160 60 0 0 {name=l23 lab=tl}
-T {tail, 400 uA} -120 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 150 0 0 {name=MT l=0.5u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
-T {4 times
-the reference} 30 190 0 0 0.25 0.25 {}
+T {tail, 340 uA} -120 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 150 0 0 {name=MT l=0.5u w=8.5u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {3.4 times the reference:
+the rest of 0.6 mA goes
+to the followers} 30 190 0 0 0.25 0.25 {}
 N 0 60 0 120 {lab=tl}
 N -40 150 -80 150 {lab=ibias}
 C {lab_pin.sym} -80 150 0 0 {name=l24 lab=ibias}
@@ -156,8 +157,9 @@ C {lab_pin.sym} 0 210 3 1 {name=l25 lab=vee}
 T {output followers: drive the detector's 4 kohm lf input} 880 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1300 -300 0 1 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
-T {80 uA: 325 ohm out, about 1.5 dB
-into the detector at 1 GHz} 1060 -380 0 0 0.25 0.25 {}
+T {100 uA: 260 ohm out, so the detector's
+input (about 3.5 kohm differential at
+1 GHz) takes under 1 dB} 1060 -380 0 0 0.25 0.25 {}
 N 980 -300 940 -300 {lab=cp}
 C {lab_pin.sym} 940 -300 0 0 {name=l80 lab=cp}
 N 1320 -300 1360 -300 {lab=cn}
@@ -171,8 +173,8 @@ N 1020 -420 1150 -420 {lab=cf}
 N 1150 -420 1280 -420 {lab=cf}
 N 1280 -420 1280 -330 {lab=cf}
 C {lab_wire.sym} 1090 -420 0 0 {name=l84 lab=cf}
-C {sg13g2_pr/rppd.sym} 1150 -480 0 0 {name=RC w=1u l=8.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {2.2 kohm, 0.35 V: Vce
+C {sg13g2_pr/rppd.sym} 1150 -480 0 0 {name=RC w=1u l=6.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {1.75 kohm, 0.35 V: Vce
 under 1.4 V at -40 C} 1180 -520 0 0 0.25 0.25 {}
 N 1150 -450 1150 -420 {lab=cf}
 N 1150 -510 1150 -540 {lab=vcc}
@@ -183,10 +185,10 @@ N 1020 -200 1100 -200 {lab=outp}
 N 1280 -270 1280 -200 {lab=outn}
 N 1280 -200 1280 -130 {lab=outn}
 N 1280 -200 1420 -200 {lab=outn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=MFP l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 1 {name=MFN l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {80 uA} 1040 -60 0 0 0.25 0.25 {}
-T {80 uA} 1200 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=MFP l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 1 {name=MFN l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {100 uA} 1040 -60 0 0 0.25 0.25 {}
+T {100 uA} 1200 -60 0 0 0.25 0.25 {}
 N 980 -100 940 -100 {lab=ibias}
 C {lab_pin.sym} 940 -100 0 0 {name=l86 lab=ibias}
 N 1320 -100 1360 -100 {lab=ibias}

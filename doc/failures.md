@@ -377,14 +377,17 @@ Figures are from schematic simulations at the corner named.
 - **The selector lost 2.7 dB at 1 GHz into the signal detector** (`det_sel`, tt, 1.2 kohm loads straight
   into `pwrdet`): the detector's input (the 4 kohm `lf` path past its 65 fF, and the high-pass path)
   is about 3.5 kohm differential at 1 GHz and 2.4 kohm at 5 GHz, against 2.4 kohm of loads. Without the
-  emitter peaking of the first version it lost 4.9 dB at 5 GHz. In high-pass mode (18 to 31 mV/dB) this
-  alone would take 50 to 80 mV of the trim's 64. Fix: 80 uA emitter followers on 1.65 kohm loads, the
-  tail cut to 400 uA and the select current to 10 uA to stay inside 0.6 mA: +0.85, -0.32 and -2.0 dB at
-  100 MHz, 1 GHz and 5 GHz at tt. The 5 GHz loss remains (the followers' 325 ohm into the detector).
+  emitter peaking of the first version it lost 4.9 dB at 5 GHz. First fix: emitter followers on 1.65
+  kohm loads, drawn w=8u for 80 uA, which gave 40 uA because the symbol's w is the total width of its
+  fingers. With them the limiter's output read 39 mV less through the selector than directly in
+  high-pass mode and 13 mV more in `lf` mode (`pwrdet_trim`, tt, no mismatch): the high-pass offset
+  alone took 61% of the trim's -64 mV, against about 50 mV of detector mismatch at 3 sigma and 125 C.
+  125 uA followers gave -8.6 and +11.5 mV but 0.68 mA. Fix: 100 uA followers (w=20u) and the tail cut
+  to 340 uA, 0.590 mA at tt: gain +0.92, +0.28 and -1.07 dB at 100 MHz, 1 GHz and 5 GHz.
 - **The followers' collectors at vcc put 1.48 V across the input devices at ss_cold** with 400 mV at
   5 GHz into a (`det_sel`), and the followers themselves near 1.5 V. Fix: the followers' collectors
-  hang from 2.2 kohm (0.35 V), and the input bases sit 0.2 V under vcc instead of 0.3 V: 1.32 V at
-  ss_cold, 0.47 V at least at ss_hot.
+  hang from 0.35 V of resistor, and the input bases sit 0.2 V under vcc instead of 0.3 V: 1.34 V at
+  ss_cold, 0.43 V at least at tt.
 - **The bias-off operating point of the selector bench failed in 2 of 30 samples at tt** (NaN at the
   diode-connected bias inputs with no current). Fix: the bench sets `rshunt=1e12`.
 - **With an ideal 100 uA bias no unit current gives the trim both steps of at most 1.0 mV and +-64 mV**:
