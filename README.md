@@ -197,6 +197,10 @@ Other figures from the block benches, at tt unless stated:
 | pwrdet | output range over corners, levels and modes; largest Vce (`pwrdet`) | 1.22 to 1.69 V; 1.33 V |
 | det_cmp | offset sigma with `swap` low, and of the chopped mean (`det_cmp`, 30 samples at tt and ss_hot) | 0.99 and 1.03 mV; under 0.01 mV |
 | det_cmp | decision time at 2 mV overdrive, either `swap` (`det_cmp`, four corners) | 28 to 37 ns |
+| det_sel | gain from a and from b at 100 MHz, 1 GHz and 5 GHz into the signal detector (`det_sel`, four corners; not yet in the lane) | +0.59 to +1.15, -0.19 to +0.63, -2.19 to -0.33 dB |
+| det_sel | b less a, 3 sigma of 30 samples at 1 and 5 GHz (`det_sel`, tt, ss_hot, ss_cold, ff_cold) | 0.044, 0.031; 0.047, 0.061; 0.055, 0.052; 0.039, 0.016 dB |
+| det_sel | current with `cal` low and high; largest npn13G2 Vce at 400 mV, 5 GHz (`det_sel`, tt; four corners, 30 samples) | 0.590, 0.595 mA; 1.37 V |
+| det_trim | step over 128 codes, output shift at codes -64 and +63 (`det_trim`, four corners, bias from the bias block) | 0.88 to 0.96 mV, monotonic; -57.0 to -61.3, +56.0 to +59.7 mV |
 
 ## Model
 
