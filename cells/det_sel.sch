@@ -71,8 +71,8 @@ T {loads, 1.65 kohm: 0.28 V drop} -420 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -330 -400 0 0 {name=RLN w=1u l=6.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} 330 -400 0 0 {name=RLP w=1u l=6.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 T {1.65 kohm, gain +1.2 dB with the
-degeneration, for the followers' loss} -300 -420 0 0 0.25 0.25 {}
-T {1.65 kohm} 360 -420 0 0 0.25 0.25 {}
+degeneration, for the followers' loss} -720 -450 0 0 0.25 0.25 {}
+T {1.65 kohm} 480 -460 0 0 0.25 0.25 {}
 N -330 -430 -330 -470 {lab=vcc}
 C {lab_pin.sym} -330 -470 3 0 {name=l9 lab=vcc}
 N 330 -430 330 -470 {lab=vcc}
@@ -134,8 +134,8 @@ C {sg13g2_pr/rppd.sym} -330 -40 0 0 {name=REP w=1u l=4.7u model=rppd body=vee sp
 C {sg13g2_pr/rppd.sym} 330 -40 0 0 {name=REN w=1u l=4.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 T {degeneration 1.3 kohm a side: linear to
 0.5 V differential; to a common tail, so the
-emitters carry no tail capacitance} -300 -60 0 0 0.25 0.25 {}
-T {1.3 kohm} 360 -60 0 0 0.25 0.25 {}
+emitters carry no tail capacitance} -150 -50 0 0 0.25 0.25 {}
+T {1.3 kohm} 200 -50 0 0 0.25 0.25 {}
 N -330 -100 -330 -70 {lab=ep}
 N 330 -100 330 -70 {lab=en}
 N -330 -10 -330 60 {lab=tl}
