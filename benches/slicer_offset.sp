@@ -112,6 +112,11 @@ alter vtest dc=0
 let obuf_gain = gain
 let obuf_offset_mv = 1e3*vos
 print obuf_gain obuf_offset_mv
+* A failed operating point leaves no result and a gain near 0: stop, so no threshold is printed.
+if gain < 1
+  echo "slicer_offset: obuf's gain reads $&gain, so an operating point failed"
+  quit 1
+end
 
 * bisect both thresholds at once, at the slicer input: vlow after a low decision, vhigh after a high one
 while step < 7
