@@ -322,10 +322,10 @@ T {emitter node} 1930 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1650 260 0 0 {name=RBMD w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
 N 1650 230 1650 200 {lab=mdata}
 N 1650 200 1770 200 {lab=mdata}
-N 1650 290 1650 310 {lab=mtail}
-N 1650 310 1770 310 {lab=mtail}
-T {100 k bypass: the held pair's emitters
-keep a DC level with the clock stopped} 1380 350 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1650 290 0 0 {name=l102 lab=vee}
+T {100 k bleed: the held pair's emitters keep a DC level
+with the clock stopped; 13 uA, to vee (to the tail failed
+the front end's operating point at ff_cold)} 1300 350 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 5490 260 0 1 {name=QMCH model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 5470 260 0 0 {name=l46 lab=vee}
@@ -341,9 +341,8 @@ T {emitter node} 5630 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 5390 260 0 0 {name=RBML w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
 N 5390 230 5390 200 {lab=mlatch}
 N 5390 200 5470 200 {lab=mlatch}
-N 5390 290 5390 310 {lab=mtail}
-N 5390 310 5470 310 {lab=mtail}
-T {100 k bypass} 5250 350 0 0 0.25 0.25 {}
+C {lab_pin.sym} 5390 290 0 0 {name=l103 lab=vee}
+T {100 k bleed} 5250 350 0 0 0.25 0.25 {}
 
 N 1770 330 5470 330 {lab=mtail}
 C {lab_wire.sym} 1870 330 0 0 {name=l50 lab=mtail}
@@ -411,9 +410,8 @@ T {emitter node} 7240 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 6960 260 0 0 {name=RBSD w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
 N 6960 230 6960 200 {lab=sdata}
 N 6960 200 7080 200 {lab=sdata}
-N 6960 290 6960 310 {lab=stail}
-N 6960 310 7080 310 {lab=stail}
-T {100 k bypass} 6860 350 0 0 0.25 0.25 {}
+C {lab_pin.sym} 6960 290 0 0 {name=l104 lab=vee}
+T {100 k bleed} 6860 350 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 7540 260 0 1 {name=QSCH model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 7520 260 0 0 {name=l65 lab=vee}
@@ -429,9 +427,8 @@ T {emitter node} 7680 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 7440 260 0 0 {name=RBSL w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
 N 7440 230 7440 200 {lab=slatch}
 N 7440 200 7520 200 {lab=slatch}
-N 7440 290 7440 310 {lab=stail}
-N 7440 310 7520 310 {lab=stail}
-T {100 k bypass} 7390 350 0 0 0.25 0.25 {}
+C {lab_pin.sym} 7440 290 0 0 {name=l105 lab=vee}
+T {100 k bleed} 7390 350 0 0 0.25 0.25 {}
 
 N 7080 330 7520 330 {lab=stail}
 C {lab_wire.sym} 7480 330 0 0 {name=l69 lab=stail}

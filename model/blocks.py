@@ -80,11 +80,26 @@ def saved_nodes():
     return " ".join(f"v(x1.{node})" for node in NODES)
 
 
-def front_response(corner, codes=CODES):
+def gray_rank(code):
+    """Place of a code in the reflected Gray sequence 0, 1, 3, 2, 6, ..., the inverse of i ^ (i >> 1)."""
+    rank = 0
+    while code:
+        rank ^= code
+        code >>= 1
+    return rank
+
+
+# Each code's operating point starts from the previous one's. Counted in binary, a step flips up to five
+# DAC bits at once (15 to 16), and there the held slicers' operating point failed at ff_cold; in Gray
+# order each step flips one bit.
+GRAY_CODES = tuple(sorted(CODES, key=gray_rank))
+
+
+def front_response(corner, codes=GRAY_CODES):
     """Each stage's transfer into its real load at every code, and the input network and obuf.
 
-    One AC run per code sets every stage to that code, so stage k's load is the next stage at the same
-    code. Returns frequency, the source-to-stage-1 transfer per code, the stage transfers per code and
+    One AC run per code, in the order given, sets every stage to that code, so stage k's load is the
+    next stage at the same code. Returns frequency, the source-to-stage-1 transfer per code, the stage transfers per code and
     obuf's transfer.
     """
     (corner.folder / "signal.sp").write_text(front_subckt())
@@ -114,6 +129,8 @@ def front_response(corner, codes=CODES):
         for stage in range(1, STAGES + 1):
             response["stages"][stage][code] = nodes[stage] / nodes[stage - 1]
         response.setdefault("obuf", nodes[4] / nodes[3])
+    response["input"] = dict(sorted(response["input"].items()))
+    response["stages"] = {stage: dict(sorted(values.items())) for stage, values in response["stages"].items()}
     return response
 
 

@@ -131,6 +131,15 @@ def test_simulate_refuses_a_raw_file_written_after_a_failed_operating_point(tmp_
         simulate(tmp_path, "front_ac.sp", "deck\n", "ac31.raw")
 
 
+def test_front_codes_run_in_gray_order():
+    print("Gray order of the 32 codes: one DAC bit flips a step")
+    order = sorted(range(32), key=blocks.gray_rank)
+    assert order[:8] == [0, 1, 3, 2, 6, 7, 5, 4] and order[-1] == 16
+    assert sorted(order) == list(range(32))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    assert [blocks.gray_rank(code) for code in (2, 3, 16, 31)] == [3, 2, 31, 21]
+
+
 def flat_response(stage1_gain):
     frequency = np.logspace(6, 11, 51)
     ones = np.ones(frequency.size, dtype=complex)

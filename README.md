@@ -81,12 +81,13 @@ rate. Other lane figures from the same run:
 | CPU seconds, the model's runs (input operating point, AC at the lane's codes, clock buffer) | 30 | 33 | 22 | 35 |
 | CPU seconds, main run (60 ns) | 1,576 | 1,407 | 1,928 | 2,144 |
 
-The model bench (`model`, its own run at each corner) took longest at tt: the front end's AC deck
-took 839 CPU seconds there, against 225 to 379 at the other corners, because at one code its
-operating point fails gmin and source stepping there and falls to ngspice's transient fallback, which
-failed too at code 31: that code's AC ran from ngspice's last iterate, and the model did not refuse it
-(`signoff/pending`, `model_front_op`). Its transfers lie on the trend of codes 29 and 30, and the long
-channel's model eye at tt uses stage 1 at code 31; the lane's own AC at its codes converged.
+In the CI run of a477f7e the model bench's front-end AC at tt took 839 CPU seconds, because some
+codes' operating points fell to ngspice's transient fallback and at least one failed outright; cut
+down and run again by hand, ngspice then skipped that code's AC and wrote the previous code's under
+its name (`doc/failures.md`, Model). The slicer now has 100 kohm across each clock transistor, so
+every held pair's emitters keep a DC level with the bench clock held, and the model refuses any run
+whose log holds a failed operating point. On this session's cells the whole front-end AC (32 codes)
+converged at every code at tt in 216 to 237 CPU seconds; the CI run below judges the other corners.
 
 ### Lane cost
 

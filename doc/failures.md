@@ -158,6 +158,10 @@ Figures are from schematic simulations at the corner named.
   gave an offset 4 sigma of 8.7 mV but memory up to 3.75 mV. Fix: nine a side with two Nx=10 a side
   (1.3 mV of memory at ss_hot with no mismatch): 30 samples at ss_hot give 9.75 mV 4 sigma (sample
   sigma) and memory 0.25 to 2.75 mV, and row `slicer_20mv` has no wrong decision in any of them.
+- **One mismatch sample of `slicer_offset` printed a threshold from a failed operating point** (tt,
+  sample 29 of 30): the transient operating point at +10 mV failed, obuf's gain read 0, and the
+  bisection printed -31.75 mV, the edge of its range, as the offset. Fix: the bench stops with an
+  error when obuf's gain reads under 1 (it is 1.6 to 2.1 at every corner). That sample stays unmeasured.
 
 - **The lane's energy at tt rose to 12.6 pJ/bit** (CI run of a477f7e; 126.3 mW) against the 12.5 pJ/bit
   that the redraw was to stay under: the eight-instance slicers and obuf at half its former output
@@ -441,6 +445,12 @@ Figures are from schematic simulations at the corner named.
   converged at every code (216 CPU seconds; a 100 kohm to `vee` instead did too, 183 s), and stage 1's
   and obuf's transfers at 5 GHz moved by 0.015 dB or less at every code that had converged before.
   The model now refuses a run whose log holds either failure message.
+- **The bypass across the clock transistors still failed three codes at ff_cold** (bench `model` through
+  `signoff sim` on commit 9becf37: codes 6, 10 and 15 each wrote the previous code's AC again, after
+  about 8 CPU minutes of fallbacks each; tt, ss_hot and ss_cold converged in 180 to 278 CPU seconds).
+  Fix: the four 100 kohm go from each emitter node to `vee` instead of to the tail, about 13 uA each, so
+  a held pair's emitters no longer follow its tail node; codes 0 to 15 at ff_cold then converged in
+  6 CPU minutes with no failure.
 
 - **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
   with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
