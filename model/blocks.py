@@ -76,6 +76,25 @@ def code_levels(corner, code, stage):
     return lines
 
 
+def ramp_levels(corner, previous, code, steps=(0.25, 0.5, 0.75)):
+    """alter and op lines that move every DAC bit and enable that differs between two codes through
+    intermediate levels, so each operating point starts close to the last: a bit of the MSB's weight
+    switched at once failed the held slicers' operating point at ff_cold."""
+    lines = []
+    for fraction in steps:
+        for stage in range(1, STAGES + 1):
+            for bit in range(5):
+                before, after = (previous >> bit) & 1, (code >> bit) & 1
+                if before != after:
+                    level = fraction if after else 1 - fraction
+                    lines.append(f"alter va{stage}_{bit} dc = {level * corner.vdd_lv:.4g}")
+            if stage > 1 and bool(previous) != bool(code):
+                level = fraction if code else 1 - fraction
+                lines.append(f"alter ven{stage} dc = {level * corner.vdd_lv:.4g}")
+        lines.append("op")
+    return lines
+
+
 def saved_nodes():
     return " ".join(f"v(x1.{node})" for node in NODES)
 
@@ -104,7 +123,9 @@ def front_response(corner, codes=GRAY_CODES):
     """
     (corner.folder / "signal.sp").write_text(front_subckt())
     control = []
-    for code in codes:
+    for index, code in enumerate(codes):
+        if index:
+            control += ramp_levels(corner, codes[index - 1], code)
         for stage in range(1, STAGES + 1):
             control += code_levels(corner, code, stage)
         control += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}", f"write ac{code}.raw {saved_nodes()}"]
