@@ -1,4 +1,6 @@
 """Block responses of the model from ngspice at the corner."""
+import re
+
 import numpy as np
 
 from model.measure import MeasurementError, crossings
@@ -76,27 +78,39 @@ def code_levels(corner, code, stage):
     return lines
 
 
-def ramp_levels(corner, previous, code, steps=(0.25, 0.5, 0.75)):
-    """alter and op lines that move every DAC bit and enable that differs between two codes through
-    intermediate levels, so each operating point starts close to the last: a bit of the MSB's weight
-    switched at once failed the held slicers' operating point at ff_cold."""
-    lines = []
-    for fraction in steps:
-        for stage in range(1, STAGES + 1):
-            for bit in range(5):
-                before, after = (previous >> bit) & 1, (code >> bit) & 1
-                if before != after:
-                    level = fraction if after else 1 - fraction
-                    lines.append(f"alter va{stage}_{bit} dc = {level * corner.vdd_lv:.4g}")
-            if stage > 1 and bool(previous) != bool(code):
-                level = fraction if code else 1 - fraction
-                lines.append(f"alter ven{stage} dc = {level * corner.vdd_lv:.4g}")
-        lines.append("op")
-    return lines
-
-
 def saved_nodes():
     return " ".join(f"v(x1.{node})" for node in NODES)
+
+
+def failed_codes(log_text, prefix):
+    """Codes whose AC operating point failed, from an ngspice log of a chain of AC runs: ngspice prints
+    "AC operating point failed" before the `write` of that code's raw file (which then holds the
+    previous plot). Every failure message must belong to one code, or the log is refused."""
+    marks = list(re.finditer(rf'binary raw file "{prefix}(\d+)\.raw"', log_text))
+    failed, start = [], 0
+    for mark in marks:
+        if "AC operating point failed" in log_text[start:mark.start()]:
+            failed.append(int(mark.group(1)))
+        start = mark.end()
+    if log_text.count("AC operating point failed") != len(failed) or \
+            log_text.count("operating point could not be simulated") not in (0, len(failed)):
+        raise MeasurementError("an operating point failed that belongs to no code's AC run")
+    return failed
+
+
+def ac_chain(corner, codes, deck, prefix):
+    """One ngspice run of the front end's AC at each code in turn, each operating point starting from
+    the previous one's. Returns the runs in the order of `codes` and the codes whose operating point failed."""
+    control = []
+    for code in codes:
+        for stage in range(1, STAGES + 1):
+            control += code_levels(corner, code, stage)
+        control += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}", f"write {prefix}{code}.raw {saved_nodes()}"]
+    raws = [f"{prefix}{code}.raw" for code in codes]
+    runs = simulate(corner.folder, f"{deck}.sp", front_deck(corner, "\n".join(control), "front end AC at every code"),
+                    raws, refuse=False)
+    runs = [runs] if len(raws) == 1 else runs
+    return runs, failed_codes((corner.folder / f"{deck}.log").read_text(), prefix)
 
 
 def gray_rank(code):
@@ -122,17 +136,20 @@ def front_response(corner, codes=GRAY_CODES):
     obuf's transfer.
     """
     (corner.folder / "signal.sp").write_text(front_subckt())
-    control = []
-    for index, code in enumerate(codes):
-        if index:
-            control += ramp_levels(corner, codes[index - 1], code)
-        for stage in range(1, STAGES + 1):
-            control += code_levels(corner, code, stage)
-        control += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}", f"write ac{code}.raw {saved_nodes()}"]
-    raws = [f"ac{code}.raw" for code in codes]
-    runs = simulate(corner.folder, "front_ac.sp", front_deck(corner, "\n".join(control), "front end AC at every code"),
-                    raws)
-    runs = [runs] if len(raws) == 1 else runs
+    codes = list(codes)
+    runs, failed = ac_chain(corner, codes, "front_ac", "ac")
+    if failed:
+        # approach each failed code from the other end of the order, one step from its other neighbour
+        first = min(codes.index(code) for code in failed)
+        back = codes[first:][::-1]
+        print(f"model: the operating point failed at codes {sorted(failed)}; codes {back[0]} down to {back[-1]} "
+              "run again in the reverse order", flush=True)
+        again, failed_again = ac_chain(corner, back, "front_ac_reverse", "acr")
+        if set(failed) & set(failed_again):
+            raise MeasurementError(f"the front end's operating point failed at codes {sorted(set(failed) & set(failed_again))} "
+                                   "from both neighbours")
+        for code in failed:
+            runs[codes.index(code)] = again[back.index(code)]
 
     def difference(run, node):
         return run[f"v(x1.{node}p)"] - run[f"v(x1.{node}n)"]

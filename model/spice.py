@@ -69,8 +69,9 @@ def refuse_failed_operating_point(log_text, deck):
         raise MeasurementError(f"{count} failed operating point message(s) in the log of {deck}; its results are not used")
 
 
-def simulate(folder, deck, text, raws, label="model"):
-    """Write a deck, run it, and read the raw files that it writes; a failed run raises."""
+def simulate(folder, deck, text, raws, label="model", refuse=True):
+    """Write a deck, run it, and read the raw files that it writes; a failed run raises, and so does a
+    failed operating point unless the caller takes the log's failures apart itself (refuse=False)."""
     folder = pathlib.Path(folder)
     raws = [raws] if isinstance(raws, str) else list(raws)
     (folder / deck).write_text(text)
@@ -80,7 +81,8 @@ def simulate(folder, deck, text, raws, label="model"):
     log = folder / deck.replace(".sp", ".log")
     if done.returncode != 0 or not all((folder / raw).exists() for raw in raws):
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
-    refuse_failed_operating_point(log.read_text(), deck)
+    if refuse:
+        refuse_failed_operating_point(log.read_text(), deck)
     results = [read_raw(folder / raw) for raw in raws]
     return results[0] if len(results) == 1 else results
 

@@ -140,6 +140,33 @@ def test_front_codes_run_in_gray_order():
     assert [blocks.gray_rank(code) for code in (2, 3, 16, 31)] == [3, 2, 31, 21]
 
 
+def chain_log(failed, codes):
+    """An ngspice log of a chain of AC runs in which the codes in `failed` lost their operating point."""
+    out, err = [], []
+    for code in codes:
+        if code in failed:
+            out.append("AC operating point failed -\n\nLast Node Voltages\n")
+            err.append("Error: The operating point could not be simulated successfully.\n")
+        out.append(f'No. of Data Rows : 185\nbinary raw file "ac{code}.raw"\n')
+    return "".join(out) + "".join(err)
+
+
+def test_failed_codes_of_a_chain_in_both_orders():
+    print("failures at codes 10 and 17 of a chain are found at those codes, and at 24 alone")
+    codes = list(range(32))
+    assert blocks.failed_codes(chain_log({10, 17}, codes), "ac") == [10, 17]
+    assert blocks.failed_codes(chain_log({24}, codes[::-1]), "ac") == [24]
+    assert blocks.failed_codes(chain_log(set(), codes), "ac") == []
+
+
+def test_a_failure_that_belongs_to_no_code_is_refused():
+    log = chain_log({3}, range(8)) + "AC operating point failed -\n"
+    with pytest.raises(MeasurementError):
+        blocks.failed_codes(log, "ac")
+    with pytest.raises(MeasurementError):
+        blocks.failed_codes(chain_log({3}, range(8)) + "Error: The operating point could not be simulated successfully.\n", "ac")
+
+
 def flat_response(stage1_gain):
     frequency = np.logspace(6, 11, 51)
     ones = np.ones(frequency.size, dtype=complex)
