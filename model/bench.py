@@ -138,6 +138,7 @@ def main():
 
         print(f"model: {corner.name}, AC of the front end at every code", flush=True)
         response = blocks.front_response(corner)
+        figures["front_failed_codes"] = len(blocks.FRONT_FAILED_CODES)
         for stage in range(1, blocks.STAGES + 1):
             figures[f"stage{stage}_boost_db"] = blocks.boost_db(response, stage, FULL)
 

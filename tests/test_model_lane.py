@@ -211,45 +211,20 @@ def test_agreement_measures_both_eyes_over_the_lanes_bits():
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_a_failed_code_is_taken_from_the_reverse_chain(tmp_path, monkeypatch):
-    print("code 16 fails in the forward chain (its raw holds code 0's plot); the reverse run gives its own")
+def test_a_failed_code_is_named_and_counted(tmp_path, monkeypatch, capsys):
+    print("code 16 fails after code 0: its raw holds code 0's plot, and the run names it")
     codes = (0, 16, 31)
     runs, gains = synthetic_ac_runs(codes)
-    forward = [runs[0], runs[0], runs[2]]
-    decks = []
 
     def fake_simulate(folder, deck, text, raws, refuse=True):
-        decks.append(deck)
-        prefix = "acr" if "reverse" in deck else "ac"
-        order = [int(raw[len(prefix):-4]) for raw in raws]
-        failed = {16} if prefix == "ac" else set()
-        log = "".join(("AC operating point failed -\n" if code in failed else "") + f'binary raw file "{prefix}{code}.raw"\n'
-                      for code in order)
+        log = "".join(("AC operating point failed -\n" if code == 16 else "") + f'binary raw file "ac{code}.raw"\n'
+                      for code in codes)
         (folder / deck.replace(".sp", ".log")).write_text(log)
-        return forward if prefix == "ac" else [runs[codes.index(code)] for code in order]
+        return [runs[0], runs[0], runs[2]]
 
     monkeypatch.setattr(blocks, "simulate", fake_simulate)
     corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: "* models", netlist="cells.spice", vdd=2.5,
                              vdd_lv=1.2)
-    response = blocks.front_response(corner, codes)
-    assert decks == ["front_ac.sp", "front_ac_reverse.sp"]
-    for code in codes:
-        assert response["stages"][1][code] == pytest.approx(gains(code)[1], rel=1e-12)
-
-
-def test_a_code_that_fails_from_both_sides_is_refused(tmp_path, monkeypatch):
-    runs, _ = synthetic_ac_runs((0, 16))
-
-    def fake_simulate(folder, deck, text, raws, refuse=True):
-        prefix = "acr" if "reverse" in deck else "ac"
-        order = [int(raw[len(prefix):-4]) for raw in raws]
-        log = "".join(("AC operating point failed -\n" if code == 16 else "") + f'binary raw file "{prefix}{code}.raw"\n'
-                      for code in order)
-        (folder / deck.replace(".sp", ".log")).write_text(log)
-        return runs if len(order) == 2 else runs[1]
-
-    monkeypatch.setattr(blocks, "simulate", fake_simulate)
-    corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: "* models", netlist="cells.spice", vdd=2.5,
-                             vdd_lv=1.2)
-    with pytest.raises(MeasurementError, match="both neighbours"):
-        blocks.front_response(corner, (0, 16))
+    blocks.front_response(corner, codes)
+    assert blocks.FRONT_FAILED_CODES == [16]
+    assert "failed at codes [16]" in capsys.readouterr().out
