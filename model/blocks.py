@@ -144,8 +144,8 @@ def front_response(corner, codes=GRAY_CODES):
     runs, failed = ac_chain(corner, codes, "front_ac", "ac")
     FRONT_FAILED_CODES[:] = failed
     if failed:
-        # Known and open (signoff/pending, model_front_op): approached again from the other side or on
-        # its own, code 24 at ff_cold failed as well, each try after minutes of ngspice's fallbacks.
+        # Known and open (signoff/pending, model_front_op): code 24 at ff_cold, tried by hand after a
+        # fresh code 25 and on its own, was still in ngspice's fallbacks after 3 CPU minutes each.
         print(f"model: the front end's operating point failed at codes {sorted(failed)}; ngspice wrote the "
               "previous code's AC under their names, and the model uses it there", flush=True)
 
