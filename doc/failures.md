@@ -448,9 +448,18 @@ Figures are from schematic simulations at the corner named.
 - **The bypass across the clock transistors still failed three codes at ff_cold** (bench `model` through
   `signoff sim` on commit 9becf37: codes 6, 10 and 15 each wrote the previous code's AC again, after
   about 8 CPU minutes of fallbacks each; tt, ss_hot and ss_cold converged in 180 to 278 CPU seconds).
-  Fix: the four 100 kohm go from each emitter node to `vee` instead of to the tail, about 13 uA each, so
-  a held pair's emitters no longer follow its tail node; codes 0 to 15 at ff_cold then converged in
-  6 CPU minutes with no failure.
+  Tried: the four 100 kohm from each emitter node to `vee` instead of to the tail, about 13 uA each, so
+  a held pair's emitters no longer follow its tail node. Codes 0 to 15 at ff_cold then converged, but
+  code 16 failed after 15 (all five DAC bits flip there). Kept: the bleeds to `vee`, and the codes run
+  in Gray order, one bit a step; tt, ss_hot and ss_cold then converged at all 32 codes (213 to 289 CPU
+  seconds), and ff_cold failed at code 24 alone (after code 8, where the top bit turns on).
+- **Three ways round code 24 at ff_cold did not finish or failed.** Each DAC bit moved through three
+  intermediate levels with an operating point at each: ff_cold took about 3 CPU minutes a code, far
+  over the bench's time-out for 32 codes. Code 24 after a fresh code 25, and code 24 on its own: both
+  still in ngspice's fallbacks after 3 CPU minutes, stopped. The reverse Gray chain from a fresh code
+  16: code 19 was still in the fallbacks after 4 minutes, stopped. Open (`signoff/pending`,
+  `model_front_op`): the model names each failed code, prints `front_failed_codes`, and uses the
+  previous code's AC there, as ngspice writes it.
 
 - **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
   with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
