@@ -180,8 +180,8 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner, schematic, commit 4253657's cells) | 16.3 to 19.1 mV |
-| slicer | offset 4 sigma and memory (`slicer_offset`, 30 samples at every corner, schematic, commit 4253657's cells; budget 10 and 3 mV) | 8.3 mV tt, 10.3 mV ss_hot, 7.4 mV ss_cold, 7.1 mV ff_cold; memory -0.25 to 3.0 mV |
+| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner, schematic, commit 9becf37's cells: nine input instances a side, bleeds then to the tail) | 17.4 to 22.2 mV, 0 wrong decisions |
+| slicer | offset 4 sigma (sample sigma) and memory (`slicer_offset`, 30 samples at every corner, schematic, commit 9becf37's cells; budget 10 and 3 mV; not run again after the bleeds moved to `vee`) | 7.5 mV tt (29 samples: sample 29's operating point failed), 9.75 mV ss_hot, 6.8 mV ss_cold, 6.6 mV ff_cold; memory -2.25 to 2.75 mV |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |

@@ -444,7 +444,8 @@ Figures are from schematic simulations at the corner named.
   stopped; the bypass takes its few microamperes from the tail, not the supply. The whole chain then
   converged at every code (216 CPU seconds; a 100 kohm to `vee` instead did too, 183 s), and stage 1's
   and obuf's transfers at 5 GHz moved by 0.015 dB or less at every code that had converged before.
-  The model now refuses a run whose log holds either failure message.
+  The model now refuses any other run whose log holds either failure message; the front end's AC chain
+  names each failed code instead (below).
 - **The bypass across the clock transistors still failed three codes at ff_cold** (bench `model` through
   `signoff sim` on commit 9becf37: codes 6, 10 and 15 each wrote the previous code's AC again, after
   about 8 CPU minutes of fallbacks each; tt, ss_hot and ss_cold converged in 180 to 278 CPU seconds).
