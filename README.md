@@ -84,10 +84,13 @@ rate. Other lane figures from the same run:
 In the CI run of a477f7e the model bench's front-end AC at tt took 839 CPU seconds, because some
 codes' operating points fell to ngspice's transient fallback and at least one failed outright; cut
 down and run again by hand, ngspice then skipped that code's AC and wrote the previous code's under
-its name (`doc/failures.md`, Model). The slicer now has 100 kohm across each clock transistor, so
-every held pair's emitters keep a DC level with the bench clock held, and the model refuses any run
-whose log holds a failed operating point. On this session's cells the whole front-end AC (32 codes)
-converged at every code at tt in 216 to 237 CPU seconds; the CI run below judges the other corners.
+its name (`doc/failures.md`, Model). The slicer now has a 100 kohm bleed from each latch and data
+pair's emitter node to `vee`, so every held pair keeps a DC level with the bench clock held, and the
+front end's 32 codes run in Gray order, one DAC bit a step. Run by hand on commit 6912a7d's cells,
+every code then converged at tt, ss_hot and ss_cold (213 to 289 CPU seconds), but code 24 failed at
+ff_cold; the model names such codes, prints `front_failed_codes` and uses the previous code's AC
+there (`signoff/pending`, `model_front_op`). Every other ngspice run of the model is refused if its
+log holds a failed operating point.
 
 ### Lane cost
 
