@@ -190,6 +190,17 @@ at the four crossings with `make build/crossed/slicer` (30 to 39 CPU seconds a c
 750 CPU seconds a crossing). The `deser` figures hold as they stand, because neither
 the converters nor the CMOS changed.
 
+The slicer was then redrawn again (nine input instances a side, neutralisation two Nx=10 a side, a
+100 kohm bleed on each pair's emitter node; commit 9becf37's cells, the bleeds then to the tail), and
+`slicer` and `demux_chain` ran once more at the four crossings (`make build/crossed/slicer`, 18 to 35
+CPU seconds a crossing, and `demux_chain` through `signoff sim benches/crossed.toml`, 480 to 716). On
+those cells: `slicer` made no wrong decision at any crossing, its smallest input at the sampling
+instant 21.80, 17.92, 18.73 and 20.68 mV (`ss_cold_hv`, `ff_hot_lv`, `rc_fast_q_slow`,
+`rc_slow_q_fast`); `demux_chain` made no error in the chain at any crossing, its first-stage setup and
+hold margins 93.2 to 106.0, 94.9 to 104.4, 93.9 to 105.4 and 93.9 to 105.4 ps, its second-stage 93.3
+to 305.8 ps, and its largest npn13G2 Vce 1.300, 1.078, 1.091 and 1.278 V. The tables below are of the
+cells before. The bleeds' move to `vee` was not run at the crossings.
+
 Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
 every margin and budget holds. The slicer's row:
 
