@@ -109,7 +109,13 @@ the load).
 | ss_cold | 5,704 | 1,928 | 0.34 |
 | ff_cold | 6,559 | 2,144 | 0.33 |
 
-ss_cold misses the aim of a third by a little on these figures. The steps that brought the cost down:
+ss_cold missed the aim of a third by a little on these figures, so the two lanes then ran at ss_cold at
+the same time on this machine, each through `signoff sim` with one core (from 14:00, beside block
+benches, a load of 10 to 18 on the 8 cores; the old lane's time-out raised in a scratch copy of its
+configuration): the old lane (commit 09a2ec0, 62 ns) took 4,650 CPU seconds, and the lane on commit
+9becf37's cells (the nine-instance slicer, 60 ns) 1,431.5, a ratio of 0.31. That lane gave 0 errors
+in 416 bits, a 500.3 mV, 0.78 UI eye at the slicer input and 0.56 % model error; the old one 0 errors
+in 448 bits and 488.2 mV, 0.80 UI. The steps that brought the cost down:
 the hand-drawn CMOS deserialiser and divider (529 transistors against 2,704), a start 2 ns shorter,
 the slicers' neutralisation as two Nx=6 devices a side (40 fewer HBTs in the lane), and the solver
 tolerances below. In the CI run of b0ccb78, before the last two, the lane's main run took 1,657,
