@@ -72,7 +72,7 @@ N 620 -270 620 -50 {lab=mn}
 T {100 ohm: 320 mV at 3.2 mA; low R recovers
 the last decision within the 100 ps of track} 635 -250 0 0 0.25 0.25 {}
 N 620 -190 680 -190 {lab=mn}
-C {sg13g2_pr/cap_cpara.sym} 680 -160 0 0 {name=CWMN model=cparasitic C=14f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 -160 0 0 {name=CWMN model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 680 -130 0 1 {name=l13 lab=vee}
 T {master output wiring} 770 -170 0 0 0.25 0.25 {}
 
@@ -83,7 +83,7 @@ N 2300 -270 2300 -50 {lab=mp}
 T {100 ohm: 320 mV at 3.2 mA; low R recovers
 the last decision within the 100 ps of track} 2315 -250 0 0 0.25 0.25 {}
 N 2300 -190 2360 -190 {lab=mp}
-C {sg13g2_pr/cap_cpara.sym} 2360 -160 0 0 {name=CWMP model=cparasitic C=14f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2360 -160 0 0 {name=CWMP model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 2360 -130 0 1 {name=l15 lab=vee}
 T {master output wiring} 2450 -170 0 0 0.25 0.25 {}
 
@@ -95,27 +95,22 @@ N 1860 -50 6420 -50 {lab=mp}
 C {lab_wire.sym} 3700 -50 0 0 {name=l17 lab=mp}
 
 N -900 40 140 40 {lab=dn}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QXN1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QXN1 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 20 0 0 1 {name=l18 lab=vee}
 N 20 -30 20 -50 {lab=mn}
 N -20 0 -20 40 {lab=dn}
 N 20 30 20 40 {lab=dn}
-C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QXN2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QXN2 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 140 0 0 1 {name=l19 lab=vee}
 N 140 -30 140 -50 {lab=mn}
 N 100 0 100 40 {lab=dn}
 N 140 30 140 40 {lab=dn}
 T {neutralisation} -20 100 0 0 0.3 0.3 {}
-T {two at Nx=10 a side: 20 emitters against nine input devices;
-two at Nx=6 left 1.9 mV of memory at ss_hot, no mismatch} -20 125 0 0 0.25 0.25 {}
+T {two at Nx=6 a side: twelve emitters against eight
+cancel 1.5x Miller; capacitors need no matching} -20 125 0 0 0.25 0.25 {}
 
 N -900 80 1620 80 {lab=dp}
-N 580 50 2820 50 {lab=mdata}
-C {sg13g2_pr/npn13G2.sym} 560 0 0 0 {name=QIP9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 580 0 0 1 {name=l97 lab=vee}
-N 580 -30 580 -50 {lab=mn}
-N 540 0 540 80 {lab=dp}
-N 580 30 580 50 {lab=mdata}
+N 820 50 2700 50 {lab=mdata}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QIP1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vee}
 N 820 -30 820 -50 {lab=mn}
@@ -156,9 +151,8 @@ C {lab_pin.sym} 1660 0 0 1 {name=l77 lab=vee}
 N 1660 -30 1660 -50 {lab=mn}
 N 1620 0 1620 80 {lab=dp}
 N 1660 30 1660 50 {lab=mdata}
-T {nine separately drawn instances a side: offset averages
-over nine draws; eight gave 10.3 mV 4 sigma at ss_hot,
-ten gave 3.75 mV of memory} 560 125 0 0 0.25 0.25 {}
+T {eight separately drawn instances a side:
+offset averages over eight draws} 800 125 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 1880 0 0 1 {name=QIN1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1860 0 0 0 {name=l28 lab=vee}
@@ -200,28 +194,23 @@ C {lab_pin.sym} 2700 0 0 0 {name=l81 lab=vee}
 N 2700 -30 2700 -50 {lab=mp}
 N 2740 0 2740 80 {lab=dn}
 N 2700 30 2700 50 {lab=mdata}
-C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=QIN9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2820 0 0 0 {name=l99 lab=vee}
-N 2820 -30 2820 -50 {lab=mp}
-N 2860 0 2860 80 {lab=dn}
-N 2820 30 2820 50 {lab=mdata}
-N 1900 80 2900 80 {lab=dn}
-C {lab_pin.sym} 2900 80 0 1 {name=l32 lab=dn}
-T {nine separately drawn instances a side:
-offset averages over nine draws} 1880 125 0 0 0.25 0.25 {}
+N 1900 80 2800 80 {lab=dn}
+C {lab_pin.sym} 2800 80 0 1 {name=l32 lab=dn}
+T {eight separately drawn instances a side:
+offset averages over eight draws} 1880 125 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/npn13G2.sym} 3200 0 0 1 {name=QXP1 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 3180 0 0 0 {name=l33 lab=vee}
-N 3180 -30 3180 -50 {lab=mp}
-N 3220 0 3220 40 {lab=dp}
-N 3180 30 3180 40 {lab=dp}
-C {sg13g2_pr/npn13G2.sym} 3320 0 0 1 {name=QXP2 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 3300 0 0 0 {name=l34 lab=vee}
-N 3300 -30 3300 -50 {lab=mp}
-N 3340 0 3340 40 {lab=dp}
-N 3300 30 3300 40 {lab=dp}
-N 3180 40 3380 40 {lab=dp}
-C {lab_pin.sym} 3380 40 0 1 {name=l39 lab=dp}
+C {sg13g2_pr/npn13G2.sym} 2960 0 0 1 {name=QXP1 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 2940 0 0 0 {name=l33 lab=vee}
+N 2940 -30 2940 -50 {lab=mp}
+N 2980 0 2980 40 {lab=dp}
+N 2940 30 2940 40 {lab=dp}
+C {sg13g2_pr/npn13G2.sym} 3080 0 0 1 {name=QXP2 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 3060 0 0 0 {name=l34 lab=vee}
+N 3060 -30 3060 -50 {lab=mp}
+N 3100 0 3100 40 {lab=dp}
+N 3060 30 3060 40 {lab=dp}
+N 2940 40 3140 40 {lab=dp}
+C {lab_pin.sym} 3140 40 0 1 {name=l39 lab=dp}
 
 N 4500 50 6460 50 {lab=mlatch}
 C {sg13g2_pr/npn13G2.sym} 4520 0 0 1 {name=QMLN1 model=npn13G2 spiceprefix=X Nx=1}
@@ -319,13 +308,6 @@ N 1770 150 1830 150 {lab=mdata}
 C {sg13g2_pr/cap_cpara.sym} 1830 180 0 0 {name=CWMD model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1830 210 0 1 {name=l45 lab=vee}
 T {emitter node} 1930 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1650 260 0 0 {name=RBMD w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
-N 1650 230 1650 200 {lab=mdata}
-N 1650 200 1770 200 {lab=mdata}
-C {lab_pin.sym} 1650 290 0 0 {name=l102 lab=vee}
-T {100 k bleed: the held pair's emitters keep a DC level
-with the clock stopped; 13 uA, to vee (to the tail failed
-the front end's operating point at ff_cold)} 1300 350 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 5490 260 0 1 {name=QMCH model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 5470 260 0 0 {name=l46 lab=vee}
@@ -338,11 +320,6 @@ N 5470 150 5530 150 {lab=mlatch}
 C {sg13g2_pr/cap_cpara.sym} 5530 180 0 0 {name=CWML model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 5530 210 0 1 {name=l49 lab=vee}
 T {emitter node} 5630 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 5390 260 0 0 {name=RBML w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
-N 5390 230 5390 200 {lab=mlatch}
-N 5390 200 5470 200 {lab=mlatch}
-C {lab_pin.sym} 5390 290 0 0 {name=l103 lab=vee}
-T {100 k bleed} 5250 350 0 0 0.25 0.25 {}
 
 N 1770 330 5470 330 {lab=mtail}
 C {lab_wire.sym} 1870 330 0 0 {name=l50 lab=mtail}
@@ -407,11 +384,6 @@ N 7080 150 7140 150 {lab=sdata}
 C {sg13g2_pr/cap_cpara.sym} 7140 180 0 0 {name=CWSD model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 7140 210 0 1 {name=l64 lab=vee}
 T {emitter node} 7240 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 6960 260 0 0 {name=RBSD w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
-N 6960 230 6960 200 {lab=sdata}
-N 6960 200 7080 200 {lab=sdata}
-C {lab_pin.sym} 6960 290 0 0 {name=l104 lab=vee}
-T {100 k bleed} 6860 350 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 7540 260 0 1 {name=QSCH model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 7520 260 0 0 {name=l65 lab=vee}
@@ -424,11 +396,6 @@ N 7520 150 7580 150 {lab=slatch}
 C {sg13g2_pr/cap_cpara.sym} 7580 180 0 0 {name=CWSL model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 7580 210 0 1 {name=l68 lab=vee}
 T {emitter node} 7680 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 7440 260 0 0 {name=RBSL w=0.5u l=31u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}
-N 7440 230 7440 200 {lab=slatch}
-N 7440 200 7520 200 {lab=slatch}
-C {lab_pin.sym} 7440 290 0 0 {name=l105 lab=vee}
-T {100 k bleed} 7390 350 0 0 0.25 0.25 {}
 
 N 7080 330 7520 330 {lab=stail}
 C {lab_wire.sym} 7480 330 0 0 {name=l69 lab=stail}

@@ -182,11 +182,11 @@ row says so and the case stands in ``signoff/pending``.
        ss_hot mismatch sample 6 its drawn areas were 0.657 and 1.133 (18.8 mV of Vbe), the offset
        +17.6 mV, and the +20 mV bit after a low bit was decided wrong.
      - blocks ``slicer_20mv``
-     - The master's input pair is nine and its latch pair eight separately drawn instances a side
-       (eight input instances gave 10.3 mV 4 sigma at ss_hot, ten put the memory over its budget).
+     - The master's input pair and its latch pair are each eight separately drawn instances a side.
      - row ``slicer_20mv`` (30 samples at every corner, 0 wrong decisions in every sample); bench
-       ``slicer_offset`` (30 samples at every corner on commit 9becf37's cells: 4 sigma 9.75 mV at
-       ss_hot, 7.5 mV at tt in 29 samples, 6.8 and 6.6 mV at ss_cold and ff_cold); fault
+       ``slicer_offset`` (offset at every corner, 30 samples: 4 sigma 8.3 mV at tt and 10.3 mV at
+       ss_hot, over the 10 mV budget, which stands in ``signoff/pending``; nine input instances a
+       side met it but failed the lane in CI and were taken out, ``doc/failures.md``); fault
        ``slicer_latch_m8`` (the latch pair as one instance with m=8 must fail the row)
    * - 22
      - The memory of the previous decision is the latch's kickback decaying in ``obuf``'s output
@@ -194,8 +194,8 @@ row says so and the case stands in ``signoff/pending``.
      - blocks ``slicer_20mv`` at ss_hot
      - ``obuf`` runs at more current into lower loads, so its output pole stays near 10 ps with
        the larger slicer inputs, and the slicer benches drive through ``obuf`` itself.
-     - bench ``slicer_offset`` (memory at every corner, 30 samples: -2.25 to 2.75 mV with the
-       neutralisation at two Nx=10 a side); the ``lane``'s slicer-input eye
+     - bench ``slicer_offset`` (memory at every corner, 30 samples: 3.0 mV or less); the ``lane``'s
+       slicer-input eye
    * - 23
      - The slicer benches sent 200 ps bits to two slicers clocked 100 ps apart, so the 180 degree
        slicer regenerated from every data edge and its kickback depended on the pattern.

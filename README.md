@@ -88,9 +88,11 @@ its name (`doc/failures.md`, Model). The slicer now has a 100 kohm bleed from ea
 pair's emitter node to `vee`, so every held pair keeps a DC level with the bench clock held, and the
 front end's 32 codes run in Gray order, one DAC bit a step. Run by hand on commit 6912a7d's cells,
 every code then converged at tt, ss_hot and ss_cold (213 to 289 CPU seconds), but code 24 failed at
-ff_cold; the model names such codes, prints `front_failed_codes` and uses the previous code's AC
-there (`signoff/pending`, `model_front_op`). Every other ngspice run of the model is refused if its
-log holds a failed operating point.
+ff_cold. That slicer then failed the lane at ss_hot and ff_cold in the CI run of a452237, and the
+slicer is back to commit 5fd608b's cell, without the bleeds. The model names each code whose
+operating point failed, prints `front_failed_codes` and uses the previous code's AC there
+(`signoff/pending`, `model_front_op`); every other ngspice run of the model is refused if its log
+holds a failed operating point.
 
 ### Lane cost
 
@@ -113,7 +115,7 @@ ss_cold missed the aim of a third by a little on these figures, so the two lanes
 the same time on this machine, each through `signoff sim` with one core (from 14:00, beside block
 benches, a load of 10 to 18 on the 8 cores; the old lane's time-out raised in a scratch copy of its
 configuration): the old lane (commit 09a2ec0, 62 ns) took 4,650 CPU seconds, and the lane on commit
-9becf37's cells (the nine-instance slicer, 60 ns) 1,431.5, a ratio of 0.31. That lane gave 0 errors
+9becf37's cells (a nine-instance slicer that was later taken out again, 60 ns) 1,431.5, a ratio of 0.31. That lane gave 0 errors
 in 416 bits, a 500.3 mV, 0.78 UI eye at the slicer input and 0.56 % model error; the old one 0 errors
 in 448 bits and 488.2 mV, 0.80 UI. The steps that brought the cost down:
 the hand-drawn CMOS deserialiser and divider (529 transistors against 2,704), a start 2 ns shorter,
@@ -189,8 +191,8 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner, schematic, commit 9becf37's cells: nine input instances a side, bleeds then to the tail) | 17.4 to 22.2 mV, 0 wrong decisions |
-| slicer | offset 4 sigma (sample sigma) and memory (`slicer_offset`, 30 samples at every corner, schematic, commit 9becf37's cells; budget 10 and 3 mV; not run again after the bleeds moved to `vee`) | 7.5 mV tt (29 samples: sample 29's operating point failed), 9.75 mV ss_hot, 6.8 mV ss_cold, 6.6 mV ff_cold; memory -2.25 to 2.75 mV |
+| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner, schematic, commit 4253657's cells) | 16.3 to 19.1 mV |
+| slicer | offset 4 sigma and memory (`slicer_offset`, 30 samples at every corner, schematic, commit 4253657's cells; budget 10 and 3 mV) | 8.3 mV tt, 10.3 mV ss_hot, 7.4 mV ss_cold, 7.1 mV ff_cold; memory -0.25 to 3.0 mV |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |

@@ -199,7 +199,9 @@ instant 21.80, 17.92, 18.73 and 20.68 mV (`ss_cold_hv`, `ff_hot_lv`, `rc_fast_q_
 `rc_slow_q_fast`); `demux_chain` made no error in the chain at any crossing, its first-stage setup and
 hold margins 93.2 to 106.0, 94.9 to 104.4, 93.9 to 105.4 and 93.9 to 105.4 ps, its second-stage 93.3
 to 305.8 ps, and its largest npn13G2 Vce 1.300, 1.078, 1.091 and 1.278 V. The tables below are of the
-cells before. The bleeds' move to `vee` was not run at the crossings.
+cells before. The bleeds' move to `vee` was not run at the crossings, and that slicer was then taken
+out again, because it failed the lane at ss_hot and ff_cold in CI (`doc/failures.md`); the tables
+below are of the slicer that the lane carries.
 
 Every block works at every crossing: no wrong decision, no word error, no bit error in the chain, and
 every margin and budget holds. The slicer's row:

@@ -158,6 +158,15 @@ Figures are from schematic simulations at the corner named.
   gave an offset 4 sigma of 8.7 mV but memory up to 3.75 mV. Fix: nine a side with two Nx=10 a side
   (1.3 mV of memory at ss_hot with no mismatch): 30 samples at ss_hot give 9.75 mV 4 sigma (sample
   sigma) and memory 0.25 to 2.75 mV, and row `slicer_20mv` has no wrong decision in any of them.
+- **The nine-instance slicer with its bleeds failed the lane at ss_hot and ff_cold** (`.ci/run` on a clean
+  clone of a452237, commit 6912a7d's cell: nine input instances a side, two Nx=10 neutralisation
+  devices a side, 100 kohm bleeds to `vee`). At ss_hot the lane's own front-end AC at its codes (31,
+  16, 0, from a fresh start at 31) failed its operating point at all three codes and ngspice exited 1
+  after 861 CPU seconds; at ff_cold the lane's transient aborted after 143 CPU seconds. The whole
+  32-code chain in Gray order had converged at ss_hot by hand, and the lane had run at ss_cold (0 errors
+  in 416 bits). Not mended in the time left: the slicer is back to commit 5fd608b's cell (eight input
+  instances a side, neutralisation two Nx=6 a side, no bleeds), so the offset at ss_hot is 10.3 mV
+  again and the model's front end is back to the failures of the entries above.
 - **One mismatch sample of `slicer_offset` printed a threshold from a failed operating point** (tt,
   sample 29 of 30): the transient operating point at +10 mV failed, obuf's gain read 0, and the
   bisection printed -31.75 mV, the edge of its range, as the offset. Fix: the bench stops with an
