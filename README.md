@@ -40,6 +40,13 @@ its former output resistance, the lane's solver tolerances), in which the specif
 2,219 s (37 minutes) on 8 cores with 20 of 28 items passed; the other 8 are the adaptation, reach,
 logic and flow rows of `signoff/pending`, which are not built yet.
 
+A later `.ci/run` on a clean clone of a452237, with a nine-instance slicer, was stopped after its lane
+had failed at ss_hot (the lane's front-end operating point) and ff_cold (its transient); that slicer
+was taken out, and the lane carries a477f7e's slicer and obuf again (`doc/failures.md`, Slicer and
+clock). The model, logic and adaptation rows have changed since a477f7e (channel fit, common bit
+range, Gray order, the logic around the model): where a cell names `signoff sim`, it is a run after
+that CI run, on the cells it names, not a CI figure.
+
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the long channel | 0 | 0 | 0 | 0 | 0 | schematic, `lane` |
