@@ -124,7 +124,9 @@ benches, a load of 10 to 18 on the 8 cores; the old lane's time-out raised in a 
 configuration): the old lane (commit 09a2ec0, 62 ns) took 4,650 CPU seconds, and the lane on commit
 9becf37's cells (a nine-instance slicer that was later taken out again, 60 ns) 1,431.5, a ratio of 0.31. That lane gave 0 errors
 in 416 bits, a 500.3 mV, 0.78 UI eye at the slicer input and 0.56 % model error; the old one 0 errors
-in 448 bits and 488.2 mV, 0.80 UI. The steps that brought the cost down:
+in 448 bits and 488.2 mV, 0.80 UI. The lane on the cells that it carries now (commit 5fd608b's) took
+1,713 CPU seconds at ss_cold two hours earlier, under a heavier load (0.37 against 4,650), so its ratio
+at ss_cold is not settled (`signoff/pending`, `lane_cost`). The steps that brought the cost down:
 the hand-drawn CMOS deserialiser and divider (529 transistors against 2,704), a start 2 ns shorter,
 the slicers' neutralisation as two Nx=6 devices a side (40 fewer HBTs in the lane), and the solver
 tolerances below. In the CI run of b0ccb78, before the last two, the lane's main run took 1,657,
