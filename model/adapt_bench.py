@@ -172,6 +172,7 @@ def run(folder, cases, inputs=None, corner=None):
                 f"time-out {result['timeout']}; codes {tuple(result['codes'])}, swing {result['swing']}, trim lf "
                 f"{result['trim_lf']} hf {result['trim_hf']} (at a limit: {result['trim_lim']}), "
                 f"{result['decisions']} decisions, adaptation {result['settle_us']:.1f} us")
+        failed_eye = None
         if spec["eye"] and result["ready"]:
             try:
                 height, width = eye_at(corner, inputs, spec["channel"], result["codes"], spec["eye"])
@@ -180,7 +181,10 @@ def run(folder, cases, inputs=None, corner=None):
                     codes, _ = bench.best_codes(inputs["fits"][spec["channel"]], inputs["response"])
                     best[key] = (codes,) + eye_at(corner, inputs, spec["channel"], codes, spec["eye"])
             except (MeasurementError, eye.EyeError) as error:
-                raise LogicError(f"case {name}: the model eye failed: {error}") from error
+                # the case fails, and the other cases and the bench's figures still stand
+                failed_eye = str(error)
+                reasons.append(f"the model eye at the codes found could not be computed: {error}")
+        if spec["eye"] and result["ready"] and failed_eye is None:
             result["eye"] = (height, width)
             b_codes, b_height, b_width = best[key]
             kind = "statistical eye at 1e-12" if spec["eye"] == "statistical" else "noise-free worst-case opening"
