@@ -24,8 +24,8 @@ OFFSET_SWEEP = 0.04         # volts differential either side of zero
 
 # the blocks of the signal path, with the slicers and the adaptation blocks as obuf's load
 SIGNAL_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xstage2", "xstage3", "xdac1", "xdac2",
-                    "xdac3", "xobuf", "xclkbuf", "xslicer0", "xslicer1", "xlimamp", "xswing", "xdetsig",
-                    "xdetref", "xcompare")
+                    "xdac3", "xobuf", "xclkbuf", "xslicer0", "xslicer1", "xlimamp", "xswing", "xselsig",
+                    "xselref", "xdetsig", "xdetref", "xtrim", "xcompare")
 NODES = ("inp", "inn", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "dp", "dn")
 
 

@@ -29,22 +29,25 @@ def cut_subckt(name, kept, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def sources(codes, swing=SWING_CODE):
-    """Code bits, stage enables and the adaptation's controls as the logic would drive them, the
-    detectors in high-pass mode and the comparison unswapped."""
+def sources(codes, swing=SWING_CODE, trim=0):
+    """Code bits, stage enables and the adaptation's controls as the logic would drive them: the
+    limiter on, the detectors in high-pass mode on the equalised signal, the comparison unswapped and
+    the trim at a code of -128..127 (two's complement bits)."""
+    trim &= 0xFF
     lines = []
     for stage, code in enumerate(codes, start=1):
         for bit, value in zip((4, 3, 2, 1, 0), code_bits(code)):
             lines.append(f"va{stage}_{bit} a{stage}_{bit} 0 {{{'vdd_lv' if value else 0}}}")
     lines += [f"ven{stage} en{stage} 0 {{{'vdd_lv' if codes[stage - 1] else 0}}}" for stage in (2, 3)]
     lines += [f"vsw{bit} sw{bit} 0 {{{'vdd_lv' if (swing >> bit) & 1 else 0}}}" for bit in range(4)]
-    lines += ["vlf lf 0 0", "vswap swap 0 0"]
+    lines += ["vswen swen 0 {vdd_lv}", "vlf lf 0 0", "vcal cal 0 0", "vswap swap 0 0"]
+    lines += [f"vt{bit} t{bit} 0 {{{'vdd_lv' if (trim >> bit) & 1 else 0}}}" for bit in range(8)]
     return "\n".join(lines)
 
 
 PORTS = """pad_p pad_n ck_p ck_n rst en en2 en3
 + a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
-+ sw3 sw2 sw1 sw0 lf swap compare
++ sw3 sw2 sw1 sw0 swen lf cal swap t7 t6 t5 t4 t3 t2 t1 t0 compare
 + {words}
 + clk_par clk_word vcc vdd_lv 0"""
 

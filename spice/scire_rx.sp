@@ -2,7 +2,7 @@
 
 .subckt scire_rx pad_p pad_n ck_p ck_n rst en en2 en3
 + a1_4 a1_3 a1_2 a1_1 a1_0 a2_4 a2_3 a2_2 a2_1 a2_0 a3_4 a3_3 a3_2 a3_1 a3_0
-+ sw3 sw2 sw1 sw0 lf swap compare
++ sw3 sw2 sw1 sw0 swen lf cal swap t7 t6 t5 t4 t3 t2 t1 t0 compare
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
 + clk_par clk_word vcc vdd_lv vee
@@ -14,7 +14,7 @@ xterm inp inn vcm vcc vee rx_term
 
 * bias, spare outputs tied off
 xbias en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
-+ ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 vcc vcc vcc vcc vcc
++ ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 vcc vcc
 + vcm vdd_lv vcc vee bias
 
 * equaliser cascade
@@ -28,9 +28,15 @@ xobuf s3p s3n dp dn ib9 vcc vee obuf
 
 * spectrum balancing: limiter reference, both detectors and the chopped comparison
 xlimamp dp dn lp ln iswing ib30 vcc vee limamp
-xswing sw3 sw2 sw1 sw0 iswing ib31 vdd_lv vcc vee swing_dac
-xdetsig dp dn lf psig ib32 vcc vee pwrdet
-xdetref lp ln lf pref ib33 vcc vee pwrdet
+xswing sw3 sw2 sw1 sw0 swen iswing ib31 vdd_lv vcc vee swing_dac
+
+* Both detectors read through a det_sel, so that they see the same insertion. The reference's
+* selector is held on the limiter; the signal's takes the limiter too while cal is high.
+xselsig dp dn lp ln cal sigp sign ib35 vcc vee det_sel
+xselref lp ln lp ln vdd_lv refp refn ib36 vcc vee det_sel
+xdetsig sigp sign lf psig ib32 vcc vee pwrdet
+xdetref refp refn lf pref ib33 vcc vee pwrdet
+xtrim t7 t6 t5 t4 t3 t2 t1 t0 pref ib37 vdd_lv vcc vee det_trim
 xcompare psig pref swap compare ib34 vdd_lv vcc vee det_cmp
 
 * clock and half-rate slicers
