@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {Detector trim DAC} -1200 -900 0 0 0.5 0.5 {}
-T {Signed 7-bit code c (two's complement, code6 the sign) into the reference detector's output:
-out gains c x Iu, from -64 Iu to +63 Iu. The sink DAC carries (c + 64) units (the sign bit
-inverted), the PMOS mirror sources them into out, and a fixed sink takes 64 units back out.
-Iu = ibias / 1056, about 94 nA: the detector's output resistance (10 kohm, rppd) times the bias
-current (Vgs and delta-Vgs over rppd) gives 0.94 to 1.03 V, so the step stays at or under 1 mV.} -1200 -840 0 0 0.3 0.3 {}
+T {Signed 8-bit code c (two's complement, code7 the sign) into the reference detector's output:
+out gains c x Iu, from -128 Iu to +127 Iu. The sink DAC carries (c + 128) units (the sign bit
+inverted), the PMOS mirror sources them into out, and a fixed sink takes 128 units back out.
+Iu = ibias / 2112, about 47 nA (binary, sizes not final): the detector's output resistance (10 kohm)
+times the bias current (Vgs and delta-Vgs over rppd) gives 0.94 to 1.03 V.} -1200 -840 0 0 0.3 0.3 {}
+C {ipin.sym} -1200 370 0 0 {name=p12 lab=code7}
 C {ipin.sym} -1200 400 0 0 {name=p0 lab=code6}
 C {ipin.sym} -1200 430 0 0 {name=p1 lab=code5}
 C {ipin.sym} -1200 460 0 0 {name=p2 lab=code4}
@@ -79,7 +80,7 @@ N -600 150 -640 150 {lab=vu}
 N -640 150 -640 60 {lab=vu}
 N -640 60 -560 60 {lab=vu}
 C {lab_wire.sym} -600 60 0 0 {name=l15 lab=vu}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=20u w=0.5u ng=1 m=66 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=20u w=0.5u ng=1 m=132 model=sg13_hv_nmos spiceprefix=X}
 T {unit diode, 66 units:
 Iu = 6.25 uA / 66} -520 170 0 0 0.25 0.25 {}
 N -560 150 -560 180 {lab=vee}
@@ -88,22 +89,22 @@ C {lab_pin.sym} -560 210 3 1 {name=l16 lab=vee}
 T {sign inverter} -420 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {code6 low: the 64 units
-of bit 6 on} -220 540 0 0 0.25 0.25 {}
+T {code7 low: the 128 units
+of bit 7 on} -220 540 0 0 0.25 0.25 {}
 N -280 470 -280 440 {lab=vdd_lv}
 C {lab_pin.sym} -280 440 3 0 {name=l17 lab=vdd_lv}
 N -280 500 -240 500 {lab=vdd_lv}
 C {lab_pin.sym} -240 500 0 1 {name=l18 lab=vdd_lv}
-N -280 530 -280 560 {lab=code6b}
-N -280 560 -280 590 {lab=code6b}
-N -280 560 -200 560 {lab=code6b}
-C {lab_pin.sym} -200 560 0 1 {name=l19 lab=code6b}
-N -320 500 -360 500 {lab=code6}
-N -360 500 -360 560 {lab=code6}
-N -360 560 -360 620 {lab=code6}
-N -360 620 -320 620 {lab=code6}
-N -360 560 -420 560 {lab=code6}
-C {lab_pin.sym} -420 560 0 0 {name=l20 lab=code6}
+N -280 530 -280 560 {lab=code7b}
+N -280 560 -280 590 {lab=code7b}
+N -280 560 -200 560 {lab=code7b}
+C {lab_pin.sym} -200 560 0 1 {name=l19 lab=code7b}
+N -320 500 -360 500 {lab=code7}
+N -360 500 -360 560 {lab=code7}
+N -360 560 -360 620 {lab=code7}
+N -360 620 -320 620 {lab=code7}
+N -360 560 -420 560 {lab=code7}
+C {lab_pin.sym} -420 560 0 0 {name=l20 lab=code7}
 N -280 620 -240 620 {lab=vee}
 C {lab_pin.sym} -240 620 0 1 {name=l21 lab=vee}
 N -280 650 -280 680 {lab=vee}
@@ -135,8 +136,8 @@ N 880 0 860 0 {lab=code4}
 C {lab_pin.sym} 860 0 0 0 {name=l27 lab=code4}
 N 1080 0 1060 0 {lab=code5}
 C {lab_pin.sym} 1060 0 0 0 {name=l28 lab=code5}
-N 1280 0 1260 0 {lab=code6b}
-C {lab_pin.sym} 1260 0 0 0 {name=l29 lab=code6b}
+N 1280 0 1260 0 {lab=code6}
+C {lab_pin.sym} 1260 0 0 0 {name=l29 lab=code6}
 N 120 0 140 0 {lab=vee}
 C {lab_pin.sym} 140 0 0 1 {name=l30 lab=vee}
 N 320 0 340 0 {lab=vee}
@@ -164,6 +165,7 @@ N 520 -100 720 -100 {lab=sum}
 N 720 -100 920 -100 {lab=sum}
 N 920 -100 1120 -100 {lab=sum}
 N 1120 -100 1320 -100 {lab=sum}
+N 1320 -100 1520 -100 {lab=sum}
 C {lab_wire.sym} 420 -100 0 0 {name=l37 lab=sum}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MU0 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=MU1 l=20u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
@@ -260,7 +262,7 @@ C {lab_wire.sym} 780 -300 0 0 {name=l65 lab=dp}
 N 940 -370 940 -250 {lab=out}
 N 940 -250 1700 -250 {lab=out}
 N 1700 -250 1800 -250 {lab=out}
-T {fixed sink, 64 units} 1560 -40 0 0 0.3 0.3 {}
+T {fixed sink, 128 units} 1560 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -130 0 0 {name=MKF l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode like MK:
 Vds like the DAC units'} 1740 -200 0 0 0.25 0.25 {}
@@ -271,8 +273,8 @@ C {lab_pin.sym} 1740 -130 0 1 {name=l67 lab=vee}
 N 1700 -160 1700 -250 {lab=out}
 N 1700 -100 1700 120 {lab=df}
 C {lab_wire.sym} 1700 10 0 0 {name=l68 lab=df}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 150 0 0 {name=MUF l=20u w=0.5u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
-T {64 units, always on} 1730 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 150 0 0 {name=MUF l=20u w=0.5u ng=1 m=128 model=sg13_hv_nmos spiceprefix=X}
+T {128 units, always on} 1730 200 0 0 0.25 0.25 {}
 N 1660 150 1620 150 {lab=vu}
 C {lab_pin.sym} 1620 150 0 0 {name=l69 lab=vu}
 N 1700 150 1700 180 {lab=vee}
@@ -306,3 +308,21 @@ N 800 510 800 480 {lab=dp}
 C {lab_pin.sym} 800 480 3 0 {name=l77 lab=dp}
 N 800 570 800 600 {lab=vee}
 C {lab_pin.sym} 800 600 3 1 {name=l78 lab=vee}
+N -1200 370 -1120 370 {lab=code7}
+C {lab_pin.sym} -1120 370 0 1 {name=l79 lab=code7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MW7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch} 1530 -60 0 0 0.25 0.25 {}
+N 1480 0 1460 0 {lab=code7b}
+C {lab_pin.sym} 1460 0 0 0 {name=l80 lab=code7b}
+N 1520 0 1540 0 {lab=vee}
+C {lab_pin.sym} 1540 0 0 1 {name=l81 lab=vee}
+N 1520 -30 1520 -100 {lab=sum}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MU7 l=20u w=0.5u ng=1 m=128 model=sg13_hv_nmos spiceprefix=X}
+T {128 units} 1530 200 0 0 0.25 0.25 {}
+N 1520 30 1520 120 {lab=d7}
+C {lab_wire.sym} 1520 75 0 0 {name=l82 lab=d7}
+N 1480 150 1440 150 {lab=vu}
+C {lab_pin.sym} 1440 150 0 0 {name=l83 lab=vu}
+N 1520 150 1520 180 {lab=vee}
+N 1520 180 1520 210 {lab=vee}
+C {lab_pin.sym} 1520 210 3 1 {name=l84 lab=vee}
