@@ -36,12 +36,14 @@ xb1 code c1 vdd_lv codebit weight=2
 xb0 code c0 vdd_lv codebit weight=1
 xtrim c7 c6 c5 c4 c3 c2 c1 c0 ref ib2 vdd_lv vtrim 0 det_trim
 
-.option rshunt=1e12
+* ngspice's default reltol (1e-3, 1.3 mV at the detector's output) is twice a step: the sweep's
+* points then land anywhere within it
+.option rshunt=1e12 reltol=1e-6 vntol=1e-9
 
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 * Every sg13_lv terminal of the trim sits on one of these nodes, on vdd_lv, a bit or vee.
-set lvnodes = ( sum d0 d1 d2 d3 d4 d5 d6 d7 code7b )
+set lvnodes = ( sum d0 d1 d2 d3 d4 t1 t2 t3 t3a t4 t5 t5a t6 t6a t7 t7a t7b code7b )
 
 * every code from -128 to +127; index 128 is code 0
 dc vcode -128 127 1
