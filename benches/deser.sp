@@ -2,50 +2,46 @@ Deserialiser bench
 * lowest common mode, least swing
 .param cm_off=0.3 swing=0.25 rs=400
 .param zero={vdd-cm_off-swing/2} one={vdd-cm_off+swing/2}
-
 * supplies, one per block
 vcc vcc 0 {vdd}
 vconv vdd_conv 0 {vdd_lv}
 vdiv vdd_div 0 {vdd_lv}
 vdes vdd_des 0 {vdd_lv}
 vprobe vdd_probe 0 {vdd_lv}
-vhalf half 0 {vdd_lv/2}
-
+vgear vdd_gear 0 {vdd_lv}
 * CML clock and data
 * Both come through a CML load resistance, and data moves 50 ps after the clock falls.
 vkp kp0 0 pulse({zero} {one} 1n 40p 40p 360p 800p)
 vkn kn0 0 pulse({one} {zero} 1n 40p 40p 360p 800p)
 rkp kp0 kp {rs}
 rkn kn0 kn {rs}
-* PRBS7 from all ones, 000000100000110000101000111100100010110011101010
-vdp dp0 0 pwl(0 {zero} 6250p {zero} 6290p {one} 7050p {one} 7090p {zero} 11050p {zero} 11090p {one} 12650p {one} 12690p {zero} 15850p {zero} 15890p {one} 16650p {one} 16690p {zero} 17450p {zero} 17490p {one} 18250p {one} 18290p {zero} 20650p {zero} 20690p {one} 23850p {one} 23890p {zero} 25450p {zero} 25490p {one} 26250p {one} 26290p {zero} 28650p {zero} 28690p {one} 29450p {one} 29490p {zero} 30250p {zero} 30290p {one} 31850p {one} 31890p {zero} 33450p {zero} 33490p {one} 35850p {one} 35890p {zero} 36650p {zero} 36690p {one} 37450p {one} 37490p {zero} 38250p {zero} 38290p {one} 39050p {one} 39090p {zero})
-vdn dn0 0 pwl(0 {one} 6250p {one} 6290p {zero} 7050p {zero} 7090p {one} 11050p {one} 11090p {zero} 12650p {zero} 12690p {one} 15850p {one} 15890p {zero} 16650p {zero} 16690p {one} 17450p {one} 17490p {zero} 18250p {zero} 18290p {one} 20650p {one} 20690p {zero} 23850p {zero} 23890p {one} 25450p {one} 25490p {zero} 26250p {zero} 26290p {one} 28650p {one} 28690p {zero} 29450p {zero} 29490p {one} 30250p {one} 30290p {zero} 31850p {zero} 31890p {one} 33450p {one} 33490p {zero} 35850p {zero} 35890p {one} 36650p {one} 36690p {zero} 37450p {zero} 37490p {one} 38250p {one} 38290p {zero} 39050p {zero} 39090p {one})
+* PRBS7 from all ones, 000000100000110000101000111100100010110011101010, repeated for the reset hold
+vdp dp0 0 pwl(0 {zero} 1450p {zero} 6250p {zero} 6290p {one} 7050p {one} 7090p {zero} 11050p {zero} 11090p {one} 12650p {one} 12690p {zero} 15850p {zero} 15890p {one} 16650p {one} 16690p {zero} 17450p {zero} 17490p {one} 18250p {one} 18290p {zero} 20650p {zero} 20690p {one} 23850p {one} 23890p {zero} 25450p {zero} 25490p {one} 26250p {one} 26290p {zero} 28650p {zero} 28690p {one} 29450p {one} 29490p {zero} 30250p {zero} 30290p {one} 31850p {one} 31890p {zero} 33450p {zero} 33490p {one} 35850p {one} 35890p {zero} 36650p {zero} 36690p {one} 37450p {one} 37490p {zero} 38250p {zero} 38290p {one} 39050p {one} 39090p {zero} 39850p {zero}) r=1450p
+vdn dn0 0 pwl(0 {one} 1450p {one} 6250p {one} 6290p {zero} 7050p {zero} 7090p {one} 11050p {one} 11090p {zero} 12650p {zero} 12690p {one} 15850p {one} 15890p {zero} 16650p {zero} 16690p {one} 17450p {one} 17490p {zero} 18250p {zero} 18290p {one} 20650p {one} 20690p {zero} 23850p {zero} 23890p {one} 25450p {one} 25490p {zero} 26250p {zero} 26290p {one} 28650p {one} 28690p {zero} 29450p {zero} 29490p {one} 30250p {one} 30290p {zero} 31850p {zero} 31890p {one} 33450p {one} 33490p {zero} 35850p {zero} 35890p {one} 36650p {one} 36690p {zero} 37450p {zero} 37490p {one} 38250p {one} 38290p {zero} 39050p {zero} 39090p {one} 39850p {one}) r=1450p
 rdp dp0 dp {rs}
 rdn dn0 dn {rs}
-
 * converters and their bias currents
 ibclk 0 ibias_clk 100u
 ibdat 0 ibias_dat 100u
 xconvclk kp kn clk ibias_clk vcc vdd_conv 0 cml2cmos
 xconvdat dp dn d ibias_dat vcc vdd_conv 0 cml2cmos
-
 * divider and deserialiser
 * Reset is released mid-cycle.
 vrst rst 0 pwl(0 {vdd_lv} 3.3n {vdd_lv} 3.35n 0)
 xdiv clk rst load clk_par clk_word vdd_div 0 clkdiv4
 xdes d clk load q3 q2 q1 q0 vdd_des 0 deser14
-cq3 q3 0 5f
-cq2 q2 0 5f
-cq1 q1 0 5f
-cq0 q0 0 5f
+* gearbox inputs
+* A standard-cell inverter on each word output: 5.7 fF, about the gearbox's input and wire.
+xgear3 gear3 q3 vdd_gear 0 sg13g2_inv_2
+xgear2 gear2 q2 vdd_gear 0 sg13g2_inv_2
+xgear1 gear1 q1 vdd_gear 0 sg13g2_inv_2
+xgear0 gear0 q0 vdd_gear 0 sg13g2_inv_2
 cpar clk_par 0 20f
 cword clk_word 0 20f
-
 * load of seven more deserialisers
 * Pin charge of one deser14 over a full swing at tt, with its wire: clk 8.8 fF, load 15 fF.
 crestclk clk 0 61f
 crestload load 0 105f
-
 * flip-flop probes
 * Two more deserialisers on a bench clock; their first flip-flop samples data that toggles every 807 ps,
 * so its edge walks 7 ps a period across the clock edge, inverted at the second to try both directions.
@@ -63,13 +59,11 @@ xprobe1 pdata1 pck 0 pw13 pw12 pw11 pw10 vdd_probe 0 deser14
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
-save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(clk_word) v(q0) v(q1) v(q2) v(q3) v(half)
-save v(xdes.ck) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3) v(xdiv.tg_n) v(xdiv.xc.m)
-save v(xdes.m1) v(xdes.m2) v(xdes.m3) v(xdes.m4)
-save v(pdata0) v(pdata1) v(xprobe0.ck) v(xprobe1.ck) v(xprobe0.s0) v(xprobe1.s0)
-save v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes)
+save v(kp) v(kn) v(dp) v(dn) v(clk) v(d) v(load) v(clk_par) v(clk_word) v(q0) v(q1) v(q2) v(q3)
+save v(xdes.ck) v(xdes.s0) v(xdes.s1) v(xdes.s2) v(xdes.s3) v(xdes.m1) v(xdes.m2) v(xdes.m3) v(xdes.m4)
+save v(xdiv.tg_n) v(xdiv.xc.m) v(pdata0) v(pdata1) v(xprobe0.ck) v(xprobe1.ck) v(xprobe0.s0) v(xprobe1.s0)
+save v(vcc) v(vdd_des) i(vcc) i(vconv) i(vdiv) i(vdes) i(vgear)
 tran 5p 41.85n
-
 * uniform time grid
 linearize
 let bit = 800p
@@ -81,14 +75,13 @@ let window = moment gt 8n
 * A change is a sample where the level differs from the next one, after the first 8 ns.
 define changes(level) abs(level[1,points-1] - level[0,points-2])*window
 define sample(level, instant) level[floor((instant - time[0])/step + 0.5)]
-
 * power over whole words
 foreach supply cc conv div des
   let i$supply = -1
   meas tran i$supply avg i(v$supply) from=12n to=37.6n
 end
 let low_supply = v(vdd_des)[0]
-let threshold = v(half)[0]
+let threshold = low_supply/2
 let vcc_power_mw = -icc*v(vcc)[0]*1e3
 let vdd_lv_power_mw = -(iconv+idiv+ides)*low_supply*1e3
 let deser_power_mw = -ides*low_supply*1e3
@@ -98,11 +91,10 @@ let cmos_energy_pj_per_word = (div_power_mw + 8*deser_power_mw)*3.2
 let conv_current_ua = -iconv*1e6/2
 let conv_vcc_ua = -icc*1e6/2
 let valid = (icc ne -1)*(iconv ne -1)*(idiv ne -1)*(ides ne -1)
-
 * converter delay and duty
 let clock = v(kp) - v(kn)
 let data = v(dp) - v(dn)
-foreach name conv_rise_s conv_fall_s data_delay_s tclk20 tclk21 tclkf
+foreach name conv_rise_s conv_fall_s data_delay_s tclk20 tclk21 tclkf tck tld tlf tedge tcapture tword tpar_word tpar
   let $name = -1
 end
 meas tran conv_rise_s trig clock val=0 rise=20 targ v(clk) val=$&threshold rise=20
@@ -118,7 +110,6 @@ let clock_duty = (tclkf - tclk20)/(tclk21 - tclk20)
 let valid = valid*(conv_rise_s ne -1)*(conv_fall_s ne -1)*(data_delay_s ne -1)*(tclk20 ne -1)*(tclk21 ne -1)*(tclkf ne -1)
 set figures = ( vcc_power_mw vdd_lv_power_mw deser_power_mw div_power_mw cmos_energy_pj_per_word conv_current_ua )
 set figures = ( $figures conv_vcc_ua conv_rise_ps conv_fall_ps data_delay_ps clock_duty )
-
 * flip-flop setup and hold, from the probes
 * A cycle passes setup if its flip-flop holds the new data 10% after its clean clock to output and
 * at 700 ps, and hold if it holds the old data at both. Setup is the least advance of the first run
@@ -169,13 +160,9 @@ foreach probe 0 1
 end
 let setup_ps = setup*1e12
 let hold_ps = hold*1e12
-
 * shift register and word latches, data arrival at their clocks
 * Arrival is a phase after the rising edge of the local clock at the shift register, and after the
 * falling edge of load, which closes the word latches on the master nodes m1 to m4.
-foreach name tck tld tlf tedge tcapture tword tpar_word
-  let $name = -1
-end
 meas tran tck when v(xdes.ck)=$&threshold rise=10
 meas tran tld when v(load)=$&threshold rise=3
 meas tran tlf when v(load)=$&threshold fall=1 from=$&tld
@@ -200,7 +187,6 @@ let setup_slack_ps = arrival_margin_ps - setup_ps
 let hold_slack_ps = early*1e12 - hold_ps
 let latch_setup_margin_ps = (bit - late_word)*1e12
 let latch_hold_margin_ps = early_word*1e12
-
 * word clock to output
 * From the clk edge that loads the word to the last output that moves, and from the outputs to the
 * clk_par edge that captures them and back to the one before.
@@ -223,69 +209,83 @@ meas tran tword when v(clk_word)=$&threshold cross=3
 let before = tword - 1.6n
 meas tran tpar_word when v(clk_par)=$&threshold rise=1 from=$&before
 let clk_word_skew_ps = (tword - tpar_word)*1e12
-
 * held levels
 * The word outputs and the clk_word master hold dynamically for 2.8 ns; the held margin is
 * their least distance from mid-supply just before each opens again.
 let valid = valid*(tck ne -1)*(tld ne -1)*(tlf ne -1)*(tedge ne -1)*(tcapture ne -1)*(tword ne -1)*(tpar_word ne -1)
 let held = threshold
-let edge = 3
-while edge lt 9
+foreach edge 3 4 5 6 7 8
   let topen = -1
-  meas tran topen when v(load)=$&threshold rise=$&edge
+  meas tran topen when v(load)=$&threshold rise=$edge
   let valid = valid*(topen ne -1)
   foreach node q0 q1 q2 q3
-    let level = sample(v({$node}), topen - 20p)
-    let held = smaller(held, abs(level - threshold))
+    let held = smaller(held, abs(sample(v({$node}), topen - 20p) - threshold))
   end
   let topen = -1
-  meas tran topen when v(xdiv.tg_n)=$&threshold fall=$&edge
+  meas tran topen when v(xdiv.tg_n)=$&threshold fall=$edge
   let valid = valid*(topen ne -1)
-  let level = sample(v(xdiv.xc.m), topen - 20p)
-  let held = smaller(held, abs(level - threshold))
-  let edge = edge + 1
+  let held = smaller(held, abs(sample(v(xdiv.xc.m), topen - 20p) - threshold))
 end
 let held_margin_mv = held*1e3
 set figures = ( $figures setup_ps hold_ps arrival_margin_ps setup_slack_ps hold_slack_ps latch_setup_margin_ps )
 set figures = ( $figures latch_hold_margin_ps word_clk_to_q_ps word_capture_margin_ps word_hold_margin_ps )
 set figures = ( $figures clk_word_skew_ps held_margin_mv deser_errors bits_checked deser_latency_bits )
-
+set figures = ( $figures hold_middle_margin_mv hold_rail_distance_mv hold_deser_current_ua hold_gearbox_current_ua )
 * words against the pattern
 * Each clk_par rise gives a word, checked at the best bit alignment.
 compose pattern values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0
-let tpar = -1
 meas tran tpar when v(clk_par)=$&threshold rise=2
 let words = (tpar ne -1)*floor((41.85n - 0.2n - tpar)/word) + 1
-let best = 1000
-let latency = -1
-let alignment = 0
-while alignment lt 12
+let deser_errors = 1000
+let deser_latency_bits = -1
+foreach alignment 0 1 2 3 4 5 6 7 8 9 10 11
   let errors = 0
   let count = 0
   let index_word = 2
   while index_word lt words
     let instant = tpar + index_word*word
-    let first = floor((instant - 1.45n)/bit) - alignment - 3
-    let output = 0
-    while output lt 4
-      let position = first + output
+    let first = floor((instant - 1.45n)/bit) - $alignment - 3
+    foreach output 0 1 2 3
+      let position = first + $output
       if (position ge 0)*(position lt 48)
-        let errors = errors + abs((sample(v(q{$&output}), instant) gt threshold) - pattern[position])
+        let errors = errors + abs((sample(v(q$output), instant) gt threshold) - pattern[position])
         let count = count + 1
       end
-      let output = output + 1
     end
     let index_word = index_word + 1
   end
-  if errors lt best
-    let best = errors
-    let latency = alignment
+  if errors lt deser_errors
+    let deser_errors = errors
+    let deser_latency_bits = $alignment
     let bits_checked = count
   end
-  let alignment = alignment + 1
 end
-let deser_errors = best
-let deser_latency_bits = latency
+* word outputs with clkdiv4 held in reset for 1 us
+* Load stays low, as through the reset and the bias wait, while clock and data run on. Levels
+* are the worst after 50 ns, currents the averages of the last 200 ns.
+set main = $curplot
+alter @vrst[pwl] = [ 0 $&low_supply 2u $&low_supply ]
+tran 50p 1u
+let middle = v(vdd_des)[0]/2
+let settled = time gt 50n
+let from_middle = middle
+let from_rail = 0
+foreach output 0 1 2 3
+  let level = v(q$output)
+  let from_middle = smaller(from_middle, vecmin(abs(level - middle) + 1 - settled))
+  let from_rail = larger(from_rail, vecmax(smaller(abs(level), abs(2*middle - level))*settled))
+end
+let deser_hold = -1
+let gear_hold = -1
+meas tran deser_hold avg i(vdes) from=800n to=1u
+meas tran gear_hold avg i(vgear) from=800n to=1u
+set hold = $curplot
+setplot $main
+let hold_middle_margin_mv = {$hold}.from_middle*1e3
+let hold_rail_distance_mv = {$hold}.from_rail*1e3
+let hold_deser_current_ua = -{$hold}.deser_hold*1e6
+let hold_gearbox_current_ua = -{$hold}.gear_hold*1e6
+let valid = valid*({$hold}.deser_hold ne -1)*({$hold}.gear_hold ne -1)
 if valid*(tpar ne -1)
   foreach name $figures
     print $name
