@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {C2MOS clocked inverter: a latch while en is high} 40 -300 0 0 0.4 0.4 {}
+T {C2MOS clocked inverter: a latch while en is high} 40 -330 0 0 0.4 0.4 {}
 T {y = not a while en is high, held while en is low. The word register is four of these on the
 shift register's master nodes, which hold still from the falling clk edge to the next one; the load
 pulse ends after the rising edge, so each latch closes in the middle of that window. One more,
 on ck, makes the master node after the last stage. Sized to settle 17 fF of word wire within
-the 400 ps load pulse at ss_hot; the output holds the word for 2.8 ns.} 40 -260 0 0 0.25 0.25 {}
+the 400 ps load pulse at ss_hot; the word bits' weak keepers (keeper) hold the word
+however long load stays low.} 40 -290 0 0 0.25 0.25 {}
 C {ipin.sym} 40 10 0 0 {name=p0 lab=a}
 C {ipin.sym} 40 260 0 0 {name=p1 lab=en}
 C {ipin.sym} 40 300 0 0 {name=p2 lab=enb}

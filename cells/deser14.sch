@@ -8,6 +8,8 @@ T {1:4 deserialiser} -400 -240 0 0 0.5 0.5 {}
 T {shift register on the local clock, rising edge} -60 -140 0 0 0.3 0.3 {}
 T {word register: latches on the shift register's master nodes, open while load, the gated
 clock from clkdiv4, is high: once in four clock periods, while clk is low after the fourth bit is in} 240 120 0 0 0.3 0.3 {}
+T {a weak keeper on each word bit: load stays low through clkdiv4's reset
+and the bias wait, microseconds in which a bare clocked inverter's output floats} 1560 120 0 0 0.2 0.2 {}
 T {q0 oldest} 1800 760 0 0 0.25 0.25 {}
 T {local clock and load} -400 660 0 0 0.3 0.3 {}
 T {no reset: the logic frames the word, and every node is written within four clock periods} -400 -190 0 0 0.25 0.25 {}
@@ -96,7 +98,12 @@ C {lab_pin.sym} 290 180 0 0 {name=l26 lab=ldb}
 C {lab_pin.sym} 300 160 0 1 {name=l27 lab=vdd_lv}
 C {lab_pin.sym} 300 280 0 1 {name=l28 lab=vee}
 T {word bit 3} 260 310 0 0 0.25 0.25 {}
-N 360 220 1800 220 {lab=q3}
+N 360 220 1650 220 {lab=q3}
+N 1650 220 1800 220 {lab=q3}
+N 1650 220 1650 300 {lab=q3}
+C {cells/keeper.sym} 1700 300 0 0 {name=xk3}
+C {lab_pin.sym} 1700 250 0 1 {name=l70 lab=vdd_lv}
+C {lab_pin.sym} 1700 350 0 1 {name=l71 lab=vee}
 N 1800 220 1960 220 {lab=q3}
 C {cells/cinv_c2mos.sym} 700 380 0 0 {name=xq2}
 C {lab_pin.sym} 640 380 0 0 {name=l29m lab=m2}
@@ -105,7 +112,12 @@ C {lab_pin.sym} 690 340 0 0 {name=l30 lab=ldb}
 C {lab_pin.sym} 700 320 0 1 {name=l31 lab=vdd_lv}
 C {lab_pin.sym} 700 440 0 1 {name=l32 lab=vee}
 T {word bit 2} 660 470 0 0 0.25 0.25 {}
-N 760 380 1800 380 {lab=q2}
+N 760 380 1650 380 {lab=q2}
+N 1650 380 1800 380 {lab=q2}
+N 1650 380 1650 460 {lab=q2}
+C {cells/keeper.sym} 1700 460 0 0 {name=xk2}
+C {lab_pin.sym} 1700 410 0 1 {name=l73 lab=vdd_lv}
+C {lab_pin.sym} 1700 510 0 1 {name=l74 lab=vee}
 N 1800 380 1960 380 {lab=q2}
 C {cells/cinv_c2mos.sym} 1100 540 0 0 {name=xq1}
 C {lab_pin.sym} 1040 540 0 0 {name=l33m lab=m3}
@@ -114,7 +126,12 @@ C {lab_pin.sym} 1090 500 0 0 {name=l34 lab=ldb}
 C {lab_pin.sym} 1100 480 0 1 {name=l35 lab=vdd_lv}
 C {lab_pin.sym} 1100 600 0 1 {name=l36 lab=vee}
 T {word bit 1} 1060 630 0 0 0.25 0.25 {}
-N 1160 540 1800 540 {lab=q1}
+N 1160 540 1650 540 {lab=q1}
+N 1650 540 1800 540 {lab=q1}
+N 1650 540 1650 620 {lab=q1}
+C {cells/keeper.sym} 1700 620 0 0 {name=xk1}
+C {lab_pin.sym} 1700 570 0 1 {name=l76 lab=vdd_lv}
+C {lab_pin.sym} 1700 670 0 1 {name=l77 lab=vee}
 N 1800 540 1960 540 {lab=q1}
 C {cells/cinv_c2mos.sym} 1500 700 0 0 {name=xq0}
 C {lab_pin.sym} 1440 700 0 0 {name=l37m lab=m4}
@@ -123,7 +140,12 @@ C {lab_pin.sym} 1490 660 0 0 {name=l38 lab=ldb}
 C {lab_pin.sym} 1500 640 0 1 {name=l39 lab=vdd_lv}
 C {lab_pin.sym} 1500 760 0 1 {name=l40 lab=vee}
 T {word bit 0} 1460 790 0 0 0.25 0.25 {}
-N 1560 700 1800 700 {lab=q0}
+N 1560 700 1650 700 {lab=q0}
+N 1650 700 1800 700 {lab=q0}
+N 1650 700 1650 780 {lab=q0}
+C {cells/keeper.sym} 1700 780 0 0 {name=xk0}
+C {lab_pin.sym} 1700 730 0 1 {name=l79 lab=vdd_lv}
+C {lab_pin.sym} 1700 830 0 1 {name=l80 lab=vee}
 N 1800 700 1960 700 {lab=q0}
 C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=cw_q3 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1800 280 0 1 {name=l41 lab=vee}
