@@ -207,10 +207,11 @@ Other figures from the block benches, at tt unless stated:
 | demux chain | current from `vcc` of `demux12` and `demux12_slow`, each with 0.1 mA of bias in (`demux_chain`, tt) | 2.03 and 1.04 mA |
 | demux chain | largest npn13G2 Vce in the six demultiplexers (`demux_chain`, four corners) | 1.28 V |
 | demux chain | first-stage margins and errors with the slicers' output swing a fifth lower (`demux_chain`, slicer bias 78 uA, tt and ss_hot) | 87 to 112 ps, 0 |
-| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners) | 362 to 391 ps, 67 to 107 ps, 317 to 658 ps, 0 |
-| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot) | 156 and -39 ps, 230 and 5 ps |
-| deser14 | word latches' margins to the closing load edge, held word levels from mid-supply (`deser`, four corners) | 498 and 125 ps or more, 475 mV or more |
-| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt) | 3.4 pJ (11.5 pJ with the standard cells) |
+| deser14 | shift register's setup and hold slack at 1.25 GHz, word clock to output, errors (`deser`, four corners, schematic, commit cfcf301's cells) | 362 to 391 ps, 67 to 107 ps, 327 to 673 ps, 0 |
+| deser14 | C2MOS flip-flop's setup and hold at its local clock (`deser`, tt and ss_hot, same run) | 156 and -39 ps, 230 and 5 ps |
+| deser14 | word latches' margins to the closing load edge, least held level from mid-supply of the word outputs and the clk_word master (`deser`, four corners, same run) | 498 and 125 ps or more, 475 mV or more |
+| deser14 | word outputs with `clkdiv4`'s reset held 1 us, clock and data running: least distance from mid-supply, largest from the rail, current of four standard-cell inputs (`deser`, four corners, same run; without the keepers 128 mV, 467 mV and 0.40 uA, and 153 mV above `vdd_lv` at ss_hot) | 566 mV, 5.1 mV, 2.4 nA |
+| clkdiv4, deser14 | energy a word of the divider and eight deserialisers (`deser`, tt, same run) | 3.6 pJ (11.5 pJ with the standard cells) |
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 | limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |

@@ -234,6 +234,25 @@ Figures are from schematic simulations at the corner named.
 - **The clock converter's followers stopped the lane's transient** ("timestep too small" at its HBT).
   At 24 uA into a 60 kohm divider the speed-up capacitor cut them off on every falling edge. Fix: the
   divider is four times lower (95 uA a follower), the ratio and the speed-up capacitor unchanged.
+- **The word outputs floated while `load` stayed low.** The word register's clocked inverters had no
+  keeper, and `load` stays low through `clkdiv4`'s reset and the bias wait, microseconds. Bench `deser`
+  with the reset held 1 us, clock and data running and a standard-cell inverter on each output: the
+  outputs came within 128 mV of mid-supply at ss_cold and 163 mV at ff_cold (0.40 and 0.13 uA in the
+  four inverters), and at ss_hot they were pushed 153 mV above `vdd_lv`.
+  Fix: a weak keeper on each word bit (`keeper`): a smallest sense inverter and a long feedback inverter
+  (0.15/0.5 um pmos, 0.15/2 um nmos) that gives 5 to 16 uA against the clocked inverter's 93 to 212 uA,
+  so a write leaves q within 31 mV of its rail against it and then turns it over. Held outputs now stay
+  within 5.1 mV of their rail at every corner, with under 3 nA in the inverters. It costs 16 transistors
+  a deserialiser (74), 10 to 20 ps of word clock to output (673 ps at ss_hot), 4 % of the
+  deserialiser's power, and CPU time: nine converters, `clkdiv4` and eight `deser14` (30 ns at tt, the
+  lane's options, `uic`, six runs each, one machine) took 12.5 CPU seconds against 10.6, with the same
+  time points, and the converters alone 2.9, so `clkdiv4` and the deserialisers cost a quarter more; at
+  the 76 of 211 s that they took in the lane's first 10 ns, the lane would take about 9 % more (not run).
+- **A pass-gate static word latch lost bits at ss_hot.** A pass gate from the master node to x, an
+  inverter from x to the output and a weak inverter back (six devices a bit, eight fewer a deserialiser
+  than the keeper, and no more CPU time than the clocked inverters) gave 12 errors in 36 bits, 40 ps of
+  arrival margin and 2.6 ns of word clock to output (bench `deser`, ss_hot): while `load` is high the
+  master must rewrite x against its keeper as well as its own node before the slave reads it. Not taken.
 
 ## Front end and channels
 
