@@ -246,9 +246,9 @@ Figures are from schematic simulations at the corner named.
   a deserialiser (74), 10 to 20 ps of word clock to output (673 ps at ss_hot), 4 % of the
   deserialiser's power, and CPU time: nine converters, `clkdiv4` and eight `deser14` (30 ns at tt, the
   lane's options, `uic`, six runs each, one machine) took 12.5 CPU seconds against 10.6, with the same
-  time points, and the converters alone 2.9, so `clkdiv4` and the deserialisers cost a quarter more (nearly a
-  third more in 10 ns at 3 ps steps, as in the lane: 9.4 against 7.3 s, four runs each). At the 76 of
-  211 s that they took in the lane's first 10 ns, the lane would take 9 to 11 % more (not run).
+  time points, and the converters alone 2.9, so `clkdiv4` and the deserialisers cost a quarter more
+  (nearly a third more in 10 ns at 3 ps steps, as in the lane: 9.4 against 7.3 s, four runs each). At
+  the 76 of 211 s that they took in the lane's first 10 ns, the lane would take 9 to 11 % more (not run).
 - **A pass-gate static word latch lost bits at ss_hot.** A pass gate from the master node to x, an
   inverter from x to the output and a weak inverter back (six devices a bit, eight fewer a deserialiser
   than the keeper, and no more CPU time than the clocked inverters) gave 12 errors in 36 bits, 40 ps of
