@@ -30,8 +30,8 @@ ADAPT_STATES = ("IDLE", "LF_TRIM", "SIGNAL", "SWING", "HF_TRIM", "ENGAGE", "REAC
 CONTROLS = ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal", "swap", "trim")
 
 
-def signed7(value):
-    return value - 128 if value & 64 else value
+def signed8(value):
+    return value - 256 if value & 128 else value
 
 
 def prbs7_words():
@@ -54,7 +54,7 @@ class Front:
 
     def settings(self):
         s = {name: int(getattr(self.dut, name).value) for name in CONTROLS}
-        s["trim"] = signed7(s["trim"])
+        s["trim"] = signed8(s["trim"])
         return s
 
     async def run(self):
@@ -131,7 +131,7 @@ async def adaptation_case(dut):
         "to_state": int(dut.u_seq.to_state.value), "lock": int(dut.u_seq.lock.value),
         "clk_lost": int(dut.u_seq.clk_lost.value),
         "codes": [int(dut.a1.value), int(dut.a2.value), int(dut.a3.value)], "swing": int(dut.sw.value),
-        "trim_lf": signed7(int(dut.u_adapt.trim_lf.value)), "trim_hf": signed7(int(dut.u_adapt.trim_hf.value)),
+        "trim_lf": signed8(int(dut.u_adapt.trim_lf.value)), "trim_hf": signed8(int(dut.u_adapt.trim_hf.value)),
         "trim_lim": int(dut.u_adapt.trim_lim.value), "settle_cycles": int(dut.u_seq.settle.value),
         "decisions": int(dut.u_adapt.decisions.value), "settle_param": settle, "cmp_wait_param": cmp_wait,
         "faults": front.faults, "complete": True,

@@ -2,8 +2,8 @@
 // alpha search and reach (plan, Adaptation steps 1 to 6).
 // Conventions: compare high = the signal's detector reads more than the
 // reference's; a positive trim code makes the reference read more.
-// trim codes are two's complement (-64..63); the bisection runs on the
-// offset-binary code u = trim + 64, so trim = u with its top bit inverted.
+// trim codes are two's complement (-128..127); the bisection runs on the
+// offset-binary code u = trim + 128, so trim = u with its top bit inverted.
 module adapt #(
   parameter int          SETTLE   = 407,  // clk_ref cycles after a change, 2.6 us
   parameter int          CMP_WAIT = 20,   // clk_ref cycles before each comparison
@@ -22,8 +22,8 @@ module adapt #(
   output logic       en2, en3,   // ctle enables of stages 2 and 3
   output logic [3:0] sw,
   output logic       lf, cal, swap,
-  output logic [6:0] trim,       // det_trim code driven
-  output logic [6:0] trim_lf, trim_hf,
+  output logic [7:0] trim,       // det_trim code driven
+  output logic [7:0] trim_lf, trim_hf,
   output logic       trim_lim,   // a trim code at either end of its range
   output logic       done,
   output logic       oor,        // out of reach
@@ -35,12 +35,12 @@ module adapt #(
   st_t st;
 
   logic       go, d_done, d_more, d_less, equal;
-  logic [6:0] u;        // trim trial, offset binary
+  logic [7:0] u;        // trim trial, offset binary
   logic [2:0] bi;       // bit under trial
   logic [1:0] k;        // stage being searched
   logic [3:0] sw_keep;  // swing while the reference is raised
   logic [4:0] cur;      // alpha of stage k
-  logic [6:0] u_kept, u_next;
+  logic [7:0] u_kept, u_next;
   logic [3:0] sw_kept, sw_next, sw_step;
 
   decide #(.SETTLE(SETTLE), .CMP_WAIT(CMP_WAIT)) u_dec (
@@ -50,8 +50,8 @@ module adapt #(
   // bisection: keep the trial bit when the signal reads more
   always_comb begin
     equal   = !d_more && !d_less;
-    u_kept  = d_more ? u : (u & ~(7'd1 << bi));
-    u_next  = u_kept | (7'd1 << (bi - 3'd1));
+    u_kept  = d_more ? u : (u & ~(8'd1 << bi));
+    u_next  = u_kept | (8'd1 << (bi - 3'd1));
     sw_kept = d_more ? sw : (sw & ~(4'd1 << bi));
     sw_next = sw_kept | (4'd1 << (bi - 3'd1));
     // one swing code on an lf imbalance
@@ -70,7 +70,7 @@ module adapt #(
     if (!rst_n) begin
       st <= IDLE; go <= 1'b0;
       a1 <= '0; a2 <= '0; a3 <= '0; sw <= '0; lf <= 1'b0; cal <= 1'b0;
-      u <= 7'h40; bi <= '0; k <= 2'd1; sw_keep <= '0;
+      u <= 8'h80; bi <= '0; k <= 2'd1; sw_keep <= '0;
       trim_lf <= '0; trim_hf <= '0; oor <= 1'b0; decisions <= '0;
     end else begin
       go <= 1'b0;
@@ -78,7 +78,7 @@ module adapt #(
       else if (st == IDLE) begin                  // 1: lf trim on the limiter
         a1 <= '0; a2 <= '0; a3 <= '0; k <= 2'd1;
         sw <= SW_CAL; cal <= 1'b1; lf <= 1'b1;
-        u <= 7'h40; bi <= 3'd6;
+        u <= 8'h80; bi <= 3'd7;
         trim_lf <= '0; trim_hf <= '0; oor <= 1'b0; decisions <= '0;
         st <= LF_TRIM; go <= 1'b1;
       end else if (st == DONE) begin              // manual codes follow CTRL
@@ -89,7 +89,7 @@ module adapt #(
         case (st)
           LF_TRIM:
             if (bi == 0 || equal) begin             // 2: signal check
-              trim_lf <= (equal ? u : u_kept) ^ 7'h40;
+              trim_lf <= (equal ? u : u_kept) ^ 8'h80;
               cal <= 1'b0; sw <= 4'd0; st <= SIGNAL;
             end else begin u <= u_next; bi <= bi - 3'd1; end
           SIGNAL:
@@ -99,11 +99,11 @@ module adapt #(
           SWING:
             if (bi == 0 || equal) begin             // 3: high-pass trim
               sw <= equal ? sw : sw_kept;
-              cal <= 1'b1; lf <= 1'b0; u <= 7'h40; bi <= 3'd6; st <= HF_TRIM;
+              cal <= 1'b1; lf <= 1'b0; u <= 8'h80; bi <= 3'd7; st <= HF_TRIM;
             end else begin sw <= sw_next; bi <= bi - 3'd1; end
           HF_TRIM:
             if (bi == 0 || equal) begin
-              trim_hf <= (equal ? u : u_kept) ^ 7'h40;
+              trim_hf <= (equal ? u : u_kept) ^ 8'h80;
               cal <= 1'b0;
               if (manual) begin                     // manual codes
                 a1 <= man_a1; a2 <= man_a2; a3 <= man_a3;
@@ -148,9 +148,9 @@ module adapt #(
     end else begin
       en2  <= a2 != 5'd0;                  // stages at alpha 0 powered down
       en3  <= a3 != 5'd0;
-      trim <= cal ? (u ^ 7'h40) : (lf ? trim_lf : trim_hf);
-      trim_lim <= trim_lf == 7'h40 || trim_lf == 7'h3F ||
-                  trim_hf == 7'h40 || trim_hf == 7'h3F;
+      trim <= cal ? (u ^ 8'h80) : (lf ? trim_lf : trim_hf);
+      trim_lim <= trim_lf == 8'h80 || trim_lf == 8'h7F ||   // -128 or +127
+                  trim_hf == 8'h80 || trim_hf == 8'h7F;
     end
 
   assign done = st == DONE;

@@ -15,15 +15,15 @@
 //                    5        r       time-out
 //                    6        r       word clock running
 //                    7        r       clock lost (sticky until restart)
-//                    8        r       trim code at its limit
+//                    8        r       trim code at its limit (-128 or +127)
 //                    9        r       PRBS lock
 //                    14:12    r       state whose time-out fired
 // 0x2   ALPHA1       4:0      rw      read: code driven; write: manual code
 // 0x3   ALPHA2       4:0      rw      as ALPHA1
 // 0x4   ALPHA3       4:0      rw      as ALPHA1
 // 0x5   SWING        3:0      r       swing_dac code
-// 0x6   TRIM_HF      6:0      r       det_trim code, high-pass (two's complement)
-// 0x7   TRIM_LF      6:0      r       det_trim code, lf (two's complement)
+// 0x6   TRIM_HF      7:0      r       det_trim code, high-pass (two's complement)
+// 0x7   TRIM_LF      7:0      r       det_trim code, lf (two's complement)
 // 0x8   STAGE_EN     2:0      r       ctle enables of stages 1 (always on), 2, 3
 // 0x9   PRBS_ERRORS  31:0     r       error count, saturating
 // 0xA   SETTLE       23:0     r       clk_ref cycles the adaptation took
@@ -44,7 +44,7 @@ module regs (
   input  logic        ready, oor, timeout, wclk_run, clk_lost, trim_lim, lock,
   input  logic [4:0]  a1, a2, a3,
   input  logic [3:0]  sw,
-  input  logic [6:0]  trim_hf, trim_lf,
+  input  logic [7:0]  trim_hf, trim_lf,
   input  logic        en2, en3,
   input  logic [31:0] errors,
   input  logic [23:0] settle,
@@ -83,8 +83,8 @@ module regs (
         ALPHA2:      rdata <= {27'd0, a2};
         ALPHA3:      rdata <= {27'd0, a3};
         SWING:       rdata <= {28'd0, sw};
-        TRIM_HF:     rdata <= {25'd0, trim_hf};
-        TRIM_LF:     rdata <= {25'd0, trim_lf};
+        TRIM_HF:     rdata <= {24'd0, trim_hf};
+        TRIM_LF:     rdata <= {24'd0, trim_lf};
         STAGE_EN:    rdata <= {29'd0, en3, en2, 1'b1};
         PRBS_ERRORS: rdata <= errors;
         SETTLE:      rdata <= {decisions, settle};

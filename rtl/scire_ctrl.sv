@@ -30,7 +30,7 @@ module scire_ctrl #(
   output logic [4:0]  a1, a2, a3,  // alpha_dac codes
   output logic [3:0]  sw,          // swing_dac code
   output logic        lf, swap, cal,
-  output logic [6:0]  trim,        // det_trim code, two's complement
+  output logic [7:0]  trim,        // det_trim code, two's complement
   input  logic        compare,     // det_cmp, asynchronous
   // data
   input  logic [31:0] par,         // deserialiser words w0..w31 on clk_par
@@ -42,7 +42,7 @@ module scire_ctrl #(
   logic        enable, restart, manual, prbs31;
   logic [4:0]  man_a1, man_a2, man_a3;
   logic        adapt_run, adapt_done, adapt_oor, trim_lim;
-  logic [6:0]  trim_hf, trim_lf;
+  logic [7:0]  trim_hf, trim_lf;
   logic [7:0]  decisions;
   logic [2:0]  state, to_state;
   logic        ready, lock, oor, timeout, wclk_run, clk_lost;

@@ -66,8 +66,8 @@ class Channel:
         return sig - ref
 
 
-def signed7(v):
-    return v - 128 if v & 64 else v
+def signed8(v):
+    return v - 256 if v & 128 else v
 
 
 class Bench:
@@ -101,7 +101,7 @@ class Bench:
     def settings(self):
         d = self.dut
         s = {n: int(getattr(d, n).value) for n in ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal")}
-        s["trim"] = signed7(int(d.trim.value))
+        s["trim"] = signed8(int(d.trim.value))
         return s
 
     async def front_end(self):
@@ -171,7 +171,7 @@ class Bench:
         a = [await self.read(r) for r in (ALPHA1, ALPHA2, ALPHA3)]
         st = await self.read(SETTLE_R)
         return dict(alpha=tuple(a), sw=await self.read(SWING), stage_en=await self.read(STAGE_EN),
-                    trim_lf=signed7(await self.read(TRIM_LF)), trim_hf=signed7(await self.read(TRIM_HF)),
+                    trim_lf=signed8(await self.read(TRIM_LF)), trim_hf=signed8(await self.read(TRIM_HF)),
                     settle=st & 0xFFFFFF, decisions=st >> 24)
 
 
@@ -208,9 +208,10 @@ async def stage1_only(dut):
     # signal reads more from code 14 up (0.3226 dB a code against 4.39 dB)
     assert c["sw"] == 6, c
     assert c["alpha"] == (13, 0, 0) and c["stage_en"] == 0b001, c
-    # the lf trim balances at its third trial (16) and the high-pass trim at its
-    # fifth (-12); then signal, swing, one lf decision, 31 down to 13
-    assert c["decisions"] == 3 + 1 + 4 + 5 + 1 + 19, c
+    # the lf trim balances at its fourth trial (0, 64, 32, 16) and the high-pass
+    # trim at its sixth (0, -64, -32, -16, -8, -12); then signal, swing, one lf
+    # decision, 31 down to 13
+    assert c["decisions"] == 4 + 1 + 4 + 6 + 1 + 19, c
     assert c["decisions"] == b.swaps
 
 
@@ -222,8 +223,8 @@ async def three_stages(dut):
     assert st["ready"] and not st["lost"] and not st["timeout"] and not st["oor"], st
     check_trims(c, ch)
     assert c["alpha"] == (31, 31, 2) and c["stage_en"] == 0b111, c
-    # 13 to match (as stage1_only), then 2 + 2 for stages 1 and 2, lf + reach + 30 for stage 3
-    assert c["decisions"] == 13 + 2 + 2 + 2 + 30, c
+    # 15 to match (as stage1_only), then 2 + 2 for stages 1 and 2, lf + reach + 30 for stage 3
+    assert c["decisions"] == 15 + 2 + 2 + 2 + 30, c
     t_us = c["decisions"] * DECISION_REAL * T_REF / 1000
     dut._log.info("settling at the real waits: %.0f us against the adapt time-out of 412 us", t_us)
     assert t_us < 400
@@ -241,17 +242,17 @@ async def offset_one_step(dut):
 
 @cocotb.test()
 async def mismatch_signs(dut):
-    """Detector mismatch at +-1 and +-3 sigma (1.3 dB lf, 0.9 dB high-pass) in
-    all four sign combinations, trim steps of 0.12 and 0.045 dB (64 mV over
-    the detectors' mV/dB): each bring-up, begun by a CTRL restart, trims it
-    out and stops stage 1 within a code of 13, its code with no mismatch."""
+    """Detector mismatch at +-1 and +-3 sigma of the one-instance pair (1.3 dB
+    lf, 0.9 dB high-pass) in all four sign combinations, trim steps of 0.05 dB,
+    so that the lf trim at 3 sigma asks for 78 codes, more than 7 bits hold:
+    each bring-up, begun by a CTRL restart, trims it out and stops stage 1
+    within a code of 13, its code with no mismatch."""
     b = Bench(dut, Channel(loss_db=4.0))
     await b.start()
     for k in (1, 3):
         for slf in (1, -1):
             for shf in (1, -1):
-                ch = Channel(loss_db=4.0, mis_lf=slf * k * 1.3, mis_hf=shf * k * 0.9,
-                             trim_step=0.12, trim_step_hf=0.045)
+                ch = Channel(loss_db=4.0, mis_lf=slf * k * 1.3, mis_hf=shf * k * 0.9)
                 b.ch = ch
                 await b.write(CTRL, 0b0011)
                 await ClockCycles(dut.clk_ref, 2)
@@ -312,7 +313,7 @@ async def no_signal(dut):
                   c["decisions"], c["sw"])
     assert st["timeout"] and st["to_state"] == ST_ADAPT and not st["ready"] and not st["oor"], st
     assert c["alpha"] == (0, 0, 0) and c["sw"] == 0 and c["stage_en"] == 1, c
-    assert c["decisions"] > 100          # 7 for the trim, the rest at the signal check
+    assert c["decisions"] > 100          # at most 8 for the trim, the rest at the signal check
 
 
 @cocotb.test()
@@ -327,12 +328,23 @@ async def out_of_reach(dut):
 
 @cocotb.test()
 async def trim_at_limit(dut):
-    """An lf mismatch of 4 dB asks for 80 trim codes: TRIM_LF rails at 63 and STATUS says so."""
-    ch = Channel(loss_db=4.0, mis_lf=4.0)
+    """An lf mismatch of +7 dB asks for 140 trim codes: TRIM_LF rails at +127
+    and STATUS says so; -7 dB rails it at -128; a trim inside its range (the
+    high-pass one here, and both after a restart at the default mismatch)
+    leaves the flag clear."""
+    ch = Channel(loss_db=4.0, mis_lf=7.0)
     b, st, c = await bring_up(dut, ch)
-    assert c["trim_lf"] == 63 and st["trim_lim"], (st, c)
-    ch2 = Channel(loss_db=4.0)          # and a trim inside its range leaves the flag clear
-    assert abs(c["trim_hf"] - round(ch2.mis_hf / ch2.trim_step)) <= 1
+    assert c["trim_lf"] == 127 and st["trim_lim"], (st, c)
+    assert abs(c["trim_hf"] - round(ch.mis_hf / ch.trim_step_hf)) <= 1, c
+    for mis_lf, want in ((-7.0, -128), (0.8, 16)):
+        b.ch = ch = Channel(loss_db=4.0, mis_lf=mis_lf)
+        await b.write(CTRL, 0b0011)
+        await ClockCycles(dut.clk_ref, 2)
+        await b.wait_state((ST_READY, ST_HALT), b.limit)
+        st, c = await b.status(), await b.codes()
+        dut._log.info("lf mismatch %+.1f dB: trims lf %d, hf %d; %s", mis_lf, c["trim_lf"], c["trim_hf"], st)
+        assert c["trim_lf"] == want and st["trim_lim"] == (abs(mis_lf) > 6.4), (st, c)
+        assert abs(c["trim_hf"] - round(ch.mis_hf / ch.trim_step_hf)) <= 1, c
 
 
 @cocotb.test()
@@ -413,7 +425,7 @@ async def registers(dut):
     st, c = await b.status(), await b.codes()
     dut._log.info("manual bring-up: %s %s", st, c)
     assert st["ready"] and c["alpha"] == (5, 17, 0) and c["stage_en"] == 0b011, (st, c)
-    assert c["decisions"] == 13                         # no alpha search
+    assert c["decisions"] == 15                         # no alpha search
     await b.write(ALPHA1, 9)
     await ClockCycles(dut.clk_ref, 2)
     assert await b.read(ALPHA1) == 9 and int(dut.a1.value) == 9

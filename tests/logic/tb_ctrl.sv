@@ -14,14 +14,14 @@ module tb_ctrl #(
   output logic        rst, en, en2, en3, lf, swap, cal,
   output logic [4:0]  a1, a2, a3,
   output logic [3:0]  sw,
-  output logic [6:0]  trim,
+  output logic [7:0]  trim,
   output logic [31:0] errors
 );
   logic enable, restart, manual, prbs31, adapt_run, adapt_done, oor_a, trim_lim;
   logic ready, lock, oor, timeout, wclk_run, clk_lost, wtog;
   logic [2:0] state, to_state;
   logic [4:0] man_a1, man_a2, man_a3;
-  logic [6:0] trim_hf, trim_lf;
+  logic [7:0] trim_hf, trim_lf;
   logic [7:0] decisions;
   logic [23:0] settle;
 
