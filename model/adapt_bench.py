@@ -1,7 +1,7 @@
 """scire_ctrl's adaptation in Icarus, closed by cocotb around the front-end model at the corner.
 
 `model_inputs` runs the model's ngspice parts at the corner (front-end AC at every code, noise at
-codes 0, and the block benches of limamp, pwrdet and det_cmp) and fits the channels; `run` builds the
+codes 0, and the block benches of limamp, pwrdet, det_cmp, det_trim and det_sel) and fits the channels; `run` builds the
 top, runs each case in a simulation of its own (model/adapt_cases.py), judges it and prints it.
 """
 import json
@@ -86,8 +86,9 @@ def print_model(inputs):
     for name in inputs["fits"]:
         front = adaptation.FrontEnd(inputs["fits"][name], inputs["response"], inputs["figures"],
                                     noise=inputs["noise"])
-        print(f"logic: {name} channel: lf level at codes 0 {front.matched_swing():.1f} mV, high-frequency excess "
-              f"at codes 31,31,31 {front.excess_db():+.2f} dB over the lf-matched reference", flush=True)
+        print(f"logic: {name} channel: the limiter's swing that matches its lf level at codes 0 "
+              f"{front.matched_swing():.1f} mV, high-frequency excess at codes 31,31,31 {front.excess_db():+.2f} dB "
+              f"over the lf-matched reference", flush=True)
     for line in adaptation.assumptions(front):
         print(f"logic: {line}", flush=True)
 

@@ -14,10 +14,10 @@ a continuous spectrum A^2 |P(f)|^2 / UI. The DC line is dropped: the board is AC
 
 Detectors. Each detector filters its input and rectifies it. In high-pass mode it reads
 
-    p_hf = sum_k 2 |y_k|^2 W_hf(f_k),   W_hf = (f/f_h)^2 / (1 + (f/f_h)^2),  f_h = 1 GHz,
+    p_hf = sum_k 2 |y_k|^2 W_hf(f_k),   W_hf = (f/f_h)^2 / (1 + (f/f_h)^2),
 
-and in `lf` mode the same with W_lf = 1 / (1 + (f/f_l)^2), f_l = 200 MHz: first-order filters at the
-plan's corners (the pwrdet bench does not print its filter's shape). The detector is not logarithmic.
+and in `lf` mode the same with W_lf = 1 / (1 + (f/f_l)^2): first-order filters at the corners f_h and
+f_l that the pwrdet bench prints (hf_corner_mhz, lf_corner_mhz). The detector is not logarithmic.
 Its output is read from the pwrdet bench's curve: the outputs for a clean PRBS7 of 50 to 750 mV
 differential peak with 30 ps edges, driven as obuf drives it. An input is given the amplitude of the
 bench's PRBS7 that has the same filtered power, a_eq = sqrt(p / p_unit), and its output is the curve
@@ -29,11 +29,22 @@ limamp bench at the swing code, with the bench stimulus's 30 ps edges. With no s
 limiter's limited noise, taken as full-swing random NRZ at 10 GBd, and the signal detector reads the
 front end's noise, taken as white to 10 GHz.
 
+Selectors. Each detector reads its input through a det_sel. The reference's is fixed on the limiter
+through its b input, as the signal's det_sel passes the limiter with `cal` high, so both detectors
+see b's gain G_b(f) from the det_sel bench, its insertion. With `cal` low the signal passes the a
+input, whose gain is b's less the bench's b-minus-a difference D (diff_*_db). The insertion, common
+to both detectors, cancels in the comparison (it only moves both along their curves), and D enters
+as a loss of the signal detector's path in normal operation, which the trim, taken with `cal` high,
+does not see. (With the reference's det_sel on its a input instead, the trim would take up D: the
+same to first order.) The bench's gains at 100 MHz, 1 GHz and 5 GHz are joined linearly in dB over
+log f and held beyond the ends.
+
 Errors. The signal detector reads its input mismatch_db higher than the reference detector would
-(one value per mode), det_sel's path adds select_db with `cal` high, and det_trim adds trim * step
-to the reference detector's output (a positive code makes the reference read more). The comparator
-is high when V_sig - V_ref exceeds its trip point at the present `swap`, from the det_cmp bench, plus
-an extra offset whose sign follows `swap`.
+(one value per mode), and det_trim adds its shift to the reference detector's output (a positive code
+makes the reference read more): step_mv a code from the det_trim bench over the RTL's codes -128 to
+127, held within the bench's range_low_mv to range_high_mv. The comparator is high when V_sig - V_ref
+exceeds its trip point at the present `swap`, from the det_cmp bench, plus an extra offset whose sign
+follows `swap`.
 """
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -44,13 +55,15 @@ UI = 100e-12
 TRANSMIT_AMPLITUDE = 0.8        # V, open-circuit differential peak
 TRANSMIT_EDGE = 50e-12          # 0 to 100 %
 BENCH_EDGE = 30e-12             # the pwrdet bench's PRBS7 and the assumed limiter edge, 0 to 100 %
-HIGH_PASS = 1e9                 # Hz, the detector's high-pass corner
-LOW_PASS = 200e6                # Hz, its `lf` corner
 NOISE_BANDWIDTH = 10e9          # Hz, front-end noise taken as white to here
 CURVE_LEVELS_MV = (50, 100, 200, 400, 750)
-TRIM_STEP_MV = 1.0              # det_trim as the plan sizes it
-TRIM_RANGE = (-64, 63)
-MISMATCH_SIGMA_DB = {"hf": 0.9, "lf": 1.3}   # the plan's one sigma
+TRIM_CODES = (-128, 127)        # the logic's 8-bit two's complement trim code
+SELECT_POINTS = {"100m": 100e6, "1g": 1e9, "5g": 5e9}   # det_sel bench's frequencies
+# The detector pair's mismatch, one sigma, per mode: the plan's bound for the pair of separately drawn
+# instances. Bench pwrdet_trim measures it.
+MISMATCH_SIGMA_HF_DB = 0.45
+MISMATCH_SIGMA_LF_DB = 0.45
+MISMATCH_SIGMA_DB = {"hf": MISMATCH_SIGMA_HF_DB, "lf": MISMATCH_SIGMA_LF_DB}
 NOISE_MV = 4.5                  # front-end noise at obuf's output (design review 27), if not measured
 
 
@@ -97,18 +110,97 @@ def pattern_power(pattern, edge, amplitude=1.0):
     raise AdaptationError(f"unknown pattern {pattern!r}")
 
 
-def weight(f, mode):
+def weight(f, mode, corners):
+    """The detector's first-order filter in `mode`, |W|^2, at its corners (Hz)."""
     if mode == "hf":
-        return (f / HIGH_PASS) ** 2 / (1 + (f / HIGH_PASS) ** 2)
+        return (f / corners["hf"]) ** 2 / (1 + (f / corners["hf"]) ** 2)
     if mode == "lf":
-        return 1 / (1 + (f / LOW_PASS) ** 2)
+        return 1 / (1 + (f / corners["lf"]) ** 2)
     raise AdaptationError(f"unknown detector mode {mode!r}")
 
 
-def filtered(f, power, mode, transfer=None):
+def filtered(f, power, mode, corners, transfer=None):
     """Filtered power p = sum |y|^2 W(f)."""
     gain = 1.0 if transfer is None else np.abs(transfer) ** 2
-    return float(np.sum(power * gain * weight(f, mode)))
+    return float(np.sum(power * gain * weight(f, mode, corners)))
+
+
+def figure(figures, name):
+    """A finite block figure, or a clear error."""
+    if name not in figures:
+        raise AdaptationError(f"the block figure {name!r} is missing")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError):
+        raise AdaptationError(f"the block figure {name!r} is not a number: {figures[name]!r}") from None
+    if not np.isfinite(value):
+        raise AdaptationError(f"the block figure {name!r} is not finite: {value}")
+    return value
+
+
+def corners_from(figures):
+    """Both detector filters' corners (Hz) from the pwrdet bench."""
+    corners = {mode: 1e6 * figure(figures, f"pwrdet_{mode}_corner_mhz") for mode in ("hf", "lf")}
+    if min(corners.values()) <= 0:
+        raise AdaptationError(f"a detector filter's corner is not positive: {corners}")
+    return corners
+
+
+@dataclass
+class Trim:
+    """det_trim as its bench prints it: a step a code, the shifts at its end codes, its largest and
+    smallest steps (V), and whether it is monotonic."""
+    step: float
+    low: float
+    high: float
+    largest: float
+    smallest: float
+    monotonic: bool
+
+    def __post_init__(self):
+        if not self.step > 0:
+            raise AdaptationError(f"det_trim's step {1e3 * self.step:g} mV is not positive")
+        if not self.low < 0 < self.high:
+            raise AdaptationError(f"det_trim's range {1e3 * self.low:g} to {1e3 * self.high:g} mV does not span 0")
+
+    def shift(self, code):
+        """The reference detector's output shift (V) at a code of the logic's 8 bits."""
+        if not TRIM_CODES[0] <= code <= TRIM_CODES[1]:
+            raise AdaptationError(f"trim code {code} outside {TRIM_CODES[0]}..{TRIM_CODES[1]}")
+        return min(max(code * self.step, self.low), self.high)
+
+
+def trim_from(figures):
+    """det_trim's step and range from its bench."""
+    mv = {name: 1e-3 * figure(figures, f"det_trim_{name}_mv")
+          for name in ("step", "range_low", "range_high", "largest_step", "smallest_step")}
+    return Trim(mv["step"], mv["range_low"], mv["range_high"], mv["largest_step"], mv["smallest_step"],
+                figure(figures, "det_trim_monotonic") != 0)
+
+
+@dataclass
+class Selector:
+    """The det_sel bench's gains (dB) at SELECT_POINTS: b (the limiter's, ahead of both detectors) and
+    the difference b - a (the signal's path in normal operation reads it less)."""
+    b_db: tuple
+    diff_db: tuple
+
+    def gain(self, f, through):
+        """|G|(f) of the path `through` "b" (the reference, and the signal with cal high) or "a"."""
+        db = np.array(self.b_db) - (np.array(self.diff_db) if through == "a" else 0.0)
+        x = np.log10(np.maximum(np.asarray(f, float), 1.0))
+        return 10 ** (np.interp(x, np.log10(list(SELECT_POINTS.values())), db) / 20)
+
+
+def selector_from(figures):
+    """det_sel's b gain and b-minus-a difference; its printed a gain must agree with them."""
+    gains = {(side, band): figure(figures, f"det_sel_{side}_gain_{band}_db") for side in "ab" for band in SELECT_POINTS}
+    diff = tuple(figure(figures, f"det_sel_diff_{band}_db") for band in SELECT_POINTS)
+    for band, d in zip(SELECT_POINTS, diff):
+        if abs(gains["b", band] - gains["a", band] - d) > 0.01:
+            raise AdaptationError(f"det_sel's diff_{band}_db {d:+.3f} dB is not b minus a "
+                                  f"({gains['b', band]:+.3f} - {gains['a', band]:+.3f} dB)")
+    return Selector(tuple(gains["b", band] for band in SELECT_POINTS), diff)
 
 
 @dataclass
@@ -196,8 +288,6 @@ class FrontEnd:
     response: object
     figures: dict
     mismatch_db: dict = field(default_factory=lambda: {"hf": 0.0, "lf": 0.0})
-    select_db: float = 0.0
-    trim_step: float = 1e-3 * TRIM_STEP_MV
     offset: float = 0.0                 # V, extra comparator offset, sign follows swap
     pattern: str = "prbs7"
     present: bool = True
@@ -209,10 +299,13 @@ class FrontEnd:
         self.detector = detectors_from(self.figures)
         self.swings = swings_from(self.figures) * 10 ** (self.swing_db / 20)
         self.trips = trip_points(self.figures)
+        self.corners = corners_from(self.figures)
+        self.trim = trim_from(self.figures)
+        self.selector = selector_from(self.figures)
         if set(self.mismatch_db) != {"hf", "lf"}:
             raise AdaptationError("the mismatch needs an hf and an lf value")
         self.f, self.source = pattern_power(self.pattern, self.edge, TRANSMIT_AMPLITUDE)
-        self.unit = {mode: filtered(*pattern_power("prbs7", BENCH_EDGE), mode) for mode in ("hf", "lf")}
+        self.unit = {mode: filtered(*pattern_power("prbs7", BENCH_EDGE), mode, self.corners) for mode in ("hf", "lf")}
         self._signal = {}
 
     def front(self, codes):
@@ -228,23 +321,27 @@ class FrontEnd:
         return 1e3 * np.sqrt(power / self.unit[mode])
 
     def signal_mv(self, codes, mode):
-        """Equivalent amplitude at the signal detector's input from obuf's output."""
+        """Equivalent amplitude at the signal detector's input from obuf's output, through det_sel's a."""
         key = (tuple(codes), mode)
         if key not in self._signal:
             if self.present:
-                transfer = self.channel(self.f) * self.front(codes)
-                power = filtered(self.f, self.source, mode, transfer)
+                transfer = self.channel(self.f) * self.front(codes) * self.selector.gain(self.f, "a")
+                power = filtered(self.f, self.source, mode, self.corners, transfer)
             else:
                 grid = np.linspace(0, NOISE_BANDWIDTH, 2001)[1:]
-                power = self.noise ** 2 * np.mean(weight(grid, mode))
+                power = self.noise ** 2 * np.mean(weight(grid, mode, self.corners) * self.selector.gain(grid, "a") ** 2)
             self._signal[key] = self.equivalent_mv(power, mode)
         return self._signal[key]
 
+    def limiter_mv(self, amplitude, mode):
+        """Equivalent amplitude of the limiter's output of that differential peak (V) through det_sel's b."""
+        pattern = self.pattern if self.present else "random"
+        f, power = pattern_power(pattern, BENCH_EDGE, amplitude)
+        return self.equivalent_mv(filtered(f, power, mode, self.corners, self.selector.gain(f, "b")), mode)
+
     def reference_mv(self, swing_code, mode):
         """Equivalent amplitude of the limiter's output at a swing code."""
-        pattern = self.pattern if self.present else "random"
-        f, power = pattern_power(pattern, BENCH_EDGE, self.swings[swing_code])
-        return self.equivalent_mv(filtered(f, power, mode), mode)
+        return self.limiter_mv(self.swings[swing_code], mode)
 
     def readings(self, s):
         """Both detectors' outputs (V): signal, reference. s holds a1..a3, en2, en3, sw, lf, cal, trim."""
@@ -252,17 +349,16 @@ class FrontEnd:
             if bool(s[f"en{stage}"]) != bool(s[f"a{stage}"]):
                 raise AdaptationError(f"stage {stage} at code {s[f'a{stage}']} with enable {s[f'en{stage}']}: the "
                                       "model's transfers have the ctle off exactly at code 0")
-        if not TRIM_RANGE[0] <= s["trim"] <= TRIM_RANGE[1]:
-            raise AdaptationError(f"trim code {s['trim']} outside {TRIM_RANGE}")
+        shift = self.trim.shift(s["trim"])
         mode = "lf" if s["lf"] else "hf"
         reference = self.reference_mv(s["sw"], mode)
-        if s["cal"]:
-            signal = reference * 10 ** (self.select_db / 20)
+        if s["cal"]:                    # the limiter through both detectors' b inputs
+            signal = reference
         else:
             signal = self.signal_mv((s["a1"], s["a2"], s["a3"]), mode)
         signal *= 10 ** (self.mismatch_db[mode] / 20)
         v_sig = self.detector[mode].output(signal)
-        v_ref = self.detector[mode].output(reference) + s["trim"] * self.trim_step
+        v_ref = self.detector[mode].output(reference) + shift
         return v_sig, v_ref
 
     def compare(self, s):
@@ -271,36 +367,46 @@ class FrontEnd:
         return int(v_sig - v_ref > trip)
 
     def trim_code(self, mode, swing_code):
-        """The trim code that balances the detectors with `cal` high: (V_sig - V_ref) / step, rounded."""
+        """The trim code that balances the detectors with `cal` high: (V_sig - V_ref) / step, rounded,
+        whether or not the trim reaches it."""
         s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=swing_code, lf=mode == "lf", cal=1, trim=0)
         v_sig, v_ref = self.readings(s)
-        return int(round((v_sig - v_ref) / self.trim_step))
+        return int(round((v_sig - v_ref) / self.trim.step))
 
     def matched_swing(self):
-        """Equivalent amplitude (mV) of the signal in `lf` mode at codes 0: the swing that balances it."""
-        return self.signal_mv((0, 0, 0), "lf")
+        """The limiter's differential peak (mV) that balances the signal at codes 0 in `lf` mode, each
+        through its own det_sel input."""
+        return self.signal_mv((0, 0, 0), "lf") / self.limiter_mv(1e-3, "lf")
 
     def excess_db(self, codes=(31, 31, 31)):
         """High-frequency power of the signal at `codes` over the reference at the lf-matched swing, dB,
         the detectors matched (plan, Reach)."""
-        matched = self.matched_swing() * 1e-3
-        f, power = pattern_power(self.pattern, BENCH_EDGE, matched)
-        reference = self.equivalent_mv(filtered(f, power, "hf"), "hf")
+        reference = self.limiter_mv(1e-3 * self.matched_swing(), "hf")
         return float(20 * np.log10(self.signal_mv(codes, "hf") / reference))
 
 
 def assumptions(front):
     """Lines that say what the model assumes."""
-    d = front.detector
+    d, trim, select = front.detector, front.trim, front.selector
+    bands = "100 MHz, 1 GHz and 5 GHz"
     return [
         f"adaptation model: {front.pattern}, transmitter {1e3 * TRANSMIT_AMPLITUDE:g} mV open-circuit peak with "
         f"{1e12 * front.edge:g} ps edges; limiter output full-swing NRZ with {1e12 * BENCH_EDGE:g} ps edges",
-        f"adaptation model: detector filters first order, high-pass {HIGH_PASS / 1e9:g} GHz, lf low-pass "
-        f"{LOW_PASS / 1e6:g} MHz; outputs from the pwrdet curve (hf {d['hf'].slope_mv_per_db(200):.1f}, "
-        f"lf {d['lf'].slope_mv_per_db(200):.1f} mV/dB at 200 mV; not logarithmic)",
+        f"adaptation model: detector filters first order at bench pwrdet's corners, high-pass "
+        f"{front.corners['hf'] / 1e6:.4g} MHz, lf low-pass {front.corners['lf'] / 1e6:.4g} MHz; outputs from the "
+        f"pwrdet curve (hf {d['hf'].slope_mv_per_db(200):.1f}, lf {d['lf'].slope_mv_per_db(200):.1f} mV/dB at "
+        f"200 mV; not logarithmic)",
+        f"adaptation model: det_sel from bench det_sel at {bands}: the limiter through b "
+        f"({', '.join(f'{g:+.2f}' for g in select.b_db)} dB) ahead of both detectors, common to both; the signal "
+        f"in normal operation through a, reading b - a = {', '.join(f'{g:+.3f}' for g in select.diff_db)} dB less "
+        f"than the trim with cal high saw",
+        f"adaptation model: det_trim from bench det_trim: {1e3 * trim.step:.4g} mV a code over the logic's codes "
+        f"{TRIM_CODES[0]}..{TRIM_CODES[1]}, held within {1e3 * trim.low:+.1f} to {1e3 * trim.high:+.1f} mV; its "
+        f"steps {1e3 * trim.smallest:.3g} to {1e3 * trim.largest:.3g} mV, "
+        f"{'monotonic' if trim.monotonic else 'NOT monotonic'}, taken as uniform",
         f"adaptation model: mismatch hf {front.mismatch_db['hf']:+.2f} dB, lf {front.mismatch_db['lf']:+.2f} dB "
-        f"(one sigma {MISMATCH_SIGMA_DB['hf']} and {MISMATCH_SIGMA_DB['lf']} dB), det_sel {front.select_db:+.2f} dB, "
-        f"trim {1e3 * front.trim_step:g} mV a code over {TRIM_RANGE[0]}..{TRIM_RANGE[1]}",
+        f"(one sigma {MISMATCH_SIGMA_DB['hf']} and {MISMATCH_SIGMA_DB['lf']} dB, the plan's bound for the pair; "
+        f"bench pwrdet_trim measures it)",
         f"adaptation model: comparator trip {1e3 * front.trips[0]:+.3f} mV (swap 0), {1e3 * front.trips[1]:+.3f} mV "
         f"(swap 1), extra offset {1e3 * front.offset:+.2f} mV; limiter swing moved {front.swing_db:+.1f} dB",
         f"adaptation model: no signal: front-end noise {1e3 * front.noise:.2f} mV rms white to "

@@ -18,9 +18,13 @@ ERROR_RATE = 1e-12
 # figures of the adaptation's block benches that the loop model needs
 ADAPTATION_BENCHES = {
     "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("largest_vce_v",),
-    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db")
+    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db",
+               "hf_corner_mhz", "lf_corner_mhz")
     + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
     "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
+    "det_trim": ("range_low_mv", "range_high_mv", "step_mv", "largest_step_mv", "smallest_step_mv", "monotonic"),
+    "det_sel": tuple(f"{side}_gain_{band}_db" for side in "ab" for band in ("100m", "1g", "5g"))
+    + tuple(f"diff_{band}_db" for band in ("100m", "1g", "5g")),
 }
 
 # channels of the statistical eye

@@ -7,14 +7,15 @@ in either case, read 1 ns into the reset and at every clk_ref cycle after it. A 
 that fails or a simulation that ends without its result exits non-zero and prints no figure.
 
 Then the adaptation bench: the model at the corner that signoff gives (tt; channel fits, the front
-end's transfers at every code and the block benches of limamp, pwrdet and det_cmp), and scire_ctrl's
-adaptation closed around it in cocotb (model/adapt_cases.py, model/adaptation.py), one simulation a
-case: the long and short channels, the 30 dB channel, no signal, and the detector pair at +-1 and +-3
-sigma in the four sign combinations on both channels. It prints failures, the cases failed of those
-run. A case fails when the sequencer ends otherwise than expected (ready; out of reach for 30 dB; a
-time-out in the adaptation with no signal), when the model was driven at settings it has no transfer
-for, when a ready case took more than 400 us, or when the eye at the codes found is under 40 mV or
-0.3 UI (statistical for the long and short cases, noise-free worst case for the mismatch cases).
+end's transfers at every code and the block benches of limamp, pwrdet, det_cmp, det_trim and
+det_sel), and scire_ctrl's adaptation closed around it in cocotb (model/adapt_cases.py,
+model/adaptation.py), one simulation a case: the long and short channels, the 30 dB channel, no
+signal, and the detector pair at +-1 and +-3 sigma in the four sign combinations on both channels.
+It prints failures, the cases failed of those run. A case fails when the sequencer ends otherwise
+than expected (ready; out of reach for 30 dB; a time-out in the adaptation with no signal), when the
+model was driven at settings it has no transfer for, when a ready case took more than 400 us, or
+when the eye at the codes found is under 40 mV or 0.3 UI (statistical for the long and short cases,
+noise-free worst case for the mismatch cases).
 
     python3 -m model.logic [--build DIR] [--reset-only]
 """

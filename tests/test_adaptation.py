@@ -1,4 +1,6 @@
 """Known answers of the adaptation's front-end model (model/adaptation.py)."""
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,20 @@ FIGURES |= {"pwrdet_hf_zero_v": 1.282, "pwrdet_lf_zero_v": 1.287,
             "det_cmp_offset_swap0_mv": -0.03, "det_cmp_offset_swap1_mv": 0.03}
 FIGURES |= {f"pwrdet_hf_out_{mv}mv_v": v for mv, v in zip((50, 100, 200, 400, 750), (1.290, 1.308, 1.357, 1.467, 1.639))}
 FIGURES |= {f"pwrdet_lf_out_{mv}mv_v": v for mv, v in zip((50, 100, 200, 400, 750), (1.295, 1.312, 1.353, 1.412, 1.448))}
+# filter corners, det_trim as the 8-bit cell is sized, det_sel of equal gains from both inputs
+FIGURES |= {"pwrdet_hf_corner_mhz": 1000.0, "pwrdet_lf_corner_mhz": 200.0}
+FIGURES |= {"det_trim_step_mv": 0.5625, "det_trim_range_low_mv": -72.0, "det_trim_range_high_mv": 71.4,
+            "det_trim_largest_step_mv": 0.9, "det_trim_smallest_step_mv": 0.3, "det_trim_monotonic": 1}
+FIGURES |= {f"det_sel_{side}_gain_{band}_db": 0.0 for side in "ab" for band in ("100m", "1g", "5g")}
+FIGURES |= {f"det_sel_diff_{band}_db": 0.0 for band in ("100m", "1g", "5g")}
+
+
+def selector(b_db, diff_db):
+    """det_sel figures with b's gains and b - a at 100 MHz, 1 GHz and 5 GHz"""
+    out = {}
+    for band, b, d in zip(("100m", "1g", "5g"), b_db, diff_db):
+        out |= {f"det_sel_b_gain_{band}_db": b, f"det_sel_a_gain_{band}_db": b - d, f"det_sel_diff_{band}_db": d}
+    return out
 
 
 def flat(f):
@@ -84,7 +100,9 @@ def test_no_signal_reads_less_than_the_limited_noise():
 
 
 def test_missing_block_figure_fails():
-    for name in ("pwrdet_lf_out_200mv_v", "limamp_swing_code7_mv", "det_cmp_offset_swap1_mv"):
+    for name in ("pwrdet_lf_out_200mv_v", "limamp_swing_code7_mv", "det_cmp_offset_swap1_mv", "pwrdet_hf_corner_mhz",
+                 "pwrdet_lf_corner_mhz", "det_trim_step_mv", "det_trim_range_low_mv", "det_trim_range_high_mv",
+                 "det_trim_monotonic", "det_sel_diff_5g_db", "det_sel_a_gain_1g_db", "det_sel_b_gain_100m_db"):
         figures = {key: value for key, value in FIGURES.items() if key != name}
         with pytest.raises(adaptation.AdaptationError, match=name):
             adaptation.FrontEnd(flat, None, figures)
@@ -121,7 +139,7 @@ def test_cases_cover_both_channels_and_every_sign():
     names = [spec["name"] for spec in adapt_bench.CASES]
     assert len(names) == len(set(names)) == 4 + 16 + 6 + 6
     signs = {(spec["channel"], np.sign(spec["mismatch_hf_db"]), np.sign(spec["mismatch_lf_db"]),
-              round(abs(spec["mismatch_lf_db"]) / 1.3)) for spec in adapt_bench.CASES[4:20]}
+              round(abs(spec["mismatch_lf_db"]) / adaptation.MISMATCH_SIGMA_LF_DB)) for spec in adapt_bench.CASES[4:20]}
     assert len(signs) == 16
 
 
@@ -139,7 +157,113 @@ def test_logic_around_a_flat_front_end(tmp_path):
     done = {r["name"]: r for r in adapt_bench.run(tmp_path, cases, inputs, corner=object())}
     front = adaptation.FrontEnd(adaptation.Flat(1.0), None, FIGURES, mismatch_db={"hf": 0.0, "lf": 1.3})
     assert done["flat"]["passed"] and done["flat"]["codes"] == [0, 0, 0], done["flat"]
-    assert done["flat"]["swing"] == 15 and done["flat"]["decisions"] == 7 + 1 + 4 + 7 + 1 + 32, done["flat"]
+    assert done["flat"]["swing"] == 15 and done["flat"]["decisions"] == 8 + 1 + 4 + 8 + 1 + 32, done["flat"]
     assert front.excess_db() == pytest.approx(-0.43, abs=0.05)
     assert abs(done["flat"]["trim_lf"] - front.trim_code("lf", 4)) <= 1, done["flat"]
     assert done["flat_quiet"]["passed"] and not done["flat_quiet"]["ready"], done["flat_quiet"]
+
+
+def test_garbled_block_figure_fails():
+    for changes, match in (({"det_trim_step_mv": "x"}, "not a number"), ({"pwrdet_hf_corner_mhz": float("nan")}, "finite"),
+                           ({"det_trim_step_mv": 0.0}, "not positive"), ({"det_trim_range_low_mv": 5.0}, "span"),
+                           ({"pwrdet_lf_corner_mhz": -200.0}, "corner"), ({"det_sel_diff_1g_db": 0.5}, "b minus a")):
+        with pytest.raises(adaptation.AdaptationError, match=match):
+            adaptation.FrontEnd(flat, None, FIGURES | changes)
+
+
+def test_trim_step_and_range_are_the_benchs():
+    """a made-up det_trim of 0.37 mV a code, -40 to +30 mV: code c shifts the reference by exactly
+    0.37 c mV, held at the range's ends; codes beyond the logic's 8 bits are refused"""
+    figures = FIGURES | {"det_trim_step_mv": 0.37, "det_trim_range_low_mv": -40.0, "det_trim_range_high_mv": 30.0}
+    front = adaptation.FrontEnd(flat, None, figures)
+    _, zero = front.readings(settings(sw=4, cal=1, trim=0))
+    for code, mv in ((1, 0.37), (10, 3.7), (-20, -7.4), (81, 29.97), (82, 30.0), (127, 30.0), (-108, -39.96),
+                     (-109, -40.0), (-128, -40.0)):
+        _, ref = front.readings(settings(sw=4, cal=1, trim=code))
+        assert 1e3 * (ref - zero) == pytest.approx(mv, abs=1e-9), code
+    for code in (128, -129):
+        with pytest.raises(adaptation.AdaptationError, match="outside"):
+            front.readings(settings(sw=4, cal=1, trim=code))
+    mismatched = adaptation.FrontEnd(flat, None, figures, mismatch_db={"hf": 0.0, "lf": 1.0})
+    v_sig, v_ref = mismatched.readings(settings(sw=4, cal=1, trim=0))
+    assert mismatched.trim_code("lf", 4) == round((v_sig - v_ref) / 0.37e-3)
+    text = " ".join(adaptation.assumptions(front))
+    assert "0.37 mV a code" in text and "-128..127" in text and "-40.0 to +30.0 mV" in text
+
+
+def test_filter_corners_are_the_benchs():
+    """made-up corners of 1.5 GHz and 120 MHz: each filter passes half its power at its corner, and a
+    higher high-pass corner reads the transmitter's slower edges less against the limiter's"""
+    figures = FIGURES | {"pwrdet_hf_corner_mhz": 1500.0, "pwrdet_lf_corner_mhz": 120.0}
+    front = adaptation.FrontEnd(flat, None, figures)
+    assert front.corners == {"hf": 1.5e9, "lf": 120e6}
+    assert adaptation.weight(np.array([1.5e9, 3e9]), "hf", front.corners) == pytest.approx([0.5, 0.8])
+    assert adaptation.weight(np.array([120e6]), "lf", front.corners) == pytest.approx([0.5])
+    swing = FIGURES["limamp_swing_code5_mv"] * 1e-3
+    channel = lambda f: flat(f) * swing / adaptation.TRANSMIT_AMPLITUDE
+    gaps = []
+    for corners in (FIGURES, figures):
+        v_sig, v_ref = adaptation.FrontEnd(channel, None, corners).readings(settings(sw=5, lf=0))
+        gaps.append(v_sig - v_ref)
+    assert gaps[1] < gaps[0] < 0
+    assert "high-pass 1500 MHz, lf low-pass 120 MHz" in " ".join(adaptation.assumptions(front))
+
+
+def test_selector_difference_is_a_gain_of_the_signal_path():
+    """det_sel's b - a of +0.3 dB makes the signal read 0.3 dB less in normal operation and -0.3 dB
+    0.3 dB more, at every frequency when flat; with cal high both detectors read the limiter through
+    b, so the difference does not enter and an insertion common to both leaves them equal"""
+    codes = (0, 0, 0)
+    base = adaptation.FrontEnd(flat, None, FIGURES)
+    for d in (0.3, -0.3):
+        front = adaptation.FrontEnd(flat, None, FIGURES | selector((0.0, 0.0, 0.0), (d, d, d)))
+        for mode, lf in (("hf", 0), ("lf", 1)):
+            assert front.signal_mv(codes, mode) / base.signal_mv(codes, mode) == pytest.approx(10 ** (-d / 20))
+            v_sig, v_ref = front.readings(settings(lf=lf))
+            b_sig, b_ref = base.readings(settings(lf=lf))
+            assert v_ref == b_ref
+            assert np.sign(b_sig - v_sig) == np.sign(d) and abs(v_sig - b_sig) > 1e-3
+            assert front.readings(settings(sw=4, lf=lf, cal=1)) == base.readings(settings(sw=4, lf=lf, cal=1))
+    # a difference at 5 GHz only moves the high-pass reading far more than the lf one
+    front = adaptation.FrontEnd(flat, None, FIGURES | selector((0.0, 0.0, 0.0), (0.0, 0.0, 0.5)))
+    hf_db = 20 * np.log10(base.signal_mv(codes, "hf") / front.signal_mv(codes, "hf"))
+    lf_db = 20 * np.log10(base.signal_mv(codes, "lf") / front.signal_mv(codes, "lf"))
+    assert 0.1 < hf_db < 0.5 and 0 < lf_db < hf_db / 5
+    # an insertion of 2 dB common to both: with cal high both still read alike, each lower
+    common = adaptation.FrontEnd(flat, None, FIGURES | selector((-2.0, -2.0, -2.0), (0.0, 0.0, 0.0)))
+    v_sig, v_ref = common.readings(settings(sw=4, cal=1))
+    b_sig, b_ref = base.readings(settings(sw=4, cal=1))
+    assert v_sig == pytest.approx(v_ref, abs=1e-12) and v_ref < b_ref - 1e-3
+    assert common.signal_mv(codes, "lf") / base.signal_mv(codes, "lf") == pytest.approx(10 ** (-2 / 20))
+    assert common.matched_swing() == pytest.approx(base.matched_swing())
+
+
+def printed_benches(drop=None):
+    """What the adaptation's block benches would print: FIGURES under the bench's own names, less drop"""
+    from model import bench
+    printed = {}
+    for name, figures in bench.ADAPTATION_BENCHES.items():
+        printed[name] = {figure: FIGURES.get(f"{name}_{figure}", 1.0) for figure in figures
+                         if f"{name}_{figure}" != drop}
+    return printed
+
+
+def test_model_inputs_take_every_figure_from_its_bench(monkeypatch):
+    """the figures that bench.ADAPTATION_BENCHES names are those that the model reads; a bench that
+    does not print one of them stops the model with its name"""
+    from model import adapt_bench
+    from model.measure import MeasurementError
+    printed = printed_benches()
+    monkeypatch.setattr(adapt_bench.channel, "fit_channel", lambda name: adaptation.Flat(1.0))
+    monkeypatch.setattr(adapt_bench.blocks, "front_response", lambda corner: None)
+    monkeypatch.setattr(adapt_bench.blocks, "front_noise", lambda corner, codes, label: 4.5e-3)
+    monkeypatch.setattr(adapt_bench.blocks, "block_bench", lambda corner, name: printed[name])
+    inputs = adapt_bench.model_inputs(SimpleNamespace(name="tt"))
+    front = adaptation.FrontEnd(flat, None, inputs["figures"])
+    assert front.trim.step == pytest.approx(0.5625e-3) and front.corners["lf"] == pytest.approx(200e6)
+    for drop, bench_name, figure in (("det_trim_range_high_mv", "det_trim", "range_high_mv"),
+                                     ("det_sel_diff_1g_db", "det_sel", "diff_1g_db"),
+                                     ("pwrdet_hf_corner_mhz", "pwrdet", "hf_corner_mhz")):
+        printed = printed_benches(drop)
+        with pytest.raises(MeasurementError, match=f"bench {bench_name} printed no {figure}"):
+            adapt_bench.model_inputs(SimpleNamespace(name="tt"))

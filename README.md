@@ -314,17 +314,25 @@ own stage transfers at every code, the ctle off at code 0 of stages 2 and 3); th
 reads the limiter's output, full-swing NRZ of the same bits at the swing that bench `limamp` gives for
 the code, or both read it while `cal` is high. What it assumes, printed with every run:
 
-- each detector's filter is first order at the plan's corners (high-pass 1 GHz, `lf` low-pass 200 MHz);
-  the pwrdet bench does not print its shape;
+- each detector's filter is first order at the corners that bench `pwrdet` prints (`hf_corner_mhz`,
+  `lf_corner_mhz`);
 - the detector is not logarithmic: an input reads as the bench's PRBS7 of the same filtered power, and
   its output is bench `pwrdet`'s curve at that amplitude (linear in dB between 50, 100, 200, 400 and
   750 mV, square law below 50 mV, the last segment's slope above 750 mV), 18 mV/dB in high-pass mode
   and 10 mV/dB in `lf` mode at 200 mV (tt);
 - the limiter's edges are those of the pwrdet bench's PRBS7 (30 ps), the transmitter's 50 ps;
-- the detectors' mismatch is a gain of the signal detector in dB, a parameter per mode (plan: 0.9 dB
-  high-pass, 1.3 dB `lf`, one sigma); det_trim adds 1.0 mV a code over -64 to +63 to the reference
-  detector's output, as the plan sizes it, until the drawn cell's figures exist; det_sel's insertion
-  is a parameter (0 dB here);
+- the detectors' mismatch is a gain of the signal detector in dB, a parameter per mode, whose one
+  sigma in the ±1 and ±3 sigma cases is the plan's bound for the pair, 0.45 dB in both modes
+  (`MISMATCH_SIGMA_HF_DB`, `MISMATCH_SIGMA_LF_DB`; bench `pwrdet_trim` measures it);
+- det_trim adds bench `det_trim`'s `step_mv` a code to the reference detector's output over the
+  logic's codes -128 to +127 (8 bits, two's complement), held within the bench's `range_low_mv` and
+  `range_high_mv`; its printed largest and smallest steps and monotonicity are shown, the steps taken
+  as uniform;
+- both detectors read through a det_sel: the reference's fixed on the limiter through its b input, as
+  the signal's passes the limiter while `cal` is high, so bench `det_sel`'s b gain (the insertion) is
+  common to both and moves only their operating points; with `cal` low the signal passes the a input,
+  and the bench's `diff_100m_db`, `diff_1g_db` and `diff_5g_db` (b minus a) enter as a loss of the
+  signal detector's path that the trim does not see (gains joined linearly in dB over log f);
 - the comparator trips at bench `det_cmp`'s offset for the present `swap` (-0.03 and +0.03 mV at tt),
   31 ns after any change of the controls, with the detectors taken as settled (the logic waits 6.7
   time constants);
@@ -337,7 +345,11 @@ locks. Bench `model` runs the long, short and 30 dB cases and prints `settle_lon
 `settle_short_us` and `out_of_reach_30db`; bench `logic` runs all 32 cases and prints `failures`. The
 long, short, 30 dB, no-signal and comparator-offset cases run at the RTL's waits (450 clk_ref cycles a
 decision); the others at a tenth (52 cycles, the time-out alike) with their settling times scaled
-back. Figures at tt (bench `model` and bench `logic`, schematic blocks):
+back. Figures at tt (bench `model` and bench `logic`, schematic blocks), from the 7-bit trim of
+commit 449ce5e with the plan's filter corners, a 1.0 mV trim step, no det_sel and the one-instance
+pair's sigma of 0.9 dB (high-pass) and 1.3 dB (`lf`); the 8-bit trim takes up to one more decision in
+each trim, and both benches need the figures above from benches `pwrdet`, `det_trim` and `det_sel`,
+so they run again once those cells land:
 
 | case | ends | codes | swing | trims lf, hf | decisions | settling (us) | eye at the codes found | eye at the model's best codes |
 |---|---|---|---|---|---|---|---|---|
@@ -351,13 +363,14 @@ opening is largest, as the model bench picks them. At full codes the signal read
 18.7 dB (short), 7.7 dB (20 dB) and 1.7 dB (30 dB) more high-frequency power than the `lf`-matched
 reference (`excess_hf_*_db`), against the reach table's 4 dB.
 
-With the detector pair at ±1 and ±3 sigma in the four sign combinations, the long channel ends at
-31, 12, 0 every time (lf trims +12, -13, +32 and -39 codes; high-pass +16, -17, +49 and -50), and the
-short channel at 10 to 14, 0, 0; at +3 sigma high-pass with -3 sigma `lf` the short channel's
-high-pass trim rails at +63 (doc/failures.md, Model). The 30 dB channel at ±3 sigma is out of reach,
-no signal at ±3 sigma times out, a comparator offset of 2 mV (about one code's high-frequency step)
-ends the long channel ready at 31, 17, 0, and the limiter's swing moved by -8.5, -4 and +4 dB ends
-both channels ready (the short channel at -8.5 dB at 0, 0, 0 with the swing code at 15).
+In the same run, with the detector pair at ±1 and ±3 sigma of 0.9 and 1.3 dB in the four sign
+combinations, the long channel ends at 31, 12, 0 every time (lf trims +12, -13, +32 and -39 codes;
+high-pass +16, -17, +49 and -50), and the short channel at 10 to 14, 0, 0; at +3 sigma high-pass with
+-3 sigma `lf` the short channel's high-pass trim rails at +63 (doc/failures.md, Model). The 30 dB
+channel at ±3 sigma is out of reach, no signal at ±3 sigma times out, a comparator offset of 2 mV
+(about one code's high-frequency step) ends the long channel ready at 31, 17, 0, and the limiter's
+swing moved by -8.5, -4 and +4 dB ends both channels ready (the short channel at -8.5 dB at 0, 0, 0
+with the swing code at 15).
 
 ## Running it
 
