@@ -66,21 +66,38 @@ xdut dp dn ckbp ckbn qp qn ibdut vcc 0 slicer
 x180 dp dn ckbn ckbp q180p q180n ib180 vcc 0 slicer
 xdiv ckbp ckbn qip qin qqp qqn ibdiv vcc 0 div2
 
-* demux12 data input stand-in on each slicer: two input pairs
-.subckt demuxin qp qn vcc
-rl1 vcc l1p 300
-rl2 vcc l1n 300
-rl3 vcc l2p 300
-rl4 vcc l2n 300
-xl1 l1n qp e1 0 npn13G2 Nx=1
-xl2 l1p qn e1 0 npn13G2 Nx=1
-xl3 l2n qp e2 0 npn13G2 Nx=1
-xl4 l2p qn e2 0 npn13G2 Nx=1
-il1 e1 0 0.7m
-il2 e2 0 0.7m
-.ends demuxin
-xload qp qn vcc demuxin
-xload180 q180p q180n vcc demuxin
+* each slicer's demux12, with a load on each output like demux12_slow's data input
+* demux12_slow's input is two pairs of one instance a side, one pair tracking at 150 uA while the other
+* holds; here both pairs run at 75 uA, so the bases carry the same diffusion charge and both pairs'
+* junctions, with no clock of their own.
+.subckt slowin dp dn vcc
+.nodeset v(ib)=0.82
+ibias 0 ib 100u
+xmb ib ib 0 0 sg13_hv_nmos w=5u l=0.5u ng=1 m=4
+xr0p vcc c0p 0 rppd w=1u l=9u m=1 b=0
+xr0n vcc c0n 0 rppd w=1u l=9u m=1 b=0
+xq0p c0n dp e0 0 npn13G2 Nx=1
+xq0n c0p dn e0 0 npn13G2 Nx=1
+xm0 e0 ib 0 0 sg13_hv_nmos w=5u l=0.5u ng=1 m=3
+xr1p vcc c1p 0 rppd w=1u l=9u m=1 b=0
+xr1n vcc c1n 0 rppd w=1u l=9u m=1 b=0
+xq1p c1n dp e1 0 npn13G2 Nx=1
+xq1n c1p dn e1 0 npn13G2 Nx=1
+xm1 e1 ib 0 0 sg13_hv_nmos w=5u l=0.5u ng=1 m=3
+.ends slowin
+* Every latch starts in the state of a high slicer output, like the slicers' own presets.
+.subckt demux dp dn ckp ckn vcc
+.nodeset v(ib)=0.9
+.nodeset v(xd.m0p)={vdd} v(xd.m0n)={vdd-0.4} v(xd.s0p)={vdd} v(xd.s0n)={vdd-0.4} v(q0p)={vdd} v(q0n)={vdd-0.4}
+.nodeset v(xd.m1p)={vdd} v(xd.m1n)={vdd-0.4} v(q1p)={vdd} v(q1n)={vdd-0.4}
+ibias 0 ib 100u
+xd dp dn ckp ckn q0p q0n q1p q1n ib vcc 0 demux12
+xs0 q0p q0n vcc slowin
+xs1 q1p q1n vcc slowin
+.ends demux
+* Each first-stage demux12 takes the divider phase that samples its own slicer mid-bit, as in the lane.
+xdemux qp qn qqp qqn vcc demux
+xdemux180 q180p q180n qip qin vcc demux
 
 * differential probes
 eqd qd 0 qp qn 1
@@ -88,7 +105,11 @@ edd dd 0 dp dn 1
 eckd ckd 0 ckbp ckbn 1
 
 .control
+* Every transient's last time point is checked, and every measure starts from a sentinel, so a
+* failed or short step stops the bench with an error instead of a threshold read from an old plot.
 * Vectors shared between analyses live in the const plot, so they are made before the first one.
+let unread = 1e30
+let finished = 0
 let gain = 0
 let vos = 0
 let low_lo = -0.032
@@ -101,20 +122,34 @@ let step = 0
 * obuf's DC gain and output offset, from the operating points at 0 and +10 mV at its input
 * Transient operating points, because the DC operating point fails at ff_cold in some samples
 * (NaN in the clock buffer) where the transient's converges.
-tran 1p 1p
-meas tran vd0 find v(dd) at=0
-let const.vos = vd0
-alter vtest dc=0.01
-tran 1p 1p
-meas tran vd1 find v(dd) at=0
-let const.gain = (vd1 - vos)/0.01
+foreach level 0 0.01
+  alter vtest dc=$level
+  destroy all
+  let const.finished = 0
+  tran 1p 1p
+  let const.finished = vecmax(time)
+  if finished lt 0.999e-12
+    echo "Error: slicer_offset: the operating point at $level V ended at $&finished s"
+    quit 1
+  end
+  let vd = unread
+  meas tran vd find v(dd) at=0
+  if abs(vd) gt 1
+    echo "Error: slicer_offset: obuf's output at $level V was not read"
+    quit 1
+  end
+  if $level eq 0
+    let const.vos = vd
+  else
+    let const.gain = (vd - vos)/0.01
+  end
+end
 alter vtest dc=0
 let obuf_gain = gain
 let obuf_offset_mv = 1e3*vos
 print obuf_gain obuf_offset_mv
-* A failed operating point leaves no result and a gain near 0: stop, so no threshold is printed.
-if gain < 1
-  echo "slicer_offset: obuf's gain reads $&gain, so an operating point failed"
+if gain lt 1
+  echo "Error: slicer_offset: obuf's gain reads $&gain, so an operating point failed"
   quit 1
 end
 
@@ -127,15 +162,28 @@ while step < 7
   alterparam vlow = $&slow
   alterparam vhigh = $&shigh
   reset
+  destroy all
+  let const.finished = 0
   tran 5p 1.1n 0 2p
-  meas tran qlow find v(qd) at=0.67n
-  meas tran qhigh find v(qd) at=1.07n
-  if qlow gt 0
+  let const.finished = vecmax(time)
+  if finished lt 1.099e-9
+    echo "Error: slicer_offset: step $&step stopped at $&finished s of 1.1 ns"
+    quit 1
+  end
+  let decision_low = unread
+  let decision_high = unread
+  meas tran decision_low find v(qd) at=0.67n
+  meas tran decision_high find v(qd) at=1.07n
+  if abs(decision_low) + abs(decision_high) gt 10
+    echo "Error: slicer_offset: the decisions of step $&step were not read"
+    quit 1
+  end
+  if decision_low gt 0
     let const.low_hi = vlow
   else
     let const.low_lo = vlow
   end
-  if qhigh gt 0
+  if decision_high gt 0
     let const.high_hi = vhigh
   else
     let const.high_lo = vhigh
@@ -145,8 +193,14 @@ end
 
 * where the clock falls in its bit: bit 2 starts at the slicer input where +a turns to -a,
 * and the ck0 clock that samples it crosses this later
+let tedge = unread
+let tclock = unread
 meas tran tedge when v(dd)=0 fall=1 td=220p
 meas tran tclock when v(ckd)=0 rise=2
+if abs(tedge) + abs(tclock) gt 10
+  echo "Error: slicer_offset: the clock's place in its bit was not read"
+  quit 1
+end
 let clock_in_bit_ps = (tclock - tedge)*1e12
 print clock_in_bit_ps
 
