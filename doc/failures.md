@@ -171,6 +171,14 @@ Figures are from schematic simulations at the corner named.
   sample 29 of 30): the transient operating point at +10 mV failed, obuf's gain read 0, and the
   bisection printed -31.75 mV, the edge of its range, as the offset. Fix: the bench stops with an
   error when obuf's gain reads under 1 (it is 1.6 to 2.1 at every corner). That sample stays unmeasured.
+- **The slicer benches could still print figures from a failed run** (design review 47): a
+  `slicer_offset` step whose transient stopped was judged on the previous step's plot, `slicer` read its
+  decisions with no check, and both loaded each slicer with a stand-in of ideal resistors and current
+  sinks for `demux12`. Fix: each transient's last time point is compared with its stop time and each
+  measure starts from a sentinel, and a miss stops the bench with an error; each slicer drives a real
+  `demux12` on the divider phase that samples it mid-bit, with two pairs like `demux12_slow`'s input on
+  each output. With that load tt sample 29 converges, and offset 4 sigma reads 8.4, 10.3, 7.4 and
+  7.1 mV (tt, ss_hot, ss_cold, ff_cold, 30 samples each), so ss_hot stays over its 10 mV budget.
 
 - **The lane's energy at tt rose to 12.6 pJ/bit** (CI run of a477f7e; 126.3 mW) against the 12.5 pJ/bit
   that the redraw was to stay under: the eight-instance slicers and obuf at half its former output
