@@ -6,6 +6,9 @@ class MeasurementError(ValueError):
     pass
 
 
+PRBS7_PERIOD = 127
+
+
 def prbs7(count, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1), one bit a step, from a non-zero seed."""
     if not 0 < seed < 128:
@@ -47,13 +50,15 @@ def align_stream(received, sent, streams, lags):
     return best
 
 
-def compare_streams(streams, sent, lags, order=None):
+def compare_streams(streams, sent, lags, order=None, period=None):
     """Align each of N parallel streams and count bit errors over all of them.
 
     Consecutive sent bits go to consecutive streams in `order` (stream indices in time order, the
     order in which the gearbox assembles a word; natural order when None), so the lag of the stream at
-    position p must be the first one's plus p. Any other set of lags means the data were not what the
-    lane should deliver (two swapped streams, say), and every bit counts as wrong.
+    position p must be the first one's plus p, modulo the pattern's `period` when it repeats (PRBS7
+    every 127 bits, where each stream's best lag is the smallest, so a first lag of 122 puts the sixth
+    stream at 0). Any other set of lags means the data were not what the lane should deliver (two
+    swapped streams, say), and every bit counts as wrong.
     Returns a dict with errors, bits, lags (by stream index) and whether they follow the order.
     """
     count = len(streams)
@@ -64,7 +69,14 @@ def compare_streams(streams, sent, lags, order=None):
         raise MeasurementError(f"the stream order {order} is not a permutation of the {count} streams")
     found = [align_stream(stream, sent, count, lags) for stream in streams]
     first = found[order[0]][0]
-    interleaved = all(found[stream][0] == first + position for position, stream in enumerate(order))
+    if period is not None and period < count:
+        raise MeasurementError(f"a pattern period of {period} is shorter than the {count} streams")
+
+    def follows(lag, position):
+        step = lag - first - position
+        return step == 0 if period is None else step % period == 0
+
+    interleaved = all(follows(found[stream][0], position) for position, stream in enumerate(order))
     bits = sum(compared for _, _, compared in found)
     errors = sum(errors for _, errors, _ in found) if interleaved else bits
     return {"errors": errors, "bits": bits, "lags": [lag for lag, _, _ in found], "interleaved": interleaved}

@@ -97,3 +97,43 @@ def test_clock_placement_from_the_predicted_middle():
     assert lane.clock_placement(later) == pytest.approx(97e-12, abs=1e-15)
     wrapped = dict(predicted, centre=5.020e-9)
     assert lane.clock_placement(wrapped) == pytest.approx(1e-12, abs=1e-15)
+
+
+def lagged_words(first_lag, swap=None):
+    """Words whose first stream in the gearbox's order sits at `first_lag` in PRBS7, as the deserialisers
+    give them (slot 0 the oldest), with two deserialisers' outputs swapped."""
+    bits = prbs7(32 * 18)
+    words = np.zeros((12, 32), dtype=np.uint8)
+    for place, stream in enumerate(GEARBOX_ORDER):
+        for slot in range(WORD_BITS):
+            words[:, WORD_BITS * stream + slot] = bits[first_lag + np.arange(12) * 32 + slot * STREAMS + place]
+    if swap:
+        a, b = (slice(WORD_BITS * stream, WORD_BITS * (stream + 1)) for stream in swap)
+        words[:, a], words[:, b] = words[:, b].copy(), words[:, a].copy()
+    return words, bits
+
+
+def test_a_clean_lane_at_first_lag_122_passes():
+    print("first stream at lag 122: the later ones sit at 123 to 126, then 0, 1 and 2, modulo 127")
+    words, bits = lagged_words(122)
+    result = lane.compare_words(words, bits)
+    assert [result["lags"][stream] for stream in GEARBOX_ORDER] == [122, 123, 124, 125, 126, 0, 1, 2]
+    assert result["interleaved"] and result["errors"] == 0 and result["bits"] > 300
+
+
+@pytest.mark.parametrize("swap", [(2, 6), (4, 0), (1, 5)])
+def test_swapped_streams_at_first_lag_122_still_fail(swap):
+    print(f"deserialisers {swap} swapped with the first stream at lag 122: every bit counts as wrong")
+    words, bits = lagged_words(122, swap)
+    result = lane.compare_words(words, bits)
+    assert not result["interleaved"]
+    assert result["errors"] == result["bits"] > 0
+
+
+def test_a_plain_lag_test_fails_the_clean_lane_at_122():
+    print("without the period, a clean lane at lag 122 reads every bit wrong")
+    words, bits = lagged_words(122)
+    plain = compare_streams(streams_from_words(words), bits, range(0, len(bits) - 32), GEARBOX_ORDER)
+    assert not plain["interleaved"] and plain["errors"] == plain["bits"]
+    with pytest.raises(MeasurementError):
+        compare_streams(streams_from_words(words), bits, range(0, 8), GEARBOX_ORDER, period=4)

@@ -211,6 +211,32 @@ def test_agreement_measures_both_eyes_over_the_lanes_bits():
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_closed_eyes_give_no_model_error():
+    print("two closed eyes of -100 and -90 mV, or one closed eye, fail the comparison; an open pair passes")
+    for model_height, lane_height in ((-0.100, -0.090), (0.1, -0.09), (-0.09, 0.1), (0.0, 0.1)):
+        with pytest.raises(lane.ClosedEyeError, match="closed"):
+            lane.model_error_pct(model_height, lane_height)
+    assert lane.model_error_pct(0.09, 0.1) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("closed", ["lane", "model"])
+def test_a_closed_eye_leaves_out_the_model_error_and_keeps_the_rest(closed, capsys):
+    print(f"the {closed}'s eye closed at -100 mV by one bit sent at -0.3 V: no model_error_pct, a line says why, "
+          "and the model's own eye is still given")
+    bits = prbs7(300)
+    unit = 100e-12
+    search = np.arange(0, 1e-9, 10e-12)
+    marks = {150: -0.3}
+    time, model_wave = marked_nrz(bits, unit, 0.2, 230e-12, marks if closed == "model" else {})
+    _, lane_wave = marked_nrz(bits, unit, 0.2, 330e-12, marks if closed == "lane" else {})
+    lane_eye = window_eye(time, lane_wave, bits, 0.0, 1e-9, time[-1], unit, search)
+    predicted = {"time": time, "waveform": model_wave, "start": 0.0, "stop": time[-1]}
+    figures = lane.agreement(predicted, lane_eye, bits, 1e-9)
+    assert "model_error_pct" not in figures
+    assert figures["model_eye_height_mv"] == pytest.approx(-100.0 if closed == "model" else 400.0)
+    assert f"no model_error_pct: the {closed} eye is closed" in capsys.readouterr().out
+
+
 def test_a_failed_code_is_named_and_counted(tmp_path, monkeypatch, capsys):
     print("code 16 fails after code 0: its raw holds code 0's plot, and the run names it")
     codes = (0, 16, 31)
