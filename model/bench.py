@@ -23,6 +23,9 @@ ADAPTATION_BENCHES = {
     "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
 }
 
+# offsets taken out of each eye height, in sigmas
+OFFSET_SIGMAS = 4
+
 # channels of the statistical eye
 EYE_CHANNELS = ("short", "long", "20db", "30db")
 PLOTTED = ("short", "long")
@@ -86,6 +89,20 @@ def model_eye(corner, fit, response, codes, label):
     return result, noise
 
 
+def offset_4sigma(path_offsets, slicer_offsets):
+    """4 sigma of the data path's and the slicer's offsets together, from their mismatch samples."""
+    for name, offsets in (("data path", path_offsets), ("slicer", slicer_offsets)):
+        if np.size(offsets) < 2 or not np.all(np.isfinite(offsets)):
+            raise MeasurementError(f"the {name}'s offset needs two or more finite samples")
+    return OFFSET_SIGMAS * float(np.hypot(np.std(path_offsets, ddof=1), np.std(slicer_offsets, ddof=1)))
+
+
+def offset_free_height(height, offset):
+    """The eye height left with an offset of `offset` either way at the slicer."""
+    # an offset x moves the threshold off the eye's middle, leaving height - 2|x| open on both sides of it
+    return height - 2 * offset
+
+
 def lane_waveform(name, fit, response, codes, bits, start):
     """The model's slicer-input waveform for the lane's bits sent from `start`, with the whole delay
     of the lane's channel (ladder and T line), on the lane's own time axis."""
@@ -138,11 +155,14 @@ def main():
 
         print(f"model: {corner.name}, AC of the front end at every code", flush=True)
         response = blocks.front_response(corner)
+        # the bench fails above when a code's transfer could not be simulated, so this is 0 when printed
         figures["front_failed_codes"] = len(blocks.FRONT_FAILED_CODES)
+        figures["front_retried_codes"] = len(blocks.FRONT_RETRIED_CODES)
         for stage in range(1, blocks.STAGES + 1):
             figures[f"stage{stage}_boost_db"] = blocks.boost_db(response, stage, FULL)
 
         run = f"model from schematic blocks at {corner.name}\nmade by signoff sim signoff/scire.toml model --corner {corner.name}"
+        eye_codes = {}
         for name in EYE_CHANNELS:
             codes, opening = best_codes(fits[name], response)
             print(f"model: {name} channel, codes {codes} open {1e3 * opening:.1f} mV without noise", flush=True)
@@ -152,7 +172,9 @@ def main():
                 eye.plot_eye(result, corner.folder / f"eye_{name}.png", title)
                 if name == "long":
                     eye.plot_bathtub(result, corner.folder / "bathtub_long.png", title)
+            eye_codes[name] = codes
             figures[f"eye_height_{name}_mv"] = 1e3 * result.height
+            figures[f"eye_height_{name}_no_offset_mv"] = 1e3 * result.height
             figures[f"eye_width_{name}_ui"] = result.width
             figures[f"noise_{name}_mv"] = 1e3 * noise
             for stage, code in enumerate(codes, start=1):
@@ -161,6 +183,16 @@ def main():
         print(f"model: {corner.name}, slicer offsets", flush=True)
         offsets = blocks.slicer_offsets(corner)
         figures["slicer_offset_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
+
+        # the data path's offset at each eye's codes, and both offsets taken out of each eye's height
+        print(f"model: {corner.name}, data path offsets at the eyes' codes", flush=True)
+        paths = blocks.path_offsets(corner, eye_codes.values())
+        for name, codes in eye_codes.items():
+            offset = offset_4sigma(paths[codes], offsets)
+            figures[f"path_offset_4sigma_{name}_mv"] = 1e3 * OFFSET_SIGMAS * float(np.std(paths[codes], ddof=1))
+            figures[f"path_offset_mean_{name}_mv"] = 1e3 * float(np.mean(paths[codes]))
+            figures[f"offset_4sigma_{name}_mv"] = 1e3 * offset
+            figures[f"eye_height_{name}_mv"] = offset_free_height(figures[f"eye_height_{name}_no_offset_mv"], 1e3 * offset)
 
         # the adaptation's blocks, for the loop that the logic closes
         for name in ADAPTATION_BENCHES:
@@ -188,6 +220,7 @@ def main():
                       flush=True)
         figures["out_of_reach_30db"] = int(ended["30db"]["oor"] == 1 and not ended["30db"]["ready"])
         figures["adaptation_cases_failed"] = sum(not r["passed"] for r in ended.values())
+        figures["noise_retried_decks"] = len(blocks.FRONT_RETRIED_NOISE)
     except (MeasurementError, channel.ChannelFitError, eye.EyeError, adaptation.AdaptationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -197,7 +230,8 @@ def main():
     figures |= {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}
     print(f"model: eyes at the codes that open them most, at {ERROR_RATE:g}, with the front end's noise from .noise "
           f"at those codes and assumed jitter of {1e12 * RANDOM_JITTER:g} ps rms and "
-          f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac", flush=True)
+          f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac; each eye height less twice the {OFFSET_SIGMAS} sigma of "
+          f"the data path's and the slicer's offsets together (the _no_offset heights keep them)", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

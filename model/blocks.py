@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from model.measure import MeasurementError, crossings
-from model.spice import printed_figures, run_ngspice, simulate
+from model.spice import printed_figures, refuse_failed_operating_point, run_ngspice, simulate
 from model.top import PORTS, ROOT, cut_subckt, held_inputs
 
 CODES = range(32)
@@ -33,12 +33,13 @@ def front_subckt():
     return cut_subckt("scire_rx_signal", lambda word: word in SIGNAL_INSTANCES)
 
 
-def front_deck(corner, control, title):
+def front_deck(corner, control, title, seed=None, nodeset=""):
     """The signal path from a 1 V open-circuit differential source behind 50 ohm per side, coupled to
-    the pads as the board couples the channel, with the bench clock held."""
+    the pads as the board couples the channel, with the bench clock held; with a mismatch seed, and
+    with .nodeset lines to start its operating point from."""
     words = " ".join(f"w{index}" for index in range(32))
     return f"""SCIRE model, {title}
-{corner.models()}
+{corner.models(seed=seed)}
 .include {corner.netlist}
 .include {ROOT}/spice/eq_stage.sp
 .include signal.sp
@@ -60,7 +61,7 @@ ccouplep chp pad_p 100n
 ccouplen chn pad_n 100n
 
 x1 {PORTS.format(words=words)} scire_rx_signal
-
+{nodeset}
 .control
 set num_threads=1
 set filetype=binary
@@ -68,6 +69,11 @@ set filetype=binary
 .endc
 .end
 """
+
+
+def codes_levels(corner, codes):
+    """alter lines that put the three stages at their codes."""
+    return [line for stage, code in enumerate(codes, start=1) for line in code_levels(corner, code, stage)]
 
 
 def code_levels(corner, code, stage):
@@ -128,8 +134,64 @@ def gray_rank(code):
 GRAY_CODES = tuple(sorted(CODES, key=gray_rank))
 
 
-# codes whose operating point failed in the last front-end run, for the bench to print
+# Neighbours whose operating point a failed deck is run again from. A failed operating point costs
+# 75 to 110 CPU seconds, a converged one 2 to 3.
+RETRY_NEIGHBOURS = 4
+
+
+def neighbours(codes, first_bits=()):
+    """Codes one DAC bit away from `codes` in one stage: engaged stages first, the last one first, and
+    within a stage the bits in `first_bits` first. At tt the front end at (10, 10, 10) converged from
+    (10, 10, 14) and not from (14, 14, 14)."""
+    stages = sorted(range(len(codes)), key=lambda stage: (codes[stage] == 0, -stage))
+    bits = list(dict.fromkeys(list(first_bits) + list(range(5))))
+    for stage in stages:
+        for bit in bits:
+            neighbour = list(codes)
+            neighbour[stage] ^= 1 << bit
+            yield tuple(neighbour)
+
+
+def nodeset_lines(run):
+    """.nodeset lines holding every circuit node at its value in an operating point's raw file; the
+    devices' internal nodes (named with #) take no nodeset."""
+    return "\n".join(f".nodeset {name}={float(np.real(values[0])):.9g}" for name, values in run.items()
+                     if name.startswith("v(") and "#" not in name)
+
+
+def operating_point(corner, codes, label):
+    """The signal path's operating point at three codes as .nodeset lines, or None when it fails."""
+    control = codes_levels(corner, codes) + ["op", f"write {label}.raw all"]
+    try:
+        run = simulate(corner.folder, f"{label}.sp", front_deck(corner, "\n".join(control),
+                                                                  f"operating point at codes {codes}"), f"{label}.raw")
+    except MeasurementError:
+        return None
+    return nodeset_lines(run)
+
+
+def from_neighbour(corner, codes, label, run, first_bits=()):
+    """Run a deck whose operating point failed at `codes` again from the operating point of a neighbour
+    (`neighbours`), up to RETRY_NEIGHBOURS of them. `run(nodeset, deck)` simulates the deck with those
+    .nodeset lines and raises MeasurementError when it fails. Returns its result and the neighbour."""
+    tried = []
+    for neighbour in list(neighbours(codes, first_bits))[:RETRY_NEIGHBOURS]:
+        tried.append(neighbour)
+        nodeset = operating_point(corner, neighbour, f"{label}_op{len(tried)}")
+        if nodeset is None:
+            continue
+        try:
+            return run(nodeset, f"{label}_retry{len(tried)}"), neighbour
+        except MeasurementError as error:
+            print(f"model: {label} at codes {codes} failed again from codes {neighbour}: {error}", flush=True)
+    raise MeasurementError(f"{label}: the operating point at codes {codes} failed, and again from each of the "
+                           f"operating points at {tried}")
+
+
+# codes whose transfer could not be simulated in the last front-end run, and the codes that needed a
+# run from a neighbour's operating point with that neighbour, for the bench to print
 FRONT_FAILED_CODES = []
+FRONT_RETRIED_CODES = {}
 
 
 def front_response(corner, codes=GRAY_CODES):
@@ -142,18 +204,38 @@ def front_response(corner, codes=GRAY_CODES):
     (corner.folder / "signal.sp").write_text(front_subckt())
     codes = list(codes)
     runs, failed = ac_chain(corner, codes, "front_ac", "ac")
-    FRONT_FAILED_CODES[:] = failed
-    if failed:
-        # Known and open (signoff/pending, model_front_op): code 24 at ff_cold, tried by hand after a
-        # fresh code 25 and on its own, was still in ngspice's fallbacks after 3 CPU minutes each.
-        print(f"model: the front end's operating point failed at codes {sorted(failed)}; ngspice wrote the "
-              "previous code's AC under their names, and the model uses it there", flush=True)
+    FRONT_FAILED_CODES[:] = []
+    FRONT_RETRIED_CODES.clear()
+    # ngspice wrote the previous code's AC under a failed code's name, so each failed code runs again
+    for code in failed:
+        place = codes.index(code)
+        first_bits = [(code ^ codes[place - 1]).bit_length() - 1] if place else []
+
+        def ac_run(nodeset, deck, code=code):
+            control = codes_levels(corner, (code,) * STAGES) + [
+                f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}", f"write {deck}.raw {saved_nodes()}"]
+            return simulate(corner.folder, f"{deck}.sp", front_deck(corner, "\n".join(control), f"front end AC at code "
+                                                                   f"{code}", nodeset=nodeset), f"{deck}.raw")
+        try:
+            runs[place], neighbour = from_neighbour(corner, (code,) * STAGES, f"front_ac{code}", ac_run, first_bits)
+        except MeasurementError as error:
+            print(f"model: {error}", flush=True)
+            FRONT_FAILED_CODES.append(code)
+            continue
+        FRONT_RETRIED_CODES[code] = neighbour
+    if FRONT_RETRIED_CODES:
+        print("model: the front end's operating point failed in the chain at codes "
+              + ", ".join(f"{code} (converged from {neighbour})" for code, neighbour in FRONT_RETRIED_CODES.items()),
+              flush=True)
+    if FRONT_FAILED_CODES:
+        raise MeasurementError(f"the front end's transfer could not be simulated at codes {FRONT_FAILED_CODES}")
 
     def difference(run, node):
         return run[f"v(x1.{node}p)"] - run[f"v(x1.{node}n)"]
 
     frequency = runs[0]["frequency"].real
-    response = {"frequency": frequency, "input": {}, "stages": {stage: {} for stage in range(1, STAGES + 1)}}
+    response = {"frequency": frequency, "input": Transfers("the input network"),
+                "stages": {stage: Transfers(f"stage {stage}") for stage in range(1, STAGES + 1)}}
     for code, run in zip(codes, runs):
         if run["frequency"].size != frequency.size:
             raise MeasurementError(f"the AC run at code {code} has a different frequency grid")
@@ -165,9 +247,24 @@ def front_response(corner, codes=GRAY_CODES):
         for stage in range(1, STAGES + 1):
             response["stages"][stage][code] = nodes[stage] / nodes[stage - 1]
         response.setdefault("obuf", nodes[4] / nodes[3])
-    response["input"] = dict(sorted(response["input"].items()))
-    response["stages"] = {stage: dict(sorted(values.items())) for stage, values in response["stages"].items()}
+    response["input"] = Transfers("the input network", sorted(response["input"].items()))
+    response["stages"] = {stage: Transfers(f"stage {stage}", sorted(values.items()))
+                          for stage, values in response["stages"].items()}
     return response
+
+
+class Transfers(dict):
+    """Transfers by code; a code that was not simulated raises a MeasurementError that names it."""
+
+    def __init__(self, name, items=()):
+        super().__init__(items)
+        self.name = name
+
+    def __missing__(self, code):
+        raise MeasurementError(f"{self.name} has no simulated transfer at code {code}")
+
+    def __reduce__(self):
+        return Transfers, (self.name, list(self.items()))
 
 
 def cascade(response, codes):
@@ -185,26 +282,44 @@ def boost_db(response, stage, code, at=5e9, reference=10e6):
 
 
 def front_noise(corner, codes, label):
-    """Integrated noise at the slicer input at three codes, from .noise (KLU off, as it breaks .noise)."""
-    control = []
-    for stage, code in enumerate(codes, start=1):
-        control += code_levels(corner, code, stage)
-    control += [f"noise v(x1.dp,x1.dn) vsrcp dec 20 {AC_START:g} {AC_STOP:g}", "setplot noise2",
-                "let noise_uv = 1e6 * onoise_total", "print noise_uv"]
-    deck = f"noise_{label}.sp"
+    """Integrated noise at the slicer input at three codes, from .noise (KLU off, as it breaks .noise).
+    A failed operating point runs again from a neighbour's (`from_neighbour`)."""
+    codes = tuple(codes)
+    control = codes_levels(corner, codes) + [
+        f"noise v(x1.dp,x1.dn) vsrcp dec 20 {AC_START:g} {AC_STOP:g}", "setplot noise2",
+        "let noise_uv = 1e6 * onoise_total", "print noise_uv"]
     (corner.folder / "signal.sp").write_text(front_subckt())
-    printed = run_printed(corner, deck, front_deck(corner, "\n".join(control), f"noise at codes {codes}"))
-    if "noise_uv" not in printed:
-        raise MeasurementError(f"{deck} printed no integrated noise")
-    return printed["noise_uv"] * 1e-6
+
+    def noise_run(nodeset, deck):
+        text = front_deck(corner, "\n".join(control), f"noise at codes {codes}", nodeset=nodeset)
+        printed = run_printed(corner, f"{deck}.sp", text, refuse=True)
+        if "noise_uv" not in printed:
+            raise MeasurementError(f"{deck}.sp printed no integrated noise")
+        return printed["noise_uv"] * 1e-6
+
+    try:
+        return noise_run("", f"noise_{label}")
+    except MeasurementError as error:
+        print(f"model: {error}; running it again from a neighbour's operating point", flush=True)
+    noise, neighbour = from_neighbour(corner, codes, f"noise_{label}", noise_run)
+    FRONT_RETRIED_NOISE[codes] = neighbour
+    print(f"model: the noise at codes {codes} converged from the operating point at {neighbour}", flush=True)
+    return noise
 
 
-def run_printed(corner, deck, text):
-    """Run a deck that prints figures and return them."""
+# noise decks that needed a neighbour's operating point, by codes
+FRONT_RETRIED_NOISE = {}
+
+
+def run_printed(corner, deck, text, refuse=False):
+    """Run a deck that prints figures and return them; with `refuse`, a failed operating point in its
+    log raises, because ngspice then prints the previous analysis's values."""
     (corner.folder / deck).write_text(text)
     done = run_ngspice(corner.folder, deck)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode})")
+    if refuse:
+        refuse_failed_operating_point(done.stdout + done.stderr, deck)
     return printed_figures(done.stdout)
 
 
@@ -300,6 +415,48 @@ write offset.raw v(dp) v(dn) v(xdut.mp) v(xdut.mn)
         offsets.append(rising_zero(sweep["v(dp)"] - sweep["v(dn)"], sweep["v(xdut.mp)"] - sweep["v(xdut.mn)"],
                                    f"slicer sample {seed}"))
     return np.array(offsets)
+
+
+def path_offsets(corner, code_sets, samples=OFFSET_SAMPLES):
+    """Offset at the slicer input, v(dp) - v(dn) with no input, of the signal path (pads, termination,
+    bias, the three stages and their DACs, obuf with the slicers and the adaptation blocks as its load)
+    in `samples` mismatch draws, at each set of codes. One deck a seed holds an operating point at each
+    set; a seed whose deck fails runs each set again from the operating point without mismatch there.
+    Returns {codes: offsets in volts}."""
+    code_sets = list(dict.fromkeys(tuple(codes) for codes in code_sets))
+    (corner.folder / "signal.sp").write_text(front_subckt())
+    nominal = {}
+
+    def control(sets):
+        lines = []
+        for index, codes in enumerate(sets):
+            lines += codes_levels(corner, codes) + ["op", f"let offset{index} = v(x1.dp) - v(x1.dn)", f"print offset{index}"]
+        return "\n".join(lines)
+
+    def offsets_of(deck, sets, seed, nodeset=""):
+        text = front_deck(corner, control(sets), f"data path offset at codes {sets}, mismatch seed {seed}", seed, nodeset)
+        printed = run_printed(corner, deck, text, refuse=True)
+        missing = [index for index in range(len(sets)) if f"offset{index}" not in printed]
+        if missing:
+            raise MeasurementError(f"{deck} printed no offset at codes {[sets[index] for index in missing]}")
+        return [printed[f"offset{index}"] for index in range(len(sets))]
+
+    offsets = {codes: [] for codes in code_sets}
+    for seed in range(1, samples + 1):
+        try:
+            found = offsets_of(f"path_offset_{seed}.sp", code_sets, seed)
+        except MeasurementError as error:
+            print(f"model: {error}; each set of codes runs again from its operating point without mismatch", flush=True)
+            found = []
+            for index, codes in enumerate(code_sets):
+                if codes not in nominal:
+                    nominal[codes] = operating_point(corner, codes, f"path_offset_op{index}")
+                    if nominal[codes] is None:
+                        raise MeasurementError(f"the signal path's operating point at codes {codes} failed") from None
+                found += offsets_of(f"path_offset_{seed}_{index}.sp", [codes], seed, nominal[codes])
+        for codes, value in zip(code_sets, found):
+            offsets[codes].append(value)
+    return {codes: np.array(values) for codes, values in offsets.items()}
 
 
 def rising_zero(x, y, name):

@@ -1,6 +1,7 @@
 """Tests of the model's block runs and its lane prediction arithmetic."""
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -207,3 +208,134 @@ def test_worst_case_opening_searches_half_a_ui_about_the_peak():
     print("at the spike 2 (0.58 - 0.32) = 0.52 V; 0.8 UI later, outside the search, 0.79 V would open")
     time, pulse = spike_pulse()
     assert bench.worst_case_opening(time, pulse) == pytest.approx(0.52, rel=1e-6)
+
+
+def test_neighbours_one_bit_away_engaged_stages_last_first():
+    print("(13, 0, 0): stage 1's five bits first, then the idle stages; (10, 10, 10) with bit 2 first")
+    assert list(blocks.neighbours((13, 0, 0)))[:5] == [(12, 0, 0), (15, 0, 0), (9, 0, 0), (5, 0, 0), (29, 0, 0)]
+    assert list(blocks.neighbours((10, 10, 10), [2]))[:3] == [(10, 10, 14), (10, 10, 11), (10, 10, 8)]
+    found = list(blocks.neighbours((31, 31, 0)))
+    assert len(found) == 15 and found[0] == (31, 30, 0) and found[5] == (30, 31, 0)
+    assert all(sum(bin(a ^ b).count("1") for a, b in zip(codes, (31, 31, 0))) == 1 for codes in found)
+
+
+def test_a_missing_code_is_refused_by_name_where_the_logic_drives_it():
+    print("a response without code 10, as when its operating point failed: the adaptation's front end, "
+          "driven at a1 = 10, raises an error that names the code, and a ValueError, as the cocotb cases catch")
+    from model import adaptation
+    from tests.test_adaptation import FIGURES
+    import pickle
+    frequency = np.logspace(6, 10.6, 60)
+    ones = np.ones(frequency.size, dtype=complex)
+    kept = [code for code in blocks.CODES if code != 10]
+    response = {"frequency": frequency, "obuf": ones,
+                "input": blocks.Transfers("the input network", [(code, ones) for code in kept]),
+                "stages": {stage: blocks.Transfers(f"stage {stage}", [(code, ones) for code in kept]) for stage in (1, 2, 3)}}
+    response = pickle.loads(pickle.dumps(response))
+    front = adaptation.FrontEnd(lambda f: 0.5 * np.ones(np.shape(f), dtype=complex), response, FIGURES)
+    driven = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=5, lf=0, cal=0, trim=0, swap=0)
+    front.compare(driven)
+    with pytest.raises(MeasurementError, match="no simulated transfer at code 10") as refused:
+        front.compare(driven | {"a1": 10})
+    assert isinstance(refused.value, ValueError) and not isinstance(refused.value, KeyError)
+    with pytest.raises(MeasurementError, match="stage 2 has no simulated transfer at code 10"):
+        blocks.cascade(response, (0, 10, 0))
+
+
+def test_nodeset_lines_hold_circuit_nodes_only():
+    run = {"v(x1.dp)": np.array([2.25 + 0j]), "v(n.x1.xm1.nsg13_lv_nmos#gp)": np.array([0.5]),
+           "i(vsupply)": np.array([-0.03])}
+    assert blocks.nodeset_lines(run) == ".nodeset v(x1.dp)=2.25"
+
+
+def test_each_ven_follows_a_nonzero_code_in_the_alter_lines_and_the_sources():
+    print("stage 2 and 3's ctle enable is on at every code but 0, in blocks.code_levels and in top.sources")
+    from model import top
+    corner = SimpleNamespace(vdd_lv=1.2)
+    for stage in (2, 3):
+        for code in blocks.CODES:
+            lines = [line for line in blocks.code_levels(corner, code, stage) if line.startswith("alter ven")]
+            assert lines == [f"alter ven{stage} dc = {1.2 if code else 0}"], (stage, code)
+    assert not any("ven" in line for line in blocks.code_levels(corner, 5, 1))
+    for codes in ((0, 0, 0), (13, 0, 0), (31, 16, 0), (31, 31, 1), (0, 7, 0)):
+        lines = top.sources(codes).splitlines()
+        for stage in (2, 3):
+            expected = f"ven{stage} en{stage} 0 {{{'vdd_lv' if codes[stage - 1] else 0}}}"
+            assert [line for line in lines if line.startswith(f"ven{stage} ")] == [expected], (codes, stage)
+
+
+def test_corner_runs_in_the_signoff_folder(tmp_path, monkeypatch):
+    print("with SIGNOFF_DIR set, the corner's decks go to that folder, so parallel corners keep apart")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    for name in ("ss_hot", "ff_cold"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / name))
+        corner = Corner()
+        assert corner.folder == tmp_path / name and corner.folder.is_dir()
+
+
+def test_offsets_taken_out_of_the_eye():
+    print("path sigma 3 mV and slicer sigma 4 mV: 4 sigma together 20 mV, so a 300 mV eye keeps 260 mV")
+    rng = np.random.default_rng(1)
+    path, slicer = rng.standard_normal(30), rng.standard_normal(30)
+    path = 3e-3 * (path - path.mean()) / path.std(ddof=1)
+    slicer = 4e-3 * (slicer - slicer.mean()) / slicer.std(ddof=1) + 1e-3
+    assert bench.offset_4sigma(path, slicer) == pytest.approx(20e-3, rel=1e-9)
+    assert bench.offset_free_height(300.0, 20.0) == pytest.approx(260.0)
+    with pytest.raises(MeasurementError):
+        bench.offset_4sigma(path[:1], slicer)
+    with pytest.raises(MeasurementError):
+        bench.offset_4sigma(np.append(path, np.nan), slicer)
+
+
+def test_path_offsets_one_deck_a_seed_and_a_failed_seed_run_again(tmp_path, monkeypatch):
+    print("three seeds at two sets of codes; seed 2's deck fails, so each set runs again from its operating "
+          "point without mismatch")
+    decks = {}
+
+    def fake_run_printed(corner, deck, text, refuse=False):
+        assert refuse
+        decks[deck] = text
+        if deck == "path_offset_2.sp":
+            raise MeasurementError("1 failed operating point message(s) in the log of path_offset_2.sp")
+        seed = int(deck.split("_")[2].split(".")[0])
+        if deck.startswith("path_offset_2_"):
+            return {"offset0": 1e-3 * (seed + 10 * int(deck[-4]))}
+        return {"offset0": 1e-3 * seed, "offset1": 1e-3 * (seed + 10)}
+
+    monkeypatch.setattr(blocks, "run_printed", fake_run_printed)
+    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: f".nodeset v(x1.dp)={sum(codes)}")
+    corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: f"* models seed {seed}", netlist="cells.spice",
+                             vdd=2.5, vdd_lv=1.2)
+    found = blocks.path_offsets(corner, [(31, 31, 0), (13, 0, 0), (31, 31, 0)], samples=3)
+    assert list(found) == [(31, 31, 0), (13, 0, 0)]
+    assert found[(31, 31, 0)] == pytest.approx([1e-3, 2e-3, 3e-3])
+    assert found[(13, 0, 0)] == pytest.approx([11e-3, 12e-3, 13e-3])
+    assert "* models seed 3" in decks["path_offset_3.sp"] and decks["path_offset_3.sp"].count("\nop\n") == 2
+    assert ".nodeset v(x1.dp)=13" in decks["path_offset_2_1.sp"] and "* models seed 2" in decks["path_offset_2_1.sp"]
+
+
+def test_a_noise_deck_whose_operating_point_fails_runs_again_from_a_neighbour(tmp_path, monkeypatch):
+    print("noise at (13, 0, 0) fails, (12, 0, 0)'s operating point fails too, and from (15, 0, 0) it runs")
+    decks = []
+
+    def fake_run_printed(corner, deck, text, refuse=False):
+        decks.append(deck)
+        assert refuse
+        if deck != "noise_short_retry2.sp":
+            raise MeasurementError(f"1 failed operating point message(s) in the log of {deck}")
+        assert ".nodeset v(x1.dp)=15" in text and "alter va1_0 dc = 1.2" in text and "alter va1_1 dc = 0" in text
+        return {"noise_uv": 2400.0}
+
+    points = {(12, 0, 0): None, (15, 0, 0): ".nodeset v(x1.dp)=15"}
+    monkeypatch.setattr(blocks, "run_printed", fake_run_printed)
+    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: points[codes])
+    corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: "* models", netlist="cells.spice", vdd=2.5,
+                             vdd_lv=1.2)
+    assert blocks.front_noise(corner, (13, 0, 0), "short") == pytest.approx(2.4e-3)
+    assert decks == ["noise_short.sp", "noise_short_retry2.sp"]
+    assert blocks.FRONT_RETRIED_NOISE[(13, 0, 0)] == (15, 0, 0)
+    points[(15, 0, 0)] = None
+    points |= {(9, 0, 0): None, (5, 0, 0): None}
+    with pytest.raises(MeasurementError, match="failed, and again from each"):
+        blocks.front_noise(corner, (13, 0, 0), "short")

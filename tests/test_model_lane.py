@@ -237,20 +237,66 @@ def test_a_closed_eye_leaves_out_the_model_error_and_keeps_the_rest(closed, caps
     assert f"no model_error_pct: the {closed} eye is closed" in capsys.readouterr().out
 
 
-def test_a_failed_code_is_named_and_counted(tmp_path, monkeypatch, capsys):
-    print("code 16 fails after code 0: its raw holds code 0's plot, and the run names it")
+def chain_simulate(runs, codes, failed, retry):
+    """A fake `simulate` for a chain of AC runs in which the codes in `failed` lose their operating
+    point (their raw files hold the previous code's plot), with `retry(deck, text)` answering the runs
+    from a neighbour's operating point."""
+    def fake(folder, deck, text, raws, refuse=True):
+        if deck == "front_ac.sp":
+            log = "".join(("AC operating point failed -\n" if code in failed else "") + f'binary raw file "ac{code}.raw"\n'
+                          for code in codes)
+            (folder / deck.replace(".sp", ".log")).write_text(log)
+            return [runs[index - 1] if code in failed else runs[index] for index, code in enumerate(codes)]
+        return retry(deck, text)
+    return fake
+
+
+def test_a_failed_code_is_run_again_from_a_neighbours_operating_point(tmp_path, monkeypatch, capsys):
+    print("code 16 fails after code 0 in the chain: it runs again from the operating point at (16, 16, 0), "
+          "one bit away in the bit that the chain stepped, and its transfer is code 16's own, not code 0's")
     codes = (0, 16, 31)
     runs, gains = synthetic_ac_runs(codes)
+    decks = {}
 
-    def fake_simulate(folder, deck, text, raws, refuse=True):
-        log = "".join(("AC operating point failed -\n" if code == 16 else "") + f'binary raw file "ac{code}.raw"\n'
-                      for code in codes)
-        (folder / deck.replace(".sp", ".log")).write_text(log)
-        return [runs[0], runs[0], runs[2]]
+    def retry(deck, text):
+        decks[deck] = text
+        if deck == "front_ac16_op1.sp":
+            return {"v(x1.dp)": np.array([2.2]), "v(x1.xslicer0.slatch)": np.array([1.9]), "i(vsupply)": np.array([1e-3]),
+                    "v(q.x1.xstage1.xq1.qnpn13g2#collci)": np.array([1.0])}
+        assert deck == "front_ac16_retry1.sp"
+        return runs[1]
 
-    monkeypatch.setattr(blocks, "simulate", fake_simulate)
+    monkeypatch.setattr(blocks, "simulate", chain_simulate(runs, codes, {16}, retry))
     corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: "* models", netlist="cells.spice", vdd=2.5,
                              vdd_lv=1.2)
-    blocks.front_response(corner, codes)
+    response = blocks.front_response(corner, codes)
+    assert blocks.FRONT_FAILED_CODES == [] and blocks.FRONT_RETRIED_CODES == {16: (16, 16, 0)}
+    for stage in (1, 2, 3):
+        assert response["stages"][stage][16] == pytest.approx(gains(16)[stage], rel=1e-12)
+    # the op at the neighbour sets stage 3 to 0, and the retry holds every circuit node at its value
+    neighbour = decks["front_ac16_op1.sp"]
+    assert "alter va3_4 dc = 0\n" in neighbour and "alter ven3 dc = 0" in neighbour and "alter va2_4 dc = 1.2" in neighbour
+    retried = decks["front_ac16_retry1.sp"]
+    assert ".nodeset v(x1.dp)=2.2\n.nodeset v(x1.xslicer0.slatch)=1.9" in retried
+    assert "#collci" not in retried and "i(vsupply)" not in retried
+    assert "alter va3_4 dc = 1.2" in retried and "alter va3_0 dc = 0" in retried
+    assert "16 (converged from (16, 16, 0))" in capsys.readouterr().out
+
+
+def test_a_code_that_fails_from_every_neighbour_fails_the_bench(tmp_path, monkeypatch):
+    print("code 16 fails in the chain and again from four neighbours: front_response raises and names it")
+    codes = (0, 16, 31)
+    runs, _ = synthetic_ac_runs(codes)
+    tried = []
+
+    def retry(deck, text):
+        tried.append(deck)
+        raise MeasurementError("1 failed operating point message(s)")
+
+    monkeypatch.setattr(blocks, "simulate", chain_simulate(runs, codes, {16}, retry))
+    corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: "* models", netlist="cells.spice", vdd=2.5,
+                             vdd_lv=1.2)
+    with pytest.raises(MeasurementError, match=r"could not be simulated at codes \[16\]"):
+        blocks.front_response(corner, codes)
     assert blocks.FRONT_FAILED_CODES == [16]
-    assert "failed at codes [16]" in capsys.readouterr().out
+    assert tried == [f"front_ac16_op{index}.sp" for index in range(1, blocks.RETRY_NEIGHBOURS + 1)]
