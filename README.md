@@ -96,10 +96,13 @@ pair's emitter node to `vee`, so every held pair keeps a DC level with the bench
 front end's 32 codes run in Gray order, one DAC bit a step. Run by hand on commit 6912a7d's cells,
 every code then converged at tt, ss_hot and ss_cold (213 to 289 CPU seconds), but code 24 failed at
 ff_cold. That slicer then failed the lane at ss_hot and ff_cold in the CI run of a452237, and the
-slicer is back to commit 5fd608b's cell, without the bleeds. The model names each code whose
-operating point failed, prints `front_failed_codes` and uses the previous code's AC there
-(`signoff/pending`, `model_front_op`); every other ngspice run of the model is refused if its log
-holds a failed operating point.
+slicer is back to commit 5fd608b's cell, without the bleeds. A code whose operating point fails in
+the chain now runs again on its own from a `.nodeset` of a neighbour's operating point (one DAC bit
+away in one stage), and if it still fails the model bench fails; `front_failed_codes` (held at 0 by
+the project's own row) counts the codes whose transfer could not be simulated, and
+`front_retried_codes` those that needed the retry (2 at tt, codes 10 and 17). Every other ngspice run
+of the model is refused if its log holds a failed operating point, and a noise deck whose operating
+point fails runs again from a neighbour's in the same way.
 
 ### Lane cost
 
@@ -233,10 +236,12 @@ coupling capacitor, with its delay taken out, vector-fitted with scikit-rf from 
 ladder's. The bench prints the fit's worst error against its ladder to 40 GHz (`fit_error_40ghz_db`),
 its largest residual there against the DC gain (`fit_residual_40ghz_db`) and its DC gain error.
 ngspice then gives, at that corner: each stage's transfer into its real load at all 32 codes (one AC
-run a code, every stage at that code), the pad network and `obuf` into both slicers and the
+run a code, every stage at that code; a code whose operating point fails runs again from a
+neighbour's, or the bench fails), the pad network and `obuf` into both slicers and the
 adaptation blocks, the front end's noise at the slicer input from `.noise` at the chosen codes, the
-slicer's track-mode offset in 30 seeded mismatch runs, the clock buffer's delay from a short
-transient, and the block benches `limamp`, `pwrdet` and `det_cmp`. The pulse response of channel and
+slicer's track-mode offset in 30 seeded mismatch runs, the data path's offset at the slicer input
+(v(dp) - v(dn) with no input) in 30 seeded operating points at each eye's codes, the clock buffer's
+delay from a short transient, and the block benches `limamp`, `pwrdet` and `det_cmp`. The pulse response of channel and
 cascade gives the cursors, and the eye at 1e-12 combines them with Gaussian noise and dual-Dirac
 jitter.
 
@@ -244,7 +249,12 @@ Until the logic exists, each channel's eye is taken at the codes that open its n
 eye most among those that the adaptation can end on (stages engaged in order, earlier ones at 31).
 The noise is the front end's own, from `.noise`. The jitter is assumed: 0.5 ps rms random and 5 ps
 dual-Dirac, for the bench transmitter and clock, because ngspice's devices are silent in transient
-and the bench clock is ideal. The slicer's offset is printed beside the eye and not taken out of it.
+and the bench clock is ideal. Each eye height that the rows judge has the offsets taken out: the
+statistical eye's height less 2 x 4 sigma of the data path's and the slicer's offsets together, since
+an offset moves the threshold off the eye's middle. The bench prints that sigma beside each eye
+(`offset_4sigma_long_mv`, `path_offset_4sigma_long_mv`) and the eye without them
+(`eye_height_long_no_offset_mv`); the lane's comparison uses the eye without them, because the lane
+has no mismatch.
 The model is linear: the stages' compression (bench `eq_compression`) is not in it.
 
 The figures below come from the model bench at each corner, on the schematic blocks with the
@@ -272,6 +282,22 @@ noise and jitter stated.
 | comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
 | CPU seconds of the model bench (its ngspice runs), in the same CI run | | 532 | 703 | 701 | 683 |
 
+The eye heights in this table keep the offsets. With the data path's and the slicer's offsets taken
+out (design review 45), the model bench at tt on commit f017777 (`signoff sim signoff/scire.toml
+model --corner tt`, schematic blocks) gives the following; the long and 20 dB eye rows then fail
+(`doc/failures.md`, Model).
+
+| at tt | short | long | 20 dB | 30 dB |
+|---|---|---|---|---|
+| codes | 13, 0, 0 | 31, 31, 0 | 31, 31, 3 | 31, 31, 31 |
+| eye height without offsets (mV) | 629.6 | 352.1 | 298.2 | 73.7 |
+| data path offset 4 sigma, 30 seeds (mV) | 204.9 | 180.0 | 179.4 | 169.6 |
+| data path and slicer offsets together, 4 sigma (mV) | 205.0 | 180.1 | 179.6 | 169.7 |
+| eye height with both taken out (mV) | 219.7 | -8.2 | -61.0 | -265.7 |
+
+The slicer's sigma in that run is 1.80 mV. Its 30 data path decks took 7 to 11 CPU seconds each,
+and the retries of codes 10 and 17, 352 CPU seconds.
+
 The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
 the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
 its parent) it moved the model's figures as follows: worst fit error 0.053 dB (0.019 before), losses
@@ -296,7 +322,9 @@ which the comparator's chopping does not remove (design review 18).
 The lane runs the model again at its own corner and codes. It builds the model's slicer-input
 waveform for the lane's own bits, measures its eye over the same bits as the transistors' eye took
 (`eye_first_bit`, `eye_bits`), and prints `model_error_pct`, the difference of the two eye heights
-against the transistors'. It also
+against the transistors'. An eye closed in either gives no `model_error_pct` (a line says why), so
+its row fails while the lane's other figures still print. The streams' lags are compared modulo
+PRBS7's period of 127 bits. It also
 places the bench clock at the middle of the model's eye, after the clock buffer's delay.
 
 ![channel loss](doc/channel_loss.png)
@@ -381,7 +409,7 @@ make test
 Both targets first run `make setup`, which installs the Python packages (pytest, NumPy, SciPy,
 scikit-rf, matplotlib, cocotb) and checks
 that xschem, ngspice, signoff, Icarus Verilog and Yosys are there. `make lane` netlists the xschem cells and runs the `lane`
-bench through `signoff sim` at tt, and `make model` runs the model bench there (about 9 CPU minutes). The whole sign-off, as CI runs it, is
+bench through `signoff sim` at tt, and `make model` runs the model bench there (about 20 CPU minutes). The whole sign-off, as CI runs it, is
 `make setup all && signoff run signoff/scire.toml`; it runs the four corners side by side and takes
 about an hour on 8 cores. `make review` runs the benches that the design review asked for
 (`doc/design_review.rst`) at every corner, which the sign-off leaves out because they have no rows.

@@ -470,6 +470,27 @@ Figures are from schematic simulations at the corner named.
   16: code 19 was still in the fallbacks after 4 minutes, stopped. Open (`signoff/pending`,
   `model_front_op`): the model names each failed code, prints `front_failed_codes`, and uses the
   previous code's AC there, as ngspice writes it.
+- **The stale AC under a failed code's name read 6.5 dB too much boost** (design review 43): at tt on
+  commit 449ce5e's cells the chain failed at codes 10 and 17, and `ac10.raw` held code 14's AC, 14.8 dB
+  from 10 MHz to 5 GHz at the slicer input, where code 10 itself gives 8.4 dB. Fix: each failed code
+  runs again on its own from a `.nodeset` of every circuit node at the operating point of a neighbour
+  one DAC bit away in one stage (the last stage first, the bit that the chain stepped first), up to
+  four neighbours; if none converges the bench fails. A neighbour three stages away, (14, 14, 14), did
+  not converge code 10; (10, 10, 14) did by hand but not in the bench, where the same nodeset values
+  written with nine digits instead of six failed, so the basin is narrow and the retry walks the
+  neighbours. In the bench at tt code 10 converged from (10, 10, 2), after its run from (10, 10, 14) and the
+  operating points at (10, 10, 11) and (10, 10, 8) had failed, and code 17 from (17, 17, 16) after its
+  run from (17, 17, 19) had failed: 352 CPU seconds of retries, 339 of them in the four failed runs'
+  fallbacks.
+- **The data path's offset at the slicer input closes the long and 20 dB channels' model eyes**
+  (design review 45): in 30 seeded operating points at tt (pads, termination, bias, the three stages,
+  obuf with both slicers and the adaptation blocks as its load, no input), v(dp) - v(dn) has a 4 sigma
+  of 205 mV at the short channel's codes (13, 0, 0), 180 mV at the long channel's (31, 31, 0) and 170
+  mV at (31, 31, 31), against the slicer's own 7.2 mV (1.80 mV sigma); single samples reach -96 mV.
+  With both taken out as eye height - 2 x 4 sigma, the model's eye at tt is 219.7 mV short, -8.2 mV
+  long, -61.0 mV on the 20 dB channel and -265.7 mV on the 30 dB channel (629.6, 352.1, 298.2 and 73.7
+  mV without them), so rows `model_eye_height_long` and `model_eye_height_20db` fail. Not fixed: the
+  path needs its offset cut about fivefold (or cancelled) ahead of the slicer.
 
 - **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
   with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
