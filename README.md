@@ -283,20 +283,29 @@ noise and jitter stated.
 | CPU seconds of the model bench (its ngspice runs), in the same CI run | | 532 | 703 | 701 | 683 |
 
 The eye heights in this table keep the offsets. With the data path's and the slicer's offsets taken
-out (design review 45), the model bench at tt on commit f017777 (`signoff sim signoff/scire.toml
-model --corner tt`, schematic blocks) gives the following; the long and 20 dB eye rows then fail
-(`doc/failures.md`, Model).
+out (design review 45), the model bench on commit f017777 (`signoff sim signoff/scire.toml model
+--corner tt`, then `--corner ff_cold`, schematic blocks) gives the following; the long and 20 dB eye
+rows then fail at both corners (`doc/failures.md`, Model).
 
-| at tt | short | long | 20 dB | 30 dB |
+| figure | short | long | 20 dB | 30 dB |
 |---|---|---|---|---|
-| codes | 13, 0, 0 | 31, 31, 0 | 31, 31, 3 | 31, 31, 31 |
-| eye height without offsets (mV) | 629.6 | 352.1 | 298.2 | 73.7 |
-| data path offset 4 sigma, 30 seeds (mV) | 204.9 | 180.0 | 179.4 | 169.6 |
-| data path and slicer offsets together, 4 sigma (mV) | 205.0 | 180.1 | 179.6 | 169.7 |
-| eye height with both taken out (mV) | 219.7 | -8.2 | -61.0 | -265.7 |
+| codes, tt | 13, 0, 0 | 31, 31, 0 | 31, 31, 3 | 31, 31, 31 |
+| eye height without offsets, tt (mV) | 629.6 | 352.1 | 298.2 | 73.7 |
+| data path offset 4 sigma, 30 seeds, tt (mV) | 204.9 | 180.0 | 179.4 | 169.6 |
+| data path and slicer offsets together, 4 sigma, tt (mV) | 205.0 | 180.1 | 179.6 | 169.7 |
+| eye height with both taken out, tt (mV) | 219.7 | -8.2 | -61.0 | -265.7 |
+| codes, ff_cold | 18, 0, 0 | 31, 31, 1 | 31, 31, 0 | 31, 31, 31 |
+| eye height without offsets, ff_cold (mV) | 740.7 | 423.7 | 336.9 | 18.7 |
+| data path offset 4 sigma, 30 seeds, ff_cold (mV) | 209.2 | 211.3 | 211.4 | 201.2 |
+| data path and slicer offsets together, 4 sigma, ff_cold (mV) | 209.2 | 211.3 | 211.5 | 201.3 |
+| eye height with both taken out, ff_cold (mV) | 322.3 | 1.0 | -86.1 | -383.9 |
 
-The slicer's sigma in that run is 1.80 mV. Its 30 data path decks took 7 to 11 CPU seconds each,
-and the retries of codes 10 and 17, 352 CPU seconds.
+The slicer's sigma is 1.80 mV at tt and 1.37 mV at ff_cold. At tt the 30 data path decks took 7 to
+11 CPU seconds each, and the retries of codes 10 and 17, 352 CPU seconds. At ff_cold every code
+converged in the chain (81 CPU seconds), six of the 30 seeds' decks failed an operating point and
+ran again code by code (the data path's offsets took 733 CPU seconds in all, of the bench's 987), and
+the short channel's noise at the codes that the logic found, (13, 0, 0), converged from (12, 0, 0)'s
+operating point after its own had failed (67 CPU seconds).
 
 The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
 the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against

@@ -489,8 +489,12 @@ Figures are from schematic simulations at the corner named.
   mV at (31, 31, 31), against the slicer's own 7.2 mV (1.80 mV sigma); single samples reach -96 mV.
   With both taken out as eye height - 2 x 4 sigma, the model's eye at tt is 219.7 mV short, -8.2 mV
   long, -61.0 mV on the 20 dB channel and -265.7 mV on the 30 dB channel (629.6, 352.1, 298.2 and 73.7
-  mV without them), so rows `model_eye_height_long` and `model_eye_height_20db` fail. Not fixed: the
-  path needs its offset cut about fivefold (or cancelled) ahead of the slicer.
+  mV without them), so rows `model_eye_height_long` and `model_eye_height_20db` fail; at ff_cold the
+  4 sigma is 201 to 211 mV and the long and 20 dB eyes 1.0 and -86.1 mV. It builds up
+  along the path: in nine seeds at ff_cold at the long channel's codes (31, 31, 1) the offset's sigma
+  is 9.0 mV at stage 1's output, 18.4 mV at stage 2's, 24.0 mV at stage 3's and 55.1 mV at the slicer
+  input (hand runs of the bench's own decks with each node printed; the input itself within 2.5 mV).
+  Not fixed: the path needs its offset cut about fivefold, or cancelled, ahead of the slicer.
 
 - **The channel fit was free at DC and above 20 GHz** (design review 31): fitted from 10 MHz to 20 GHz
   with a constant term, the long fit's DC gain was 0.9816 and the short fit kept a constant of 0.44
