@@ -135,14 +135,14 @@ GRAY_CODES = tuple(sorted(CODES, key=gray_rank))
 
 
 # Neighbours whose operating point a failed deck is run again from. A failed operating point costs
-# 75 to 110 CPU seconds, a converged one 2 to 3.
+# 65 to 100 CPU seconds in ngspice's fallbacks, a converged one 1 to 6.
 RETRY_NEIGHBOURS = 4
 
 
 def neighbours(codes, first_bits=()):
     """Codes one DAC bit away from `codes` in one stage: engaged stages first, the last one first, and
-    within a stage the bits in `first_bits` first. At tt the front end at (10, 10, 10) converged from
-    (10, 10, 14) and not from (14, 14, 14)."""
+    within a stage the bits in `first_bits` first. At tt code 10 of the chain converged from
+    (10, 10, 2), and never from (14, 14, 14), three stages away."""
     stages = sorted(range(len(codes)), key=lambda stage: (codes[stage] == 0, -stage))
     bits = list(dict.fromkeys(list(first_bits) + list(range(5))))
     for stage in stages:
