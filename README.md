@@ -300,8 +300,10 @@ rows then fail at both corners (`doc/failures.md`, Model).
 | data path and slicer offsets together, 4 sigma, ff_cold (mV) | 209.2 | 211.3 | 211.5 | 201.3 |
 | eye height with both taken out, ff_cold (mV) | 322.3 | 1.0 | -86.1 | -383.9 |
 
-The slicer's sigma is 1.80 mV at tt and 1.37 mV at ff_cold. At tt the 30 data path decks took 7 to
-11 CPU seconds each, and the retries of codes 10 and 17, 352 CPU seconds. At ff_cold every code
+The slicer's sigma is 1.80 mV at tt and 1.37 mV at ff_cold. Run again at tt on commit cbb52df, the
+bench gave the same figures; three of the 30 seeds' data path decks failed an operating point there
+and ran again code by code (the data path's offsets took 556 CPU seconds in all), and the retries of
+codes 10 and 17 took 327, of the bench's 1,196 CPU seconds in ngspice. At ff_cold every code
 converged in the chain (81 CPU seconds), six of the 30 seeds' decks failed an operating point and
 ran again code by code (the data path's offsets took 733 CPU seconds in all, of the bench's 987), and
 the short channel's noise at the codes that the logic found, (13, 0, 0), converged from (12, 0, 0)'s
