@@ -101,7 +101,7 @@ def offset_4sigma(path_offsets, slicer_offsets):
     return OFFSET_SIGMAS * float(np.hypot(np.std(path_offsets, ddof=1), np.std(slicer_offsets, ddof=1)))
 
 
-def offset_free_height(height, offset):
+def height_with_offset(height, offset):
     """The eye height left with an offset of `offset` either way at the slicer."""
     # an offset x moves the threshold off the eye's middle, leaving height - 2|x| open on both sides of it
     return height - 2 * offset
@@ -178,7 +178,6 @@ def main():
                     eye.plot_bathtub(result, corner.folder / "bathtub_long.png", title)
             eye_codes[name] = codes
             figures[f"eye_height_{name}_mv"] = 1e3 * result.height
-            figures[f"eye_height_{name}_no_offset_mv"] = 1e3 * result.height
             figures[f"eye_width_{name}_ui"] = result.width
             figures[f"noise_{name}_mv"] = 1e3 * noise
             for stage, code in enumerate(codes, start=1):
@@ -196,7 +195,8 @@ def main():
             figures[f"path_offset_4sigma_{name}_mv"] = 1e3 * OFFSET_SIGMAS * float(np.std(paths[codes], ddof=1))
             figures[f"path_offset_mean_{name}_mv"] = 1e3 * float(np.mean(paths[codes]))
             figures[f"offset_4sigma_{name}_mv"] = 1e3 * offset
-            figures[f"eye_height_{name}_mv"] = offset_free_height(figures[f"eye_height_{name}_no_offset_mv"], 1e3 * offset)
+            figures[f"eye_height_{name}_with_offset_mv"] = height_with_offset(figures[f"eye_height_{name}_mv"],
+                                                                              1e3 * offset)
 
         # the adaptation's blocks, for the loop that the logic closes
         for name in ADAPTATION_BENCHES:
@@ -234,8 +234,8 @@ def main():
     figures |= {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}
     print(f"model: eyes at the codes that open them most, at {ERROR_RATE:g}, with the front end's noise from .noise "
           f"at those codes and assumed jitter of {1e12 * RANDOM_JITTER:g} ps rms and "
-          f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac; each eye height less twice the {OFFSET_SIGMAS} sigma of "
-          f"the data path's and the slicer's offsets together (the _no_offset heights keep them)", flush=True)
+          f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac; the _with_offset heights are each eye's less twice the "
+          f"{OFFSET_SIGMAS} sigma of the data path's and the slicer's offsets together", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -281,7 +281,7 @@ def test_offsets_taken_out_of_the_eye():
     path = 3e-3 * (path - path.mean()) / path.std(ddof=1)
     slicer = 4e-3 * (slicer - slicer.mean()) / slicer.std(ddof=1) + 1e-3
     assert bench.offset_4sigma(path, slicer) == pytest.approx(20e-3, rel=1e-9)
-    assert bench.offset_free_height(300.0, 20.0) == pytest.approx(260.0)
+    assert bench.height_with_offset(300.0, 20.0) == pytest.approx(260.0)
     with pytest.raises(MeasurementError):
         bench.offset_4sigma(path[:1], slicer)
     with pytest.raises(MeasurementError):
