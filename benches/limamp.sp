@@ -12,7 +12,7 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdac code3 code2 code1 code0 iswing ibdac vdd_lv vcc_dac 0 swing_dac
+xdac code3 code2 code1 code0 vdd_lv iswing ibdac vdd_lv vcc_dac 0 swing_dac
 vswing iswing iswing_in 0
 
 * obuf-like source: 275 ohm a side at vcc - 0.28 V

@@ -57,7 +57,7 @@ xf_adapt s_adapt l_adapt feed
 ila s_adapt la 100u
 isw s_adapt sw 100u
 xlimamp dp dn lp ln iswing la s_adapt 0 limamp
-xswing lo hi lo lo iswing sw l_adapt s_adapt 0 swing_dac
+xswing lo hi lo lo l_adapt iswing sw l_adapt s_adapt 0 swing_dac
 xf_detect s_detect l_detect feed
 ids s_detect ds 100u
 idr s_detect dr 100u

@@ -87,6 +87,26 @@ let cin_lf_ff = 1e15*imag(ac1.ylf)/(2*pi*5e9)
 let rin_kohm = 1e-3/real(ac1.yhf)
 print cin_hf_ff cin_lf_ff rin_kohm
 
+* filter corners: high-pass to the rectifier's bases, low-pass to the lf followers' bases,
+* each 3 dB under its largest gain
+ac dec 40 1e6 2e10
+let hf_gain = mag(v(xhs.xdet.hp) - v(xhs.xdet.hn))/mag(v(xhs.inp) - v(xhs.inn))
+let lf_gain = mag(v(xls.xdet.lp) - v(xls.xdet.ln))/mag(v(xls.inp) - v(xls.inn))
+let hf_level = vecmax(hf_gain)/sqrt(2)
+let lf_level = vecmax(lf_gain)/sqrt(2)
+let hf_corner = -1
+let lf_corner = -1
+meas ac hf_corner when hf_gain=hf_level rise=1
+meas ac lf_corner when lf_gain=lf_level fall=last
+setplot const
+let hf_corner_mhz = 1e-6*ac2.hf_corner
+let lf_corner_mhz = 1e-6*ac2.lf_corner
+print hf_corner_mhz lf_corner_mhz
+if (hf_corner_mhz le 0) | (lf_corner_mhz le 0)
+  echo error: a filter corner was not found
+  quit 1
+end
+
 * low-pass time constant from rectifier node to output
 alterparam probe = 1
 reset
@@ -98,9 +118,9 @@ let lf_corner = lf_gain[0]/sqrt(2)
 meas ac hf_pole when hf_gain=hf_corner fall=1
 meas ac lf_pole when lf_gain=lf_corner fall=1
 setplot const
-let tau_us = 1e6/(2*pi*ac2.hf_pole)
-let tau_lf_us = 1e6/(2*pi*ac2.lf_pole)
-let rectifier_to_out_gain = ac2.hf_gain[0]
+let tau_us = 1e6/(2*pi*ac3.hf_pole)
+let tau_lf_us = 1e6/(2*pi*ac3.lf_pole)
+let rectifier_to_out_gain = ac3.hf_gain[0]
 print tau_us tau_lf_us rectifier_to_out_gain
 
 * largest npn13G2 Vce with the bias off

@@ -1,22 +1,21 @@
-Detector pair through the input selector: mismatch and its trim in both modes
+Detector pair as the receiver places it: mismatch and trim demand at every swing code
 
-* One run is one mismatch sample. The limiter's output feeds the reference detector and, through
-* det_sel with cal high, the signal detector; det_trim on the reference is bisected in each mode.
+* One run is one mismatch sample. obuf's output drives the limiter, whose swing swing_dac sets; the
+* limiter's output reaches the signal detector through det_sel with cal high and the reference
+* detector through the det_sel fixed on the limiter; det_trim sits on the reference's output.
 
-* supplies and the bias block; its other 36 outputs share one load like their blocks' reference diodes
+* supplies and the bias block; its other 33 outputs share one load like their blocks' reference diodes
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
-xbias vdd_lv ib0 ib1 ib2 ib3 ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx
+xbias vdd_lv ib0 ib1 ib2 ib3 ib4 ib5 ib6 ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx
 + ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx vcm vdd_lv vcc 0 bias
-xrest ibx ibx 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=72
+xrest ibx ibx 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=66
 
-* filter start and mode, set from the control section
-.param fs=1.5 fr=1.5 lf_level=0
-.ic v(xsig.f)={fs} v(xref.f)={fr}
+* mode, set from the control section
+.param lf_level=0
 vlf lf 0 {lf_level*vdd_lv}
 
-* limiter output: PRBS7 at 10 GBd, 300 mV differential peak (swing code 4), 500 ohm a side,
-* 150 mV under vcc; obuf's output at rest, 140 ohm a side
+* obuf's output: PRBS7 at 10 GBd, 200 mV differential peak, 140 ohm a side, 280 mV under vcc
 vprbs prbs 0 pwl(
 + 0n 0 0.1n 0 0.115n 1 0.13n 1 0.8n 1 0.83n -1 1.4n -1 1.43n 1 1.5n 1 1.53n -1 2n -1 2.03n 1 2.2n 1
 + 2.23n -1 2.6n -1 2.63n 1 2.7n 1 2.73n -1 2.8n -1 2.83n 1 2.9n 1 2.93n -1 3.2n -1 3.23n 1 3.6n 1
@@ -31,115 +30,224 @@ vprbs prbs 0 pwl(
 + 12.2n -1 12.23n 1 12.3n 1 12.33n -1 12.4n -1 12.43n 1 12.5n 1 12.53n -1 12.6n -1 12.63n 1 12.7n 1
 + 12.73n -1 12.8n -1 12.83n 1
 + ) r=0.13n
-.subckt drive pat inp inn vcc cm=0.15 r=500 amp=0.3
-vcm mid vcc {-cm}
-ep sp mid pat 0 {amp/2}
-en sn mid pat 0 {-amp/2}
-rp sp inp {r}
-rn sn inn {r}
-.ends
-xlim prbs bp bn vcc drive
-xobuf 0 ap an vcc drive cm=0.28 r=140
+vcm mid vcc -0.28
+ep sp mid prbs 0 0.1
+en sn mid prbs 0 -0.1
+rp sp dp 140
+rn sn dn 140
 
-* selector with cal high, the two detectors loaded by the comparator's inputs, the trim on the reference
-xsel ap an bp bn vdd_lv sp sn ib3 vcc 0 det_sel
-xsig sp sn lf sig ib0 vcc 0 pwrdet
-xref bp bn lf ref ib1 vcc 0 pwrdet
+* code bits from the logic: bit k of the two's complement of v(code), at vdd_lv
+.subckt codebit code bit lv weight=1
+bbit bit 0 v=v(lv)*(floor((v(code) + 256*(v(code) < 0) + 0.5)/weight) - 2*floor((v(code) + 256*(v(code) < 0) + 0.5)/(2*weight)))
+.ends
+* swing codes first_code to last_code in turn, 15.8 ns each: 3.1 ns to settle, then one PRBS period
+.param first_code=0 last_code=15
+vfirst first 0 {first_code}
+vlast last 0 {last_code}
+.func sw(k) {min(first_code + k, 15)}
+vswing swing 0 pwl(0 {sw(0)} 15.8n {sw(0)} 15.81n {sw(1)} 31.6n {sw(1)} 31.61n {sw(2)} 47.4n {sw(2)}
++ 47.41n {sw(3)} 63.2n {sw(3)} 63.21n {sw(4)} 79n {sw(4)} 79.01n {sw(5)} 94.8n {sw(5)} 94.81n {sw(6)}
++ 110.6n {sw(6)} 110.61n {sw(7)} 126.4n {sw(7)} 126.41n {sw(8)} 142.2n {sw(8)} 142.21n {sw(9)} 158n {sw(9)}
++ 158.01n {sw(10)} 173.8n {sw(10)} 173.81n {sw(11)} 189.6n {sw(11)} 189.61n {sw(12)} 205.4n {sw(12)}
++ 205.41n {sw(13)} 221.2n {sw(13)} 221.21n {sw(14)} 237n {sw(14)} 237.01n {sw(15)})
+xs3 swing s3 vdd_lv codebit weight=8
+xs2 swing s2 vdd_lv codebit weight=4
+xs1 swing s1 vdd_lv codebit weight=2
+xs0 swing s0 vdd_lv codebit weight=1
+vcode code 0 0
+xc7 code c7 vdd_lv codebit weight=128
+xc6 code c6 vdd_lv codebit weight=64
+xc5 code c5 vdd_lv codebit weight=32
+xc4 code c4 vdd_lv codebit weight=16
+xc3 code c3 vdd_lv codebit weight=8
+xc2 code c2 vdd_lv codebit weight=4
+xc1 code c1 vdd_lv codebit weight=2
+xc0 code c0 vdd_lv codebit weight=1
+
+* limiter and its swing, the two selectors and detectors (loaded by the comparator), the trim
+xlim dp dn lp ln iswing ib4 vcc 0 limamp
+xswing s3 s2 s1 s0 vdd_lv iswing ib5 vdd_lv vcc 0 swing_dac
+xselsig dp dn lp ln vdd_lv psig nsig ib0 vcc 0 det_sel
+xselref lp ln lp ln vdd_lv pref nref ib1 vcc 0 det_sel
+xsig psig nsig lf sig ib2 vcc 0 pwrdet
+xref pref nref lf ref ib3 vcc 0 pwrdet
 csig sig 0 20f
 cref ref 0 20f
-vcode code 0 0
-.subckt codebit code bit lv weight=1
-bbit bit 0 v=v(lv)*(floor((v(code) + 128*(v(code) < 0) + 0.5)/weight) - 2*floor((v(code) + 128*(v(code) < 0) + 0.5)/(2*weight)))
-.ends
-xb6 code c6 vdd_lv codebit weight=64
-xb5 code c5 vdd_lv codebit weight=32
-xb4 code c4 vdd_lv codebit weight=16
-xb3 code c3 vdd_lv codebit weight=8
-xb2 code c2 vdd_lv codebit weight=4
-xb1 code c1 vdd_lv codebit weight=2
-xb0 code c0 vdd_lv codebit weight=1
-xtrim c6 c5 c4 c3 c2 c1 c0 ref ib2 vdd_lv vcc 0 det_trim
+xtrim c7 c6 c5 c4 c3 c2 c1 c0 ref ib6 vdd_lv vcc 0 det_trim
 
-.option rshunt=1e12
+* the filter nodes held from outside for the outputs' DC transfer; open in the transient
+.param rforce=1e12
+vforce_s force_s 0 1.5
+vforce_r force_r force_s 0
+rforce_s force_s xsig.f {rforce}
+rforce_r force_r xref.f {rforce}
+
+* ngspice's default reltol (1e-3) is 1.3 mV at the outputs, more than two trim steps
+.option rshunt=1e12 reltol=1e-5
 
 .control
-compose weights values 1 2 4 8 16 32 64
+* the swing code where each mode's trim is bisected; a run over part of the codes must include it
+let bisect_swing = 4
+compose weights values 1 2 4 8 16 32 64 128
 let failures = 0
-let rest_s = 0
-let rest_r = 0
 let lfon = 0
-foreach mode hf lf
-  let {$mode}_mismatch_mv = 0
-  let {$mode}_code = 0
-  let {$mode}_residual_mv = 0
-end
+let now_a = 0
+let now_s = 0
+let now_r = 0
+let sig_f = 0
+let ref_f = 0
+let sig_c = 0
+let ref_c = 0
 
-* the filter's rest from the operating point
+* the codes simulated
 op
-let const.rest_s = v(xsig.f)
-let const.rest_r = v(xref.f)
+let first = op1.v(first)
+let ncodes = op1.v(last) - first + 1
+setplot const
+let first = op1.first
+let ncodes = op1.ncodes
+let b = bisect_swing - first
+let stop = 15.8e-9*ncodes
+let amps = 0*vector(ncodes)
+let avg_s = 0*vector(ncodes)
+let avg_r = 0*vector(ncodes)
+let outs = 0*vector(ncodes)
+let mism = 0*vector(ncodes)
 
 foreach mode hf lf
   setplot const
   alterparam lf_level = $&lfon
-  let s0 = rest_s
-  let r0 = rest_r
-  alterparam fs = $&s0
-  alterparam fr = $&r0
-  alter vcode dc = 0
+  alterparam rforce = 1e12
   reset
 
-  * average the active rectifier node over whole periods after 13 ns
-  tran 2p 25.8n 0 5p
-  let ms = -1
-  let mr = -1
-  if lfon
-    meas tran ms avg v(xsig.el) from=13.1n to=25.8n
-    meas tran mr avg v(xref.el) from=13.1n to=25.8n
+  * limiter swing and active rectifier nodes, each code averaged over one PRBS period
+  tran 5p $&stop 0 5p
+  let swing_abs = abs(v(lp) - v(ln))
+  if const.lfon
+    let rect_s = v(xsig.el)
+    let rect_r = v(xref.el)
   else
-    meas tran ms avg v(xsig.eh) from=13.1n to=25.8n
-    meas tran mr avg v(xref.eh) from=13.1n to=25.8n
+    let rect_s = v(xsig.eh)
+    let rect_r = v(xref.eh)
   end
-  let const.failures = const.failures + (ms lt 0) + (mr lt 0)
-  alterparam fs = $&ms
-  alterparam fr = $&mr
-  reset
-
-  * mismatch at code 0, then bisect the code (offset binary u = code + 64) from its top bit
-  tran 1p 50p
-  let last = length(time) - 1
-  let const.{$mode}_mismatch_mv = 1e3*(v(sig)[last] - v(ref)[last])
+  set run = $curplot
   setplot const
-  let u = 0
-  foreach bit 6 5 4 3 2 1 0
+  let k = 0
+  while k < ncodes
+    let t0 = 15.8e-9*k + 3.1e-9
+    let t1 = 15.8e-9*(k + 1)
+    setplot $run
+    let ma = -1
+    let ms = -1
+    let mr = -1
+    meas tran ma avg swing_abs from=$&const.t0 to=$&const.t1
+    meas tran ms avg rect_s from=$&const.t0 to=$&const.t1
+    meas tran mr avg rect_r from=$&const.t0 to=$&const.t1
+    let const.failures = const.failures + (ma le 0) + (ms le 0) + (mr le 0)
+    let const.now_a = ma
+    let const.now_s = ms
+    let const.now_r = mr
     setplot const
-    let trial = u + weights[$bit] - 64
-    alter vcode dc = $&trial
-    tran 1p 50p
-    let last = length(time) - 1
-    let higher = v(sig)[last] gt v(ref)[last]
-    let const.u = const.u + higher*weights[$bit]
+    let amps[k] = now_a
+    let avg_s[k] = now_s
+    let avg_r[k] = now_r
+    let k = k + 1
   end
 
-  * residual at the code found
+  * each output's DC transfer from its filter node, both filter nodes held together, code 0
+  alterparam rforce = 1
+  reset
+  alter vcode dc = 0
+  alter vforce_r dc = 0
+  let f_low = vecmin(avg_s) - 0.02
+  let f_high = vecmax(avg_s) + 0.02
+  dc vforce_s $&f_low $&f_high 1m
+  let const.sig_f = v(sig)
+  let const.ref_f = v(ref)
   setplot const
-  let found = u - 64
-  alter vcode dc = $&found
-  tran 1p 50p
-  let last = length(time) - 1
-  let const.{$mode}_residual_mv = 1e3*(v(sig)[last] - v(ref)[last])
-  let const.{$mode}_code = const.found
-  let const.lfon = 1
+  let failures = failures + (length(sig_f) lt 10)
+  let k = 0
+  while k < ncodes
+    * linear interpolation on the 1 mV grid
+    let xs = (avg_s[k] - f_low)/1e-3
+    let ks = floor(xs)
+    let xr = (avg_r[k] - f_low)/1e-3
+    let kr = floor(xr)
+    let os = sig_f[ks] + (xs - ks)*(sig_f[ks + 1] - sig_f[ks])
+    let orf = ref_f[kr] + (xr - kr)*(ref_f[kr + 1] - ref_f[kr])
+    let outs[k] = orf
+    let mism[k] = os - orf
+    let k = k + 1
+  end
+
+  * the trim over all its codes with the filter nodes held at the bisection code's averages
+  let fsb = avg_s[b]
+  let frb = avg_r[b] - avg_s[b]
+  alter vforce_s dc = $&fsb
+  alter vforce_r dc = $&frb
+  dc vcode -128 127 1
+  let const.sig_c = v(sig)
+  let const.ref_c = v(ref)
+  setplot const
+  let failures = failures + (length(ref_c) ne 256)
+  let shift = ref_c - ref_c[128]
+  let step = (shift[255] - shift[0])/255
+  let demand = mism/step
+  let {$mode}_range_low_mv = 1e3*shift[0]
+  let {$mode}_range_high_mv = 1e3*shift[255]
+
+  * bisect the code (offset binary u = code + 128) from its top bit, deciding on the simulated outputs
+  let u = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let trial = u + weights[$bit]
+    let u = u + (sig_c[trial] gt ref_c[trial])*weights[$bit]
+  end
+  let {$mode}_code = u - 128
+  let {$mode}_residual_mv = 1e3*(sig_c[u] - ref_c[u])
+
+  * mismatch in dB from the reference detector's slope against the limiter's swing
+  let db = 20*log10(amps)
+  let last = ncodes - 1
+  let slope = 0*vector(ncodes)
+  let slope[0] = (outs[1] - outs[0])/(db[1] - db[0])
+  let slope[last] = (outs[last] - outs[last - 1])/(db[last] - db[last - 1])
+  let k = 1
+  while k < last
+    let slope[k] = (outs[k + 1] - outs[k - 1])/(db[k + 1] - db[k - 1])
+    let k = k + 1
+  end
+  let mism_db = mism/slope
+  let {$mode}_mismatch_mv = 1e3*mism[b]
+  let {$mode}_mismatch_db = mism_db[b]
+  let {$mode}_mismatch_db_min = vecmin(mism_db)
+  let {$mode}_mismatch_db_max = vecmax(mism_db)
+  let {$mode}_slope_mv_per_db = 1e3*slope[b]
+  let {$mode}_demand_min = vecmin(demand)
+  let {$mode}_demand_max = vecmax(demand)
+  let {$mode}_at_limit = ({$mode}_demand_max ge 127) + ({$mode}_demand_min le -128)
+  let {$mode}_demand = demand
+  let lfon = 1
 end
 
 setplot const
 if failures > 0
-  echo error: $&failures rectifier averages failed
+  echo error: $&failures measures or sweeps failed
   quit 1
 end
-let hf_at_limit = (hf_code le -64) + (hf_code ge 63)
-let lf_at_limit = (lf_code le -64) + (lf_code ge 63)
-print hf_mismatch_mv hf_code hf_residual_mv hf_at_limit
-print lf_mismatch_mv lf_code lf_residual_mv lf_at_limit
+let swing_first_mv = 1e3*amps[0]
+let swing_last_mv = 1e3*amps[last]
+print first ncodes swing_first_mv swing_last_mv
+foreach mode hf lf
+  print {$mode}_mismatch_mv {$mode}_mismatch_db {$mode}_mismatch_db_min {$mode}_mismatch_db_max {$mode}_slope_mv_per_db
+  print {$mode}_demand_min {$mode}_demand_max {$mode}_at_limit {$mode}_code {$mode}_residual_mv
+  print {$mode}_range_low_mv {$mode}_range_high_mv
+  * the code each swing code needs, in a run over all sixteen
+  if ncodes eq 16
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let {$mode}_demand_at_{$c} = {$mode}_demand[$c]
+      print {$mode}_demand_at_{$c}
+    end
+  end
+end
 .endc
 .end

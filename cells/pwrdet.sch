@@ -13,22 +13,23 @@ C {ipin.sym} -1200 860 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -1200 -920 0 1 {name=p5 lab=vcc}
 C {iopin.sym} -1200 -890 0 1 {name=p6 lab=vee}
 T {high-pass front end, corner near 1 GHz} -900 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -830 -700 3 0 {name=CHP model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 130 -700 3 0 {name=CHN model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {25 fF, about 7 fF
-at the input} -900 -790 0 0 0.25 0.25 {}
-T {25 fF} 90 -790 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -830 -700 3 0 {name=CHP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 130 -700 3 0 {name=CHN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {96 fF against the eight
+bases' 27 fF} -900 -790 0 0 0.25 0.25 {}
+T {96 fF} 90 -790 0 0 0.25 0.25 {}
 N -1200 -700 -1100 -700 {lab=inp}
 N -1100 -700 -860 -700 {lab=inp}
-C {sg13g2_pr/rppd.sym} -700 -600 0 0 {name=RHP w=0.5u l=12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=RHN w=0.5u l=12u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {6.5 kohm
-to the bias} -880 -620 0 0 0.25 0.25 {}
-T {6.5 kohm} -100 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -700 -600 0 0 {name=RHP w=1u l=5.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=RHN w=1u l=5.4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {1.5 kohm to the bias:
+corner near 0.8 GHz} -880 -620 0 0 0.25 0.25 {}
+T {1.5 kohm} -100 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} -520 -700 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} -120 -700 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-T {rectifier followers
-50 uA each at rest} -420 -620 0 0 0.25 0.25 {}
+T {rectifier followers, eight
+instances each (below)
+50 uA a side at rest} -420 -620 0 0 0.25 0.25 {}
 N -800 -700 -700 -700 {lab=hp}
 N -700 -700 -540 -700 {lab=hp}
 N -700 -700 -700 -630 {lab=hp}
@@ -57,7 +58,7 @@ N -140 -480 -140 -670 {lab=eh}
 N -140 -480 300 -480 {lab=eh}
 N 300 -480 600 -480 {lab=eh}
 C {lab_wire.sym} 300 -480 0 0 {name=l7 lab=eh}
-T {low-pass front end, two poles near 200 MHz, gain 3} -1200 -350 0 0 0.3 0.3 {}
+T {low-pass front end, two poles near 200 MHz, gain 7.8} -1200 -350 0 0 0.3 0.3 {}
 N -1100 -700 -1100 0 {lab=inp}
 C {sg13g2_pr/rppd.sym} -1040 0 3 0 {name=R1P w=0.5u l=7.6u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} -1040 400 3 0 {name=R1N w=0.5u l=7.6u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
@@ -66,8 +67,9 @@ low-pass off the input} -1180 50 0 0 0.25 0.25 {}
 T {4 kohm} -1080 430 0 0 0.25 0.25 {}
 N -1100 0 -1070 0 {lab=inp}
 N -1200 400 -1070 400 {lab=inn}
-C {sg13g2_pr/cap_cmim.sym} -960 200 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
-T {65 fF, first pole} -940 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -960 200 0 0 {name=C1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+T {40 fF, first pole with the
+gain pair's Miller capacitance} -940 120 0 0 0.25 0.25 {}
 N -1010 0 -960 0 {lab=mp}
 N -960 0 -880 0 {lab=mp}
 N -960 0 -960 170 {lab=mp}
@@ -97,15 +99,16 @@ N -760 500 -760 530 {lab=vlb}
 C {lab_pin.sym} -760 530 3 0 {name=l9 lab=vlb}
 C {sg13g2_pr/npn13G2.sym} -520 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} -120 0 0 1 {name=QB model=npn13G2 spiceprefix=X Nx=1}
-T {gain pair} -420 40 0 0 0.25 0.25 {}
+T {gain pair, four
+instances each (below)} -420 40 0 0 0.25 0.25 {}
 N -500 0 -460 0 {lab=vee}
 C {lab_pin.sym} -460 0 0 1 {name=l10 lab=vee}
 N -140 0 -180 0 {lab=vee}
 C {lab_pin.sym} -180 0 0 0 {name=l11 lab=vee}
-C {sg13g2_pr/rppd.sym} -500 130 0 0 {name=REA w=0.5u l=2u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} -140 130 0 0 {name=REB w=0.5u l=2u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {1 kohm, gain 3
-with the loads} -200 250 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -500 130 0 0 {name=REA w=4u l=7.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} -140 130 0 0 {name=REB w=4u l=7.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {500 ohm, gain 7.8 with the
+loads; 4 um wide to match} -200 250 0 0 0.25 0.25 {}
 N -500 30 -500 70 {lab=ea}
 N -500 70 -500 100 {lab=ea}
 C {lab_wire.sym} -500 70 0 0 {name=l12 lab=ea}
@@ -117,17 +120,17 @@ N -500 210 -410 210 {lab=tl}
 N -410 210 -320 210 {lab=tl}
 N -320 210 -140 210 {lab=tl}
 N -140 210 -140 160 {lab=tl}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 300 0 0 {name=ML l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -340 300 0 0 {name=ML l=2u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 N -320 300 -320 330 {lab=vee}
 N -320 330 -320 350 {lab=vee}
 C {lab_pin.sym} -320 350 0 0 {name=l14 lab=vee}
 N -360 300 -390 300 {lab=ibias}
 C {lab_pin.sym} -390 300 0 0 {name=l15 lab=ibias}
-T {50 uA} -300 340 0 0 0.25 0.25 {}
+T {100 uA} -300 340 0 0 0.25 0.25 {}
 N -320 210 -320 270 {lab=tl}
-C {sg13g2_pr/rppd.sym} -500 -230 0 0 {name=RLN w=0.5u l=19u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} -140 -230 0 0 {name=RLP w=0.5u l=19u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {loads, 10 kohm, 250 mV drop} -460 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -500 -230 0 0 {name=RLN w=2u l=61.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} -140 -230 0 0 {name=RLP w=2u l=61.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {loads, 8 kohm, 400 mV drop, 0.8 V limit; 2 um wide to match} -460 -310 0 0 0.25 0.25 {}
 N -500 -30 -500 -120 {lab=ln}
 N -500 -120 -500 -200 {lab=ln}
 N -140 -30 -140 -120 {lab=lp}
@@ -136,8 +139,9 @@ N -500 -260 -500 -290 {lab=vcc}
 C {lab_pin.sym} -500 -290 3 0 {name=l16 lab=vcc}
 N -140 -260 -140 -290 {lab=vcc}
 C {lab_pin.sym} -140 -290 3 0 {name=l17 lab=vcc}
-C {sg13g2_pr/cap_cmim.sym} -320 -120 3 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {25 fF, second pole} -450 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -120 3 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+T {15 fF, second pole with the
+twelve devices on each side} -450 -100 0 0 0.25 0.25 {}
 N -500 -120 -350 -120 {lab=ln}
 N -290 -120 -140 -120 {lab=lp}
 C {sg13g2_pr/rppd.sym} -640 -180 0 0 {name=RMN w=0.5u l=95u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
@@ -157,8 +161,9 @@ N 0 -210 0 -240 {lab=von}
 C {lab_pin.sym} 0 -240 3 0 {name=l21 lab=von}
 C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1300 -200 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-T {rectifier followers
-50 uA each at rest} 1080 -140 0 0 0.25 0.25 {}
+T {rectifier followers, eight
+instances each (below)
+50 uA a side at rest} 1080 -140 0 0 0.25 0.25 {}
 N 980 -200 940 -200 {lab=lp}
 C {lab_pin.sym} 940 -200 0 0 {name=l22 lab=lp}
 N 1320 -200 1360 -200 {lab=ln}
@@ -200,7 +205,7 @@ N 670 230 740 230 {lab=st}
 N 740 230 880 230 {lab=st}
 N 880 230 880 180 {lab=st}
 C {lab_wire.sym} 670 230 0 0 {name=l32 lab=st}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 320 0 0 {name=MT l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 320 0 0 {name=MT l=2u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 N 740 320 740 350 {lab=vee}
 N 740 350 740 370 {lab=vee}
 C {lab_pin.sym} 740 370 0 0 {name=l33 lab=vee}
@@ -208,7 +213,7 @@ N 700 320 670 320 {lab=ibias}
 C {lab_pin.sym} 670 320 0 0 {name=l34 lab=ibias}
 T {100 uA} 760 360 0 0 0.25 0.25 {}
 N 740 230 740 290 {lab=st}
-T {low-pass filter, 0.3 us: 100 kohm and 2.8 pF} 1450 -640 0 0 0.3 0.3 {}
+T {low-pass filter, 0.3 us: 100 kohm and 2.8 pF with M4's gate} 1450 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1530 -480 3 0 {name=RFH w=0.5u l=190u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} 1530 -60 3 0 {name=RFL w=0.5u l=190u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 T {100 kohm} 1480 -560 0 0 0.25 0.25 {}
@@ -237,14 +242,14 @@ N 1640 -260 1900 -260 {lab=f}
 N 1900 -260 1960 -260 {lab=f}
 N 1960 -260 2200 -260 {lab=f}
 C {lab_wire.sym} 1900 -260 0 0 {name=l39 lab=f}
-C {sg13g2_pr/cap_cmim.sym} 1960 -90 0 0 {name=CF model=cap_cmim w=43.5u l=43.5u m=1 spiceprefix=X}
-T {2.8 pF
-1900 um2} 1975 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 -90 0 0 {name=CF model=cap_cmim w=40.4u l=40.4u m=1 spiceprefix=X}
+T {2.45 pF, 1630 um2,
+with M4's 0.35 pF gate} 1975 -60 0 0 0.25 0.25 {}
 N 1960 -260 1960 -120 {lab=f}
 N 1960 -60 1960 -30 {lab=vee}
 C {lab_pin.sym} 1960 -30 3 0 {name=l40 lab=vee}
-T {reference: one follower at the same
-current, base at von; 0.5 pF on eref} 1560 20 0 0 0.25 0.25 {}
+T {reference: eight followers (below) at the
+rectifier's density, base at von; 0.5 pF on eref} 1560 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1900 150 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 N 1880 150 1840 150 {lab=von}
 C {lab_pin.sym} 1840 150 0 0 {name=l41 lab=von}
@@ -252,7 +257,7 @@ N 1920 120 1920 80 {lab=vcc}
 C {lab_pin.sym} 1920 80 3 0 {name=l42 lab=vcc}
 N 1920 150 1960 150 {lab=vee}
 C {lab_pin.sym} 1960 150 0 1 {name=l43 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 330 0 0 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 330 0 0 {name=MR l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 1920 330 1920 360 {lab=vee}
 N 1920 360 1920 380 {lab=vee}
 C {lab_pin.sym} 1920 380 0 0 {name=l44 lab=vee}
@@ -272,16 +277,16 @@ N 2620 250 2620 -260 {lab=eref}
 N 2620 -260 2540 -260 {lab=eref}
 C {lab_wire.sym} 2370 250 0 0 {name=l47 lab=eref}
 T {transconductor, mirror load into the output divider} 1950 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -260 0 0 {name=M4 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -260 0 1 {name=M5 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-T {80 um2 a side
-500 ohm sources} 2300 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -260 0 0 {name=M4 l=4u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -260 0 1 {name=M5 l=4u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {320 um2 a side to match
+500 ohm sources, 2 um wide} 2300 -200 0 0 0.25 0.25 {}
 N 2240 -260 2280 -260 {lab=vee}
 C {lab_pin.sym} 2280 -260 0 1 {name=l48 lab=vee}
 N 2500 -260 2460 -260 {lab=vee}
 C {lab_pin.sym} 2460 -260 0 0 {name=l49 lab=vee}
-C {sg13g2_pr/rppd.sym} 2240 -160 0 0 {name=RS4 w=0.5u l=1u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} 2500 -160 0 0 {name=RS5 w=0.5u l=1u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 2240 -160 0 0 {name=RS4 w=2u l=4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 2500 -160 0 0 {name=RS5 w=2u l=4u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 N 2240 -230 2240 -190 {lab=s4}
 N 2500 -230 2500 -190 {lab=s5}
 N 2240 -130 2240 -80 {lab=tail}
@@ -290,7 +295,7 @@ N 2300 -80 2370 -80 {lab=tail}
 N 2370 -80 2500 -80 {lab=tail}
 N 2500 -80 2500 -130 {lab=tail}
 C {lab_wire.sym} 2300 -80 0 0 {name=l50 lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2350 0 0 0 {name=MP l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2350 0 0 0 {name=MP l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 2370 0 2370 30 {lab=vee}
 N 2370 30 2370 50 {lab=vee}
 C {lab_pin.sym} 2370 50 0 0 {name=l51 lab=vee}
@@ -298,10 +303,10 @@ N 2330 0 2300 0 {lab=ibias}
 C {lab_pin.sym} 2300 0 0 0 {name=l52 lab=ibias}
 T {50 uA} 2390 40 0 0 0.25 0.25 {}
 N 2370 -80 2370 -30 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 0 {name=PD l=2u w=10u ng=2 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -420 0 0 {name=PO l=2u w=10u ng=2 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 0 {name=PD l=4u w=10u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -420 0 0 {name=PO l=4u w=10u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 T {mirror
-40 um2} 1860 -400 0 0 0.25 0.25 {}
+160 um2} 1860 -400 0 0 0.25 0.25 {}
 N 2240 -290 2240 -340 {lab=d4}
 N 2240 -340 2240 -390 {lab=d4}
 N 2200 -420 2200 -340 {lab=d4}
@@ -315,9 +320,9 @@ N 2240 -420 2280 -420 {lab=vcc}
 C {lab_pin.sym} 2280 -420 0 1 {name=l54 lab=vcc}
 N 2500 -420 2540 -420 {lab=vcc}
 C {lab_pin.sym} 2540 -420 0 1 {name=l55 lab=vcc}
-C {sg13g2_pr/rppd.sym} 2240 -530 0 0 {name=RP4 w=1u l=15u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} 2500 -530 0 0 {name=RP5 w=1u l=15u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {4 kohm, 100 mV
+C {sg13g2_pr/rppd.sym} 2240 -530 0 0 {name=RP4 w=2u l=30u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 2500 -530 0 0 {name=RP5 w=2u l=30u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {4 kohm, 100 mV, 2 um wide
 for mirror matching} 2580 -620 0 0 0.25 0.25 {}
 N 2240 -500 2240 -450 {lab=ps4}
 N 2500 -500 2500 -450 {lab=ps5}
@@ -327,9 +332,10 @@ N 2500 -560 2500 -590 {lab=vcc}
 C {lab_pin.sym} 2500 -590 3 0 {name=l57 lab=vcc}
 N 2500 -390 2500 -340 {lab=out}
 N 2500 -340 2500 -290 {lab=out}
-C {sg13g2_pr/rppd.sym} 2760 -420 0 0 {name=RA w=1u l=76u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} 2760 -260 0 0 {name=RB w=1u l=80u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {20 kohm} 2670 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2760 -420 0 0 {name=RA w=4u l=304u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} 2760 -260 0 0 {name=RB w=4u l=320u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {20 kohm, 4 um wide:
+sets the rest} 2600 -420 0 0 0.25 0.25 {}
 T {20 kohm: rest near half vcc
 10 kohm at the output} 2800 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2960 -280 0 0 {name=CO model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
@@ -348,8 +354,9 @@ C {lab_pin.sym} 2760 -200 3 0 {name=l59 lab=vee}
 N 2960 -250 2960 -220 {lab=vee}
 C {lab_pin.sym} 2960 -220 3 0 {name=l60 lab=vee}
 T {bias and mode} -1200 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -960 920 0 0 {name=MB l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
-T {100 uA reference} -920 960 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -960 920 0 0 {name=MB l=2u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {100 uA reference; every
+source l=2u to match} -920 960 0 0 0.25 0.25 {}
 N -1200 860 -1000 860 {lab=ibias}
 N -1000 860 -940 860 {lab=ibias}
 N -940 860 -940 890 {lab=ibias}
@@ -368,7 +375,7 @@ C {lab_pin.sym} -640 680 3 0 {name=l62 lab=vcc}
 N -640 770 -640 810 {lab=vlt}
 N -640 870 -640 900 {lab=vlb}
 N -640 900 -640 920 {lab=vlb}
-C {sg13g2_pr/sg13_hv_nmos.sym} -660 950 0 0 {name=MLB l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -660 950 0 0 {name=MLB l=2u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 N -640 950 -640 980 {lab=vee}
 N -640 980 -640 1000 {lab=vee}
 C {lab_pin.sym} -640 1000 0 0 {name=l63 lab=vee}
@@ -452,3 +459,259 @@ N 500 750 500 720 {lab=out}
 C {lab_pin.sym} 500 720 3 0 {name=l93 lab=out}
 N 500 810 500 840 {lab=vee}
 C {lab_pin.sym} 500 840 3 0 {name=l94 lab=vee}
+T {parallel instances: the kit draws each instance's area once (10% sigma), so each follower and
+gain device is drawn as separate instances that average the draw; Q1 to Q5 are eight each, QA and QB four} -1200 1420 0 0 0.3 0.3 {}
+T {Q1, seven more} -1100 1480 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -1100 1600 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1080 1600 0 1 {name=l100 lab=vee}
+N -1080 1570 -1080 1550 {lab=vcc}
+N -1120 1600 -1120 1680 {lab=hp}
+N -1080 1630 -1080 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -980 1600 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -960 1600 0 1 {name=l101 lab=vee}
+N -960 1570 -960 1550 {lab=vcc}
+N -1000 1600 -1000 1680 {lab=hp}
+N -960 1630 -960 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -860 1600 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -840 1600 0 1 {name=l102 lab=vee}
+N -840 1570 -840 1550 {lab=vcc}
+N -880 1600 -880 1680 {lab=hp}
+N -840 1630 -840 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -740 1600 0 0 {name=Q1E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -720 1600 0 1 {name=l103 lab=vee}
+N -720 1570 -720 1550 {lab=vcc}
+N -760 1600 -760 1680 {lab=hp}
+N -720 1630 -720 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -620 1600 0 0 {name=Q1F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -600 1600 0 1 {name=l104 lab=vee}
+N -600 1570 -600 1550 {lab=vcc}
+N -640 1600 -640 1680 {lab=hp}
+N -600 1630 -600 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -500 1600 0 0 {name=Q1G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 1600 0 1 {name=l105 lab=vee}
+N -480 1570 -480 1550 {lab=vcc}
+N -520 1600 -520 1680 {lab=hp}
+N -480 1630 -480 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} -380 1600 0 0 {name=Q1H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -360 1600 0 1 {name=l106 lab=vee}
+N -360 1570 -360 1550 {lab=vcc}
+N -400 1600 -400 1680 {lab=hp}
+N -360 1630 -360 1650 {lab=eh}
+N -1080 1550 -360 1550 {lab=vcc}
+C {lab_pin.sym} -1080 1550 0 0 {name=l107 lab=vcc}
+N -1120 1680 -400 1680 {lab=hp}
+C {lab_pin.sym} -1120 1680 0 0 {name=l108 lab=hp}
+N -1080 1650 -360 1650 {lab=eh}
+C {lab_pin.sym} -360 1650 0 1 {name=l109 lab=eh}
+T {Q2, seven more} -100 1480 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -100 1600 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 1600 0 1 {name=l110 lab=vee}
+N -80 1570 -80 1550 {lab=vcc}
+N -120 1600 -120 1680 {lab=hn}
+N -80 1630 -80 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 20 1600 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 40 1600 0 1 {name=l111 lab=vee}
+N 40 1570 40 1550 {lab=vcc}
+N 0 1600 0 1680 {lab=hn}
+N 40 1630 40 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 140 1600 0 0 {name=Q2D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 160 1600 0 1 {name=l112 lab=vee}
+N 160 1570 160 1550 {lab=vcc}
+N 120 1600 120 1680 {lab=hn}
+N 160 1630 160 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 260 1600 0 0 {name=Q2E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 1600 0 1 {name=l113 lab=vee}
+N 280 1570 280 1550 {lab=vcc}
+N 240 1600 240 1680 {lab=hn}
+N 280 1630 280 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 380 1600 0 0 {name=Q2F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 400 1600 0 1 {name=l114 lab=vee}
+N 400 1570 400 1550 {lab=vcc}
+N 360 1600 360 1680 {lab=hn}
+N 400 1630 400 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 500 1600 0 0 {name=Q2G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 1600 0 1 {name=l115 lab=vee}
+N 520 1570 520 1550 {lab=vcc}
+N 480 1600 480 1680 {lab=hn}
+N 520 1630 520 1650 {lab=eh}
+C {sg13g2_pr/npn13G2.sym} 620 1600 0 0 {name=Q2H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 640 1600 0 1 {name=l116 lab=vee}
+N 640 1570 640 1550 {lab=vcc}
+N 600 1600 600 1680 {lab=hn}
+N 640 1630 640 1650 {lab=eh}
+N -80 1550 640 1550 {lab=vcc}
+C {lab_pin.sym} -80 1550 0 0 {name=l117 lab=vcc}
+N -120 1680 600 1680 {lab=hn}
+C {lab_pin.sym} -120 1680 0 0 {name=l118 lab=hn}
+N -80 1650 640 1650 {lab=eh}
+C {lab_pin.sym} 640 1650 0 1 {name=l119 lab=eh}
+T {Q3, seven more} -1100 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -1100 1900 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1080 1900 0 1 {name=l120 lab=vee}
+N -1080 1870 -1080 1850 {lab=vcc}
+N -1120 1900 -1120 1980 {lab=lp}
+N -1080 1930 -1080 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -980 1900 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -960 1900 0 1 {name=l121 lab=vee}
+N -960 1870 -960 1850 {lab=vcc}
+N -1000 1900 -1000 1980 {lab=lp}
+N -960 1930 -960 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -860 1900 0 0 {name=Q3D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -840 1900 0 1 {name=l122 lab=vee}
+N -840 1870 -840 1850 {lab=vcc}
+N -880 1900 -880 1980 {lab=lp}
+N -840 1930 -840 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -740 1900 0 0 {name=Q3E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -720 1900 0 1 {name=l123 lab=vee}
+N -720 1870 -720 1850 {lab=vcc}
+N -760 1900 -760 1980 {lab=lp}
+N -720 1930 -720 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -620 1900 0 0 {name=Q3F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -600 1900 0 1 {name=l124 lab=vee}
+N -600 1870 -600 1850 {lab=vcc}
+N -640 1900 -640 1980 {lab=lp}
+N -600 1930 -600 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -500 1900 0 0 {name=Q3G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 1900 0 1 {name=l125 lab=vee}
+N -480 1870 -480 1850 {lab=vcc}
+N -520 1900 -520 1980 {lab=lp}
+N -480 1930 -480 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} -380 1900 0 0 {name=Q3H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -360 1900 0 1 {name=l126 lab=vee}
+N -360 1870 -360 1850 {lab=vcc}
+N -400 1900 -400 1980 {lab=lp}
+N -360 1930 -360 1950 {lab=el}
+N -1080 1850 -360 1850 {lab=vcc}
+C {lab_pin.sym} -1080 1850 0 0 {name=l127 lab=vcc}
+N -1120 1980 -400 1980 {lab=lp}
+C {lab_pin.sym} -1120 1980 0 0 {name=l128 lab=lp}
+N -1080 1950 -360 1950 {lab=el}
+C {lab_pin.sym} -360 1950 0 1 {name=l129 lab=el}
+T {Q4, seven more} -100 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -100 1900 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 1900 0 1 {name=l130 lab=vee}
+N -80 1870 -80 1850 {lab=vcc}
+N -120 1900 -120 1980 {lab=ln}
+N -80 1930 -80 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 20 1900 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 40 1900 0 1 {name=l131 lab=vee}
+N 40 1870 40 1850 {lab=vcc}
+N 0 1900 0 1980 {lab=ln}
+N 40 1930 40 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 140 1900 0 0 {name=Q4D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 160 1900 0 1 {name=l132 lab=vee}
+N 160 1870 160 1850 {lab=vcc}
+N 120 1900 120 1980 {lab=ln}
+N 160 1930 160 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 260 1900 0 0 {name=Q4E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 1900 0 1 {name=l133 lab=vee}
+N 280 1870 280 1850 {lab=vcc}
+N 240 1900 240 1980 {lab=ln}
+N 280 1930 280 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 380 1900 0 0 {name=Q4F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 400 1900 0 1 {name=l134 lab=vee}
+N 400 1870 400 1850 {lab=vcc}
+N 360 1900 360 1980 {lab=ln}
+N 400 1930 400 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 500 1900 0 0 {name=Q4G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 1900 0 1 {name=l135 lab=vee}
+N 520 1870 520 1850 {lab=vcc}
+N 480 1900 480 1980 {lab=ln}
+N 520 1930 520 1950 {lab=el}
+C {sg13g2_pr/npn13G2.sym} 620 1900 0 0 {name=Q4H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 640 1900 0 1 {name=l136 lab=vee}
+N 640 1870 640 1850 {lab=vcc}
+N 600 1900 600 1980 {lab=ln}
+N 640 1930 640 1950 {lab=el}
+N -80 1850 640 1850 {lab=vcc}
+C {lab_pin.sym} -80 1850 0 0 {name=l137 lab=vcc}
+N -120 1980 600 1980 {lab=ln}
+C {lab_pin.sym} -120 1980 0 0 {name=l138 lab=ln}
+N -80 1950 640 1950 {lab=el}
+C {lab_pin.sym} 640 1950 0 1 {name=l139 lab=el}
+T {Q5, seven more} -1100 2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -1100 2200 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -1080 2200 0 1 {name=l140 lab=vee}
+N -1080 2170 -1080 2150 {lab=vcc}
+N -1120 2200 -1120 2280 {lab=von}
+N -1080 2230 -1080 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -980 2200 0 0 {name=Q5C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -960 2200 0 1 {name=l141 lab=vee}
+N -960 2170 -960 2150 {lab=vcc}
+N -1000 2200 -1000 2280 {lab=von}
+N -960 2230 -960 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -860 2200 0 0 {name=Q5D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -840 2200 0 1 {name=l142 lab=vee}
+N -840 2170 -840 2150 {lab=vcc}
+N -880 2200 -880 2280 {lab=von}
+N -840 2230 -840 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -740 2200 0 0 {name=Q5E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -720 2200 0 1 {name=l143 lab=vee}
+N -720 2170 -720 2150 {lab=vcc}
+N -760 2200 -760 2280 {lab=von}
+N -720 2230 -720 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -620 2200 0 0 {name=Q5F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -600 2200 0 1 {name=l144 lab=vee}
+N -600 2170 -600 2150 {lab=vcc}
+N -640 2200 -640 2280 {lab=von}
+N -600 2230 -600 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -500 2200 0 0 {name=Q5G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 2200 0 1 {name=l145 lab=vee}
+N -480 2170 -480 2150 {lab=vcc}
+N -520 2200 -520 2280 {lab=von}
+N -480 2230 -480 2250 {lab=eref}
+C {sg13g2_pr/npn13G2.sym} -380 2200 0 0 {name=Q5H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -360 2200 0 1 {name=l146 lab=vee}
+N -360 2170 -360 2150 {lab=vcc}
+N -400 2200 -400 2280 {lab=von}
+N -360 2230 -360 2250 {lab=eref}
+N -1080 2150 -360 2150 {lab=vcc}
+C {lab_pin.sym} -1080 2150 0 0 {name=l147 lab=vcc}
+N -1120 2280 -400 2280 {lab=von}
+C {lab_pin.sym} -1120 2280 0 0 {name=l148 lab=von}
+N -1080 2250 -360 2250 {lab=eref}
+C {lab_pin.sym} -360 2250 0 1 {name=l149 lab=eref}
+T {QA, three more} -100 2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -100 2200 0 0 {name=QAB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 2200 0 1 {name=l150 lab=vee}
+N -80 2170 -80 2150 {lab=ln}
+N -120 2200 -120 2280 {lab=gp}
+N -80 2230 -80 2250 {lab=ea}
+C {sg13g2_pr/npn13G2.sym} 20 2200 0 0 {name=QAC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 40 2200 0 1 {name=l151 lab=vee}
+N 40 2170 40 2150 {lab=ln}
+N 0 2200 0 2280 {lab=gp}
+N 40 2230 40 2250 {lab=ea}
+C {sg13g2_pr/npn13G2.sym} 140 2200 0 0 {name=QAD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 160 2200 0 1 {name=l152 lab=vee}
+N 160 2170 160 2150 {lab=ln}
+N 120 2200 120 2280 {lab=gp}
+N 160 2230 160 2250 {lab=ea}
+N -80 2150 160 2150 {lab=ln}
+C {lab_pin.sym} -80 2150 0 0 {name=l153 lab=ln}
+N -120 2280 120 2280 {lab=gp}
+C {lab_pin.sym} -120 2280 0 0 {name=l154 lab=gp}
+N -80 2250 160 2250 {lab=ea}
+C {lab_pin.sym} 160 2250 0 1 {name=l155 lab=ea}
+T {QB, three more} 400 2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 400 2200 0 0 {name=QBB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 2200 0 1 {name=l156 lab=vee}
+N 420 2170 420 2150 {lab=lp}
+N 380 2200 380 2280 {lab=gn}
+N 420 2230 420 2250 {lab=eb}
+C {sg13g2_pr/npn13G2.sym} 520 2200 0 0 {name=QBC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 2200 0 1 {name=l157 lab=vee}
+N 540 2170 540 2150 {lab=lp}
+N 500 2200 500 2280 {lab=gn}
+N 540 2230 540 2250 {lab=eb}
+C {sg13g2_pr/npn13G2.sym} 640 2200 0 0 {name=QBD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 660 2200 0 1 {name=l158 lab=vee}
+N 660 2170 660 2150 {lab=lp}
+N 620 2200 620 2280 {lab=gn}
+N 660 2230 660 2250 {lab=eb}
+N 420 2150 660 2150 {lab=lp}
+C {lab_pin.sym} 420 2150 0 0 {name=l159 lab=lp}
+N 380 2280 620 2280 {lab=gn}
+C {lab_pin.sym} 380 2280 0 0 {name=l160 lab=gn}
+N 420 2250 660 2250 {lab=eb}
+C {lab_pin.sym} 660 2250 0 1 {name=l161 lab=eb}

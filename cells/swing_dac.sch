@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Swing DAC} -520 -620 0 0 0.5 0.5 {}
-T {out = (4 + code) x 5 uA, 20 uA at code 0 to 95 uA at code 15.
+T {out = (4 + code) x 5 uA, 20 uA at code 0 to 95 uA at code 15; none with en low.
 The limiter mirrors it 16 times into a 500 ohm load: about 160 mV
 at code 0 and 40 mV more each code.} -520 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -500 -240 0 0 {name=p1 lab=code3}
 C {ipin.sym} -500 -210 0 0 {name=p2 lab=code2}
 C {ipin.sym} -500 -180 0 0 {name=p3 lab=code1}
 C {ipin.sym} -500 -150 0 0 {name=p4 lab=code0}
+C {ipin.sym} -500 -90 0 0 {name=p10 lab=en}
 C {opin.sym} 1400 -220 0 0 {name=p5 lab=out}
 C {ipin.sym} -500 200 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -500 -420 0 1 {name=p7 lab=vdd_lv}
@@ -111,10 +112,11 @@ C {lab_wire.sym} 60 -100 0 0 {name=l19 lab=sum}
 C {sg13g2_pr/sg13_hv_nmos.sym} 730 -180 0 0 {name=MK l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode: the sum stays
 near 0.4 V, under the
-switches' 1.2 V rating} 910 -200 0 0 0.25 0.25 {}
+switches' 1.2 V rating;
+en low turns it off} 910 -200 0 0 0.25 0.25 {}
 N 750 -150 750 -100 {lab=sum}
-N 710 -180 670 -180 {lab=vdd_lv}
-C {lab_pin.sym} 670 -180 0 0 {name=l20 lab=vdd_lv}
+N 710 -180 670 -180 {lab=en}
+C {lab_pin.sym} 670 -180 0 0 {name=l20 lab=en}
 N 750 -180 850 -180 {lab=vee}
 C {lab_pin.sym} 850 -180 0 1 {name=l21 lab=vee}
 C {sg13g2_pr/sg13_hv_pmos.sym} 770 -300 0 1 {name=MPD l=2u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
