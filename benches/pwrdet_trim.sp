@@ -40,16 +40,12 @@ rn sn dn 140
 .subckt codebit code bit lv weight=1
 bbit bit 0 v=v(lv)*(floor((v(code) + 256*(v(code) < 0) + 0.5)/weight) - 2*floor((v(code) + 256*(v(code) < 0) + 0.5)/(2*weight)))
 .ends
-* swing codes first_code to last_code in turn, 15.8 ns each: 3.1 ns to settle, then one PRBS period
+* swing codes first_code to last_code, one run each
 .param first_code=0 last_code=15
-vfirst first 0 {first_code}
-vlast last 0 {last_code}
-.func sw(k) {min(first_code + k, 15)}
-vswing swing 0 pwl(0 {sw(0)} 15.8n {sw(0)} 15.81n {sw(1)} 31.6n {sw(1)} 31.61n {sw(2)} 47.4n {sw(2)}
-+ 47.41n {sw(3)} 63.2n {sw(3)} 63.21n {sw(4)} 79n {sw(4)} 79.01n {sw(5)} 94.8n {sw(5)} 94.81n {sw(6)}
-+ 110.6n {sw(6)} 110.61n {sw(7)} 126.4n {sw(7)} 126.41n {sw(8)} 142.2n {sw(8)} 142.21n {sw(9)} 158n {sw(9)}
-+ 158.01n {sw(10)} 173.8n {sw(10)} 173.81n {sw(11)} 189.6n {sw(11)} 189.61n {sw(12)} 205.4n {sw(12)}
-+ 205.41n {sw(13)} 221.2n {sw(13)} 221.21n {sw(14)} 237n {sw(14)} 237.01n {sw(15)})
+vfirst code_first 0 {first_code}
+vlast code_last 0 {last_code}
+.param swing_code=0
+vswing swing 0 {swing_code}
 xs3 swing s3 vdd_lv codebit weight=8
 xs2 swing s2 vdd_lv codebit weight=4
 xs1 swing s1 vdd_lv codebit weight=2
@@ -96,18 +92,15 @@ let now_s = 0
 let now_r = 0
 let sig_f = 0
 let ref_f = 0
-let sig_c = 0
-let ref_c = 0
 
 * the codes simulated
 op
-let first = op1.v(first)
-let ncodes = op1.v(last) - first + 1
+let first = op1.v(code_first)
+let ncodes = op1.v(code_last) - first + 1
 setplot const
 let first = op1.first
 let ncodes = op1.ncodes
 let b = bisect_swing - first
-let stop = 15.8e-9*ncodes
 let amps = 0*vector(ncodes)
 let avg_s = 0*vector(ncodes)
 let avg_r = 0*vector(ncodes)
@@ -118,31 +111,27 @@ foreach mode hf lf
   setplot const
   alterparam lf_level = $&lfon
   alterparam rforce = 1e12
-  reset
 
-  * limiter swing and active rectifier nodes, each code averaged over one PRBS period
-  tran 5p $&stop 0 5p
-  let swing_abs = abs(v(lp) - v(ln))
-  if const.lfon
-    let rect_s = v(xsig.el)
-    let rect_r = v(xref.el)
-  else
-    let rect_s = v(xsig.eh)
-    let rect_r = v(xref.eh)
-  end
-  set run = $curplot
-  setplot const
+  * limiter swing and active rectifier nodes at each code, averaged over one PRBS period after 3.1 ns
   let k = 0
   while k < ncodes
-    let t0 = 15.8e-9*k + 3.1e-9
-    let t1 = 15.8e-9*(k + 1)
-    setplot $run
+    setplot const
+    let swing_now = first + k
+    alterparam swing_code = $&swing_now
+    reset
+    tran 5p 15.8n 0 5p
+    let swing_abs = abs(v(lp) - v(ln))
     let ma = -1
     let ms = -1
     let mr = -1
-    meas tran ma avg swing_abs from=$&const.t0 to=$&const.t1
-    meas tran ms avg rect_s from=$&const.t0 to=$&const.t1
-    meas tran mr avg rect_r from=$&const.t0 to=$&const.t1
+    meas tran ma avg swing_abs from=3.1n to=15.8n
+    if const.lfon
+      meas tran ms avg v(xsig.el) from=3.1n to=15.8n
+      meas tran mr avg v(xref.el) from=3.1n to=15.8n
+    else
+      meas tran ms avg v(xsig.eh) from=3.1n to=15.8n
+      meas tran mr avg v(xref.eh) from=3.1n to=15.8n
+    end
     let const.failures = const.failures + (ma le 0) + (ms le 0) + (mr le 0)
     let const.now_a = ma
     let const.now_s = ms
@@ -180,39 +169,51 @@ foreach mode hf lf
     let k = k + 1
   end
 
-  * the trim over all its codes with the filter nodes held at the bisection code's averages
+  * the trim's ends and the bisection with the filter nodes held at the bisection code's averages
   let fsb = avg_s[b]
   let frb = avg_r[b] - avg_s[b]
   alter vforce_s dc = $&fsb
   alter vforce_r dc = $&frb
-  dc vcode -128 127 1
-  let const.sig_c = v(sig)
-  let const.ref_c = v(ref)
-  setplot const
-  let failures = failures + (length(ref_c) ne 256)
-  let shift = ref_c - ref_c[128]
-  let step = (shift[255] - shift[0])/255
+  compose ends values -128 127
+  let ref_end = 0*ends
+  foreach e 0 1
+    let trial = ends[$e]
+    alter vcode dc = $&trial
+    op
+    let const.now_r = v(ref)
+    setplot const
+    let ref_end[$e] = now_r
+  end
+  let step = (ref_end[1] - ref_end[0])/255
   let demand = mism/step
-  let {$mode}_range_low_mv = 1e3*shift[0]
-  let {$mode}_range_high_mv = 1e3*shift[255]
+  let {$mode}_step_mv = 1e3*step
 
-  * bisect the code (offset binary u = code + 128) from its top bit, deciding on the simulated outputs
+  * bisect the code (offset binary u = code + 128) from its top bit
   let u = 0
   foreach bit 7 6 5 4 3 2 1 0
-    let trial = u + weights[$bit]
-    let u = u + (sig_c[trial] gt ref_c[trial])*weights[$bit]
+    let trial = u + weights[$bit] - 128
+    alter vcode dc = $&trial
+    op
+    let const.now_s = v(sig) - v(ref)
+    setplot const
+    let u = u + (now_s gt 0)*weights[$bit]
   end
-  let {$mode}_code = u - 128
-  let {$mode}_residual_mv = 1e3*(sig_c[u] - ref_c[u])
+  let found = u - 128
+  alter vcode dc = $&found
+  op
+  let const.now_s = v(sig) - v(ref)
+  setplot const
+  let {$mode}_code = found
+  let {$mode}_residual_mv = 1e3*now_s
 
   * mismatch in dB from the reference detector's slope against the limiter's swing
   let db = 20*log10(amps)
-  let last = ncodes - 1
+  let top = ncodes - 1
   let slope = 0*vector(ncodes)
   let slope[0] = (outs[1] - outs[0])/(db[1] - db[0])
-  let slope[last] = (outs[last] - outs[last - 1])/(db[last] - db[last - 1])
+  let slope[top] = (outs[top] - outs[top - 1])/(db[top] - db[top - 1])
   let k = 1
-  while k < last
+  while k < top
     let slope[k] = (outs[k + 1] - outs[k - 1])/(db[k + 1] - db[k - 1])
     let k = k + 1
   end
@@ -235,12 +236,12 @@ if failures > 0
   quit 1
 end
 let swing_first_mv = 1e3*amps[0]
-let swing_last_mv = 1e3*amps[last]
+let swing_last_mv = 1e3*amps[top]
 print first ncodes swing_first_mv swing_last_mv
 foreach mode hf lf
   print {$mode}_mismatch_mv {$mode}_mismatch_db {$mode}_mismatch_db_min {$mode}_mismatch_db_max {$mode}_slope_mv_per_db
   print {$mode}_demand_min {$mode}_demand_max {$mode}_at_limit {$mode}_code {$mode}_residual_mv
-  print {$mode}_range_low_mv {$mode}_range_high_mv
+  print {$mode}_step_mv
   * the code each swing code needs, in a run over all sixteen
   if ncodes eq 16
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
