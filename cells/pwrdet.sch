@@ -58,7 +58,7 @@ N -140 -480 -140 -670 {lab=eh}
 N -140 -480 300 -480 {lab=eh}
 N 300 -480 600 -480 {lab=eh}
 C {lab_wire.sym} 300 -480 0 0 {name=l7 lab=eh}
-T {low-pass front end, two poles near 200 MHz, gain 7.8} -1200 -350 0 0 0.3 0.3 {}
+T {low-pass front end, two poles near 200 MHz, gain 7.3} -1200 -350 0 0 0.3 0.3 {}
 N -1100 -700 -1100 0 {lab=inp}
 C {sg13g2_pr/rppd.sym} -1040 0 3 0 {name=R1P w=0.5u l=7.6u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} -1040 400 3 0 {name=R1N w=0.5u l=7.6u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
@@ -105,9 +105,9 @@ N -500 0 -460 0 {lab=vee}
 C {lab_pin.sym} -460 0 0 1 {name=l10 lab=vee}
 N -140 0 -180 0 {lab=vee}
 C {lab_pin.sym} -180 0 0 0 {name=l11 lab=vee}
-C {sg13g2_pr/rppd.sym} -500 130 0 0 {name=REA w=4u l=7.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} -140 130 0 0 {name=REB w=4u l=7.7u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {500 ohm, gain 7.8 with the
+C {sg13g2_pr/rppd.sym} -500 130 0 0 {name=REA w=4u l=4.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} -140 130 0 0 {name=REB w=4u l=4.3u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {300 ohm, gain 7.3 with the
 loads; 4 um wide to match} -200 250 0 0 0.25 0.25 {}
 N -500 30 -500 70 {lab=ea}
 N -500 70 -500 100 {lab=ea}
@@ -128,9 +128,9 @@ N -360 300 -390 300 {lab=ibias}
 C {lab_pin.sym} -390 300 0 0 {name=l15 lab=ibias}
 T {100 uA} -300 340 0 0 0.25 0.25 {}
 N -320 210 -320 270 {lab=tl}
-C {sg13g2_pr/rppd.sym} -500 -230 0 0 {name=RLN w=2u l=61.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-C {sg13g2_pr/rppd.sym} -140 -230 0 0 {name=RLP w=2u l=61.5u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
-T {loads, 8 kohm, 400 mV drop, 0.8 V limit; 2 um wide to match} -460 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -500 -230 0 0 {name=RLN w=2u l=46u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+C {sg13g2_pr/rppd.sym} -140 -230 0 0 {name=RLP w=2u l=46u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
+T {loads, 6 kohm, 300 mV drop, 0.6 V limit; 2 um wide to match} -460 -310 0 0 0.25 0.25 {}
 N -500 -30 -500 -120 {lab=ln}
 N -500 -120 -500 -200 {lab=ln}
 N -140 -30 -140 -120 {lab=lp}
@@ -139,8 +139,8 @@ N -500 -260 -500 -290 {lab=vcc}
 C {lab_pin.sym} -500 -290 3 0 {name=l16 lab=vcc}
 N -140 -260 -140 -290 {lab=vcc}
 C {lab_pin.sym} -140 -290 3 0 {name=l17 lab=vcc}
-C {sg13g2_pr/cap_cmim.sym} -320 -120 3 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-T {15 fF, second pole with the
+C {sg13g2_pr/cap_cmim.sym} -320 -120 3 0 {name=C2 model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+T {20 fF, second pole with the
 twelve devices on each side} -450 -100 0 0 0.25 0.25 {}
 N -500 -120 -350 -120 {lab=ln}
 N -290 -120 -140 -120 {lab=lp}
@@ -220,10 +220,12 @@ T {100 kohm} 1480 -560 0 0 0.25 0.25 {}
 T {100 kohm} 1480 -20 0 0 0.25 0.25 {}
 N 600 -480 1500 -480 {lab=eh}
 N 1280 -60 1500 -60 {lab=el}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -400 0 0 {name=PH l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -140 0 0 {name=PL l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -400 0 0 {name=PH l=0.5u w=10u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -140 0 0 {name=PL l=0.5u w=10u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 T {passes the front end
-that carries the tail} 1700 -360 0 0 0.25 0.25 {}
+that carries the tail; 40 um
+so that it still conducts at
+ss_cold, 1.1 V from its gate} 1700 -360 0 0 0.25 0.25 {}
 N 1560 -480 1640 -480 {lab=fh}
 N 1640 -480 1640 -430 {lab=fh}
 N 1560 -60 1640 -60 {lab=fl}
