@@ -11,10 +11,12 @@ inverted), the PMOS mirror sources them into out, and a fixed sink takes 128 uni
 The top three bits of u switch seven 32-unit segments as a thermometer code, each through its
 own series-parallel network of switches (segment k conducts when u[7:5] >= k), so a segment once
 on stays on and no carry swaps more than 32 units; the five low bits stay binary.
-Iu = ibias / 1568, about 64 nA: the detector's output resistance (10 kohm, rppd) times the bias
-current (Vgs and delta-Vgs over rppd) gives 0.93 to 1.02 V, so a code is 0.59 to 0.65 mV and
-127 codes give at least 75 mV. Units are l = 40u (0.9% current sigma): the 63-unit carry then
-moves a step by 0.07 of a code (one sigma) against the 0.5 code left under 1.0 mV.} -1200 -840 0 0 0.3 0.3 {}
+Iu = ibias / 1504, about 66 nA: the detector's output resistance (10 kohm, rppd) times the bias
+current (Vgs and delta-Vgs over rppd) gives 0.93 to 1.02 V, so a code is 0.62 to 0.69 mV, and
+127 codes give 79 mV where the product is lowest, leaving 7 mV for the bias block's and the
+detector's mismatch (about 2.5% sigma) above the 72 mV asked. Units are l = 40u (0.9% current
+sigma): the 63-unit carry then moves a step by 0.07 of a code (one sigma) against the 0.45 code
+left under 1.0 mV.} -1200 -840 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 370 0 0 {name=p12 lab=code7}
 C {ipin.sym} -1200 400 0 0 {name=p0 lab=code6}
 C {ipin.sym} -1200 430 0 0 {name=p1 lab=code5}
@@ -86,9 +88,9 @@ N -600 150 -640 150 {lab=vu}
 N -640 150 -640 60 {lab=vu}
 N -640 60 -560 60 {lab=vu}
 C {lab_wire.sym} -600 60 0 0 {name=l15 lab=vu}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=40u w=98u ng=98 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {unit diode, 98 unit fingers:
-Iu = 6.25 uA / 98} -520 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=40u w=94u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit diode, 94 unit fingers:
+Iu = 6.25 uA / 94} -520 170 0 0 0.25 0.25 {}
 N -560 150 -560 180 {lab=vee}
 N -560 180 -560 210 {lab=vee}
 C {lab_pin.sym} -560 210 3 1 {name=l16 lab=vee}
@@ -96,7 +98,7 @@ T {sign inverter} -420 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {code7 low: the 128 units
-of bit 7 on} -220 540 0 0 0.25 0.25 {}
+of bit 7 on} -160 440 0 0 0.25 0.25 {}
 N -280 470 -280 440 {lab=vdd_lv}
 C {lab_pin.sym} -280 440 3 0 {name=l17 lab=vdd_lv}
 N -280 500 -240 500 {lab=vdd_lv}
@@ -422,7 +424,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -560 0 1 {name=MPD l=8u w=32u ng=4 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -560 0 0 {name=MPO l=8u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wide: Vsg 1.3 V at 16 uA and
 ss_cold leaves MK and MPO
-saturated; 0.1% sigma} 1980 -540 0 0 0.25 0.25 {}
+saturated; 0.1% sigma} 2040 -540 0 0 0.25 0.25 {}
 N 1720 -590 1720 -630 {lab=vcc}
 C {lab_pin.sym} 1720 -630 3 0 {name=l188 lab=vcc}
 N 1940 -590 1940 -630 {lab=vcc}
