@@ -48,12 +48,12 @@ set lvnodes = ( sum d0 d1 d2 d3 d4 t1 t2 t3 t3a t4 t5 t5a t6 t6a t7 t7a t7b code
 * every code from -128 to +127; index 128 is code 0
 dc vcode -128 127 1
 let shift_mv = 1e3*(v(ref) - v(ref)[128])
-let step_mv = shift_mv[1,255] - shift_mv[0,254]
+let steps_mv = shift_mv[1,255] - shift_mv[0,254]
 let range_low_mv = shift_mv[0]
 let range_high_mv = shift_mv[255]
-let step_mean_mv = (range_high_mv - range_low_mv)/255
-let largest_step_mv = vecmax(step_mv)
-let smallest_step_mv = vecmin(step_mv)
+let step_mv = (range_high_mv - range_low_mv)/255
+let largest_step_mv = vecmax(steps_mv)
+let smallest_step_mv = vecmin(steps_mv)
 let monotonic = smallest_step_mv gt 0
 let trim_ua_max = vecmax(1e6*i(vmeter))
 let ref_at_0_v = v(ref)[128]
@@ -62,7 +62,7 @@ foreach node $lvnodes
   let lv_top = larger(lv_top, v(xtrim.$node))
 end
 let lv_max_v = vecmax(lv_top)
-print range_low_mv range_high_mv step_mean_mv largest_step_mv smallest_step_mv monotonic
+print range_low_mv range_high_mv step_mv largest_step_mv smallest_step_mv monotonic
 print ref_at_0_v trim_ua_max
 setplot const
 let lv_max_v = dc1.lv_max_v
