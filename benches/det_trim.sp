@@ -1,7 +1,11 @@
 Detector trim: output shift at every code
 
-* One run is one mismatch sample. The range and the steps are the trim's own effect on one detector:
-* its output at each code against its output at code 0.
+* One run is one mismatch sample. The range is the trim's own effect on one detector, its output at
+* codes -128 and +127 against its output at code 0. The steps are the trim's current steps, swept
+* into the detector's code-0 level held, times the detector's resistance from that range: the
+* detector's own operating point takes gmin stepping at every point of a sweep, which left it
+* 0.3 mV apart between neighbouring codes in a sample at ff_cold, and failed (NaN in an HBT's
+* self-heating) in another.
 
 * supplies and the bias block
 vcc vcc 0 {vdd}
@@ -14,12 +18,15 @@ xbias en ib0 ib2 ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx
 xrest ibx ibx 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=76
 
 * reference detector with the trim, on the limiter's output at rest (500 ohm a side, common mode
-* 150 mV under vcc), high-pass mode
-vcm mid vcc -0.15
+* 150 mV under vcc), high-pass mode; its own supply, and a hold for its output, for the sweep
+vdet vdet 0 {vdd}
+vcm mid vdet -0.15
 rp mid inp 500
 rn mid inn 500
-xdet inp inn 0 ref ib0 vcc 0 pwrdet
+xdet inp inn 0 ref ib0 vdet 0 pwrdet
 cload ref 0 20f
+vhold hold 0 0
+rhold hold ref 1e15
 
 * code bits from the logic: bit k of the two's complement of v(code), at vdd_lv
 vcode code 0 0
@@ -34,40 +41,65 @@ xb3 code c3 vdd_lv codebit weight=8
 xb2 code c2 vdd_lv codebit weight=4
 xb1 code c1 vdd_lv codebit weight=2
 xb0 code c0 vdd_lv codebit weight=1
-xtrim c7 c6 c5 c4 c3 c2 c1 c0 ref ib2 vdd_lv vtrim 0 det_trim
+vsense tout ref 0
+xtrim c7 c6 c5 c4 c3 c2 c1 c0 tout ib2 vdd_lv vtrim 0 det_trim
 
-* ngspice's default reltol (1e-3, 1.3 mV at the detector's output) is twice a step: the sweep's
-* points then land anywhere within it
+* ngspice's default reltol (1e-3, 1.3 mV at the detector's output) is twice a step
 .option rshunt=1e12 reltol=1e-6 vntol=1e-9
 
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 * Every sg13_lv terminal of the trim sits on one of these nodes, on vdd_lv, a bit or vee.
 set lvnodes = ( sum d0 d1 d2 d3 d4 t1 t2 t3 t3a t4 t5 t5a t6 t6a t7 t7a t7b code7b )
+foreach figure ref_low ua_low ref_high ua_high ref_at_0_v vdd_v points largest_step_mv smallest_step_mv trim_ua_max lv_max_v
+  let $figure = 0
+end
 
-* every code from -128 to +127; index 128 is code 0
-dc vcode -128 127 1
-let shift_mv = 1e3*(v(ref) - v(ref)[128])
-let steps_mv = shift_mv[1,255] - shift_mv[0,254]
-let range_low_mv = shift_mv[0]
-let range_high_mv = shift_mv[255]
+* the detector's output and the trim's current at codes -128, +127 and 0
+alter vcode dc = -128
+op
+let const.ref_low = v(ref)
+let const.ua_low = 1e6*i(vsense)
+alter vcode dc = 127
+op
+let const.ref_high = v(ref)
+let const.ua_high = 1e6*i(vsense)
+alter vcode dc = 0
+op
+let const.ref_at_0_v = v(ref)
+let const.vdd_v = v(vcc)
+setplot const
+let range_low_mv = 1e3*(ref_low - ref_at_0_v)
+let range_high_mv = 1e3*(ref_high - ref_at_0_v)
 let step_mv = (range_high_mv - range_low_mv)/255
-let largest_step_mv = vecmax(steps_mv)
-let smallest_step_mv = vecmin(steps_mv)
-let monotonic = smallest_step_mv gt 0
-let trim_ua_max = vecmax(1e6*i(vmeter))
-let ref_at_0_v = v(ref)[128]
+let r_kohm = 1e3*(ref_high - ref_low)/(ua_high - ua_low)
+
+* every code from -128 to +127 into the code-0 level held, the detector unpowered
+alter vhold dc = $&ref_at_0_v
+alter rhold = 1e-3
+alter vdet dc = 0
+dc vcode -128 127 1
+let sweep_ua = 1e6*i(vsense)
+let steps_mv = const.r_kohm*(sweep_ua[1,255] - sweep_ua[0,254])
+let const.points = length(v(code))
+let const.largest_step_mv = vecmax(steps_mv)
+let const.smallest_step_mv = vecmin(steps_mv)
+let const.trim_ua_max = vecmax(1e6*i(vmeter))
 let lv_top = v(vdd_lv)
 foreach node $lvnodes
   let lv_top = larger(lv_top, v(xtrim.$node))
 end
-let lv_max_v = vecmax(lv_top)
-print range_low_mv range_high_mv step_mv largest_step_mv smallest_step_mv monotonic
-print ref_at_0_v trim_ua_max
+let const.lv_max_v = vecmax(lv_top)
 setplot const
-let lv_max_v = dc1.lv_max_v
+* a sweep cut short fails too
+let monotonic = (smallest_step_mv gt 0)*(points eq 256)
+print range_low_mv range_high_mv step_mv largest_step_mv smallest_step_mv monotonic
+print points r_kohm ref_at_0_v trim_ua_max
 
-* sg13_lv terminals powered down: bias disabled at code -1 (all bits high), then vdd_lv off
+* sg13_lv terminals powered down, the detector back: bias disabled at code -1 (all bits high),
+* then vdd_lv off
+alter rhold = 1e15
+alter vdet dc = $&vdd_v
 alter vcode dc = -1
 foreach supply ven vlv
   alter $supply dc = 0
