@@ -2,9 +2,9 @@ Detector trim: output shift at every code
 
 * One run is one mismatch sample. The range is the trim's own effect on one detector, its output at
 * codes -128 and +127 against its output at code 0. The steps are the trim's current steps, swept
-* into the detector's code-0 level held, times the detector's resistance from that range: the
-* detector's own operating point takes gmin stepping at every point of a sweep, which left it
-* 0.3 mV apart between neighbouring codes in a sample at ff_cold, and failed (NaN in an HBT's
+* into the detector's code-0 level held, times the detector's resistance from that range: with the
+* detector's output free, its operating point took gmin stepping at every point of the sweep, put
+* neighbouring codes 0.3 mV apart in a sample at ff_cold, and stopped (NaN in an HBT's
 * self-heating) in another.
 
 * supplies and the bias block
@@ -18,12 +18,11 @@ xbias en ib0 ib2 ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx ibx
 xrest ibx ibx 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=76
 
 * reference detector with the trim, on the limiter's output at rest (500 ohm a side, common mode
-* 150 mV under vcc), high-pass mode; its own supply, and a hold for its output, for the sweep
-vdet vdet 0 {vdd}
-vcm mid vdet -0.15
+* 150 mV under vcc), high-pass mode, and a hold for its output in the sweep
+vcm mid vcc -0.15
 rp mid inp 500
 rn mid inn 500
-xdet inp inn 0 ref ib0 vdet 0 pwrdet
+xdet inp inn 0 ref ib0 vcc 0 pwrdet
 cload ref 0 20f
 vhold hold 0 0
 rhold hold ref 1e15
@@ -51,7 +50,7 @@ xtrim c7 c6 c5 c4 c3 c2 c1 c0 tout ib2 vdd_lv vtrim 0 det_trim
 define larger(a, b) (a + b + abs(a - b))/2
 * Every sg13_lv terminal of the trim sits on one of these nodes, on vdd_lv, a bit or vee.
 set lvnodes = ( sum d0 d1 d2 d3 d4 t1 t2 t3 t3a t4 t5 t5a t6 t6a t7 t7a t7b code7b )
-foreach figure ref_low ua_low ref_high ua_high ref_at_0_v vdd_v points largest_step_mv smallest_step_mv trim_ua_max lv_max_v
+foreach figure ref_low ua_low ref_high ua_high ref_at_0_v trim_ua_max lv_max_v
   let $figure = 0
 end
 
@@ -67,39 +66,85 @@ let const.ua_high = 1e6*i(vsense)
 alter vcode dc = 0
 op
 let const.ref_at_0_v = v(ref)
-let const.vdd_v = v(vcc)
 setplot const
 let range_low_mv = 1e3*(ref_low - ref_at_0_v)
 let range_high_mv = 1e3*(ref_high - ref_at_0_v)
 let step_mv = (range_high_mv - range_low_mv)/255
 let r_kohm = 1e3*(ref_high - ref_low)/(ua_high - ua_low)
 
-* every code from -128 to +127 into the code-0 level held, the detector unpowered
+* every code from -128 to +127 into the code-0 level held; a sweep cut short is taken up again
+* from the code where it stopped, or the next one
 alter vhold dc = $&ref_at_0_v
 alter rhold = 1e-3
-alter vdet dc = 0
-dc vcode -128 127 1
-let sweep_ua = 1e6*i(vsense)
-let steps_mv = const.r_kohm*(sweep_ua[1,255] - sweep_ua[0,254])
-let const.points = length(v(code))
-let const.largest_step_mv = vecmax(steps_mv)
-let const.smallest_step_mv = vecmin(steps_mv)
-let const.trim_ua_max = vecmax(1e6*i(vmeter))
-let lv_top = v(vdd_lv)
-foreach node $lvnodes
-  let lv_top = larger(lv_top, v(xtrim.$node))
+let sweep_ua = vector(256)*0 - 1e3
+let done = 0
+let tries = 0
+while (done lt 256) and (tries lt 4)
+  let code_now = done - 128
+  dc vcode $&code_now 127 1
+  let trim_now = 1e6*i(vsense)
+  let lv_top = v(vdd_lv)
+  foreach node $lvnodes
+    let lv_top = larger(lv_top, v(xtrim.$node))
+  end
+  let const.lv_max_v = larger(const.lv_max_v, vecmax(lv_top))
+  let const.trim_ua_max = larger(const.trim_ua_max, vecmax(1e6*i(vmeter)))
+  set sweep = $curplot
+  setplot const
+  let count = 0
+  let count = length({$sweep}.trim_now)
+  let done = done + (count eq 0)
+  let index = 0
+  while index lt count
+    let slot = done + index
+    let value = {$sweep}.trim_now[index]
+    let sweep_ua[slot] = value
+    let index = index + 1
+  end
+  let done = done + count
+  let tries = tries + 1
 end
-let const.lv_max_v = vecmax(lv_top)
-setplot const
-* a sweep cut short fails too
+
+* A sweep's point can land on its neighbour's solution (seen at ff_cold: a step of 0.1 mV, then
+* 1.2 mV). A code next to a step more than 20% off the mean, or never reached, is simulated again
+* on its own.
+let unit_ua = (ua_high - ua_low)/255
+let redone = 0
+let index = 0
+while index lt 256
+  let suspect = sweep_ua[index] lt -999
+  if index gt 0
+    let before = index - 1
+    let suspect = suspect + (abs(sweep_ua[index] - sweep_ua[before] - unit_ua) gt 0.2*unit_ua)
+  end
+  if index lt 255
+    let after = index + 1
+    let suspect = suspect + (abs(sweep_ua[after] - sweep_ua[index] - unit_ua) gt 0.2*unit_ua)
+  end
+  if suspect gt 0
+    let code_now = index - 128
+    alter vcode dc = $&code_now
+    op
+    let trim_now = 1e6*i(vsense)
+    set point = $curplot
+    setplot const
+    let value = {$point}.trim_now
+    let sweep_ua[index] = value
+    let redone = redone + 1
+  end
+  let index = index + 1
+end
+let steps_mv = r_kohm*(sweep_ua[1,255] - sweep_ua[0,254])
+let largest_step_mv = vecmax(steps_mv)
+let smallest_step_mv = vecmin(steps_mv)
+let points = 256*(vecmin(sweep_ua) gt -999)
 let monotonic = (smallest_step_mv gt 0)*(points eq 256)
 print range_low_mv range_high_mv step_mv largest_step_mv smallest_step_mv monotonic
-print points r_kohm ref_at_0_v trim_ua_max
+print points redone r_kohm ref_at_0_v trim_ua_max
 
-* sg13_lv terminals powered down, the detector back: bias disabled at code -1 (all bits high),
-* then vdd_lv off
+* sg13_lv terminals powered down, the detector's output free: bias disabled at code -1 (all bits
+* high), then vdd_lv off
 alter rhold = 1e15
-alter vdet dc = $&vdd_v
 alter vcode dc = -1
 foreach supply ven vlv
   alter $supply dc = 0
