@@ -128,6 +128,7 @@ while index lt 256
     let trim_now = 1e6*i(vsense)
     set point = $curplot
     setplot const
+    let value = -1e3
     let value = {$point}.trim_now
     let sweep_ua[index] = value
     let redone = redone + 1
