@@ -11,12 +11,12 @@ inverted), the PMOS mirror sources them into out, and a fixed sink takes 128 uni
 The top three bits of u switch seven 32-unit segments as a thermometer code, each through its
 own series-parallel network of switches (segment k conducts when u[7:5] >= k), so a segment once
 on stays on and no carry swaps more than 32 units; the five low bits stay binary.
-Iu = ibias / 1504, about 66 nA: the detector's output resistance (10 kohm, rppd) times the bias
-current (Vgs and delta-Vgs over rppd) gives 0.93 to 1.02 V, so a code is 0.62 to 0.69 mV, and
-127 codes give 79 mV where the product is lowest, leaving 7 mV for the bias block's and the
-detector's mismatch (about 2.5% sigma) above the 72 mV asked. Units are l = 40u (0.9% current
-sigma): the 63-unit carry then moves a step by 0.07 of a code (one sigma) against the 0.45 code
-left under 1.0 mV.} -1200 -840 0 0 0.3 0.3 {}
+Iu = ibias / 1440, about 69 nA: the detector's output resistance (10 kohm, rppd) times the bias
+current (Vgs and delta-Vgs over rppd) gives 0.93 to 1.02 V, so a code is 0.65 to 0.72 mV, and
+127 codes give 83 mV where the product is lowest, leaving 11 mV for the bias block's output and
+the detector's resistance, which spread the range -9% to +6% in 30 samples at ff_cold. Units are
+l = 40u (0.9% current sigma): the 63-unit carry then moves a step by 0.07 of a code (one sigma)
+against the 0.4 code left under 1.0 mV.} -1200 -840 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 370 0 0 {name=p12 lab=code7}
 C {ipin.sym} -1200 400 0 0 {name=p0 lab=code6}
 C {ipin.sym} -1200 430 0 0 {name=p1 lab=code5}
@@ -44,10 +44,10 @@ N -1200 550 -1120 550 {lab=code1}
 C {lab_pin.sym} -1120 550 0 1 {name=l5 lab=code1}
 N -1200 580 -1120 580 {lab=code0}
 C {lab_pin.sym} -1120 580 0 1 {name=l6 lab=code0}
-T {reference: ibias / 16 into the unit diode, 0.5% sigma} -1200 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1000 250 0 0 {name=MB l=8u w=8u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {reference: ibias / 32 into the unit diode, 0.5% sigma} -1200 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 250 0 0 {name=MB l=8u w=4u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 T {100 uA,
-16 copies of MR} -1160 290 0 0 0.25 0.25 {}
+32 copies of MR} -1160 290 0 0 0.25 0.25 {}
 N -1200 190 -1040 190 {lab=ibias}
 N -1040 190 -980 190 {lab=ibias}
 N -980 190 -980 220 {lab=ibias}
@@ -56,9 +56,9 @@ N -1040 250 -1040 190 {lab=ibias}
 N -980 250 -980 280 {lab=vee}
 N -980 280 -980 310 {lab=vee}
 C {lab_pin.sym} -980 310 3 1 {name=l7 lab=vee}
-C {sg13g2_pr/sg13_hv_nmos.sym} -800 250 0 0 {name=MR l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {6.25 uA; 8u x 8u:
-0.45% sigma, Vgs 1 V} -760 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 250 0 0 {name=MR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3.1 uA; 4u x 8u:
+0.5% sigma, Vgs 1 V} -760 290 0 0 0.25 0.25 {}
 N -820 250 -860 250 {lab=ibias}
 C {lab_pin.sym} -860 250 0 0 {name=l8 lab=ibias}
 N -780 250 -780 280 {lab=vee}
@@ -88,9 +88,9 @@ N -600 150 -640 150 {lab=vu}
 N -640 150 -640 60 {lab=vu}
 N -640 60 -560 60 {lab=vu}
 C {lab_wire.sym} -600 60 0 0 {name=l15 lab=vu}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=40u w=94u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {unit diode, 94 unit fingers:
-Iu = 6.25 uA / 94} -520 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -580 150 0 0 {name=MUD l=40u w=45u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit diode, 45 unit fingers:
+Iu = 3.1 uA / 45} -520 170 0 0 0.25 0.25 {}
 N -560 150 -560 180 {lab=vee}
 N -560 180 -560 210 {lab=vee}
 C {lab_pin.sym} -560 210 3 1 {name=l16 lab=vee}
