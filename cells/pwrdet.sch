@@ -120,13 +120,12 @@ N -500 210 -410 210 {lab=tl}
 N -410 210 -320 210 {lab=tl}
 N -320 210 -140 210 {lab=tl}
 N -140 210 -140 160 {lab=tl}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 300 0 0 {name=ML l=2u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
-N -320 300 -320 330 {lab=vee}
+C {sg13g2_pr/rppd.sym} -320 300 0 0 {name=RT w=2u l=95u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 N -320 330 -320 350 {lab=vee}
 C {lab_pin.sym} -320 350 0 0 {name=l14 lab=vee}
-N -360 300 -390 300 {lab=ibias}
-C {lab_pin.sym} -390 300 0 0 {name=l15 lab=ibias}
-T {100 uA} -300 340 0 0 0.25 0.25 {}
+T {12.3 kohm tail, 100 uA from vlb:
+a bias output 4% off moved the lf
+output 10 mV through a mirrored tail} -300 340 0 0 0.25 0.25 {}
 N -320 210 -320 270 {lab=tl}
 C {sg13g2_pr/rppd.sym} -500 -230 0 0 {name=RLN w=2u l=46u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 C {sg13g2_pr/rppd.sym} -140 -230 0 0 {name=RLP w=2u l=46u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
@@ -377,13 +376,11 @@ C {lab_pin.sym} -640 680 3 0 {name=l62 lab=vcc}
 N -640 770 -640 810 {lab=vlt}
 N -640 870 -640 900 {lab=vlb}
 N -640 900 -640 920 {lab=vlb}
-C {sg13g2_pr/sg13_hv_nmos.sym} -660 950 0 0 {name=MLB l=2u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-N -640 950 -640 980 {lab=vee}
+C {sg13g2_pr/rppd.sym} -640 950 0 0 {name=RLB3 w=0.5u l=160u model=rppd body=vee spiceprefix=X b=0 m=1 value=\\}
 N -640 980 -640 1000 {lab=vee}
 C {lab_pin.sym} -640 1000 0 0 {name=l63 lab=vee}
-N -680 950 -710 950 {lab=ibias}
-C {lab_pin.sym} -710 950 0 0 {name=l64 lab=ibias}
-T {25 uA} -620 990 0 0 0.25 0.25 {}
+T {83 kohm: vlb a fixed
+fraction of vcc, 25 uA} -620 990 0 0 0.25 0.25 {}
 N -640 900 -580 900 {lab=vlb}
 C {lab_pin.sym} -580 900 0 1 {name=l65 lab=vlb}
 C {sg13g2_pr/rhigh.sym} -940 1060 0 0 {name=RI w=0.5u l=67u model=rhigh body=vee spiceprefix=X b=0 m=1 value=\\}

@@ -424,6 +424,33 @@ Figures are from schematic simulations at the corner named.
 - **128 separate operating points of the trim bench took 3.7 CPU minutes at tt**, each with dynamic gmin
   stepping in the bias block. Fix: one DC sweep of the code, the bits made from it in the bench.
 
+- **The two detectors differed by 0.57 dB (high-pass) and 1.39 dB (`lf`) sigma** (both on one source, 300 mV
+  PRBS7 from 260 ohm, 30 samples at tt, one-instance cell): 11.2 and 14.2 mV at the outputs against slopes of
+  19.5 and 10.2 mV/dB. With the HBT draws switched off 7.1 and 7.0 mV were left, from 0.5 um wide rppd
+  (0.54 % sigma at 0.5 by 19 um, 2.1 % at 0.5 by 2 um), the output divider (0.19 % a resistor moves the
+  output 1.2 mV), and the transconductor, mirror and bias sources drawn small (the kit's Vt draw is
+  7 mV/sqrt(m w l) for hv NMOS). Four instances a position gave 0.31 and 0.43 dB; eight cut the high-pass
+  slope to 11.6 mV/dB (0.29 dB), because the sixteen bases loaded the 25 fF coupling with about 27 fF.
+  Fix: the rectifier and reference followers as eight separately drawn instances each, the gain pair as
+  four, 96 fF coupling with 1.5 kohm bias (corner kept at 800 MHz), resistors 2 to 4 um wide, the
+  transconductor at 320 um2 a side and the mirror at 160 um2, every current source at l = 2 um.
+- **With eight instances the `lf` mismatch was still 0.60 dB sigma at ss_hot** (15 samples): the millivolts
+  are common to both modes (4.4 and 4.9 mV), but the `lf` slope was 8.1 mV/dB against 19.0. Fix: the gain
+  pair at 100 uA with 300 ohm degeneration and 6 kohm loads, gain 7.3 against 4.9 and its limit 0.6 V
+  against 0.5 V; `lf` slope at 200 mV 12.3 against 9.0 mV/dB (tt); C1 and C2 cut for the pair's Miller
+  and the twelve devices on each load, so the corner stays at 205 MHz.
+- **8 kohm loads (400 mV drop) made the time constant 1.14 us at ss_cold** (1.54 us in `lf` mode): the
+  lower common mode took the filter nodes to about 1.1 V, where the pass devices, gate at vee, hardly
+  conducted. Fix: 6 kohm loads (300 mV) and pass devices 40 um wide: 0.37 and 0.38 us.
+- **M4's 320 um2 gate raised the time constant to 0.35 us at tt.** Fix: the filter capacitor cut to
+  2.45 pF: 0.31 us.
+- **The trim bench took 10.8 CPU minutes a sample** with a transient and an `.ic` operating point for
+  each output read (each with dynamic gmin stepping in the bias block), and a DC sweep over 256 trim codes
+  needed gmin stepping at half its points. Stepping the swing code within one transient biased the
+  high-pass averages (code 4 read 9 mV low at the rectifier, tt): the limiter's common mode moves about
+  20 mV a code and the selector's input coupling takes 40 ns to follow. Fix: one short transient a swing code from its own operating point, the outputs
+  from a DC sweep of the held filter nodes, and the trim's ends and bisection as operating points.
+
 ## Model
 
 - **The model at tt ran past its 20-minute time-out in the CI run of 1d34150**: the front end's AC deck
