@@ -5,7 +5,8 @@ The receiver plan was reviewed against the specification before design work bega
 reading of the plan added three more cases, a review of the first transistor lane added cases
 13 to 16, and the model and the adaptation blocks brought cases 17 to 20. A review of the landed
 cells, the model and the plan's adaptation and logic brought cases 21 to 32, and a reading of the plan
-as fixed for them brought cases 33 to 36. Each row gives the failing case, its severity, the fix
+as fixed for them brought cases 33 to 36. A review of the corners, the CMOS deserialiser and the
+logic brought cases 37 to 49, and a reading of the plan as fixed for them cases 50 to 53. Each row gives the failing case, its severity, the fix
 taken in the design, and the bench or test that shows the fix. Where the part is not built yet, the
 row says so and the case stands in ``signoff/pending``.
 
@@ -288,11 +289,10 @@ row says so and the case stands in ``signoff/pending``.
      - A trim of ±36 mV left nothing for ``det_sel``'s insertion or for the mismatch's growth at
        125 C, and a code at its limit looked like a normal result.
      - degrades the eye rows past 2.5 sigma, silently
-     - ``det_trim`` has 7 bits, ±64 mV in steps of at most 1.0 mV, and a code at its limit is
-       reported in STATUS.
-     - bench ``logic``: the short channel at +3 sigma high-pass rails the trim at +63 and sets the
-       limit bit (tt); ``det_trim`` and ``pwrdet`` mismatch with ``det_sel`` stand in
-       ``signoff/pending``
+     - ``det_trim`` has 8 bits, at least ±72 mV in steps of at most 1.0 mV (case 42), and a code at
+       its limit is reported in STATUS.
+     - ``tests/logic/control_cases.py`` ``trim_at_limit`` (the trim rails at +127 and -128 and sets
+       the limit bit); bench ``pwrdet_trim`` (each sample's demand against the code's limits)
    * - 35
      - A Gray-coded error count is safe only for steps of one, and a burst adds up to 64 in one
        ``clk_word`` cycle.
@@ -307,3 +307,129 @@ row says so and the case stands in ``signoff/pending``.
      - The watch is armed at the first toggle after ``clkdiv4``'s release, and a restart clears it.
      - ``tests/logic/control_cases.py`` ``clock_lost`` and ``bring_up`` with a bias wait longer than
        the watch (ends ready with clock-lost clear); ``tests/logic/top_cases.py`` through the top
+   * - 37
+     - The reach table could not raise the reference 4 dB above swing codes 8 to 15, so a 22.8 dB
+       channel whose swing matched at code 13 ended ready at (31, 31, 24) with a closed eye.
+     - false ready on a closed eye
+     - The reach margin is taken from stage 3, set to a fixed reach code that gives up about 4 dB,
+       chosen from the model at every corner.
+     - comes with the training's close at every corner; stands in ``signoff/pending`` (``logic``)
+   * - 38
+     - At ss_hot the 30 dB channel's ``lf`` level at codes 0 lies 0.2 mV from the limiter's smallest
+       swing at the detectors, within the comparator's offset, so the signal check waits to its
+       time-out.
+     - blocks ``reach_30db`` at ss_hot
+     - The signal check's threshold is taken from a zero trim of the detectors (case 51).
+     - comes with the training's close; ``reach_30db`` at ss_hot stands in ``signoff/pending``
+   * - 39
+     - The checker counted mismatches only while locked and dropped lock on a run of 7 zeros, so a
+       100-word burst counted 164 errors.
+     - a lane with errors reads nearly error-free
+     - After lock the checker free-runs and counts each wrong bit once, with a sticky lock-lost bit.
+     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+   * - 40
+     - Copying the live count across the clock domains, or removing the LOCK time-out, passed every
+       logic test.
+     - the tests cannot fail on cases 29 and 35
+     - New cocotb cases: the copied count equals the held one, swapped streams end in the LOCK
+       time-out, a word clock that never starts ends in its own time-out.
+     - comes with the training's close; stands in ``signoff/pending`` (``logic_bench``)
+   * - 41
+     - A restart stopped ``clk_word`` before the checker's enable cleared, so lock and the count kept
+       the last run's values.
+     - stale status
+     - The count clears on restart, and lock is taken only after the checker's enable has been high
+       for a few cycles.
+     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+   * - 42
+     - ``det_trim`` was monotonic with a largest step of 0.96 mV only without mismatch; in samples at
+       ss_hot its largest step reached 1.59 mV and two steps nearly vanished at the 64-unit top bit.
+     - degrades every trim
+     - 8 bits, two's complement, the top three bits as seven thermometer segments of 32 units over
+       five binary bits, about 0.56 mV a code, at least ±72 mV.
+     - bench ``det_trim`` (30 samples at every corner: range, largest and smallest step, monotonic)
+   * - 43
+     - When a code's operating point failed, ngspice wrote the previous code's AC under its name, so
+       an eye or a stop could come from a code that was never simulated.
+     - an eye row or a stop from a code never simulated
+     - A failed code runs again from a ``.nodeset`` of a neighbour's operating point, one DAC bit
+       away, and the model bench fails if none converges; noise decks alike.
+     - the project's row ``front_failed_codes`` from bench ``model`` at every corner
+       (``front_retried_codes`` printed beside it); ``tests/test_model_lane.py`` and
+       ``tests/test_model_blocks.py`` (a failed code retried, a code failing from every neighbour
+       fails the bench, a missing code refused by name where the logic drives it)
+   * - 44
+     - Stage 2 and 3's ctle enable inverted, and ``Corner`` ignoring ``SIGNOFF_DIR``, passed every
+       test.
+     - the tests cannot fail
+     - Tests on the deck text (each ``ven`` follows a code other than 0) and on the corner's folder.
+     - ``tests/test_model_blocks.py`` (``test_each_ven_follows_a_nonzero_code_in_the_alter_lines_and_the_sources``,
+       ``test_corner_runs_in_the_signoff_folder``), each seen to fail on its slip
+   * - 45
+     - ``obuf``'s offset with no input has a sigma of 7.75 mV at ff_cold, and the model's eye took out
+       neither it nor the slicer's offset.
+     - overstates every model eye
+     - The model bench measures the data path's offset at the slicer input in 30 seeded operating
+       points at each eye's codes and prints each eye less twice the 4 sigma of that offset and the
+       slicer's together. The whole path's 4 sigma is 180 to 211 mV at tt and ff_cold, so the long
+       channel's eye with it taken out is closed.
+     - bench ``model`` (``path_offset_4sigma_*_mv``, ``eye_height_*_with_offset_mv``); the project's
+       rows ``model_eye_height_long_with_offset`` and ``model_eye_height_short_with_offset``, which
+       stand in ``signoff/pending`` until the path's offset is cancelled
+   * - 46
+     - ``deser14``'s word register had no keeper, so the word outputs floated through ``clkdiv4``'s
+       reset and the bias wait.
+     - unknown words and crowbar current at bring-up
+     - A weak keeper on each word bit.
+     - bench ``deser`` (reset held 1 us: word levels within 6 mV of their rail at every corner)
+   * - 47
+     - The slicer benches read measures after transients that could have failed, and loaded each
+       slicer with an ideal stand-in for ``demux12``.
+     - the slicer row's evidence
+     - Each transient's last time point is checked and every measure starts from a sentinel, so a
+       short or failed step stops the bench; each slicer drives ``demux12`` clocked from the bench's
+       divider.
+     - benches ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and ``slicer_offset``
+   * - 48
+     - PRBS7 repeats every 127 bits, so a clean lane whose first stream sat at lag 120 to 126 failed
+       the lag test with every bit counted.
+     - a false lane failure
+     - Lags compared modulo the pattern's period.
+     - ``tests/test_lane.py`` (a clean lane at a first lag of 122 passes, swapped streams there fail)
+   * - 49
+     - Two closed eyes (-100 and -90 mV) agreed within 10 % in ``model_error_pct``.
+     - weakens ``model_agreement``'s evidence
+     - An eye closed in the lane or the model gives no ``model_error_pct``, so the row fails while the
+       lane's other figures still print.
+     - ``tests/test_model_lane.py`` (``test_closed_eyes_give_no_model_error`` and the closed lane and
+       model eyes in turn)
+   * - 50
+     - Reporting out of reach for a signal below swing code 0 would fail the long and 20 dB channels
+       when the limiter's swing is 4 dB high.
+     - false out of reach
+     - No verdict at the swing's floor: the swing stays at code 0, STATUS reports it, and the reach
+       step judges.
+     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+   * - 51
+     - A signal threshold lowered from the ``lf`` trim could fall below the detectors' zero, so no
+       signal would pass the check at -2.5 sigma.
+     - wrong status
+     - A zero trim with ``swing_dac`` off and ``cal`` high; the threshold is that code plus 27.
+       ``swing_dac`` has its ``en`` input for it.
+     - ``swing_dac``'s ``en`` in bench ``limamp``; the sequence comes with the training's close
+       (``signoff/pending``, ``logic``)
+   * - 52
+     - At the short channel's matched swing the one-instance detectors' 3 sigma demands more than
+       ±72 mV of trim at 125 C, and ``det_sel``'s insertion ahead of one detector only takes more.
+     - degrades the trims
+     - The detectors' rectifier and input devices as separately drawn instances, and a second
+       ``det_sel`` ahead of the reference detector, so both see the same insertion.
+     - bench ``pwrdet_trim`` (30 samples: each sample's mismatch in both modes and its code at every
+       matched swing code against -128 and +127); ``spice/scire_rx.sp``
+   * - 53
+     - Counting every mismatch of the self-synchronising check after lock counts 3,226 ± 40 for 3,239
+       wrong bits, so a correct checker fails an "at least" test.
+     - the test fails a correct checker
+     - After lock the checker free-runs from the locked state and counts each wrong bit once; it
+       re-seeds only after four words in a row with more than 48 of 64 bits wrong.
+     - comes with the training's close; stands in ``signoff/pending`` (``logic``)

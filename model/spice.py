@@ -79,7 +79,10 @@ def simulate(folder, deck, text, raws, label="model", refuse=True):
         (folder / raw).unlink(missing_ok=True)
     done = run_ngspice(folder, deck, label)
     log = folder / deck.replace(".sp", ".log")
-    if done.returncode != 0 or not all((folder / raw).exists() for raw in raws):
+    # ngspice exits 1 when the last analysis of a chain lost its operating point; a caller that takes
+    # the log's failures apart (refuse=False) gets that run, and nothing else with a non-zero exit
+    failed_last = not refuse and done.returncode == 1 and any(words in log.read_text() for words in FAILED_OPERATING_POINT)
+    if (done.returncode != 0 and not failed_last) or not all((folder / raw).exists() for raw in raws):
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
     if refuse:
         refuse_failed_operating_point(log.read_text(), deck)

@@ -132,6 +132,26 @@ def test_simulate_refuses_a_raw_file_written_after_a_failed_operating_point(tmp_
         simulate(tmp_path, "front_ac.sp", "deck\n", "ac31.raw")
 
 
+def test_a_chain_whose_last_analysis_failed_is_kept_only_for_a_caller_that_parses_it(tmp_path, monkeypatch):
+    print("exit 1 after a failed last operating point: kept with refuse=False, refused otherwise")
+    def fake_run(folder, deck, label="model", log=FAILED_LOG, code=1):
+        (folder / "ac16.raw").write_text("not read")
+        (folder / deck.replace(".sp", ".log")).write_text(log)
+        return subprocess.CompletedProcess(["ngspice"], code, "", "")
+
+    monkeypatch.setattr(spice, "read_raw", lambda path: {"path": path})
+    monkeypatch.setattr(spice, "run_ngspice", fake_run)
+    assert simulate(tmp_path, "front_ac.sp", "deck\n", "ac16.raw", refuse=False)["path"].name == "ac16.raw"
+    with pytest.raises(MeasurementError, match="exit 1"):
+        simulate(tmp_path, "front_ac.sp", "deck\n", "ac16.raw")
+    monkeypatch.setattr(spice, "run_ngspice", lambda folder, deck, label="model": fake_run(folder, deck, label, RECOVERED_LOG))
+    with pytest.raises(MeasurementError, match="exit 1"):
+        simulate(tmp_path, "front_ac.sp", "deck\n", "ac16.raw", refuse=False)
+    monkeypatch.setattr(spice, "run_ngspice", lambda folder, deck, label="model": fake_run(folder, deck, label, code=2))
+    with pytest.raises(MeasurementError, match="exit 2"):
+        simulate(tmp_path, "front_ac.sp", "deck\n", "ac16.raw", refuse=False)
+
+
 def test_front_codes_run_in_gray_order():
     print("Gray order of the 32 codes: one DAC bit flips a step")
     order = sorted(range(32), key=blocks.gray_rank)
