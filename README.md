@@ -9,8 +9,8 @@ path runs from 2.5 V, the CMOS logic, bias and DACs from 1.2 V.
 ```
  pad_p/n ─ rx_pad ─ rx_term ─ eq_stage1 ─ eq_stage2 ─ eq_stage3 ─ obuf ─┬─ slicer (ck0)   ─ demux12 ─┬─ demux12_slow ×4 ─ cml2cmos ×8 ─ deser14 ×8 ─ w[31:0]
                               (ctle + blend, alpha_dac each)            ├─ slicer (ck180) ─ demux12 ─┘      ↑ 1.25 GHz, half current      ↑ 312.5 MHz (clkdiv4)
-                                                                        ├─ limamp (swing_dac) ─ pwrdet ─┐
-                                                                        └──────────────────── pwrdet ─┴─ det_cmp ─► compare
+                                                                        ├─ limamp (swing_dac) ─┬─ det_sel ─ pwrdet (+ det_trim) ─┐
+                                                                        └──────────────────────┴─ det_sel ─ pwrdet ──────────────┴─ det_cmp ─► compare
  bench ck 5 GHz ─ clkbuf ─► slicers, div2 ─ div2 ─ cml2cmos (clock)        bias (self-starting, 40 × 100 uA) ─► every tail, vcm
 ```
 
@@ -23,10 +23,16 @@ The adaptation balances spectra. A limiting amplifier slices the equalised signa
 `swing_dac` sets, two power detectors measure the equalised signal and that reference, and a
 chopped comparator tells the logic which is larger. In `lf` mode the detectors read only the power
 below about 200 MHz, which matches the reference's swing to the signal before alpha is searched.
+Each detector reads through a `det_sel`, so both see the same insertion: the reference's is held on
+the limiter, and the signal's takes the limiter too while `cal` is high, so that `det_trim` on the
+reference detector's output can be bisected against the pair's own mismatch.
 
 | adaptation port | meaning |
 |---|---|
 | `sw3` to `sw0` | limiter swing code, about 160 mV (code 0) to 730 mV (code 15) differential peak at tt |
+| `swen` | low: `swing_dac` off, so the limiter's output rests at zero for the detectors' zero trim |
+| `cal` | high: the signal detector reads the limiter's output, as the reference detector does |
+| `t7` to `t0` | `det_trim` code, two's complement (-128 to +127, about 0.56 mV a code); a positive code makes the reference detector read more |
 | `lf` | high: both detectors read power below about 200 MHz; low: above about 1 GHz |
 | `swap` | exchanges the comparator's inputs ahead of its gain and back after it, so its own offset changes sign |
 | `compare` | high when the equalised signal's detector reads more than the reference's; valid 100 ns after `swap` moves |
