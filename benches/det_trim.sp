@@ -73,13 +73,15 @@ let step_mv = (range_high_mv - range_low_mv)/255
 let r_kohm = 1e3*(ref_high - ref_low)/(ua_high - ua_low)
 
 * every code from -128 to +127 into the code-0 level held; a sweep cut short is taken up again
-* from the code where it stopped, or the next one
+* from the code where it stopped, or the next one, after a reset: a NaN in the detector's xq1
+* (self-heating, met in gmin stepping) leaves every later analysis failing; the sample's
+* mismatch stays
 alter vhold dc = $&ref_at_0_v
 alter rhold = 1e-3
 let sweep_ua = vector(256)*0 - 1e3
 let done = 0
 let tries = 0
-while (done lt 256) and (tries lt 4)
+while (done lt 256) and (tries lt 6)
   let code_now = done - 128
   dc vcode $&code_now 127 1
   let trim_now = 1e6*i(vsense)
@@ -94,6 +96,11 @@ while (done lt 256) and (tries lt 4)
   let count = 0
   let count = length({$sweep}.trim_now)
   let done = done + (count eq 0)
+  if (done + count) lt 256
+    reset
+    alter vhold dc = $&ref_at_0_v
+    alter rhold = 1e-3
+  end
   let index = 0
   while index lt count
     let slot = done + index
@@ -107,7 +114,7 @@ end
 
 * A sweep's point can land on its neighbour's solution (seen at ff_cold: a step of 0.1 mV, then
 * 1.2 mV). A code next to a step more than 20% off the mean, or never reached, is simulated again
-* on its own.
+* on its own, after a reset if it fails (up to three times).
 let unit_ua = (ua_high - ua_low)/255
 let redone = 0
 let index = 0
@@ -122,14 +129,24 @@ while index lt 256
     let suspect = suspect + (abs(sweep_ua[after] - sweep_ua[index] - unit_ua) gt 0.2*unit_ua)
   end
   if suspect gt 0
-    let code_now = index - 128
-    alter vcode dc = $&code_now
-    op
-    let trim_now = 1e6*i(vsense)
-    set point = $curplot
-    setplot const
+    let attempt = 0
     let value = -1e3
-    let value = {$point}.trim_now
+    while (value lt -999) and (attempt lt 3)
+      if attempt gt 0
+        reset
+        alter vhold dc = $&ref_at_0_v
+        alter rhold = 1e-3
+      end
+      let code_now = index - 128
+      alter vcode dc = $&code_now
+      op
+      let trim_now = 1e6*i(vsense)
+      set point = $curplot
+      setplot const
+      let value = -1e3
+      let value = {$point}.trim_now
+      let attempt = attempt + 1
+    end
     let sweep_ua[index] = value
     let redone = redone + 1
   end

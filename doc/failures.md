@@ -423,6 +423,39 @@ Figures are from schematic simulations at the corner named.
   +-64 mV where the product is lowest (see `det_trim`).
 - **128 separate operating points of the trim bench took 3.7 CPU minutes at tt**, each with dynamic gmin
   stepping in the bias block. Fix: one DC sweep of the code, the bits made from it in the bench.
+- **The 7-bit binary trim's top bit against its 63 lower units** (design review 42: in 13 samples at
+  ss_hot the largest step reached 1.59 mV, and two samples had steps of 0.0016 and 0.054 mV). The carry
+  at code 0 swapped 64 units for 63, and the kit draws a MOS's width error (3 nm, `dw_mm` in its
+  mismatch library) once an instance for all its m copies, so the 64-unit bit (m=64 of w=0.5u) carried
+  one 0.6% width error, 0.38 of a code, on top of its threshold term; the 0.5u x 20u unit itself
+  spread 1.7%. Those runs also read the sweep at ngspice's default reltol (next note). Fix: 8 bits;
+  the top three bits of c + 128 switch seven 32-unit segments as a thermometer code, each through its
+  own series-parallel network of switches (no decoder), so the largest carry swaps 32 units for 31;
+  units of 1u x 40u (0.9% sigma at tt), each bit and segment one device of unit fingers, whose single
+  width draw is then a small part of its width (figures in README, `det_trim`).
+- **The default reltol (1e-3) gave steps of +3.4 and -2.1 mV** on alternate codes from -90 to -50 of
+  the segmented trim at tt without mismatch, while the trim's supply current rose 0.127 uA every
+  code: a point may land anywhere within 1.3 mV of the detector's 1.3 V output, twice a step. Fix:
+  reltol 1e-6 (0.619 to 0.633 mV).
+- **With the detector's output free, every point of the code sweep took dynamic gmin stepping**
+  (about 500 Newton iterations a point, as many with the trim removed; 60 CPU seconds a sample at
+  ss_hot), and at ff_cold with mismatch one sample's output alternated steps of 0.9 and 0.27 mV while
+  the trim's current rose evenly, and another's sweep stopped at code 12 (NaN in the self-heating of
+  the detector's `xq1`). With the detector unpowered during the sweep, code 84 of a sample landed on
+  code 83's solution (steps of 0.115 and 1.209 mV) and another sweep stopped at code 68. Fix: the
+  sweep runs into the detector's code-0 level held by a source, and the steps are the trim's current
+  steps times the detector's resistance from its own range at three operating points (20 CPU seconds
+  a sample); a sweep that stops is taken up again at the next code, and a code that is never reached,
+  or lies next to a step more than 20% off the mean, is simulated again on its own. The held sweep
+  still stopped in one sample of 27 at ff_cold (`xq1` again, at code -74, and at -73 and -72 when
+  taken up again); its 203 codes simulated one by one took about 10 CPU minutes.
+- **The range at Iu = ibias/1568 left too little for mismatch at ff_cold**: six samples at ss_hot
+  spread it -4.0 to +3.8% around its value without mismatch (the bias block's output and the
+  detector's resistance), and ff_cold's value was +76.2 mV, so a -6% sample would fall under 72 mV.
+  First fix: ibias/1504 (a unit diode of 94 fingers), +79.4 mV at ff_cold without mismatch; its
+  samples there spread -9.4% to +6.4%, and one read +71.9 mV (27 samples). Fix: ibias/1440, the
+  reference taken at ibias/32 into a unit diode of 45 fingers so that the supply current stays near
+  0.05 mA.
 
 ## Model
 
