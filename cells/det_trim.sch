@@ -14,7 +14,7 @@ on stays on and no carry swaps more than 32 units; the five low bits stay binary
 Iu = ibias / 1440, about 69 nA: the detector's output resistance (10 kohm, rppd) times the bias
 current (Vgs and delta-Vgs over rppd) gives 0.93 to 1.02 V, so a code is 0.65 to 0.72 mV, and
 127 codes give 83 mV where the product is lowest, leaving 11 mV for the bias block's output and
-the detector's resistance, which spread the range -9% to +6% in 30 samples at ff_cold. Units are
+the detector's resistance, which spread the range -9% to +7% in 30 samples at ff_cold. Units are
 l = 40u (0.9% current sigma): the 63-unit carry then moves a step by 0.07 of a code (one sigma)
 against the 0.4 code left under 1.0 mV.} -1200 -840 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 370 0 0 {name=p12 lab=code7}
