@@ -222,7 +222,7 @@ Other figures from the block benches, at tt unless stated:
 | det_sel | b less a, 3 sigma of 30 samples at 1 and 5 GHz (`det_sel`, tt, ss_hot, ss_cold, ff_cold) | 0.044, 0.031; 0.047, 0.061; 0.055, 0.052; 0.039, 0.016 dB |
 | det_sel | current with `cal` low and high; largest npn13G2 Vce at 400 mV, 5 GHz (`det_sel`, tt; four corners, 30 samples) | 0.590, 0.595 mA; 1.37 V |
 | pwrdet_trim | limiter output into both detectors, the signal's through `det_sel`: mismatch at the outputs, code found by bisection, residual (`pwrdet_trim`, 20 samples at tt, 10 at ss_hot) | high-pass -39 to +16 mV, codes -43 to +18 (tt), -35 to -7 mV, codes -38 to -8 (ss_hot); `lf` -12 to +33 mV, codes -14 to +33 (tt), -13 to +27 mV, codes -15 to +26 (ss_hot); residual under 1 mV, no code at its limit |
-| det_trim | shift at codes -128 and +127 against code 0 of one detector (worst sample), mean step, smallest and largest of the 255 steps, supply current, sg13_lv terminals (`det_trim`, schematic, 30 samples a corner, commit 8982e5b; signoff voids the ss_hot runs whose sweep met the detector's HBT NaN and was taken up again, 8 of 30) | ss_hot -85.7 and +84.7 mV, mean 0.668 to 0.745 mV, steps 0.602 to 0.841 mV; ff_cold -75.7 and +75.0 mV, mean 0.591 to 0.699 mV, steps 0.523 to 0.813 mV; monotonic in every sample; 47.6 uA at most; 1.26 V at most |
+| det_trim | shift at codes -128 and +127 against code 0 of one detector (worst sample), mean step, smallest and largest of the 255 steps, supply current, sg13_lv terminals (`det_trim`, schematic, 30 samples a corner, commit 8982e5b's cell; signoff voids the runs whose sweep met the detector's HBT NaN and was taken up again: 1, 8, 2 and 0 of 30 at tt, ss_hot, ss_cold, ff_cold) | tt -80.2 and +79.5 mV, mean 0.626 to 0.723 mV, steps 0.560 to 0.833 mV; ss_hot -85.7 and +84.7 mV, mean 0.668 to 0.745 mV, steps 0.602 to 0.841 mV; ss_cold -81.4 and +80.5 mV, mean 0.635 to 0.735 mV, steps 0.553 to 0.860 mV; ff_cold -75.7 and +75.0 mV, mean 0.591 to 0.699 mV, steps 0.523 to 0.813 mV; monotonic in every sample; 47.6 uA at most; 1.26 V at most |
 
 ## Model
 

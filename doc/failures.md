@@ -452,7 +452,8 @@ Figures are from schematic simulations at the corner named.
   then left every later analysis of one run failing (sample 6 of 10, no figures). Fix: a `reset`
   (which keeps the sample's mismatch: a code simulated after it matched the sweep to all digits)
   before the sweep is taken up again or a code is tried again, up to three times. Still open: signoff
-  voids every run whose log holds the error, although its figures are whole (8 of 30 at ss_hot);
+  voids every run whose log holds the error, although its figures are whole (1, 8, 2 and 0 of 30
+  at tt, ss_hot, ss_cold and ff_cold);
   the NaN is the detector's (`xq1`'s self-heating under gmin stepping).
 - **The range at Iu = ibias/1568 left too little for mismatch at ff_cold**: six samples at ss_hot
   spread it -4.0 to +3.8% around its value without mismatch (the bias block's output and the
