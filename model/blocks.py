@@ -29,8 +29,18 @@ SIGNAL_INSTANCES = ("xpadp", "xpadn", "xterm", "xbias", "xstage1", "xstage2", "x
 NODES = ("inp", "inn", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "dp", "dn")
 
 
+# The second slicer takes the first one's clock phase here, so that with the bench clock held both
+# masters track, as the sampling slicer's does. With that slicer's master holding instead, its latch's
+# operating point failed at several codes (a NaN in the self-heating of its HBTs, then gmin, source
+# stepping and the transient fallback), and from neighbouring codes too.
+SLICER_CLOCKS = ("xslicer1 dp dn kn kp ", "xslicer1 dp dn kp kn ")
+
+
 def front_subckt():
-    return cut_subckt("scire_rx_signal", lambda word: word in SIGNAL_INSTANCES)
+    text = cut_subckt("scire_rx_signal", lambda word: word in SIGNAL_INSTANCES)
+    if text.count(SLICER_CLOCKS[0]) != 1:
+        raise MeasurementError("the receiver top no longer clocks the second slicer as the model expects")
+    return text.replace(*SLICER_CLOCKS)
 
 
 def front_deck(corner, control, title, seed=None, nodeset=""):

@@ -359,3 +359,12 @@ def test_a_noise_deck_whose_operating_point_fails_runs_again_from_a_neighbour(tm
     points |= {(9, 0, 0): None, (5, 0, 0): None}
     with pytest.raises(MeasurementError, match="failed, and again from each"):
         blocks.front_noise(corner, (13, 0, 0), "short")
+
+
+def test_both_slicers_track_in_the_front_ends_decks(monkeypatch):
+    print("the front end's decks clock the second slicer like the first; a top wired otherwise is refused")
+    lines = [line for line in blocks.front_subckt().splitlines() if line.startswith("xslicer")]
+    assert [line.split()[3:5] for line in lines] == [["kp", "kn"], ["kp", "kn"]]
+    monkeypatch.setattr(blocks, "cut_subckt", lambda name, kept: "xslicer1 dp dn kp kn e1p e1n ib12 vcc vee slicer\n")
+    with pytest.raises(MeasurementError, match="second slicer"):
+        blocks.front_subckt()
