@@ -214,14 +214,19 @@ Other figures from the block benches, at tt unless stated:
 | bias | output current over corners (`bias`, each output loaded like the slicer's input) | 93.0 to 106.4 uA |
 | bias | every output within 5 % after a 2 ns power-up, and after enable (`bias`, four corners) | 7.7 to 12.2 ns, 13.3 to 18.8 ns |
 | limamp | swing per code, gain at code 0, largest Vce (`limamp`, four corners) | 36 to 39 mV, 23 to 32 dB, 1.32 V |
-| pwrdet | selectivity 5 GHz against 100 MHz, high-pass mode and `lf` mode (`pwrdet`, four corners) | 22 to 29 dB, 67 dB and more |
-| pwrdet | output range over corners, levels and modes; largest Vce (`pwrdet`) | 1.22 to 1.69 V; 1.33 V |
+| pwrdet | filter corners, high-pass and `lf`, at tt, ss_hot, ff_cold, ss_cold (`pwrdet`, schematic, commit 42bb16c; ss_cold on 8b89bde, whose filters are the same) | 799, 654, 990, 664 MHz; 203, 172, 244, 167 MHz |
+| pwrdet | time constant, high-pass and `lf`, same runs | 0.31, 0.31; 0.35, 0.38; 0.26, 0.26; 0.37, 0.38 us |
+| pwrdet | current from vcc in high-pass and `lf` mode besides its 0.1 mA reference (`pwrdet`, tt; over corners) | 0.399, 0.411 mA; 0.373 to 0.446 mA |
+| pwrdet | slope at 200 mV, high-pass and `lf` (`pwrdet`, tt; over the four corners) | 11.8, 12.7 mV/dB; 11.1 to 14.9, 10.2 to 15.2 mV/dB |
+| pwrdet | selectivity 5 GHz against 100 MHz, high-pass mode and `lf` mode (`pwrdet`, four corners) | 16.7 to 22.1 dB, 54 dB and more |
+| pwrdet | output range over corners, levels and modes; largest Vce (`pwrdet`) | 1.21 to 1.76 V; 1.26 V |
 | det_cmp | offset sigma with `swap` low, and of the chopped mean (`det_cmp`, 30 samples at tt and ss_hot) | 0.99 and 1.03 mV; under 0.01 mV |
 | det_cmp | decision time at 2 mV overdrive, either `swap` (`det_cmp`, four corners) | 28 to 37 ns |
 | det_sel | gain from a and from b at 100 MHz, 1 GHz and 5 GHz into the signal detector (`det_sel`, four corners; not yet in the lane) | +0.59 to +1.15, -0.19 to +0.63, -2.19 to -0.33 dB |
 | det_sel | b less a, 3 sigma of 30 samples at 1 and 5 GHz (`det_sel`, tt, ss_hot, ss_cold, ff_cold) | 0.044, 0.031; 0.047, 0.061; 0.055, 0.052; 0.039, 0.016 dB |
 | det_sel | current with `cal` low and high; largest npn13G2 Vce at 400 mV, 5 GHz (`det_sel`, tt; four corners, 30 samples) | 0.590, 0.595 mA; 1.37 V |
-| pwrdet_trim | limiter output into both detectors, the signal's through `det_sel`: mismatch at the outputs, code found by bisection, residual (`pwrdet_trim`, 20 samples at tt, 10 at ss_hot) | high-pass -39 to +16 mV, codes -43 to +18 (tt), -35 to -7 mV, codes -38 to -8 (ss_hot); `lf` -12 to +33 mV, codes -14 to +33 (tt), -13 to +27 mV, codes -15 to +26 (ss_hot); residual under 1 mV, no code at its limit |
+| pwrdet_trim | the pair placed as in the receiver (limiter with swing_dac, a det_sel ahead of each detector, bias block, 8-bit det_trim): mismatch sigma at swing code 4, high-pass and `lf` (`pwrdet_trim --samples 30 --at first_code=4 --at last_code=5`, schematic, commit 42bb16c; runs stopped at 25 samples at tt and 20 at ss_hot; against 0.45 dB) | tt: 3.9 mV, 0.47 dB; 7.2 mV, 1.15 dB. ss_hot: 4.2 mV, 0.47 dB; 7.2 mV, 0.93 dB (dB as the mV sigma over the mean slope, 8.3 and 6.3 mV/dB at tt) |
+| pwrdet_trim | trim codes needed at swing codes 4 and 5 and found by bisection at code 4, against -128 to +127; largest residual (same runs) | high-pass -9 to +17 (tt, ss_hot); `lf` -27 to +19; no code at a limit; residual under 0.75 mV |
 | det_trim | step over 128 codes, output shift at codes -64 and +63 (`det_trim`, four corners, bias from the bias block) | 0.88 to 0.96 mV, monotonic; -57.0 to -61.3, +56.0 to +59.7 mV |
 
 ## Model

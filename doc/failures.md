@@ -444,6 +444,20 @@ Figures are from schematic simulations at the corner named.
   conducted. Fix: 6 kohm loads (300 mV) and pass devices 40 um wide: 0.37 and 0.38 us.
 - **M4's 320 um2 gate raised the time constant to 0.35 us at tt.** Fix: the filter capacitor cut to
   2.45 pF: 0.31 us.
+- **Placed behind their selectors and fed by the bias block, the pair still differed by 10.3 mV (1.4 dB) sigma
+  in `lf` mode** (`pwrdet_trim`, tt, 12 samples, the gain pair's tail a mirror of ibias; high-pass 5.0 mV,
+  0.43 dB): 4 uA more into one detector's ibias moved its `lf` output 10 mV and its high-pass output
+  under 0.3 mV, while 4 uA more into one selector moved neither, and the bias block's outputs differ by
+  4 % sigma. The one-instance cell had the same fault (`lf` -12 to +33 mV in 20 samples). Fix: the gain
+  pair's tail is a 12.3 kohm resistor from vlb, and vlb a resistor divider of vcc, so the `lf` gain and
+  limit follow matched resistors and Vbe; the gain pair then runs with the bias off (0.82 V Vce).
+- **Placed as in the receiver, the pair still differs by 0.47 dB (high-pass) and 1.15 dB (`lf`) sigma at tt**
+  (`pwrdet_trim`, swing code 4, 25 samples, commit 42bb16c; 0.47 and 0.93 dB at ss_hot, 20 samples), against
+  0.45 dB: 3.9 and 7.2 mV at the outputs, where a detector alone on a 300 mV PRBS7 from 260 ohm differs by
+  3.5 mV in both modes (0.18 and 0.23 dB at slopes of 19.2 and 15.2 mV/dB, 8 samples at tt). The slopes at
+  the limiter's swing through det_sel are only 8.3 and 6.3 mV/dB: the limited NRZ loses 1 to 2.2 dB at
+  5 GHz in det_sel, and the `lf` path limits at that level. Not fixed: more slope at the limiter's level
+  (less `lf` gain with more limit, less high-pass loss) or sixteen instances a follower would be next.
 - **The trim bench took 10.8 CPU minutes a sample** with a transient and an `.ic` operating point for
   each output read (each with dynamic gmin stepping in the bias block), and a DC sweep over 256 trim codes
   needed gmin stepping at half its points. Stepping the swing code within one transient biased the
