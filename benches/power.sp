@@ -62,8 +62,14 @@ xf_detect s_detect l_detect feed
 ids s_detect ds 100u
 idr s_detect dr 100u
 idc s_detect dc 100u
-xdetsig dp dn lo psig ds s_detect 0 pwrdet
-xdetref lp ln lo pref dr s_detect 0 pwrdet
+iss s_detect ss 100u
+isr s_detect sr 100u
+itr s_detect tr 100u
+xselsig dp dn lp ln lo sigp sign ss s_detect 0 det_sel
+xselref lp ln lp ln l_detect refp refn sr s_detect 0 det_sel
+xdetsig sigp sign lo psig ds s_detect 0 pwrdet
+xdetref refp refn lo pref dr s_detect 0 pwrdet
+xtrim lo lo lo lo lo lo lo lo pref tr l_detect s_detect 0 det_trim
 xcompare psig pref lo compare dc l_detect s_detect 0 det_cmp
 
 * clock path

@@ -179,8 +179,8 @@ overhead, with its outputs open). The CMOS deserialiser's switching power comes 
 | stage 2 | `ctle`, `blend`, `alpha_dac` at code 16 | 15.2 |
 | stage 3 | `blend`, `alpha_dac` at code 0, `ctle` off | 9.9 |
 | obuf | `obuf` | 10.5 |
-| limiter | `limamp`, `swing_dac` | 3.6 |
-| detectors | two `pwrdet`, `det_cmp` | 2.5 |
+| limiter | `limamp`, `swing_dac` | 3.7 |
+| detectors | two `det_sel`, two `pwrdet`, `det_trim`, `det_cmp` | 6.4 |
 | clock | `clkbuf`, two `div2` | 12.0 |
 | slicers | two `slicer` | 18.5 |
 | first demultiplexers | two `demux12` at 2.5 GHz | 10.6 |
@@ -188,10 +188,13 @@ overhead, with its outputs open). The CMOS deserialiser's switching power comes 
 | converters | nine `cml2cmos` | 7.9 |
 | CMOS | `clkdiv4`, eight `deser14` (`deser`) | 1.1 |
 | bias | `bias`, its own overhead | 1.2 |
-| sum | | 119.9 |
+| sum | | 123.9 |
 
-The groups' figures come from `signoff sim signoff/scire.toml power --corner tt` on the schematic of commit 4253657's cells (today's)
-(the eight-instance slicers and obuf at half its former output resistance). The lane at tt draws
+The groups' figures come from `signoff sim signoff/scire.toml power --corner tt` on the schematic of commit 4253657's cells
+(the eight-instance slicers and obuf at half its former output resistance), but for the limiter and
+detector groups, which were run again on the cells of this README's commit (`swing_dac` with its enable,
+the redrawn `pwrdet`, both `det_sel` and the 8-bit `det_trim`). With those cells the lane at tt draws
+130.1 mW, 13.0 pJ/bit (`signoff sim signoff/scire.toml lane --corner tt` on the same cells). The lane at tt draws
 126.3 mW (`signoff sim` of the lane at tt, before the CI run below), 6.4 mW more than this sum; there
 every block takes its bias from the bias block (93 to 106 uA an output, against the bench's ideal
 100 uA), and the difference has not been broken down further. The four `demux12_slow` save 9.8 mW

@@ -671,6 +671,25 @@ Figures are from schematic simulations at the corner named.
   written from Python every half period. Fix: clk_par and clk_word as cocotb clocks from clkdiv4's
   release and PRBS7 words only from the checker's enable (15 CPU seconds); the mismatch cases run at a
   tenth of the waits with the time-out scaled alike.
+- **With det_sel and det_trim in the receiver, the front end's AC lost its operating point at codes
+  12, 11 and 16 at tt, and code 12 failed again from each of its four neighbours** (`signoff sim` of
+  bench model after the merge of the detector cells). Cut down to one operating point at (12, 12, 8),
+  the deck still failed with every adaptation block taken out (126 s in ngspice's fallbacks, a NaN in
+  the self-heating of an HBT), converged in 3 s with both slicers taken out, and converged in 2.7 s with
+  the second slicer clocked like the first. The cause is the held clock: it leaves the second slicer's
+  master holding, a latch whose off pair's emitters have no DC path. Fix: in the front end's decks both
+  slicers take the first one's clock phase, so both masters track, as the sampling master does; a
+  receiver top wired otherwise is refused. Also, when the last code of the chain fails, ngspice exits 1,
+  which the model took for a failed run; that chain is now taken apart like any other.
+- **The data path's offset, taken out of the model's eyes, closes the long channel's eye.** 30 seeded
+  operating points at tt give 180 mV of 4 sigma at the slicer input at the long channel's codes (see
+  above). Cut down to one seed at ff_cold with one mismatch library at a time, the MOS mismatch alone
+  moved the slicer input by up to 71 mV, the HBT's by up to 76 mV and the resistors' by up to 10 mV;
+  with the MOS mismatch turned off in the bias block or in alpha_dac alone the offset of that seed moved
+  from -71 to +34 and -10 mV, so the tail and DAC currents of the split-tail stages count as much as the
+  pairs. Not fixed: the path needs an offset correction ahead of the slicer, which the plan does not
+  have. The specification's eye rows keep the statistical eye with its stated noise and jitter, and the
+  eyes with the offsets taken out are the project's own rows, which stand in `signoff/pending`.
 
 ## Logic
 
