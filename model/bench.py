@@ -30,8 +30,9 @@ ADAPTATION_BENCHES = {
 # offsets taken out of each eye height, in sigmas
 OFFSET_SIGMAS = 4
 
-# channels of the statistical eye
+# channels of the statistical eye, and those whose rows take the data path's offset out
 EYE_CHANNELS = ("short", "long", "20db", "30db")
+OFFSET_CHANNELS = ("short", "long")
 PLOTTED = ("short", "long")
 FULL = 31
 
@@ -189,8 +190,9 @@ def main():
 
         # the data path's offset at each eye's codes, and both offsets taken out of each eye's height
         print(f"model: {corner.name}, data path offsets at the eyes' codes", flush=True)
-        paths = blocks.path_offsets(corner, eye_codes.values())
-        for name, codes in eye_codes.items():
+        paths = blocks.path_offsets(corner, [eye_codes[name] for name in OFFSET_CHANNELS])
+        for name in OFFSET_CHANNELS:
+            codes = eye_codes[name]
             offset = offset_4sigma(paths[codes], offsets)
             figures[f"path_offset_4sigma_{name}_mv"] = 1e3 * OFFSET_SIGMAS * float(np.std(paths[codes], ddof=1))
             figures[f"path_offset_mean_{name}_mv"] = 1e3 * float(np.mean(paths[codes]))

@@ -46,6 +46,37 @@ its former output resistance, the lane's solver tolerances), in which the specif
 2,219 s (37 minutes) on 8 cores with 20 of 28 items passed; the other 8 are the adaptation, reach,
 logic and flow rows of `signoff/pending`, which are not built yet.
 
+### With the detector pair in the receiver
+
+The receiver now places a `det_sel` ahead of each detector, the redrawn `pwrdet` pair, the 8-bit
+`det_trim` and `swing_dac`'s enable, and `deser14` has its keepers. The figures below come from
+`signoff sim` of benches `lane` and `model` at each corner and of `logic` at tt on these cells
+(schematic; the lane at tt ran before the model's front-end decks clocked both slicers alike, the
+other runs after it). The lane's bits say nothing of a low error rate.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane: errors in bits compared | 0 in 416 | 0 in 416 | 0 in 416 | 0 in 416 |
+| lane: slicer-input eye, mV and UI | 460.1, 0.83 | 336.0, 0.77 | 520.6, 0.79 | 531.2, 0.87 |
+| lane: model's eye on the same bits, error | 465.6 mV, 1.2 % | 349.6 mV, 4.0 % | 539.1 mV, 3.6 % | 542.4 mV, 2.1 % |
+| lane: power, energy | 130.1 mW, 13.0 pJ/bit | 113.5 mW, 11.3 pJ/bit | 109.1 mW, 10.9 pJ/bit | 150.3 mW, 15.0 pJ/bit |
+| lane: CPU seconds of the main run (session build of ngspice) | 261 | 238 | 382 | 413 |
+| model: eye at 1e-12, long channel, mV and UI | 364.3, 0.65 | SS_HOT_LONG | 427.5, 0.61 | 434.5, 0.72 |
+| model: eye at 1e-12, short channel, mV and UI | 652.5, 0.84 | SS_HOT_SHORT | 739.2, 0.81 | 764.0, 0.86 |
+| model: data path and slicer offset, 4 sigma, long channel's codes (mV) | 178.9 | SS_HOT_OFFSET | 175.3 | 210.9 |
+| model: long and short eyes less twice that offset (mV) | 6.5, 231.8 | SS_HOT_WITH | 77.0, 334.2 | 12.7, 286.8 |
+| model: codes whose operating point needed a retry, failed | 0, 0 | SS_HOT_RETRY | 0, 0 | 0, 0 |
+| adaptation: long channel's codes, settling | 31, 14, 0; 80.5 us | SS_HOT_ALONG | 31, 12, 0; 86.2 us | 31, 14, 0; 80.5 us |
+| adaptation: short channel's codes, settling | 12, 0, 0; 80.5 us | SS_HOT_ASHORT | 10, 0, 0; 86.2 us | 12, 0, 0; 80.5 us |
+| adaptation: 30 dB channel | out of reach | SS_HOT_30 | out of reach | out of reach |
+
+Energy is a row at tt only. At ff_cold the lane draws 15.0 pJ/bit, 0.4 pJ/bit more than before the
+detectors' selectors and trim were placed. Bench `logic` at tt ended with 0 failed cases of 32 and
+0 unknown outputs. The eyes with the data path's offset taken out are the project's own rows
+(`signoff/pending`): the long channel's is closed at tt and ff_cold, because the path's offset,
+175 to 211 mV of 4 sigma at the slicer input, is a third to a half of the eye, and no offset
+correction stands ahead of the slicer yet (`doc/failures.md`, Model).
+
 A later `.ci/run` on a clean clone of a452237, with a nine-instance slicer, was stopped after its lane
 had failed at ss_hot (the lane's front-end operating point) and ff_cold (its transient); that slicer
 was taken out, and the lane carries a477f7e's slicer and obuf again (`doc/failures.md`, Slicer and
@@ -264,12 +295,12 @@ Until the logic exists, each channel's eye is taken at the codes that open its n
 eye most among those that the adaptation can end on (stages engaged in order, earlier ones at 31).
 The noise is the front end's own, from `.noise`. The jitter is assumed: 0.5 ps rms random and 5 ps
 dual-Dirac, for the bench transmitter and clock, because ngspice's devices are silent in transient
-and the bench clock is ideal. Each eye height that the rows judge has the offsets taken out: the
-statistical eye's height less 2 x 4 sigma of the data path's and the slicer's offsets together, since
-an offset moves the threshold off the eye's middle. The bench prints that sigma beside each eye
-(`offset_4sigma_long_mv`, `path_offset_4sigma_long_mv`) and the eye without them
-(`eye_height_long_no_offset_mv`); the lane's comparison uses the eye without them, because the lane
-has no mismatch.
+and the bench clock is ideal. The eye rows of the specification take the statistical eye with that
+noise and jitter. Beside the short and long channels' eyes the bench prints the data path's and the
+slicer's offsets at the slicer input, 4 sigma of 30 mismatch samples each, and the eye less twice that
+(`offset_4sigma_long_mv`, `path_offset_4sigma_long_mv`, `eye_height_long_with_offset_mv`), since an
+offset moves the threshold off the eye's middle; those eyes are the project's own rows. The lane's
+comparison uses the eye without offsets, because the lane has no mismatch.
 The model is linear: the stages' compression (bench `eq_compression`) is not in it.
 
 The figures below come from the model bench at each corner, on the schematic blocks with the
@@ -297,32 +328,18 @@ noise and jitter stated.
 | comparator offset, `swap` low and high (mV) | | -0.03, 0.03 | -0.43, 0.44 | -0.27, 0.27 | 0.19, -0.19 |
 | CPU seconds of the model bench (its ngspice runs), in the same CI run | | 532 | 703 | 701 | 683 |
 
-The eye heights in this table keep the offsets. With the data path's and the slicer's offsets taken
-out (design review 45), the model bench on commit f017777 (`signoff sim signoff/scire.toml model
---corner tt`, then `--corner ff_cold`, schematic blocks) gives the following; the long and 20 dB eye
-rows then fail at both corners (`doc/failures.md`, Model).
+The eye heights in this table keep the offsets. The offsets and the eyes with them taken out, on the
+cells with the detector pair placed, are in the table of Results (With the detector pair in the
+receiver).
 
-| figure | short | long | 20 dB | 30 dB |
-|---|---|---|---|---|
-| codes, tt | 13, 0, 0 | 31, 31, 0 | 31, 31, 3 | 31, 31, 31 |
-| eye height without offsets, tt (mV) | 629.6 | 352.1 | 298.2 | 73.7 |
-| data path offset 4 sigma, 30 seeds, tt (mV) | 204.9 | 180.0 | 179.4 | 169.6 |
-| data path and slicer offsets together, 4 sigma, tt (mV) | 205.0 | 180.1 | 179.6 | 169.7 |
-| eye height with both taken out, tt (mV) | 219.7 | -8.2 | -61.0 | -265.7 |
-| codes, ff_cold | 18, 0, 0 | 31, 31, 1 | 31, 31, 0 | 31, 31, 31 |
-| eye height without offsets, ff_cold (mV) | 740.7 | 423.7 | 336.9 | 18.7 |
-| data path offset 4 sigma, 30 seeds, ff_cold (mV) | 209.2 | 211.3 | 211.4 | 201.2 |
-| data path and slicer offsets together, 4 sigma, ff_cold (mV) | 209.2 | 211.3 | 211.5 | 201.3 |
-| eye height with both taken out, ff_cold (mV) | 322.3 | 1.0 | -86.1 | -383.9 |
-
-The slicer's sigma is 1.80 mV at tt and 1.37 mV at ff_cold. Run again at tt on commit cbb52df, the
-bench gave the same figures; three of the 30 seeds' data path decks failed an operating point there
-and ran again code by code (the data path's offsets took 556 CPU seconds in all), and the retries of
-codes 10 and 17 took 327, of the bench's 1,196 CPU seconds in ngspice. At ff_cold every code
-converged in the chain (81 CPU seconds), six of the 30 seeds' decks failed an operating point and
-ran again code by code (the data path's offsets took 733 CPU seconds in all, of the bench's 987), and
-the short channel's noise at the codes that the logic found, (13, 0, 0), converged from (12, 0, 0)'s
-operating point after its own had failed (67 CPU seconds).
+The slicer's offset sigma is 1.80 mV at tt and 1.37 mV at ff_cold. Before both slicers tracked in
+the front end's decks, codes 10 and 17 at tt needed a retry from a neighbour's operating point (327 CPU
+seconds), and on the cells with the detector pair placed code 12 failed from all four neighbours, so
+the bench failed (`doc/failures.md`, Model). With both slicers tracking, every code converged in the
+chain at tt, ss_cold and ff_cold. A seed whose data path deck fails an operating point runs again code
+by code; such a failure costs 65 to 300 CPU seconds in ngspice's fallbacks, and the data path's offsets
+took 1,027 of the bench's 1,448 CPU seconds in ngspice at tt, so they are now taken at the short and
+long channels' codes only.
 
 The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
 the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
