@@ -430,42 +430,39 @@ write offset.raw v(dp) v(dn) v(xdut.mp) v(xdut.mn)
 def path_offsets(corner, code_sets, samples=OFFSET_SAMPLES):
     """Offset at the slicer input, v(dp) - v(dn) with no input, of the signal path (pads, termination,
     bias, the three stages and their DACs, obuf with the slicers and the adaptation blocks as its load)
-    in `samples` mismatch draws, at each set of codes. One deck a seed holds an operating point at each
-    set; a seed whose deck fails runs each set again from the operating point without mismatch there.
-    Returns {codes: offsets in volts}."""
+    in `samples` mismatch draws, at each set of codes. Each seed and set is one deck, started from the
+    operating point without mismatch at that set; one whose operating point still fails runs once more
+    from ngspice's own start, and then the bench fails. Returns {codes: offsets in volts}."""
     code_sets = list(dict.fromkeys(tuple(codes) for codes in code_sets))
     (corner.folder / "signal.sp").write_text(front_subckt())
-    nominal = {}
 
-    def control(sets):
-        lines = []
-        for index, codes in enumerate(sets):
-            lines += codes_levels(corner, codes) + ["op", f"let offset{index} = v(x1.dp) - v(x1.dn)", f"print offset{index}"]
-        return "\n".join(lines)
-
-    def offsets_of(deck, sets, seed, nodeset=""):
-        text = front_deck(corner, control(sets), f"data path offset at codes {sets}, mismatch seed {seed}", seed, nodeset)
+    def offset_of(deck, codes, seed, nodeset=""):
+        control = codes_levels(corner, codes) + ["op", "let offset = v(x1.dp) - v(x1.dn)", "print offset"]
+        text = front_deck(corner, "\n".join(control), f"data path offset at codes {codes}, mismatch seed {seed}", seed,
+                          nodeset)
         printed = run_printed(corner, deck, text, refuse=True)
-        missing = [index for index in range(len(sets)) if f"offset{index}" not in printed]
-        if missing:
-            raise MeasurementError(f"{deck} printed no offset at codes {[sets[index] for index in missing]}")
-        return [printed[f"offset{index}"] for index in range(len(sets))]
+        if "offset" not in printed:
+            raise MeasurementError(f"{deck} printed no offset at codes {codes}")
+        return printed["offset"]
+
+    # A deck of all the sets a seed, each operating point from the last, failed in a tenth of the seeds,
+    # and each failure took 65 to 300 CPU seconds in ngspice's fallbacks; from the nominal point each
+    # runs in about 7.
+    nominal = {}
+    for index, codes in enumerate(code_sets):
+        nominal[codes] = operating_point(corner, codes, f"path_offset_op{index}")
+        if nominal[codes] is None:
+            raise MeasurementError(f"the signal path's operating point at codes {codes} failed")
 
     offsets = {codes: [] for codes in code_sets}
     for seed in range(1, samples + 1):
-        try:
-            found = offsets_of(f"path_offset_{seed}.sp", code_sets, seed)
-        except MeasurementError as error:
-            print(f"model: {error}; each set of codes runs again from its operating point without mismatch", flush=True)
-            found = []
-            for index, codes in enumerate(code_sets):
-                if codes not in nominal:
-                    nominal[codes] = operating_point(corner, codes, f"path_offset_op{index}")
-                    if nominal[codes] is None:
-                        raise MeasurementError(f"the signal path's operating point at codes {codes} failed") from None
-                found += offsets_of(f"path_offset_{seed}_{index}.sp", [codes], seed, nominal[codes])
-        for codes, value in zip(code_sets, found):
-            offsets[codes].append(value)
+        for index, codes in enumerate(code_sets):
+            deck = f"path_offset_{seed}_{index}"
+            try:
+                offsets[codes].append(offset_of(f"{deck}.sp", codes, seed, nominal[codes]))
+            except MeasurementError as error:
+                print(f"model: {error}; it runs again from ngspice's own start", flush=True)
+                offsets[codes].append(offset_of(f"{deck}_plain.sp", codes, seed))
     return {codes: np.array(values) for codes, values in offsets.items()}
 
 

@@ -308,20 +308,18 @@ def test_offsets_taken_out_of_the_eye():
         bench.offset_4sigma(np.append(path, np.nan), slicer)
 
 
-def test_path_offsets_one_deck_a_seed_and_a_failed_seed_run_again(tmp_path, monkeypatch):
-    print("three seeds at two sets of codes; seed 2's deck fails, so each set runs again from its operating "
-          "point without mismatch")
+def test_path_offsets_one_deck_a_seed_and_set_from_the_nominal_point(tmp_path, monkeypatch):
+    print("three seeds at two sets of codes, each from its nominal point; seed 2's first deck fails and runs "
+          "again plain; a deck that fails both ways fails the bench")
     decks = {}
 
     def fake_run_printed(corner, deck, text, refuse=False):
         assert refuse
         decks[deck] = text
-        if deck == "path_offset_2.sp":
-            raise MeasurementError("1 failed operating point message(s) in the log of path_offset_2.sp")
-        seed = int(deck.split("_")[2].split(".")[0])
-        if deck.startswith("path_offset_2_"):
-            return {"offset0": 1e-3 * (seed + 10 * int(deck[-4]))}
-        return {"offset0": 1e-3 * seed, "offset1": 1e-3 * (seed + 10)}
+        if deck == "path_offset_2_0.sp" or "fails" in text:
+            raise MeasurementError(f"1 failed operating point message(s) in the log of {deck}")
+        seed, index = int(deck.split("_")[2]), int(deck.split("_")[3][0])
+        return {"offset": 1e-3 * (seed + 10 * index)}
 
     monkeypatch.setattr(blocks, "run_printed", fake_run_printed)
     monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: f".nodeset v(x1.dp)={sum(codes)}")
@@ -331,8 +329,16 @@ def test_path_offsets_one_deck_a_seed_and_a_failed_seed_run_again(tmp_path, monk
     assert list(found) == [(31, 31, 0), (13, 0, 0)]
     assert found[(31, 31, 0)] == pytest.approx([1e-3, 2e-3, 3e-3])
     assert found[(13, 0, 0)] == pytest.approx([11e-3, 12e-3, 13e-3])
-    assert "* models seed 3" in decks["path_offset_3.sp"] and decks["path_offset_3.sp"].count("\nop\n") == 2
-    assert ".nodeset v(x1.dp)=13" in decks["path_offset_2_1.sp"] and "* models seed 2" in decks["path_offset_2_1.sp"]
+    assert ".nodeset v(x1.dp)=13" in decks["path_offset_3_1.sp"] and "* models seed 3" in decks["path_offset_3_1.sp"]
+    assert ".nodeset" not in decks["path_offset_2_0_plain.sp"] and "* models seed 2" in decks["path_offset_2_0_plain.sp"]
+    assert decks["path_offset_1_0.sp"].count("\nop\n") == 1
+
+    corner.models = lambda seed=None: "* models that fails" if seed == 2 else f"* models seed {seed}"
+    with pytest.raises(MeasurementError, match="path_offset_2_0_plain"):
+        blocks.path_offsets(corner, [(31, 31, 0)], samples=3)
+    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: None)
+    with pytest.raises(MeasurementError, match="operating point at codes"):
+        blocks.path_offsets(corner, [(31, 31, 0)], samples=3)
 
 
 def test_a_noise_deck_whose_operating_point_fails_runs_again_from_a_neighbour(tmp_path, monkeypatch):
