@@ -347,7 +347,8 @@ row says so and the case stands in ``signoff/pending``.
      - degrades every trim
      - 8 bits, two's complement, the top three bits as seven thermometer segments of 32 units over
        five binary bits, about 0.56 mV a code, at least ±72 mV.
-     - bench ``det_trim`` (30 samples at every corner: range, largest and smallest step, monotonic)
+     - bench ``det_trim`` (30 samples at every corner: monotonic in each, steps 0.52 to 0.86 mV,
+       range at least ±75 mV; the runs that signoff voids stand in ``signoff/pending``)
    * - 43
      - When a code's operating point failed, ngspice wrote the previous code's AC under its name, so
        an eye or a stop could come from a code that was never simulated.
@@ -381,7 +382,8 @@ row says so and the case stands in ``signoff/pending``.
        reset and the bias wait.
      - unknown words and crowbar current at bring-up
      - A weak keeper on each word bit.
-     - bench ``deser`` (reset held 1 us: word levels within 6 mV of their rail at every corner)
+     - bench ``deser`` (reset held 1 us: every word output within 6 mV of its rail at every corner,
+       against up to 467 mV from it without the keepers)
    * - 47
      - The slicer benches read measures after transients that could have failed, and loaded each
        slicer with an ideal stand-in for ``demux12``.
@@ -424,8 +426,9 @@ row says so and the case stands in ``signoff/pending``.
      - degrades the trims
      - The detectors' rectifier and input devices as separately drawn instances, and a second
        ``det_sel`` ahead of the reference detector, so both see the same insertion.
-     - bench ``pwrdet_trim`` (30 samples: each sample's mismatch in both modes and its code at every
-       matched swing code against -128 and +127); ``spice/scire_rx.sp``
+     - bench ``pwrdet_trim`` (each sample's mismatch in both modes and its code at the matched swing
+       codes against -128 and +127: 0.47 dB high-pass and 0.93 to 1.15 dB ``lf`` at tt and ss_hot,
+       against 0.45 dB, which stands in ``signoff/pending``); ``spice/scire_rx.sp``
    * - 53
      - Counting every mismatch of the self-synchronising check after lock counts 3,226 ± 40 for 3,239
        wrong bits, so a correct checker fails an "at least" test.
