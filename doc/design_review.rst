@@ -320,7 +320,9 @@ row says so and the case stands in ``signoff/pending``.
        time-out.
      - blocks ``reach_30db`` at ss_hot
      - The signal check's threshold is taken from a zero trim of the detectors (case 51).
-     - comes with the training's close; ``reach_30db`` at ss_hot stands in ``signoff/pending``
+     - comes with the training's close (``signoff/pending``, ``logic``); with the 8-bit trim and the
+       drawn detector figures, row ``reach_30db`` from bench ``model`` ends out of reach at every
+       corner, ss_hot included
    * - 39
      - The checker counted mismatches only while locked and dropped lock on a run of 7 zeros, so a
        100-word burst counted 164 errors.

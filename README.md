@@ -61,14 +61,14 @@ other runs after it). The lane's bits say nothing of a low error rate.
 | lane: model's eye on the same bits, error | 465.6 mV, 1.2 % | 349.6 mV, 4.0 % | 539.1 mV, 3.6 % | 542.4 mV, 2.1 % |
 | lane: power, energy | 130.1 mW, 13.0 pJ/bit | 113.5 mW, 11.3 pJ/bit | 109.1 mW, 10.9 pJ/bit | 150.3 mW, 15.0 pJ/bit |
 | lane: CPU seconds of the main run (session build of ngspice) | 261 | 238 | 382 | 413 |
-| model: eye at 1e-12, long channel, mV and UI | 364.3, 0.65 | SS_HOT_LONG | 427.5, 0.61 | 434.5, 0.72 |
-| model: eye at 1e-12, short channel, mV and UI | 652.5, 0.84 | SS_HOT_SHORT | 739.2, 0.81 | 764.0, 0.86 |
-| model: data path and slicer offset, 4 sigma, long channel's codes (mV) | 178.9 | SS_HOT_OFFSET | 175.3 | 210.9 |
-| model: long and short eyes less twice that offset (mV) | 6.5, 231.8 | SS_HOT_WITH | 77.0, 334.2 | 12.7, 286.8 |
-| model: codes whose operating point needed a retry, failed | 0, 0 | SS_HOT_RETRY | 0, 0 | 0, 0 |
-| adaptation: long channel's codes, settling | 31, 14, 0; 80.5 us | SS_HOT_ALONG | 31, 12, 0; 86.2 us | 31, 14, 0; 80.5 us |
-| adaptation: short channel's codes, settling | 12, 0, 0; 80.5 us | SS_HOT_ASHORT | 10, 0, 0; 86.2 us | 12, 0, 0; 80.5 us |
-| adaptation: 30 dB channel | out of reach | SS_HOT_30 | out of reach | out of reach |
+| model: eye at 1e-12, long channel, mV and UI | 364.3, 0.65 | 283.5, 0.55 | 427.5, 0.61 | 434.5, 0.72 |
+| model: eye at 1e-12, short channel, mV and UI | 652.5, 0.84 | 500.3, 0.80 | 739.2, 0.81 | 764.0, 0.86 |
+| model: data path and slicer offset, 4 sigma, long channel's codes (mV) | 178.9 | 159.7 | 175.3 | 210.9 |
+| model: long and short eyes less twice that offset (mV) | 6.5, 231.8 | -35.9, 148.4 | 77.0, 334.2 | 12.7, 286.8 |
+| model: codes whose operating point needed a retry, failed | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| adaptation: long channel's codes, settling | 31, 14, 0; 80.5 us | 31, 11, 0; 89.1 us | 31, 12, 0; 86.2 us | 31, 14, 0; 80.5 us |
+| adaptation: short channel's codes, settling | 12, 0, 0; 80.5 us | 13, 0, 0; 77.6 us | 10, 0, 0; 86.2 us | 12, 0, 0; 80.5 us |
+| adaptation: 30 dB channel | out of reach | out of reach | out of reach | out of reach |
 
 Energy is a row at tt only. At ff_cold the lane draws 15.0 pJ/bit, 0.4 pJ/bit more than before the
 detectors' selectors and trim were placed. Bench `logic` at tt ended with 0 failed cases of 32 and
@@ -266,7 +266,7 @@ Other figures from the block benches, at tt unless stated:
 | pwrdet | output range over corners, levels and modes; largest Vce (`pwrdet`) | 1.21 to 1.76 V; 1.26 V |
 | det_cmp | offset sigma with `swap` low, and of the chopped mean (`det_cmp`, 30 samples at tt and ss_hot) | 0.99 and 1.03 mV; under 0.01 mV |
 | det_cmp | decision time at 2 mV overdrive, either `swap` (`det_cmp`, four corners) | 28 to 37 ns |
-| det_sel | gain from a and from b at 100 MHz, 1 GHz and 5 GHz into the signal detector (`det_sel`, four corners; not yet in the lane) | +0.59 to +1.15, -0.19 to +0.63, -2.19 to -0.33 dB |
+| det_sel | gain from a and from b at 100 MHz, 1 GHz and 5 GHz into the signal detector (`det_sel`, four corners) | +0.59 to +1.15, -0.19 to +0.63, -2.19 to -0.33 dB |
 | det_sel | b less a, 3 sigma of 30 samples at 1 and 5 GHz (`det_sel`, tt, ss_hot, ss_cold, ff_cold) | 0.044, 0.031; 0.047, 0.061; 0.055, 0.052; 0.039, 0.016 dB |
 | det_sel | current with `cal` low and high; largest npn13G2 Vce at 400 mV, 5 GHz (`det_sel`, tt; four corners, 30 samples) | 0.590, 0.595 mA; 1.37 V |
 | pwrdet_trim | the pair placed as in the receiver (limiter with swing_dac, a det_sel ahead of each detector, bias block, 8-bit det_trim): mismatch sigma at swing code 4, high-pass and `lf` (`pwrdet_trim --samples 30 --at first_code=4 --at last_code=5`, schematic, commit 42bb16c; runs stopped at 25 samples at tt and 20 at ss_hot; against 0.45 dB) | tt: 3.9 mV, 0.47 dB; 7.2 mV, 1.15 dB. ss_hot: 4.2 mV, 0.47 dB; 7.2 mV, 0.93 dB (dB as the mV sigma over the mean slope, 8.3 and 6.3 mV/dB at tt) |
