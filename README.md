@@ -143,6 +143,15 @@ point fails runs again from a neighbour's in the same way.
 
 ### Lane cost
 
+Run side by side at ss_cold, each through `signoff sim` with one core on the session build of
+ngspice, the old lane (commit 09a2ec0) took 828.1 CPU seconds for its main run (0 errors in 448 bits)
+and the lane with the detector pair placed 382.0 (0 in 416), a ratio of 0.46, or 0.50 a compared bit,
+against the aim of a third (`signoff/pending`, `lane_cost`). At the review before these cells the
+same comparison gave 1,169.1 and 456.9 CPU seconds, 0.39. The two added `det_sel`, the redrawn
+`pwrdet` pair (48 HBTs a detector against 7) and the keepers in `deser14` (74 transistors a
+deserialiser against 58) account for the rise; the keepers alone were measured at about a tenth more
+in a cut-down deck of the CMOS. The older comparisons below ran on the stock build of ngspice in CI.
+
 The table gives the lane's main ngspice run in CPU seconds on this machine (8 cores). The old lane
 (commit 09a2ec0, standard-cell deserialiser, 62 ns) ran its four corners side by side with other block
 benches; this lane's figures are from the CI run above (60 ns), its four corners side by side with the
