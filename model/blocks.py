@@ -36,14 +36,21 @@ NODES = ("inp", "inn", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "dp", "dn")
 SLICER_CLOCKS = ("xslicer1 dp dn kn kp ", "xslicer1 dp dn kp kn ")
 
 
-def front_subckt():
-    text = cut_subckt("scire_rx_signal", lambda word: word in SIGNAL_INSTANCES)
+# The data path's offset decks leave out the adaptation blocks, which load obuf only with base
+# currents: at tt two seeds' offsets moved by 0.05 mV at most without them, and each mismatch deck took
+# 1 to 4 CPU seconds against 36 on the stock ngspice build, most of it spent reading their devices.
+ADAPTATION_INSTANCES = ("xlimamp", "xswing", "xselsig", "xselref", "xdetsig", "xdetref", "xtrim", "xcompare")
+DATA_PATH_INSTANCES = tuple(name for name in SIGNAL_INSTANCES if name not in ADAPTATION_INSTANCES)
+
+
+def front_subckt(instances=SIGNAL_INSTANCES):
+    text = cut_subckt("scire_rx_signal", lambda word: word in instances)
     if text.count(SLICER_CLOCKS[0]) != 1:
         raise MeasurementError("the receiver top no longer clocks the second slicer as the model expects")
     return text.replace(*SLICER_CLOCKS)
 
 
-def front_deck(corner, control, title, seed=None, nodeset=""):
+def front_deck(corner, control, title, seed=None, nodeset="", signal="signal.sp"):
     """The signal path from a 1 V open-circuit differential source behind 50 ohm per side, coupled to
     the pads as the board couples the channel, with the bench clock held; with a mismatch seed, and
     with .nodeset lines to start its operating point from."""
@@ -52,7 +59,7 @@ def front_deck(corner, control, title, seed=None, nodeset=""):
 {corner.models(seed=seed)}
 .include {corner.netlist}
 .include {ROOT}/spice/eq_stage.sp
-.include signal.sp
+.include {signal}
 .param vdd={corner.vdd} vdd_lv={corner.vdd_lv}
 * 1 nS from every node to ground gives the common emitters of the held slicers' off pairs a DC level:
 * at ff_cold they float, and the operating point failed with the eight-instance master (NaN through
@@ -169,12 +176,13 @@ def nodeset_lines(run):
                      if name.startswith("v(") and "#" not in name)
 
 
-def operating_point(corner, codes, label):
+def operating_point(corner, codes, label, signal="signal.sp"):
     """The signal path's operating point at three codes as .nodeset lines, or None when it fails."""
     control = codes_levels(corner, codes) + ["op", f"write {label}.raw all"]
     try:
         run = simulate(corner.folder, f"{label}.sp", front_deck(corner, "\n".join(control),
-                                                                  f"operating point at codes {codes}"), f"{label}.raw")
+                                                                  f"operating point at codes {codes}", signal=signal),
+                       f"{label}.raw")
     except MeasurementError:
         return None
     return nodeset_lines(run)
@@ -429,17 +437,17 @@ write offset.raw v(dp) v(dn) v(xdut.mp) v(xdut.mn)
 
 def path_offsets(corner, code_sets, samples=OFFSET_SAMPLES):
     """Offset at the slicer input, v(dp) - v(dn) with no input, of the signal path (pads, termination,
-    bias, the three stages and their DACs, obuf with the slicers and the adaptation blocks as its load)
-    in `samples` mismatch draws, at each set of codes. Each seed and set is one deck, started from the
+    bias, the three stages and their DACs, obuf with the slicers as its load) in `samples` mismatch
+    draws, at each set of codes. Each seed and set is one deck, started from the
     operating point without mismatch at that set; one whose operating point still fails runs once more
     from ngspice's own start, and then the bench fails. Returns {codes: offsets in volts}."""
     code_sets = list(dict.fromkeys(tuple(codes) for codes in code_sets))
-    (corner.folder / "signal.sp").write_text(front_subckt())
+    (corner.folder / "data_path.sp").write_text(front_subckt(DATA_PATH_INSTANCES))
 
     def offset_of(deck, codes, seed, nodeset=""):
         control = codes_levels(corner, codes) + ["op", "let offset = v(x1.dp) - v(x1.dn)", "print offset"]
         text = front_deck(corner, "\n".join(control), f"data path offset at codes {codes}, mismatch seed {seed}", seed,
-                          nodeset)
+                          nodeset, signal="data_path.sp")
         printed = run_printed(corner, deck, text, refuse=True)
         if "offset" not in printed:
             raise MeasurementError(f"{deck} printed no offset at codes {codes}")
@@ -450,7 +458,7 @@ def path_offsets(corner, code_sets, samples=OFFSET_SAMPLES):
     # runs in about 7.
     nominal = {}
     for index, codes in enumerate(code_sets):
-        nominal[codes] = operating_point(corner, codes, f"path_offset_op{index}")
+        nominal[codes] = operating_point(corner, codes, f"path_offset_op{index}", signal="data_path.sp")
         if nominal[codes] is None:
             raise MeasurementError(f"the signal path's operating point at codes {codes} failed")
 

@@ -322,10 +322,14 @@ def test_path_offsets_one_deck_a_seed_and_set_from_the_nominal_point(tmp_path, m
         return {"offset": 1e-3 * (seed + 10 * index)}
 
     monkeypatch.setattr(blocks, "run_printed", fake_run_printed)
-    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: f".nodeset v(x1.dp)={sum(codes)}")
+    monkeypatch.setattr(blocks, "operating_point",
+                        lambda corner, codes, label, signal: f".nodeset v(x1.dp)={sum(codes)} * {signal}")
     corner = SimpleNamespace(folder=tmp_path, models=lambda seed=None: f"* models seed {seed}", netlist="cells.spice",
                              vdd=2.5, vdd_lv=1.2)
     found = blocks.path_offsets(corner, [(31, 31, 0), (13, 0, 0), (31, 31, 0)], samples=3)
+    assert ".include data_path.sp" in decks["path_offset_1_0.sp"] and "data_path.sp" in decks["path_offset_1_0.sp"]
+    path = (tmp_path / "data_path.sp").read_text()
+    assert "xslicer1" in path and "xobuf" in path and "xdetsig" not in path and "xlimamp" not in path
     assert list(found) == [(31, 31, 0), (13, 0, 0)]
     assert found[(31, 31, 0)] == pytest.approx([1e-3, 2e-3, 3e-3])
     assert found[(13, 0, 0)] == pytest.approx([11e-3, 12e-3, 13e-3])
@@ -336,7 +340,7 @@ def test_path_offsets_one_deck_a_seed_and_set_from_the_nominal_point(tmp_path, m
     corner.models = lambda seed=None: "* models that fails" if seed == 2 else f"* models seed {seed}"
     with pytest.raises(MeasurementError, match="path_offset_2_0_plain"):
         blocks.path_offsets(corner, [(31, 31, 0)], samples=3)
-    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label: None)
+    monkeypatch.setattr(blocks, "operating_point", lambda corner, codes, label, signal: None)
     with pytest.raises(MeasurementError, match="operating point at codes"):
         blocks.path_offsets(corner, [(31, 31, 0)], samples=3)
 

@@ -348,7 +348,9 @@ the bench failed (`doc/failures.md`, Model). With both slicers tracking, every c
 chain at tt, ss_cold and ff_cold. A seed whose data path deck fails an operating point runs again code
 by code; such a failure costs 65 to 300 CPU seconds in ngspice's fallbacks, and the data path's offsets
 took 1,027 of the bench's 1,448 CPU seconds in ngspice at tt, so they are now taken at the short and
-long channels' codes only.
+long channels' codes only, each seed and set from the nominal operating point, and without the
+adaptation blocks, which load obuf only with base currents (two seeds at tt moved by 0.05 mV at most,
+and a deck took 1 CPU second against 36 on the stock ngspice build).
 
 The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
 the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
