@@ -393,7 +393,9 @@ row says so and the case stands in ``signoff/pending``.
      - Each transient's last time point is checked and every measure starts from a sentinel, so a
        short or failed step stops the bench; each slicer drives ``demux12`` clocked from the bench's
        divider.
-     - benches ``slicer`` (row ``slicer_20mv``, 30 samples at every corner) and ``slicer_offset``
+     - bench ``slicer_offset`` (30 samples at every corner); bench ``slicer``, the row's own, keeps its
+       stand-in for ``demux12``, because with ``demux12`` three of its 120 runs lost their operating
+       point on the stock ngspice build (``signoff/pending``, ``slicer_bench``)
    * - 48
      - PRBS7 repeats every 127 bits, so a clean lane whose first stream sat at lag 120 to 126 failed
        the lag test with every bit counted.

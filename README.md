@@ -95,7 +95,7 @@ that CI run, on the cells it names, not a CI figure.
 | boost at 5 GHz, highest codes | at least 18 dB | 28.1 | 25.1 | 29.3 | 29.1 | schematic, `boost` |
 | return loss, worst to 5 GHz | at least 10 dB | 17.5 | 15.9 | 16.3 | 18.1 | schematic, `return_loss` |
 | return loss at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.2 | 15.9 | 15.9 | 17.9 | schematic, `return_loss` |
-| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | schematic, `slicer` (each slicer into `demux12`; `signoff sim signoff/scire.toml slicer --corner C --samples 30` on commit c6678e7, after that CI run) |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | schematic, `slicer` |
 | worst fit error, both channels, 10 MHz to 10 GHz | at most 0.25 dB | 0.019 | 0.019 | 0.019 | 0.019 | model |
 | short and long channel loss at 5 GHz | 3.9 to 4.1, 15.9 to 16.1 dB | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 | 4.00, 16.00 | model |
 | eye height and width at 1e-12, long channel | at least 40 mV, 0.3 UI | 354.0, 0.64 | 275.4, 0.54 | 419.4, 0.58 | 424.4, 0.69 | model |
@@ -252,7 +252,7 @@ Other figures from the block benches, at tt unless stated:
 | rx_pad | pin capacitance | 149.7 fF |
 | eq_stage | boost at code 31 at ss_hot, stages 1, 2, 3 (`eq_ac`) | 11.0, 8.1, 8.0 dB |
 | eq_stage | worst 1 dB compression margin over the level plan (`eq_compression`, ff_cold) | 3.6 dB |
-| slicer | smallest input at the sampling instant with ±20 mV set at DC (`signoff sim signoff/scire.toml slicer --corner C --samples 30` at every corner on commit c6678e7, each slicer into `demux12`, schematic) | 17.6 mV tt, 17.0 mV ss_hot, 17.5 mV ss_cold, 16.3 mV ff_cold |
+| slicer | smallest input at the sampling instant with ±20 mV set at DC (`slicer`, 30 samples at every corner, schematic, commit 4253657's cells, obuf then loaded by a pwrdet where it now drives a det_sel; the bench's load is a stand-in for demux12, see `signoff/pending`, `slicer_bench`) | 16.3 to 19.1 mV |
 | slicer | offset 4 sigma (four times the sample sigma) and memory (`signoff sim signoff/scire.toml slicer_offset --corner C --samples 30` at every corner on commit c6678e7, each slicer into `demux12`, schematic; budget 10 and 3 mV) | 8.4 mV tt, 10.3 mV ss_hot, 7.4 mV ss_cold, 7.1 mV ff_cold; memory -0.25 to 0.75 mV tt, 1.25 to 3.0 mV ss_hot, 0.25 to 1.75 mV ss_cold, 0 to 0.5 mV ff_cold |
 | divider | output periods, I to Q delay of the first divider (`divider`, four corners) | 400 and 800 ps, 97 to 98 ps |
 | demux chain | setup and hold margins at every demultiplexer's input, errors in 19 words (`demux_chain`, real slicers, four corners) | 85 to 306 ps, 0 |

@@ -188,6 +188,13 @@ Figures are from schematic simulations at the corner named.
   FAILED"). Fix: the patch lengthens today's loads (w=8u, l=3.97u to 39.7u); it failed its row in the
   CI run of a477f7e.
 
+- **The slicer row's bench with demux12 as each slicer's load lost its operating point in 3 of 120
+  runs on the stock ngspice build** (tt sample 5, ss_hot samples 13 and 15, in a clean-clone `.ci/run`
+  of commit 302a479), where the session build had run all 120. The landed bench, which loaded obuf
+  with a pwrdet, then lost one run at ss_hot (sample 23) with the redrawn pwrdet. Fix for the row: the
+  landed bench with obuf loaded by det_sel, as the receiver now places it (`signoff/pending`,
+  `slicer_bench`); `slicer_offset` keeps the new drive.
+
 ## Dividers and demultiplexers
 
 - **The div2 reset switch at 2 um sank only 100 uA**, so the latch kept toggling in reset. Fix: a 20 um
