@@ -59,8 +59,8 @@ NOISE_BANDWIDTH = 10e9          # Hz, front-end noise taken as white to here
 CURVE_LEVELS_MV = (50, 100, 200, 400, 750)
 TRIM_CODES = (-128, 127)        # the logic's 8-bit two's complement trim code
 SELECT_POINTS = {"100m": 100e6, "1g": 1e9, "5g": 5e9}   # det_sel bench's frequencies
-# The detector pair's mismatch, one sigma, per mode: the plan's bound for the pair of separately drawn
-# instances. Bench pwrdet_trim measures it.
+# The detector pair's mismatch, one sigma, per mode, at the pair's 0.45 dB budget. Bench pwrdet_trim
+# measured 0.47 dB high-pass and 0.93 to 1.15 dB lf on the placed pair, which stands open.
 MISMATCH_SIGMA_HF_DB = 0.45
 MISMATCH_SIGMA_LF_DB = 0.45
 MISMATCH_SIGMA_DB = {"hf": MISMATCH_SIGMA_HF_DB, "lf": MISMATCH_SIGMA_LF_DB}
