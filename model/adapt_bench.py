@@ -46,7 +46,7 @@ for _name in ("long", "short"):
             for _slf in (1, -1):
                 CASES.append(case(f"{_name}_hf{_shf * _k:+d}s_lf{_slf * _k:+d}s", _name, "ready",
                                   hf=_shf * _k * SIGMA["hf"], lf=_slf * _k * SIGMA["lf"]))
-# the 20 dB channel, which the reach step must pass (plan, Reach)
+# the 20 dB channel, which the reach step must pass
 CASES.append(case("20db", "20db", "ready"))
 # the 30 dB channel and no signal with the pair at +-3 sigma (design review 26, 27 and 33), and a
 # comparator offset of about one alpha code's high-frequency step, 0.11 dB at 18 mV/dB (review 4)

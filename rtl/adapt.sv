@@ -1,5 +1,5 @@
 // Adaptation on clk_ref: detector trims, signal check, swing match,
-// alpha search and reach (plan, Adaptation steps 1 to 6).
+// alpha search and reach.
 // Conventions: compare high = the signal's detector reads more than the
 // reference's; a positive trim code makes the reference read more.
 // trim codes are two's complement (-128..127); the bisection runs on the

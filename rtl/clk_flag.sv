@@ -1,5 +1,5 @@
 // Word-clock alive flag: toggles every 16 clk_word cycles, for the
-// clock watch on clk_ref (design review 29). Asynchronous reset.
+// clock watch on clk_ref. Asynchronous reset.
 module clk_flag (
   input  logic clk_word,
   input  logic rst_n,

@@ -2,10 +2,10 @@
 // the gearbox and the PRBS checker on clk_par and clk_word, which clkdiv4
 // gives only while the bias runs and its reset is released. rst_n is the
 // logic's reset: every flip-flop takes it asynchronously, so none is unknown
-// while clk_par and clk_word stand still (design review 29).
+// while clk_par and clk_word stand still.
 // Crossings: compare into clk_ref inside decide; the checker's enable and
 // PRBS mode into clk_word by sync2; lock and the clock flag into clk_ref
-// inside sequencer; the error count by count_cross (design review 35).
+// inside sequencer; the error count by count_cross.
 module scire_ctrl #(
   parameter int SETTLE   = 407,    // adapt: clk_ref cycles after a change, 2.6 us
   parameter int CMP_WAIT = 20,     // adapt: cycles before each comparison

@@ -5,7 +5,7 @@
 //                  after enable at every corner (bench bias)
 //   T_CLK   160    1 us for the first word-clock toggle: 16 clk_word cycles
 //                  (102 ns) and the synchroniser, 8 times over
-//   T_ADAPT 64400  412 us: the plan's worst count of 96 decisions with half
+//   T_ADAPT 64400  412 us: a worst count of 96 decisions with half
 //                  again as margin (144) at 447 cycles a decision
 //                  (SETTLE 407 + 2 x CMP_WAIT 20)
 //   T_LOCK  1563   10 us for PRBS lock: the checker seeds from one 64-bit word
