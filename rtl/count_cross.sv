@@ -1,5 +1,5 @@
 // Error count from clk_word to clk_ref by request and acknowledge
-//. The word side holds the count and toggles req;
+// The word side holds the count and toggles req;
 // the ref side copies the held count once req has crossed two flops,
 // and returns the toggle as ack. The held count changes only after ack
 // has crossed back, so it stands still while it is copied.
