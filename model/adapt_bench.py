@@ -8,10 +8,8 @@ import json
 import os
 import pickle
 
-import numpy as np
-
-from model import adaptation, bench, blocks, channel, eye
-from model.logic import LogicError, ROOT, TOP, TIMESCALE, build, cpu_seconds
+from model import adaptation, blocks, channel, eye, eyes
+from model.icarus import ROOT, TIMESCALE, TOP, LogicError, build, cpu_seconds
 from model.measure import MeasurementError
 from model.spice import Corner
 
@@ -70,12 +68,12 @@ def model_inputs(corner):
     print(f"logic: {corner.name}, AC of the front end at every code", flush=True)
     response = blocks.front_response(corner)
     figures = {}
-    for name in bench.ADAPTATION_BENCHES:
+    for name in adaptation.ADAPTATION_BENCHES:
         printed = blocks.block_bench(corner, name)
-        missing = [figure for figure in bench.ADAPTATION_BENCHES[name] if figure not in printed]
+        missing = [figure for figure in adaptation.ADAPTATION_BENCHES[name] if figure not in printed]
         if missing:
             raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
-        figures |= {f"{name}_{figure}": printed[figure] for figure in bench.ADAPTATION_BENCHES[name]}
+        figures |= {f"{name}_{figure}": printed[figure] for figure in adaptation.ADAPTATION_BENCHES[name]}
     noise = blocks.front_noise(corner, (0, 0, 0), "codes0")
     return dict(fits=fits, response=response, figures=figures, noise=noise)
 
@@ -97,10 +95,10 @@ def eye_at(corner, inputs, name, codes, kind):
     """(height V, width UI) at the codes: the statistical eye, or the noise-free worst case (width None)."""
     fit, response = inputs["fits"][name], inputs["response"]
     if kind == "statistical":
-        result, _ = bench.model_eye(corner, fit, response, tuple(codes), f"{name}_{'_'.join(map(str, codes))}")
+        result, _ = eyes.model_eye(corner, fit, response, tuple(codes), f"{name}_{'_'.join(map(str, codes))}")
         return result.height, result.width
-    time, pulse = eye.pulse_response(bench.lane_transfer(fit, response, tuple(codes)))
-    return bench.worst_case_opening(time, pulse), None
+    time, pulse = eye.pulse_response(eyes.lane_transfer(fit, response, tuple(codes)))
+    return eyes.worst_case_opening(time, pulse), None
 
 
 def judge(result, spec, scale):
@@ -179,7 +177,7 @@ def run(folder, cases, inputs=None, corner=None):
                 height, width = eye_at(corner, inputs, spec["channel"], result["codes"], spec["eye"])
                 key = (spec["channel"], spec["eye"])
                 if key not in best:
-                    codes, _ = bench.best_codes(inputs["fits"][spec["channel"]], inputs["response"])
+                    codes, _ = eyes.best_codes(inputs["fits"][spec["channel"]], inputs["response"])
                     best[key] = (codes,) + eye_at(corner, inputs, spec["channel"], codes, spec["eye"])
             except (MeasurementError, eye.EyeError) as error:
                 # the case fails, and the other cases and the bench's figures still stand

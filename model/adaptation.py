@@ -66,6 +66,18 @@ MISMATCH_SIGMA_LF_DB = 0.45
 MISMATCH_SIGMA_DB = {"hf": MISMATCH_SIGMA_HF_DB, "lf": MISMATCH_SIGMA_LF_DB}
 NOISE_MV = 4.5                  # front-end noise at obuf's output (design review 27), if not measured
 
+# figures of the adaptation's block benches that the loop model needs
+ADAPTATION_BENCHES = {
+    "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("largest_vce_v",),
+    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db",
+               "hf_corner_mhz", "lf_corner_mhz")
+    + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
+    "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
+    "det_trim": ("range_low_mv", "range_high_mv", "step_mv", "largest_step_mv", "smallest_step_mv", "monotonic"),
+    "det_sel": tuple(f"{side}_gain_{band}_db" for side in "ab" for band in ("100m", "1g", "5g"))
+    + tuple(f"diff_{band}_db" for band in ("100m", "1g", "5g")),
+}
+
 
 class AdaptationError(ValueError):
     pass
@@ -233,7 +245,7 @@ class Detector:
 
 
 def detectors_from(figures):
-    """Both modes' curves from the pwrdet bench's figures (names as model/bench.py keeps them)."""
+    """Both modes' curves from the pwrdet bench's figures (names as ADAPTATION_BENCHES keeps them)."""
     try:
         return {mode: Detector(figures[f"pwrdet_{mode}_zero_v"],
                                tuple(figures[f"pwrdet_{mode}_out_{level}mv_v"] for level in CURVE_LEVELS_MV))
@@ -263,7 +275,7 @@ def trip_points(figures):
 
 def held(frequency, values, f):
     """A measured transfer on f: magnitude linear in frequency, held below the first point, zero above
-    the last (as model/bench.py reads it)."""
+    the last (as ADAPTATION_BENCHES names it)."""
     magnitude = np.interp(f, frequency, np.abs(values), right=0.0)
     phase = np.interp(f, frequency, np.unwrap(np.angle(values)))
     return magnitude * np.exp(1j * phase)

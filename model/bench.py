@@ -4,28 +4,11 @@ import sys
 import numpy as np
 
 from model import adapt_bench, adaptation, blocks, channel, eye
-from model.logic import LogicError
+from model.eyes import (DETERMINISTIC_JITTER, ERROR_RATE, FULL, RANDOM_JITTER, best_codes, lane_transfer,
+                        model_eye)
+from model.icarus import LogicError
 from model.measure import MeasurementError, window_eye
 from model.spice import CPU_SECONDS, Corner
-
-# Jitter is assumed, because ngspice's devices are silent in transient and the bench clock is ideal:
-# the bench transmitter's and clock source's random jitter, and their duty-cycle and pattern jitter
-# as a dual-Dirac pair.
-RANDOM_JITTER = 0.5e-12
-DETERMINISTIC_JITTER = 5e-12
-ERROR_RATE = 1e-12
-
-# figures of the adaptation's block benches that the loop model needs
-ADAPTATION_BENCHES = {
-    "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("largest_vce_v",),
-    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db",
-               "hf_corner_mhz", "lf_corner_mhz")
-    + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
-    "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
-    "det_trim": ("range_low_mv", "range_high_mv", "step_mv", "largest_step_mv", "smallest_step_mv", "monotonic"),
-    "det_sel": tuple(f"{side}_gain_{band}_db" for side in "ab" for band in ("100m", "1g", "5g"))
-    + tuple(f"diff_{band}_db" for band in ("100m", "1g", "5g")),
-}
 
 # offsets taken out of each eye height, in sigmas
 OFFSET_SIGMAS = 4
@@ -34,64 +17,6 @@ OFFSET_SIGMAS = 4
 EYE_CHANNELS = ("short", "long", "20db", "30db")
 OFFSET_CHANNELS = ("short", "long")
 PLOTTED = ("short", "long")
-FULL = 31
-
-
-def reachable_codes():
-    """The codes that the adaptation can end on: stages engaged in order, earlier ones at 31."""
-    for code in blocks.CODES:
-        yield (code, 0, 0)
-    for code in blocks.CODES:
-        yield (FULL, code, 0)
-    for code in blocks.CODES:
-        yield (FULL, FULL, code)
-
-
-def held(frequency, values, f):
-    """Interpolate a measured transfer on f: magnitude and unwrapped phase linear in frequency, held
-    flat below the first point (the board's coupling corner lies far below it) and zero above the last."""
-    magnitude = np.interp(f, frequency, np.abs(values), right=0.0)
-    phase = np.interp(f, frequency, np.unwrap(np.angle(values)))
-    return magnitude * np.exp(1j * phase)
-
-
-def lane_transfer(fit, response, codes, delay=0.0):
-    """Transmitter to slicer input: the fitted channel with `delay` put back, then the front end at
-    three codes."""
-    front = blocks.cascade(response, codes)
-
-    def transfer(f):
-        return fit(f) * np.exp(-2j * np.pi * f * delay) * held(response["frequency"], front, f)
-    return transfer
-
-
-def worst_case_opening(time, pulse):
-    """Noise-free inner eye, 2 (h0 - sum |h_k|), at the best phase within half a UI of the peak."""
-    peak = time[int(np.argmax(pulse))]
-    phases = peak + np.linspace(-0.5, 0.5, 33) * eye.UNIT_INTERVAL
-    openings = []
-    for phase in phases:
-        sample = eye.cursors(time, pulse, phase)
-        openings.append(2 * (sample.main - np.abs(sample.pre).sum() - np.abs(sample.post).sum()))
-    return max(openings)
-
-
-def best_codes(fit, response):
-    """The reachable codes that open the noise-free worst-case eye most."""
-    scores = {}
-    for codes in reachable_codes():
-        time, pulse = eye.pulse_response(lane_transfer(fit, response, codes))
-        scores[codes] = worst_case_opening(time, pulse)
-    codes = max(scores, key=scores.get)
-    return codes, scores[codes]
-
-
-def model_eye(corner, fit, response, codes, label):
-    """Statistical eye at the slicer input, with the front end's own noise at those codes."""
-    noise = blocks.front_noise(corner, codes, label)
-    time, pulse = eye.pulse_response(lane_transfer(fit, response, codes))
-    result = eye.statistical_eye(time, pulse, noise, RANDOM_JITTER, DETERMINISTIC_JITTER, ERROR_RATE)
-    return result, noise
 
 
 def offset_4sigma(path_offsets, slicer_offsets):
@@ -201,13 +126,13 @@ def main():
                                                                               1e3 * offset)
 
         # the adaptation's blocks, for the loop that the logic closes
-        for name in ADAPTATION_BENCHES:
+        for name in adaptation.ADAPTATION_BENCHES:
             print(f"model: {corner.name}, block bench {name}", flush=True)
             printed = blocks.block_bench(corner, name)
-            missing = [figure for figure in ADAPTATION_BENCHES[name] if figure not in printed]
+            missing = [figure for figure in adaptation.ADAPTATION_BENCHES[name] if figure not in printed]
             if missing:
                 raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
-            figures |= {f"{name}_{figure}": printed[figure] for figure in ADAPTATION_BENCHES[name]}
+            figures |= {f"{name}_{figure}": printed[figure] for figure in adaptation.ADAPTATION_BENCHES[name]}
 
         # the logic's adaptation around the model at this corner (model/adapt_bench.py)
         print(f"model: {corner.name}, the logic's adaptation on the long, short and 30 dB channels", flush=True)

@@ -23,20 +23,13 @@ import argparse
 import json
 import os
 import re
-import resource
-import shutil
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl"
-TOP = "scire_ctrl"
+from model import adapt_bench
+from model.icarus import RTL, ROOT, TIMESCALE, TOP, LogicError, build, cpu_seconds
+
 CASES = ("reset_clocks_held", "reset_clocks_running")
-TIMESCALE = ("1ns", "1ps")
-
-
-class LogicError(Exception):
-    pass
 
 
 def output_ports(source):
@@ -53,29 +46,6 @@ def output_ports(source):
     if not names:
         raise LogicError(f"no output ports in {source}")
     return names
-
-
-def cpu_seconds():
-    """CPU seconds of this process and of the simulators it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def build(folder, sources=None, parameters=None):
-    """scire_ctrl in Icarus; the build log goes to folder/build.log."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise LogicError(f"{tool} is missing from this machine")
-    from cocotb_tools.runner import get_runner
-    folder.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources or sorted(RTL.glob("*.sv")), hdl_toplevel=TOP, build_dir=folder,
-                     parameters=parameters or {}, timescale=TIMESCALE, always=True,
-                     log_file=folder / "build.log")
-    except (RuntimeError, OSError, SystemExit) as error:
-        raise LogicError(f"Icarus build failed ({error}), see {folder / 'build.log'}") from error
-    return runner
 
 
 def reset_case(runner, folder, case, outputs):
@@ -103,7 +73,7 @@ def reset_test(folder, sources=None, top_source=None, label="logic"):
     """both reset cases; returns the unknown output ports of each case."""
     outputs = output_ports(top_source or RTL / f"{TOP}.sv")
     print(f"{label}: building {TOP} in Icarus ({len(outputs)} output ports)", flush=True)
-    runner = build(folder, sources)
+    runner = build(folder, sources or sorted(RTL.glob("*.sv")))
     found = {}
     for case in CASES:
         start = cpu_seconds()
@@ -124,14 +94,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.build or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "logic"
     start = cpu_seconds()
-    from model import adapt_bench    # it imports model.logic, not this __main__, so both errors are caught
     try:
         found = reset_test(folder.resolve())
         unknown = sorted(set().union(*found.values()))
         print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
         if not args.reset_only:
             results = adapt_bench.run(folder.resolve() / "adapt", adapt_bench.CASES)
-    except (LogicError, adapt_bench.LogicError) as error:
+    except LogicError as error:
         print(f"logic: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"unknown_outputs = {len(unknown)}")

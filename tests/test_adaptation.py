@@ -240,9 +240,8 @@ def test_selector_difference_is_a_gain_of_the_signal_path():
 
 def printed_benches(drop=None):
     """What the adaptation's block benches would print: FIGURES under the bench's own names, less drop"""
-    from model import bench
     printed = {}
-    for name, figures in bench.ADAPTATION_BENCHES.items():
+    for name, figures in adaptation.ADAPTATION_BENCHES.items():
         printed[name] = {figure: FIGURES.get(f"{name}_{figure}", 1.0) for figure in figures
                          if f"{name}_{figure}" != drop}
     return printed

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import bench, blocks
+from model import bench, blocks, eyes
 from model.measure import MeasurementError
 from model import spice
 from model.spice import Corner, printed_figures, refuse_failed_operating_point, simulate
@@ -56,7 +56,7 @@ def test_held_transfer_is_flat_below_and_zero_above_the_grid():
     frequency = np.array([1e6, 1e9, 2e9])
     values = np.array([2.0, 2.0j, -2.0])
     f = np.array([0.0, 1e6, 1.5e9, 2e9, 3e9])
-    held = bench.held(frequency, values, f)
+    held = eyes.held(frequency, values, f)
     assert held[0] == pytest.approx(2.0)
     assert held[2] == pytest.approx(2.0 * np.exp(0.75j * np.pi))
     assert held[3] == pytest.approx(-2.0)
@@ -200,7 +200,7 @@ def flat_response(stage1_gain):
 def test_best_codes_pick_the_widest_opening_in_both_orders(rising):
     print("flat stages: the code with the largest gain opens the eye most, 2 x 0.8 V x gain")
     gain = (lambda code: 1 + code / 31) if rising else (lambda code: 2 - code / 31)
-    codes, opening = bench.best_codes(lambda f: np.ones(np.shape(f)), flat_response(gain))
+    codes, opening = eyes.best_codes(lambda f: np.ones(np.shape(f)), flat_response(gain))
     assert codes == ((31, 0, 0) if rising else (0, 0, 0))
     assert opening == pytest.approx(2 * 0.8 * 2, rel=1e-3)
 
@@ -211,8 +211,8 @@ def test_worst_case_opening_of_two_cursors():
     time = np.arange(-512, 1024) * step
     pulse = 0.3 * np.clip(1 - np.abs(time) / 100e-12, 0, None) + 0.1 * np.clip(1 - np.abs(time - 100e-12) / 100e-12,
                                                                                0, None)
-    assert bench.worst_case_opening(time, pulse) == pytest.approx(0.4, rel=1e-6)
-    assert bench.worst_case_opening(time, 2 * pulse) == pytest.approx(0.8, rel=1e-6)
+    assert eyes.worst_case_opening(time, pulse) == pytest.approx(0.4, rel=1e-6)
+    assert eyes.worst_case_opening(time, 2 * pulse) == pytest.approx(0.8, rel=1e-6)
 
 
 def spike_pulse():
@@ -227,7 +227,7 @@ def spike_pulse():
 def test_worst_case_opening_searches_half_a_ui_about_the_peak():
     print("at the spike 2 (0.58 - 0.32) = 0.52 V; 0.8 UI later, outside the search, 0.79 V would open")
     time, pulse = spike_pulse()
-    assert bench.worst_case_opening(time, pulse) == pytest.approx(0.52, rel=1e-6)
+    assert eyes.worst_case_opening(time, pulse) == pytest.approx(0.52, rel=1e-6)
 
 
 def test_neighbours_one_bit_away_engaged_stages_last_first():

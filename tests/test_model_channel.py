@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import bench, eye
+from model import eye, eyes
 from model import channel as model
 from model.channel import ChannelFitError
 
@@ -215,6 +215,6 @@ def test_fit_opens_the_eye_as_the_ladder_does(fits, name, zero):
     openings = []
     for response in (fits[name], lambda f: model.ladder_s21(channel, f)):
         time, pulse = eye.pulse_response(lambda f: response(f) * equaliser(f), span=256e-10)
-        openings.append(bench.worst_case_opening(time, pulse))
+        openings.append(eyes.worst_case_opening(time, pulse))
     print(f"{name}: fit {1e3 * openings[0]:.1f} mV, ladder {1e3 * openings[1]:.1f} mV")
     assert openings[0] == pytest.approx(openings[1], rel=0.005)

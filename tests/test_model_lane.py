@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import bench, blocks, lane
+from model import bench, blocks, eyes, lane
 from model.eye import AMPLITUDE, UNIT_INTERVAL
 from model.measure import MeasurementError, eye_bits, prbs7, window_eye
 
@@ -35,7 +35,7 @@ def pure_delay_response(codes=blocks.CODES):
 
 def test_lane_transfer_puts_the_delay_back():
     print("a channel of 0.5, a front end of 0.75 and 123 ps, and 1 ns put back: 0.375 behind 1.123 ns")
-    transfer = bench.lane_transfer(lambda f: 0.5 * flat_channel(f), pure_delay_response(), (31, 16, 0), 1e-9)
+    transfer = eyes.lane_transfer(lambda f: 0.5 * flat_channel(f), pure_delay_response(), (31, 16, 0), 1e-9)
     f = GRID[GRID < 30e9][::20]
     assert transfer(f) == pytest.approx(0.5 * FRONT_GAIN * delay(f, 1e-9 + FRONT_DELAY), rel=1e-9)
     dense = np.linspace(1e9, 30e9, 2901)

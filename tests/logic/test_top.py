@@ -7,7 +7,7 @@ import subprocess
 import pytest
 from cocotb_tools.runner import get_results
 
-from model import logic
+from model import icarus, logic
 
 from test_control import PARAMS
 
@@ -61,7 +61,7 @@ def test_reset_case_without_result_fails(tmp_path):
 
 
 def test_bench_without_icarus_prints_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(logic.shutil, "which", lambda tool: None if tool == "iverilog" else shutil.which(tool))
+    monkeypatch.setattr(icarus.shutil, "which", lambda tool: None if tool == "iverilog" else shutil.which(tool))
     assert logic.main(["--build", str(tmp_path)]) == 1
     out = capsys.readouterr()
     assert "unknown_outputs" not in out.out and "iverilog is missing" in out.err
