@@ -102,12 +102,13 @@ let gain = 0
 let vos = 0
 * obuf's DC gain and output offset, from the operating points at 0 and +10 mV at its input
 * Transient operating points, because the DC operating point fails at ff_cold in some samples
-* (NaN in the clock buffer) where the transient's converges.
-tran 1p 1p
+* (NaN in the clock buffer) where the transient's converges. Each runs to 5 ps, because a 1 ps run's
+* first step failed in a sample with the latch drawn as one device a side (ss_hot, sample 10).
+tran 1p 5p
 meas tran vd0 find v(dd) at=0
 let const.vos = vd0
 alter vtest dc=0.01
-tran 1p 1p
+tran 1p 5p
 meas tran vd1 find v(dd) at=0
 let const.gain = (vd1 - vos)/0.01
 let obuf_gain = gain

@@ -121,14 +121,15 @@ let vhigh = 0
 let step = 0
 * obuf's DC gain and output offset, from the operating points at 0 and +10 mV at its input
 * Transient operating points, because the DC operating point fails at ff_cold in some samples
-* (NaN in the clock buffer) where the transient's converges.
+* (NaN in the clock buffer) where the transient's converges. Each runs to 5 ps, because a 1 ps run's
+* first step failed in a sample with the latch drawn as one device a side (bench slicer, ss_hot).
 foreach level 0 0.01
   alter vtest dc=$level
   destroy all
   let const.finished = 0
-  tran 1p 1p
+  tran 1p 5p
   let const.finished = vecmax(time)
-  if finished lt 0.999e-12
+  if finished lt 4.999e-12
     echo "Error: slicer_offset: the operating point at $level V ended at $&finished s"
     quit 1
   end

@@ -62,6 +62,10 @@ for _name in ("long", "short"):
         CASES.append(dict(case(f"{_name}_swing{_db:+g}db", _name, "ready"), swing_db=_db))
 
 
+# the cases that bench model runs at its corner; bench logic runs all of CASES at tt
+MODEL_CASES = ("long", "short", "30db")
+
+
 def model_inputs(corner):
     """The model's parts at the corner that the adaptation needs."""
     fits = {name: channel.fit_channel(name) for name in CHANNELS}

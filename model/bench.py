@@ -141,7 +141,7 @@ def main():
         for name in EYE_CHANNELS:
             front = adaptation.FrontEnd(fits[name], response, figures, noise=inputs["noise"])
             figures[f"excess_hf_{name}_db"] = front.excess_db()
-        cases = {spec["name"]: spec for spec in adapt_bench.CASES if spec["name"] in ("long", "short", "30db")}
+        cases = {spec["name"]: spec for spec in adapt_bench.CASES if spec["name"] in adapt_bench.MODEL_CASES}
         ended = {r["name"]: r for r in adapt_bench.run(corner.folder / "adapt", cases.values(), inputs, corner)}
         for name in ("long", "short"):
             if ended[name]["ready"]:
