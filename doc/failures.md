@@ -194,6 +194,12 @@ Figures are from schematic simulations at the corner named.
   with a pwrdet, then lost one run at ss_hot (sample 23) with the redrawn pwrdet. Fix for the row: the
   landed bench with obuf loaded by det_sel, as the receiver now places it (`signoff/pending`,
   `slicer_bench`); `slicer_offset` keeps the new drive.
+- **The slicer fault went uncaught in CI** (CI run of e5586d3): with the master's latch drawn as one
+  device a side (`slicer_latch_m8`), ss_hot sample 10's 1 ps transient that reads obuf's operating
+  point failed its first step in the clock buffer, so the row gave no value instead of failing. The
+  1 ps run's smallest step lay far under any real time constant. Fix: both benches' operating-point
+  transients run to 5 ps; the value is still read at t = 0. On the session's ngspice the row then
+  met in all 120 runs unpatched and missed in 8 of 120 with the fault (up to 3 wrong decisions).
 
 ## Dividers and demultiplexers
 
