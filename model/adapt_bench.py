@@ -25,7 +25,7 @@ SIGMA = adaptation.MISMATCH_SIGMA_DB
 # on the wait (the detectors are taken as settled), so the codes found are the same.
 DECISION_REAL = 407 + 2 * 20 + 3
 SHORT = dict(SETTLE=41, CMP_WAIT=4)
-SHORT["T_ADAPT"] = -(-64400 * (SHORT["SETTLE"] + 2 * SHORT["CMP_WAIT"] + 3) // DECISION_REAL)
+SHORT["T_ADAPT"] = -(-61200 * (SHORT["SETTLE"] + 2 * SHORT["CMP_WAIT"] + 3) // DECISION_REAL)
 WAITS = {"real": {}, "short": SHORT}
 
 
@@ -138,7 +138,7 @@ def run(folder, cases, inputs=None, corner=None):
         settle, cmp_wait = parameters.get("SETTLE", 407), parameters.get("CMP_WAIT", 20)
         scales[waits] = DECISION_REAL / (settle + 2 * cmp_wait + 3)
         print(f"logic: {waits} waits: SETTLE {settle}, CMP_WAIT {cmp_wait}, T_ADAPT "
-              f"{parameters.get('T_ADAPT', 64400)} clk_ref cycles; settling times scaled by {scales[waits]:.3f}",
+              f"{parameters.get('T_ADAPT', 61200)} clk_ref cycles; settling times scaled by {scales[waits]:.3f}",
               flush=True)
     best = {}
     results = []

@@ -26,8 +26,9 @@ T_REF_NS = 6.4
 HALF_PS, LEAD_PS = 1600, 80
 ORDER = (4, 0, 6, 2, 5, 1, 7, 3)     # gearbox.sv: the deserialiser at each time position of 8 UI
 ST_READY, ST_HALT = 5, 6
-ADAPT_STATES = ("IDLE", "LF_TRIM", "SIGNAL", "SWING", "HF_TRIM", "ENGAGE", "REACH_CHK", "SEARCH", "DONE")
-CONTROLS = ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal", "swap", "trim")
+ADAPT_STATES = ("IDLE", "ZERO_TRIM", "LF_TRIM", "SIGNAL", "SWING", "SW_FLOOR", "HF_TRIM", "ENGAGE", "REACH_CHK",
+                "SEARCH", "DONE")
+CONTROLS = ("a1", "a2", "a3", "en2", "en3", "sw", "swen", "lf", "cal", "swap", "trim")
 
 
 def signed8(value):

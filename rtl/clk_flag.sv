@@ -1,10 +1,10 @@
-// Word-clock alive flag: toggles every 16 clk_word cycles, for the
-// clock watch on clk_ref. Asynchronous reset.
+// Word-clock alive flag
 module clk_flag (
   input  logic clk_word,
   input  logic rst_n,
   output logic tog
 );
+  // Toggles every 16 clk_word cycles, for the clock watch on clk_ref.
   logic [3:0] cnt;
 
   always_ff @(posedge clk_word or negedge rst_n)

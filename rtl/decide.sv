@@ -1,7 +1,4 @@
-// One chopped decision: wait for the detectors to settle after a change
-// of the analog settings, then compare twice with swap toggled between.
-// Both agree: more or less. They disagree: the two powers are equal
-// within the comparator's offset (more = less = 0).
+// One chopped decision
 module decide #(
   parameter int SETTLE   = 407,  // clk_ref cycles, 2.6 us = 6.7 tau at 0.39 us
   parameter int CMP_WAIT = 20    // clk_ref cycles, 128 ns: 100 ns after swap plus the synchroniser
@@ -16,6 +13,10 @@ module decide #(
   output logic more,     // signal reads more than the reference
   output logic less      // signal reads less
 );
+  // Wait for the detectors to settle after a change of the analog settings,
+  // then compare twice with swap toggled between. Both agree: more or less.
+  // They disagree: the two powers are equal within the comparator's offset
+  // (more = less = 0).
   typedef enum logic [1:0] {IDLE, SETTLING, FIRST, SECOND} st_t;
   st_t st;
   logic [15:0] cnt;

@@ -1,8 +1,4 @@
-// Gearbox: two 32-bit deserialiser words at 312.5 MHz into one 64-bit word at 156.25 MHz.
-// Deserialiser d drives w[4d+0..4d+3], w[4d+0] its oldest bit, its four bits 8 UI apart.
-// Time position t (0 oldest .. 31) of one par word is w[4*ORDER[t % 8] + t / 8]: ORDER lists
-// the deserialisers by their stream lag, measured on the transistor lane at tt (d4 69 UI first,
-// d3 76 UI last). The word boundary is arbitrary, so there is no slip and no alignment state.
+// Gearbox
 module gearbox (
   input  logic        clk_par,   // 312.5 MHz from clkdiv4
   input  logic        clk_word,  // 156.25 MHz from clkdiv4 (clk_par divided by two)
@@ -10,6 +6,12 @@ module gearbox (
   input  logic [31:0] par,       // deserialiser outputs w0..w31, as the lane names them
   output logic [63:0] word       // two par words in time order, bit 0 the oldest
 );
+  // Two 32-bit deserialiser words into one 64-bit word. Deserialiser d drives
+  // w[4d+0..4d+3], w[4d+0] its oldest bit, its four bits 8 UI apart. Time
+  // position t (0 oldest .. 31) of one par word is w[4*ORDER[t % 8] + t / 8]:
+  // ORDER lists the deserialisers by their stream lag, measured on the
+  // transistor lane at tt (d4 69 UI first, d3 76 UI last). The word boundary
+  // is arbitrary, so there is no slip and no alignment state.
   // ORDER = {4, 0, 6, 2, 5, 1, 7, 3}: the deserialiser at time position k of each 8 UI
   function automatic int order(input int k);
     case (k)

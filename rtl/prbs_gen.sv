@@ -1,11 +1,12 @@
-// PRBS generator, 64 bits a clock, bit 0 the oldest.
-// PRBS7 is x^7 + x^6 + 1, so b[n] = b[n-6] ^ b[n-7]; PRBS31 is x^31 + x^28 + 1, so b[n] = b[n-28] ^ b[n-31].
+// PRBS generator
 module prbs_gen (
   input  logic        clk_word,
   input  logic        rst_n,     // asynchronous, active low
   input  logic        mode31,    // 0: PRBS7, 1: PRBS31
   output logic [63:0] word       // bit 0 the oldest
 );
+  // 64 bits a clock, bit 0 the oldest. PRBS7 is x^7 + x^6 + 1, so
+  // b[n] = b[n-6] ^ b[n-7]; PRBS31 is x^31 + x^28 + 1, so b[n] = b[n-28] ^ b[n-31].
   localparam logic [30:0] SEED = '1;
 
   logic [30:0] hist;             // the last 31 bits sent, bit 30 the newest

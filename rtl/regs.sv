@@ -1,7 +1,8 @@
-// Register block on clk_ref: a simple synchronous bus. Writes take
-// effect on the clock edge with wr high; rdata is registered, valid the
-// cycle after addr. Unused bits and addresses read 0; writes to
-// read-only registers are ignored.
+// Register block
+//
+// A simple synchronous bus on clk_ref. Writes take effect on the clock edge
+// with wr high; rdata is registered, valid the cycle after addr. Unused bits
+// and addresses read 0; writes to read-only registers are ignored.
 //
 // addr  name         bits     access  meaning
 // 0x0   CTRL         0        rw      enable (1 after reset: bias on from reset)
@@ -15,8 +16,14 @@
 //                    5        r       time-out
 //                    6        r       word clock running
 //                    7        r       clock lost (sticky until restart)
-//                    8        r       trim code at its limit (-128 or +127)
+//                    8        r       lf or high-pass trim code at its limit
+//                                     (-128 or +127)
 //                    9        r       PRBS lock
+//                    10       r       swing code at its limit: the signal read less than
+//                                     the reference at code 0, or more at code 15
+//                    11       r       lock lost (sticky until restart): the checker
+//                                     re-seeded after four words in a row with more
+//                                     than 48 of 64 bits wrong
 //                    14:12    r       state whose time-out fired
 // 0x2   ALPHA1       4:0      rw      read: code driven; write: manual code
 // 0x3   ALPHA2       4:0      rw      as ALPHA1
@@ -25,7 +32,10 @@
 // 0x6   TRIM_HF      7:0      r       det_trim code, high-pass (two's complement)
 // 0x7   TRIM_LF      7:0      r       det_trim code, lf (two's complement)
 // 0x8   STAGE_EN     2:0      r       ctle enables of stages 1 (always on), 2, 3
-// 0x9   PRBS_ERRORS  31:0     r       error count, saturating
+// 0x9   PRBS_ERRORS  31:0     r       error count, saturating: wrong bits while
+//                                     locked, one a word with a zero run while
+//                                     unlocked; 0 from a restart until the
+//                                     checker is enabled again
 // 0xA   SETTLE       23:0     r       clk_ref cycles the adaptation took
 //                    31:24    r       decisions it took
 module regs (
@@ -42,6 +52,7 @@ module regs (
   // status in
   input  logic [2:0]  state, to_state,
   input  logic        ready, oor, timeout, wclk_run, clk_lost, trim_lim, lock,
+  input  logic        sw_lim, lock_lost,
   input  logic [4:0]  a1, a2, a3,
   input  logic [3:0]  sw,
   input  logic [7:0]  trim_hf, trim_lf,
@@ -77,7 +88,7 @@ module regs (
     else
       case (addr)
         CTRL:        rdata <= {28'd0, prbs31, manual, 1'b0, enable};
-        STATUS:      rdata <= {17'd0, to_state, 2'd0, lock, trim_lim, clk_lost,
+        STATUS:      rdata <= {17'd0, to_state, lock_lost, sw_lim, lock, trim_lim, clk_lost,
                                wclk_run, timeout, oor, ready, state};
         ALPHA1:      rdata <= {27'd0, a1};
         ALPHA2:      rdata <= {27'd0, a2};

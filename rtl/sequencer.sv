@@ -1,21 +1,23 @@
-// Bring-up sequencer on clk_ref: bias wait, word-clock check, adapt,
-// PRBS lock, each with its own time-out; ready, out of reach or time-out.
-// Time-outs in clk_ref cycles (6.4 ns):
-//   T_BIAS  157    1 us bias wait, 50 times the bias block's 19 ns settling
-//                  after enable at every corner (bench bias)
-//   T_CLK   160    1 us for the first word-clock toggle: 16 clk_word cycles
-//                  (102 ns) and the synchroniser, 8 times over
-//   T_ADAPT 64400  412 us: a worst count of 96 decisions with half
-//                  again as margin (144) at 447 cycles a decision
-//                  (SETTLE 407 + 2 x CMP_WAIT 20)
-//   T_LOCK  1563   10 us for PRBS lock: the checker seeds from one 64-bit word
-//                  and locks in a few words (tens of ns); a hundredfold margin
-//   T_LOST  64     cycles without a word-clock toggle (one every 16)
+// Bring-up sequencer
 module sequencer #(
+  // time-outs in clk_ref cycles of 6.4 ns
+  // 1 us bias wait: 50 times the bias block's 19 ns settling after enable at
+  // every corner (bench bias)
   parameter int T_BIAS  = 157,
+  // 1 us for the first word-clock toggle: 16 clk_word cycles (102 ns) and the
+  // synchroniser, ten times over
   parameter int T_CLK   = 160,
-  parameter int T_ADAPT = 64400,
+  // 392 us: twice the adaptation's 68 decisions at most (8 zero trim, 8 lf
+  // trim, 1 signal, 5 swing, 8 high-pass trim, 2 + 2 to engage stages 1 and 2
+  // at 31, and for stage 3 one lf decision, the reach check and 32 steps) at
+  // 450 cycles a decision (SETTLE 407 + 2 x CMP_WAIT 20 + 3), under the
+  // 400 us that a bring-up may take
+  parameter int T_ADAPT = 61200,
+  // 10 us for PRBS lock: the checker's enable crosses in a few clk_word
+  // cycles, then it waits 4 more and locks on 4 clean words (about 100 ns);
+  // a hundredfold margin
   parameter int T_LOCK  = 1563,
+  // cycles without a word-clock toggle (one every 16 clk_word cycles)
   parameter int T_LOST  = 64
 ) (
   input  logic        clk,
@@ -25,13 +27,16 @@ module sequencer #(
   input  logic        adapt_done,
   input  logic        adapt_oor,
   input  logic        lock_w,      // PRBS lock from clk_word, asynchronous
+  input  logic        lost_w,      // PRBS re-seed since enable, from clk_word, asynchronous
   input  logic        wtog,        // clk_flag from clk_word, asynchronous
   output logic        en,          // bias enable
   output logic        rst_div,     // clkdiv4 reset
   output logic        adapt_run,
+  output logic        chk_en,      // PRBS checker enable, to clk_word
   output logic [2:0]  state,
   output logic        ready,
   output logic        lock,
+  output logic        lock_lost,   // sticky until restart
   output logic        oor,
   output logic        timeout,
   output logic [2:0]  to_state,    // state whose time-out fired
@@ -39,13 +44,29 @@ module sequencer #(
   output logic        clk_lost,    // sticky until restart
   output logic [23:0] settle       // clk_ref cycles the adaptation took
 );
+  // Bring-up on clk_ref: bias wait, word-clock check, adapt and PRBS lock,
+  // each with its own time-out; ready, out of reach or time-out.
   typedef enum logic [2:0] {OFF, BIAS, CLKCHK, ADAPT, LOCK, READY, HALT} st_t;
   st_t st;
   logic [23:0] timer;
   logic [6:0]  quiet;
-  logic        lock_s, t_s, t_d, edge_t, armed;
+  logic        lock_s, lost_s, t_s, t_d, edge_t, armed;
 
-  sync2 #(.W(2)) u_sync (.clk(clk), .rst_n(rst_n), .d({lock_w, wtog}), .q({lock_s, t_s}));
+  sync2 #(.W(3)) u_sync (.clk(clk), .rst_n(rst_n), .d({lost_w, lock_w, wtog}),
+    .q({lost_s, lock_s, t_s}));
+
+  // The checker is enabled from the adaptation's end (LOCK) through ready
+  // and a halt that follows them, so a halted lane keeps its count; a
+  // restart or any other state clears it. By then the gearbox has carried
+  // data for at least the clock check, and its reset words of zeros, which
+  // the checker counts as a dead lane, are long gone. While the enable is
+  // low, the checker's lock and lost flags read low and its count reads 0,
+  // so that a restart never shows the last run's.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                               chk_en <= 1'b0;
+    else if (restart || !enable)              chk_en <= 1'b0;
+    else if (st == LOCK)                      chk_en <= 1'b1;
+    else if (st != READY && st != HALT)       chk_en <= 1'b0;
 
   // clock watch: armed at the first toggle after clkdiv4's release
   always_ff @(posedge clk or negedge rst_n)
@@ -100,7 +121,7 @@ module sequencer #(
             timeout <= 1'b1; to_state <= ADAPT; st <= HALT; adapt_run <= 1'b0;
           end
         LOCK:
-          if (lock_s) st <= READY;
+          if (lock) st <= READY;
           else if (timer == 24'(T_LOCK - 1)) begin
             timeout <= 1'b1; to_state <= LOCK; st <= HALT;
           end
@@ -109,7 +130,8 @@ module sequencer #(
     end
 
   assign state    = st;
-  assign ready    = st == READY && !clk_lost;
-  assign lock     = lock_s && armed && !clk_lost;
-  assign wclk_run = armed && !clk_lost;
+  assign ready     = st == READY && !clk_lost;
+  assign lock      = lock_s && chk_en && armed && !clk_lost;
+  assign lock_lost = lost_s && chk_en;
+  assign wclk_run  = armed && !clk_lost;
 endmodule

@@ -1,4 +1,4 @@
-// Two-flop synchroniser for level signals, one bit a lane; asynchronous reset.
+// Two-flop synchroniser
 module sync2 #(
   parameter int W = 1
 ) (
@@ -7,6 +7,7 @@ module sync2 #(
   input  logic [W-1:0] d,      // from another clock domain
   output logic [W-1:0] q
 );
+  // For level signals, one bit a lane; asynchronous reset.
   logic [W-1:0] s1;
 
   always_ff @(posedge clk or negedge rst_n)

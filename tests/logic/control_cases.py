@@ -22,7 +22,12 @@ DECISION_REAL = 407 + 2 * 20     # cycles of a decision at the real parameters
 
 CTRL, STATUS, ALPHA1, ALPHA2, ALPHA3, SWING, TRIM_HF, TRIM_LF, STAGE_EN, PRBS_ERRORS, SETTLE_R = range(11)
 ST_BIAS, ST_CLKCHK, ST_ADAPT, ST_LOCK, ST_READY, ST_HALT = 1, 2, 3, 4, 5, 6
-OUTPUTS = ["rst", "en", "en2", "en3", "lf", "swap", "cal", "a1", "a2", "a3", "sw", "trim", "rdata", "errors"]
+OUTPUTS = ["rst", "en", "en2", "en3", "lf", "swap", "cal", "swen", "a1", "a2", "a3", "sw", "trim", "rdata", "errors"]
+ZERO_DB = 30.0     # detector reading with zero input: swing_dac off, or no signal but noise
+MARGIN = 27        # adapt.sv SIG_MARGIN: the signal check's trim codes above the zero trim
+REACH_CODE = 10    # adapt.sv: stage 3's code at the reach check
+# adapt.sv's states, by number
+A_IDLE, A_ZERO, A_LF, A_SIGNAL, A_SWING, A_FLOOR, A_HF, A_ENGAGE, A_REACH, A_SEARCH, A_DONE = range(11)
 
 
 def swing_db(code):
@@ -33,9 +38,10 @@ def swing_db(code):
 @dataclass
 class Channel:
     """Detector readings in dB: the reference is the limiter's swing plus the
-    trim; the signal's lf level sits lf_db above swing code 5 and falls a little
-    with boost; its high-pass level is that plus the boost less the channel's
-    high-frequency loss."""
+    trim, or ZERO_DB plus the trim with swing_dac off; the signal's lf level
+    sits lf_db above swing code 5 and falls a little with boost; its high-pass
+    level is that plus the boost less the channel's high-frequency loss; with
+    no signal it reads noise_db above ZERO_DB."""
     loss_db: float = 4.0
     lf_db: float = 0.5                 # signal lf level above swing code 5
     boost_db: tuple = (10.0, 8.0, 6.0) # each stage at code 31
@@ -46,16 +52,18 @@ class Channel:
     trim_step_hf: float = 0.05         # and high-pass
     cmp_off: float = 0.05              # comparator offset, sign follows swap
     present: bool = True
+    noise_db: float = 0.6              # no signal: noise over ZERO_DB, under the margin's 1.35 dB
 
     def diff(self, s):
         """Signal minus reference reading (dB) at settings s."""
         step = self.trim_step if s["lf"] else self.trim_step_hf
-        ref = swing_db(s["sw"]) + s["trim"] * step
+        limiter = swing_db(s["sw"]) if s["swen"] else ZERO_DB
+        ref = limiter + s["trim"] * step
         mis = self.mis_lf if s["lf"] else self.mis_hf
         if s["cal"]:                      # both detectors read the limiter
-            return swing_db(s["sw"]) + mis - ref
+            return limiter + mis - ref
         if not self.present:
-            return -40.0 - ref
+            return ZERO_DB + self.noise_db + mis - ref
         codes = (s["a1"], s["a2"], s["a3"])
         sig = swing_db(5) + self.lf_db + mis
         if s["lf"]:
@@ -81,12 +89,17 @@ class Bench:
         self.hist = deque(maxlen=int(dut.SETTLE.value) - 4)
         self.limit = int(dut.T_BIAS.value) + int(dut.T_CLK.value) + int(dut.T_ADAPT.value) + 2000
         self.swaps = 0
+        self.states = set()               # adapt's states visited
+        self.signal_trims = set()         # det_trim codes driven through the signal check
+        self.reach_a3 = set()             # stage 3's codes through the reach check
 
     async def start(self, bias=100):
         dut = self.dut
         dut.rst_n.value = 0
         dut.compare.value = 0
         dut.lock_w.value = 0
+        dut.lost_w.value = 0
+        dut.count_on.value = 0
         dut.errs_w.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
@@ -100,7 +113,7 @@ class Bench:
 
     def settings(self):
         d = self.dut
-        s = {n: int(getattr(d, n).value) for n in ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal")}
+        s = {n: int(getattr(d, n).value) for n in ("a1", "a2", "a3", "en2", "en3", "sw", "swen", "lf", "cal")}
         s["trim"] = signed8(int(d.trim.value))
         return s
 
@@ -108,9 +121,19 @@ class Bench:
         """compare from the settings DET_DELAY cycles ago, and the swap now."""
         d = self.dut
         last_swap = 0
+        state = A_IDLE
         while True:
             await FallingEdge(d.clk_ref)
             s = self.settings()
+            # swen follows adapt's state one cycle late: low in the zero trim and the signal check
+            if s["swen"] != (state not in (A_ZERO, A_SIGNAL)) and len(self.errors) < 10:
+                self.errors.append(f"swen {s['swen']} one cycle after adapt state {state}")
+            previous, state = state, int(d.u_adapt.st.value)
+            self.states.add(state)
+            if state == previous == A_SIGNAL:
+                self.signal_trims.add(s["trim"])
+            if state == previous == A_REACH:
+                self.reach_a3.add(s["a3"])
             for k in (2, 3):
                 if s[f"a{k}"] and not s[f"en{k}"] and len(self.hist) and self.hist[0][f"a{k}"]:
                     self.errors.append(f"stage {k} at code {s[f'a{k}']} with its ctle off")
@@ -165,7 +188,8 @@ class Bench:
     async def status(self):
         v = await self.read(STATUS)
         return dict(state=v & 7, ready=v >> 3 & 1, oor=v >> 4 & 1, timeout=v >> 5 & 1, wclk=v >> 6 & 1,
-                    lost=v >> 7 & 1, trim_lim=v >> 8 & 1, lock=v >> 9 & 1, to_state=v >> 12 & 7)
+                    lost=v >> 7 & 1, trim_lim=v >> 8 & 1, lock=v >> 9 & 1, sw_lim=v >> 10 & 1,
+                    lock_lost=v >> 11 & 1, to_state=v >> 12 & 7)
 
     async def codes(self):
         a = [await self.read(r) for r in (ALPHA1, ALPHA2, ALPHA3)]
@@ -208,10 +232,10 @@ async def stage1_only(dut):
     # signal reads more from code 14 up (0.3226 dB a code against 4.39 dB)
     assert c["sw"] == 6, c
     assert c["alpha"] == (13, 0, 0) and c["stage_en"] == 0b001, c
-    # the lf trim balances at its fourth trial (0, 64, 32, 16) and the high-pass
-    # trim at its sixth (0, -64, -32, -16, -8, -12); then signal, swing, one lf
-    # decision, 31 down to 13
-    assert c["decisions"] == 4 + 1 + 4 + 6 + 1 + 19, c
+    # the zero and lf trims balance at their fourth trial (0, 64, 32, 16) and the
+    # high-pass trim at its sixth (0, -64, -32, -16, -8, -12); then signal,
+    # swing, one lf decision, 31 down to 13
+    assert c["decisions"] == 4 + 4 + 1 + 4 + 6 + 1 + 19, c
     assert c["decisions"] == b.swaps
 
 
@@ -223,8 +247,9 @@ async def three_stages(dut):
     assert st["ready"] and not st["lost"] and not st["timeout"] and not st["oor"], st
     check_trims(c, ch)
     assert c["alpha"] == (31, 31, 2) and c["stage_en"] == 0b111, c
-    # 15 to match (as stage1_only), then 2 + 2 for stages 1 and 2, lf + reach + 30 for stage 3
-    assert c["decisions"] == 15 + 2 + 2 + 2 + 30, c
+    assert b.reach_a3 == {REACH_CODE}, b.reach_a3     # the reach check at stage 3's reach code
+    # 19 to match (as stage1_only), then 2 + 2 for stages 1 and 2, lf + reach + 30 for stage 3
+    assert c["decisions"] == 19 + 2 + 2 + 2 + 30, c
     t_us = c["decisions"] * DECISION_REAL * T_REF / 1000
     dut._log.info("settling at the real waits: %.0f us against the adapt time-out of 412 us", t_us)
     assert t_us < 400
@@ -270,7 +295,7 @@ def expected_stop(ch, c):
     """Stage 1's stop from 31 down at the logic's final swing and trims: the
     first code at which the two chopped comparisons do not both read more."""
     for code in range(31, -1, -1):
-        s = dict(a1=code, a2=0, a3=0, en2=0, en3=0, sw=c["sw"], lf=0, cal=0, trim=c["trim_hf"])
+        s = dict(a1=code, a2=0, a3=0, en2=0, en3=0, sw=c["sw"], swen=1, lf=0, cal=0, trim=c["trim_hf"])
         if ch.diff(s) - ch.cmp_off <= 0:
             return code
     return 0
@@ -292,7 +317,7 @@ async def swing_levels(dut):
         want = expected_stop(ch, c)
         dut._log.info("signal %+.1f dB on swing code 5: swing %d, codes %s (stand-in %d), %d decisions, %s",
                       lf_db, c["sw"], c["alpha"], want, c["decisions"], "ready" if st["ready"] else st)
-        assert st["ready"] and c["sw"] == sw and c["alpha"] == (want, 0, 0), (st, c)
+        assert st["ready"] and c["sw"] == sw and c["alpha"] == (want, 0, 0) and not st["sw_lim"], (st, c)
     assert not b.errors, b.errors[:3]
 
 
@@ -319,11 +344,13 @@ async def no_signal(dut):
 @cocotb.test()
 async def out_of_reach(dut):
     """A 30 dB-like channel: at full codes the signal is 0.5 dB over the reference,
-    under the 3.7 dB that the reach table adds: out of reach."""
+    under the 4.06 dB that stage 3 gives up at its reach code (6 dB x 21/31):
+    out of reach, with stage 3 back at 31."""
     ch = Channel(loss_db=24.0)
     b, st, c = await bring_up(dut, ch)
     assert st["oor"] and st["state"] == ST_HALT and not st["ready"] and not st["timeout"], st
-    assert c["alpha"] == (31, 31, 31) and c["sw"] == 5, c   # swing restored after the raise
+    assert c["alpha"] == (31, 31, 31) and c["sw"] == 5, c
+    assert b.reach_a3 == {REACH_CODE}, b.reach_a3
 
 
 @cocotb.test()
@@ -425,7 +452,7 @@ async def registers(dut):
     st, c = await b.status(), await b.codes()
     dut._log.info("manual bring-up: %s %s", st, c)
     assert st["ready"] and c["alpha"] == (5, 17, 0) and c["stage_en"] == 0b011, (st, c)
-    assert c["decisions"] == 15                         # no alpha search
+    assert c["decisions"] == 19                         # no alpha search
     await b.write(ALPHA1, 9)
     await ClockCycles(dut.clk_ref, 2)
     assert await b.read(ALPHA1) == 9 and int(dut.a1.value) == 9
@@ -463,6 +490,8 @@ async def count_crossing(dut):
     d.errs_w.value = 0
     d.compare.value = 0
     d.lock_w.value = 0
+    d.lost_w.value = 0
+    d.count_on.value = 1
     d.wr.value = 0
     d.addr.value = 0
     d.wdata.value = 0
@@ -503,3 +532,68 @@ async def count_crossing(dut):
                   reads, changes, late, last, true[0])
     assert late > 5
     assert last == true[0] == src.result()
+
+
+@cocotb.test()
+async def swing_limit(dut):
+    """The signal's lf level under the swing's code 0 and over its code 15: the
+    swing ends at 0 (one more decision, at code 0) or 15, STATUS sets the swing
+    at its limit and the adaptation goes on; a level between clears it again."""
+    b = Bench(dut, Channel(loss_db=4.0))
+    await b.start()
+    for lf_db, sw, limit, swing_decisions in ((-7.0, 0, 1, 5), (8.0, 15, 1, 4), (0.5, 5, 0, 4)):
+        b.ch = Channel(loss_db=4.0, lf_db=lf_db)
+        await b.write(CTRL, 0b0011)
+        await ClockCycles(dut.clk_ref, 2)
+        matched = None
+        for _ in range(b.limit):
+            await RisingEdge(dut.clk_ref)
+            if int(dut.u_adapt.st.value) == A_HF and matched is None:
+                matched = (int(dut.sw.value), int(dut.u_adapt.decisions.value))
+            if int(dut.u_seq.st.value) in (ST_READY, ST_HALT):
+                break
+        st, c = await b.status(), await b.codes()
+        dut._log.info("signal %+.1f dB on swing code 5: swing matched at %s after %s decisions, swing at its "
+                      "limit %d, ended %s with codes %s", lf_db, matched and matched[0], matched and matched[1],
+                      st["sw_lim"], "ready" if st["ready"] else st, c["alpha"])
+        assert matched == (sw, 4 + 4 + 1 + swing_decisions), matched      # zero and lf trims at 4 each
+        assert st["sw_lim"] == limit and not st["timeout"], st
+    assert not b.errors, b.errors[:3]
+
+
+@cocotb.test()
+async def signal_threshold(dut):
+    """The signal check's trim is the zero trim plus 27 codes (1.35 dB here): a
+    signal 1.0 dB above the detectors' zero waits there until the time-out, one
+    1.7 dB above passes, with the lf mismatch at 0 and +-3.9 dB; the zero trim
+    at +120 saturates the check's trim at +127 and at -128 gives -101."""
+    b = Bench(dut, Channel(loss_db=4.0))
+    await b.start()
+    for mis_lf in (0.0, 3.9, -3.9):
+        for above, passes in ((1.0, False), (1.7, True)):
+            b.ch = Channel(loss_db=4.0, mis_lf=mis_lf, lf_db=ZERO_DB + above - swing_db(5))
+            b.states.clear()
+            b.signal_trims.clear()
+            await b.write(CTRL, 0b0011)
+            await ClockCycles(dut.clk_ref, 2)
+            await b.wait_state((ST_READY, ST_HALT), b.limit)
+            st = await b.status()
+            zero = signed8(int(dut.u_adapt.trim_zero.value))
+            dut._log.info("lf mismatch %+.1f dB, signal %.1f dB above zero: zero trim %d, check's trim %s, "
+                          "passed %s, %s", mis_lf, above, zero, sorted(b.signal_trims), A_SWING in b.states,
+                          "time-out in state %d" % st["to_state"] if st["timeout"] else st)
+            assert abs(zero - round(mis_lf / b.ch.trim_step)) <= 1, zero
+            assert b.signal_trims == {zero + MARGIN}, b.signal_trims
+            assert (A_SWING in b.states) == passes, sorted(b.states)
+            if not passes:
+                assert st["timeout"] and st["to_state"] == ST_ADAPT and not st["ready"], st
+    for mis_lf, want in ((6.0, 127), (-7.0, -101)):
+        b.ch = Channel(loss_db=4.0, mis_lf=mis_lf)
+        b.signal_trims.clear()
+        await b.write(CTRL, 0b0011)
+        await ClockCycles(dut.clk_ref, 2)
+        await b.wait_state((ST_READY, ST_HALT), b.limit)
+        zero = signed8(int(dut.u_adapt.trim_zero.value))
+        dut._log.info("lf mismatch %+.1f dB: zero trim %d, check's trim %s", mis_lf, zero, sorted(b.signal_trims))
+        assert b.signal_trims == {want}, (zero, b.signal_trims)
+    assert not b.errors, b.errors[:3]

@@ -13,6 +13,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 ORDER = (4, 0, 6, 2, 5, 1, 7, 3)      # deserialiser at each time position of 8 UI
 TAPS = {7: (6, 7), 31: (28, 31)}      # b[n] = b[n-a] ^ b[n-b]
 LOCK_WORDS = 4                        # prbs_chk's clean words for lock
+LIVE_WAIT = 4                         # and its cycles of enable before a word counts towards lock
+BAD_WORDS, BAD_BITS = 4, 48           # words in a row with more than BAD_BITS wrong re-seed
 FULL = 2**32 - 1
 WORD_NS = 6.4                         # clk_word period
 PAR_HALF_NS = 1.6                     # clk_par half period
@@ -82,45 +84,100 @@ def runs(bits, value=0):
 
 
 class CheckerModel:
-    """prbs_chk word by word, each bit predicted one at a time."""
+    """prbs_chk edge by edge: stage 1 takes a word (self-seeded prediction and zero runs on the received
+    bits, the free-running reference's wrong bits, lock); stage 3 sums two edges later and re-seeds."""
 
     def __init__(self, poly):
+        self.poly = poly
         self.a, self.b = TAPS[poly]
-        self.run_limit = poly             # 7 or 31 zeros in a row
         self.history = [1] * 31           # the RTL's reset history
-        self.run = 0
+        self.ref = [1] * 31               # the reference's last 31 bits
+        self.lk = False
         self.good = 0
+        self.live = 0
+        self.pipe1 = (False, False, 0)    # stage 1 out: compared locked, zero run counted, wrong bits
+        self.pipe2 = (False, False, 0)
+        self.bad = 0
+        self.reseed = False
         self.locked = False
+        self.lost = False
         self.errors = 0
 
-    def word(self, bits, enable=True):
-        miss, zeros = 0, False
+    def edge(self, bits, enable=True, deposit=None):
+        """one clk_word edge that takes the word bits; returns (locked, errors) after it."""
+        # stage 1 from the values before the edge
+        history, miss, run, zeros = list(self.history), 0, 0, False
+        for bit in history[-self.poly:]:
+            run = run + 1 if bit == 0 else 0
         for bit in bits:
-            miss += bit ^ self.history[-self.a] ^ self.history[-self.b]
-            self.run = self.run + 1 if bit == 0 else 0
-            zeros |= self.run >= self.run_limit
-            self.history = self.history[1:] + [bit]
-        if not enable:
-            self.good, self.locked, self.errors = 0, False, 0
-            return self.locked, self.errors
+            miss += bit ^ history[-self.a] ^ history[-self.b]
+            run = run + 1 if bit == 0 else 0
+            zeros |= run >= self.poly
+            history.append(bit)
+        expected = prbs(self.poly, 64, self.ref)
+        wrong = sum(bit ^ want for bit, want in zip(bits, expected))
         clean = miss == 0 and not zeros
-        self.errors = min(FULL, self.errors + (miss if self.locked else 0) + int(zeros))
-        if zeros:
-            self.locked = False
-        elif clean and self.good >= LOCK_WORDS - 1:
-            self.locked = True
-        self.good = min(self.good + 1, LOCK_WORDS) if clean else 0
+        pipe1 = (self.lk and enable, zeros and not self.lk and enable and self.live == LIVE_WAIT, wrong)
+        received = history[-31:]
+        if not enable:
+            lk, good, live, ref = False, 0, 0, received
+        else:
+            live = min(self.live + 1, LIVE_WAIT)
+            if self.lk and not self.reseed:
+                lk, good, ref = True, 0, (self.ref + expected)[-31:]
+            else:
+                lk, ref = False, received
+                if self.lk or not clean or self.live != LIVE_WAIT:
+                    good = 0
+                else:
+                    good = min(self.good + 1, LOCK_WORDS)
+                    lk = self.good >= LOCK_WORDS - 1
+        # stage 3 from stage 2's registers
+        lk_qq, zeros_qq, wrong_qq = self.pipe2
+        errors = self.errors if deposit is None else deposit
+        bad, reseed, locked, lost = self.bad, False, self.locked, self.lost
+        if not enable:
+            bad, locked, lost, errors = 0, False, False, 0
+        else:
+            errors = min(FULL, errors + (wrong_qq if lk_qq else 0) + int(zeros_qq))
+            locked = lk_qq
+            if not lk_qq or wrong_qq <= BAD_BITS:
+                bad = 0
+            elif self.bad == BAD_WORDS - 1 and not self.reseed:
+                bad, reseed, lost = 0, True, True
+            elif not self.reseed:
+                bad = self.bad + 1
+        self.history, self.ref, self.lk, self.good, self.live = received, ref, lk, good, live
+        self.pipe1, self.pipe2 = pipe1, self.pipe1
+        self.bad, self.reseed, self.locked, self.lost, self.errors = bad, reseed, locked, lost, errors
         return self.locked, self.errors
 
 
 def model_run(poly, bits, deposits=None, enables=None):
-    """the checker model's (locked, errors) after each 64-bit word; deposits sets errors before a word,
-    enables gives enable as the word reaches the last stage."""
+    """the checker model's (locked, errors) for each 64-bit word k, as the outputs read after the edge
+    that takes word k + 2 (the checker has three stages); the last two words give none. deposits {k: n}
+    sets errors before word k is summed; enables[k] is enable at that edge. As in the benches, one edge
+    takes the word of ones that restart leaves on the bus before the first word."""
     model, results = CheckerModel(poly), []
+    model.edge([1] * 64)
+    words = words_of(bits)
+    for index, word in enumerate(words):
+        enable = enables[index - 2] if enables and index >= 2 else True
+        deposit = deposits.get(index - 2) if deposits else None
+        out = model.edge(unpack(word, 64), enable, deposit)
+        if index >= 2:
+            results.append(out)
+    return results
+
+
+def lost_run(poly, bits):
+    """the model's lost flag after each word's sum, as model_run counts the words."""
+    model, results = CheckerModel(poly), []
+    model.edge([1] * 64)
     for index, word in enumerate(words_of(bits)):
-        if deposits and index in deposits:
-            model.errors = deposits[index]
-        results.append(model.word(unpack(word, 64), enables[index] if enables else True))
+        model.edge(unpack(word, 64))
+        if index >= 2:
+            results.append(model.lost)
     return results
 
 
@@ -395,7 +452,7 @@ async def chk_locks_at_every_boundary(dut):
             results = await check_words(dut, poly, base[offset:offset + 64 * 16], None)
             first = next(index for index, (locked, _) in enumerate(results) if locked)
             assert all(locked and errors == 0 for locked, errors in results[first:]), f"offset {offset}"
-            assert first <= LOCK_WORDS, f"offset {offset}: lock after {first + 1} words"
+            assert first <= LIVE_WAIT + LOCK_WORDS, f"offset {offset}: lock after {first + 1} words"
             lock_words.append(first + 1)
         dut._log.info(f"PRBS{poly}: locked at all 64 offsets after {min(lock_words)} to {max(lock_words)} words")
 
@@ -411,44 +468,46 @@ async def locked_stream_case(dut, poly, bits, expect_added, label):
 
 @cocotb.test()
 async def chk_injected_errors(dut):
-    """one single error, two far apart and a 64-bit burst, counted as the model counts, both polynomials."""
+    """one single error, two far apart and a 64-bit burst, each wrong bit counted once, both polynomials."""
     start_clock(dut)
     for poly in (7, 31):
         bits = stream(poly, 64 * 40)
         start = 64 * 12 + 5                                   # well after lock
-        await locked_stream_case(dut, poly, flip(bits, [start]), 3, "one single error")
-        await locked_stream_case(dut, poly, flip(bits, [start, start + 64 * 10 + 17]), 6, "two single errors")
-        # a burst that leaves no run of 7 or 31 zeros (one would also drop lock)
-        burst = next(s for s in range(start, start + 300)
-                     if max(length for _, length in runs(flip(bits, range(s, s + 64)))) < poly)
-        await locked_stream_case(dut, poly, flip(bits, range(burst, burst + 64)), 64, "64-bit burst")
+        await locked_stream_case(dut, poly, flip(bits, [start]), 1, "one single error")
+        await locked_stream_case(dut, poly, flip(bits, [start, start + 64 * 10 + 17]), 2, "two single errors")
+        await locked_stream_case(dut, poly, flip(bits, [start, start + 1, start + TAPS[poly][0]]), 3,
+                                 "three errors a tap apart")
+        await locked_stream_case(dut, poly, flip(bits, range(start, start + 64)), 64, "64-bit burst")
 
 
 @cocotb.test()
 async def chk_burst_over_the_seven_ones(dut):
-    """PRBS7: a 64-bit burst that inverts the run of 7 ones makes 7 zeros: lock drops, then returns."""
+    """PRBS7: a 64-bit burst that inverts the run of 7 ones makes 7 zeros: locked, the checker counts its
+    64 wrong bits and no more, and keeps lock."""
     poly = 7
     start_clock(dut)
     await restart(dut, poly)
     bits = stream(poly, 64 * 40)
     seven = next(r for r, length in runs(bits, 1) if length == 7 and r > 64 * 12)
     results = await check_words(dut, poly, flip(bits, range(seven - 20, seven + 44)))
-    word = (seven - 20) // 64
-    assert any(not locked for locked, _ in results[word:word + 3]), "lock held over 7 zeros"
-    assert results[-1][0], "no lock again after the burst"
-    dut._log.info(f"burst over the 7 ones: counted {results[-1][1]}, as the model")
+    first = next(index for index, (locked, _) in enumerate(results) if locked)
+    assert all(locked for locked, _ in results[first:]), "lock dropped over 7 zeros"
+    assert results[-1] == (True, 64), results[-1]
+    dut._log.info(f"burst over the 7 ones: counted {results[-1][1]}, lock held")
 
 
 @cocotb.test()
 async def chk_zero_runs(dut):
-    """7 or 31 zeros refuse lock and count; 6 or 30 zeros inside a real sequence do not, across borders too."""
+    """7 or 31 zeros refuse lock and count one error a word; locked, they count as the wrong bits they
+    hold; 6 or 30 zeros inside a real sequence do not trip the checker, across borders too."""
     start_clock(dut)
     for poly in (7, 31):
         # a dead lane: never locked, one error a word
         await restart(dut, poly)
         results = await check_words(dut, poly, [0] * 64 * 20)
         assert not any(locked for locked, _ in results)
-        assert [errors for _, errors in results] == list(range(1, len(results) + 1))
+        counts = [errors for _, errors in results]
+        assert counts == [0] * (LIVE_WAIT - 1) + list(range(1, len(results) - LIVE_WAIT + 2)), counts
         # exactly poly zeros inside a locked sequence, within a word and across a border
         bits = stream(poly, 64 * 30)
         for start in (64 * 12 + 20, 64 * 14 - 3):
@@ -459,9 +518,17 @@ async def chk_zero_runs(dut):
             results = await check_words(dut, poly, cut)
             word = start // 64
             assert results[word - 1] == (True, 0), "not locked and clean before the zeros"
-            dropped = results[(start + poly - 1) // 64]
-            assert not dropped[0] and dropped[1] >= 1, f"{poly} zeros at {start}: {dropped}"
-            assert results[-1][0], "no lock again after the zeros"
+            wrong = sum(x != y for x, y in zip(cut, bits))
+            assert all(locked for locked, _ in results[word:]), f"{poly} zeros at {start} dropped lock"
+            assert results[-1] == (True, wrong), f"{poly} zeros at {start}: {results[-1]}, {wrong} bits wrong"
+        # exactly poly zeros before lock: refused and counted once
+        cut = list(bits)
+        start = 64 * 5 + 20
+        cut[start - 1], cut[start + poly] = 1, 1
+        cut[start:start + poly] = [0] * poly
+        await restart(dut, poly)
+        results = await check_words(dut, poly, cut[:64 * 10])
+        assert not any(locked for locked, _ in results) and results[-1][1] == 1, results
         # the longest real run, poly - 1 zeros, ends in a word and crosses a border
         if poly == 7:
             real = stream(7, 64 * 140)         # 70 periods: the run visits every position in a word
@@ -530,17 +597,49 @@ async def chk_random_errors_and_enable(dut):
 
 
 @cocotb.test()
+async def chk_reseed_sets_lost(dut):
+    """locked, four words in a row with more than 48 of 64 bits wrong re-seed and set lost, and an
+    inverted lane never locks again; three such words, or words of random data, do not; enable low
+    clears lost. Lock, count and lost word by word as the model gives them."""
+    rng = random.Random(41)
+    start_clock(dut)
+    for poly in (7, 31):
+        bits = stream(poly, 64 * 40)
+        cases = {"inverted": bits[:64 * 12] + [1 - bit for bit in bits[64 * 12:]],
+                 "three heavy words": bits[:64 * 12] + [1 - bit for bit in bits[64 * 12:64 * 15]] + bits[64 * 15:],
+                 "49 of 64 wrong": bits[:64 * 12] + sum(([1 - bit for bit in bits[64 * w:64 * w + 49]]
+                                                        + bits[64 * w + 49:64 * w + 64] for w in range(12, 40)), []),
+                 "48 of 64 wrong": bits[:64 * 12] + sum(([1 - bit for bit in bits[64 * w:64 * w + 48]]
+                                                        + bits[64 * w + 48:64 * w + 64] for w in range(12, 40)), []),
+                 "random data": bits[:64 * 12] + [rng.randrange(2) for _ in range(64 * 28)]}
+        for label, lane in cases.items():
+            await restart(dut, poly)
+            expected = lost_run(poly, lane)
+            results = await check_words(dut, poly, lane)
+            assert bool(dut.lost.value) == expected[-1], f"PRBS{poly} {label}: lost {dut.lost.value}"
+            dut._log.info(f"PRBS{poly} {label}: lost {expected[-1]}, locked {results[-1][0]}, "
+                          f"counted {results[-1][1]}")
+            want = label in ("inverted", "49 of 64 wrong")
+            assert expected[-1] == want, f"PRBS{poly} {label}: the model's lost is {expected[-1]}"
+        await FallingEdge(dut.clk_word)
+        dut.enable.value = 0
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        assert dut.lost.value == 0 and dut.locked.value == 0 and int(dut.errors.value) == 0
+
+
+@cocotb.test()
 async def chk_count_saturates(dut):
     """the count stops at all ones and never wraps, on a step with a carry out of the low byte or without."""
     poly = 31
     start_clock(dut)
     bits = stream(poly, 64 * 40)
-    # single errors (3 each) from 31 below full: reaches all ones exactly, then a step carries
+    # pairs of errors (2 each) from 9 below full: steps to one below, then saturates
     await restart(dut, poly)
-    singles = [64 * k + 9 for k in range(12, 36, 2)]
-    results = await check_words(dut, poly, flip(bits, singles), {10: FULL - 30})
+    pairs = sum(([64 * k + 9, 64 * k + 40] for k in range(12, 36, 2)), [])
+    results = await check_words(dut, poly, flip(bits, pairs), {10: FULL - 9})
     counts = [count for _, count in results]
-    assert FULL - 3 in counts and counts[-1] == FULL, [hex(count) for count in counts[-16:]]
+    assert FULL - 1 in counts and counts[-1] == FULL, [hex(count) for count in counts[-16:]]
     # 64-bit bursts from 0xFFFFFEF0: a carry into the high bits, then saturation on a carry
     await restart(dut, poly)
     bursts = sum((list(range(64 * k + 9, 64 * k + 73)) for k in range(12, 36, 3)), [])
@@ -576,7 +675,7 @@ async def chk_enable_clears(dut):
 
 @cocotb.test()
 async def chk_reset_with_clock_held(dut):
-    await reset_held(dut, ["clk_word"], ["locked", "errors"])
+    await reset_held(dut, ["clk_word"], ["locked", "lost", "errors"])
 
 
 # gearbox and checker together

@@ -12,8 +12,8 @@ RTL = ROOT / "rtl"
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "logic"
 
-# shortened waits (control_cases.py): 36-cycle decisions, adapt time-out of 144 of them
-PARAMS = dict(SETTLE=24, CMP_WAIT=6, T_BIAS=100, T_CLK=80, T_ADAPT=144 * 36, T_LOCK=200)
+# shortened waits (control_cases.py): 36-cycle decisions, adapt time-out of 136 of them
+PARAMS = dict(SETTLE=24, CMP_WAIT=6, T_BIAS=100, T_CLK=80, T_ADAPT=136 * 36, T_LOCK=200)
 MODULES = ["clk_flag", "count_cross", "decide", "adapt", "sequencer", "regs"]
 
 # sources of each module with what it instantiates
@@ -55,7 +55,8 @@ def run(runner, name, case):
 
 
 @pytest.mark.parametrize("case", ["stage1_only", "three_stages", "offset_one_step", "mismatch_signs", "swing_levels", "no_signal", "out_of_reach",
-                                  "trim_at_limit", "reset_outputs_known", "clock_lost", "registers"])
+                                  "trim_at_limit", "reset_outputs_known", "clock_lost", "registers",
+                                  "swing_limit", "signal_threshold"])
 def test_case(plain, case):
     run(plain, "plain", case)
 

@@ -86,12 +86,28 @@ def test_reference_checker_counts():
         bits = cases.stream(poly, 64 * 30)
         clean = cases.model_run(poly, bits)
         assert clean[-1] == (True, 0)
-        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5]))[-1] == (True, 3)
-        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5, 64 * 20]))[-1] == (True, 6)
+        first = next(index for index, (locked, _) in enumerate(clean) if locked)
+        assert first == cases.LIVE_WAIT + cases.LOCK_WORDS - 1, first
+        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5]))[-1] == (True, 1)
+        assert cases.model_run(poly, cases.flip(bits, [64 * 12 + 5, 64 * 20]))[-1] == (True, 2)
+        assert cases.model_run(poly, cases.flip(bits, range(64 * 12, 64 * 13)))[-1] == (True, 64)
         dead = cases.model_run(poly, [0] * 64 * 10)
-        assert dead == [(False, count) for count in range(1, 11)]
-        late = cases.model_run(poly, bits[:64 * 10] + [0] * poly + bits[64 * 10 + poly:])
-        assert not all(locked for locked, _ in late[10:])
+        assert dead == [(False, 0)] * 3 + [(False, count) for count in range(1, 6)], dead
+        # zeros before lock refuse it; locked, they count the ones they replace
+        late = cases.model_run(poly, bits[:64 * 5] + [0] * poly + bits[64 * 5 + poly:])
+        assert not late[5][0] and late[-1][0]
+        ones = sum(bits[64 * 15:64 * 15 + poly])
+        later = cases.model_run(poly, bits[:64 * 15] + [0] * poly + bits[64 * 15 + poly:])
+        assert all(locked for locked, _ in later[10:]) and later[-1] == (True, ones)
+        # inverted after lock: four words of 64 wrong re-seed and set lost; no lock again
+        inverted = bits[:64 * 12] + [1 - bit for bit in bits[64 * 12:]]
+        lost = cases.lost_run(poly, inverted)
+        result = cases.model_run(poly, inverted)
+        assert not any(lost[:14]) and lost[-1] and not result[-1][0]
+        assert result[-1][1] >= 64 * 4
+        # three such words, then clean: no re-seed
+        three = bits[:64 * 12] + [1 - bit for bit in bits[64 * 12:64 * 15]] + bits[64 * 15:]
+        assert not any(cases.lost_run(poly, three)) and cases.model_run(poly, three)[-1] == (True, 64 * 3)
 
 
 def test_reference_gearbox_order():

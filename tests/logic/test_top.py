@@ -14,7 +14,7 @@ from test_control import PARAMS
 RTL = logic.RTL
 BUILD = logic.ROOT / "build" / "logic"
 HERE = logic.ROOT / "tests" / "logic"
-OUTPUTS = ["rdata", "rst", "en", "en2", "en3", "a1", "a2", "a3", "sw", "lf", "swap", "cal", "trim", "word"]
+OUTPUTS = ["rdata", "rst", "en", "en2", "en3", "a1", "a2", "a3", "sw", "swen", "lf", "swap", "cal", "trim", "word"]
 
 
 def test_output_ports():

@@ -80,8 +80,8 @@ class TopBench(Bench):
 
 @cocotb.test()
 async def top_bring_up_prbs7(dut):
-    """Short channel through the top: ready and locked with no errors; then one line error reads 3
-    in PRBS_ERRORS (the bit and the two later bits whose taps use it), two more read 9, and a
+    """Short channel through the top: ready and locked with no errors; then one line error reads 1
+    in PRBS_ERRORS (the locked checker counts each wrong bit once), two more read 3, and a
     restart clears the count and locks again."""
     b = TopBench(dut, Channel(loss_db=4.0))
     await b.start()
@@ -94,11 +94,11 @@ async def top_bring_up_prbs7(dut):
     assert not b.errors, b.errors[:3]
     assert await b.errors_read(200) == 0
     b.flips = 1
-    assert await b.errors_read() == 3
+    assert await b.errors_read() == 1
     b.flips = 2
     errors = await b.errors_read()
     dut._log.info("PRBS_ERRORS after one and then two more line errors: %d", errors)
-    assert errors == 9
+    assert errors == 3
     st = await b.status()
     assert st["ready"] and st["lock"], st         # single errors do not drop lock
     await b.write(CTRL, 0b0011)                   # restart: the checker starts afresh

@@ -454,6 +454,52 @@ channel at ±3 sigma is out of reach, no signal at ±3 sigma times out, a compar
 swing moved by -8.5, -4 and +4 dB ends both channels ready (the short channel at -8.5 dB at 0, 0, 0
 with the swing code at 15).
 
+### Registers and sequencer
+
+The logic's registers on its bus (`rtl/regs.sv`, which holds the same table); unused bits and addresses
+read 0, writes to read-only fields are ignored:
+
+| address | register | bits | access | meaning |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 | rw | enable (1 after reset: the bias runs from reset) |
+| | | 1 | w | restart (a one-cycle pulse, reads 0) |
+| | | 2 | rw | manual alpha: the codes written to ALPHA1 to ALPHA3 are used |
+| | | 3 | rw | PRBS31 (0: PRBS7) |
+| 0x1 | STATUS | 2:0 | r | state: 0 off, 1 bias wait, 2 clock check, 3 adapt, 4 lock, 5 ready, 6 halted |
+| | | 3 | r | ready |
+| | | 4 | r | out of reach |
+| | | 5 | r | time-out |
+| | | 6 | r | word clock running |
+| | | 7 | r | clock lost (sticky until restart) |
+| | | 8 | r | a trim code (`lf` or high-pass) at its limit, -128 or +127 |
+| | | 9 | r | PRBS lock |
+| | | 10 | r | swing at its limit: the signal read less than the reference at swing code 0, or more at code 15; no verdict, the reach step judges |
+| | | 11 | r | lock lost (sticky until restart): the checker re-seeded after four words in a row with more than 48 of 64 bits wrong |
+| | | 14:12 | r | state whose time-out fired |
+| 0x2 to 0x4 | ALPHA1 to ALPHA3 | 4:0 | rw | read: the code driven; write: the manual code |
+| 0x5 | SWING | 3:0 | r | swing_dac code |
+| 0x6 | TRIM_HF | 7:0 | r | det_trim code found in high-pass mode (two's complement) |
+| 0x7 | TRIM_LF | 7:0 | r | det_trim code found in `lf` mode (two's complement) |
+| 0x8 | STAGE_EN | 2:0 | r | ctle enables of stages 1 (always on), 2 and 3 |
+| 0x9 | PRBS_ERRORS | 31:0 | r | wrong bits counted while locked, and one a word with a run of 7 (PRBS7) or 31 (PRBS31) zeros while unlocked, saturating; 0 from a restart until the checker is enabled again |
+| 0xA | SETTLE | 23:0 | r | clk_ref cycles the adaptation took |
+| | | 31:24 | r | decisions it took |
+
+The sequencer's states and time-outs, in `clk_ref` cycles of 6.4 ns (`rtl/sequencer.sv`). A decision
+takes 450 cycles (2.88 us): SETTLE 407 (2.6 us, 6.7 τ at the slowest measured τ of 0.39 us), twice
+CMP_WAIT 20 and 3 cycles of hand-over. The adaptation's decisions, at most: 8 zero trim, 8 `lf` trim,
+1 signal check (with a signal present), 4 swing and 1 more at code 0 when the bisection ends there,
+8 high-pass trim, 2 to engage stage 1 at 31 and find it short, 2 for stage 2, and for stage 3 one
+`lf` decision, the reach check and 32 steps from 31 down to 0: 68 decisions, 196 us.
+
+| state | time-out | cycles | why |
+|---|---|---|---|
+| bias wait | always taken | 157 (1.0 us) | 50 times the bias block's settling of 19 ns after enable at every corner (bench `bias`) |
+| clock check | to_state 2 | 160 (1.0 us) | the first word-clock toggle comes 16 `clk_word` cycles (102 ns) after `clkdiv4`'s release, plus the synchroniser |
+| adapt | to_state 3 | 61,200 (392 us) | twice the 68 decisions at most, at 450 cycles each; under the 400 us that a bring-up may take, so any adaptation that ends before it also meets the settling rows; without a signal the adaptation waits at the signal check until it fires |
+| lock | to_state 4 | 1,563 (10 us) | the checker's enable crosses in a few `clk_word` cycles, waits 4 more, and locks on 4 clean words (about 100 ns); a hundredfold margin; swapped streams never lock and end here |
+| ready, halted | none | | 64 cycles without a word-clock toggle (one every 16 `clk_word` cycles) clear ready and lock and set clock lost |
+
 ## Running it
 
 You need the tools of the IHP SG13G2 machine image: ngspice, xschem, the kit under `$PDK_ROOT`, and
