@@ -11,7 +11,11 @@ end's transfers at every code and the block benches of limamp, pwrdet, det_cmp, 
 det_sel), and scire_ctrl's adaptation closed around it in cocotb (model/adapt_cases.py,
 model/adaptation.py), one simulation a case: the long and short channels, the 30 dB channel, no
 signal, and the detector pair at +-1 and +-3 sigma in the four sign combinations on both channels.
-It prints failures, the cases failed of those run. A case fails when the sequencer ends otherwise
+Then the checker cases (model/checker_cases.py) through scire_ctrl with shortened waits and a
+stand-in front end, one simulation a case: line errors and bursts counted exactly, dead, inverted and
+foreign lanes, every copy of the count into clk_ref, swapped streams, a word clock that never starts
+and a restart after errors. It prints failures, the cases failed of those run, the adaptation's and
+the checker's together. An adaptation case fails when the sequencer ends otherwise
 than expected (ready; out of reach for 30 dB; a time-out in the adaptation with no signal), when the
 model was driven at settings it has no transfer for, when a ready case took more than 400 us, or
 when the eye at the codes found is under 40 mV or 0.3 UI (statistical for the long and short cases,
@@ -26,7 +30,7 @@ import re
 import sys
 from pathlib import Path
 
-from model import adapt_bench
+from model import adapt_bench, checker_cases
 from model.icarus import RTL, ROOT, TIMESCALE, TOP, LogicError, build, cpu_seconds
 
 CASES = ("reset_clocks_held", "reset_clocks_running")
@@ -87,6 +91,35 @@ def reset_test(folder, sources=None, top_source=None, label="logic"):
     return found
 
 
+def checker_bench(folder, sources=None, cases=checker_cases.CASES):
+    """the checker cases, each in a simulation of its own; returns {case: passed}."""
+    from cocotb_tools.runner import get_results
+    print(f"logic: checker cases: building {TOP} with {checker_cases.PARAMETERS}", flush=True)
+    runner = build(folder, sources, parameters=checker_cases.PARAMETERS)
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+           "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING"}
+    passed = {}
+    for case in cases:
+        xml = folder / f"{case}.xml"
+        xml.unlink(missing_ok=True)
+        start = cpu_seconds()
+        print(f"logic: checker case {case} simulating", flush=True)
+        try:
+            runner.test(test_module="model.checker_cases", hdl_toplevel=TOP, testcase=case, build_dir=folder,
+                        test_dir=folder, extra_env=env, results_xml=str(xml), timescale=TIMESCALE)
+        except (RuntimeError, OSError, SystemExit):
+            pass                          # a failed case: its result file says so
+        if not xml.exists():
+            raise LogicError(f"checker case {case}: the simulation ended without its result")
+        total, failed = get_results(xml)
+        if total != 1:
+            raise LogicError(f"checker case {case}: {total} results in {xml}")
+        passed[case] = failed == 0
+        print(f"logic: checker case {case} {'passed' if failed == 0 else 'FAILED'} after "
+              f"{cpu_seconds() - start:.1f} CPU seconds", flush=True)
+    return passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", type=Path, default=None, help="build folder (default: $SIGNOFF_DIR/logic)")
@@ -99,13 +132,18 @@ def main(argv=None):
         unknown = sorted(set().union(*found.values()))
         print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
         if not args.reset_only:
+            checked = checker_bench(folder.resolve() / "checker")
             results = adapt_bench.run(folder.resolve() / "adapt", adapt_bench.CASES)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"unknown_outputs = {len(unknown)}")
     if not args.reset_only:
-        print(f"failures = {sum(not r['passed'] for r in results)}")
+        adapt_failed = sum(not r["passed"] for r in results)
+        checker_failed = sum(not passed for passed in checked.values())
+        print(f"logic: {adapt_failed} of {len(results)} adaptation cases and {checker_failed} of {len(checked)} "
+              f"checker cases failed", flush=True)
+        print(f"failures = {adapt_failed + checker_failed}")
     return 0
 
 
