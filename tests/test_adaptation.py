@@ -157,7 +157,7 @@ def test_logic_around_a_flat_front_end(tmp_path):
     done = {r["name"]: r for r in adapt_bench.run(tmp_path, cases, inputs, corner=object())}
     front = adaptation.FrontEnd(adaptation.Flat(1.0), None, FIGURES, mismatch_db={"hf": 0.0, "lf": 1.3})
     assert done["flat"]["passed"] and done["flat"]["codes"] == [0, 0, 0], done["flat"]
-    assert done["flat"]["swing"] == 15 and done["flat"]["decisions"] == 8 + 1 + 4 + 8 + 1 + 32, done["flat"]
+    assert done["flat"]["swing"] == 15 and done["flat"]["decisions"] == 8 + 8 + 1 + 4 + 8 + 1 + 32, done["flat"]
     assert front.excess_db() == pytest.approx(-0.43, abs=0.05)
     assert abs(done["flat"]["trim_lf"] - front.trim_code("lf", 4)) <= 1, done["flat"]
     assert done["flat_quiet"]["passed"] and not done["flat_quiet"]["ready"], done["flat_quiet"]
