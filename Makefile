@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells setup test lane model plots review crossed clean
+.PHONY: all cells setup test lane model plots trace review crossed clean
 
 all: cells
 
@@ -49,6 +49,15 @@ plots: setup cells
 	rm -f $(MODEL_TT)/*.png
 	-signoff sim signoff/scire.toml model --corner tt
 	cp $(MODEL_TT)/eye_long.png $(MODEL_TT)/eye_short.png $(MODEL_TT)/bathtub_long.png doc/
+
+# the adaptation's training trace on the long and short channels, from the model bench at tt; the
+# cases' results are removed first, so that a trace from an earlier run cannot be plotted
+TRACE_RUN = model from schematic blocks at tt around the RTL in Icarus, made by signoff sim signoff/scire.toml model --corner tt (make trace)
+trace: setup cells
+	rm -f $(MODEL_TT)/adapt/long.json $(MODEL_TT)/adapt/short.json
+	-signoff sim signoff/scire.toml model --corner tt
+	$(PYTHON) -m model.adapt_trace $(MODEL_TT)/adapt doc/training_trace.png \
+	  --run "$(TRACE_RUN) at commit $$(git rev-parse --short HEAD)"
 
 # benches that the design review asked for, at every corner; the logs stay in build/review
 REVIEW := divider slicer_offset eq_ac eq_compression eq_headroom demux_chain deser bias pad_capacitance \

@@ -7,9 +7,10 @@ top, runs each case in a simulation of its own (model/adapt_cases.py), judges it
 import json
 import os
 import pickle
+import re
 
 from model import adaptation, blocks, channel, eye, eyes
-from model.icarus import ROOT, TIMESCALE, TOP, LogicError, build, cpu_seconds
+from model.icarus import RTL, ROOT, TIMESCALE, TOP, LogicError, build, cpu_seconds
 from model.measure import MeasurementError
 from model.spice import Corner
 
@@ -18,20 +19,52 @@ SETTLE_LIMIT_US = 400.0               # rows settle_long and settle_short
 EYE_HEIGHT, EYE_WIDTH = 40e-3, 0.3    # the model eye rows
 CHANNELS = ("long", "short", "20db", "30db")
 SIGMA = adaptation.MISMATCH_SIGMA_DB
+STAGE3_CODES = range(31)              # candidate reach codes
+
+
+def rtl_parameter(name, source=RTL / "scire_ctrl.sv"):
+    """A parameter's default in the RTL, as an integer (plain or sized decimal, hex or binary)."""
+    text = re.sub(r"//[^\n]*", "", source.read_text())
+    found = re.search(rf"\bparameter\b[^=;]*?\b{name}\s*=\s*([0-9]*'[sS]?[dDhHbB][0-9a-fA-F_]+|[0-9_]+)", text)
+    if not found:
+        raise LogicError(f"{source.name} has no parameter {name}")
+    value = found.group(1).replace("_", "")
+    if "'" not in value:
+        return int(value)
+    digits = value.split("'")[1].lstrip("sS")
+    return int(digits[1:], {"d": 10, "h": 16, "b": 2}[digits[0].lower()])
+
+
 # Waits. The cases whose settling time is a row (long, short, 30 dB, the comparator offset) run at the
-# RTL's own waits, SETTLE 407 and CMP_WAIT 20 clk_ref cycles, a decision 450 cycles. The mismatch and
-# no-signal cases run at a tenth, SETTLE 41 and CMP_WAIT 4 (52 cycles), with the adaptation's time-out
-# scaled alike, and their settling times are scaled back by 450/52. The model's readings do not depend
-# on the wait (the detectors are taken as settled), so the codes found are the same.
-DECISION_REAL = 407 + 2 * 20 + 3
+# RTL's own waits, SETTLE 407 and CMP_WAIT 20 clk_ref cycles, a decision 450 cycles. The other cases
+# run at about a tenth, SETTLE 41 and CMP_WAIT 4 (52 cycles), with the adaptation's time-out scaled
+# alike, and their settling times are scaled back. The model's readings do not depend on the wait
+# (the detectors are taken as settled), so the codes found are the same.
 SHORT = dict(SETTLE=41, CMP_WAIT=4)
-SHORT["T_ADAPT"] = -(-64400 * (SHORT["SETTLE"] + 2 * SHORT["CMP_WAIT"] + 3) // DECISION_REAL)
-WAITS = {"real": {}, "short": SHORT}
 
 
-def case(name, channel_name, expect, hf=0.0, lf=0.0, present=True, eye_kind="worst", waits="short"):
+def decision_cycles(parameters):
+    return parameters["SETTLE"] + 2 * parameters["CMP_WAIT"] + 3
+
+
+def waits():
+    """The RTL's own waits and the short ones, with the time-out of the short scaled from the RTL's."""
+    real = {name: rtl_parameter(name) for name in ("SETTLE", "CMP_WAIT", "T_ADAPT")}
+    short = dict(SHORT, T_ADAPT=-(-real["T_ADAPT"] * decision_cycles(SHORT) // decision_cycles(real)))
+    return {"real": real, "short": short}
+
+
+CHANGES = dict(offset_mv=0.0, swing_db=0.0, lf_corner_factor=1.0, select_db=0.0, limiter="limited",
+               limiter_offset_mv=0.0)
+
+
+def case(name, channel_name, expect, hf=0.0, lf=0.0, present=True, eye_kind="worst", waits="short", **changes):
+    """A case: its channel, the ending expected, the detector pair's mismatch (dB), and CHANGES."""
+    unknown = set(changes) - set(CHANGES)
+    if unknown:
+        raise ValueError(f"case {name}: unknown changes {', '.join(sorted(unknown))}")
     return dict(name=name, channel=channel_name, expect=expect, mismatch_hf_db=hf, mismatch_lf_db=lf,
-                present=present, eye=eye_kind, waits=waits)
+                present=present, eye=eye_kind, waits=waits) | CHANGES | changes
 
 
 CASES = [case("long", "long", "ready", eye_kind="statistical", waits="real"),
@@ -46,24 +79,49 @@ for _name in ("long", "short"):
                                   hf=_shf * _k * SIGMA["hf"], lf=_slf * _k * SIGMA["lf"]))
 # the 20 dB channel, which the reach step must pass
 CASES.append(case("20db", "20db", "ready"))
-# the 30 dB channel and no signal with the pair at +-3 sigma (design review 26, 27 and 33), and a
-# comparator offset of about one alpha code's high-frequency step, 0.11 dB at 18 mV/dB (review 4)
+# the 30 dB channel and no signal with the pair at +-3 sigma, and a comparator offset of about one
+# alpha code's high-frequency step, 0.11 dB at 18 mV/dB
 for _s in (1, -1):
     CASES.append(case(f"30db_hf{3 * _s:+d}s_lf{3 * _s:+d}s", "30db", "out_of_reach", hf=3 * _s * SIGMA["hf"],
                       lf=3 * _s * SIGMA["lf"], eye_kind=None))
 for _s in (1, -1):
     CASES.append(case(f"no_signal_hf{3 * _s:+d}s_lf{3 * _s:+d}s", "long", "timeout", hf=3 * _s * SIGMA["hf"],
                       lf=3 * _s * SIGMA["lf"], present=False, eye_kind=None))
-CASES.append(dict(case("long_comparator_2mv", "long", "ready", waits="real"), offset_mv=2.0))
-# the limiter's swing at every code moved by -8.5, -4 and +4 dB (design review 4): the swing match takes
-# up what lies within the swing code's range
+CASES.append(case("long_comparator_2mv", "long", "ready", waits="real", offset_mv=2.0))
+# the limiter's swing at every code moved by -8.5, -4 and +4 dB: the swing match takes up what lies
+# within the swing code's range, and below it the swing stays at code 0 for the reach step to judge
 for _name in ("long", "short"):
     for _db in (-8.5, -4.0, 4.0):
-        CASES.append(dict(case(f"{_name}_swing{_db:+g}db", _name, "ready"), swing_db=_db))
+        CASES.append(case(f"{_name}_swing{_db:+g}db", _name, "ready", swing_db=_db))
+
+# The corner-dependent cases, which bench model runs at each corner: the 30 dB channel with the
+# limiter's swing moved and with the detectors' lf corner at +-25% stays out of reach, and the long
+# and 20 dB channels with the swing 4 dB high stay ready.
+for _db in (-8.5, 4.0):
+    CASES.append(case(f"30db_swing{_db:+g}db", "30db", "out_of_reach", eye_kind=None, swing_db=_db))
+for _pct in (-25, 25):
+    CASES.append(case(f"30db_lf_corner{_pct:+d}pct", "30db", "out_of_reach", eye_kind=None,
+                      lf_corner_factor=1 + _pct / 100))
+CASES.append(case("20db_swing+4db", "20db", "ready", swing_db=4.0))
+
+# No signal with the limiter's gain on the front end's noise, without an offset and with obuf's
+# offset sigma at ff_cold (7.75 mV), and with a static limiter, each with the pair at +-3 sigma.
+# det_sel's b - a at its 0.1 dB limit either way, with the pair at 3 sigma the same way: the 30 dB
+# channel out of reach.
+for _s in (1, -1):
+    _mismatch = dict(hf=3 * _s * SIGMA["hf"], lf=3 * _s * SIGMA["lf"])
+    _label = f"hf{3 * _s:+d}s_lf{3 * _s:+d}s"
+    for _limiter, _offset in (("gain", 0.0), ("gain", 7.75), ("static", 0.0)):
+        _kind = f"gain_offset{_offset:g}mv" if _limiter == "gain" else _limiter
+        CASES.append(case(f"no_signal_{_kind}_{_label}", "long", "timeout", present=False, eye_kind=None,
+                          limiter=_limiter, limiter_offset_mv=_offset, **_mismatch))
+    CASES.append(case(f"30db_{_label}_select{-0.1 * _s:+.1f}db", "30db", "out_of_reach", eye_kind=None,
+                      select_db=-0.1 * _s, **_mismatch))
 
 
 # the cases that bench model runs at its corner; bench logic runs all of CASES at tt
-MODEL_CASES = ("long", "short", "30db")
+MODEL_CASES = ("long", "short", "30db", "30db_swing-8.5db", "30db_swing+4db", "30db_lf_corner-25pct",
+               "30db_lf_corner+25pct", "long_swing+4db", "20db_swing+4db")
 
 
 def model_inputs(corner):
@@ -82,17 +140,65 @@ def model_inputs(corner):
     return dict(fits=fits, response=response, figures=figures, noise=noise)
 
 
+def reach_table(inputs, reach_code):
+    """Per channel at the corner: the swing match, the signal check's margin, the excess at full codes,
+    stage 3's loss at every candidate code and the reach step's margin at `reach_code` (dB, positive
+    when the signal still reads more), all with the detectors matched."""
+    table = {}
+    for name, fit in inputs["fits"].items():
+        front = adaptation.FrontEnd(fit, inputs["response"], inputs["figures"], noise=inputs["noise"])
+        code, floor = front.matched_code()
+        excess, excess_code = front.excess_db(), front.excess_db(swing_code=code)
+        loss = {c: front.reach_loss_db(c) for c in STAGE3_CODES}
+        table[name] = dict(matched_mv=front.matched_swing(), code=code, floor=floor,
+                           signal_margin_mv=1e3 * front.signal_margin(), excess_db=excess, excess_code_db=excess_code,
+                           loss_db=loss, margin_db=excess_code - loss[reach_code])
+    return table
+
+
+def reach_codes(table):
+    """Stage 3 codes at which the 20 dB channel stays in reach and the 30 dB channel does not, with the
+    smaller of the two margins (dB) at each."""
+    codes = {}
+    for c in STAGE3_CODES:
+        inside = table["20db"]["excess_code_db"] - table["20db"]["loss_db"][c]
+        outside = table["30db"]["loss_db"][c] - table["30db"]["excess_code_db"]
+        if inside > 0 and outside > 0:
+            codes[c] = min(inside, outside)
+    return codes
+
+
 def print_model(inputs):
-    """The model's assumptions and each channel's excess high-frequency power at full codes."""
-    front = None
-    for name in inputs["fits"]:
-        front = adaptation.FrontEnd(inputs["fits"][name], inputs["response"], inputs["figures"],
-                                    noise=inputs["noise"])
-        print(f"logic: {name} channel: the limiter's swing that matches its lf level at codes 0 "
-              f"{front.matched_swing():.1f} mV, high-frequency excess at codes 31,31,31 {front.excess_db():+.2f} dB "
-              f"over the lf-matched reference", flush=True)
+    """The model's assumptions, and per channel the swing match, the signal check's margin, the excess
+    high-frequency power at full codes and the reach step at stage 3's reach code."""
+    reach_code = rtl_parameter("REACH_CODE")
+    table = reach_table(inputs, reach_code)
+    for name, row in table.items():
+        print(f"logic: {name} channel: swing that matches its lf level at codes 0 {row['matched_mv']:.1f} mV, "
+              f"matched at swing code {row['code']}{' (below the range: the floor)' if row['floor'] else ''}; "
+              f"signal check {row['signal_margin_mv']:+.1f} mV above its threshold; high-frequency excess at codes "
+              f"31,31,31 {row['excess_db']:+.2f} dB over the lf-matched reference, {row['excess_code_db']:+.2f} dB "
+              f"over swing code {row['code']}", flush=True)
+        print(f"logic: {name} channel: stage 3's loss from 31 (dB) at codes "
+              + ", ".join(f"{c} {row['loss_db'][c]:.2f}" for c in STAGE3_CODES), flush=True)
+        print(f"logic: {name} channel: at reach code {reach_code} stage 3 gives up {row['loss_db'][reach_code]:.2f} dB; "
+              f"the signal reads {row['margin_db']:+.2f} dB against the reference", flush=True)
+    if "20db" in table and "30db" in table:
+        codes = reach_codes(table)
+        inside = table["20db"]["margin_db"]
+        outside = -table["30db"]["margin_db"]
+        print(f"logic: reach code {reach_code}: 20 dB channel in reach by {inside:+.2f} dB, 30 dB channel out by "
+              f"{outside:+.2f} dB; codes that part them here: "
+              + (", ".join(f"{c} ({m:.2f} dB)" for c, m in codes.items()) or "none"), flush=True)
+    front = adaptation.FrontEnd(next(iter(inputs["fits"].values())), inputs["response"], inputs["figures"],
+                                noise=inputs["noise"])
+    quiet = adaptation.FrontEnd(front.channel, inputs["response"], inputs["figures"], noise=inputs["noise"],
+                                present=False)
+    print(f"logic: no signal: the front end's noise reads {1e3 * quiet.signal_margin():+.1f} mV against the "
+          f"signal check's threshold", flush=True)
     for line in adaptation.assumptions(front):
         print(f"logic: {line}", flush=True)
+    return table
 
 
 def eye_at(corner, inputs, name, codes, kind):
@@ -132,14 +238,13 @@ def run(folder, cases, inputs=None, corner=None):
     except (MeasurementError, channel.ChannelFitError, eye.EyeError, adaptation.AdaptationError) as error:
         raise LogicError(f"the model at the corner failed: {error}") from error
     runners, scales = {}, {}
-    for waits in sorted({spec["waits"] for spec in cases}):
-        parameters = WAITS[waits]
-        runners[waits] = build(folder / f"sim_{waits}", parameters=parameters)
-        settle, cmp_wait = parameters.get("SETTLE", 407), parameters.get("CMP_WAIT", 20)
-        scales[waits] = DECISION_REAL / (settle + 2 * cmp_wait + 3)
-        print(f"logic: {waits} waits: SETTLE {settle}, CMP_WAIT {cmp_wait}, T_ADAPT "
-              f"{parameters.get('T_ADAPT', 64400)} clk_ref cycles; settling times scaled by {scales[waits]:.3f}",
-              flush=True)
+    every = waits()
+    for kind in sorted({spec["waits"] for spec in cases}):
+        parameters = every[kind]
+        runners[kind] = build(folder / f"sim_{kind}", parameters=parameters if kind != "real" else None)
+        scales[kind] = decision_cycles(every["real"]) / decision_cycles(parameters)
+        print(f"logic: {kind} waits: SETTLE {parameters['SETTLE']}, CMP_WAIT {parameters['CMP_WAIT']}, T_ADAPT "
+              f"{parameters['T_ADAPT']} clk_ref cycles; settling times scaled by {scales[kind]:.3f}", flush=True)
     best = {}
     results = []
     for spec in cases:
@@ -155,11 +260,15 @@ def run(folder, cases, inputs=None, corner=None):
                "ADAPT_INPUTS": str(inputs_file), "ADAPT_CASE": json.dumps(spec), "ADAPT_RESULT": str(out),
                "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING"}
         start = cpu_seconds()
+        quiet = ""
+        if not spec["present"]:
+            quiet = f", no signal, limiter {spec['limiter']}"
+            if spec["limiter"] == "gain":
+                quiet += f" with {spec['limiter_offset_mv']:g} mV of offset"
         print(f"logic: case {name} ({spec['channel']} channel, mismatch hf {spec['mismatch_hf_db']:+.2f} dB, "
-              f"lf {spec['mismatch_lf_db']:+.2f} dB, comparator offset {spec.get('offset_mv', 0.0):+.1f} mV, "
-              f"limiter swing {spec.get('swing_db', 0.0):+.1f} dB"
-              f"{', no signal' if not spec['present'] else ''}, {spec['waits']} waits) simulating",
-              flush=True)
+              f"lf {spec['mismatch_lf_db']:+.2f} dB, comparator offset {spec['offset_mv']:+.1f} mV, "
+              f"limiter swing {spec['swing_db']:+.1f} dB, lf corner times {spec['lf_corner_factor']:g}, det_sel b - a "
+              f"{spec['select_db']:+.2f} dB{quiet}, {spec['waits']} waits) simulating", flush=True)
         try:
             runners[spec["waits"]].test(test_module="model.adapt_cases", hdl_toplevel=TOP,
                         testcase="adaptation_case", build_dir=folder / f"sim_{spec['waits']}", test_dir=folder, extra_env=env,

@@ -3,8 +3,9 @@
 The bench (model/logic.py) builds the top and runs this one test once per case, each in a simulation
 of its own. ADAPT_INPUTS names a pickle that the bench wrote in the same run: the channel's fit, the
 front end's transfers and the block figures at the corner. ADAPT_CASE is the case as JSON (channel,
-mismatch, offset, signal present). The case writes what the logic ended with to ADAPT_RESULT and
-measures without judging; the bench judges.
+mismatch, offset, signal present, the limiter and detector changes). The case writes what the logic
+ended with to ADAPT_RESULT, with its training trace (each decision's time, state, settings and
+outcome), and measures without judging; the bench judges.
 
 compare follows the settings: DET_DELAY after any change of the analog controls, det_cmp's output is
 the model's reading at the settings present then (the detectors are taken as settled well within the
@@ -14,20 +15,30 @@ in the gearbox's order, so the checker locks when the sequencer gets there.
 import json
 import os
 import pickle
+import re
+from pathlib import Path
 
 import cocotb
 import cocotb.utils
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from model.adaptation import FrontEnd
+from model.adaptation import CONTROLS, FrontEnd
+from model.icarus import RTL
 
 T_REF_NS = 6.4
 HALF_PS, LEAD_PS = 1600, 80
 ORDER = (4, 0, 6, 2, 5, 1, 7, 3)     # gearbox.sv: the deserialiser at each time position of 8 UI
 ST_READY, ST_HALT = 5, 6
-ADAPT_STATES = ("IDLE", "LF_TRIM", "SIGNAL", "SWING", "HF_TRIM", "ENGAGE", "REACH_CHK", "SEARCH", "DONE")
-CONTROLS = ("a1", "a2", "a3", "en2", "en3", "sw", "lf", "cal", "swap", "trim")
+
+
+def adapt_states(source=RTL / "adapt.sv"):
+    """The adaptation's state names in the order of their codes, from its enum."""
+    text = re.sub(r"//[^\n]*", "", Path(source).read_text())
+    found = re.search(r"typedef\s+enum[^{]*\{([^}]*)\}\s*st_t", text)
+    if not found:
+        raise RuntimeError(f"no state enum st_t in {source}")
+    return tuple(name.strip() for name in found.group(1).split(","))
 
 
 def signed8(value):
@@ -51,6 +62,9 @@ class Front:
     def __init__(self, dut, model, delay_ns):
         self.dut, self.model, self.delay_ns = dut, model, delay_ns
         self.faults = []
+        self.missing = [name for name in CONTROLS if not hasattr(dut, name)]
+        if self.missing:
+            raise RuntimeError(f"scire_ctrl has no output {', '.join(self.missing)} for the front end")
 
     def settings(self):
         s = {name: int(getattr(self.dut, name).value) for name in CONTROLS}
@@ -86,6 +100,17 @@ async def clkdiv4(dut):
         dut.par.value = next(words)
 
 
+async def record(dut, front, begin, states, trace):
+    """One line of the trace at each decision: the settings it was taken at and its outcome."""
+    adapt = dut.u_adapt
+    while True:
+        await RisingEdge(adapt.d_done)
+        s = front.settings()
+        outcome = "more" if int(adapt.d_more.value) else "less" if int(adapt.d_less.value) else "equal"
+        trace.append(dict(us=(cocotb.utils.get_sim_time("ns") - begin) / 1e3, state=states[int(adapt.st.value)],
+                          decision=outcome, **{name: s[name] for name in CONTROLS if name != "swap"}))
+
+
 @cocotb.test()
 async def adaptation_case(dut):
     case = json.loads(os.environ["ADAPT_CASE"])
@@ -94,8 +119,11 @@ async def adaptation_case(dut):
     name = case["name"]
     model = FrontEnd(inputs["fit"], inputs["response"], inputs["figures"],
                      mismatch_db={"hf": case["mismatch_hf_db"], "lf": case["mismatch_lf_db"]},
-                     offset=1e-3 * case.get("offset_mv", 0.0), present=case["present"], noise=inputs["noise"],
-                     swing_db=case.get("swing_db", 0.0))
+                     offset=1e-3 * case["offset_mv"], present=case["present"], noise=inputs["noise"],
+                     swing_db=case["swing_db"], lf_corner_factor=case["lf_corner_factor"],
+                     select_db=case["select_db"], limiter=case["limiter"],
+                     limiter_offset=1e-3 * case["limiter_offset_mv"])
+    states = adapt_states()
     delay_ns = inputs["figures"]["det_cmp_decision_2mv_swap0_ns"]
     settle, cmp_wait = int(dut.SETTLE.value), int(dut.CMP_WAIT.value)
     limit = int(dut.T_BIAS.value) + int(dut.T_CLK.value) + int(dut.T_ADAPT.value) + int(dut.T_LOCK.value) + 2000
@@ -107,17 +135,19 @@ async def adaptation_case(dut):
     await ClockCycles(dut.clk_ref, 4)
     dut.rst_n.value = 1
     front = Front(dut, model, delay_ns)
+    begin = cocotb.utils.get_sim_time("ns")
+    trace = []
     cocotb.start_soon(front.run())
     cocotb.start_soon(clkdiv4(dut))
+    cocotb.start_soon(record(dut, front, begin, states, trace))
     progress(name, f"started: SETTLE {settle}, CMP_WAIT {cmp_wait} clk_ref cycles")
 
-    begin = cocotb.utils.get_sim_time("ns")
     end = begin + limit * T_REF_NS
     while True:
         ast = int(dut.u_adapt.st.value)
         s = front.settings()
         now = cocotb.utils.get_sim_time("ns")
-        progress(name, f"{(now - begin) / 1e3:7.1f} us adapt {ADAPT_STATES[ast]:9s} decisions "
+        progress(name, f"{(now - begin) / 1e3:7.1f} us adapt {states[ast]:9s} decisions "
                        f"{int(dut.u_adapt.decisions.value):3d} codes {s['a1']},{s['a2']},{s['a3']} swing {s['sw']} "
                        f"trim {s['trim']}")
         if int(dut.u_seq.st.value) in (ST_READY, ST_HALT) or now >= end:
@@ -134,7 +164,7 @@ async def adaptation_case(dut):
         "trim_lf": signed8(int(dut.u_adapt.trim_lf.value)), "trim_hf": signed8(int(dut.u_adapt.trim_hf.value)),
         "trim_lim": int(dut.u_adapt.trim_lim.value), "settle_cycles": int(dut.u_seq.settle.value),
         "decisions": int(dut.u_adapt.decisions.value), "settle_param": settle, "cmp_wait_param": cmp_wait,
-        "faults": front.faults, "complete": True,
+        "faults": front.faults, "trace": trace, "complete": True,
     }
     with open(os.environ["ADAPT_RESULT"], "w") as handle:
         json.dump(result, handle)

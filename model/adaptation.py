@@ -25,9 +25,19 @@ at a_eq: linear in dB between the bench's points, square law (V - V0 proportiona
 zero-input output V0 to 50 mV, and the last segment's mV/dB beyond 750 mV.
 
 Reference. The limiter's output is full-swing NRZ of the same bits, the differential peak from the
-limamp bench at the swing code, with the bench stimulus's 30 ps edges. With no signal it is the
-limiter's limited noise, taken as full-swing random NRZ at 10 GBd, and the signal detector reads the
-front end's noise, taken as white to 10 GHz.
+limamp bench at the swing code, with the bench stimulus's 30 ps edges. With `swen` low swing_dac is
+off and the limiter's output rests at zero, so a detector on it reads its own zero. With no signal the
+signal detector reads the front end's noise n, Gaussian of sigma from .noise and white to 10 GHz, and
+the limiter's output is one of three (`limiter`):
+
+    limited   full-swing random NRZ at 10 GBd (a limiter of unbounded gain on zero-mean noise)
+    gain      y = S tanh(G (n + V) / S)  at the limamp bench's small-signal gain G, swing S, offset V
+    static    a constant level, which neither detector passes
+
+A differential pair's output follows the tanh law. Both detectors are AC coupled in both modes (the
+high-pass, and the lf path's coupling capacitors near 9 MHz), so a DC level reads nothing: `gain`
+reads only its fluctuation, of variance E[y^2] - E[y]^2 taken over n by Gauss-Hermite quadrature and
+white to 10 GHz like its input, and `static` reads its zero.
 
 Selectors. Each detector reads its input through a det_sel. The reference's is fixed on the limiter
 through its b input, as the signal's det_sel passes the limiter with `cal` high, so both detectors
@@ -40,11 +50,22 @@ same to first order.) The bench's gains at 100 MHz, 1 GHz and 5 GHz are joined l
 log f and held beyond the ends.
 
 Errors. The signal detector reads its input mismatch_db higher than the reference detector would
-(one value per mode), and det_trim adds its shift to the reference detector's output (a positive code
+(one value per mode), its output zero_offset higher at every input, and det_trim adds its shift to the reference detector's output (a positive code
 makes the reference read more): step_mv a code from the det_trim bench over the RTL's codes -128 to
 127, held within the bench's range_low_mv to range_high_mv. The comparator is high when V_sig - V_ref
 exceeds its trip point at the present `swap`, from the det_cmp bench, plus an extra offset whose sign
 follows `swap`.
+
+Trims and reach. The zero trim balances both detectors on the limiter's rest (`swen` low, `cal`
+high, `lf`), and the signal check's threshold lies THRESHOLD_CODES above it. The swing match ends at
+the largest swing code whose `lf` reference reads less than the signal at codes 0, or at code 0 (the
+floor) when none does. A channel's excess is its high-frequency power at codes (31, 31, 31) over the
+reference's, and the reach step gives up stage 3's loss from 31 to the reach code:
+
+    excess = 20 log10(a_sig(31, 31, 31) / a_ref),   loss(c) = 20 log10(a_sig(31, 31, 31) / a_sig(31, 31, c))
+
+(a the equivalent amplitudes in high-pass mode, the detectors matched); the reach step passes while
+excess - loss(c) > 0.
 """
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -58,17 +79,22 @@ BENCH_EDGE = 30e-12             # the pwrdet bench's PRBS7 and the assumed limit
 NOISE_BANDWIDTH = 10e9          # Hz, front-end noise taken as white to here
 CURVE_LEVELS_MV = (50, 100, 200, 400, 750)
 TRIM_CODES = (-128, 127)        # the logic's 8-bit two's complement trim code
+THRESHOLD_CODES = 27            # the signal check's threshold above the zero trim, about 15 mV
+FULL = (31, 31, 31)
+CONTROLS = ("a1", "a2", "a3", "en2", "en3", "sw", "swen", "lf", "cal", "swap", "trim")
+LIMITERS = ("limited", "gain", "static")
+QUADRATURE_POINTS = 64
 SELECT_POINTS = {"100m": 100e6, "1g": 1e9, "5g": 5e9}   # det_sel bench's frequencies
 # The detector pair's mismatch, one sigma, per mode, at the pair's 0.45 dB budget. Bench pwrdet_trim
 # measured 0.47 dB high-pass and 0.93 to 1.15 dB lf on the placed pair, which stands open.
 MISMATCH_SIGMA_HF_DB = 0.45
 MISMATCH_SIGMA_LF_DB = 0.45
 MISMATCH_SIGMA_DB = {"hf": MISMATCH_SIGMA_HF_DB, "lf": MISMATCH_SIGMA_LF_DB}
-NOISE_MV = 4.5                  # front-end noise at obuf's output (design review 27), if not measured
+NOISE_MV = 4.5                  # front-end noise at obuf's output, if not measured
 
 # figures of the adaptation's block benches that the loop model needs
 ADAPTATION_BENCHES = {
-    "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("largest_vce_v",),
+    "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("gain_db", "largest_vce_v"),
     "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db",
                "hf_corner_mhz", "lf_corner_mhz")
     + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
@@ -265,6 +291,19 @@ def swings_from(figures):
     return swings
 
 
+def limiter_gain(figures):
+    """The limiter's small-signal gain G (V/V) from the limamp bench's gain_db."""
+    return 10 ** (figure(figures, "limamp_gain_db") / 20)
+
+
+def tanh_fluctuation(swing, gain, sigma, offset):
+    """Variance (V^2) of y = S tanh(G (n + V) / S) about its mean, n Gaussian of that sigma."""
+    t, w = np.polynomial.hermite.hermgauss(QUADRATURE_POINTS)
+    y = swing * np.tanh(gain * (offset + np.sqrt(2) * sigma * t) / swing)
+    mean = np.sum(w * y) / np.sqrt(np.pi)
+    return float(np.sum(w * y ** 2) / np.sqrt(np.pi) - mean ** 2)
+
+
 def trip_points(figures):
     """det_cmp's trip point (V) at swap 0 and 1."""
     try:
@@ -306,16 +345,28 @@ class FrontEnd:
     noise: float = 1e-3 * NOISE_MV      # V rms at obuf's output with no signal
     edge: float = TRANSMIT_EDGE         # the transmitter's edge, 0 to 100 %
     swing_db: float = 0.0               # the limiter's swing at every code moved by this much
+    lf_corner_factor: float = 1.0       # the lf filter's corner times this
+    select_db: float = 0.0              # det_sel's b - a moved by this at every frequency
+    zero_offset: float = 0.0            # V, the signal detector's output above the reference's at every input
+    limiter: str = "limited"            # the limiter's output with no signal (LIMITERS)
+    limiter_offset: float = 0.0         # V, offset at the limiter's input for limiter "gain"
 
     def __post_init__(self):
         self.detector = detectors_from(self.figures)
         self.swings = swings_from(self.figures) * 10 ** (self.swing_db / 20)
         self.trips = trip_points(self.figures)
         self.corners = corners_from(self.figures)
+        self.corners["lf"] *= self.lf_corner_factor
         self.trim = trim_from(self.figures)
         self.selector = selector_from(self.figures)
+        self.selector.diff_db = tuple(d + self.select_db for d in self.selector.diff_db)
+        self.gain = limiter_gain(self.figures)
         if set(self.mismatch_db) != {"hf", "lf"}:
             raise AdaptationError("the mismatch needs an hf and an lf value")
+        if self.limiter not in LIMITERS:
+            raise AdaptationError(f"unknown limiter {self.limiter!r}, not one of {', '.join(LIMITERS)}")
+        if not self.lf_corner_factor > 0:
+            raise AdaptationError(f"the lf corner's factor {self.lf_corner_factor} is not positive")
         self.f, self.source = pattern_power(self.pattern, self.edge, TRANSMIT_AMPLITUDE)
         self.unit = {mode: filtered(*pattern_power("prbs7", BENCH_EDGE), mode, self.corners) for mode in ("hf", "lf")}
         self._signal = {}
@@ -339,37 +390,50 @@ class FrontEnd:
             if self.present:
                 transfer = self.channel(self.f) * self.front(codes) * self.selector.gain(self.f, "a")
                 power = filtered(self.f, self.source, mode, self.corners, transfer)
+                self._signal[key] = self.equivalent_mv(power, mode)
             else:
-                grid = np.linspace(0, NOISE_BANDWIDTH, 2001)[1:]
-                power = self.noise ** 2 * np.mean(weight(grid, mode, self.corners) * self.selector.gain(grid, "a") ** 2)
-            self._signal[key] = self.equivalent_mv(power, mode)
+                self._signal[key] = self.white_mv(self.noise ** 2, mode, "a")
         return self._signal[key]
+
+    def white_mv(self, variance, mode, through):
+        """Equivalent amplitude of noise of that variance (V^2), white to NOISE_BANDWIDTH, through det_sel."""
+        grid = np.linspace(0, NOISE_BANDWIDTH, 2001)[1:]
+        power = variance * np.mean(weight(grid, mode, self.corners) * self.selector.gain(grid, through) ** 2)
+        return self.equivalent_mv(power, mode)
 
     def limiter_mv(self, amplitude, mode):
         """Equivalent amplitude of the limiter's output of that differential peak (V) through det_sel's b."""
+        if not self.present and self.limiter == "static":
+            return 0.0
+        if not self.present and self.limiter == "gain":
+            variance = tanh_fluctuation(amplitude, self.gain, self.noise, self.limiter_offset)
+            return self.white_mv(variance, mode, "b")
         pattern = self.pattern if self.present else "random"
         f, power = pattern_power(pattern, BENCH_EDGE, amplitude)
         return self.equivalent_mv(filtered(f, power, mode, self.corners, self.selector.gain(f, "b")), mode)
 
-    def reference_mv(self, swing_code, mode):
-        """Equivalent amplitude of the limiter's output at a swing code."""
-        return self.limiter_mv(self.swings[swing_code], mode)
+    def reference_mv(self, swing_code, mode, enabled=True):
+        """Equivalent amplitude of the limiter's output at a swing code; with swing_dac off, its rest."""
+        return self.limiter_mv(self.swings[swing_code], mode) if enabled else 0.0
 
     def readings(self, s):
-        """Both detectors' outputs (V): signal, reference. s holds a1..a3, en2, en3, sw, lf, cal, trim."""
+        """Both detectors' outputs (V): signal, reference. s holds a1..a3, en2, en3, sw, swen, lf, cal, trim."""
+        missing = [name for name in CONTROLS if name != "swap" and name not in s]
+        if missing:
+            raise AdaptationError(f"the settings lack {', '.join(missing)}")
         for stage in (2, 3):
             if bool(s[f"en{stage}"]) != bool(s[f"a{stage}"]):
                 raise AdaptationError(f"stage {stage} at code {s[f'a{stage}']} with enable {s[f'en{stage}']}: the "
                                       "model's transfers have the ctle off exactly at code 0")
         shift = self.trim.shift(s["trim"])
         mode = "lf" if s["lf"] else "hf"
-        reference = self.reference_mv(s["sw"], mode)
+        reference = self.reference_mv(s["sw"], mode, bool(s["swen"]))
         if s["cal"]:                    # the limiter through both detectors' b inputs
             signal = reference
         else:
             signal = self.signal_mv((s["a1"], s["a2"], s["a3"]), mode)
         signal *= 10 ** (self.mismatch_db[mode] / 20)
-        v_sig = self.detector[mode].output(signal)
+        v_sig = self.detector[mode].output(signal) + self.zero_offset
         v_ref = self.detector[mode].output(reference) + shift
         return v_sig, v_ref
 
@@ -378,23 +442,48 @@ class FrontEnd:
         trip = self.trips[s["swap"]] + (self.offset if s["swap"] == 0 else -self.offset)
         return int(v_sig - v_ref > trip)
 
-    def trim_code(self, mode, swing_code):
+    def trim_code(self, mode, swing_code, enabled=True):
         """The trim code that balances the detectors with `cal` high: (V_sig - V_ref) / step, rounded,
-        whether or not the trim reaches it."""
-        s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=swing_code, lf=mode == "lf", cal=1, trim=0)
+        whether or not the trim reaches it. With swing_dac off (enabled False), the zero trim."""
+        s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=swing_code, swen=int(enabled), lf=mode == "lf", cal=1, trim=0)
         v_sig, v_ref = self.readings(s)
         return int(round((v_sig - v_ref) / self.trim.step))
+
+    def threshold_code(self):
+        """The signal check's trim code: the zero trim's plus THRESHOLD_CODES."""
+        return self.trim_code("lf", 0, enabled=False) + THRESHOLD_CODES
+
+    def signal_margin(self):
+        """V by which the signal at codes 0 reads above the threshold (`lf`, `cal` low, swing_dac off)."""
+        s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=0, swen=0, lf=1, cal=0,
+                 trim=min(max(self.threshold_code(), TRIM_CODES[0]), TRIM_CODES[1]))
+        v_sig, v_ref = self.readings(s)
+        return v_sig - v_ref
 
     def matched_swing(self):
         """The limiter's differential peak (mV) that balances the signal at codes 0 in `lf` mode, each
         through its own det_sel input."""
         return self.signal_mv((0, 0, 0), "lf") / self.limiter_mv(1e-3, "lf")
 
-    def excess_db(self, codes=(31, 31, 31)):
-        """High-frequency power of the signal at `codes` over the reference at the lf-matched swing, dB,
-        the detectors matched (plan, Reach)."""
-        reference = self.limiter_mv(1e-3 * self.matched_swing(), "hf")
+    def matched_code(self):
+        """(code, floor): the swing code at which the match ends, the detectors matched, and whether the
+        signal reads less than the reference even at code 0."""
+        signal = self.signal_mv((0, 0, 0), "lf")
+        below = [code for code in range(len(self.swings)) if self.reference_mv(code, "lf") < signal]
+        return (max(below), False) if below else (0, True)
+
+    def excess_db(self, codes=FULL, swing_code=None):
+        """High-frequency power of the signal at `codes` over the reference, dB, the detectors matched:
+        the reference at the lf-matched swing, or at a swing code."""
+        if swing_code is None:
+            reference = self.limiter_mv(1e-3 * self.matched_swing(), "hf")
+        else:
+            reference = self.reference_mv(swing_code, "hf")
         return float(20 * np.log10(self.signal_mv(codes, "hf") / reference))
+
+    def reach_loss_db(self, code):
+        """High-frequency power that stage 3 gives up from 31 to `code`, stages 1 and 2 at 31, dB."""
+        return float(20 * np.log10(self.signal_mv(FULL, "hf") / self.signal_mv(FULL[:2] + (code,), "hf")))
 
 
 def assumptions(front):
@@ -420,7 +509,20 @@ def assumptions(front):
         f"(one sigma {MISMATCH_SIGMA_DB['hf']} and {MISMATCH_SIGMA_DB['lf']} dB, the plan's bound for the pair; "
         f"bench pwrdet_trim measures it)",
         f"adaptation model: comparator trip {1e3 * front.trips[0]:+.3f} mV (swap 0), {1e3 * front.trips[1]:+.3f} mV "
-        f"(swap 1), extra offset {1e3 * front.offset:+.2f} mV; limiter swing moved {front.swing_db:+.1f} dB",
+        f"(swap 1), extra offset {1e3 * front.offset:+.2f} mV; limiter swing moved {front.swing_db:+.1f} dB; "
+        f"lf corner times {front.lf_corner_factor:g}; det_sel b - a moved {front.select_db:+.2f} dB; signal "
+        f"detector's zero {1e3 * front.zero_offset:+.2f} mV above the reference's",
+        f"adaptation model: swing_dac off: the limiter's output rests at zero; the signal check's threshold "
+        f"{THRESHOLD_CODES} codes ({1e3 * THRESHOLD_CODES * trim.step:.1f} mV) above the zero trim",
         f"adaptation model: no signal: front-end noise {1e3 * front.noise:.2f} mV rms white to "
-        f"{NOISE_BANDWIDTH / 1e9:g} GHz, limiter output random full-swing NRZ at 10 GBd",
+        f"{NOISE_BANDWIDTH / 1e9:g} GHz; limiter output {NO_SIGNAL_LIMITER[front.limiter](front)}",
     ]
+
+
+NO_SIGNAL_LIMITER = {
+    "limited": lambda front: "random full-swing NRZ at 10 GBd",
+    "gain": lambda front: (f"S tanh(G (n + V) / S) at G {20 * np.log10(front.gain):.1f} dB (bench limamp), V "
+                           f"{1e3 * front.limiter_offset:+.2f} mV, its fluctuation white to "
+                           f"{NOISE_BANDWIDTH / 1e9:g} GHz"),
+    "static": lambda front: "static, which the AC-coupled detectors read as their zero",
+}

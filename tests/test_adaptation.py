@@ -7,7 +7,7 @@ import pytest
 from model import adaptation
 
 # block figures shaped like the tt benches' (pwrdet not logarithmic, limamp 37 mV a code)
-FIGURES = {f"limamp_swing_code{code}_mv": 166.0 + 38.0 * code for code in range(16)}
+FIGURES = {f"limamp_swing_code{code}_mv": 166.0 + 38.0 * code for code in range(16)} | {"limamp_gain_db": 26.0}
 FIGURES |= {"pwrdet_hf_zero_v": 1.282, "pwrdet_lf_zero_v": 1.287,
             "det_cmp_offset_swap0_mv": -0.03, "det_cmp_offset_swap1_mv": 0.03}
 FIGURES |= {f"pwrdet_hf_out_{mv}mv_v": v for mv, v in zip((50, 100, 200, 400, 750), (1.290, 1.308, 1.357, 1.467, 1.639))}
@@ -33,7 +33,7 @@ def flat(f):
 
 
 def settings(**changes):
-    s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=0, lf=1, cal=0, trim=0, swap=0)
+    s = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=0, swen=1, lf=1, cal=0, trim=0, swap=0)
     return s | changes
 
 
@@ -137,7 +137,7 @@ def test_judge_of_a_case():
 def test_cases_cover_both_channels_and_every_sign():
     from model import adapt_bench
     names = [spec["name"] for spec in adapt_bench.CASES]
-    assert len(names) == len(set(names)) == 4 + 16 + 6 + 6
+    assert len(names) == len(set(names)) == 4 + 16 + 6 + 6 + 5 + 8
     signs = {(spec["channel"], np.sign(spec["mismatch_hf_db"]), np.sign(spec["mismatch_lf_db"]),
               round(abs(spec["mismatch_lf_db"]) / adaptation.MISMATCH_SIGMA_LF_DB)) for spec in adapt_bench.CASES[4:20]}
     assert len(signs) == 16
@@ -266,3 +266,207 @@ def test_model_inputs_take_every_figure_from_its_bench(monkeypatch):
         printed = printed_benches(drop)
         with pytest.raises(MeasurementError, match=f"bench {bench_name} printed no {figure}"):
             adapt_bench.model_inputs(SimpleNamespace(name="tt"))
+
+
+def flat_response(stage3_db_a_code=0.0):
+    """A front end of unit gain at every code but stage 3, which loses stage3_db_a_code (dB) for
+    every code from 30 down to 1, flat in frequency (code 0, the ctle off, at unit gain)"""
+    f = np.array([1e6, 1e9, 20e9, 40e9])
+    ones = {code: np.ones(f.size, complex) for code in range(32)}
+    stage3 = {code: np.full(f.size, 10 ** (-(31 - code) * stage3_db_a_code / 20), complex) for code in range(1, 32)}
+    stage3[0] = ones[0]
+    return dict(frequency=f, input=ones, obuf=np.ones(f.size, complex), stages={1: ones, 2: ones, 3: stage3})
+
+
+def test_swing_dac_off_leaves_the_reference_at_its_zero():
+    """swen low: the reference detector reads its zero plus the trim, whatever the swing code, and with
+    cal high so does the signal detector, plus its own zero offset"""
+    front = adaptation.FrontEnd(flat, None, FIGURES, zero_offset=3e-3)
+    for lf, mode in ((1, "lf"), (0, "hf")):
+        zero = FIGURES[f"pwrdet_{mode}_zero_v"]
+        for sw in (0, 9):
+            v_sig, v_ref = front.readings(settings(sw=sw, swen=0, lf=lf, cal=1, trim=10))
+            assert v_ref == pytest.approx(zero + 10 * 0.5625e-3, abs=1e-12)
+            assert v_sig == pytest.approx(zero + 3e-3, abs=1e-12)
+        _, on = front.readings(settings(sw=9, swen=1, lf=lf, cal=1))
+        assert on > zero + 10e-3
+
+
+def test_zero_trim_and_threshold_follow_the_zero_offset():
+    """a signal detector 3 mV above the reference at zero input wants 3 / 0.5625 = 5.3, so code 5, and
+    the threshold is 27 codes (15.2 mV) above it; -3 mV the other way"""
+    for offset, code in ((3e-3, 5), (-3e-3, -5), (0.0, 0)):
+        front = adaptation.FrontEnd(flat, None, FIGURES, zero_offset=offset)
+        assert front.trim_code("lf", 0, enabled=False) == code
+        assert front.threshold_code() == code + 27
+    assert 1e3 * adaptation.THRESHOLD_CODES * 0.5625e-3 == pytest.approx(15.19, abs=0.01)
+
+
+def test_signal_check_margin_separates_a_signal_from_noise():
+    """at the threshold an 800 mV flat signal reads far above it; 4.5 mV of noise far below, at both
+    signs of the pair's lf mismatch at 3 sigma"""
+    for lf_db in (1.35, -1.35):
+        mismatch = {"hf": 0.0, "lf": lf_db}
+        assert adaptation.FrontEnd(flat, None, FIGURES, mismatch_db=mismatch).signal_margin() > 50e-3
+        quiet = adaptation.FrontEnd(flat, None, FIGURES, mismatch_db=mismatch, present=False)
+        assert -15.2e-3 < quiet.signal_margin() < -10e-3
+
+
+def test_tanh_fluctuation_known_answers():
+    """small gain: G sigma; unbounded gain without offset: the full swing; an offset of many swings
+    over the gain leaves almost nothing; the offset's sign does not matter"""
+    assert np.sqrt(adaptation.tanh_fluctuation(1.0, 10.0, 1e-3, 0.0)) == pytest.approx(10e-3, rel=1e-3)
+    assert np.sqrt(adaptation.tanh_fluctuation(0.2, 1e5, 1e-3, 0.0)) == pytest.approx(0.2, rel=1e-2)
+    assert np.sqrt(adaptation.tanh_fluctuation(0.2, 100.0, 1e-3, 20e-3)) < 1e-3
+    assert adaptation.tanh_fluctuation(0.2, 20.0, 4e-3, 3e-3) == pytest.approx(
+        adaptation.tanh_fluctuation(0.2, 20.0, 4e-3, -3e-3))
+    assert adaptation.tanh_fluctuation(0.2, 20.0, 4e-3, 3e-3) < adaptation.tanh_fluctuation(0.2, 20.0, 4e-3, 0.0)
+
+
+def test_no_signal_limiters_read_in_order():
+    """with no signal the static limiter reads nothing, the gain limiter less with an offset than
+    without, and a gain of 26 dB on 4.5 mV rms stays below the full-swing random reference; with a
+    signal the limiter kind does not matter"""
+    readings = {}
+    for kind, offset in (("static", 0.0), ("gain", 7.75e-3), ("gain", 0.0), ("limited", 0.0)):
+        front = adaptation.FrontEnd(flat, None, FIGURES, present=False, limiter=kind, limiter_offset=offset)
+        readings[kind, offset] = [front.reference_mv(4, mode) for mode in ("lf", "hf")]
+    assert readings["static", 0.0] == [0.0, 0.0]
+    for mode in (0, 1):
+        assert 0 < readings["gain", 7.75e-3][mode] < readings["gain", 0.0][mode] < readings["limited", 0.0][mode]
+    fronts = [adaptation.FrontEnd(flat, None, FIGURES, limiter=kind) for kind in adaptation.LIMITERS]
+    assert len({front.reference_mv(4, "lf") for front in fronts}) == 1
+    with pytest.raises(adaptation.AdaptationError, match="unknown limiter"):
+        adaptation.FrontEnd(flat, None, FIGURES, limiter="ideal")
+
+
+def test_lf_corner_factor_and_selector_shift():
+    """the lf corner at +25% is 250 MHz; det_sel's b - a moved by +0.1 dB makes the signal read 0.1 dB
+    less in both modes and -0.1 dB 0.1 dB more"""
+    assert adaptation.FrontEnd(flat, None, FIGURES, lf_corner_factor=1.25).corners["lf"] == pytest.approx(250e6)
+    assert adaptation.FrontEnd(flat, None, FIGURES, lf_corner_factor=0.75).corners["hf"] == pytest.approx(1e9)
+    with pytest.raises(adaptation.AdaptationError, match="not positive"):
+        adaptation.FrontEnd(flat, None, FIGURES, lf_corner_factor=0.0)
+    base = adaptation.FrontEnd(flat, None, FIGURES)
+    for shift in (0.1, -0.1):
+        moved = adaptation.FrontEnd(flat, None, FIGURES, select_db=shift)
+        for mode in ("lf", "hf"):
+            ratio_db = 20 * np.log10(moved.signal_mv((0, 0, 0), mode) / base.signal_mv((0, 0, 0), mode))
+            assert ratio_db == pytest.approx(-shift, abs=1e-9)
+        assert moved.reference_mv(4, "lf") == base.reference_mv(4, "lf")
+
+
+def test_matched_code_and_floor():
+    """a flat signal 1% above code 5's swing ends the match at 5; one 1% below code 0's at the floor"""
+    for scale, want in ((1.01 * 204e-3 * 1.0, (1, False)), (1.01 * 356e-3, (5, False)), (0.99 * 166e-3, (0, True))):
+        channel = lambda f, scale=scale: flat(f) * scale / adaptation.TRANSMIT_AMPLITUDE
+        front = adaptation.FrontEnd(channel, None, FIGURES, edge=adaptation.BENCH_EDGE)
+        assert front.matched_code() == want, scale
+
+
+def test_reach_loss_is_stage_3s_own():
+    """stage 3 losing 0.25 dB a code below 31 gives up exactly 0.25 (31 - c) dB; the excess at the
+    reach code falls by that much"""
+    front = adaptation.FrontEnd(flat, flat_response(0.25), FIGURES)
+    for code in (31, 20, 13, 1):
+        assert front.reach_loss_db(code) == pytest.approx(0.25 * (31 - code), abs=1e-9)
+        assert front.excess_db() - front.excess_db((31, 31, code)) == pytest.approx(0.25 * (31 - code), abs=1e-9)
+
+
+def test_reach_codes_part_the_channels():
+    """20 dB 7 dB over and 30 dB 2 dB over, 0.25 dB a code: codes 4 to 22 part them, best 2.5 dB at 13;
+    with the channels' excesses swapped no code does"""
+    from model import adapt_bench
+    loss = {c: 0.25 * (31 - c) for c in adapt_bench.STAGE3_CODES}
+    table = {"20db": dict(excess_code_db=7.0, loss_db=loss), "30db": dict(excess_code_db=2.0, loss_db=loss)}
+    codes = adapt_bench.reach_codes(table)
+    assert sorted(codes) == list(range(4, 23))
+    assert codes[13] == pytest.approx(2.5) and max(codes.values()) == pytest.approx(2.5)
+    swapped = {"20db": table["30db"], "30db": table["20db"]}
+    assert adapt_bench.reach_codes(swapped) == {}
+
+
+def test_reach_table_at_a_known_front_end():
+    """a flat 20 dB stand-in 1% above code 5's swing: matched at 5, its excess at full codes that of its
+    50 ps edges against the limiter's 30 ps, less 0.5 dB a code at the reach code"""
+    from model import adapt_bench
+    scale = 1.01 * 356e-3 / adaptation.TRANSMIT_AMPLITUDE
+    inputs = dict(fits={"20db": adaptation.Flat(scale)}, response=flat_response(0.5), figures=FIGURES, noise=4.5e-3)
+    row = adapt_bench.reach_table(inputs, 20)["20db"]
+    front = adaptation.FrontEnd(adaptation.Flat(scale), flat_response(0.5), FIGURES)
+    assert (row["code"], row["floor"]) == (5, False)
+    assert row["excess_code_db"] == pytest.approx(front.excess_db(swing_code=5))
+    assert row["margin_db"] == pytest.approx(row["excess_code_db"] - 5.5)
+    assert row["loss_db"][20] == pytest.approx(5.5)
+
+
+def test_settings_without_swen_fail():
+    front = adaptation.FrontEnd(flat, None, FIGURES)
+    s = settings()
+    del s["swen"]
+    with pytest.raises(adaptation.AdaptationError, match="swen"):
+        front.readings(s)
+
+
+def test_rtl_parameter_reads_sized_literals(tmp_path):
+    from model import adapt_bench
+    from model.icarus import LogicError
+    source = tmp_path / "top.sv"
+    source.write_text("module top #(\n  parameter int SETTLE = 407,   // wait\n  parameter logic [4:0] REACH_CODE = 5'd18,\n"
+                      "  parameter logic [7:0] MASK = 8'hA5, parameter B = 4'b1010\n) ();\nendmodule\n")
+    assert adapt_bench.rtl_parameter("SETTLE", source) == 407
+    assert adapt_bench.rtl_parameter("REACH_CODE", source) == 18
+    assert adapt_bench.rtl_parameter("MASK", source) == 0xA5
+    assert adapt_bench.rtl_parameter("B", source) == 10
+    with pytest.raises(LogicError, match="no parameter T_ADAPT"):
+        adapt_bench.rtl_parameter("T_ADAPT", source)
+
+
+def test_adapt_states_come_from_the_enum(tmp_path):
+    from model import adapt_cases
+    source = tmp_path / "adapt.sv"
+    source.write_text("typedef enum logic [3:0] {\n  IDLE, ZERO_TRIM, // first\n  SIGNAL\n} st_t;\n")
+    assert adapt_cases.adapt_states(source) == ("IDLE", "ZERO_TRIM", "SIGNAL")
+    source.write_text("module adapt; endmodule\n")
+    with pytest.raises(RuntimeError, match="no state enum"):
+        adapt_cases.adapt_states(source)
+
+
+def test_case_refuses_an_unknown_change():
+    from model import adapt_bench
+    with pytest.raises(ValueError, match="unknown changes swing"):
+        adapt_bench.case("x", "long", "ready", swing=4.0)
+
+
+def test_model_cases_are_cases_and_expect_their_endings():
+    from model import adapt_bench
+    specs = {spec["name"]: spec for spec in adapt_bench.CASES}
+    assert set(adapt_bench.MODEL_CASES) <= set(specs)
+    for name in adapt_bench.MODEL_CASES:
+        want = "out_of_reach" if specs[name]["channel"] == "30db" else "ready"
+        assert specs[name]["expect"] == want, name
+    assert specs["30db_lf_corner+25pct"]["lf_corner_factor"] == 1.25
+    assert specs["30db_swing-8.5db"]["swing_db"] == -8.5 and specs["20db_swing+4db"]["swing_db"] == 4.0
+    quiet = [spec for spec in adapt_bench.CASES if not spec["present"]]
+    assert {spec["limiter"] for spec in quiet} == set(adaptation.LIMITERS)
+    assert all(spec["expect"] == "timeout" for spec in quiet)
+
+
+def test_trace_plot_and_its_missing_input(tmp_path):
+    from model import adapt_trace
+    steps = [dict(us=10.0 * k, state=("ZERO_TRIM", "SIGNAL", "SEARCH")[k % 3], decision=("more", "less", "equal")[k % 3],
+                  a1=31 - k, a2=0, a3=0, en2=0, en3=0, sw=k % 16, swen=1, lf=1, cal=0, trim=k - 5) for k in range(12)]
+    result = dict(ready=1, oor=0, timeout=0, codes=[20, 0, 0], decisions=12, trace=steps)
+    for name in ("long", "short"):
+        (tmp_path / f"{name}.json").write_text(__import__("json").dumps(result))
+    out = tmp_path / "trace.png"
+    assert adapt_trace.main([str(tmp_path), str(out), "--run", "test run"]) == 0
+    assert out.stat().st_size > 1000
+    (tmp_path / "short.json").write_text(__import__("json").dumps(result | dict(trace=[])))
+    assert adapt_trace.main([str(tmp_path), str(out), "--run", "test run"]) == 1
+    (tmp_path / "short.json").unlink()
+    with pytest.raises(adapt_trace.TraceError, match="no result"):
+        adapt_trace.load_trace(tmp_path, "short")
+    (tmp_path / "long.json").write_text(__import__("json").dumps(result | dict(trace=steps[::-1])))
+    with pytest.raises(adapt_trace.TraceError, match="time order"):
+        adapt_trace.load_trace(tmp_path, "long")
