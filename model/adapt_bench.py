@@ -148,9 +148,10 @@ def reach_table(inputs, reach_code):
     for name, fit in inputs["fits"].items():
         front = adaptation.FrontEnd(fit, inputs["response"], inputs["figures"], noise=inputs["noise"])
         code, floor = front.matched_code()
-        excess, excess_code = front.excess_db(), front.excess_db(swing_code=code)
+        reach_swing = front.reach_swing_code()
+        excess, excess_code = front.excess_db(), front.excess_db(swing_code=reach_swing)
         loss = {c: front.reach_loss_db(c) for c in STAGE3_CODES}
-        table[name] = dict(matched_mv=front.matched_swing(), code=code, floor=floor,
+        table[name] = dict(matched_mv=front.matched_swing(), code=code, floor=floor, reach_swing=reach_swing,
                            signal_margin_mv=1e3 * front.signal_margin(), excess_db=excess, excess_code_db=excess_code,
                            loss_db=loss, margin_db=excess_code - loss[reach_code])
     return table
@@ -178,7 +179,7 @@ def print_model(inputs):
               f"matched at swing code {row['code']}{' (below the range: the floor)' if row['floor'] else ''}; "
               f"signal check {row['signal_margin_mv']:+.1f} mV above its threshold; high-frequency excess at codes "
               f"31,31,31 {row['excess_db']:+.2f} dB over the lf-matched reference, {row['excess_code_db']:+.2f} dB "
-              f"over swing code {row['code']}", flush=True)
+              f"over swing code {row['reach_swing']}, where the engagements' lf decisions leave it", flush=True)
         print(f"logic: {name} channel: stage 3's loss from 31 (dB) at codes "
               + ", ".join(f"{c} {row['loss_db'][c]:.2f}" for c in STAGE3_CODES), flush=True)
         print(f"logic: {name} channel: at reach code {reach_code} stage 3 gives up {row['loss_db'][reach_code]:.2f} dB; "

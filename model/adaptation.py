@@ -472,6 +472,17 @@ class FrontEnd:
         below = [code for code in range(len(self.swings)) if self.reference_mv(code, "lf") < signal]
         return (max(below), False) if below else (0, True)
 
+    def reach_swing_code(self):
+        """The swing code at the reach step: the match's, moved one code up or down by the `lf` decision
+        of each stage's engagement at (31, 0, 0), (31, 31, 0) and (31, 31, 31), the detectors matched."""
+        code, _ = self.matched_code()
+        for codes in ((31, 0, 0), (31, 31, 0), FULL):
+            if self.signal_mv(codes, "lf") > self.reference_mv(code, "lf"):
+                code = min(code + 1, len(self.swings) - 1)
+            else:
+                code = max(code - 1, 0)
+        return code
+
     def excess_db(self, codes=FULL, swing_code=None):
         """High-frequency power of the signal at `codes` over the reference, dB, the detectors matched:
         the reference at the lf-matched swing, or at a swing code."""
