@@ -55,7 +55,7 @@ def waits():
 
 
 CHANGES = dict(offset_mv=0.0, swing_db=0.0, lf_corner_factor=1.0, select_db=0.0, limiter="limited",
-               limiter_offset_mv=0.0)
+               limiter_offset_mv=0.0, zero_offset_mv=0.0)
 
 
 def case(name, channel_name, expect, hf=0.0, lf=0.0, present=True, eye_kind="worst", waits="short", **changes):
@@ -173,6 +173,10 @@ def print_model(inputs):
     """The model's assumptions, and per channel the swing match, the signal check's margin, the excess
     high-frequency power at full codes and the reach step at stage 3's reach code."""
     reach_code = rtl_parameter("REACH_CODE")
+    margin = rtl_parameter("SIG_MARGIN", RTL / "adapt.sv")
+    if margin != adaptation.THRESHOLD_CODES:
+        raise LogicError(f"the RTL's signal check lies {margin} codes above the zero trim, the model's "
+                         f"{adaptation.THRESHOLD_CODES}")
     table = reach_table(inputs, reach_code)
     for name, row in table.items():
         print(f"logic: {name} channel: swing that matches its lf level at codes 0 {row['matched_mv']:.1f} mV, "
@@ -282,9 +286,10 @@ def run(folder, cases, inputs=None, corner=None):
         reasons = judge(result, spec, scales[spec["waits"]])
         result["settle_us"] = result["settle_cycles"] * T_REF_US * scales[spec["waits"]]
         line = (f"logic: case {name}: state {result['state']}, ready {result['ready']}, out of reach {result['oor']}, "
-                f"time-out {result['timeout']}; codes {tuple(result['codes'])}, swing {result['swing']}, trim lf "
-                f"{result['trim_lf']} hf {result['trim_hf']} (at a limit: {result['trim_lim']}), "
-                f"{result['decisions']} decisions, adaptation {result['settle_us']:.1f} us")
+                f"time-out {result['timeout']}; codes {tuple(result['codes'])}, swing {result['swing']} (at a limit: "
+                f"{result['sw_lim']}), trim zero {result['trim_zero']} lf {result['trim_lf']} hf {result['trim_hf']} "
+                f"(at a limit: {result['trim_lim']}), reach code {result['reach_code']}, {result['decisions']} "
+                f"decisions, adaptation {result['settle_us']:.1f} us")
         failed_eye = None
         if spec["eye"] and result["ready"]:
             try:
@@ -307,6 +312,7 @@ def run(folder, cases, inputs=None, corner=None):
             if height < EYE_HEIGHT or (width is not None and width < EYE_WIDTH):
                 reasons.append("eye at the codes found below 40 mV or 0.3 UI")
         result["passed"] = not reasons
+        result["cpu_s"] = cpu_seconds() - start
         print(line, flush=True)
         print(f"logic: case {name} {'passed' if not reasons else 'FAILED: ' + '; '.join(reasons)} after "
               f"{cpu_seconds() - start:.1f} CPU seconds", flush=True)

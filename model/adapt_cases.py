@@ -122,7 +122,7 @@ async def adaptation_case(dut):
                      offset=1e-3 * case["offset_mv"], present=case["present"], noise=inputs["noise"],
                      swing_db=case["swing_db"], lf_corner_factor=case["lf_corner_factor"],
                      select_db=case["select_db"], limiter=case["limiter"],
-                     limiter_offset=1e-3 * case["limiter_offset_mv"])
+                     limiter_offset=1e-3 * case["limiter_offset_mv"], zero_offset=1e-3 * case["zero_offset_mv"])
     states = adapt_states()
     delay_ns = inputs["figures"]["det_cmp_decision_2mv_swap0_ns"]
     settle, cmp_wait = int(dut.SETTLE.value), int(dut.CMP_WAIT.value)
@@ -162,7 +162,9 @@ async def adaptation_case(dut):
         "clk_lost": int(dut.u_seq.clk_lost.value),
         "codes": [int(dut.a1.value), int(dut.a2.value), int(dut.a3.value)], "swing": int(dut.sw.value),
         "trim_lf": signed8(int(dut.u_adapt.trim_lf.value)), "trim_hf": signed8(int(dut.u_adapt.trim_hf.value)),
-        "trim_lim": int(dut.u_adapt.trim_lim.value), "settle_cycles": int(dut.u_seq.settle.value),
+        "trim_lim": int(dut.u_adapt.trim_lim.value), "sw_lim": int(dut.u_adapt.sw_lim.value),
+        "trim_zero": signed8(int(dut.u_adapt.trim_zero.value)), "reach_code": int(dut.REACH_CODE.value),
+        "settle_cycles": int(dut.u_seq.settle.value),
         "decisions": int(dut.u_adapt.decisions.value), "settle_param": settle, "cmp_wait_param": cmp_wait,
         "faults": front.faults, "trace": trace, "complete": True,
     }

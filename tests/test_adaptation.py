@@ -146,21 +146,31 @@ def test_cases_cover_both_channels_and_every_sign():
 def test_logic_around_a_flat_front_end(tmp_path):
     """scire_ctrl in Icarus around a flat channel and front end (alpha moves nothing) at the short
     waits: the 800 mV signal lies 0.8 dB above the limiter's largest swing, so the swing bisects to 15
-    and the high-frequency power stays 0.35 dB above the reference's (less the 0.4 dB of the slower
-    edges): stage 1 steps from 31 to 0 and the lane is ready at (0, 0, 0), the lf trim at the
-    mismatch's code; with no signal the adaptation times out"""
+    (at its limit) and the high-frequency power stays 0.35 dB above the reference's (less the 0.4 dB
+    of the slower edges): stage 1 steps from 31 to 0 and the lane is ready at (0, 0, 0), the zero trim
+    at the detectors' 3 mV zero offset (code 5), the lf trim at the mismatch's code; with no signal
+    the adaptation times out in the signal check, each decision in the trace"""
     from model import adapt_bench
     inputs = dict(fits={"long": adaptation.Flat(1.0)}, response=None, figures=FIGURES | {
         "det_cmp_decision_2mv_swap0_ns": 31.0}, noise=4.5e-3)
-    cases = [adapt_bench.case("flat", "long", "ready", lf=1.3, eye_kind=None),
+    cases = [adapt_bench.case("flat", "long", "ready", lf=1.3, eye_kind=None, zero_offset_mv=3.0),
              adapt_bench.case("flat_quiet", "long", "timeout", present=False, eye_kind=None)]
     done = {r["name"]: r for r in adapt_bench.run(tmp_path, cases, inputs, corner=object())}
-    front = adaptation.FrontEnd(adaptation.Flat(1.0), None, FIGURES, mismatch_db={"hf": 0.0, "lf": 1.3})
-    assert done["flat"]["passed"] and done["flat"]["codes"] == [0, 0, 0], done["flat"]
-    assert done["flat"]["swing"] == 15 and done["flat"]["decisions"] == 8 + 1 + 4 + 8 + 1 + 32, done["flat"]
+    front = adaptation.FrontEnd(adaptation.Flat(1.0), None, FIGURES, mismatch_db={"hf": 0.0, "lf": 1.3},
+                                zero_offset=3e-3)
+    flat = done["flat"]
+    assert flat["passed"] and flat["codes"] == [0, 0, 0], flat
+    assert flat["swing"] == 15 and flat["sw_lim"] == 1 and flat["decisions"] == 8 + 8 + 1 + 4 + 8 + 1 + 32, flat
     assert front.excess_db() == pytest.approx(-0.43, abs=0.05)
-    assert abs(done["flat"]["trim_lf"] - front.trim_code("lf", 4)) <= 1, done["flat"]
-    assert done["flat_quiet"]["passed"] and not done["flat_quiet"]["ready"], done["flat_quiet"]
+    assert abs(flat["trim_zero"] - 5) <= 1 and front.trim_code("lf", 0, enabled=False) == 5, flat
+    assert abs(flat["trim_lf"] - front.trim_code("lf", 4)) <= 1, flat
+    assert len(flat["trace"]) == flat["decisions"]
+    assert [step["state"] for step in flat["trace"][:9]] == ["ZERO_TRIM"] * 8 + ["LF_TRIM"]
+    assert all(step["swen"] == 0 for step in flat["trace"][:8]) and flat["trace"][8]["swen"] == 1
+    assert flat["trace"][16]["state"] == "SIGNAL" and flat["trace"][16]["trim"] == flat["trim_zero"] + 27
+    quiet = done["flat_quiet"]
+    assert quiet["passed"] and not quiet["ready"], quiet
+    assert {step["state"] for step in quiet["trace"][16:]} == {"SIGNAL"}
 
 
 def test_garbled_block_figure_fails():
@@ -387,15 +397,17 @@ def test_reach_codes_part_the_channels():
 
 
 def test_reach_table_at_a_known_front_end():
-    """a flat 20 dB stand-in 1% above code 5's swing: matched at 5, its excess at full codes that of its
-    50 ps edges against the limiter's 30 ps, less 0.5 dB a code at the reach code"""
+    """a flat 20 dB stand-in 1% above code 5's swing: matched at 5; the engagements' lf decisions read
+    more, less and more, so the reach step sees code 6; its excess over code 6, less 0.5 dB a code at
+    the reach code"""
     from model import adapt_bench
     scale = 1.01 * 356e-3 / adaptation.TRANSMIT_AMPLITUDE
     inputs = dict(fits={"20db": adaptation.Flat(scale)}, response=flat_response(0.5), figures=FIGURES, noise=4.5e-3)
     row = adapt_bench.reach_table(inputs, 20)["20db"]
     front = adaptation.FrontEnd(adaptation.Flat(scale), flat_response(0.5), FIGURES)
-    assert (row["code"], row["floor"]) == (5, False)
-    assert row["excess_code_db"] == pytest.approx(front.excess_db(swing_code=5))
+    assert (row["code"], row["floor"], row["reach_swing"]) == (5, False, 6)
+    assert row["excess_code_db"] == pytest.approx(front.excess_db(swing_code=6))
+    assert front.excess_db(swing_code=5) - front.excess_db(swing_code=6) == pytest.approx(20 * np.log10(394 / 356), abs=0.05)
     assert row["margin_db"] == pytest.approx(row["excess_code_db"] - 5.5)
     assert row["loss_db"][20] == pytest.approx(5.5)
 
