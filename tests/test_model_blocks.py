@@ -253,7 +253,7 @@ def test_a_missing_code_is_refused_by_name_where_the_logic_drives_it():
                 "stages": {stage: blocks.Transfers(f"stage {stage}", [(code, ones) for code in kept]) for stage in (1, 2, 3)}}
     response = pickle.loads(pickle.dumps(response))
     front = adaptation.FrontEnd(lambda f: 0.5 * np.ones(np.shape(f), dtype=complex), response, FIGURES)
-    driven = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=5, lf=0, cal=0, trim=0, swap=0)
+    driven = dict(a1=0, a2=0, a3=0, en2=0, en3=0, sw=5, swen=1, lf=0, cal=0, trim=0, swap=0)
     front.compare(driven)
     with pytest.raises(MeasurementError, match="no simulated transfer at code 10") as refused:
         front.compare(driven | {"a1": 10})
