@@ -140,20 +140,37 @@ def model_inputs(corner):
     return dict(fits=fits, response=response, figures=figures, noise=noise)
 
 
-def reach_table(inputs, reach_code):
-    """Per channel at the corner: the swing match, the signal check's margin, the excess at full codes,
-    stage 3's loss at every candidate code and the reach step's margin at `reach_code` (dB, positive
-    when the signal still reads more), all with the detectors matched."""
+def front_for(spec, fit, response, figures, noise):
+    """The front-end model of a case."""
+    return adaptation.FrontEnd(fit, response, figures, mismatch_db={"hf": spec["mismatch_hf_db"], "lf": spec["mismatch_lf_db"]},
+                               offset=1e-3 * spec["offset_mv"], present=spec["present"], noise=noise,
+                               swing_db=spec["swing_db"], lf_corner_factor=spec["lf_corner_factor"],
+                               select_db=spec["select_db"], limiter=spec["limiter"],
+                               limiter_offset=1e-3 * spec["limiter_offset_mv"], zero_offset=1e-3 * spec["zero_offset_mv"])
+
+
+def reach_row(front, reach_code):
+    """A front end's swing match, signal check margin, excess at full codes, stage 3's loss at every
+    candidate code and the reach step's margin at `reach_code` (dB, positive when the signal still
+    reads more), the detectors matched."""
+    code, floor = front.matched_code()
+    reach_swing, reached = front.reach_swing_code()
+    excess_code = front.excess_db(swing_code=reach_swing)
+    loss = {c: front.reach_loss_db(c) for c in STAGE3_CODES}
+    return dict(matched_mv=front.matched_swing(), code=code, floor=floor, reach_swing=reach_swing, reached=reached,
+                signal_margin_mv=1e3 * front.signal_margin(), excess_db=front.excess_db(), excess_code_db=excess_code,
+                loss_db=loss, margin_db=excess_code - loss[reach_code])
+
+
+def reach_table(inputs, reach_code, specs=()):
+    """reach_row of each channel at the corner, and of each case in specs by its name."""
     table = {}
     for name, fit in inputs["fits"].items():
-        front = adaptation.FrontEnd(fit, inputs["response"], inputs["figures"], noise=inputs["noise"])
-        code, floor = front.matched_code()
-        reach_swing = front.reach_swing_code()
-        excess, excess_code = front.excess_db(), front.excess_db(swing_code=reach_swing)
-        loss = {c: front.reach_loss_db(c) for c in STAGE3_CODES}
-        table[name] = dict(matched_mv=front.matched_swing(), code=code, floor=floor, reach_swing=reach_swing,
-                           signal_margin_mv=1e3 * front.signal_margin(), excess_db=excess, excess_code_db=excess_code,
-                           loss_db=loss, margin_db=excess_code - loss[reach_code])
+        table[name] = reach_row(adaptation.FrontEnd(fit, inputs["response"], inputs["figures"], noise=inputs["noise"]),
+                                reach_code)
+    for spec in specs:
+        front = front_for(spec, inputs["fits"][spec["channel"]], inputs["response"], inputs["figures"], inputs["noise"])
+        table[spec["name"]] = reach_row(front, reach_code) | dict(expect=spec["expect"])
     return table
 
 
@@ -169,6 +186,15 @@ def reach_codes(table):
     return codes
 
 
+def case_margin_db(row, code):
+    """A case's margin at the reach step with stage 3 at `code`: how far a ready case's signal reads
+    above the reference, or an out-of-reach case's below it; None when the search stops before it."""
+    if not row["reached"]:
+        return None
+    margin = row["excess_code_db"] - row["loss_db"][code]
+    return margin if row["expect"] == "ready" else -margin
+
+
 def print_model(inputs):
     """The model's assumptions, and per channel the swing match, the signal check's margin, the excess
     high-frequency power at full codes and the reach step at stage 3's reach code."""
@@ -177,13 +203,23 @@ def print_model(inputs):
     if margin != adaptation.THRESHOLD_CODES:
         raise LogicError(f"the RTL's signal check lies {margin} codes above the zero trim, the model's "
                          f"{adaptation.THRESHOLD_CODES}")
-    table = reach_table(inputs, reach_code)
+    specs = [spec for spec in CASES if spec["name"] in MODEL_CASES and spec["name"] not in inputs["fits"]
+             and spec["channel"] in inputs["fits"]]
+    table = reach_table(inputs, reach_code, specs)
     for name, row in table.items():
+        if "expect" in row:
+            margin = case_margin_db(row, reach_code)
+            print(f"logic: case {name}: swing matched at code {row['code']}{' (the floor)' if row['floor'] else ''}, "
+                  + (f"{row['excess_code_db']:+.2f} dB over swing code {row['reach_swing']} at full codes, "
+                     f"{margin:+.2f} dB on the {row['expect'].replace('_', ' ')} side of the reach step at code {reach_code}"
+                     if margin is not None else "the search stops before stage 3 engages"), flush=True)
+            continue
         print(f"logic: {name} channel: swing that matches its lf level at codes 0 {row['matched_mv']:.1f} mV, "
               f"matched at swing code {row['code']}{' (below the range: the floor)' if row['floor'] else ''}; "
               f"signal check {row['signal_margin_mv']:+.1f} mV above its threshold; high-frequency excess at codes "
               f"31,31,31 {row['excess_db']:+.2f} dB over the lf-matched reference, {row['excess_code_db']:+.2f} dB "
-              f"over swing code {row['reach_swing']}, where the engagements' lf decisions leave it", flush=True)
+              f"over swing code {row['reach_swing']}, where the engagements' lf decisions leave it"
+              f"{'' if row['reached'] else '; the search stops before stage 3 engages'}", flush=True)
         print(f"logic: {name} channel: stage 3's loss from 31 (dB) at codes "
               + ", ".join(f"{c} {row['loss_db'][c]:.2f}" for c in STAGE3_CODES), flush=True)
         print(f"logic: {name} channel: at reach code {reach_code} stage 3 gives up {row['loss_db'][reach_code]:.2f} dB; "

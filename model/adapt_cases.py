@@ -23,7 +23,8 @@ import cocotb.utils
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from model.adaptation import CONTROLS, FrontEnd
+from model.adapt_bench import front_for
+from model.adaptation import CONTROLS
 from model.icarus import RTL
 
 T_REF_NS = 6.4
@@ -117,12 +118,7 @@ async def adaptation_case(dut):
     with open(os.environ["ADAPT_INPUTS"], "rb") as handle:
         inputs = pickle.load(handle)
     name = case["name"]
-    model = FrontEnd(inputs["fit"], inputs["response"], inputs["figures"],
-                     mismatch_db={"hf": case["mismatch_hf_db"], "lf": case["mismatch_lf_db"]},
-                     offset=1e-3 * case["offset_mv"], present=case["present"], noise=inputs["noise"],
-                     swing_db=case["swing_db"], lf_corner_factor=case["lf_corner_factor"],
-                     select_db=case["select_db"], limiter=case["limiter"],
-                     limiter_offset=1e-3 * case["limiter_offset_mv"], zero_offset=1e-3 * case["zero_offset_mv"])
+    model = front_for(case, inputs["fit"], inputs["response"], inputs["figures"], inputs["noise"])
     states = adapt_states()
     delay_ns = inputs["figures"]["det_cmp_decision_2mv_swap0_ns"]
     settle, cmp_wait = int(dut.SETTLE.value), int(dut.CMP_WAIT.value)

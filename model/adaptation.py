@@ -473,15 +473,19 @@ class FrontEnd:
         return (max(below), False) if below else (0, True)
 
     def reach_swing_code(self):
-        """The swing code at the reach step: the match's, moved one code up or down by the `lf` decision
-        of each stage's engagement at (31, 0, 0), (31, 31, 0) and (31, 31, 31), the detectors matched."""
+        """(code, reached): the swing code at the reach step, the match's moved one code up or down by the
+        `lf` decision of each stage's engagement at (31, 0, 0), (31, 31, 0) and (31, 31, 31), and whether
+        the search gets there, as the next stage engages only while the last one at 31 reads less in
+        high-pass mode than the reference; the detectors matched."""
         code, _ = self.matched_code()
-        for codes in ((31, 0, 0), (31, 31, 0), FULL):
+        for stage, codes in enumerate(((31, 0, 0), (31, 31, 0), FULL), start=1):
             if self.signal_mv(codes, "lf") > self.reference_mv(code, "lf"):
                 code = min(code + 1, len(self.swings) - 1)
             else:
                 code = max(code - 1, 0)
-        return code
+            if stage < 3 and self.signal_mv(codes, "hf") > self.reference_mv(code, "hf"):
+                return code, False
+        return code, True
 
     def excess_db(self, codes=FULL, swing_code=None):
         """High-frequency power of the signal at `codes` over the reference, dB, the detectors matched:
