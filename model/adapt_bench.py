@@ -1,8 +1,10 @@
 """scire_ctrl's adaptation in Icarus, closed by cocotb around the front-end model at the corner.
 
 `model_inputs` runs the model's ngspice parts at the corner (front-end AC at every code, noise at
-codes 0, and the block benches of limamp, pwrdet, det_cmp, det_trim and det_sel) and fits the channels; `run` builds the
-top, runs each case in a simulation of its own (model/adapt_cases.py), judges it and prints it.
+codes 0, and the block benches of limamp, pwrdet, det_cmp, det_trim and det_sel) and fits the
+channels; `print_model` prints what the model predicts for the swing match, the signal check and the
+reach step at the RTL's reach code; `run` builds the top, runs each case in a simulation of its own
+(model/adapt_cases.py), judges it and prints it.
 """
 import json
 import os

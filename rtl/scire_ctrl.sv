@@ -9,7 +9,7 @@ module scire_ctrl #(
   // adapt: stage 3's code for the reach check; provisional, to be chosen from
   // the model at every corner so that the 20 dB channel passes and the 30 dB
   // channel fails
-  parameter logic [4:0] REACH_CODE = 5'd10
+  parameter logic [4:0] REACH_CODE = 5'd11
 ) (
   input  logic        clk_ref,     // 156.25 MHz from the host, free-running
   input  logic        clk_par,     // 312.5 MHz from clkdiv4
