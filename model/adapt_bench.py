@@ -39,10 +39,12 @@ def rtl_parameter(name, source=RTL / "scire_ctrl.sv"):
 
 # Waits. The cases whose settling time is a row (long, short, 30 dB, the comparator offset) run at the
 # RTL's own waits, SETTLE 407 and CMP_WAIT 20 clk_ref cycles, a decision 450 cycles. The other cases
-# run at about a tenth, SETTLE 41 and CMP_WAIT 4 (52 cycles), with the adaptation's time-out scaled
-# alike, and their settling times are scaled back. The model's readings do not depend on the wait
-# (the detectors are taken as settled), so the codes found are the same.
-SHORT = dict(SETTLE=41, CMP_WAIT=4)
+# run at about a seventh, SETTLE 41 and CMP_WAIT 10 (64 cycles), with the adaptation's time-out scaled
+# alike, and their settling times are scaled back. The model's readings do not depend on SETTLE (the
+# detectors are taken as settled), so the codes found are the same. CMP_WAIT less the synchroniser's
+# two cycles must still cover det_cmp's decision after each swap (37 ns at ss_hot).
+SHORT = dict(SETTLE=41, CMP_WAIT=10)
+SYNCHRONISER_CYCLES = 2
 
 
 def decision_cycles(parameters):
@@ -282,8 +284,12 @@ def run(folder, cases, inputs=None, corner=None):
         raise LogicError(f"the model at the corner failed: {error}") from error
     runners, scales = {}, {}
     every = waits()
+    decision_ns = max(inputs["figures"][f"det_cmp_decision_2mv_swap{swap}_ns"] for swap in (0, 1))
     for kind in sorted({spec["waits"] for spec in cases}):
         parameters = every[kind]
+        if (parameters["CMP_WAIT"] - SYNCHRONISER_CYCLES) * T_REF_US * 1e3 <= decision_ns:
+            raise LogicError(f"{kind} waits: CMP_WAIT {parameters['CMP_WAIT']} clk_ref cycles leave det_cmp less than "
+                             f"its {decision_ns:.1f} ns decision after a swap")
         runners[kind] = build(folder / f"sim_{kind}", parameters=parameters if kind != "real" else None)
         scales[kind] = decision_cycles(every["real"]) / decision_cycles(parameters)
         print(f"logic: {kind} waits: SETTLE {parameters['SETTLE']}, CMP_WAIT {parameters['CMP_WAIT']}, T_ADAPT "

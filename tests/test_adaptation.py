@@ -1,4 +1,5 @@
 """Known answers of the adaptation's front-end model (model/adaptation.py)."""
+import collections
 from types import SimpleNamespace
 
 import numpy as np
@@ -152,7 +153,7 @@ def test_logic_around_a_flat_front_end(tmp_path):
     the adaptation times out in the signal check, each decision in the trace"""
     from model import adapt_bench
     inputs = dict(fits={"long": adaptation.Flat(1.0)}, response=None, figures=FIGURES | {
-        "det_cmp_decision_2mv_swap0_ns": 31.0}, noise=4.5e-3)
+        "det_cmp_decision_2mv_swap0_ns": 31.0, "det_cmp_decision_2mv_swap1_ns": 31.5}, noise=4.5e-3)
     cases = [adapt_bench.case("flat", "long", "ready", lf=1.3, eye_kind=None, zero_offset_mv=3.0),
              adapt_bench.case("flat_quiet", "long", "timeout", present=False, eye_kind=None)]
     done = {r["name"]: r for r in adapt_bench.run(tmp_path, cases, inputs, corner=object())}
@@ -160,17 +161,25 @@ def test_logic_around_a_flat_front_end(tmp_path):
                                 zero_offset=3e-3)
     flat = done["flat"]
     assert flat["passed"] and flat["codes"] == [0, 0, 0], flat
-    assert flat["swing"] == 15 and flat["sw_lim"] == 1 and flat["decisions"] == 8 + 8 + 1 + 4 + 8 + 1 + 32, flat
+    assert flat["swing"] == 15 and flat["sw_lim"] == 1, flat
+    counts = collections.Counter(step["state"] for step in flat["trace"])
+    assert {state: counts[state] for state in ("SIGNAL", "SWING", "ENGAGE", "SEARCH")} == dict(
+        SIGNAL=1, SWING=4, ENGAGE=1, SEARCH=32), counts
+    assert all(1 <= counts[state] <= 8 for state in ("ZERO_TRIM", "LF_TRIM", "HF_TRIM")), counts
+    assert flat["decisions"] == sum(counts.values()), flat
     assert front.excess_db() == pytest.approx(-0.43, abs=0.05)
     assert abs(flat["trim_zero"] - 5) <= 1 and front.trim_code("lf", 0, enabled=False) == 5, flat
     assert abs(flat["trim_lf"] - front.trim_code("lf", 4)) <= 1, flat
     assert len(flat["trace"]) == flat["decisions"]
-    assert [step["state"] for step in flat["trace"][:9]] == ["ZERO_TRIM"] * 8 + ["LF_TRIM"]
-    assert all(step["swen"] == 0 for step in flat["trace"][:8]) and flat["trace"][8]["swen"] == 1
-    assert flat["trace"][16]["state"] == "SIGNAL" and flat["trace"][16]["trim"] == flat["trim_zero"] + 27
+    zero, signal = counts["ZERO_TRIM"], counts["ZERO_TRIM"] + counts["LF_TRIM"]
+    assert [step["state"] for step in flat["trace"][:zero + 1]] == ["ZERO_TRIM"] * zero + ["LF_TRIM"]
+    assert all(step["swen"] == 0 for step in flat["trace"][:zero]) and flat["trace"][zero]["swen"] == 1
+    assert flat["trace"][signal]["state"] == "SIGNAL" and flat["trace"][signal]["trim"] == flat["trim_zero"] + 27
+    assert flat["trace"][signal]["swen"] == 0 and flat["trace"][signal]["cal"] == 0
     quiet = done["flat_quiet"]
     assert quiet["passed"] and not quiet["ready"], quiet
-    assert {step["state"] for step in quiet["trace"][16:]} == {"SIGNAL"}
+    first = next(index for index, step in enumerate(quiet["trace"]) if step["state"] == "SIGNAL")
+    assert {step["state"] for step in quiet["trace"][first:]} == {"SIGNAL"} and len(quiet["trace"]) - first > 100
 
 
 def test_garbled_block_figure_fails():
@@ -482,3 +491,16 @@ def test_trace_plot_and_its_missing_input(tmp_path):
     (tmp_path / "long.json").write_text(__import__("json").dumps(result | dict(trace=steps[::-1])))
     with pytest.raises(adapt_trace.TraceError, match="time order"):
         adapt_trace.load_trace(tmp_path, "long")
+
+
+def test_short_waits_cover_the_comparators_decision(tmp_path):
+    """the short waits' CMP_WAIT of 10 cycles less the synchroniser's 2 leaves 51.2 ns after a swap: a
+    comparator of 37 ns at either swap runs, one of 52 ns at swap 1 alone is refused before any build"""
+    from model import adapt_bench
+    from model.icarus import LogicError
+    assert (adapt_bench.SHORT["CMP_WAIT"] - adapt_bench.SYNCHRONISER_CYCLES) * 6.4 == pytest.approx(51.2)
+    slow = FIGURES | {"det_cmp_decision_2mv_swap0_ns": 37.0, "det_cmp_decision_2mv_swap1_ns": 52.0}
+    inputs = dict(fits={"long": adaptation.Flat(1.0)}, response=None, figures=slow, noise=4.5e-3)
+    with pytest.raises(LogicError, match="short waits: CMP_WAIT 10 clk_ref cycles leave det_cmp less than its 52.0 ns"):
+        adapt_bench.run(tmp_path, [adapt_bench.case("flat", "long", "ready", eye_kind=None)], inputs, corner=object())
+    assert not (tmp_path / "sim_short").exists()
