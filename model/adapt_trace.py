@@ -8,6 +8,7 @@ trace); OUT is the PNG, whose title names the run.
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 OUTCOMES = {"more": ("^", "tab:green"), "less": ("v", "tab:red"), "equal": ("o", "tab:gray")}
@@ -78,7 +79,7 @@ def plot(folder, cases, out, run):
         decisions.legend(fontsize=7, loc="lower right")
         for axis in (alpha, swing, decisions):
             axis.grid(alpha=0.3)
-    figure.suptitle(f"adaptation training trace, {run}", fontsize=9)
+    figure.suptitle(textwrap.fill(f"adaptation training trace, {run}", 60 * len(cases)), fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=72)
     plt.close(figure)
