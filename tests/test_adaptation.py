@@ -101,7 +101,7 @@ def test_no_signal_reads_less_than_the_limited_noise():
 
 
 def test_missing_block_figure_fails():
-    for name in ("pwrdet_lf_out_200mv_v", "limamp_swing_code7_mv", "det_cmp_offset_swap1_mv", "pwrdet_hf_corner_mhz",
+    for name in ("pwrdet_lf_out_200mv_v", "limamp_swing_code7_mv", "limamp_gain_db", "det_cmp_offset_swap1_mv", "pwrdet_hf_corner_mhz",
                  "pwrdet_lf_corner_mhz", "det_trim_step_mv", "det_trim_range_low_mv", "det_trim_range_high_mv",
                  "det_trim_monotonic", "det_sel_diff_5g_db", "det_sel_a_gain_1g_db", "det_sel_b_gain_100m_db"):
         figures = {key: value for key, value in FIGURES.items() if key != name}
@@ -184,6 +184,7 @@ def test_logic_around_a_flat_front_end(tmp_path):
 
 def test_garbled_block_figure_fails():
     for changes, match in (({"det_trim_step_mv": "x"}, "not a number"), ({"pwrdet_hf_corner_mhz": float("nan")}, "finite"),
+                           ({"limamp_gain_db": "high"}, "not a number"),
                            ({"det_trim_step_mv": 0.0}, "not positive"), ({"det_trim_range_low_mv": 5.0}, "span"),
                            ({"pwrdet_lf_corner_mhz": -200.0}, "corner"), ({"det_sel_diff_1g_db": 0.5}, "b minus a")):
         with pytest.raises(adaptation.AdaptationError, match=match):
