@@ -218,23 +218,26 @@ row says so and the case stands in ``signoff/pending``.
        detector is bisected in each mode before every adaptation.
      - bench ``logic``: cocotb cases with the pair at ±1 and ±3 sigma in the four sign combinations
        on both channels, around the model with the plan's trim (all ready at tt, the long channel at
-       31, 12, 0 each time); ``det_sel`` and ``det_trim`` as drawn cells stand in ``signoff/pending``
+       31, 10, 0 each time at tt); ``det_sel`` and ``det_trim`` are drawn and placed (cases 42 and 52);
+       the pair's measured ``lf`` sigma, above the plan's 0.45 dB, stands in ``signoff/pending``
+       (``detector_offset``)
    * - 26
      - At full codes the 30 dB channel reads 1.0 to 2.8 dB more high-frequency power than the
        reference, so the loop would report it ready with a 52 mV, 0.20 UI eye.
      - blocks ``reach_30db``
      - A reach step raises the reference by a fixed ratio at full codes, and the signal must still
        read more.
-     - row ``reach_30db`` from bench ``model`` (out of reach at tt: 1.7 dB of excess against the
-       table's 4 dB), bench ``logic``'s 30 dB cases at 0 and ±3 sigma; the model prints
-       ``excess_hf_*_db`` at every corner; the other corners stand in ``signoff/pending``
+     - row ``reach_30db`` from bench ``model`` at every corner (the reach step is now stage 3's fixed
+       code, case 37), bench ``logic``'s 30 dB cases at 0 and ±3 sigma; the model prints
+       ``excess_hf_*_db`` and the reach table at every corner
    * - 27
      - With no signal the limiter turns the front end's noise into a full-swing reference, and the
        loop would report out of reach instead of a time-out.
      - wrong status
      - A signal-present check in ``lf`` mode at swing code 0, after the ``lf`` trim.
-     - bench ``logic``: no-signal cases with the limiter's limited noise at 0 and ±3 sigma (time-out
-       in the adaptation, never ready); the static limiter is not a case yet
+     - bench ``logic``: no-signal cases at 0 and ±3 sigma with the limiter's noise limited, at its
+       measured gain with 0 and 7.75 mV offset, and static (time-out at the signal check, never
+       ready; the check now reads against a zero trim, case 51)
    * - 28
      - PRBS obeys its recurrence at every offset, so a word slip does nothing, and a lane comparison
        that asks only for distinct stream lags lets two swapped streams pass.
@@ -284,7 +287,9 @@ row says so and the case stands in ``signoff/pending``.
      - The ``lf`` trim comes first, then the signal check; the high-pass trim follows the swing
        match.
      - bench ``logic``: the 30 dB channel with both modes at -3 sigma ends out of reach and no signal
-       at +3 sigma times out (tt; ``det_sel``'s gain limit is not a case yet)
+       at +3 sigma times out (tt); ``det_sel``'s b less a at its limit, ±0.1 dB (above the 3
+       sigma of bench ``det_sel``, 0.016 to 0.061 dB), with the pair at ±3 sigma: ``30db_hf+3s_lf+3s_select-0.1db`` and
+       ``30db_hf-3s_lf-3s_select+0.1db`` end out of reach
    * - 34
      - A trim of ±36 mV left nothing for ``det_sel``'s insertion or for the mismatch's growth at
        125 C, and a code at its limit looked like a normal result.
@@ -313,36 +318,46 @@ row says so and the case stands in ``signoff/pending``.
      - false ready on a closed eye
      - The reach margin is taken from stage 3, set to a fixed reach code that gives up about 4 dB,
        chosen from the model at every corner.
-     - comes with the training's close at every corner; stands in ``signoff/pending`` (``logic``)
+     - bench ``model`` at every corner (``MODEL_CASES`` of ``model/adapt_bench.py``: ``30db``,
+       ``30db_swing-8.5db``, ``30db_swing+4db``, ``30db_lf_corner-25pct`` and ``+25pct`` out of reach;
+       ``long_swing+4db`` and ``20db_swing+4db`` ready; code 11's smallest margin 0.43 dB) and bench
+       ``logic`` (``20db``, ``30db_hf+3s_lf+3s``, ``30db_hf-3s_lf-3s``)
    * - 38
      - At ss_hot the 30 dB channel's ``lf`` level at codes 0 lies 0.2 mV from the limiter's smallest
        swing at the detectors, within the comparator's offset, so the signal check waits to its
        time-out.
      - blocks ``reach_30db`` at ss_hot
      - The signal check's threshold is taken from a zero trim of the detectors (case 51).
-     - comes with the training's close (``signoff/pending``, ``logic``); with the 8-bit trim and the
-       drawn detector figures, row ``reach_30db`` from bench ``model`` ends out of reach at every
-       corner, ss_hot included
+     - bench ``model`` at every corner: ``30db`` and its swing and ``lf`` corner variants end out of
+       reach at the reach step, not at the signal check (row ``reach_30db``); bench ``logic``:
+       ``30db_hf+3s_lf+3s_select-0.1db`` and ``30db_hf-3s_lf-3s_select+0.1db``
    * - 39
      - The checker counted mismatches only while locked and dropped lock on a run of 7 zeros, so a
        100-word burst counted 164 errors.
      - a lane with errors reads nearly error-free
      - After lock the checker free-runs and counts each wrong bit once, with a sticky lock-lost bit.
-     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+     - bench ``logic``, ``model/checker_cases.py``: ``errors_prbs7`` and ``errors_prbs31`` (single
+       errors and bursts of 1 to 100 words counted exactly), ``zero_runs``, ``bad_lanes_prbs7`` and
+       ``bad_lanes_prbs31`` (dead, inverted and foreign lanes never read error-free; the inverted lane
+       sets lock lost, while a dead or foreign lane after lock keeps lock and counts about 32 bits a
+       word, because only more than 48 of 64 re-seeds)
    * - 40
      - Copying the live count across the clock domains, or removing the LOCK time-out, passed every
        logic test.
      - the tests cannot fail on cases 29 and 35
      - New cocotb cases: the copied count equals the held one, swapped streams end in the LOCK
        time-out, a word clock that never starts ends in its own time-out.
-     - comes with the training's close; stands in ``signoff/pending`` (``logic_bench``)
+     - bench ``logic``, ``model/checker_cases.py``: a monitor in every case (each copy equals the held
+       count, which stood still for at least three ``clk_ref`` cycles), ``swapped_streams``
+       (to_state 4), ``word_clock_never_starts`` (to_state 2)
    * - 41
      - A restart stopped ``clk_word`` before the checker's enable cleared, so lock and the count kept
        the last run's values.
      - stale status
      - The count clears on restart, and lock is taken only after the checker's enable has been high
        for a few cycles.
-     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+     - bench ``logic``, ``model/checker_cases.py``: ``restart_after_errors`` (no old count, lock or
+       lock lost at any ``clk_ref`` cycle after the restart)
    * - 42
      - ``det_trim`` was monotonic with a largest step of 0.96 mV only without mismatch; in samples at
        ss_hot its largest step reached 1.59 mV and two steps nearly vanished at the 64-unit top bit.
@@ -415,15 +430,19 @@ row says so and the case stands in ``signoff/pending``.
      - false out of reach
      - No verdict at the swing's floor: the swing stays at code 0, STATUS reports it, and the reach
        step judges.
-     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+     - bench ``model`` at every corner: ``long_swing+4db`` and ``20db_swing+4db`` end ready (at
+       ss_hot with the swing at its limit); bench ``logic``: ``long_swing+4db``, ``short_swing+4db``
    * - 51
      - A signal threshold lowered from the ``lf`` trim could fall below the detectors' zero, so no
        signal would pass the check at -2.5 sigma.
      - wrong status
      - A zero trim with ``swing_dac`` off and ``cal`` high; the threshold is that code plus 27.
        ``swing_dac`` has its ``en`` input for it.
-     - ``swing_dac``'s ``en`` in bench ``limamp``; the sequence comes with the training's close
-       (``signoff/pending``, ``logic``)
+     - ``swing_dac``'s ``en`` in bench ``limamp``; bench ``logic``: ``no_signal_hf+3s_lf+3s`` and
+       ``-3s``, with the limiter's noise limited, at its measured gain with 0 and 7.75 mV offset, and
+       static (``no_signal_gain_offset0mv_*``, ``no_signal_gain_offset7.75mv_*``,
+       ``no_signal_static_*``): time-out at the signal check; ``tests/test_adaptation.py`` (the zero
+       trim's code for a 3 mV zero offset in Icarus)
    * - 52
      - At the short channel's matched swing the one-instance detectors' 3 sigma demands more than
        ±72 mV of trim at 125 C, and ``det_sel``'s insertion ahead of one detector only takes more.
@@ -439,4 +458,5 @@ row says so and the case stands in ``signoff/pending``.
      - the test fails a correct checker
      - After lock the checker free-runs from the locked state and counts each wrong bit once; it
        re-seeds only after four words in a row with more than 48 of 64 bits wrong.
-     - comes with the training's close; stands in ``signoff/pending`` (``logic``)
+     - bench ``logic``, ``model/checker_cases.py``: ``errors_prbs7``, ``errors_prbs31`` (bursts of 1 to
+       100 random words counted exactly, up to 28,097 bits)

@@ -704,6 +704,51 @@ Figures are from schematic simulations at the corner named.
   have. The specification's eye rows keep the statistical eye with its stated noise and jitter, and the
   eyes with the offsets taken out are the project's own rows, which stand in `signoff/pending`.
 
+- **Earlier runs of the model's front end** (kept from the datasheet's history).
+
+In the CI run of a477f7e the model bench's front-end AC at tt took 839 CPU seconds, because some
+codes' operating points fell to ngspice's transient fallback and at least one failed outright; cut
+down and run again by hand, ngspice then skipped that code's AC and wrote the previous code's under
+its name (`doc/failures.md`, Model). The slicer now has a 100 kohm bleed from each latch and data
+pair's emitter node to `vee`, so every held pair keeps a DC level with the bench clock held, and the
+front end's 32 codes run in Gray order, one DAC bit a step. Run by hand on commit 6912a7d's cells,
+every code then converged at tt, ss_hot and ss_cold (213 to 289 CPU seconds), but code 24 failed at
+ff_cold. That slicer then failed the lane at ss_hot and ff_cold in the CI run of a452237, and the
+slicer is back to commit 5fd608b's cell, without the bleeds. A code whose operating point fails in
+the chain now runs again on its own from a `.nodeset` of a neighbour's operating point (one DAC bit
+away in one stage), and if it still fails the model bench fails; `front_failed_codes` (held at 0 by
+the project's own row) counts the codes whose transfer could not be simulated, and
+`front_retried_codes` those that needed the retry (2 at tt, codes 10 and 17). Every other ngspice run
+of the model is refused if its log holds a failed operating point, and a noise deck whose operating
+point fails runs again from a neighbour's in the same way.
+
+The slicer's offset sigma is 1.80 mV at tt and 1.37 mV at ff_cold. Before both slicers tracked in
+the front end's decks, codes 10 and 17 at tt needed a retry from a neighbour's operating point (327 CPU
+seconds), and on the cells with the detector pair placed code 12 failed from all four neighbours, so
+the bench failed (`doc/failures.md`, Model). With both slicers tracking, every code converged in the
+chain at tt, ss_cold and ff_cold. A seed whose data path deck fails an operating point runs again code
+by code; such a failure costs 65 to 300 CPU seconds in ngspice's fallbacks, and the data path's offsets
+took 1,027 of the bench's 1,448 CPU seconds in ngspice at tt, so they are now taken at the short and
+long channels' codes only, each seed and set from the nominal operating point, and without the
+adaptation blocks, which load obuf only with base currents (two seeds at tt moved by 0.05 mV at most,
+and a deck took 1 CPU second against 36 on the stock ngspice build).
+
+The channel fit is now held at the ladder's DC gain with no constant term (design review 31). On
+the schematic blocks at tt (`signoff sim signoff/scire.toml model --corner tt`, commit 951c329 against
+its parent) it moved the model's figures as follows: worst fit error 0.053 dB (0.019 before), losses
+4.00 and 15.99 dB (4.00 and 16.00), long-channel eye 352.1 mV and 0.63 UI (354.0, 0.64), short 629.6 mV
+and 0.83 UI at codes 13, 0, 0 (628.6, 0.82 at 14, 0, 0), 20 dB 298.2 mV and 0.58 UI (301.0, 0.59), 30 dB
+73.7 mV and 0.25 UI (75.9, 0.25). The fit's worst error against its ladder to 40 GHz is 27.3 dB, on
+the long channel, whose error passes 1 dB at 19 GHz where that ladder is 43 dB down and reaches 27 dB
+at 40 GHz where it is 81 dB down; the largest residual there is 40.7 dB under the DC gain (short
+channel, which follows its ladder within 1.33 dB to 40 GHz).
+Through the front end's AC at tt, the old fit's noise-free worst-case opening read 8 mV over the
+ladder's own S21 on the 30 dB channel (139.4 against 131.6 mV) and 13.6 mV over on the 20 dB channel;
+the new fit reads within 0.6 mV of the ladder's on all four channels. Measured again on the files of
+the CI run of a477f7e without a new simulation, the lane's model eye moves by -0.01, +0.56, +0.22 and
++0.02 mV (tt, ss_hot, ss_cold, ff_cold) and `model_error_pct` to 0.88, 4.04, 2.60 and 2.60 %; both
+eyes there took bits 160 to 545 at every corner, so the shared bit range changes nothing in that run.
+
 ## Logic
 
 Timing figures are from Yosys (`synth`, `abc` on the kit's slow library, 1.08 V and 125 C) and OpenSTA
@@ -760,3 +805,72 @@ at 156.25 MHz with ideal clocks and no wires, run by hand outside the flow.
   Fix: the logic bench catches it as a failed simulation and takes its figure only from the result
   file that the case writes at its end, so a crashed or cut-short simulation exits 1 with no figure
   (tested with a port that the top lacks, a missing `iverilog` and a source that does not parse).
+
+## Lane cost
+
+The aim is a third of the old lane's CPU seconds (commit 09a2ec0); `signoff/pending` (`lane_cost`) holds
+the latest comparison. The runs below were gathered as the lane was redrawn.
+
+Run side by side at ss_cold, each through `signoff sim` with one core on the session build of
+ngspice, the old lane (commit 09a2ec0) took 828.1 CPU seconds for its main run (0 errors in 448 bits)
+and the lane with the detector pair placed 382.0 (0 in 416), a ratio of 0.46, or 0.50 a compared bit,
+against the aim of a third (`signoff/pending`, `lane_cost`). At the review before these cells the
+same comparison gave 1,169.1 and 456.9 CPU seconds, 0.39. The two added `det_sel`, the redrawn
+`pwrdet` pair (48 HBTs a detector against 7) and the keepers in `deser14` (74 transistors a
+deserialiser against 58) account for the rise; the keepers alone were measured at about a tenth more
+in a cut-down deck of the CMOS. The older comparisons below ran on the stock build of ngspice in CI.
+
+The table gives the lane's main ngspice run in CPU seconds on this machine (8 cores). The old lane
+(commit 09a2ec0, standard-cell deserialiser, 62 ns) ran its four corners side by side with other block
+benches; this lane's figures are from the CI run above (60 ns), its four corners side by side with the
+rest of the sign-off. Both ran with a load of 7 to 13 processes on the 8 cores, which is why the old
+lane took more than the 1,622 to 2,354 CPU seconds that it took where it landed; the two runs were not
+made at the same time, so each ratio carries the load's spread (one unchanged deck moved by 9 % with
+the load).
+
+| corner | old lane, 62 ns | this lane, 60 ns | ratio |
+|---|---|---|---|
+| tt | 4,921 | 1,576 | 0.32 |
+| ss_hot | 4,378 | 1,407 | 0.32 |
+| ss_cold | 5,704 | 1,928 | 0.34 |
+| ff_cold | 6,559 | 2,144 | 0.33 |
+
+ss_cold missed the aim of a third by a little on these figures, so the two lanes then ran at ss_cold at
+the same time on this machine, each through `signoff sim` with one core (from 14:00, beside block
+benches, a load of 10 to 18 on the 8 cores; the old lane's time-out raised in a scratch copy of its
+configuration): the old lane (commit 09a2ec0, 62 ns) took 4,650 CPU seconds, and the lane on commit
+9becf37's cells (a nine-instance slicer that was later taken out again, 60 ns) 1,431.5, a ratio of 0.31. That lane gave 0 errors
+in 416 bits, a 500.3 mV, 0.78 UI eye at the slicer input and 0.56 % model error; the old one 0 errors
+in 448 bits and 488.2 mV, 0.80 UI. The lane on the cells that it carries now (commit 5fd608b's) took
+1,713 CPU seconds at ss_cold two hours earlier, under a heavier load (0.37 against 4,650), so its ratio
+at ss_cold is not settled (`signoff/pending`, `lane_cost`). The steps that brought the cost down:
+the hand-drawn CMOS deserialiser and divider (529 transistors against 2,704), a start 2 ns shorter,
+the slicers' neutralisation as two Nx=6 devices a side (40 fewer HBTs in the lane), and the solver
+tolerances below. In the CI run of b0ccb78, before the last two, the lane's main run took 1,657,
+1,486, 1,986 and 2,373 CPU seconds (58 ns).
+
+A tt lane of the new CMOS with the old start (60 ns), run beside the old lanes, took 2,089 CPU
+seconds. Cut-down decks of the first 10 ns at tt (`uic`, the lane's options) show where the time
+goes: the whole lane 211 s, without `clkdiv4` and the eight `deser14` 135 s, also without the
+adaptation blocks 123 s. The CML path and its bias take about two thirds of what is left, because every
+device is evaluated at the 3 ps steps that the 5 GHz edges need (about 3,150 time points and 10,600
+Newton iterations in 10 ns). A DC operating point of the whole lane and `reltol=1e-3` both stopped the
+run (`doc/failures.md`, Lane).
+
+Device evaluation takes 82 % of a run, so the cost follows the Newton iterations. The lane now runs
+with twice ngspice's default `trtol` (14), `abstol=1e-9` and `vntol=1e-5`, which over the first 14 ns
+take 0.76 (tt) and 0.80 (ff_cold) of the iterations and move the slicer input by at most 4.5 mV and
+0.5 ps. The whole lane through `signoff sim`, each corner run side by side with an untouched checkout
+of commit 41e0a60 (60 ns, a load of about 7 on the 8 cores):
+
+| corner | CPU s, 41e0a60 | CPU s, these options | ratio | errors, bits (41e0a60; these) | eye, mV and UI (41e0a60; these) | model error, % (41e0a60; these) |
+|---|---|---|---|---|---|---|
+| tt | 2,082 | 1,610 | 0.77 | 0 in 416, 0 in 416 | 424.7, 0.83; 424.4, 0.83 | 1.30; 1.37 |
+| ff_cold | 2,538 | 2,047 | 0.81 | 0 in 416, 0 in 416 | 492.2, 0.86; 491.6, 0.86 | 2.57; 2.70 |
+
+Scaled by these ratios, the CI run of b0ccb78 (58 ns, times 60/58) comes to 0.27 of the old lane at
+tt and 0.30 at ff_cold, against the 0.32 and 0.33 that the CI run above gives directly. With these
+options, run beside the ff_cold pair and then beside a CI run (no run of
+41e0a60 beside them), ss_hot had 0 errors in 416 bits, a 320.1 mV, 0.78 UI eye and a 4.4 % model
+error in 1,348 CPU seconds, and ss_cold 0 in 416, 486.9 mV, 0.80 UI and 2.5 % in 1,828 (a64209b:
+488.3 mV, 0.80 UI on the same window).
