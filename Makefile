@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells setup test lane model plots review crossed clean
+.PHONY: all cells setup test lane model plots review crossed sweep clean
 
 all: cells
 
@@ -85,6 +85,29 @@ $(CROSSED:%=build/crossed/%): setup cells
 	  echo "crossed: $$bench at $$corner ended $$(date +%T), exit $$status, $$cpu CPU seconds"; \
 	  [ $$status -eq 0 ] || echo " $$bench/$$corner" >> $@.failed; \
 	done
+
+# the channel sweep of doc/channel_sweep.md, outside CI: benches/sweep.toml's bench at tt and ss_hot,
+# side by side, each through signoff sim with one core; the logs and each corner's table stay in
+# build/sweep, and build/sweep/tables.md joins the tables. The target fails when a corner fails to
+# run or a case misses the aim.
+SWEEP_CORNERS := tt ss_hot
+sweep: setup cells
+	@rm -rf build/sweep && mkdir -p build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+	  ( echo "sweep: $$corner started $$(date +%T)"; \
+	    /usr/bin/time -f "%U %S" -o build/sweep/$$corner.cpu \
+	      signoff sim benches/sweep.toml sweep --corner $$corner --out build/sweep/$$corner -j 1 \
+	      > build/sweep/$$corner.txt 2>&1; echo $$? > build/sweep/$$corner.exit; \
+	    cpu=$$(tail -n 1 build/sweep/$$corner.cpu | awk '{print $$1 + $$2}'); \
+	    echo "sweep: $$corner ended $$(date +%T), exit $$(cat build/sweep/$$corner.exit), $$cpu CPU seconds" ) & \
+	done; wait
+	@failed=""; for corner in $(SWEEP_CORNERS); do \
+	  table=build/sweep/$$corner/spec/sweep/$$corner/sweep_$$corner.md; \
+	  if [ "$$(cat build/sweep/$$corner.exit)" = 0 ] && [ -s $$table ]; then cat $$table; echo; \
+	  else failed="$$failed $$corner"; fi; done > build/sweep/tables.md; \
+	  grep -h "^Cases that miss" build/sweep/tables.md; echo "sweep: tables in build/sweep/tables.md"; \
+	  [ -z "$$failed" ] || { echo "sweep: failed to run at$$failed; see build/sweep/*.txt"; exit 1; }; \
+	  ! grep -q "^Cases that miss the aim: [1-9]" build/sweep/tables.md || { echo "sweep: cases miss the aim"; exit 1; }
 
 clean:
 	rm -rf build

@@ -17,6 +17,9 @@ OFFSET_SIGMAS = 4
 EYE_CHANNELS = ("short", "long", "20db", "30db")
 OFFSET_CHANNELS = ("short", "long")
 PLOTTED = ("short", "long")
+# channels whose eye rows are taken at the codes that the logic's adaptation found at the corner; the
+# others' at the best reachable codes
+FOUND_CHANNELS = ("short", "long")
 
 
 def offset_4sigma(path_offsets, slicer_offsets):
@@ -42,17 +45,18 @@ def lane_waveform(name, fit, response, codes, bits, start):
     return waveform_time + start + eye.UNIT_INTERVAL / 2, waveform
 
 
-def lane_prediction(corner, name, codes, bits, start, settle):
+def lane_prediction(corner, name, codes, bits, start, settle, fit=None, response=None):
     """The model's slicer-input eye for the lane's own bits and window, without noise or jitter as
     ngspice's devices are silent, where the bench clock must sit to sample its centre, and the
     waveform itself, so that `prediction_eye` can measure it again over the lane's own bits.
 
     The latency and eye are measured as the lane measures its transistors' waveform. The clock's
     rising crossing at the slicers lies the clock buffer's delay after the bench source's, which
-    crosses 10 ps into its 20 ps edge.
+    crosses 10 ps into its 20 ps edge. The channel's fit and the front end's transfers are made here
+    unless given (the lane gives those that its adaptation ran on).
     """
-    fit = channel.fit_channel(name)
-    response = blocks.front_response(corner, sorted(set(codes)))
+    fit = channel.fit_channel(name) if fit is None else fit
+    response = blocks.front_response(corner, sorted(set(codes))) if response is None else response
     time, waveform = lane_waveform(name, fit, response, codes, bits, start)
     stop = start + (bits.size - 1) * eye.UNIT_INTERVAL
     opening = window_eye(time, waveform, bits, start, settle, stop, eye.UNIT_INTERVAL)
@@ -66,6 +70,15 @@ def prediction_eye(predicted, bits, settle, span):
     eye took: both eyes then hold the same bits, each at its own latency."""
     return window_eye(predicted["time"], predicted["waveform"], bits, predicted["start"], settle, predicted["stop"],
                       eye.UNIT_INTERVAL, span=span)
+
+
+def eye_code_sets(name, found, best):
+    """The codes of a channel's eyes by the suffix of their figures: a channel of FOUND_CHANNELS has its
+    rows ("") at the codes that the logic found there, none when it did not end ready, and "best" at the
+    best reachable codes; any other channel has its rows at the best reachable codes."""
+    if name not in FOUND_CHANNELS:
+        return {"": tuple(best)}
+    return ({"": tuple(found[name])} if name in found else {}) | {"best": tuple(best)}
 
 
 def main():
@@ -91,40 +104,6 @@ def main():
         for stage in range(1, blocks.STAGES + 1):
             figures[f"stage{stage}_boost_db"] = blocks.boost_db(response, stage, FULL)
 
-        run = f"model from schematic blocks at {corner.name}\nmade by signoff sim signoff/scire.toml model --corner {corner.name}"
-        eye_codes = {}
-        for name in EYE_CHANNELS:
-            codes, opening = best_codes(fits[name], response)
-            print(f"model: {name} channel, codes {codes} open {1e3 * opening:.1f} mV without noise", flush=True)
-            result, noise = model_eye(corner, fits[name], response, codes, name)
-            if name in PLOTTED:
-                title = f"{name} channel, codes {codes}, {run}"
-                eye.plot_eye(result, corner.folder / f"eye_{name}.png", title)
-                if name == "long":
-                    eye.plot_bathtub(result, corner.folder / "bathtub_long.png", title)
-            eye_codes[name] = codes
-            figures[f"eye_height_{name}_mv"] = 1e3 * result.height
-            figures[f"eye_width_{name}_ui"] = result.width
-            figures[f"noise_{name}_mv"] = 1e3 * noise
-            for stage, code in enumerate(codes, start=1):
-                figures[f"alpha{stage}_{name}"] = code
-
-        print(f"model: {corner.name}, slicer offsets", flush=True)
-        offsets = blocks.slicer_offsets(corner)
-        figures["slicer_offset_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
-
-        # the data path's offset at each eye's codes, and both offsets taken out of each eye's height
-        print(f"model: {corner.name}, data path offsets at the eyes' codes", flush=True)
-        paths = blocks.path_offsets(corner, [eye_codes[name] for name in OFFSET_CHANNELS])
-        for name in OFFSET_CHANNELS:
-            codes = eye_codes[name]
-            offset = offset_4sigma(paths[codes], offsets)
-            figures[f"path_offset_4sigma_{name}_mv"] = 1e3 * OFFSET_SIGMAS * float(np.std(paths[codes], ddof=1))
-            figures[f"path_offset_mean_{name}_mv"] = 1e3 * float(np.mean(paths[codes]))
-            figures[f"offset_4sigma_{name}_mv"] = 1e3 * offset
-            figures[f"eye_height_{name}_with_offset_mv"] = height_with_offset(figures[f"eye_height_{name}_mv"],
-                                                                              1e3 * offset)
-
         # the adaptation's blocks, for the loop that the logic closes
         for name in adaptation.ADAPTATION_BENCHES:
             print(f"model: {corner.name}, block bench {name}", flush=True)
@@ -134,8 +113,10 @@ def main():
                 raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
             figures |= {f"{name}_{figure}": printed[figure] for figure in adaptation.ADAPTATION_BENCHES[name]}
 
-        # the logic's adaptation around the model at this corner (model/adapt_bench.py)
-        print(f"model: {corner.name}, the logic's adaptation on the long, short and 30 dB channels", flush=True)
+        # the logic's adaptation around the model at this corner (model/adapt_bench.py), whose codes the
+        # eye rows of FOUND_CHANNELS are taken at
+        print(f"model: {corner.name}, the logic's adaptation on the {', '.join(adapt_bench.MODEL_CASES)} cases",
+              flush=True)
         inputs = dict(fits=fits, response=response, figures=figures,
                       noise=blocks.front_noise(corner, (0, 0, 0), "codes0"))
         for name in EYE_CHANNELS:
@@ -143,14 +124,57 @@ def main():
             figures[f"excess_hf_{name}_db"] = front.excess_db()
         cases = {spec["name"]: spec for spec in adapt_bench.CASES if spec["name"] in adapt_bench.MODEL_CASES}
         ended = {r["name"]: r for r in adapt_bench.run(corner.folder / "adapt", cases.values(), inputs, corner)}
-        for name in ("long", "short"):
-            if ended[name]["ready"]:
+        found = {}
+        for name in FOUND_CHANNELS:
+            if ended[name]["ready"] and ended[name]["lock"]:
                 figures[f"settle_{name}_us"] = ended[name]["settle_us"]
+                found[name] = tuple(int(code) for code in ended[name]["codes"])
             else:
-                print(f"model: the {name} channel's adaptation did not end ready, so it has no settling time",
-                      flush=True)
+                print(f"model: the {name} channel's adaptation did not end ready, so it has no settling time and "
+                      f"no eye rows at the codes found", flush=True)
         figures["out_of_reach_30db"] = int(ended["30db"]["oor"] == 1 and not ended["30db"]["ready"])
         figures["adaptation_cases_failed"] = sum(not r["passed"] for r in ended.values())
+
+        # the eyes: the rows of FOUND_CHANNELS at the codes found, the best reachable codes' eye beside
+        run = f"model from schematic blocks at {corner.name}\nmade by signoff sim signoff/scire.toml model --corner {corner.name}"
+        eye_codes = {}
+        for name in EYE_CHANNELS:
+            best, opening = best_codes(fits[name], response)
+            print(f"model: {name} channel, best reachable codes {best} open {1e3 * opening:.1f} mV without noise",
+                  flush=True)
+            for suffix, codes in eye_code_sets(name, found, best).items():
+                tag = f"_{suffix}" if suffix else ""
+                result, noise = model_eye(corner, fits[name], response, codes, f"{name}{tag}")
+                figures[f"eye_height_{name}{tag}_mv"] = 1e3 * result.height
+                figures[f"eye_width_{name}{tag}_ui"] = result.width
+                figures[f"noise_{name}{tag}_mv"] = 1e3 * noise
+                for stage, code in enumerate(codes, start=1):
+                    figures[f"alpha{stage}_{name}{tag}"] = code
+                if suffix:
+                    continue
+                eye_codes[name] = codes
+                if name in PLOTTED:
+                    title = f"{name} channel, codes {codes}{' found by the logic' if name in found else ''}, {run}"
+                    eye.plot_eye(result, corner.folder / f"eye_{name}.png", title)
+                    if name == "long":
+                        eye.plot_bathtub(result, corner.folder / "bathtub_long.png", title)
+
+        print(f"model: {corner.name}, slicer offsets", flush=True)
+        offsets = blocks.slicer_offsets(corner)
+        figures["slicer_offset_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
+
+        # the data path's offset at the codes of each eye row, and both offsets taken out of its height
+        print(f"model: {corner.name}, data path offsets at the eye rows' codes", flush=True)
+        offset_channels = [name for name in OFFSET_CHANNELS if name in eye_codes]
+        paths = blocks.path_offsets(corner, [eye_codes[name] for name in offset_channels])
+        for name in offset_channels:
+            codes = eye_codes[name]
+            offset = offset_4sigma(paths[codes], offsets)
+            figures[f"path_offset_4sigma_{name}_mv"] = 1e3 * OFFSET_SIGMAS * float(np.std(paths[codes], ddof=1))
+            figures[f"path_offset_mean_{name}_mv"] = 1e3 * float(np.mean(paths[codes]))
+            figures[f"offset_4sigma_{name}_mv"] = 1e3 * offset
+            figures[f"eye_height_{name}_with_offset_mv"] = height_with_offset(figures[f"eye_height_{name}_mv"],
+                                                                              1e3 * offset)
         figures["noise_retried_decks"] = len(blocks.FRONT_RETRIED_NOISE)
     except (MeasurementError, channel.ChannelFitError, eye.EyeError, adaptation.AdaptationError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -159,8 +183,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures |= {f"cpu_{run}_s": seconds for run, seconds in CPU_SECONDS.items()}
-    print(f"model: eyes at the codes that open them most, at {ERROR_RATE:g}, with the front end's noise from .noise "
-          f"at those codes and assumed jitter of {1e12 * RANDOM_JITTER:g} ps rms and "
+    print(f"model: the short and long channels' eyes at the codes that the logic's adaptation found, the others' "
+          f"and the _best figures at the reachable codes that open them most, at {ERROR_RATE:g}, with the front "
+          f"end's noise from .noise at those codes and assumed jitter of {1e12 * RANDOM_JITTER:g} ps rms and "
           f"{1e12 * DETERMINISTIC_JITTER:g} ps dual-Dirac; the _with_offset heights are each eye's less twice the "
           f"{OFFSET_SIGMAS} sigma of the data path's and the slicer's offsets together", flush=True)
     for name, value in figures.items():
