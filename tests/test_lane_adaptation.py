@@ -60,13 +60,14 @@ def test_added_codes_join_the_first_run_and_keep_its_obuf(monkeypatch):
 
 def flat_inputs():
     return dict(fits={"long": adaptation.Flat(1.0)}, response=None, noise=4.5e-3,
-                figures=FIGURES | {"det_cmp_decision_2mv_swap0_ns": 31.0})
+                figures=FIGURES | {"det_cmp_decision_2mv_swap0_ns": 31.0, "det_cmp_decision_2mv_swap1_ns": 31.5})
 
 
 def test_the_codes_found_block_by_block_are_those_of_every_code(tmp_path, monkeypatch):
     """scire_ctrl in Icarus around a flat channel and front end, as in test_adaptation: stage 1 steps
-    from 31 to 0. With the AC at codes 0 and 24 to 31 first, the logic reaches 23, 15 and 7 outside it,
-    and each adds its block: four rounds end ready at (0, 0, 0), the answer of the AC at every code."""
+    from 31 to 0. With the AC at codes 0 and 24 to 31 first, the bench's look at the model (stage 3 at
+    every code) or the logic's search reads codes outside it, and each adds its block: four rounds end
+    ready at (0, 0, 0), the answer of the AC at every code, with the AC run once at every code."""
     asked = []
 
     def front_response(corner, codes):
@@ -83,7 +84,8 @@ def test_the_codes_found_block_by_block_are_those_of_every_code(tmp_path, monkey
     result, rounds = lane.adapt(object(), spec, inputs, tmp_path / "blocks")
     assert rounds == 4 and result["ready"] and result["codes"] == whole["codes"], result
     assert result["swing"] == whole["swing"] and result["decisions"] == whole["decisions"]
-    assert asked == [lane.FIRST_CODES, tuple(range(16, 24)), tuple(range(8, 16)), tuple(range(1, 8))]
+    assert asked[0] == lane.FIRST_CODES and len(asked) == 4
+    assert sorted(asked[1:]) == [tuple(range(1, 8)), tuple(range(8, 16)), tuple(range(16, 24))]
 
 
 def test_a_fault_that_names_a_simulated_code_fails(tmp_path):

@@ -111,7 +111,7 @@ def test_a_sweep_around_a_flat_front_end(tmp_path, monkeypatch):
     noise_runs = []
     monkeypatch.setattr(adapt_bench, "model_inputs", lambda corner: dict(
         fits={}, response=unit_response(blocks.CODES), noise=4.5e-3,
-        figures=FIGURES | {"det_cmp_decision_2mv_swap0_ns": 31.0}))
+        figures=FIGURES | {"det_cmp_decision_2mv_swap0_ns": 31.0, "det_cmp_decision_2mv_swap1_ns": 31.5}))
     monkeypatch.setattr(sweep.blocks, "front_noise", lambda corner, codes, label: noise_runs.append(codes) or 2e-3)
     fitted = sweep.fit_sweep_channel
     monkeypatch.setattr(sweep, "fit_sweep_channel", lambda built, loss_db, share: adaptation.Flat(1.0) if share < 0.5
