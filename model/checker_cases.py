@@ -15,7 +15,9 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, First, ReadOnly, RisingEdge, Timer
+
+from model import bus
 
 T_REF_NS = 6.4
 HALF_PS, LEAD_PS = 1597, 80          # clk_par half period; clk_word leads each clk_par rise
@@ -161,21 +163,7 @@ class Bench:
             await Timer(20, unit="ns")
 
     async def clkdiv4(self):
-        d = self.dut
-        level = 0
-        while True:
-            await Timer(HALF_PS - LEAD_PS, unit="ps")
-            if not self.clocks or not int(d.en.value) or int(d.rst.value):
-                await Timer(LEAD_PS + HALF_PS, unit="ps")
-                continue
-            level = 1 - level
-            d.clk_word.value = level
-            await Timer(LEAD_PS, unit="ps")
-            d.clk_par.value = 1
-            await Timer(HALF_PS // 2, unit="ps")
-            d.par.value = self.lane.par()
-            await Timer(HALF_PS - HALF_PS // 2, unit="ps")
-            d.clk_par.value = 0
+        await bus.clkdiv4(self.dut, lambda: self.clocks, lambda: self.lane.par(), HALF_PS, LEAD_PS, HALF_PS // 2)
 
     async def monitor(self):
         """at every copy of the count (ack toggles, clr low): count_r is the held count, which stood
@@ -204,22 +192,10 @@ class Bench:
             ack, clr = new_ack, int(cross.clr.value)
 
     async def read(self, addr):
-        d = self.dut
-        await FallingEdge(d.clk_ref)
-        d.addr.value = addr
-        await RisingEdge(d.clk_ref)
-        await RisingEdge(d.clk_ref)
-        await ReadOnly()
-        value = int(d.rdata.value)
-        await FallingEdge(d.clk_ref)
-        return value
+        return await bus.bus_read(self.dut, addr)
 
     async def write(self, addr, data):
-        d = self.dut
-        await FallingEdge(d.clk_ref)
-        d.addr.value, d.wdata.value, d.wr.value = addr, data, 1
-        await FallingEdge(d.clk_ref)
-        d.wr.value = 0
+        await bus.bus_write(self.dut, addr, data)
 
     async def status(self):
         v = await self.read(STATUS)

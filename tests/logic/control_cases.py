@@ -17,6 +17,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
+from model import bus
+
 T_REF = 6.4        # clk_ref period, ns
 DECISION_REAL = 407 + 2 * 20     # cycles of a decision at the real parameters
 
@@ -160,22 +162,10 @@ class Bench:
                 run = 0
 
     async def read(self, addr):
-        d = self.dut
-        await FallingEdge(d.clk_ref)
-        d.addr.value = addr
-        await RisingEdge(d.clk_ref)
-        await RisingEdge(d.clk_ref)
-        await ReadOnly()
-        v = int(d.rdata.value)
-        await FallingEdge(d.clk_ref)
-        return v
+        return await bus.bus_read(self.dut, addr)
 
     async def write(self, addr, data):
-        d = self.dut
-        await FallingEdge(d.clk_ref)
-        d.addr.value, d.wdata.value, d.wr.value = addr, data, 1
-        await FallingEdge(d.clk_ref)
-        d.wr.value = 0
+        await bus.bus_write(self.dut, addr, data)
 
     async def wait_state(self, states, limit):
         """clk_ref cycles until the sequencer is in one of states."""

@@ -7,7 +7,9 @@ through the crossings and the register bus.
 """
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, Timer
+from cocotb.triggers import ClockCycles
+
+from model import bus
 
 from control_cases import CTRL, PRBS_ERRORS, ST_HALT, ST_READY, T_REF, Bench, Channel
 from datapath_cases import PAR_HALF_NS, TAPS, WORD_LEAD_NS, par_word
@@ -56,21 +58,7 @@ class TopBench(Bench):
     async def clkdiv4(self):
         """clk_word leads each clk_par rise by WORD_LEAD_NS; both stand still while the bias is off
         or clkdiv4's reset is high."""
-        d = self.dut
-        level = 0
-        while True:
-            await Timer(HALF_PS - LEAD_PS, unit="ps")
-            if not int(d.en.value) or int(d.rst.value) or self.word_stopped:
-                await Timer(LEAD_PS + HALF_PS, unit="ps")
-                continue
-            level = 1 - level
-            d.clk_word.value = level
-            await Timer(LEAD_PS, unit="ps")
-            d.clk_par.value = 1
-            await Timer(HALF_PS // 2, unit="ps")
-            d.par.value = self.next_par()
-            await Timer(HALF_PS // 2, unit="ps")
-            d.clk_par.value = 0
+        await bus.clkdiv4(self.dut, lambda: not self.word_stopped, self.next_par, HALF_PS, LEAD_PS, HALF_PS // 2)
 
     async def errors_read(self, settle=40):
         """PRBS_ERRORS over the bus once the count has had settle clk_ref cycles to cross."""

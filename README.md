@@ -316,8 +316,8 @@ four corners side by side.
 | `rtl/` | the logic in synthesisable SystemVerilog, one module a file: data path (`gearbox`, `prbs_gen`, `prbs_chk`), adaptation, sequencer, registers and clock crossings, and the top `scire_ctrl` |
 | `spice/` | SPICE levels above the cells (`eq_stage.sp`, the receiver top `scire_rx.sp`), and behavioural stand-ins for development in `spice/behavioural/` |
 | `channel/` | the short and long channel ladders and the script that computes their elements |
-| `benches/` | ngspice decks, one a bench |
-| `model/` | the statistical model (channel fit, block runs, eye), the lane bench and the logic bench (`model/logic.py`, the reset test of `scire_ctrl` in Icarus, then its adaptation closed around the front-end model of `model/adaptation.py` by the cocotb cases of `model/adapt_cases.py` and `model/adapt_bench.py`), with their measurements (Python) |
+| `benches/` | ngspice decks, one a bench, and the channel sweep's own configuration (`sweep.toml`), kept out of `signoff/` so that CI does not run it |
+| `model/` | the statistical model: channel fit (`channel.py`), block runs (`blocks.py`), eye (`eye.py`, `eyes.py`); the adaptation's front end (`adaptation.py`); the command benches `bench.py` (model), `lane.py` (lane) and `logic.py` (the reset test of `scire_ctrl`, then the adaptation cases of `adapt_bench.py` and `adapt_cases.py` and the checker cases of `checker_cases.py`, built in Icarus by `icarus.py`); the channel sweep (`sweep.py`) and the training trace (`adapt_trace.py`); their measurements (`measure.py`). Each bench imports the parts below it, never the other way |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, channels and model, `tests/logic/`, the cocotb cases of the logic in Icarus and its Yosys synthesis, and `tests/faults/`, the planted faults |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, crossed corners, channel sweep, and the plots |

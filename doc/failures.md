@@ -406,6 +406,12 @@ Figures are from schematic simulations at the corner named.
   iterations (0.76 and 0.80), the slicer input within 4.5 mV and 0.5 ps of the default's at tt; ss_hot
   and ss_cold ran the 14 ns too.
 
+- **The lane's model and adaptation runs cost 0.60 to 0.62 of its transient** (bench `lane` at tt)
+  against the aim of a third: the block benches that the loop reads (pwrdet 273 and det_trim 91 CPU
+  seconds) alone cost more than a third, and the front end's AC at 32 codes 191. Taking the AC a block
+  of codes at a time as the logic reads them gave the same codes, but saves nothing since the reach
+  table reads stage 3 at every code. Open (`signoff/pending`, `lane_adaptation_cost`).
+
 ## Adaptation blocks
 
 - **An emitter follower ahead of the limiter's last stage put its off side near 1.9 V Vce at -40 C**,
@@ -805,6 +811,32 @@ at 156.25 MHz with ideal clocks and no wires, run by hand outside the flow.
   Fix: the logic bench catches it as a failed simulation and takes its figure only from the result
   file that the case writes at its end, so a crashed or cut-short simulation exits 1 with no figure
   (tested with a port that the top lacks, a missing `iverilog` and a source that does not parse).
+
+- **A restart showed the last run's count and lock lost for the whole bias wait** (483 errors in the
+  checker case that restarts after errors, with the gating taken out by hand). Cause: `clkdiv4`'s
+  reset stops `clk_word`, so the checker never sees its enable fall. Fix: the sequencer owns the
+  checker's enable, and STATUS lock, lock lost and PRBS_ERRORS show only while it is high; the
+  count clears on restart. Case `restart_after_errors` (bench `logic`).
+- **A lane that dies or turns foreign after lock keeps lock.** It counts about 32 wrong bits a word,
+  so only an inverted lane (more than 48 of 64 wrong) re-seeds and sets lock lost. None reads
+  error-free (cases `bad_lanes_prbs7`, `bad_lanes_prbs31`); an inverted PRBS31 lane from a restart
+  reads PRBS_ERRORS 0, because it holds no run of 31 zeros, and is told apart only by lock staying low.
+- **The checker's test model ran one clock edge behind the RTL**: a restart leaves a word of ones on
+  the bus, which the RTL takes before the first word, and the new wait of 4 cycles after enable
+  showed it. Fix: the model takes that word too.
+- **The short waits' comparison wait of 4 `clk_ref` cycles** left 12.8 ns after the synchroniser
+  against det_cmp's 36 to 37 ns decision at ss_hot, so the logic read the comparator before it
+  decided, and 7 of 8 corner cases at ss_hot and ss_cold drove the model at stage codes before their
+  enables. Fix: CMP_WAIT 10 in the short waits, and the bench stops on a wait that does not cover
+  det_cmp's decision at the corner.
+- **The reach step judges against a swing one code above the `lf` match**: the swing match ends at
+  the largest code below the signal, and the first engagement's `lf` decision raises it one code
+  (1.2 to 1.5 dB at codes 0 to 3). Only reach codes 9 to 12 separate every corner case at every
+  corner; code 11 has the widest margin, 0.43 dB (30 dB channel, swing 8.5 dB low, ss_hot). The
+  margin is thin; `doc/channel_sweep.md` shows a 30 dB channel with 30 % skin loss passing at ss_hot.
+- **The power match stops on less boost than the height-best codes** on many channels of the sweep:
+  68 to 90 % of the best reachable codes' eye height (`doc/channel_sweep.md`, `signoff/pending`,
+  `sweep_aim`). Open.
 
 ## Lane cost
 
