@@ -128,18 +128,25 @@ MODEL_CASES = ("long", "short", "30db", "30db_swing-8.5db", "30db_swing+4db", "3
                "30db_lf_corner+25pct", "long_swing+4db", "20db_swing+4db")
 
 
-def model_inputs(corner):
-    """The model's parts at the corner that the adaptation needs."""
-    fits = {name: channel.fit_channel(name) for name in CHANNELS}
-    print(f"logic: {corner.name}, AC of the front end at every code", flush=True)
-    response = blocks.front_response(corner)
+def block_figures(corner, label="logic"):
+    """The figures of the adaptation's block benches at the corner, each under its bench's name."""
     figures = {}
     for name in adaptation.ADAPTATION_BENCHES:
+        print(f"{label}: {corner.name}, block bench {name}", flush=True)
         printed = blocks.block_bench(corner, name)
         missing = [figure for figure in adaptation.ADAPTATION_BENCHES[name] if figure not in printed]
         if missing:
             raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
         figures |= {f"{name}_{figure}": printed[figure] for figure in adaptation.ADAPTATION_BENCHES[name]}
+    return figures
+
+
+def model_inputs(corner):
+    """The model's parts at the corner that the adaptation needs."""
+    fits = {name: channel.fit_channel(name) for name in CHANNELS}
+    print(f"logic: {corner.name}, AC of the front end at every code", flush=True)
+    response = blocks.front_response(corner)
+    figures = block_figures(corner)
     noise = blocks.front_noise(corner, (0, 0, 0), "codes0")
     return dict(fits=fits, response=response, figures=figures, noise=noise)
 

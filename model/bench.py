@@ -105,13 +105,7 @@ def main():
             figures[f"stage{stage}_boost_db"] = blocks.boost_db(response, stage, FULL)
 
         # the adaptation's blocks, for the loop that the logic closes
-        for name in adaptation.ADAPTATION_BENCHES:
-            print(f"model: {corner.name}, block bench {name}", flush=True)
-            printed = blocks.block_bench(corner, name)
-            missing = [figure for figure in adaptation.ADAPTATION_BENCHES[name] if figure not in printed]
-            if missing:
-                raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")
-            figures |= {f"{name}_{figure}": printed[figure] for figure in adaptation.ADAPTATION_BENCHES[name]}
+        figures |= adapt_bench.block_figures(corner, "model")
 
         # the logic's adaptation around the model at this corner (model/adapt_bench.py), whose codes the
         # eye rows of FOUND_CHANNELS are taken at
