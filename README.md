@@ -117,7 +117,46 @@ CMP_WAIT 20 and 3 cycles of hand-over. The adaptation's decisions, at most: 8 ze
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone `.ci/run` of commit 6921074 on this machine with an empty HOME, in which the
+specification's rows took 2,060 s with 27 of 31 items passed; the 4 that failed are the flow's 3 rows,
+not built, and the project's own row of the long channel's eye with the offsets taken out, all in
+`signoff/pending`. Schematic figures are kit devices with estimated wire loads; nothing is extracted
+yet. Model figures take the front end's own noise and an assumed jitter of 0.5 ps rms and 5 ps
+dual-Dirac, so an error rate from them is an estimate. The lane's bits say nothing of a low error rate.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source, bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through the long channel, bits compared | 0, at least 381 | 0 in 416 | 0 in 416 | 0 in 416 | 0 in 416 | schematic, `lane` |
+| codes that the logic found, at which the lane ran |  | 31, 14, 0 | 31, 11, 0 | 31, 12, 0 | 31, 14, 0 | model with the logic, `lane` |
+| slicer-input eye height and width (the rows ask for extraction) | at least 80 mV, 0.5 UI at ss; stretch 0.6 UI | 459.9, 0.84 | 321.0, 0.81 | 513.9, 0.83 | 529.2, 0.87 | schematic, `lane` |
+| model's slicer-input eye against the transistors', same bits and codes | at most 20 % | 0.29 % | 6.87 % | 4.38 % | 1.78 % | schematic and model, `lane` |
+| energy from both supplies (power) | at most 15 pJ/bit at tt | 13.01 (130.1 mW) | 11.35 (113.5 mW) | 10.91 (109.1 mW) | 15.03 (150.3 mW) | schematic, `lane` |
+| boost at 5 GHz, lowest and highest codes | at most 3 dB, at least 18 dB | 1.26, 28.1 | 0.67, 25.1 | 0.91, 29.3 | 1.99, 29.1 | schematic, `boost` |
+| return loss, worst to 5 GHz; at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.5; 17.2 | 15.9; 15.9 | 16.3; 15.9 | 18.1; 17.9 | schematic, `return_loss` |
+| slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | schematic, `slicer` |
+| largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.26 | 1.19 | 1.34 | 1.31 | schematic, `divider` |
+| worst fit error, both channels, 10 MHz to 10 GHz | at most 0.25 dB | 0.053 | 0.053 | 0.053 | 0.053 | model |
+| short and long channel loss at 5 GHz | 3.9 to 4.1, 15.9 to 16.1 dB | 4.00, 15.99 | 4.00, 15.99 | 4.00, 15.99 | 4.00, 15.99 | model |
+| eye at 1e-12, long channel, at the codes found (codes) | at least 40 mV, 0.3 UI | 375.1 mV, 0.68 UI (31, 14, 0) | 264.1 mV, 0.62 UI (31, 11, 0) | 447.5 mV, 0.67 UI (31, 12, 0) | 427.4 mV, 0.74 UI (31, 14, 0) | model with the logic, `model` |
+| the same at the best reachable codes (codes) |  | 364.3 mV, 0.65 UI (31, 31, 0) | 283.5 mV, 0.55 UI (31, 31, 1) | 427.5 mV, 0.61 UI (31, 31, 0) | 434.5 mV, 0.72 UI (31, 31, 1) | model, `model` |
+| eye at 1e-12, short channel, at the codes found (codes) | at least 40 mV, 0.3 UI | 652.6 mV, 0.84 UI (12, 0, 0) | 499.2 mV, 0.80 UI (13, 0, 0) | 714.7 mV, 0.84 UI (10, 0, 0) | 743.7 mV, 0.85 UI (12, 0, 0) | model with the logic, `model` |
+| the same at the best reachable codes (codes) |  | 652.5 mV, 0.84 UI (14, 0, 0) | 500.3 mV, 0.80 UI (12, 0, 0) | 739.2 mV, 0.81 UI (14, 0, 0) | 764.0 mV, 0.86 UI (16, 0, 0) | model, `model` |
+| eye at 1e-12, 20 dB channel, best reachable codes (stretch) | at least 40 mV, 0.3 UI | 317.4, 0.61 | 220.4, 0.51 | 384.2, 0.57 | 356.9, 0.67 | model, `model` |
+| eye at 1e-12, 30 dB channel, best reachable codes |  | 78.1, 0.27 | 55.2, 0.21 | 112.1, 0.26 | 2.9, 0.15 | model, `model` |
+| data path and slicer offset, 4 sigma, at the long and short codes found (mV) |  | 172.1, 193.3 | 142.5, 179.6 | 150.1, 152.0 | 197.1, 199.3 | model, `model` |
+| long and short eyes less twice that offset (the project's own rows) | at least 40 mV | 31.0, 266.1 | -20.9, 140.1 | 147.2, 410.7 | 33.2, 345.0 | model, `model` |
+| adaptation settling, long and short channel | at most 400 us | 83.3, 83.3 | 92.0, 80.5 | 89.1, 89.1 | 83.3, 83.3 | model with the logic, `model` |
+| 30 dB channel reported out of reach; corner cases failed | 1; 0 | 1; 0 of 9 | 1; 0 of 9 | 1; 0 of 9 | 1; 0 of 9 | model with the logic, `model` |
+| codes whose front-end transfer failed, retried | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model, `model` |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 of 53 cases, 0 | | | | RTL with the model at tt, `logic` |
+| flow slack at slow and fast, violations | at least 0 ns, 0 | not built | | | | `flow` |
+
+The lane starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
+pattern starts at 2 ns, the clock divider's reset ends at 8 ns, and bits are compared from 18 ns to the
+end at 60 ns. Before its transient it runs the model and the logic's adaptation at its corner; those
+runs took 0.58, 0.99, 0.44, 0.42 of the transient's CPU seconds (tt, ss_hot, ss_cold,
+ff_cold; 922, 823, 1,179, 1,329 s of transient), against the aim of a third (`signoff/pending`,
+`lane_adaptation_cost`).
 
 ### Power of each block
 
@@ -141,7 +180,12 @@ overhead, with its outputs open). The CMOS deserialiser's switching power comes 
 | CMOS | `clkdiv4`, eight `deser14` (`deser`) | 1.1 |
 | bias | `bias`, its own overhead | 1.2 |
 
-POWER_NOTE
+The groups' figures come from `signoff sim signoff/scire.toml power --corner tt` on the schematic of
+commit 4253657's cells, with the limiter and detector groups run again on the cells with the detector
+pair placed (`swing_dac` with its enable, the redrawn `pwrdet`, both `det_sel` and the 8-bit
+`det_trim`). The lane at tt draws 130.1 mW in the CI run above, 6.2 mW more than this sum; there every
+block takes its bias from the bias block (93 to 106 uA an output, against the bench's 100 uA), and the
+difference has not been broken down further.
 
 
 Other figures from the block benches, at tt unless stated:
@@ -267,7 +311,34 @@ The long, short, 30 dB, no-signal and comparator-offset cases run at the RTL's w
 cycles a decision), the others at short waits (64 cycles, the time-out alike) with their settling
 times scaled back; the model's readings do not depend on the wait.
 
-ADAPT_TABLE
+Bench `model`'s adaptation cases at each corner, from the same CI run (settling at the RTL's waits for
+the long, short and 30 dB cases, scaled back from the short waits for the others):
+
+| case | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `long` | ready at 31, 14, 0, swing 4; 83.3 us | ready at 31, 11, 0, swing 1; 92.0 us | ready at 31, 12, 0, swing 5; 89.1 us | ready at 31, 14, 0, swing 6; 83.3 us |
+| `short` | ready at 12, 0, 0, swing 6; 83.3 us | ready at 13, 0, 0, swing 3; 80.5 us | ready at 10, 0, 0, swing 6; 89.1 us | ready at 12, 0, 0, swing 8; 83.3 us |
+| `30db` | out of reach at 31, 31, 31, swing 2 | out of reach at 31, 31, 31, swing 0 | out of reach at 31, 31, 31, swing 3 | out of reach at 31, 31, 31, swing 3 |
+| `long_swing+4db` | ready at 31, 9, 0, swing 0; 99.3 us | ready at 31, 23, 0, swing 0, swing at its limit; 59.6 us | ready at 31, 0, 0, swing 0; 124.8 us | ready at 31, 13, 0, swing 2; 85.1 us |
+| `30db_swing-8.5db` | out of reach at 31, 31, 31, swing 13 | out of reach at 31, 31, 31, swing 6 | out of reach at 31, 31, 31, swing 14 | out of reach at 31, 31, 31, swing 15, swing at its limit |
+| `30db_swing+4db` | out of reach at 31, 31, 31, swing 0, swing at its limit | out of reach at 31, 31, 31, swing 0, swing at its limit | out of reach at 31, 31, 31, swing 0, swing at its limit | out of reach at 31, 31, 31, swing 1 |
+| `30db_lf_corner-25pct` | out of reach at 31, 31, 31, swing 1 | out of reach at 31, 31, 31, swing 0 | out of reach at 31, 31, 31, swing 2 | out of reach at 31, 31, 31, swing 4 |
+| `30db_lf_corner+25pct` | out of reach at 31, 31, 31, swing 2 | out of reach at 31, 31, 31, swing 0 | out of reach at 31, 31, 31, swing 3 | out of reach at 31, 31, 31, swing 3 |
+| `20db_swing+4db` | ready at 31, 26, 0, swing 1; 51.1 us | ready at 31, 31, 8, swing 0, swing at its limit; 110.6 us | ready at 31, 12, 0, swing 0; 90.8 us | ready at 31, 17, 0, swing 1; 73.8 us |
+
+Bench `logic` at tt ran 45 adaptation cases and 8 checker cases and failed none, with no output
+unknown after reset. The long and short channels with the detector pair at ±1 and ±3 sigma end
+ready; the 20 dB channel ends ready; the 30 dB channel at ±3 sigma, also with `det_sel`'s b less a at
+±0.1 dB, ends out of reach; no signal at 0 and ±3 sigma, with the limiter's noise limited, at its
+measured gain with 0 and 7.75 mV offset, or static, times out at the signal check; a 2 mV comparator
+offset and the limiter's swing moved by -8.5, -4 and +4 dB end ready. The checker counts single
+errors and random bursts of 1 to 100 words exactly on PRBS7 and PRBS31, never reads a dead, inverted
+or foreign lane error-free, and a restart shows no old count or lock.
+
+At full codes the signal reads 10.4, 8.3, 11.9 and 11.8 dB (long channel) and 2.0, 1.0, 3.7 and 2.4 dB (30 dB
+channel) more high-frequency power than the `lf`-matched reference at tt, ss_hot, ss_cold and ff_cold;
+stage 3 at the reach code gives up 3.9, 2.8, 4.3 and 4.8 dB on the 30 dB channel (the model's reach
+table, printed by bench `model`).
 
 `doc/channel_sweep.md` runs the adaptation over 42 channels from 4 to 30 dB at tt and ss_hot
 (`make sweep`, outside CI) and lists the cases that miss its aim.
