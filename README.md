@@ -120,7 +120,9 @@ CMP_WAIT 20 and 3 cycles of hand-over. The adaptation's decisions, at most: 8 ze
 Every figure below comes from the clean-clone `.ci/run` of commit 6921074 on this machine with an empty HOME, in which the
 specification's rows took 2,060 s with 27 of 31 items passed; the 4 that failed are the flow's 3 rows,
 not built, and the project's own row of the long channel's eye with the offsets taken out, all in
-`signoff/pending`. Schematic figures are kit devices with estimated wire loads; nothing is extracted
+`signoff/pending`. The three planted faults of `tests/faults/` (obuf's loads ten times too long, the
+slicer's latch pair drawn as one m=8 instance, the checker's PRBS7 zero-run window one bit too wide)
+each failed its row, in 1,315 s, and the whole run took 3,561 s. Schematic figures are kit devices with estimated wire loads; nothing is extracted
 yet. Model figures take the front end's own noise and an assumed jitter of 0.5 ps rms and 5 ps
 dual-Dirac, so an error rate from them is an estimate. The lane's bits say nothing of a low error rate.
 
