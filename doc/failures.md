@@ -409,8 +409,9 @@ Figures are from schematic simulations at the corner named.
 - **The lane's model and adaptation runs cost 0.60 to 0.62 of its transient** (bench `lane` at tt)
   against the aim of a third: the block benches that the loop reads (pwrdet 273 and det_trim 91 CPU
   seconds) alone cost more than a third, and the front end's AC at 32 codes 191. Taking the AC a block
-  of codes at a time as the logic reads them gave the same codes, but saves nothing since the reach
-  table reads stage 3 at every code. Open (`signoff/pending`, `lane_adaptation_cost`).
+  of codes at a time as the logic read them gave the same codes, but once the reach table read stage 3
+  at every code it ran all 32 codes in four rounds of AC and Icarus, so the lane went back to one AC at
+  every code and one adaptation run. Open (`signoff/pending`, `lane_adaptation_cost`).
 
 ## Adaptation blocks
 
