@@ -363,7 +363,7 @@ row says so and the case stands in ``signoff/pending``.
        ss_hot its largest step reached 1.59 mV and two steps nearly vanished at the 64-unit top bit.
      - degrades every trim
      - 8 bits, two's complement, the top three bits as seven thermometer segments of 32 units over
-       five binary bits, about 0.56 mV a code, at least ±72 mV.
+       five binary bits, 0.63 to 0.72 mV a code at tt, at least ±72 mV.
      - bench ``det_trim`` (30 samples at every corner: monotonic in each, steps 0.52 to 0.86 mV,
        range at least ±75 mV; the runs that signoff voids stand in ``signoff/pending``)
    * - 43

@@ -3,7 +3,7 @@ module adapt #(
   parameter int          SETTLE     = 407,   // clk_ref cycles after a change, 2.6 us
   parameter int          CMP_WAIT   = 20,    // clk_ref cycles before each comparison
   parameter logic [3:0]  SW_CAL     = 4'd4,  // swing code of the lf trim
-  parameter logic [7:0]  SIG_MARGIN = 8'd27, // signal check: trim codes above the zero trim, 15 mV
+  parameter logic [7:0]  SIG_MARGIN = 8'd27, // signal check: trim codes above the zero trim, 17 to 19.5 mV at tt
   parameter logic [4:0]  REACH_CODE = 5'd10  // stage 3's code for the reach check, about 4 dB less boost
 ) (
   input  logic       clk,

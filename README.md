@@ -14,6 +14,10 @@ path runs from 2.5 V, the CMOS logic, bias and DACs from 1.2 V.
  bench ck 5 GHz ─ clkbuf ─► slicers, div2 ─ div2 ─ cml2cmos (clock)        bias (self-starting, 40 × 100 uA) ─► every tail, vcm
 ```
 
+The 5 GHz clock at `ck_p` and `ck_n` has no termination or bias on chip: drive it DC-coupled through
+50 ohm a side, 0.25 V a side open circuit, on a common mode of vcc - 0.2 V, and set its phase so
+that the slicers sample mid-eye, because the receiver has no clock recovery.
+
 Each equaliser stage is an npn13G2 CTLE (RC emitter degeneration) followed by a Gilbert-cell blend
 whose output is (1 - alpha) times the stage input plus alpha times the boosted signal. Both blend
 pairs run at constant current and steering quads above them set alpha, so the linear range and the
@@ -32,7 +36,7 @@ reference detector's output can be bisected against the pair's own mismatch.
 | `sw3` to `sw0` | limiter swing code, about 160 mV (code 0) to 730 mV (code 15) differential peak at tt |
 | `swen` | low: `swing_dac` off, so the limiter's output rests at zero for the detectors' zero trim |
 | `cal` | high: the signal detector reads the limiter's output, as the reference detector does |
-| `t7` to `t0` | `det_trim` code, two's complement (-128 to +127, about 0.56 mV a code); a positive code makes the reference detector read more |
+| `t7` to `t0` | `det_trim` code, two's complement (-128 to +127, 0.63 to 0.72 mV a code at tt); a positive code makes the reference detector read more |
 | `lf` | high: both detectors read power below about 200 MHz; low: above about 1 GHz |
 | `swap` | exchanges the comparator's inputs ahead of its gain and back after it, so its own offset changes sign |
 | `compare` | high when the equalised signal's detector reads more than the reference's; valid 100 ns after `swap` moves |
@@ -46,8 +50,8 @@ settle, and reads `compare` twice with `swap` toggled; it acts only when both re
 
 1. **Zero and `lf` trims.** With `swen` low the limiter rests at zero, and with `cal` high both
    detectors read it, so `det_trim` is bisected at zero input (8 decisions). The signal check's
-   threshold is that code plus 27 (about 15 mV). With swing code 4, `det_trim` is bisected again in
-   `lf` mode (8 decisions).
+   threshold is that code plus 27 (17 to 19.5 mV at tt). With swing code 4, `det_trim` is bisected
+   again in `lf` mode (8 decisions).
 2. **Signal present.** At codes 0, `lf` mode, `cal` low, `swen` low and the threshold code, the signal
    must read more than the reference. Without a signal the adaptation waits here until its time-out.
 3. **Swing match and high-pass trim.** `swing_dac` is bisected until the two `lf` powers balance. A
@@ -133,7 +137,7 @@ dual-Dirac, so an error rate from them is an estimate. The lane's bits say nothi
 | slicer-input eye height and width (the rows ask for extraction) | at least 80 mV, 0.5 UI at ss; stretch 0.6 UI | 459.9, 0.84 | 321.0, 0.81 | 513.9, 0.83 | 529.2, 0.87 | schematic, `lane` |
 | model's slicer-input eye against the transistors', same bits and codes | at most 20 % | 0.29 % | 6.87 % | 4.38 % | 1.78 % | schematic and model, `lane` |
 | energy from both supplies (power) | at most 15 pJ/bit at tt | 13.01 (130.1 mW) | 11.35 (113.5 mW) | 10.91 (109.1 mW) | 15.03 (150.3 mW) | schematic, `lane` |
-| boost at 5 GHz, lowest and highest codes | at most 3 dB, at least 18 dB | 1.26, 28.1 | 0.67, 25.1 | 0.91, 29.3 | 1.99, 29.1 | schematic, `boost` |
+| boost at 5 GHz from the pads to obuf's output (obuf's roll-off included), lowest and highest codes | at most 3 dB, at least 18 dB | 1.26, 28.1 | 0.67, 25.1 | 0.91, 29.3 | 1.99, 29.1 | schematic, `boost` |
 | return loss, worst to 5 GHz; at 125 C and 2.375 V (the project's own row) | at least 10 dB | 17.5; 17.2 | 15.9; 15.9 | 16.3; 15.9 | 18.1; 17.9 | schematic, `return_loss` |
 | slicer, wrong decisions at ±20 mV, 30 mismatch samples | 0 | 0 | 0 | 0 | 0 | schematic, `slicer` |
 | largest npn13G2 Vce in the clock path (the project's own row) | at most 1.4 V | 1.26 | 1.19 | 1.34 | 1.31 | schematic, `divider` |
