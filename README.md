@@ -16,7 +16,8 @@ path runs from 2.5 V, the CMOS logic, bias and DACs from 1.2 V.
 
 The 5 GHz clock at `ck_p` and `ck_n` has no termination or bias on chip: drive it DC-coupled through
 50 ohm a side, 0.25 V a side open circuit, on a common mode of vcc - 0.2 V, and set its phase so
-that the slicers sample mid-eye, because the receiver has no clock recovery.
+that the slicers sample mid-eye, because the receiver has no clock recovery. This is how bench
+`lane` drives it.
 
 Each equaliser stage is an npn13G2 CTLE (RC emitter degeneration) followed by a Gilbert-cell blend
 whose output is (1 - alpha) times the stage input plus alpha times the boosted signal. Both blend
@@ -36,7 +37,7 @@ reference detector's output can be bisected against the pair's own mismatch.
 | `sw3` to `sw0` | limiter swing code, about 160 mV (code 0) to 730 mV (code 15) differential peak at tt |
 | `swen` | low: `swing_dac` off, so the limiter's output rests at zero for the detectors' zero trim |
 | `cal` | high: the signal detector reads the limiter's output, as the reference detector does |
-| `t7` to `t0` | `det_trim` code, two's complement (-128 to +127, 0.63 to 0.72 mV a code at tt); a positive code makes the reference detector read more |
+| `t7` to `t0` | `det_trim` code, two's complement (-128 to +127, 0.63 to 0.72 mV a code at tt: schematic, bench `det_trim`); a positive code makes the reference detector read more |
 | `lf` | high: both detectors read power below about 200 MHz; low: above about 1 GHz |
 | `swap` | exchanges the comparator's inputs ahead of its gain and back after it, so its own offset changes sign |
 | `compare` | high when the equalised signal's detector reads more than the reference's; valid 100 ns after `swap` moves |
@@ -50,8 +51,8 @@ settle, and reads `compare` twice with `swap` toggled; it acts only when both re
 
 1. **Zero and `lf` trims.** With `swen` low the limiter rests at zero, and with `cal` high both
    detectors read it, so `det_trim` is bisected at zero input (8 decisions). The signal check's
-   threshold is that code plus 27 (17 to 19.5 mV at tt). With swing code 4, `det_trim` is bisected
-   again in `lf` mode (8 decisions).
+   threshold is that code plus 27 (17 to 19.5 mV at tt, from bench `det_trim`'s steps on the
+   schematic). With swing code 4, `det_trim` is bisected again in `lf` mode (8 decisions).
 2. **Signal present.** At codes 0, `lf` mode, `cal` low, `swen` low and the threshold code, the signal
    must read more than the reference. Without a signal the adaptation waits here until its time-out.
 3. **Swing match and high-pass trim.** `swing_dac` is bisected until the two `lf` powers balance. A
