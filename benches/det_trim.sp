@@ -43,6 +43,11 @@ xb0 code c0 vdd_lv codebit weight=1
 vsense tout ref 0
 xtrim c7 c6 c5 c4 c3 c2 c1 c0 tout ib2 vdd_lv vtrim 0 det_trim
 
+* The adaptation model runs this deck with loop_only=1: the range and the mean step, which its
+* loop reads, without the sweep of every code.
+.param loop_only=0
+.csparam loop_only={loop_only}
+
 * ngspice's default reltol (1e-3, 1.3 mV at the detector's output) is twice a step
 .option rshunt=1e12 reltol=1e-6 vntol=1e-9
 
@@ -71,6 +76,10 @@ let range_low_mv = 1e3*(ref_low - ref_at_0_v)
 let range_high_mv = 1e3*(ref_high - ref_at_0_v)
 let step_mv = (range_high_mv - range_low_mv)/255
 let r_kohm = 1e3*(ref_high - ref_low)/(ua_high - ua_low)
+if loop_only
+  print range_low_mv range_high_mv step_mv r_kohm ref_at_0_v
+  quit 0
+end
 
 * every code from -128 to +127 into the code-0 level held; a sweep cut short is taken up again
 * from the code where it stopped, or the next one, after a reset: a NaN in the detector's xq1

@@ -1,9 +1,15 @@
 Power detector bench
 
+* The adaptation model runs this deck with loop_only=1: the signal-side detectors' zero, filter
+* corners and curve at five amplitudes, which its loop reads, without the reference-side detectors,
+* the slopes and the selectivity.
+.param loop_only=0
+.csparam loop_only={loop_only}
+
 * stimulus and filter start, set from the control section
 .param amp=0.2 kp=1 kf=0 ks=0 probe=0 ibias=100u
 .param fhs=1.5 fhr=1.5 fls=1.5 flr=1.5
-.ic v(xhs.xdet.f)={fhs} v(xhr.xdet.f)={fhr} v(xls.xdet.f)={fls} v(xlr.xdet.f)={flr}
+.ic v(xhs.xdet.f)={fhs} v(xls.xdet.f)={fls}
 
 * source like obuf's output, 140 ohm a side, amp differential peak
 .subckt drive pat inp inn vcc cm=0.28
@@ -49,9 +55,12 @@ bpat pat 0 v={kp}*v(prbs) + {kf}*v(fast) + {ks}*v(slow)
 
 * signal detector at obuf's common mode, reference detector at the limiter's lowest
 xhs pat 0 hs vcc detector cm=0.28
-xhr pat 0 hr vcc detector cm=0.4
 xls pat lfh ls vcc detector cm=0.28
+.if (loop_only == 0)
+xhr pat 0 hr vcc detector cm=0.4
 xlr pat lfh lr vcc detector cm=0.4
+.ic v(xhr.xdet.f)={fhr} v(xlr.xdet.f)={flr}
+.endif
 
 * current probes into the rectifier nodes, for the low-pass response
 iprobe 0 xhs.xdet.eh dc 0 ac {probe}
@@ -60,22 +69,29 @@ iprobl 0 xls.xdet.el dc 0 ac {probe}
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
+set detectors = ( hs hr ls lr )
+if loop_only
+  set detectors = ( hs ls )
+end
 
 * offset and supply current, no input
 op
 setplot const
 let hf_zero_v = op1.v(hs)
 let lf_zero_v = op1.v(ls)
-let ref_hf_zero_v = op1.v(hr)
-let ref_lf_zero_v = op1.v(lr)
 let hf_ma = 1e3*op1.i(v.xhs.vmeter)
 let lf_ma = 1e3*op1.i(v.xls.vmeter)
-print hf_zero_v lf_zero_v ref_hf_zero_v ref_lf_zero_v hf_ma lf_ma
+print hf_zero_v lf_zero_v hf_ma lf_ma
 compose rest values 0 0 0 0
 let rest[0] = op1.v(xhs.xdet.f)
-let rest[1] = op1.v(xhr.xdet.f)
 let rest[2] = op1.v(xls.xdet.f)
-let rest[3] = op1.v(xlr.xdet.f)
+if loop_only eq 0
+  let ref_hf_zero_v = op1.v(hr)
+  let ref_lf_zero_v = op1.v(lr)
+  print ref_hf_zero_v ref_lf_zero_v
+  let rest[1] = op1.v(xhr.xdet.f)
+  let rest[3] = op1.v(xlr.xdet.f)
+end
 
 * input admittance at 5 GHz, p side
 ac lin 1 5e9 5e9
@@ -130,7 +146,7 @@ alterparam probe = 0
 alterparam ibias = 0
 reset
 op
-foreach d hs hr ls lr
+foreach d $detectors
   let vce = larger(v(vcc) - v(x{$d}.xdet.eh), v(vcc) - v(x{$d}.xdet.el))
   let vce = larger(vce, v(vcc) - v(x{$d}.xdet.eref))
   let vce = larger(vce, larger(v(x{$d}.xdet.ln) - v(x{$d}.xdet.ea), v(x{$d}.xdet.lp) - v(x{$d}.xdet.eb)))
@@ -140,7 +156,8 @@ setplot const
 print vce_off_v
 
 * stimuli
-* PRBS at five amplitudes and at 200 mV -1 dB and +1 dB, then 5 GHz and 100 MHz squares at 200 mV
+* PRBS at five amplitudes and at 200 mV -1 dB and +1 dB, then 5 GHz and 100 MHz squares at 200 mV;
+* the first five alone in the loop's run
 compose amps values 0.05 0.1 0.2 0.4 0.75 0.17825 0.2244 0.2 0.2
 compose kps values 1 1 1 1 1 1 1 0 0
 compose kfs values 0 0 0 0 0 0 0 1 0
@@ -149,8 +166,9 @@ compose stops values 25.8e-9 25.8e-9 25.8e-9 25.8e-9 25.8e-9 25.8e-9 25.8e-9 25.
 let outs = vector(36)
 let vce_max_v = 0
 let failed = 0
+let runs = 9 - 4*loop_only
 let k = 0
-while k < 9
+while k < runs
   setplot const
   let a = amps[k]
   let kp = kps[k]
@@ -179,13 +197,16 @@ while k < 9
   let mls = -1
   let mlr = -1
   meas tran mhs avg v(xhs.xdet.eh) from=13.1n to=$&stop
-  meas tran mhr avg v(xhr.xdet.eh) from=13.1n to=$&stop
   meas tran mls avg v(xls.xdet.el) from=13.1n to=$&stop
-  meas tran mlr avg v(xlr.xdet.el) from=13.1n to=$&stop
-  let const.failed = const.failed + (mhs lt 0) + (mhr lt 0) + (mls lt 0) + (mlr lt 0)
+  let const.failed = const.failed + (mhs lt 0) + (mls lt 0)
+  if loop_only eq 0
+    meas tran mhr avg v(xhr.xdet.eh) from=13.1n to=$&stop
+    meas tran mlr avg v(xlr.xdet.el) from=13.1n to=$&stop
+    let const.failed = const.failed + (mhr lt 0) + (mlr lt 0)
+  end
 
   * track the largest npn13G2 Vce
-  foreach d hs hr ls lr
+  foreach d $detectors
     let vce = larger(v(vcc) - v(x{$d}.xdet.eh), v(vcc) - v(x{$d}.xdet.el))
     let vce = larger(vce, v(vcc) - v(x{$d}.xdet.eref))
     let vce = larger(vce, larger(v(x{$d}.xdet.ln) - v(x{$d}.xdet.ea), v(x{$d}.xdet.lp) - v(x{$d}.xdet.eb)))
@@ -201,9 +222,11 @@ while k < 9
   tran 1p 50p
   let last = length(time) - 1
   let outs[4*k] = v(hs)[last]
-  let outs[4*k+1] = v(hr)[last]
   let outs[4*k+2] = v(ls)[last]
-  let outs[4*k+3] = v(lr)[last]
+  if loop_only eq 0
+    let outs[4*k+1] = v(hr)[last]
+    let outs[4*k+3] = v(lr)[last]
+  end
   let k = k + 1
 end
 setplot const
@@ -216,11 +239,18 @@ end
 let index = 0
 foreach mv 50 100 200 400 750
   let hf_out_{$mv}mv_v = outs[index]
-  let ref_hf_out_{$mv}mv_v = outs[index + 1]
   let lf_out_{$mv}mv_v = outs[index + 2]
-  let ref_lf_out_{$mv}mv_v = outs[index + 3]
-  print hf_out_{$mv}mv_v ref_hf_out_{$mv}mv_v lf_out_{$mv}mv_v ref_lf_out_{$mv}mv_v
+  print hf_out_{$mv}mv_v lf_out_{$mv}mv_v
+  if loop_only eq 0
+    let ref_hf_out_{$mv}mv_v = outs[index + 1]
+    let ref_lf_out_{$mv}mv_v = outs[index + 3]
+    print ref_hf_out_{$mv}mv_v ref_lf_out_{$mv}mv_v
+  end
   let index = index + 4
+end
+print vce_max_v
+if loop_only
+  quit 0
 end
 
 * slope over 2 dB around 200 mV
@@ -244,6 +274,6 @@ print hf_5g_rise_mv hf_100m_rise_mv hf_selectivity_db lf_100m_rise_mv lf_5g_rise
 let out_min_v = smaller(vecmin(outs), smaller(hf_zero_v, lf_zero_v))
 let out_min_v = smaller(out_min_v, smaller(ref_hf_zero_v, ref_lf_zero_v))
 let out_max_v = vecmax(outs)
-print out_min_v out_max_v vce_max_v
+print out_min_v out_max_v
 .endc
 .end

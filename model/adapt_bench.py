@@ -133,7 +133,7 @@ def block_figures(corner, label="logic"):
     figures = {}
     for name in adaptation.ADAPTATION_BENCHES:
         print(f"{label}: {corner.name}, block bench {name}", flush=True)
-        printed = blocks.block_bench(corner, name)
+        printed = blocks.block_bench(corner, name, loop_only=name in adaptation.LOOP_ONLY_BENCHES)
         missing = [figure for figure in adaptation.ADAPTATION_BENCHES[name] if figure not in printed]
         if missing:
             raise MeasurementError(f"bench {name} printed no {', '.join(missing)}")

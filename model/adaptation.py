@@ -92,17 +92,19 @@ MISMATCH_SIGMA_LF_DB = 0.45
 MISMATCH_SIGMA_DB = {"hf": MISMATCH_SIGMA_HF_DB, "lf": MISMATCH_SIGMA_LF_DB}
 NOISE_MV = 4.5                  # front-end noise at obuf's output, if not measured
 
-# figures of the adaptation's block benches that the loop model needs
+# figures of the adaptation's block benches that the loop model needs; the benches of LOOP_ONLY_BENCHES
+# run with their loop_only switch set, which leaves out what the loop does not read (pwrdet's
+# reference-side detectors, slopes and selectivity, det_trim's sweep of every code)
 ADAPTATION_BENCHES = {
     "limamp": tuple(f"swing_code{code}_mv" for code in range(16)) + ("gain_db", "largest_vce_v"),
-    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_slope_mv_per_db", "lf_slope_mv_per_db",
-               "hf_corner_mhz", "lf_corner_mhz")
+    "pwrdet": ("hf_zero_v", "lf_zero_v", "tau_us", "tau_lf_us", "hf_corner_mhz", "lf_corner_mhz")
     + tuple(f"{mode}_out_{level}mv_v" for mode in ("hf", "lf") for level in (50, 100, 200, 400, 750)),
     "det_cmp": ("offset_swap0_mv", "offset_swap1_mv", "decision_2mv_swap0_ns", "decision_2mv_swap1_ns"),
-    "det_trim": ("range_low_mv", "range_high_mv", "step_mv", "largest_step_mv", "smallest_step_mv", "monotonic"),
+    "det_trim": ("range_low_mv", "range_high_mv", "step_mv"),
     "det_sel": tuple(f"{side}_gain_{band}_db" for side in "ab" for band in ("100m", "1g", "5g"))
     + tuple(f"diff_{band}_db" for band in ("100m", "1g", "5g")),
 }
+LOOP_ONLY_BENCHES = ("pwrdet", "det_trim")
 
 
 class AdaptationError(ValueError):
@@ -186,14 +188,10 @@ def corners_from(figures):
 
 @dataclass
 class Trim:
-    """det_trim as its bench prints it: a step a code, the shifts at its end codes, its largest and
-    smallest steps (V), and whether it is monotonic."""
+    """det_trim from its end codes: the mean step a code and the shifts at its end codes (V)."""
     step: float
     low: float
     high: float
-    largest: float
-    smallest: float
-    monotonic: bool
 
     def __post_init__(self):
         if not self.step > 0:
@@ -210,10 +208,8 @@ class Trim:
 
 def trim_from(figures):
     """det_trim's step and range from its bench."""
-    mv = {name: 1e-3 * figure(figures, f"det_trim_{name}_mv")
-          for name in ("step", "range_low", "range_high", "largest_step", "smallest_step")}
-    return Trim(mv["step"], mv["range_low"], mv["range_high"], mv["largest_step"], mv["smallest_step"],
-                figure(figures, "det_trim_monotonic") != 0)
+    mv = {name: 1e-3 * figure(figures, f"det_trim_{name}_mv") for name in ("step", "range_low", "range_high")}
+    return Trim(mv["step"], mv["range_low"], mv["range_high"])
 
 
 @dataclass
@@ -517,9 +513,8 @@ def assumptions(front):
         f"in normal operation through a, reading b - a = {', '.join(f'{g:+.3f}' for g in select.diff_db)} dB less "
         f"than the trim with cal high saw",
         f"adaptation model: det_trim from bench det_trim: {1e3 * trim.step:.4g} mV a code over the logic's codes "
-        f"{TRIM_CODES[0]}..{TRIM_CODES[1]}, held within {1e3 * trim.low:+.1f} to {1e3 * trim.high:+.1f} mV; its "
-        f"steps {1e3 * trim.smallest:.3g} to {1e3 * trim.largest:.3g} mV, "
-        f"{'monotonic' if trim.monotonic else 'NOT monotonic'}, taken as uniform",
+        f"{TRIM_CODES[0]}..{TRIM_CODES[1]}, held within {1e3 * trim.low:+.1f} to {1e3 * trim.high:+.1f} mV, taken "
+        f"as uniform from its end codes (the bench's sweep of every code runs outside the loop)",
         f"adaptation model: mismatch hf {front.mismatch_db['hf']:+.2f} dB, lf {front.mismatch_db['lf']:+.2f} dB "
         f"(one sigma {MISMATCH_SIGMA_DB['hf']} and {MISMATCH_SIGMA_DB['lf']} dB, the plan's bound for the pair; "
         f"bench pwrdet_trim measures it)",

@@ -486,12 +486,21 @@ def rising_zero(x, y, name):
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
-def block_bench(corner, bench):
-    """Run one of the project's block benches at the corner and return what it prints.
+# the switch of a block bench that runs the loop's figures alone
+LOOP_ONLY = (".param loop_only=0", ".param loop_only=1")
+
+
+def block_bench(corner, bench, loop_only=False):
+    """Run one of the project's block benches at the corner and return what it prints; with
+    `loop_only`, with the bench's own loop_only switch set, which it must have exactly once.
 
     The bench deck instantiates cells by name and feeds them from {vdd}, so the corner's models and
     cells go in ahead of its body. Every figure that the model uses must be among those printed.
     """
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    if loop_only:
+        if lines.count(LOOP_ONLY[0]) != 1:
+            raise MeasurementError(f"bench {bench} has no single '{LOOP_ONLY[0]}' line to set")
+        lines[lines.index(LOOP_ONLY[0])] = LOOP_ONLY[1]
     text = "\n".join([lines[0], corner.models(), f".include {corner.netlist}"] + lines[1:]) + "\n"
     return run_printed(corner, f"block_{bench}.sp", text)

@@ -11,7 +11,7 @@ end's transfers at every code and the block benches of limamp, pwrdet, det_cmp, 
 det_sel), and scire_ctrl's adaptation closed around it in cocotb (model/adapt_cases.py,
 model/adaptation.py), one simulation a case: the long and short channels, the 30 dB channel, no
 signal, and the detector pair at +-1 and +-3 sigma in the four sign combinations on both channels.
-Then the checker cases (model/checker_cases.py) through scire_ctrl with shortened waits and a
+After them the checker cases (model/checker_cases.py) through scire_ctrl with shortened waits and a
 stand-in front end, one simulation a case: line errors and bursts counted exactly, dead, inverted and
 foreign lanes, every copy of the count into clk_ref, swapped streams, a word clock that never starts
 and a restart after errors. It prints failures, the cases failed of those run, the adaptation's and
@@ -131,9 +131,10 @@ def main(argv=None):
         found = reset_test(folder.resolve())
         unknown = sorted(set().union(*found.values()))
         print(f"logic: reset test done in {cpu_seconds() - start:.1f} CPU seconds", flush=True)
+        # the adaptation ahead of the checker, so that a model that can't run stops the bench first
         if not args.reset_only:
-            checked = checker_bench(folder.resolve() / "checker")
             results = adapt_bench.run(folder.resolve() / "adapt", adapt_bench.CASES)
+            checked = checker_bench(folder.resolve() / "checker")
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr, flush=True)
         return 1

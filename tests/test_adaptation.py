@@ -15,8 +15,7 @@ FIGURES |= {f"pwrdet_hf_out_{mv}mv_v": v for mv, v in zip((50, 100, 200, 400, 75
 FIGURES |= {f"pwrdet_lf_out_{mv}mv_v": v for mv, v in zip((50, 100, 200, 400, 750), (1.295, 1.312, 1.353, 1.412, 1.448))}
 # filter corners, det_trim as the 8-bit cell is sized, det_sel of equal gains from both inputs
 FIGURES |= {"pwrdet_hf_corner_mhz": 1000.0, "pwrdet_lf_corner_mhz": 200.0}
-FIGURES |= {"det_trim_step_mv": 0.5625, "det_trim_range_low_mv": -72.0, "det_trim_range_high_mv": 71.4,
-            "det_trim_largest_step_mv": 0.9, "det_trim_smallest_step_mv": 0.3, "det_trim_monotonic": 1}
+FIGURES |= {"det_trim_step_mv": 0.5625, "det_trim_range_low_mv": -72.0, "det_trim_range_high_mv": 71.4}
 FIGURES |= {f"det_sel_{side}_gain_{band}_db": 0.0 for side in "ab" for band in ("100m", "1g", "5g")}
 FIGURES |= {f"det_sel_diff_{band}_db": 0.0 for band in ("100m", "1g", "5g")}
 
@@ -103,7 +102,7 @@ def test_no_signal_reads_less_than_the_limited_noise():
 def test_missing_block_figure_fails():
     for name in ("pwrdet_lf_out_200mv_v", "limamp_swing_code7_mv", "limamp_gain_db", "det_cmp_offset_swap1_mv", "pwrdet_hf_corner_mhz",
                  "pwrdet_lf_corner_mhz", "det_trim_step_mv", "det_trim_range_low_mv", "det_trim_range_high_mv",
-                 "det_trim_monotonic", "det_sel_diff_5g_db", "det_sel_a_gain_1g_db", "det_sel_b_gain_100m_db"):
+                 "det_sel_diff_5g_db", "det_sel_a_gain_1g_db", "det_sel_b_gain_100m_db"):
         figures = {key: value for key, value in FIGURES.items() if key != name}
         with pytest.raises(adaptation.AdaptationError, match=name):
             adaptation.FrontEnd(flat, None, figures)
@@ -276,7 +275,7 @@ def test_model_inputs_take_every_figure_from_its_bench(monkeypatch):
     monkeypatch.setattr(adapt_bench.channel, "fit_channel", lambda name: adaptation.Flat(1.0))
     monkeypatch.setattr(adapt_bench.blocks, "front_response", lambda corner: None)
     monkeypatch.setattr(adapt_bench.blocks, "front_noise", lambda corner, codes, label: 4.5e-3)
-    monkeypatch.setattr(adapt_bench.blocks, "block_bench", lambda corner, name: printed[name])
+    monkeypatch.setattr(adapt_bench.blocks, "block_bench", lambda corner, name, loop_only: printed[name])
     inputs = adapt_bench.model_inputs(SimpleNamespace(name="tt"))
     front = adaptation.FrontEnd(flat, None, inputs["figures"])
     assert front.trim.step == pytest.approx(0.5625e-3) and front.corners["lf"] == pytest.approx(200e6)

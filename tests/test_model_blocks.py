@@ -378,3 +378,20 @@ def test_both_slicers_track_in_the_front_ends_decks(monkeypatch):
     monkeypatch.setattr(blocks, "cut_subckt", lambda name, kept: "xslicer1 dp dn kp kn e1p e1n ib12 vcc vee slicer\n")
     with pytest.raises(MeasurementError, match="second slicer"):
         blocks.front_subckt()
+
+
+def test_loop_only_sets_the_switch_of_the_benches_that_have_one(tmp_path, monkeypatch):
+    corner = SimpleNamespace(folder=tmp_path, netlist=tmp_path / "cells.spice", models=lambda: "* models")
+    decks = {}
+    monkeypatch.setattr(blocks, "run_printed", lambda corner, deck, text: decks.setdefault(deck, text) and {})
+    for name in ("pwrdet", "det_trim"):
+        print(f"bench {name}: loop_only=1 in the model's run, its own default 0 otherwise")
+        blocks.block_bench(corner, name, loop_only=True)
+        lines = decks.pop(f"block_{name}.sp").splitlines()
+        assert lines.count(".param loop_only=1") == 1 and ".param loop_only=0" not in lines
+        blocks.block_bench(corner, name)
+        lines = decks.pop(f"block_{name}.sp").splitlines()
+        assert lines.count(".param loop_only=0") == 1 and ".param loop_only=1" not in lines
+    print("bench det_cmp has no switch, so a loop_only run of it fails")
+    with pytest.raises(MeasurementError, match="loop_only"):
+        blocks.block_bench(corner, "det_cmp", loop_only=True)

@@ -248,7 +248,10 @@ neighbour's, or the bench fails), the pad network and `obuf` into both slicers a
 adaptation blocks, the front end's noise at the slicer input from `.noise` at the chosen codes, the
 slicer's track-mode offset in 30 seeded mismatch runs, the data path's offset at the slicer input
 (v(dp) - v(dn) with no input) in 30 seeded operating points at each eye's codes, the clock buffer's
-delay from a short transient, and the block benches `limamp`, `pwrdet` and `det_cmp`. The pulse response of channel and
+delay from a short transient, and the block benches `limamp`, `pwrdet`, `det_cmp`, `det_trim` and `det_sel`
+(`pwrdet` and `det_trim` with their `loop_only` switch set, which leaves out the figures that the loop
+does not read: pwrdet's reference-side detectors, slopes and selectivity, and det_trim's sweep of every
+code; `make review` runs both in full). The pulse response of channel and
 cascade gives the cursors, and the eye at 1e-12 combines them with Gaussian noise and dual-Dirac
 jitter.
 
@@ -297,8 +300,8 @@ the code, or both read it while `cal` is high. What it assumes, printed with eve
   (`MISMATCH_SIGMA_HF_DB`, `MISMATCH_SIGMA_LF_DB`; bench `pwrdet_trim` measures it);
 - det_trim adds bench `det_trim`'s `step_mv` a code to the reference detector's output over the
   logic's codes -128 to +127 (8 bits, two's complement), held within the bench's `range_low_mv` and
-  `range_high_mv`; its printed largest and smallest steps and monotonicity are shown, the steps taken
-  as uniform;
+  `range_high_mv`, the steps taken as uniform (the loop's run of the bench reads its end codes alone;
+  its sweep of every code, with the largest and smallest steps, runs in `make review`);
 - both detectors read through a det_sel: the reference's fixed on the limiter through its b input, as
   the signal's passes the limiter while `cal` is high, so bench `det_sel`'s b gain (the insertion) is
   common to both and moves only their operating points; with `cal` low the signal passes the a input,
