@@ -127,7 +127,12 @@ specification's rows took 2,060 s with 27 of 31 items passed; the 4 that failed 
 not built, and the project's own row of the long channel's eye with the offsets taken out, all in
 `signoff/pending`. The three planted faults of `tests/faults/` (obuf's loads ten times too long, the
 slicer's latch pair drawn as one m=8 instance, the checker's PRBS7 zero-run window one bit too wide)
-each failed its row, in 1,315 s, and the whole run took 3,561 s. Schematic figures are kit devices with estimated wire loads; nothing is extracted
+each failed its row, in 1,315 s, and the whole run took 3,561 s. The clean-clone run of commit
+84ab97e, in which the loop's block benches run the figures that the loop reads alone, printed the same
+figure in every row of this table and took 6,791 s on a day when this machine ran about 2.5 times
+slower per CPU second (tests 411 s, the specification's rows 3,922 s, the faults 2,440 s, 33,573 CPU
+seconds), where commit 0bb8fca had taken 9,008 s on such a day; CI's aim of 30 minutes is not met
+(`doc/failures.md`, CI time). Schematic figures are kit devices with estimated wire loads; nothing is extracted
 yet. Model figures take the front end's own noise and an assumed jitter of 0.5 ps rms and 5 ps
 dual-Dirac, so an error rate from them is an estimate. The lane's bits say nothing of a low error rate.
 
@@ -160,10 +165,10 @@ dual-Dirac, so an error rate from them is an estimate. The lane's bits say nothi
 
 The lane starts from power-up: both supplies ramp over 2 ns, the bench clock toggles from t = 0, the
 pattern starts at 2 ns, the clock divider's reset ends at 8 ns, and bits are compared from 18 ns to the
-end at 60 ns. Before its transient it runs the model and the logic's adaptation at its corner; those
-runs took 0.58, 0.99, 0.44, 0.42 of the transient's CPU seconds (tt, ss_hot, ss_cold,
-ff_cold; 922, 823, 1,179, 1,329 s of transient), against the aim of a third (`signoff/pending`,
-`lane_adaptation_cost`).
+end at 60 ns. Before its transient it runs the model and the logic's adaptation at its corner; in the
+clean-clone `.ci/run` of commit 84ab97e those runs took 0.32, 0.51, 0.27, 0.25 of the transient's CPU
+seconds (tt, ss_hot, ss_cold, ff_cold; 1,901, 1,621, 2,377, 2,660 s of transient), against the aim of a
+third (`signoff/pending`, `lane_adaptation_cost`).
 
 ### Power of each block
 

@@ -907,3 +907,36 @@ options, run beside the ff_cold pair and then beside a CI run (no run of
 41e0a60 beside them), ss_hot had 0 errors in 416 bits, a 320.1 mV, 0.78 UI eye and a 4.4 % model
 error in 1,348 CPU seconds, and ss_cold 0 in 416, 486.9 mV, 0.80 UI and 2.5 % in 1,828 (a64209b:
 488.3 mV, 0.80 UI on the same window).
+
+## CI time
+
+- **A clean-clone CI run took 9,008 s, past the 120-minute cut-off**, on a day when this machine ran
+  about 2.5 times slower per CPU second than the day of the 3,561 s run before it (commit 0bb8fca:
+  tests 570 s, the specification's rows 5,003 s, the planted faults 3,392 s, 41,641 CPU seconds). The
+  adaptation's block benches took about 1,000 CPU seconds in each of the fourteen runs that need them
+  (the model, the lane and the logic at their corners, and the faults' reruns of the model and the
+  logic): pwrdet 735 and det_trim 265 at tt, where the loop reads only the signal-side curve, the
+  filter corners and det_trim's end codes. Fix: both benches have a `loop_only` switch, which the model
+  sets. pwrdet then runs its two signal-side detectors through the five curve amplitudes, without the
+  reference-side detectors, the slopes and the selectivity, and det_trim its three end codes, without
+  the sweep of every code. Run by hand at tt beside four model benches, pwrdet took 133 CPU seconds
+  against 635 in full and det_trim 6 against 262; the model bench at all four corners printed the same
+  figures to the digit as that CI run, less the five that the loop no longer reads. The clean-clone run of
+  commit 84ab97e, on a day as slow, took 6,791 s (tests 411 s, the rows 3,922 s, the faults 2,440 s,
+  33,573 CPU seconds), which is still above CI's aim of 30 minutes and within 7 minutes of the cut-off.
+  The rows end with the model at ss_hot (its 62 data path offset decks) and the lane at ff_cold (a
+  2,660 CPU second transient); the faults with obuf_load_length, whose model reruns ran two corners at
+  a time for about 20 minutes each.
+- **The logic bench ran all eight checker cases before it found that it had no model**, so its test of
+  that case took 174 s. Fix: the adaptation cases, which build the model first, run ahead of the
+  checker cases (2 s).
+- **Options measured and not taken.** The lane with `reltol=1e-3` stopped ("timestep too small" in
+  the clock converter's `xq2`) 6.5 to 10.7 ns into the run at all four corners at the codes found,
+  as it did before the CMOS was redrawn. The front end's AC without the four blocks behind det_sel
+  (both pwrdet, det_trim, det_cmp) took 0.45 and 0.49 of the CPU seconds at tt and ss_hot for codes
+  0, 14 and 31, and moved obuf's output transfer by up to 0.043 dB and 0.24 degrees near 10 GHz; not
+  taken, because det_sel would then drive no load. `.option noopiter` gave the AC the same results for
+  no saving. The data path's offset decks at ss_hot, whose operating point meets the HBTs'
+  self-heating NaN at 125 C and needs gmin stepping from the nominal point in every seed (20 to 30 CPU
+  seconds against about 2 at tt), took 0.71 of the time with `noopiter`, but the same option made the tt
+  decks two to three times slower; not taken.
